@@ -1,0 +1,621 @@
+# ==============================================================================
+# characterise.py  Arcs, grids and table measurement of kit cells
+# ==============================================================================
+
+from __future__ import annotations
+
+import itertools
+import math
+import re
+import string
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import jobs, kit as kitmod, ngspice, waveform
+from .kit import Corner, Kit, Thresholds
+
+PACKAGE = Path(__file__).resolve().parent
+SETTINGS = PACKAGE / "cells.toml"
+DECKS = PACKAGE / "decks"
+
+SUPPLIES = ("VDD", "VSS")
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+_LOGIC_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&*|+^()]))")
+
+
+def _logic_tokens(expression: str) -> list[str]:
+    tokens, position = [], 0
+    expression = expression.rstrip()
+    while position < len(expression):
+        match = _LOGIC_TOKEN.match(expression, position)
+        if match is None or match.end() == position:
+            raise CharacterisationError(f"cannot read function {expression!r} at {position}")
+        tokens.append(match.group(1) or match.group(2) or match.group(3))
+        position = match.end()
+    return tokens
+
+
+def evaluate(expression: str, values: dict[str, int]) -> int:
+    """Evaluate a Liberty function; | + lowest, then ^, then & *, then !."""
+    tokens = _logic_tokens(expression)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def either():
+        value = exclusive()
+        while peek() in ("|", "+"):
+            take()
+            value = value | exclusive()
+        return value
+
+    def exclusive():
+        value = both()
+        while peek() == "^":
+            take()
+            value = value ^ both()
+        return value
+
+    def both():
+        value = unary()
+        while peek() in ("&", "*"):
+            take()
+            value = value & unary()
+        return value
+
+    def unary():
+        token = take() if peek() is not None else None
+        if token == "!":
+            return 1 - unary()
+        if token == "(":
+            value = either()
+            if peek() != ")":
+                raise CharacterisationError(f"unbalanced parentheses in {expression!r}")
+            take()
+            return value
+        if token in ("0", "1"):
+            return int(token)
+        if token is None or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", token):
+            raise CharacterisationError(f"unexpected {token!r} in {expression!r}")
+        if token not in values:
+            raise CharacterisationError(f"function {expression!r} names unknown pin {token}")
+        return int(values[token])
+
+    result = either()
+    if position != len(tokens):
+        raise CharacterisationError(f"text left over in function {expression!r}")
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Cells and arcs
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    output: str
+    function: str
+    ports: tuple[str, ...]
+    inputs: tuple[str, ...]
+
+
+@dataclass(frozen=True)
+class ArcSpec:
+    pin: str
+    state: tuple[tuple[str, int], ...]
+    sense: str
+
+    def output_edge(self, input_edge: str) -> str:
+        if self.sense == "positive_unate":
+            return input_edge
+        return "fall" if input_edge == "rise" else "rise"
+
+    def input_edge(self, output_edge: str) -> str:
+        return self.output_edge(output_edge)
+
+    @property
+    def when(self) -> str:
+        return "&".join(name if level else f"!{name}" for name, level in self.state)
+
+    @property
+    def label(self) -> str:
+        state = "".join(f"_{name}{level}" for name, level in self.state)
+        return f"{self.pin}{state}"
+
+
+def load_settings(settings: Path = SETTINGS) -> dict:
+    return tomllib.loads(Path(settings).read_text())
+
+
+def load_cells(kit: Kit, names: list[str] | None = None,
+               settings: Path = SETTINGS) -> dict[str, CellSpec]:
+    table = load_settings(settings)["cell"]
+    names = names or list(table)
+    netlist = kit.path("cell_netlist")
+    cells = {}
+    for name in names:
+        if name not in table:
+            raise CharacterisationError(f"{settings}: no cell {name}")
+        entry = table[name]
+        ports = tuple(kitmod.subckt_ports(netlist, name))
+        output = entry["output"]
+        if output not in ports:
+            raise CharacterisationError(f"{name}: output {output} is not a port of the netlist")
+        inputs = tuple(p for p in ports if p != output and p not in SUPPLIES)
+        cell = CellSpec(name, output, entry["function"], ports, inputs)
+        for pin in _logic_tokens(cell.function):
+            if re.fullmatch(r"[A-Za-z_]\w*", pin) and pin not in inputs:
+                raise CharacterisationError(f"{name}: function names {pin}, not an input port")
+        cells[name] = cell
+    return cells
+
+
+def arcs_of(cell: CellSpec) -> list[ArcSpec]:
+    """Every related pin at every side state under which it switches the output."""
+    found = []
+    for pin in cell.inputs:
+        others = [p for p in cell.inputs if p != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, levels))
+            low = evaluate(cell.function, {**state, pin: 0})
+            high = evaluate(cell.function, {**state, pin: 1})
+            if low != high:
+                sense = "positive_unate" if high else "negative_unate"
+                found.append(ArcSpec(pin, tuple(sorted(state.items())), sense))
+    if not found:
+        raise CharacterisationError(f"{cell.name}: no input switches the output")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Grid
+# ------------------------------------------------------------------------------
+
+def geometric(first: float, last: float, count: int) -> list[float]:
+    if count < 2 or not 0 < first < last:
+        raise CharacterisationError(f"grid from {first} to {last} in {count} points is not valid")
+    return [float(v) for v in np.geomspace(first, last, count)]
+
+
+def round_down(value: float, digits: int = 2) -> float:
+    if value <= 0:
+        raise CharacterisationError(f"cannot round {value} to a limit")
+    scale = 10 ** (math.floor(math.log10(value)) - digits + 1)
+    return math.floor(value / scale * (1 + 1e-12)) * scale
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Setting:
+    kit: Kit
+    corner: Corner
+    thresholds: Thresholds
+    folder: Path
+    workers: int | None = None
+    start_ns: float = 0.05
+    step_ps: float = 20.0
+    options: str = "reltol=1e-5 trtol=1"
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
+
+
+def _template(name: str) -> string.Template:
+    return string.Template((DECKS / name).read_text())
+
+
+def _port_nodes(cell: CellSpec, arc: ArcSpec, index: int) -> list[str]:
+    state = dict(arc.state)
+    nodes = []
+    for port in cell.ports:
+        if port == "VDD":
+            nodes.append("vdd")
+        elif port == "VSS":
+            nodes.append("vss")
+        elif port == cell.output:
+            nodes.append(f"out{index}")
+        elif port == arc.pin:
+            nodes.append(f"in{index}")
+        else:
+            nodes.append("vdd" if state[port] else "vss")
+    return nodes
+
+
+def arc_deck(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: float,
+             loads: list[float], stop_ns: float, step_ps: float | None = None) -> str:
+    """Deck of one arc, input edge and Liberty slew (ns) over loads (pF)."""
+    vdd = setting.vdd
+    ramp = setting.thresholds.ramp(slew, edge)
+    start = setting.start_ns
+    low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    lines, vectors = [], []
+    for index, load in enumerate(loads):
+        nodes = " ".join(_port_nodes(cell, arc, index))
+        lines.append(f"vin{index} in{index} 0 pwl(0 {low} {start:.9g}n {low} "
+                     f"{start + ramp:.9g}n {high})")
+        lines.append(f"xdut{index} {nodes} {cell.name}")
+        lines.append(f"cload{index} out{index} 0 {load * 1e3:.9g}f")
+        vectors += [f"v(in{index})", f"v(out{index})", f"vin{index}#branch"]
+    kit = setting.kit
+    return _template("arc.sp").substitute(
+        cell=cell.name, pin=arc.label, edge=edge, slew=f"{slew:.6g}",
+        models=kit.path("models"), section=kit.section(setting.corner.process),
+        netlist=kit.path("cell_netlist"), temp=f"{setting.corner.temp:g}",
+        options=setting.options, vdd=f"{vdd:g}", instances="\n".join(lines),
+        vectors=" ".join(vectors), raw="out.raw",
+        step=f"{(step_ps or setting.step_ps):g}p", stop=f"{stop_ns:.9g}n")
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Point:
+    delay: float        # ns, input to output threshold
+    transition: float   # ns, Liberty transition of the output
+    capacitance: float  # pF, input charge over swing
+    settle: float       # ns, output slew-threshold time as measured
+
+
+def measure(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: str,
+            count: int, stop_ns: float) -> list[Point]:
+    thresholds = setting.thresholds
+    vdd = setting.vdd
+    out_edge = arc.output_edge(edge)
+    time = raw.time
+    if abs(time[-1] - stop_ns * 1e-9) > 1e-3 * stop_ns * 1e-9:
+        raise waveform.WaveformError(f"{raw.path}: run ends at {time[-1]:.6g} s, "
+                                     f"not at {stop_ns:.6g} ns")
+    start = setting.start_ns * 1e-9
+    lower, upper = thresholds.slew_levels(out_edge)
+    points = []
+    for index in range(count):
+        vin = raw[f"v(in{index})"]
+        vout = raw[f"v(out{index})"]
+        current = _branch(raw, f"vin{index}")
+        t_in = waveform.crossing(time, vin, thresholds.input(edge) * vdd, edge,
+                                 name=f"in{index}")
+        t_out = waveform.crossing(time, vout, thresholds.output(out_edge) * vdd, out_edge,
+                                  after=start, name=f"out{index}")
+        measured, _, _ = waveform.slew(time, vout, lower * vdd, upper * vdd, out_edge,
+                                       after=start, name=f"out{index}")
+        waveform.settled(vout, vdd if out_edge == "rise" else 0.0, vdd, 0.01,
+                         name=f"{raw.path} out{index}")
+        delivered = -waveform.charge(time, current, 0.0, float(time[-1]))
+        swing = vdd if edge == "rise" else -vdd
+        capacitance = delivered / swing
+        if capacitance <= 0:
+            raise waveform.WaveformError(f"{raw.path}: input charge of in{index} has the "
+                                         f"wrong sign ({delivered:.6g} C)")
+        points.append(Point((t_out - t_in) * 1e9, thresholds.liberty_slew(measured) * 1e9,
+                            capacitance * 1e12, measured * 1e9))
+    return points
+
+
+def _branch(raw: ngspice.Raw, source: str) -> np.ndarray:
+    for name in (f"i({source})", f"{source}#branch"):
+        try:
+            return raw[name]
+        except ngspice.RawError:
+            continue
+    return raw[f"i({source})"]
+
+
+def simulate(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: float,
+             loads: list[float], stop_ns: float, label: str,
+             step_ps: float | None = None) -> list[Point]:
+    folder = setting.folder / cell.name / label
+    deck = arc_deck(setting, cell, arc, edge, slew, loads, stop_ns, step_ps)
+    result = ngspice.run(setting.kit, deck, folder)
+    raw = ngspice.read_raw(result.raw)
+    try:
+        points = measure(raw, setting, arc, edge, len(loads), stop_ns)
+    except waveform.WaveformError as error:
+        raise CharacterisationError(f"{result.log}: {error}") from None
+    ngspice.clean(result)
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Output load limit
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Limit:
+    load: float          # pF where the output transition reaches the target
+    delay: float         # ns at that load
+    settle: float        # ns, measured slew-threshold time at that load
+
+
+def load_limit(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
+               slew: float, target: float, probes: tuple[float, float] = (0.02, 0.1),
+               tolerance: float = 0.005, tries: int = 8) -> Limit:
+    """Load at which the output transition at input slew `slew` equals `target`.
+
+    The transition grows almost linearly with load, so the secant method on
+    (load, transition) pairs converges in a few runs.
+    """
+    edge = arc.input_edge(out_edge)
+    ramp = setting.thresholds.ramp(slew, edge)
+    base = setting.start_ns + ramp
+    stop = base + 20.0
+    points = simulate(setting, cell, arc, edge, slew, list(probes), stop,
+                      f"limit_{arc.label}_{out_edge}_0")
+    history = list(zip(probes, points))
+    for attempt in range(1, tries + 1):
+        (c1, p1), (c2, p2) = history[-2], history[-1]
+        if p2.transition == p1.transition:
+            raise CharacterisationError(f"{cell.name} {arc.label}: transition does not "
+                                        f"change with load near {c2} pF")
+        guess = c2 + (target - p2.transition) * (c2 - c1) / (p2.transition - p1.transition)
+        if guess <= 0:
+            raise CharacterisationError(f"{cell.name} {arc.label}: no positive load gives "
+                                        f"a {target} ns transition")
+        full = p2.settle / (setting.thresholds.slew_levels(out_edge)[1]
+                            - setting.thresholds.slew_levels(out_edge)[0])
+        scale = max(guess / c2, 1.0)
+        stop = base + max(p2.delay, 0.0) * scale + 6 * full * scale + 1.0
+        point = simulate(setting, cell, arc, edge, slew, [guess], stop,
+                         f"limit_{arc.label}_{out_edge}_{attempt}")[0]
+        history.append((guess, point))
+        if abs(point.transition - target) <= tolerance * target:
+            return Limit(guess, point.delay, point.settle)
+    raise CharacterisationError(f"{cell.name} {arc.label}: load limit not found in "
+                                f"{tries} runs")
+
+
+# ------------------------------------------------------------------------------
+# Cell tables
+# ------------------------------------------------------------------------------
+
+@dataclass
+class ArcTables:
+    arc: ArcSpec
+    delay: dict[str, np.ndarray] = field(default_factory=dict)        # by output edge
+    transition: dict[str, np.ndarray] = field(default_factory=dict)   # by output edge
+    capacitance: dict[str, np.ndarray] = field(default_factory=dict)  # by input edge
+
+
+@dataclass
+class CellTables:
+    cell: CellSpec
+    slews: list[float]
+    loads: list[float]
+    max_capacitance: float
+    max_transition: float
+    arcs: list[ArcTables]
+    runs: int
+    worst_between: float = 0.0     # share of the between-point bound
+
+
+def midpoints(values: list[float]) -> list[float]:
+    return [(a + b) / 2 for a, b in zip(values, values[1:])]
+
+
+def bilinear(slews: list[float], loads: list[float], table, slew: float,
+             load: float) -> float:
+    """Table value at (slew, load) by bilinear interpolation, as OpenSTA reads it."""
+    slews = np.asarray(slews, dtype=float)
+    loads = np.asarray(loads, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if table.shape != (slews.size, loads.size) or slews.size < 2 or loads.size < 2:
+        raise CharacterisationError(f"table of shape {table.shape} does not fit "
+                                    f"{slews.size} slews and {loads.size} loads")
+    if not (np.all(np.diff(slews) > 0) and np.all(np.diff(loads) > 0)):
+        raise CharacterisationError("table indices are not increasing")
+    i = min(max(int(np.searchsorted(slews, slew, side="right")) - 1, 0), slews.size - 2)
+    j = min(max(int(np.searchsorted(loads, load, side="right")) - 1, 0), loads.size - 2)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    w = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return float((1 - u) * ((1 - w) * table[i, j] + w * table[i, j + 1])
+                 + u * ((1 - w) * table[i + 1, j] + w * table[i + 1, j + 1]))
+
+
+def between_error(measured: float, interpolated: float, percent: float,
+                  floor_ns: float) -> float:
+    """Interpolation error as a share of the bound; above 1 is out."""
+    return abs(measured - interpolated) / max(abs(measured) * percent / 100, floor_ns)
+
+
+@dataclass
+class Refinement:
+    percent: float
+    floor_ns: float
+    rounds: int
+
+
+def characterise_cell(setting: Setting, cell: CellSpec, grid: dict) -> CellTables:
+    arcs = arcs_of(cell)
+    slew_max = float(grid["slew_max"])
+    refine = Refinement(float(grid["between_pct"]), float(grid["between_ps"]) / 1e3,
+                        int(grid["rounds"]))
+
+    # load limit of every arc and output edge
+    limit_tasks = [
+        (lambda arc=arc, out_edge=out_edge: load_limit(setting, cell, arc, out_edge,
+                                                       slew_max, slew_max))
+        for arc in arcs for out_edge in ("rise", "fall")]
+    limits = jobs.run_all(limit_tasks, setting.workers)
+    for outcome in limits:
+        if isinstance(outcome, Exception):
+            raise outcome
+    max_capacitance = round_down(min(limit.load for limit in limits))
+    loads = geometric(float(grid["load_min"]), max_capacitance, int(grid["loads"]))
+    settle = max(max(limit.delay, 0.0) + 6 * limit.settle for limit in limits)
+    runs = len(limit_tasks)
+
+    # one run per arc, input edge and slew, over the loads it still lacks
+    rows: dict[tuple[ArcSpec, str, float], dict[float, Point]] = {}
+
+    def ensure(slews: list[float], loads: list[float]):
+        nonlocal runs
+        plan = []
+        for arc in arcs:
+            for edge in ("rise", "fall"):
+                for slew in slews:
+                    row = rows.setdefault((arc, edge, slew), {})
+                    missing = [load for load in loads if load not in row]
+                    if not missing:
+                        continue
+                    stop = setting.start_ns + setting.thresholds.ramp(slew, edge) + settle + 0.5
+                    label = f"{arc.label}_{edge}_{slew * 1e3:.5g}ps_{len(row)}"
+                    plan.append(((arc, edge, slew), missing, lambda arc=arc, edge=edge,
+                                 slew=slew, stop=stop, label=label, missing=missing:
+                                 simulate(setting, cell, arc, edge, slew, missing, stop, label)))
+        outcomes = jobs.run_all([task for *_, task in plan], setting.workers)
+        runs += len(plan)
+        for (key, missing, _), outcome in zip(plan, outcomes):
+            if isinstance(outcome, Exception):
+                raise outcome
+            rows[key].update(zip(missing, outcome))
+
+    def value(arc, edge, slew, load, k):
+        point = rows[arc, edge, slew][load]
+        return point.delay if k == 0 else point.transition
+
+    def interpolate(arc, edge, slews, loads, slew, load, k):
+        table = [[value(arc, edge, a, b, k) for b in loads] for a in slews]
+        return bilinear(slews, loads, table, slew, load)
+
+    # grid gains slews and loads wherever a midpoint misses the between-point bound
+    slews = geometric(float(grid["slew_min"]), slew_max, int(grid["slews"]))
+    for attempt in range(refine.rounds + 1):
+        load_middles = midpoints(loads)
+        slew_middles = midpoints(slews)
+        ensure(slews + slew_middles, sorted(loads + load_middles))
+        worst = 0.0
+        split_loads, split_slews = set(), set()
+        for arc in arcs:
+            for edge in ("rise", "fall"):
+                for k in range(2):
+                    for slew in slews:
+                        for j, load in enumerate(load_middles):
+                            error = between_error(value(arc, edge, slew, load, k),
+                                                  interpolate(arc, edge, slews, loads,
+                                                              slew, load, k),
+                                                  refine.percent, refine.floor_ns)
+                            worst = max(worst, error)
+                            if error > 1:
+                                split_loads.add(j)
+                    for i, slew in enumerate(slew_middles):
+                        for load in sorted(loads + load_middles):
+                            error = between_error(value(arc, edge, slew, load, k),
+                                                  interpolate(arc, edge, slews, loads,
+                                                              slew, load, k),
+                                                  refine.percent, refine.floor_ns)
+                            worst = max(worst, error)
+                            if error > 1:
+                                split_slews.add(i)
+        if not split_loads and not split_slews:
+            break
+        if attempt == refine.rounds:
+            raise CharacterisationError(
+                f"{cell.name}: the grid still misses the between-point bound after "
+                f"{refine.rounds} rounds ({len(split_slews)} slew and {len(split_loads)} "
+                f"load intervals, worst {worst:.2f} times the bound)")
+        loads = sorted(loads + [load_middles[j] for j in split_loads])
+        slews = sorted(slews + [slew_middles[i] for i in split_slews])
+
+    tables = {arc: ArcTables(arc) for arc in arcs}
+    shape = (len(slews), len(loads))
+    for arc in arcs:
+        entry = tables[arc]
+        for edge in ("rise", "fall"):
+            out_edge = arc.output_edge(edge)
+            delay = np.zeros(shape)
+            transition = np.zeros(shape)
+            capacitance = np.zeros(shape)
+            for i, slew in enumerate(slews):
+                chosen = [rows[arc, edge, slew][load] for load in loads]
+                delay[i] = [p.delay for p in chosen]
+                transition[i] = [p.transition for p in chosen]
+                capacitance[i] = [p.capacitance for p in chosen]
+            entry.delay[out_edge] = delay
+            entry.transition[out_edge] = transition
+            entry.capacitance[edge] = capacitance
+    return CellTables(cell, slews, loads, max_capacitance, slew_max,
+                      [tables[arc] for arc in arcs], runs, worst)
+
+
+def slowest(tables: list[ArcTables], pin: str) -> ArcTables:
+    """Arc of a pin that carries, at each point, the slowest of its side states."""
+    chosen = [t for t in tables if t.arc.pin == pin]
+    if not chosen:
+        raise CharacterisationError(f"no arc from pin {pin}")
+    if len(chosen) == 1:
+        return chosen[0]
+    merged = ArcTables(ArcSpec(pin, (), chosen[0].arc.sense))
+    for out_edge in ("rise", "fall"):
+        delays = np.stack([t.delay[out_edge] for t in chosen])
+        pick = np.argmax(delays, axis=0)
+        merged.delay[out_edge] = np.take_along_axis(delays, pick[None], 0)[0]
+        transitions = np.stack([t.transition[out_edge] for t in chosen])
+        merged.transition[out_edge] = np.take_along_axis(transitions, pick[None], 0)[0]
+    return merged
+
+
+# ------------------------------------------------------------------------------
+# Liberty cells
+# ------------------------------------------------------------------------------
+
+def library_cell(result: CellTables, area: float):
+    from . import liberty
+
+    cell = result.cell
+    pins = []
+    for pin in cell.inputs:
+        entry = liberty.Pin(pin, "input", max_transition=result.max_transition)
+        values = {}
+        for edge in ("rise", "fall"):
+            data = np.concatenate([t.capacitance[edge].ravel() for t in result.arcs
+                                   if t.arc.pin == pin])
+            values[edge] = (float(data.mean()), float(data.min()), float(data.max()))
+        entry.rise_capacitance = values["rise"][0]
+        entry.fall_capacitance = values["fall"][0]
+        entry.capacitance = (values["rise"][0] + values["fall"][0]) / 2
+        entry.rise_capacitance_range = values["rise"][1:]
+        entry.fall_capacitance_range = values["fall"][1:]
+        pins.append(entry)
+
+    output = liberty.Pin(cell.output, "output", function=cell.function,
+                         max_capacitance=result.max_capacitance)
+    for pin in cell.inputs:
+        chosen = [t for t in result.arcs if t.arc.pin == pin]
+        groups = [(slowest(result.arcs, pin), None)]
+        if len(chosen) > 1:
+            groups += [(t, t.arc.when) for t in chosen]
+        for tables, when in groups:
+            def table(values):
+                return liberty.Table(result.slews, result.loads, values.tolist())
+            output.arcs.append(liberty.Arc(pin, tables.arc.sense, when, {
+                "cell_rise": table(tables.delay["rise"]),
+                "rise_transition": table(tables.transition["rise"]),
+                "cell_fall": table(tables.delay["fall"]),
+                "fall_transition": table(tables.transition["fall"]),
+            }))
+    pins.append(output)
+    return liberty.Cell(cell.name, area, pins)

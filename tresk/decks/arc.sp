@@ -1,0 +1,32 @@
+* tresk arc ${cell} ${pin} input ${edge} slew ${slew} ns
+* ==============================================================================
+* arc.sp  One arc, side state, edge and input slew over every load
+* ==============================================================================
+
+.lib "${models}" ${section}
+.include "${netlist}"
+.temp ${temp}
+.option ${options}
+
+vdd vdd 0 ${vdd}
+vss vss 0 0
+
+* ------------------------------------------------------------------------------
+* Instances, each with its own input source and load
+* ------------------------------------------------------------------------------
+
+${instances}
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+set filetype=binary
+save ${vectors}
+tran ${step} ${stop} 0 ${step}
+write ${raw} ${vectors}
+.endc
+
+.end
