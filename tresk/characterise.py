@@ -388,6 +388,13 @@ def load_limit(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
                                 f"{tries} runs")
 
 
+def capacitance_limit(limits: list[Limit]) -> float:
+    """max_capacitance: the least load limit of every arc and edge, two digits down."""
+    if not limits:
+        raise CharacterisationError("no load limit to choose from")
+    return round_down(min(limit.load for limit in limits))
+
+
 # ------------------------------------------------------------------------------
 # Cell tables
 # ------------------------------------------------------------------------------
@@ -463,7 +470,7 @@ def characterise_cell(setting: Setting, cell: CellSpec, grid: dict) -> CellTable
     for outcome in limits:
         if isinstance(outcome, Exception):
             raise outcome
-    max_capacitance = round_down(min(limit.load for limit in limits))
+    max_capacitance = capacitance_limit(limits)
     loads = geometric(float(grid["load_min"]), max_capacitance, int(grid["loads"]))
     settle = max(max(limit.delay, 0.0) + 6 * limit.settle for limit in limits)
     runs = len(limit_tasks)

@@ -113,6 +113,12 @@ THRESHOLD_NAMES = (
 )
 
 
+def _edge(edge: str) -> str:
+    if edge not in ("rise", "fall"):
+        raise KitError(f"edge must be rise or fall, not {edge!r}")
+    return edge
+
+
 @dataclass(frozen=True)
 class Thresholds:
     """Liberty trip points as fractions of the swing, and the slew derate."""
@@ -128,13 +134,13 @@ class Thresholds:
     source: str
 
     def input(self, edge: str) -> float:
-        return self.input_rise if edge == "rise" else self.input_fall
+        return self.input_rise if _edge(edge) == "rise" else self.input_fall
 
     def output(self, edge: str) -> float:
-        return self.output_rise if edge == "rise" else self.output_fall
+        return self.output_rise if _edge(edge) == "rise" else self.output_fall
 
     def slew_levels(self, edge: str) -> tuple[float, float]:
-        if edge == "rise":
+        if _edge(edge) == "rise":
             return self.lower_rise, self.upper_rise
         return self.lower_fall, self.upper_fall
 
@@ -221,11 +227,17 @@ def thresholds(kit: Kit, corner: Corner) -> Thresholds:
 # ------------------------------------------------------------------------------
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.I | re.M)
-    match = pattern.search(Path(netlist).read_text())
+    match = pattern.search(text)
     if match is None:
         raise KitError(f"{netlist}: no subcircuit {cell}")
-    return match.group(1).split()
+    ports = []
+    for word in match.group(1).split():
+        if word.upper() == "PARAMS:" or "=" in word:
+            break
+        ports.append(word)
+    return ports
 
 
 def cell_area(lef: Path, cell: str) -> float:

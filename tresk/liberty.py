@@ -124,8 +124,7 @@ def parse(text: str, source: str = "<liberty>") -> Group:
                     group.groups.append(child)
                 else:
                     group.attributes.append((name, args))
-                    if index < len(tokens) and tokens[index][1] == ";":
-                        index += 1
+                    expect(";")
             else:
                 raise LibertyError(f"{source}:{line}: {name} is neither an attribute nor a group")
 
@@ -151,10 +150,13 @@ def numbers(text: str | list[str], source: str) -> list[float]:
     """Split a Liberty index or values string into floats."""
     joined = ",".join(text) if isinstance(text, list) else text
     values = []
-    for piece in joined.replace("\\\n", "").split(","):
+    pieces = joined.replace("\\\n", "").split(",")
+    if len(pieces) == 1 and not pieces[0].strip():
+        return values
+    for piece in pieces:
         piece = piece.strip()
         if not piece:
-            continue
+            raise LibertyError(f"{source}: an entry is empty in {joined!r}")
         try:
             values.append(float(piece))
         except ValueError:
@@ -174,6 +176,19 @@ def number(value: float) -> str:
 
 def _row(values) -> str:
     return ", ".join(number(v) for v in values)
+
+
+def _text(value: str) -> str:
+    if '"' in value or "\n" in value:
+        raise LibertyError(f"string {value!r} holds a quote or a line break")
+    return value
+
+
+def _check(table: "Table", where: str) -> None:
+    shape = (len(table.slews), len(table.loads))
+    if len(table.values) != shape[0] or any(len(row) != shape[1] for row in table.values):
+        raise LibertyError(f"{where}: table rows do not fit {shape[0]} slews and "
+                           f"{shape[1]} loads")
 
 
 @dataclass
@@ -234,7 +249,7 @@ def write(library: Library) -> str:
 
     put(f"library ({library.name}) {{")
     if library.comment:
-        put(f'  comment : "{library.comment}";')
+        put(f'  comment : "{_text(library.comment)}";')
     put("  delay_model : table_lookup;")
     put("  time_unit : \"1ns\";")
     put("  voltage_unit : \"1V\";")
@@ -273,7 +288,7 @@ def write(library: Library) -> str:
             put(f"    pin ({pin.name}) {{")
             put(f"      direction : {pin.direction};")
             if pin.function:
-                put(f'      function : "{pin.function}";')
+                put(f'      function : "{_text(pin.function)}";')
             for attribute in ("capacitance", "rise_capacitance", "fall_capacitance",
                               "max_transition", "max_capacitance"):
                 value = getattr(pin, attribute)
@@ -289,9 +304,10 @@ def write(library: Library) -> str:
                 put(f"        timing_sense : {arc.sense};")
                 put("        timing_type : combinational;")
                 if arc.when:
-                    put(f'        when : "{arc.when}";')
+                    put(f'        when : "{_text(arc.when)}";')
                 for kind in TABLE_ORDER:
                     table = arc.tables[kind]
+                    _check(table, f"{cell.name}/{pin.name}/{arc.related_pin}/{kind}")
                     put(f"        {kind} (delay_{cell.name}) {{")
                     put(f'          index_1 ("{_row(table.slews)}");')
                     put(f'          index_2 ("{_row(table.loads)}");')

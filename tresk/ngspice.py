@@ -20,9 +20,11 @@ class SimulationError(RuntimeError):
     pass
 
 
-# Lines of an ngspice log that void a run.
-_FAILURE = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|"
-                      r"no such vector|cannot open|not found|fatal).*$")
+# Lines of an ngspice log that void a run. ngspice ignores a bad element line
+# with only a warning, so that warning voids the run too.
+_FAILURE = re.compile(r"(?im)^(?!circuit:).*(error|aborted|timestep too small|singular matrix|"
+                      r"no such vector|no such command|cannot open|not found|fatal|"
+                      r"ignored!).*$")
 
 
 # ------------------------------------------------------------------------------
@@ -33,12 +35,16 @@ _FAILURE = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matri
 class Run:
     folder: Path
     deck: Path
-    raw: Path
+    raw: Path | None
     log: Path
 
 
-def run(kit: Kit, deck_text: str, folder: Path, raw_name: str = "out.raw") -> Run:
-    """Run one deck in batch mode in its own folder and return its files."""
+def run(kit: Kit, deck_text: str, folder: Path, raw_name: str | None = "out.raw") -> Run:
+    """Run one deck in batch mode in its own folder and return its files.
+
+    A deck that prints its figures to the log, and writes no raw file, is run
+    with raw_name None.
+    """
     executable = shutil.which("ngspice")
     if executable is None:
         raise SimulationError("ngspice is not on PATH")
@@ -50,7 +56,7 @@ def run(kit: Kit, deck_text: str, folder: Path, raw_name: str = "out.raw") -> Ru
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
     log = folder / "ngspice.log"
-    raw = folder / raw_name
+    raw = folder / raw_name if raw_name else None
 
     environment = dict(os.environ)
     environment.update(PDK=kit.name, PDK_ROOT=str(kit.root.parent), OMP_NUM_THREADS="1")
@@ -63,14 +69,15 @@ def run(kit: Kit, deck_text: str, folder: Path, raw_name: str = "out.raw") -> Ru
     failure = _FAILURE.search(text)
     if failure:
         raise SimulationError(f"{log}: {failure.group(0).strip()}")
-    if not raw.is_file():
+    if raw is not None and not raw.is_file():
         raise SimulationError(f"{log}: no raw file written")
     return Run(folder, deck, raw, log)
 
 
 def clean(result: Run) -> None:
     """Delete the raw file of a run that was measured."""
-    result.raw.unlink(missing_ok=True)
+    if result.raw is not None:
+        result.raw.unlink(missing_ok=True)
 
 
 # ------------------------------------------------------------------------------
@@ -140,6 +147,8 @@ def read_raw(path: Path) -> Raw:
     size = path.stat().st_size
     if size < expected:
         raise RawError(f"{path}: truncated, {size} bytes of {expected}")
+    if size > expected:
+        raise RawError(f"{path}: {size - expected} bytes beyond the {points} points declared")
     if points < 2:
         raise RawError(f"{path}: only {points} points")
     data = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, count))

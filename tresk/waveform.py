@@ -27,14 +27,13 @@ def crossing(time: np.ndarray, value: np.ndarray, level: float, edge: str,
     if edge == "fall":
         v = -v
     hits = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    times = t[hits] - v[hits] / (v[hits + 1] - v[hits]) * (t[hits + 1] - t[hits])
     if after is not None:
-        hits = hits[t[hits + 1] >= after]
-    if hits.size == 0:
+        times = times[times >= after]
+    if times.size == 0:
         raise WaveformError(f"{name}: {edge} through {level:.6g} not found"
                             + (f" after {after:.6g} s" if after is not None else ""))
-    k = hits[0]
-    fraction = -v[k] / (v[k + 1] - v[k])
-    return float(t[k] + fraction * (t[k + 1] - t[k]))
+    return float(times[0])
 
 
 def slew(time: np.ndarray, value: np.ndarray, low: float, high: float, edge: str,
@@ -52,6 +51,10 @@ def charge(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> 
     """Integral of current from start to stop by the trapezoid rule."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2 or not np.all(np.diff(time) > 0):
+        raise WaveformError("charge needs an increasing time axis the shape of the current")
+    if not np.all(np.isfinite(current)):
+        raise WaveformError("current holds a non-finite sample")
     if not time[0] <= start < stop <= time[-1]:
         raise WaveformError(f"charge window {start:.6g} to {stop:.6g} s lies outside the run")
     inside = (time > start) & (time < stop)
@@ -63,7 +66,10 @@ def charge(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> 
 def settled(value: np.ndarray, target: float, swing: float, fraction: float,
             name: str = "signal") -> None:
     """Fail unless the last sample lies within fraction of swing from target."""
-    final = float(np.asarray(value)[-1])
-    if abs(final - target) > fraction * swing:
+    value = np.asarray(value, dtype=float)
+    if value.size == 0 or swing <= 0:
+        raise WaveformError(f"{name}: no samples, or a swing of {swing}")
+    final = float(value[-1])
+    if not abs(final - target) <= fraction * swing:
         raise WaveformError(f"{name}: ends at {final:.6g} V, not within "
                             f"{fraction:.3g} of the swing from {target:.6g} V")

@@ -1,0 +1,41 @@
+# ==============================================================================
+# Makefile  Set-up, main job and tests
+# ==============================================================================
+
+PYTHON ?= python3.11
+VENV   := .venv
+BIN    := $(VENV)/bin
+CORNER ?= tt_25C_1p20V
+
+.PHONY: setup run test
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --no-cache-dir --upgrade pip
+	$(BIN)/pip install --quiet --no-cache-dir -e . pytest
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
+run: setup
+	$(BIN)/tresk characterise --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+# The flow tests read the library that the sample run has just written, so
+# they run after it, and sign-off compares that library with the committed one.
+test: setup
+	$(BIN)/python -m pytest -q -p no:cacheprovider tests --ignore=tests/flow
+	$(BIN)/tresk characterise --corner tt_25C_1p20V --out build/lib
+	$(BIN)/python -m pytest -q -p no:cacheprovider tests/flow
+	signoff run signoff/sg13g2.toml

@@ -1,0 +1,160 @@
+.. ==============================================================================
+.. design_review.rst  Findings of the design reviews and what covers them
+.. ==============================================================================
+
+=====================================
+Tresk design review findings
+=====================================
+
+1. Design review of the architecture
+====================================
+
+The plan was reviewed once before design work began. The table below gives each
+finding of that review in short, its severity, the fix taken in the plan, and the
+test, run or open row that covers it here. A part that is not built yet is covered
+by its row in ``signoff/pending``, which names the rule the part must keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A straight wire left as one RC section gives a two-moment delay equal to
+       its Elmore delay and an ``rc`` SPEF equal to the lumped one.
+     - high
+     - Every segment is divided into the ladder's sections before moments and
+       SPEF are written.
+     - Open row ``tresk:part:extraction`` (the extraction is not built).
+   * - DR-2
+     - One ramp-plus-resistance triple per input slew misses sg13g2_buf_8 by 11%
+       over 1 to 312 fF.
+     - high
+     - Driver parameters are tabulated over slew and effective capacitance.
+     - Open row ``tresk:part:driver``.
+   * - DR-3
+     - Adding a step-response wire delay to the near-end delay makes the stage
+       delay 12 to 16% low on long Metal1.
+     - high
+     - The driver resistance sits inside the network and the sink waveform is
+       the ramp response of the two-pole model.
+     - Open row ``tresk:part:reduce``.
+   * - DR-4
+     - Held-out pairs beyond a driver's range would gate CI on nets that no STA
+       accepts.
+     - high
+     - Bounds hold inside ``max_capacitance`` and ``max_transition`` only.
+     - The limits themselves are built: ``max_capacitance`` comes from the
+       project's own runs by the rule of the datasheet, section 2.3, and
+       ``test_max_capacitance_by_ngspice_measure`` checks it with ngspice's own
+       measure. The held-out gate is open row ``tresk:part:driver``.
+   * - DR-5
+     - The dropped-resistance fault had no working catch.
+     - high
+     - Closed-form R and C of every straight case, and R against Magic.
+     - Open rows ``tresk:part:extraction``, ``tresk:part:peers`` and
+       ``tresk:fault:long_wire_r``.
+   * - DR-6
+     - The sg13g2_buf_8 rise and fall swap is invisible over much of the range.
+     - medium
+     - The held-out set holds the fastest slew with the shortest wire and the
+       longest wire in range, and each fault must exceed twice its bound.
+     - Open rows ``tresk:part:driver`` and ``tresk:fault:buf8_rise_fall``.
+   * - DR-7
+     - A one-resistor lumped SPEF holds one sink, so a three-sink branch fails
+       for a topological reason.
+     - medium
+     - The lumped variant is a star with one resistor a sink.
+     - Open row ``tresk:part:spef``.
+   * - DR-8
+     - ``report_net`` in pF prints the 2 um Metal1 net as zero.
+     - medium
+     - ``set_cmd_units -capacitance fF`` and six significant digits.
+     - Open rows ``tresk:part:spef`` and ``tresk:fault:spef_pf``.
+   * - DR-9
+     - The full set ran to 15 to 32 core-hours.
+     - high
+     - Fewer periods, study at three corners, resumable per-corner jobs.
+     - Open rows ``tresk:part:rings``, ``tresk:part:study`` and
+       ``tresk:part:jobs``.
+   * - DR-10
+     - CI's characterisation assumed 3 s a run, and a dense grid costs 29 to 45
+       minutes a corner on 2 cores.
+     - high
+     - CI rebuilds a fixed sample and ``[[rebuilt]]`` compares it with the
+       committed cells.
+     - ``make test`` characterises sg13g2_inv_4 and sg13g2_nand3_1 into
+       ``build/lib``, and the ``rebuilt`` check of ``signoff run`` compares it
+       with ``lib/``. The CI time on 2 cores is given in the datasheet,
+       section 5.
+   * - DR-11
+     - Ring and playback rows as ``[[spec]]`` rows would rerun at nine corners
+       and push CI past 60 minutes.
+     - medium
+     - Only benches under 20 s a corner become spec rows.
+     - Open rows ``tresk:part:rings`` and ``tresk:part:driver``.
+   * - DR-12
+     - Saving every vector of a 61-stage ring writes about 4 GB.
+     - medium
+     - Only measured vectors are saved, raw files are read through
+       ``numpy.memmap`` and deleted after measurement.
+     - Built for every characterisation run: the arc deck saves and writes only
+       the input, output and source-current vectors, and
+       ``tests/test_ngspice.py`` covers the raw reader. Rings are open row
+       ``tresk:part:rings``.
+   * - DR-13
+     - A slow 61-stage ring ran for hours at a fixed step.
+     - medium
+     - Merged into DR-9.
+     - Open row ``tresk:part:rings``.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan raised five cases. The table below gives each, the
+result, and its row or test. None was simulated, because every case lies in a part
+that is not built yet, so each rule stands in its open row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 40 18 35
+
+   * - Id
+     - Case
+     - Result
+     - Covered by
+   * - R2-1
+     - The held-out gate ran only on a CI sample at one corner, so a driver
+       model wrong at another corner would ship.
+     - not built yet
+     - Open row ``tresk:case:review2-1``. The full run must fit and replay every
+       cell, arc, edge and corner and fail on a missing or out-of-bound error.
+   * - R2-2
+     - Internal power written as the whole supply energy counts the load's
+       CV\ :sup:`2` twice.
+     - not built yet
+     - Open row ``tresk:case:review2-2``. Internal energy is supply energy less
+       leakage and, on a rising output, less the load's CV\ :sup:`2`, with one
+       point against a hand calculation.
+   * - R2-3
+     - Two poles fitted to m1 and m2 alone turn unstable at a sink near the
+       driver (m2 above m1\ :sup:`2`).
+     - not built yet
+     - Open row ``tresk:case:review2-3``. Both poles come from the driver
+       resistance on the pi model, and a 10% branch sink is in the CI sample.
+   * - R2-4
+     - CI read committed 61-stage results that no longer match a changed
+       library.
+     - not built yet
+     - Open row ``tresk:case:review2-4``. CI retimes every committed ring with
+       the present Liberty and SPEF and compares the ngspice deck digest.
+   * - R2-5
+     - Jobs keyed by deck content alone keep old figures after the measuring
+       code changes.
+     - not built yet
+     - Open row ``tresk:case:review2-5``. Characterisation has no job cache
+       today, so every figure is measured afresh on each run.

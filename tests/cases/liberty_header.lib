@@ -1,0 +1,25 @@
+/* ============================================================================== */
+/* liberty_header.lib  Library header with every threshold attribute              */
+/* ============================================================================== */
+
+library (tresk_header) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  capacitive_load_unit (1, pf);
+
+  /* ---------------------------------------------------------------------------- */
+  /* Trip points and slew derate                                                  */
+  /* ---------------------------------------------------------------------------- */
+
+  input_threshold_pct_rise      : 50;
+  input_threshold_pct_fall      : 50;
+  output_threshold_pct_rise     : 50;
+  output_threshold_pct_fall     : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library      : 1;
+}

@@ -1,0 +1,391 @@
+# ==============================================================================
+# test_characterise.py  Arcs, grids, refinement and measured figures
+# ==============================================================================
+
+import re
+import string
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tresk import characterise as ch
+from tresk import kit as kitmod
+from tresk import liberty, ngspice
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+COMMITTED = ROOT / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib"
+
+
+@pytest.fixture(scope="module")
+def sg13g2():
+    return kitmod.load_kit()
+
+
+@pytest.fixture(scope="module")
+def typical(sg13g2):
+    corner = kitmod.corners()["tt_25C_1p20V"]
+    return corner, kitmod.thresholds(sg13g2, corner)
+
+
+def setting_for(sg13g2, typical, folder):
+    corner, thresholds = typical
+    return ch.Setting(sg13g2, corner, thresholds, Path(folder), workers=2)
+
+
+# ------------------------------------------------------------------------------
+# Logic and arcs
+# ------------------------------------------------------------------------------
+
+def test_evaluate_nand3_truth_table():
+    for a in (0, 1):
+        for b in (0, 1):
+            for c in (0, 1):
+                expected = 0 if a and b and c else 1
+                assert ch.evaluate("!(A&B&C)", dict(A=a, B=b, C=c)) == expected
+
+
+def test_evaluate_precedence_and_operators():
+    assert ch.evaluate("A|B&C", dict(A=0, B=1, C=0)) == 0
+    assert ch.evaluate("A^B", dict(A=1, B=1)) == 0
+    assert ch.evaluate("A*B+C", dict(A=1, B=1, C=0)) == 1
+    assert ch.evaluate("!1", {}) == 0
+
+
+@pytest.mark.parametrize("function", ["!(A&B", "A&&B", "A&Z", "A B", "A & # B", ""])
+def test_evaluate_garbled_fails(function):
+    with pytest.raises(ch.CharacterisationError):
+        ch.evaluate(function, dict(A=1, B=0))
+
+
+def spec(name, function, inputs, output="Y"):
+    return ch.CellSpec(name, output, function, (output, *inputs, "VDD", "VSS"), tuple(inputs))
+
+
+def test_arcs_side_states_of_the_six_functions():
+    nand3 = ch.arcs_of(spec("nand3", "!(A&B&C)", ["A", "B", "C"]))
+    assert [(a.pin, a.state, a.sense) for a in nand3] == [
+        ("A", (("B", 1), ("C", 1)), "negative_unate"),
+        ("B", (("A", 1), ("C", 1)), "negative_unate"),
+        ("C", (("A", 1), ("B", 1)), "negative_unate")]
+
+    a21oi = ch.arcs_of(spec("a21oi", "!((A1&A2)|B1)", ["A1", "A2", "B1"]))
+    assert [a.state for a in a21oi if a.pin == "B1"] == [
+        (("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
+    assert [a.state for a in a21oi if a.pin == "A1"] == [(("A2", 1), ("B1", 0))]
+
+    xnor = ch.arcs_of(spec("xnor", "!(A^B)", ["A", "B"]))
+    assert [(a.pin, a.state, a.sense) for a in xnor] == [
+        ("A", (("B", 0),), "negative_unate"), ("A", (("B", 1),), "positive_unate"),
+        ("B", (("A", 0),), "negative_unate"), ("B", (("A", 1),), "positive_unate")]
+
+    mux = ch.arcs_of(spec("mux", "(A0&!S)|(A1&S)", ["A0", "A1", "S"], "X"))
+    assert [a.state for a in mux if a.pin == "S"] == [(("A0", 0), ("A1", 1)),
+                                                      (("A0", 1), ("A1", 0))]
+    assert [a.state for a in mux if a.pin == "A0"] == [(("A1", 0), ("S", 0)),
+                                                       (("A1", 1), ("S", 0))]
+
+
+def test_arcs_of_constant_function_fails():
+    with pytest.raises(ch.CharacterisationError):
+        ch.arcs_of(spec("tie", "A&!A", ["A"]))
+
+
+def test_edges_follow_the_sense():
+    negative = ch.ArcSpec("A", (), "negative_unate")
+    positive = ch.ArcSpec("A", (), "positive_unate")
+    assert negative.output_edge("rise") == "fall" and negative.input_edge("rise") == "fall"
+    assert positive.output_edge("rise") == "rise" and positive.input_edge("fall") == "fall"
+    assert ch.ArcSpec("B1", (("A1", 0), ("A2", 1)), "negative_unate").when == "!A1&A2"
+
+
+def test_load_cells_reads_ports_from_the_netlist(sg13g2):
+    cells = ch.load_cells(sg13g2, ["sg13g2_nand3_1"])
+    assert cells["sg13g2_nand3_1"].inputs == ("A", "B", "C")
+    with pytest.raises(ch.CharacterisationError):
+        ch.load_cells(sg13g2, ["sg13g2_nokit_cell"])
+
+
+# ------------------------------------------------------------------------------
+# Grid arithmetic
+# ------------------------------------------------------------------------------
+
+def test_round_down_two_digits():
+    assert ch.round_down(2.43) == pytest.approx(2.4)
+    assert ch.round_down(0.3) == pytest.approx(0.3)
+    assert ch.round_down(0.30999) == pytest.approx(0.3)
+    assert ch.round_down(1.0999) == pytest.approx(1.0)
+    assert ch.round_down(0.0123456) == pytest.approx(0.012)
+    with pytest.raises(ch.CharacterisationError):
+        ch.round_down(0.0)
+
+
+def test_geometric_grid_ends_and_bad_input():
+    grid = ch.geometric(0.005, 2.5, 8)
+    assert grid[0] == pytest.approx(0.005) and grid[-1] == pytest.approx(2.5)
+    assert np.allclose(np.diff(np.log(grid)), np.log(500) / 7)
+    for args in ((0.005, 2.5, 1), (0.0, 2.5, 8), (2.5, 0.005, 8)):
+        with pytest.raises(ch.CharacterisationError):
+            ch.geometric(*args)
+
+
+def test_capacitance_limit_takes_the_least_in_both_orders():
+    small = ch.Limit(0.31, 1.0, 1.0)
+    large = ch.Limit(2.43, 1.0, 1.0)
+    assert ch.capacitance_limit([small, large]) == pytest.approx(0.31)
+    assert ch.capacitance_limit([large, small]) == pytest.approx(0.31)
+    with pytest.raises(ch.CharacterisationError):
+        ch.capacitance_limit([])
+
+
+# ------------------------------------------------------------------------------
+# Interpolation and the between-point bound
+# ------------------------------------------------------------------------------
+
+SLEWS = [0.01, 0.1, 1.0]
+LOADS = [0.001, 0.01, 0.1]
+TABLE = [[1.0, 2.0, 4.0],
+         [3.0, 5.0, 8.0],
+         [7.0, 11.0, 16.0]]
+
+
+def test_bilinear_on_grid_points():
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            assert ch.bilinear(SLEWS, LOADS, TABLE, slew, load) == pytest.approx(TABLE[i][j])
+
+
+def test_bilinear_off_grid_in_the_last_interval():
+    # slew 0.7 lies 2/3 along 0.1..1.0 and load 0.04 lies 1/3 along 0.01..0.1,
+    # so the rows give 6 and 12 2/3, and the value is 6 + 2/3 x 6 2/3 = 94/9
+    assert ch.bilinear(SLEWS, LOADS, TABLE, 0.7, 0.04) == pytest.approx(94 / 9)
+
+
+def test_bilinear_off_grid_in_the_first_interval_each_axis():
+    # slew axis only
+    assert ch.bilinear(SLEWS, LOADS, TABLE, 0.055, 0.001) == pytest.approx(2.0)
+    # load axis only
+    assert ch.bilinear(SLEWS, LOADS, TABLE, 0.01, 0.0055) == pytest.approx(1.5)
+
+
+def test_bilinear_bad_tables_fail():
+    with pytest.raises(ch.CharacterisationError):
+        ch.bilinear(SLEWS, LOADS, [row[:2] for row in TABLE], 0.1, 0.01)
+    with pytest.raises(ch.CharacterisationError):
+        ch.bilinear([0.01, 0.1, 0.1], LOADS, TABLE, 0.1, 0.01)
+
+
+def test_between_error_at_the_bound():
+    # 2.5% of 100 ps is 2.5 ps, above the 1 ps floor
+    assert ch.between_error(0.100, 0.10249, 2.5, 0.001) < 1
+    assert ch.between_error(0.100, 0.10251, 2.5, 0.001) > 1
+    assert ch.between_error(0.100, 0.09751, 2.5, 0.001) < 1
+    assert ch.between_error(0.100, 0.09749, 2.5, 0.001) > 1
+    # 2.5% of 10 ps is 0.25 ps, so the 1 ps floor rules
+    assert ch.between_error(0.010, 0.01099, 2.5, 0.001) < 1
+    assert ch.between_error(0.010, 0.01101, 2.5, 0.001) > 1
+
+
+def test_slowest_state_in_both_orders():
+    shape = (2, 2)
+    early = ch.ArcTables(ch.ArcSpec("B1", (("A1", 0), ("A2", 0)), "negative_unate"))
+    late = ch.ArcTables(ch.ArcSpec("B1", (("A1", 1), ("A2", 0)), "negative_unate"))
+    for tables, base in ((early, 1.0), (late, 2.0)):
+        for edge in ("rise", "fall"):
+            tables.delay[edge] = np.full(shape, base)
+            tables.transition[edge] = np.full(shape, 10 * base)
+    late.delay["rise"][0, 0] = 0.5
+    late.transition["rise"][0, 0] = 5.0
+    for order in ([early, late], [late, early]):
+        merged = ch.slowest(order, "B1")
+        assert merged.delay["rise"].tolist() == [[1.0, 2.0], [2.0, 2.0]]
+        assert merged.transition["rise"].tolist() == [[10.0, 20.0], [20.0, 20.0]]
+        assert merged.delay["fall"].tolist() == [[2.0, 2.0], [2.0, 2.0]]
+    with pytest.raises(ch.CharacterisationError):
+        ch.slowest([early], "A1")
+
+
+# ------------------------------------------------------------------------------
+# Refinement on a model cell
+# ------------------------------------------------------------------------------
+
+class ModelCell:
+    """Stands in for ngspice: delay and transition from closed forms."""
+
+    def __init__(self, delay, transition, fail_pin=None):
+        self.delay = delay
+        self.transition = transition
+        self.fail_pin = fail_pin
+        self.calls = 0
+
+    def __call__(self, setting, cell, arc, edge, slew, loads, stop_ns, label, step_ps=None):
+        self.calls += 1
+        if arc.pin == self.fail_pin:
+            raise ngspice.SimulationError(f"model run {label} failed")
+        return [ch.Point(self.delay(slew, load), self.transition(slew, load), 0.002,
+                         0.6 * self.transition(slew, load)) for load in loads]
+
+
+GRID = dict(slew_min=0.005, slew_max=2.5, load_min=0.0005, slews=8, loads=8,
+            between_pct=2.5, between_ps=1.0, rounds=4)
+
+
+def model_setting(sg13g2, typical, tmp_path):
+    return setting_for(sg13g2, typical, tmp_path)
+
+
+def test_linear_cell_keeps_the_starting_grid(sg13g2, typical, tmp_path, monkeypatch):
+    model = ModelCell(lambda s, c: 0.01 + 0.3 * s + 2.0 * c, lambda s, c: 0.005 + 3.0 * c)
+    monkeypatch.setattr(ch, "simulate", model)
+    cell = spec("sg13g2_inv_4", "!A", ["A"])
+    result = ch.characterise_cell(model_setting(sg13g2, typical, tmp_path), cell, GRID)
+    assert (len(result.slews), len(result.loads)) == (8, 8)
+    # transition reaches 2.5 ns at (2.5 - 0.005) / 3 pF, rounded down
+    assert result.max_capacitance == pytest.approx(0.83)
+    assert result.worst_between < 1e-6
+
+
+def test_curved_cell_gains_slews_and_loads(sg13g2, typical, tmp_path, monkeypatch):
+    # saturating terms bend hardest near 50 ps and 5 fF
+    model = ModelCell(lambda s, c: 0.05 + 0.3 * s / (s + 0.05) + 0.3 * c / (c + 0.005),
+                      lambda s, c: 0.005 + 3.0 * c)
+    monkeypatch.setattr(ch, "simulate", model)
+    cell = spec("sg13g2_inv_4", "!A", ["A"])
+    result = ch.characterise_cell(model_setting(sg13g2, typical, tmp_path), cell, GRID)
+    assert len(result.slews) > 8 and len(result.loads) > 8
+    assert result.worst_between <= 1
+    tables = result.arcs[0]
+    for i, slew in enumerate(result.slews[:-1]):
+        middle = (slew + result.slews[i + 1]) / 2
+        load = (result.loads[-2] + result.loads[-1]) / 2
+        estimate = ch.bilinear(result.slews, result.loads, tables.delay["fall"], middle, load)
+        exact = model.delay(middle, load)
+        assert ch.between_error(exact, estimate, 2.5, 0.001) <= 1
+
+
+def test_grid_that_never_converges_fails(sg13g2, typical, tmp_path, monkeypatch):
+    step = lambda s, c: 0.01 + (0.5 if s > 0.3 else 0.0) + 2.0 * c
+    model = ModelCell(step, lambda s, c: 0.005 + 3.0 * c)
+    monkeypatch.setattr(ch, "simulate", model)
+    cell = spec("sg13g2_inv_4", "!A", ["A"])
+    with pytest.raises(ch.CharacterisationError, match="still misses"):
+        ch.characterise_cell(model_setting(sg13g2, typical, tmp_path), cell,
+                             dict(GRID, rounds=2))
+
+
+def test_failed_run_leaves_the_cell_out(sg13g2, tmp_path, monkeypatch, capsys):
+    from tresk import cli
+    model = ModelCell(lambda s, c: 0.01 + 0.3 * s + 2.0 * c, lambda s, c: 0.005 + 3.0 * c,
+                      fail_pin="B")
+    monkeypatch.setattr(ch, "simulate", model)
+    status = cli.run_characterise("tt_25C_1p20V", ["sg13g2_inv_4", "sg13g2_nand3_1"],
+                                  tmp_path / "lib", tmp_path / "runs", 2)
+    assert status == 1
+    text = (tmp_path / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib").read_text()
+    top = liberty.parse(text)
+    assert [cell.args[0] for cell in top.find("cell")] == ["sg13g2_inv_4"]
+    printed = capsys.readouterr().out
+    assert re.search(r"sg13g2_nand3_1\s+left out: .*model run .* failed", printed)
+
+
+# ------------------------------------------------------------------------------
+# Figures against a second simulation
+# ------------------------------------------------------------------------------
+
+def fill(template, **values):
+    return string.Template((CASES / template).read_text()).substitute(values)
+
+
+def cell_nodes(sg13g2, cell, pin, state):
+    fixed = {"VDD": "vdd", "VSS": "vss", pin: "in", "Y": "out", "X": "out"}
+    nodes = []
+    for port in kitmod.subckt_ports(sg13g2.path("cell_netlist"), cell):
+        if port in fixed:
+            nodes.append(fixed[port])
+        else:
+            nodes.append("vdd" if state[port] else "vss")
+    return " ".join(nodes)
+
+
+def committed_pin(cell, pin):
+    top = liberty.read(COMMITTED)
+    group = top.find("cell", cell)[0].find("pin", pin)[0]
+    return {name: value for name, value in group.attributes}
+
+
+@pytest.mark.parametrize("cell, pin, state", [
+    ("sg13g2_inv_4", "A", {}),
+    ("sg13g2_nand3_1", "B", {"A": 1, "C": 1}),
+])
+def test_pin_capacitance_against_ac_runs(sg13g2, typical, tmp_path, cell, pin, state):
+    corner, _ = typical
+    deck = fill("input_cap_ac.sp", cell=cell, pin=pin, models=sg13g2.path("models"),
+                section=sg13g2.section(corner.process), netlist=sg13g2.path("cell_netlist"),
+                temp=corner.temp, vdd=corner.vdd, load="10f", increment=0.01,
+                nodes=cell_nodes(sg13g2, cell, pin, state))
+    run = ngspice.run(sg13g2, deck, tmp_path / "ac", raw_name=None)
+    points = np.array([[float(v) for v in line.split()[1:3]]
+                       for line in run.log.read_text().splitlines()
+                       if line.startswith("point ")])
+    assert len(points) == 121
+    # the source current of a capacitor lags, so its imaginary part is negative
+    charge = -np.trapezoid(points[:, 1], points[:, 0])
+    ac_ff = charge / corner.vdd * 1e15
+    attributes = committed_pin(cell, pin)
+    for name in ("rise_capacitance", "fall_capacitance"):
+        assert float(attributes[name]) * 1e3 == pytest.approx(ac_ff, rel=0.03), name
+
+
+@pytest.mark.parametrize("cell, pin, state", [
+    ("sg13g2_inv_4", "A", {}),
+    ("sg13g2_nand3_1", "A", {"B": 1, "C": 1}),
+    ("sg13g2_nand3_1", "B", {"A": 1, "C": 1}),
+    ("sg13g2_nand3_1", "C", {"A": 1, "B": 1}),
+])
+def test_max_capacitance_by_ngspice_measure(sg13g2, typical, tmp_path, cell, pin, state):
+    corner, thresholds = typical
+    top = liberty.read(COMMITTED)
+    group = top.find("cell", cell)[0]
+    output = next(p for p in group.find("pin") if p.attribute("direction") == "output")
+    load = float(output.attribute("max_capacitance"))
+    slew = float(group.find("pin", pin)[0].attribute("max_transition"))
+    worst = 0.0
+    for out_edge in ("rise", "fall"):
+        in_edge = "fall" if out_edge == "rise" else "rise"
+        ramp = thresholds.ramp(slew, in_edge)
+        lower, upper = thresholds.slew_levels(out_edge)
+        first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
+        deck = fill("transition_meas.sp", cell=cell, pin=pin, models=sg13g2.path("models"),
+                    section=sg13g2.section(corner.process),
+                    netlist=sg13g2.path("cell_netlist"), temp=corner.temp, vdd=corner.vdd,
+                    nodes=cell_nodes(sg13g2, cell, pin, state), load=f"{load}p",
+                    low=0 if in_edge == "rise" else corner.vdd,
+                    high=corner.vdd if in_edge == "rise" else 0,
+                    start="0.1n", end=f"{0.1 + ramp}n", stop=f"{0.1 + ramp + 30}n",
+                    first=first * corner.vdd, second=second * corner.vdd,
+                    sense=out_edge)
+        run = ngspice.run(sg13g2, deck, tmp_path / out_edge, raw_name=None)
+        match = re.search(r"^transition\s+(\S+)", run.log.read_text(), re.M)
+        assert match, f"{run.log}: no transition printed"
+        transition = thresholds.liberty_slew(float(match.group(1))) * 1e9
+        worst = max(worst, transition)
+    # the rule: the slower edge at the slowest slew reaches max_transition,
+    # and two-digit rounding of the load keeps it within 15% below
+    assert 0.85 * slew <= worst <= slew * 1.005
+
+
+def test_default_step_against_a_fine_step(sg13g2, typical, tmp_path):
+    setting = setting_for(sg13g2, typical, tmp_path)
+    cells = ch.load_cells(sg13g2, ["sg13g2_inv_4"])
+    cell = cells["sg13g2_inv_4"]
+    arc = ch.arcs_of(cell)[0]
+    loads = [0.0005, 0.05]
+    coarse = ch.simulate(setting, cell, arc, "rise", 0.005, loads, 2.0, "coarse")
+    fine_setting = ch.Setting(setting.kit, setting.corner, setting.thresholds, tmp_path,
+                              step_ps=0.1, options="reltol=1e-5 trtol=1")
+    fine = ch.simulate(fine_setting, cell, arc, "rise", 0.005, loads, 2.0, "fine")
+    for a, b in zip(coarse, fine):
+        assert abs(a.delay - b.delay) <= max(0.005 * b.delay, 0.0002)
+        assert abs(a.transition - b.transition) <= max(0.005 * b.transition, 0.0002)
+        assert a.capacitance == pytest.approx(b.capacitance, rel=0.002)

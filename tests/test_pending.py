@@ -1,0 +1,92 @@
+# ==============================================================================
+# test_pending.py  The open-items list holds parts, never accuracy
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from tresk import kit as kitmod
+from tresk import liberty, pending
+
+ROOT = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff" / "pending"
+LIBRARY = ROOT / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib"
+
+PARTS = ("wires", "extraction", "spef", "ladder", "reduce", "driver", "power", "peers",
+         "rings", "study", "report", "sdf")
+FAULTS = ("spef_pf", "long_wire_r", "pi_swap", "buf8_rise_fall")
+
+
+def rows_of(text, tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return pending.read(path)
+
+
+# ------------------------------------------------------------------------------
+# Reader
+# ------------------------------------------------------------------------------
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(pending.PendingError):
+        pending.read(tmp_path / "pending")
+
+
+@pytest.mark.parametrize("text", ["sg13g2:liberty:x/present\n", "nocolon  reason\n",
+                                  "sg13g2::x  reason\n"])
+def test_garbled_row_fails(tmp_path, text):
+    with pytest.raises(pending.PendingError):
+        rows_of(text, tmp_path)
+
+
+@pytest.mark.parametrize("key", [
+    "sg13g2:arcs:sg13g2_inv_4/tt_25C_1p20V/delay/A-Y/rise",
+    "sg13g2:reference:tt_25C_1p20V/plain",
+    "sg13g2:arcs",
+    "sg13g2:liberty:tt_25C_1p20V/opensta",
+    "tresk:bound:heldout",
+    "tresk:part",
+    "tresk:part:rings:period",
+])
+def test_accuracy_rows_are_found(tmp_path, key):
+    rows = rows_of(f"{key}  some reason\n", tmp_path)
+    assert pending.accuracy_rows(rows) == rows
+
+
+@pytest.mark.parametrize("key, reason", [
+    ("sg13g2:liberty:sg13g2_buf_8/tt_25C_1p20V/present", "not characterised yet"),
+    ("sg13g2:liberty:ss_125C_1p08V/present", "corner not characterised yet"),
+    ("tresk:part:rings", "not built yet"),
+    ("sg13g2:liberty:tt_25C_1p20V/opensta", "tool: a wrong complaint, seen as ..."),
+])
+def test_part_rows_pass(tmp_path, key, reason):
+    assert pending.accuracy_rows(rows_of(f"{key}  {reason}\n", tmp_path)) == []
+
+
+# ------------------------------------------------------------------------------
+# The project's list
+# ------------------------------------------------------------------------------
+
+def test_no_accuracy_check_stands_on_the_list():
+    assert pending.accuracy_rows(pending.read(PENDING)) == []
+
+
+def test_every_missing_cell_and_corner_is_listed():
+    keys = {row.key for row in pending.read(PENDING)}
+    limits = kitmod.tomllib.loads(kitmod.LIMITS.read_text())
+    built = {group.args[0] for group in liberty.read(LIBRARY).find("cell")}
+    for cell in limits["library"]["cells"]:
+        listed = f"sg13g2:liberty:{cell}/tt_25C_1p20V/present" in keys
+        assert listed == (cell not in built), cell
+    for corner in kitmod.corners():
+        listed = f"sg13g2:liberty:{corner}/present" in keys
+        assert listed == (corner != "tt_25C_1p20V"), corner
+
+
+def test_every_part_and_fault_not_built_is_listed():
+    keys = {row.key for row in pending.read(PENDING)}
+    for part in PARTS:
+        assert f"tresk:part:{part}" in keys, part
+    for fault in FAULTS:
+        assert f"tresk:fault:{fault}" in keys, fault

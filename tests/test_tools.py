@@ -1,0 +1,98 @@
+# ==============================================================================
+# test_tools.py  OpenSTA reads and Yosys maps the committed library
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from tresk import sta
+from tresk.sta import ProofError, ToolError, map_design, read_liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+LIB = ROOT / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib"
+MAP_SMALL = ROOT / "tests" / "cases" / "map_small.v"
+NAND3 = 'function : "!(A&B&C)";'
+NOR3 = 'function : "!(A|B|C)";'
+
+
+def edited_copy(folder, old, new, name="edited.lib"):
+    text = LIB.read_text()
+    assert text.count(old) == 1, old
+    path = folder / name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# OpenSTA
+# ------------------------------------------------------------------------------
+
+def test_opensta_reads_the_committed_lib_without_a_message():
+    assert read_liberty([LIB]) == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ('"0.00903785, 0.0100739, ', '"0.00903785, '),
+    ("0.0100739", "0.01x0739"),
+    ("\n}\n", "\n"),
+], ids=["row short", "letter in value", "library not closed"])
+def test_opensta_reports_a_broken_copy(tmp_path, old, new):
+    broken = edited_copy(tmp_path, old, new)
+    messages = read_liberty([broken])
+
+    assert messages
+    assert all(str(broken) in message for message in messages), messages
+
+
+def test_a_run_that_cannot_start_fails(tmp_path, monkeypatch):
+    with pytest.raises(ToolError, match="no such file"):
+        read_liberty([tmp_path / "absent.lib"])
+
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ToolError, match="sta is not on PATH"):
+        read_liberty([LIB])
+    with pytest.raises(ToolError, match="yosys is not on PATH"):
+        map_design(LIB, MAP_SMALL, "map_small", tmp_path / "map")
+
+
+@pytest.mark.parametrize("script, message", [
+    ("exit 0\n", "stopped before the end"),
+    ("error stopped\n", "sta exited with 1"),
+], ids=["no marker", "script error"])
+def test_a_script_that_stops_early_is_not_a_clean_read(tmp_path, monkeypatch, script, message):
+    (tmp_path / "read_liberty.tcl").write_text(script)
+    monkeypatch.setattr(sta, "TCL", tmp_path)
+
+    with pytest.raises(ToolError, match=message):
+        read_liberty([LIB])
+
+
+# ------------------------------------------------------------------------------
+# Yosys
+# ------------------------------------------------------------------------------
+
+def test_yosys_maps_map_small_onto_both_cells_and_proves_it(tmp_path):
+    counts = map_design(LIB, MAP_SMALL, "map_small", tmp_path)
+
+    assert set(counts) == {"sg13g2_inv_4", "sg13g2_nand3_1"}
+    assert min(counts.values()) > 0
+
+
+@pytest.mark.parametrize("mapped_with_nor", [True, False], ids=["mapped as nor", "proved as nor"])
+def test_a_nand3_read_as_nor_fails_the_proof(tmp_path, mapped_with_nor):
+    nor = edited_copy(tmp_path, NAND3, NOR3, "nor.lib")
+    library, models = (nor, LIB) if mapped_with_nor else (LIB, nor)
+
+    with pytest.raises(ProofError):
+        map_design(library, MAP_SMALL, "map_small", tmp_path / "map", models=models)
+
+
+def test_a_cell_outside_the_library_fails(tmp_path):
+    design = tmp_path / "register.v"
+    design.write_text("module register (input wire clock, input wire d, output reg q);\n"
+                      "  always @(posedge clock) q <= d;\n"
+                      "endmodule\n")
+
+    with pytest.raises(ToolError, match=r"cells outside the library: \$_DFF_P_"):
+        map_design(LIB, design, "register", tmp_path / "map")

@@ -1,0 +1,250 @@
+# ==============================================================================
+# sta.py  OpenSTA and Yosys runners for Liberty files
+# ==============================================================================
+
+from __future__ import annotations
+
+import copy
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import liberty as liberty_format
+
+TCL = Path(__file__).resolve().parent / "tcl"
+MARKER = "tresk read_liberty done"
+TIMEOUT = 300
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+class ProofError(ToolError):
+    pass
+
+
+def _tool(name: str) -> str:
+    executable = shutil.which(name)
+    if executable is None:
+        raise ToolError(f"{name} is not on PATH")
+    return executable
+
+
+def _run(command: list[str], environment: dict, folder: Path | None = None) -> tuple[int, str]:
+    try:
+        result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ToolError(f"{Path(command[0]).name} did not finish in {TIMEOUT} s") from None
+    return result.returncode, result.stdout
+
+
+def _existing(path) -> Path:
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise ToolError(f"{path}: no such file")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# OpenSTA
+# ------------------------------------------------------------------------------
+
+def read_liberty(paths) -> list[str]:
+    """Read Liberty files into OpenSTA and return every warning and error line."""
+    if isinstance(paths, (str, Path)):
+        paths = [paths]
+    files = [_existing(path) for path in paths]
+    if not files:
+        raise ToolError("no Liberty file to read")
+
+    environment = dict(os.environ, TRESK_LIBERTY_FILES="\n".join(str(path) for path in files))
+    command = [_tool("sta"), "-no_init", "-no_splash", "-exit", str(TCL / "read_liberty.tcl")]
+    status, output = _run(command, environment)
+    lines = [line.rstrip() for line in output.splitlines() if line.strip()]
+    if status != 0:
+        raise ToolError(f"sta exited with {status}: {lines[-1] if lines else 'no output'}")
+    if not lines or lines[-1] != MARKER:
+        raise ToolError("sta stopped before the end of read_liberty.tcl")
+
+    # A clean read prints nothing but the marker, so every other line is a finding
+    return lines[:-1]
+
+
+# ------------------------------------------------------------------------------
+# Tied-input views for ABC
+# ------------------------------------------------------------------------------
+
+_BARE = re.compile(r"[\w.+-]+")
+
+
+def _quoted(value: str) -> str:
+    return value if _BARE.fullmatch(value) else f'"{value}"'
+
+
+def _group_text(group: liberty_format.Group, depth: int) -> str:
+    pad = "  " * depth
+    lines = [f"{pad}{group.kind} ({', '.join(group.args)}) {{"]
+    for name, value in group.attributes:
+        if isinstance(value, list):
+            lines.append(f"{pad}  {name} ({', '.join(_quoted(item) for item in value)});")
+        else:
+            lines.append(f"{pad}  {name} : {_quoted(value)};")
+    lines += [_group_text(child, depth + 1) for child in group.groups]
+    lines.append(f"{pad}}}")
+    return "\n".join(lines)
+
+
+def _pins(cell: liberty_format.Group, direction: str) -> list[liberty_format.Group]:
+    return [pin for pin in cell.find("pin") if pin.attribute("direction") == direction]
+
+
+def _tied_views(top: liberty_format.Group) -> tuple[str, str]:
+    """Liberty cells whose last input is tied to the one before, and their techmap."""
+    cells = top.find("cell")
+    if any(len(_pins(cell, "input")) == 2 for cell in cells):
+        return "", ""
+
+    views, modules = [], []
+    for cell in cells:
+        inputs = [pin.args[0] for pin in _pins(cell, "input")]
+        outputs = _pins(cell, "output")
+        if len(inputs) < 3 or len(outputs) != 1 or outputs[0].attribute("function") is None:
+            continue
+        name, kept, tied, output = cell.args[0], inputs[-2], inputs[-1], outputs[0].args[0]
+
+        view = copy.deepcopy(cell)
+        view.args = [f"tresk_tied_{name}"]
+        view.groups = [group for group in view.groups
+                       if not (group.kind == "pin" and group.args == [tied])]
+        pin = view.find("pin", output)[0]
+        pin.attributes = [(key, re.sub(rf"\b{re.escape(tied)}\b", kept, value)
+                           if key == "function" else value)
+                          for key, value in pin.attributes]
+        pin.groups = [group for group in pin.groups
+                      if not (group.kind == "timing" and group.attribute("related_pin") == tied)]
+        views.append(_group_text(view, 1))
+
+        ports = ", ".join(inputs[:-1] + [output])
+        connections = ", ".join([f".{port}({port})" for port in inputs[:-1]]
+                                + [f".{tied}({kept})", f".{output}({output})"])
+        modules.append(f"module tresk_tied_{name} ({ports});\n"
+                       f"  input {', '.join(inputs[:-1])};\n"
+                       f"  output {output};\n"
+                       f"  {name} _TECHMAP_REPLACE_ ({connections});\n"
+                       f"endmodule\n")
+    return "\n".join(views), "\n".join(modules)
+
+
+# ------------------------------------------------------------------------------
+# Yosys
+# ------------------------------------------------------------------------------
+
+def _yosys(script: str, folder: Path, name: str) -> tuple[int, str]:
+    (folder / f"{name}.ys").write_text(script)
+    log = folder / f"{name}.log"
+    log.unlink(missing_ok=True)
+
+    # Yosys runs abc in a folder under TMPDIR, and abc hangs when that path is long
+    environment = dict(os.environ, TMPDIR="/tmp")
+    status, output = _run([_tool("yosys"), "-q", "-l", log.name, "-s", f"{name}.ys"],
+                          environment, folder)
+    text = log.read_text(errors="replace") if log.is_file() else output
+    return status, text
+
+
+def _first_error(text: str) -> str:
+    match = re.search(r"^ERROR:.*$", text, re.M)
+    return match.group(0) if match else "no ERROR line"
+
+
+def map_design(liberty, verilog, top: str, folder, models=None) -> dict[str, int]:
+    """Map a combinational design onto the library, prove it equal to the RTL, count cells.
+
+    The proof takes its cell models from the functions in models, which is the
+    mapped library unless given.
+    """
+    library = _existing(liberty)
+    models = _existing(models or liberty)
+    verilog = _existing(verilog)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    top_group = liberty_format.read(library)
+    cells = {cell.args[0] for cell in top_group.find("cell")}
+
+    # ABC refuses a library of fewer than three functions, and its mappers need a
+    # two-input gate. A library without one (inv_4 and nand3_1) is therefore given
+    # tied-input views for ABC alone, and techmap turns them back into their cells.
+    views, techmap = _tied_views(top_group)
+    mapper = library
+    if views:
+        text = library.read_text().rstrip()
+        if not text.endswith("}"):
+            raise ToolError(f"{library}: does not end with the library group")
+        mapper = folder / "mapper.lib"
+        mapper.write_text(f"{text[:-1]}{views}\n}}\n")
+        (folder / "tied.v").write_text(techmap)
+
+    # The &nf mapper of Yosys' default ABC script crashes on a library without a
+    # buffer, so the supergate mapper runs instead
+    (folder / "map.abc").write_text("strash\ndc2\ndch -f\nmap\ntopo\n")
+
+    # Mapping
+    steps = [
+        f"read_liberty -lib {library}",
+        f"read_verilog {verilog}",
+        f"hierarchy -check -top {top}",
+        f"synth -flatten -top {top}",
+        f"abc -liberty {mapper} -script map.abc",
+        "techmap -map tied.v" if views else "",
+        "opt_clean -purge",
+        "write_verilog -noattr mapped.v",
+        "write_json mapped.json",
+    ]
+    status, log = _yosys("\n".join(step for step in steps if step) + "\n", folder, "map")
+    if status != 0:
+        raise ToolError(f"{folder / 'map.log'}: yosys failed ({_first_error(log)})")
+
+    netlist = json.loads((folder / "mapped.json").read_text())["modules"].get(top)
+    if netlist is None:
+        raise ToolError(f"{folder / 'mapped.json'}: no module {top}")
+    counts: dict[str, int] = {}
+    for cell in netlist["cells"].values():
+        counts[cell["type"]] = counts.get(cell["type"], 0) + 1
+    foreign = sorted(set(counts) - cells)
+    if foreign:
+        raise ToolError(f"{folder / 'mapped.v'}: cells outside the library: {', '.join(foreign)}")
+
+    # Equivalence proof
+    steps = [
+        f"read_verilog {verilog}",
+        f"hierarchy -check -top {top}",
+        "proc",
+        "flatten",
+        f"rename {top} gold",
+        "design -stash gold",
+        f"read_liberty {models}",
+        "read_verilog mapped.v",
+        f"hierarchy -check -top {top}",
+        "flatten",
+        f"rename {top} gate",
+        "design -stash gate",
+        "design -copy-from gold -as gold gold",
+        "design -copy-from gate -as gate gate",
+        "miter -equiv -flatten -make_outputs gold gate miter",
+        "hierarchy -top miter",
+        "sat -verify -prove trigger 0 -show-ports miter",
+    ]
+    status, log = _yosys("\n".join(steps) + "\n", folder, "prove")
+    if status != 0 and "proof did fail" in log:
+        raise ProofError(f"{folder / 'prove.log'}: mapped netlist differs from the RTL")
+    if status != 0:
+        raise ToolError(f"{folder / 'prove.log'}: yosys failed ({_first_error(log)})")
+    if "SAT proof finished - no model found: SUCCESS!" not in log:
+        raise ToolError(f"{folder / 'prove.log'}: no proof result")
+    return counts
