@@ -139,6 +139,17 @@ def test_capacitance_limit_takes_the_least_in_both_orders():
         ch.capacitance_limit([])
 
 
+def test_settle_time_takes_the_greatest_in_both_orders():
+    quick = ch.Limit(0.3, 0.5, 0.2)
+    slow = ch.Limit(0.3, 2.0, 1.0)
+    assert ch.settle_time([quick, slow]) == pytest.approx(8.0)
+    assert ch.settle_time([slow, quick]) == pytest.approx(8.0)
+    # a negative delay adds nothing
+    assert ch.settle_time([ch.Limit(0.3, -0.1, 1.0)]) == pytest.approx(6.0)
+    with pytest.raises(ch.CharacterisationError):
+        ch.settle_time([])
+
+
 # ------------------------------------------------------------------------------
 # Interpolation and the between-point bound
 # ------------------------------------------------------------------------------
@@ -272,6 +283,33 @@ def test_grid_that_never_converges_fails(sg13g2, typical, tmp_path, monkeypatch)
     with pytest.raises(ch.CharacterisationError, match="still misses"):
         ch.characterise_cell(model_setting(sg13g2, typical, tmp_path), cell,
                              dict(GRID, rounds=2))
+
+
+def test_load_limit_secant_and_its_run_count(sg13g2, typical, tmp_path, monkeypatch):
+    setting = model_setting(sg13g2, typical, tmp_path)
+    cell = spec("sg13g2_inv_4", "!A", ["A"])
+    arc = ch.arcs_of(cell)[0]
+
+    # a straight line is solved by the first secant step, after the two probes
+    model = ModelCell(lambda s, c: 0.1, lambda s, c: 0.005 + 3.0 * c)
+    monkeypatch.setattr(ch, "simulate", model)
+    limit = ch.load_limit(setting, cell, arc, "rise", 2.5, 2.5)
+    assert limit.load == pytest.approx(2.495 / 3.0) and model.calls == 2
+
+    # a curve needs more steps, and one step too few fails
+    curve = lambda s, c: 0.005 + 3.0 * c + 4.0 * c * c
+    monkeypatch.setattr(ch, "simulate", ModelCell(lambda s, c: 0.1, curve))
+    limit = ch.load_limit(setting, cell, arc, "rise", 2.5, 2.5)
+    assert curve(2.5, limit.load) == pytest.approx(2.5, rel=0.005)
+    needed = ch.simulate.calls - 1
+    monkeypatch.setattr(ch, "simulate", ModelCell(lambda s, c: 0.1, curve))
+    with pytest.raises(ch.CharacterisationError, match="not found"):
+        ch.load_limit(setting, cell, arc, "rise", 2.5, 2.5, tries=needed - 1)
+
+    # a transition that does not grow with load has no limit
+    monkeypatch.setattr(ch, "simulate", ModelCell(lambda s, c: 0.1, lambda s, c: 0.2))
+    with pytest.raises(ch.CharacterisationError, match="does not change"):
+        ch.load_limit(setting, cell, arc, "rise", 2.5, 2.5)
 
 
 def test_failed_run_leaves_the_cell_out(sg13g2, tmp_path, monkeypatch, capsys):

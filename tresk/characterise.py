@@ -395,6 +395,13 @@ def capacitance_limit(limits: list[Limit]) -> float:
     return round_down(min(limit.load for limit in limits))
 
 
+def settle_time(limits: list[Limit]) -> float:
+    """Time after the input ramp that the slowest output needs to come to rest."""
+    if not limits:
+        raise CharacterisationError("no load limit to take a settling time from")
+    return max(max(limit.delay, 0.0) + 6 * limit.settle for limit in limits)
+
+
 # ------------------------------------------------------------------------------
 # Cell tables
 # ------------------------------------------------------------------------------
@@ -472,7 +479,7 @@ def characterise_cell(setting: Setting, cell: CellSpec, grid: dict) -> CellTable
             raise outcome
     max_capacitance = capacitance_limit(limits)
     loads = geometric(float(grid["load_min"]), max_capacitance, int(grid["loads"]))
-    settle = max(max(limit.delay, 0.0) + 6 * limit.settle for limit in limits)
+    settle = settle_time(limits)
     runs = len(limit_tasks)
 
     # one run per arc, input edge and slew, over the loads it still lacks
