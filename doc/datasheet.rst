@@ -68,8 +68,10 @@ current vectors of each instance and is deleted after it is measured.
 One ngspice run covers one arc, side state, input edge and slew, with one cell
 instance for each load of the grid. Each instance has its own input source, so
 the charge it draws is measured alone. A run uses ``reltol=1e-5``,
-``trtol=1`` and a 20 ps maximum step, and a run of each kind with a 0.1 ps step
-agrees within 0.5% or 0.2 ps (``test_default_step_against_a_fine_step``). Each
+``trtol=1`` and a 20 ps maximum step. At one point, sg13g2_inv_4 at a 5 ps rising
+slew into 0.5 fF and 50 fF, a run with a 0.1 ps step agrees within 0.5% or
+0.2 ps (``test_default_step_against_a_fine_step``). Other slews and cells were
+not run at the finer step. Each
 run has its own folder with the kit's ``.spiceinit``, ``PDK=ihp-sg13g2`` and one
 thread. A failed run, an output that never crosses a threshold, or an output that
 ends further than 1% of the swing from its rail leaves the cell out of the
@@ -100,7 +102,8 @@ from the table's bilinear interpolation, that middle joins the grid, for up to
 four rounds. A grid that still misses after four rounds fails the cell. The
 bound is half of the sign-off bound between points, so that the library keeps a
 margin for the sign-off's own runs. The worst middle of the final grids lies at
-0.97 (sg13g2_inv_4) and 0.98 (sg13g2_nand3_1) of that bound.
+0.97 (sg13g2_inv_4) and 0.98 (sg13g2_nand3_1) of that bound, as printed by
+``tresk characterise --corner tt_25C_1p20V --out lib``.
 
 2.5 Pin capacitance
 -------------------
