@@ -9,10 +9,14 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, kit as kitmod, liberty
+from . import characterise, extract, kit as kitmod, layout, liberty, spef, sta
 
 SAMPLE_CELLS = ["sg13g2_inv_4", "sg13g2_nand3_1"]
 SAMPLE_CORNER = "tt_25C_1p20V"
+CASES = kitmod.ROOT / "tests" / "cases" / "wires.toml"
+CASE_GDS = kitmod.ROOT / "tests" / "cases" / "wires"
+WIRE_DESIGN = "tresk_wires"
+WIRE_CELL = "sg13g2_inv_4"
 
 
 # ------------------------------------------------------------------------------
@@ -75,6 +79,147 @@ def run_characterise(corner_name: str, cells: list[str], out: Path, runs: Path,
 
 
 # ------------------------------------------------------------------------------
+# Wire cases
+# ------------------------------------------------------------------------------
+
+def _wire_kit(kit: kitmod.Kit) -> tuple[layout.Stack, layout.LayerMap]:
+    return layout.read_stack(kit.path("tech_lef")), layout.read_layer_map(kit.path("layer_map"))
+
+
+def run_draw(cases_file: Path, out: Path) -> int:
+    kit = kitmod.load_kit()
+    stack, layer_map = _wire_kit(kit)
+    cases = layout.load_cases(cases_file)
+    drawn = [(case, layout.draw(case, stack, layer_map)) for case in cases]
+    out.mkdir(parents=True, exist_ok=True)
+    for case, drawing in drawn:
+        layout.write_gds(drawing, out / f"{case.name}.gds")
+    print(f"wrote {len(drawn)} cases into {out} from {cases_file}, on the layers of "
+          f"{layer_map.source} and the vias of {stack.source}")
+    return 0
+
+
+def _print_values(stack: layout.Stack, primary: kitmod.ValueSet, second: kitmod.ValueSet,
+                  flow: kitmod.FlowValues, layers: list[str], cuts: list[str]) -> None:
+    print(f"values {primary.name}: {primary.source}")
+    print(f"values {second.name}: {second.source}")
+    print(f"values flow: {flow.source} (set_layer_rc, read as kohm/um and pF/um)")
+    print()
+    sets = (primary, second)
+    print(f"{'layer':<10} {'width':>6} " + " ".join(
+        f"{label + ' ' + values.name:>12}" for label in ("Rs", "Ca", "Ce") for values in sets)
+        + " " + " ".join(f"{label + ' ' + name:>12}" for label in ("R/um", "C/um")
+                         for name in (primary.name, second.name, "flow")))
+    print(f"{'':<10} {'um':>6} " + " ".join(f"{unit:>12}" for unit in
+                                            ("ohm/sq", "ohm/sq", "aF/um2", "aF/um2",
+                                             "aF/um", "aF/um", "ohm/um", "ohm/um", "ohm/um",
+                                             "aF/um", "aF/um", "aF/um")))
+    for layer in layers:
+        width = stack.width[layer]
+        own = [values.layer(layer) for values in sets]
+        per_r = [value.sheet / width for value in own]
+        per_c = [1000 * (value.area * width + 2 * value.edge) for value in own]
+        flow_r, flow_c = flow.layers.get(layer, (float("nan"), float("nan")))
+        cells = ([own[0].sheet, own[1].sheet] + [1000 * value.area for value in own]
+                 + [1000 * value.edge for value in own] + per_r + [flow_r] + per_c
+                 + [1000 * flow_c])
+        print(f"{layer:<10} {width:>6.3g} " + " ".join(f"{cell:>12.4g}" for cell in cells))
+    print()
+    print(f"{'cut':<10} " + " ".join(f"{'R ' + name:>12}" for name in
+                                    (primary.name, second.name, "flow")) + "   (ohm a cut)")
+    for cut in cuts:
+        print(f"{cut:<10} {primary.cut(cut):>12.4g} {second.cut(cut):>12.4g} "
+              f"{flow.vias.get(cut, float('nan')):>12.4g}")
+    print()
+
+
+def _wire_nets(results) -> list[spef.Net]:
+    nets = []
+    for case, tree in results:
+        driver = spef.Pin(f"{case.name}_drv", "Y", WIRE_CELL)
+        sinks = {label: spef.Pin(f"{case.name}_{label}", "A", WIRE_CELL) for label in tree.sinks}
+        nets.append(spef.Net(case.name, tree, driver, sinks))
+    return nets
+
+
+def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None, sections: int,
+              read_back: bool) -> int:
+    kit = kitmod.load_kit()
+    stack, layer_map = _wire_kit(kit)
+    cases = layout.load_cases(cases_file)
+    primary = kitmod.wire_values(kit)
+    values = kitmod.wire_values(kit, value_name) if value_name else primary
+    second = kitmod.wire_values(kit, "magic" if primary.name == "lef" else "lef")
+    flow = kitmod.flow_values(kit)
+    results = extract.extract_cases(cases, gds, stack, layer_map, values, sections)
+    nets = _wire_nets(results)
+    texts = {variant: spef.write(WIRE_DESIGN, nets, variant) for variant in spef.VARIANTS}
+    out.mkdir(parents=True, exist_ok=True)
+    verilog = out / f"{WIRE_DESIGN}.v"
+    verilog.write_text(sta.wire_netlist(WIRE_DESIGN, nets))
+    for variant, text in texts.items():
+        (out / f"{WIRE_DESIGN}_{variant}.spef").write_text(text)
+
+    layers = sorted({layer for case in cases for layer in case.layers}, key=stack.routing.index)
+    cuts = sorted({tree.layer[node] for _, tree in results for node in range(tree.size)
+                   if tree.kind[node] == "via"}, key=list(stack.cuts).index)
+    _print_values(stack, primary, second, flow, layers, cuts)
+
+    closed = {row[0]: row for row in extract.closed_form_errors(results, stack, values)}
+    print(f"extraction with the {values.name} values, {sections} sections a segment")
+    print(f"{'case':<28} {'nodes':>5} {'C fF':>10} {'R to each sink, ohm':<28} "
+          f"{'R closed %':>10} {'C closed %':>10}")
+    for case, tree in results:
+        resistances = "/".join(f"{tree.path_resistance(node):.5g}" for node in tree.sinks.values())
+        row = closed.get(case.name)
+        errors = f"{row[3]:>10.2e} {row[4]:>10.2e}" if row else f"{'':>10} {'':>10}"
+        print(f"{case.name:<28} {tree.size:>5} {tree.total_cap:>10.5g} {resistances:<28} {errors}")
+    print(f"wrote {verilog} and the {', '.join(spef.VARIANTS)} SPEF beside it")
+    print()
+    print(f"closed_r_error_pct = {max(row[3] for row in closed.values()):.6g}")
+    print(f"closed_c_error_pct = {max(row[4] for row in closed.values()):.6g}")
+
+    if not read_back:
+        return 0
+    print()
+    return _check_spef(kit, out, nets, verilog)
+
+
+def _check_spef(kit: kitmod.Kit, out: Path, nets: list[spef.Net], verilog: Path) -> int:
+    """Read every SPEF into OpenSTA with each shipped Liberty of the corner table
+    and each committed Tresk Liberty, and compare its wire C with the extraction."""
+    extracted = {net.name: net.tree.total_cap for net in nets}
+    shipped = {kitmod.shipped_liberty(kit, corner)
+               for corner in kitmod.corners(kit_name=kit.name).values()}
+    own = sorted((kitmod.ROOT / "lib").glob("*.lib"))
+    if not own:
+        raise kitmod.KitError(f"{kitmod.ROOT / 'lib'}: no Tresk Liberty to read the SPEF with")
+    libraries = [("kit", path) for path in sorted(shipped)] + [("tresk", path) for path in own]
+
+    worst, where, messages = -1.0, "", []
+    for variant in spef.VARIANTS:
+        for label, library in libraries:
+            caps, found = sta.report_wires([library], verilog, WIRE_DESIGN,
+                                           out / f"{WIRE_DESIGN}_{variant}.spef",
+                                           list(extracted))
+            messages += [f"{variant} {library.name}: {line}" for line in found]
+            errors = {name: max(100 * abs(read / extracted[name] - 1) for read in caps[name])
+                      for name in extracted}
+            name = max(errors, key=errors.get)
+            low, high = caps[name]
+            print(f"OpenSTA {variant:<7} {library.name:<36} worst {errors[name]:.3g}% on "
+                  f"{name} ({low:.6g} to {high:.6g} fF read, {extracted[name]:.6g} extracted)")
+            if errors[name] > worst:
+                worst, where = errors[name], f"{variant} SPEF with {library.name}, {name}"
+    for line in messages:
+        print(line)
+    print(f"worst SPEF capacitance error: {where}")
+    print(f"spef_c_error_pct = {worst:.6g}")
+    print(f"spef_messages = {len(messages)}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
@@ -87,7 +232,34 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--out", type=Path, default=Path("build/lib"))
     run.add_argument("--runs", type=Path, default=Path("build/runs"))
     run.add_argument("--jobs", type=int, default=None)
+    draw = commands.add_parser("draw", help="draw the wire cases as GDS")
+    draw.add_argument("--cases", type=Path, default=CASES)
+    draw.add_argument("--out", type=Path, default=CASE_GDS)
+    wires = commands.add_parser("wires", help="extract the wire cases and write SPEF")
+    wires.add_argument("--cases", type=Path, default=CASES)
+    wires.add_argument("--gds", type=Path, default=CASE_GDS)
+    wires.add_argument("--out", type=Path, default=Path("build/wires"))
+    wires.add_argument("--values", choices=("lef", "magic"), default=None)
+    wires.add_argument("--sections", type=int, default=extract.SECTIONS)
+    wires.add_argument("--sta", action="store_true",
+                       help="read every SPEF into OpenSTA with every shipped and Tresk Liberty")
     args = parser.parse_args(argv)
+
+    failures = (kitmod.KitError, liberty.LibertyError, layout.LayoutError,
+                extract.ExtractionError, spef.SpefError, sta.ToolError)
+    if args.command == "draw":
+        try:
+            return run_draw(args.cases, args.out)
+        except failures as error:
+            print(f"tresk: {error}", file=sys.stderr)
+            return 2
+    if args.command == "wires":
+        try:
+            return run_wires(args.cases, args.gds, args.out, args.values, args.sections,
+                             args.sta)
+        except failures as error:
+            print(f"tresk: {error}", file=sys.stderr)
+            return 2
 
     if args.command in (None, "characterise"):
         if args.command is None:

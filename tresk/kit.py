@@ -7,7 +7,8 @@ from __future__ import annotations
 import os
 import re
 import tomllib
-from dataclasses import dataclass
+from collections import defaultdict
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
@@ -16,6 +17,9 @@ from . import liberty
 PACKAGE = Path(__file__).resolve().parent
 ROOT = PACKAGE.parent
 LIMITS = ROOT / "signoff" / "sg13g2.limits.toml"
+LEF_KEYS = {"sheet": "RESISTANCE RPERSQ", "area": "CAPACITANCE CPERSQDIST",
+            "edge": "EDGECAPACITANCE"}
+MAGIC_KEYS = {"sheet": "resist", "area": "defaultareacap", "edge": "defaultperimeter"}
 
 
 class KitError(ValueError):
@@ -250,3 +254,200 @@ def cell_area(lef: Path, cell: str) -> float:
     if size is None:
         raise KitError(f"{lef}: macro {cell} has no SIZE")
     return float(size.group(1)) * float(size.group(2))
+
+
+# ------------------------------------------------------------------------------
+# Wire values
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class LayerValues:
+    sheet: float
+    area: float
+    edge: float
+
+
+@dataclass(frozen=True)
+class ValueSet:
+    """Sheet resistance (ohm/sq), area (fF/um2) and edge (fF/um) capacitance,
+    and cut resistance (ohm), as one kit file gives them."""
+    name: str
+    source: str
+    found: dict[str, dict[str, float]]
+    cuts: dict[str, float]
+    keys: dict[str, str] = field(default_factory=dict)
+
+    def layer(self, name: str) -> LayerValues:
+        values = self.found.get(name, {})
+        for quantity in ("sheet", "area", "edge"):
+            if quantity not in values:
+                raise KitError(f"{self.source}: {name} has no "
+                                      f"{self.keys.get(quantity, quantity)}")
+        return LayerValues(values["sheet"], values["area"], values["edge"])
+
+    def cut(self, name: str) -> float:
+        if name not in self.cuts:
+            raise KitError(f"{self.source}: cut layer {name} has no resistance")
+        return self.cuts[name]
+
+
+def _number(text: str, where: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise KitError(f"{where}: {text!r} is not a number") from None
+
+
+def lef_values(path: Path) -> ValueSet:
+    """Values of the technology LEF, whose capacitances are in pF."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: technology LEF missing")
+    text = re.sub(r"#[^\n]*", "", path.read_text())
+    units = re.search(r"^\s*UNITS\b(.*?)^\s*END\s+UNITS", text, re.M | re.S)
+    if units and re.search(r"\b(CAPACITANCE|RESISTANCE)\b", units.group(1)):
+        raise KitError(f"{path}: UNITS sets capacitance or resistance units, "
+                              f"which are not read here")
+
+    found, cuts = {}, {}
+    pattern = re.compile(r"^LAYER\s+(\S+)\s*\n(.*?)^\s*END\s+\1\s*$", re.M | re.S)
+    for match in pattern.finditer(text):
+        name, body = match.group(1), match.group(2)
+        kind = re.search(r"^\s*TYPE\s+(\w+)\s*;", body, re.M)
+        kind = kind.group(1).upper() if kind else ""
+        where = f"{path}: {name}"
+        if kind == "ROUTING":
+            values = {}
+            for quantity, pattern_text in (("sheet", r"RESISTANCE\s+RPERSQ"),
+                                           ("area", r"CAPACITANCE\s+CPERSQDIST"),
+                                           ("edge", r"EDGECAPACITANCE")):
+                value = re.search(rf"^\s*{pattern_text}\s+(\S+)\s*;", body, re.M)
+                if value:
+                    values[quantity] = _number(value.group(1), where)
+            for quantity in ("area", "edge"):
+                if quantity in values:
+                    values[quantity] *= 1000.0
+            found[name] = values
+        elif kind == "CUT":
+            value = re.search(r"^\s*RESISTANCE\s+(\S+)\s*;", body, re.M)
+            if value:
+                cuts[name] = _number(value.group(1), where)
+    return ValueSet("lef", str(path), found, cuts, LEF_KEYS)
+
+
+def _magic_lef_names(tech: Path) -> tuple[dict[str, str], dict[str, str]]:
+    """LEF names of Magic's routing planes and contact types."""
+    text = tech.read_text()
+    types = re.search(r"^types\s*$(.*?)^end\s*$", text, re.M | re.S)
+    lef = re.search(r"^lef\s*$(.*?)^end\s*$", text, re.M | re.S)
+    if types is None or lef is None:
+        raise KitError(f"{tech}: no types or lef section")
+    plane_of = {}
+    for line in types.group(1).splitlines():
+        words = line.split()
+        if len(words) == 2 and not words[0].startswith(("#", "-")):
+            for name in words[1].split(","):
+                plane_of.setdefault(name, words[0])
+    planes, contacts = {}, {}
+    for line in lef.group(1).splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "routing" and words[1] in plane_of:
+            planes[plane_of[words[1]]] = words[2]
+        elif len(words) == 3 and words[0] == "cut":
+            contacts[words[1]] = words[2]
+    return planes, contacts
+
+
+def magic_values(extract: Path, tech: Path, style: str = "ngspice", variant: str = "") -> ValueSet:
+    """Values of one style and variant of the Magic extraction technology, whose
+    resistances are in milliohm and capacitances in aF."""
+    extract, tech = Path(extract), Path(tech)
+    for path in (extract, tech):
+        if not path.is_file():
+            raise KitError(f"{path}: Magic technology file missing")
+    planes, contacts = _magic_lef_names(tech)
+    wanted = f"({variant})"
+
+    found: dict[str, dict[str, float]] = defaultdict(dict)
+    cuts, in_style, applies = {}, False, True
+    for number, line in enumerate(extract.read_text().splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        where = f"{extract}:{number}"
+        if words[0] == "style":
+            in_style = words[1] == style
+            applies = True
+            continue
+        if not in_style:
+            continue
+        if words[0] == "variants":
+            applies = words[1] == "*" or wanted in words[1].split(",")
+            continue
+        if not applies:
+            continue
+        if words[0] == "resist" and len(words) >= 3 and "/" in words[1]:
+            plane = words[1].split("/")[-1]
+            if plane in planes:
+                found[planes[plane]]["sheet"] = _number(words[2], where) / 1000.0
+        elif words[0] == "contact" and len(words) == 3 and words[1] in contacts:
+            cuts[contacts[words[1]]] = _number(words[2], where) / 1000.0
+        elif words[0] in ("defaultareacap", "defaultperimeter") and len(words) == 4:
+            if words[2] in planes:
+                quantity = "area" if words[0] == "defaultareacap" else "edge"
+                found[planes[words[2]]][quantity] = _number(words[3], where) / 1000.0
+    if not found:
+        raise KitError(f"{extract}: no values for style {style} variant {wanted}")
+    return ValueSet("magic", f"{extract} (style {style}, variant {wanted})", dict(found),
+                    cuts, MAGIC_KEYS)
+
+
+@dataclass(frozen=True)
+class FlowValues:
+    """Per-length values of the flow's set_layer_rc, in ohm/um and fF/um, and via ohm."""
+    source: str
+    layers: dict[str, tuple[float, float]]
+    vias: dict[str, float]
+
+
+def setrc_values(path: Path) -> FlowValues:
+    """Read set_layer_rc lines, whose values are in kohm and pF."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: the flow's setRC.tcl missing")
+    layers, vias = {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#")[0].split()
+        if words[:1] != ["set_layer_rc"]:
+            continue
+        options = dict(zip(words[1::2], words[2::2]))
+        where = f"{path}:{number}"
+        if "-layer" in options:
+            layers[options["-layer"]] = (
+                _number(options.get("-resistance", "nan"), where) * 1000.0,
+                _number(options.get("-capacitance", "nan"), where) * 1000.0)
+        elif "-via" in options:
+            vias[options["-via"]] = _number(options.get("-resistance", "nan"), where) * 1000.0
+    if not layers:
+        raise KitError(f"{path}: no set_layer_rc lines")
+    return FlowValues(str(path), layers, vias)
+
+
+def wire_values(kit: Kit, name: str | None = None) -> ValueSet:
+    """The named value set, by default the primary one of the kit configuration."""
+    settings = kit.settings.get("wires", {})
+    name = name or settings.get("primary")
+    if name == "lef":
+        return lef_values(kit.path("tech_lef"))
+    if name == "magic":
+        return magic_values(kit.path("magic_extract"), kit.path("magic_tech"),
+                            settings.get("magic_style", "ngspice"),
+                            settings.get("magic_variant", ""))
+    raise KitError(f"no wire value set {name!r}; the sets are lef and magic")
+
+
+def flow_values(kit: Kit) -> FlowValues:
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        raise KitError("FLOW_HOME is not set, so the flow's setRC.tcl cannot be read")
+    return setrc_values(Path(flow) / kit.settings["wires"]["setrc"])

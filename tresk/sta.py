@@ -248,3 +248,77 @@ def map_design(liberty, verilog, top: str, folder, models=None) -> dict[str, int
     if "SAT proof finished - no model found: SUCCESS!" not in log:
         raise ToolError(f"{folder / 'prove.log'}: no proof result")
     return counts
+
+
+# ------------------------------------------------------------------------------
+# Wire nets
+# ------------------------------------------------------------------------------
+
+WIRES_MARKER = "tresk report_wires done"
+_WIRE_CAP = re.compile(r"^\s*Wire capacitance:\s*(\S+?)(?:-(\S+))?\s*$")
+
+
+def wire_netlist(design: str, nets) -> str:
+    """Verilog of the nets, each driven from an input port and loading its sink pins."""
+    ports, body = [], []
+    for net in nets:
+        ports.append(f"{net.name}_in")
+        body.append(f"  {net.driver.cell} {net.driver.instance} (.A({net.name}_in), "
+                    f".{net.driver.pin}({net.name}));")
+        for index, label in enumerate(net.sinks):
+            pin = net.sinks[label]
+            ports.append(f"{net.name}_out{index}")
+            body.append(f"  {pin.cell} {pin.instance} (.{pin.pin}({net.name}), "
+                        f".Y({net.name}_out{index}));")
+    inputs = [port for port in ports if port.endswith("_in")]
+    outputs = [port for port in ports if not port.endswith("_in")]
+    lines = [f"module {design} ({', '.join(ports)});",
+             *[f"  input {port};" for port in inputs],
+             *[f"  output {port};" for port in outputs],
+             *[f"  wire {net.name};" for net in nets],
+             *body, "endmodule", ""]
+    return "\n".join(lines)
+
+
+def report_wires(libraries, verilog, design: str, spef, nets: list[str]
+                 ) -> tuple[dict[str, tuple[float, float]], list[str]]:
+    """Least and greatest wire capacitance (fF) that OpenSTA reads from a SPEF for
+    each net, and every warning or error it prints."""
+    files = [_existing(path) for path in libraries]
+    if not files:
+        raise ToolError("no Liberty file to read")
+    if not nets:
+        raise ToolError("no nets to report")
+    environment = dict(os.environ,
+                       TRESK_LIBERTY_FILES="\n".join(str(path) for path in files),
+                       TRESK_VERILOG=str(_existing(verilog)), TRESK_DESIGN=design,
+                       TRESK_SPEF=str(_existing(spef)), TRESK_NETS="\n".join(nets))
+    command = [_tool("sta"), "-no_init", "-no_splash", "-exit", str(TCL / "report_wires.tcl")]
+    status, output = _run(command, environment)
+    lines = [line.rstrip() for line in output.splitlines() if line.strip()]
+    if status != 0:
+        raise ToolError(f"sta exited with {status}: {lines[-1] if lines else 'no output'}")
+    if not lines or lines[-1] != WIRES_MARKER:
+        raise ToolError("sta stopped before the end of report_wires.tcl")
+
+    caps, messages, current = {}, [], None
+    for line in lines[:-1]:
+        if line.startswith("tresk net "):
+            current = line.split()[2]
+            continue
+        if re.match(r"^(Warning|Error)\b", line):
+            messages.append(line)
+            continue
+        match = _WIRE_CAP.match(line)
+        if match:
+            if current is None or current in caps:
+                raise ToolError(f"wire capacitance line outside a net's report: {line}")
+            try:
+                low = float(match.group(1))
+                caps[current] = (low, float(match.group(2) or low))
+            except ValueError:
+                raise ToolError(f"unreadable wire capacitance: {line}") from None
+    missing = [net for net in nets if net not in caps]
+    if missing:
+        raise ToolError(f"no wire capacitance reported for {', '.join(missing)}")
+    return caps, messages
