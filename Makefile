@@ -27,15 +27,18 @@ $(VENV)/installed: pyproject.toml
 
 run: setup
 	$(BIN)/tresk characterise --corner $(CORNER)
+	$(BIN)/tresk wires --out build/wires --sta
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-# The flow tests read the library that the sample run has just written, so
-# they run after it, and sign-off compares that library with the committed one.
+# The flow tests read the library and the SPEF that the sample runs have just
+# written, so they run after them, and sign-off compares that library with the
+# committed one.
 test: setup
 	$(BIN)/python -m pytest -q -p no:cacheprovider tests --ignore=tests/flow
 	$(BIN)/tresk characterise --corner tt_25C_1p20V --out build/lib
+	$(BIN)/tresk wires --out build/wires --sta
 	$(BIN)/python -m pytest -q -p no:cacheprovider tests/flow
 	signoff run signoff/sg13g2.toml

@@ -13,9 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 LIBRARY = ROOT / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib"
 
-PARTS = ("wires", "extraction", "spef", "ladder", "reduce", "driver", "power", "peers",
-         "rings", "study", "report", "sdf")
-FAULTS = ("spef_pf", "long_wire_r", "pi_swap", "buf8_rise_fall")
+PARTS = ("ladder", "reduce", "driver", "power", "peers", "rings", "study", "report", "sdf")
+FAULTS = ("pi_swap", "buf8_rise_fall")
+BUILT_PARTS = ("wires", "extraction", "spef")
+BUILT_FAULTS = ("spef_pf", "long_wire_r")
 
 
 def rows_of(text, tmp_path):
@@ -48,9 +49,20 @@ def test_garbled_row_fails(tmp_path, text):
     "tresk:bound:heldout",
     "tresk:part",
     "tresk:part:rings:period",
+    "sg13g2:spec:spef_capacitance",
+    "sg13g2:spec:closed_form_r",
+    "sg13g2:spec:magicnot_r",
+    "sg13g2:spec",
 ])
 def test_accuracy_rows_are_found(tmp_path, key):
     rows = rows_of(f"{key}  some reason\n", tmp_path)
+    assert pending.accuracy_rows(rows) == rows
+
+
+@pytest.mark.parametrize("reason", ["misses by 12%", "the peer's extraction crashes",
+                                    "did not run"])
+def test_a_peer_row_that_runs_is_accuracy(tmp_path, reason):
+    rows = rows_of(f"sg13g2:spec:magic_c  {reason}\n", tmp_path)
     assert pending.accuracy_rows(rows) == rows
 
 
@@ -59,6 +71,8 @@ def test_accuracy_rows_are_found(tmp_path, key):
     ("sg13g2:liberty:ss_125C_1p08V/present", "corner not characterised yet"),
     ("tresk:part:rings", "not built yet"),
     ("sg13g2:liberty:tt_25C_1p20V/opensta", "tool: a wrong complaint, seen as ..."),
+    ("sg13g2:spec:magic_r", "did not run: the peer's resistance extraction crashes"),
+    ("sg13g2:spec:kpex_c", "did not run: the peer is not installed"),
 ])
 def test_part_rows_pass(tmp_path, key, reason):
     assert pending.accuracy_rows(rows_of(f"{key}  {reason}\n", tmp_path)) == []
@@ -90,3 +104,11 @@ def test_every_part_and_fault_not_built_is_listed():
         assert f"tresk:part:{part}" in keys, part
     for fault in FAULTS:
         assert f"tresk:fault:{fault}" in keys, fault
+
+
+def test_built_parts_and_faults_are_not_listed():
+    keys = {row.key for row in pending.read(PENDING)}
+    for part in BUILT_PARTS:
+        assert f"tresk:part:{part}" not in keys, part
+    for fault in BUILT_FAULTS:
+        assert f"tresk:fault:{fault}" not in keys, fault

@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, extract, kit as kitmod, layout, liberty, spef, sta
+from . import characterise, extract, kit as kitmod, layout, liberty, peers, spef, sta
 
 SAMPLE_CELLS = ["sg13g2_inv_4", "sg13g2_nand3_1"]
 SAMPLE_CORNER = "tt_25C_1p20V"
@@ -82,6 +82,14 @@ def run_characterise(corner_name: str, cells: list[str], out: Path, runs: Path,
 # Wire cases
 # ------------------------------------------------------------------------------
 
+def worst(errors: dict[str, float]) -> tuple[str, float]:
+    """The key of the greatest error, first in order among equals, and the error."""
+    if not errors:
+        raise ValueError("no errors to take the worst of")
+    name = max(errors, key=errors.get)
+    return name, errors[name]
+
+
 def _wire_kit(kit: kitmod.Kit) -> tuple[layout.Stack, layout.LayerMap]:
     return layout.read_stack(kit.path("tech_lef")), layout.read_layer_map(kit.path("layer_map"))
 
@@ -97,6 +105,10 @@ def run_draw(cases_file: Path, out: Path) -> int:
     print(f"wrote {len(drawn)} cases into {out} from {cases_file}, on the layers of "
           f"{layer_map.source} and the vias of {stack.source}")
     return 0
+
+
+def _cell(number: float | None) -> str:
+    return f"{'none':>12}" if number is None else f"{number:>12.4g}"
 
 
 def _print_values(stack: layout.Stack, primary: kitmod.ValueSet, second: kitmod.ValueSet,
@@ -119,17 +131,17 @@ def _print_values(stack: layout.Stack, primary: kitmod.ValueSet, second: kitmod.
         own = [values.layer(layer) for values in sets]
         per_r = [value.sheet / width for value in own]
         per_c = [1000 * (value.area * width + 2 * value.edge) for value in own]
-        flow_r, flow_c = flow.layers.get(layer, (float("nan"), float("nan")))
+        flow_r, flow_c = flow.layers.get(layer, (None, None))
         cells = ([own[0].sheet, own[1].sheet] + [1000 * value.area for value in own]
                  + [1000 * value.edge for value in own] + per_r + [flow_r] + per_c
-                 + [1000 * flow_c])
-        print(f"{layer:<10} {width:>6.3g} " + " ".join(f"{cell:>12.4g}" for cell in cells))
+                 + [None if flow_c is None else 1000 * flow_c])
+        print(f"{layer:<10} {width:>6.3g} " + " ".join(_cell(cell) for cell in cells))
     print()
     print(f"{'cut':<10} " + " ".join(f"{'R ' + name:>12}" for name in
                                     (primary.name, second.name, "flow")) + "   (ohm a cut)")
     for cut in cuts:
-        print(f"{cut:<10} {primary.cut(cut):>12.4g} {second.cut(cut):>12.4g} "
-              f"{flow.vias.get(cut, float('nan')):>12.4g}")
+        print(f"{cut:<10} {_cell(primary.cut(cut))} {_cell(second.cut(cut))} "
+              f"{_cell(flow.vias.get(cut))}")
     print()
 
 
@@ -176,8 +188,11 @@ def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None, se
         print(f"{case.name:<28} {tree.size:>5} {tree.total_cap:>10.5g} {resistances:<28} {errors}")
     print(f"wrote {verilog} and the {', '.join(spef.VARIANTS)} SPEF beside it")
     print()
-    print(f"closed_r_error_pct = {max(row[3] for row in closed.values()):.6g}")
-    print(f"closed_c_error_pct = {max(row[4] for row in closed.values()):.6g}")
+    for column, quantity, figure in ((3, "R", "closed_r_error_pct"),
+                                     (4, "C", "closed_c_error_pct")):
+        name, error = worst({name: row[column] for name, row in closed.items()})
+        print(f"worst {quantity} against the closed form: {name}")
+        print(f"{figure} = {error:.6g}")
 
     if not read_back:
         return 0
@@ -196,7 +211,7 @@ def _check_spef(kit: kitmod.Kit, out: Path, nets: list[spef.Net], verilog: Path)
         raise kitmod.KitError(f"{kitmod.ROOT / 'lib'}: no Tresk Liberty to read the SPEF with")
     libraries = [("kit", path) for path in sorted(shipped)] + [("tresk", path) for path in own]
 
-    worst, where, messages = -1.0, "", []
+    found_errors, messages = {}, []
     for variant in spef.VARIANTS:
         for label, library in libraries:
             caps, found = sta.report_wires([library], verilog, WIRE_DESIGN,
@@ -205,17 +220,76 @@ def _check_spef(kit: kitmod.Kit, out: Path, nets: list[spef.Net], verilog: Path)
             messages += [f"{variant} {library.name}: {line}" for line in found]
             errors = {name: max(100 * abs(read / extracted[name] - 1) for read in caps[name])
                       for name in extracted}
-            name = max(errors, key=errors.get)
+            name, error = worst(errors)
             low, high = caps[name]
-            print(f"OpenSTA {variant:<7} {library.name:<36} worst {errors[name]:.3g}% on "
+            print(f"OpenSTA {variant:<7} {library.name:<36} worst {error:.3g}% on "
                   f"{name} ({low:.6g} to {high:.6g} fF read, {extracted[name]:.6g} extracted)")
-            if errors[name] > worst:
-                worst, where = errors[name], f"{variant} SPEF with {library.name}, {name}"
+            found_errors[f"{variant} SPEF with {library.name}, {name}"] = error
     for line in messages:
         print(line)
+    where, error = worst(found_errors)
     print(f"worst SPEF capacitance error: {where}")
-    print(f"spef_c_error_pct = {worst:.6g}")
+    print(f"spef_c_error_pct = {error:.6g}")
     print(f"spef_messages = {len(messages)}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Magic as a peer extractor
+# ------------------------------------------------------------------------------
+
+def _plain(text: str) -> str:
+    # signoff reads every "name = number" line as a figure, so Magic's own text
+    # is printed without that pattern.
+    return text.replace(" = ", "=")
+
+
+def run_magic(cases_file: Path, gds: Path, out: Path, workers: int | None) -> int:
+    kit = kitmod.load_kit()
+    stack, layer_map = _wire_kit(kit)
+    cases = layout.load_cases(cases_file)
+    values = kitmod.wire_values(kit, "magic")
+    results = extract.extract_cases(cases, gds, stack, layer_map, values)
+    found = peers.run_cases(kit, [(case.name, list(tree.sinks)) for case, tree in results],
+                            gds, out, workers)
+    rows = [peers.compare(tree, peer) for (_, tree), peer in zip(results, found)]
+
+    print(f"Magic style {peers.magic_style(kit)} with {kit.path('magic_rc')}, runs in {out}")
+    print(f"values {values.name}: {values.source}")
+    print()
+    print(f"{'case':<28} {'C magic fF':>11} {'C ours fF':>11} {'C error %':>11} "
+          f"{'R error %':>11}")
+    for row in rows:
+        magic = "did not run" if row.magic_cap is None else f"{row.magic_cap:.5g}"
+        error = "" if row.cap_error is None else f"{row.cap_error:.2e}"
+        resistance = "did not run" if row.r_error is None else f"{row.r_error:.2e}"
+        print(f"{row.name:<28} {magic:>11} {row.our_cap:>11.5g} {error:>11} {resistance:>11}")
+    print()
+
+    cap_failed = [row for row in rows if row.cap_failure is not None]
+    for row in cap_failed:
+        print(f"{row.name}: capacitance did not run, {_plain(str(row.cap_failure))}")
+    reasons: dict[str, list[str]] = {}
+    for row in rows:
+        if row.r_failure is not None:
+            reasons.setdefault(row.r_failure.reason, []).append(row.r_failure.where)
+    for reason, logs in reasons.items():
+        print(f"resistance did not run on {len(logs)} of {len(rows)} cases: {_plain(reason)} "
+              f"(first log {logs[0]})")
+    if cap_failed:
+        print(f"no C figure, because Magic's capacitance run failed on {len(cap_failed)} "
+              f"of {len(rows)} cases")
+        return 1
+
+    cap_worst, r_worst = peers.worst(rows, "cap"), peers.worst(rows, "r")
+    print(f"worst C error {cap_worst[0]:.3g}% on {cap_worst[1]}")
+    print(f"c_error_pct = {cap_worst[0]:.6g}")
+    if reasons:
+        print(f"no R figure, because Magic's resistance run did not run on "
+              f"{sum(len(logs) for logs in reasons.values())} of {len(rows)} cases")
+        return 0
+    print(f"worst R error {r_worst[0]:.3g}% on {r_worst[1]}")
+    print(f"r_error_pct = {r_worst[0]:.6g}")
     return 0
 
 
@@ -243,10 +317,15 @@ def main(argv: list[str] | None = None) -> int:
     wires.add_argument("--sections", type=int, default=extract.SECTIONS)
     wires.add_argument("--sta", action="store_true",
                        help="read every SPEF into OpenSTA with every shipped and Tresk Liberty")
+    magic = commands.add_parser("magic", help="extract the wire cases with Magic and compare")
+    magic.add_argument("--cases", type=Path, default=CASES)
+    magic.add_argument("--gds", type=Path, default=CASE_GDS)
+    magic.add_argument("--out", type=Path, default=Path("build/magic"))
+    magic.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
 
     failures = (kitmod.KitError, liberty.LibertyError, layout.LayoutError,
-                extract.ExtractionError, spef.SpefError, sta.ToolError)
+                extract.ExtractionError, spef.SpefError, sta.ToolError, peers.PeerError)
     if args.command == "draw":
         try:
             return run_draw(args.cases, args.out)
@@ -257,6 +336,13 @@ def main(argv: list[str] | None = None) -> int:
         try:
             return run_wires(args.cases, args.gds, args.out, args.values, args.sections,
                              args.sta)
+        except failures as error:
+            print(f"tresk: {error}", file=sys.stderr)
+            return 2
+
+    if args.command == "magic":
+        try:
+            return run_magic(args.cases, args.gds, args.out, args.jobs)
         except failures as error:
             print(f"tresk: {error}", file=sys.stderr)
             return 2

@@ -353,4 +353,6 @@ def closed_form_errors(results: list[tuple[Case, Tree]], stack: Stack,
         extracted_r = tree.path_resistance(tree.sinks["snk0"])
         rows.append((case.name, extracted_r, tree.total_cap,
                      100 * abs(extracted_r / resistance - 1), 100 * abs(tree.total_cap / cap - 1)))
+    if not rows:
+        raise ExtractionError("no straight or wide case to hold against the closed form")
     return rows

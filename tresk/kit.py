@@ -282,12 +282,18 @@ class ValueSet:
         for quantity in ("sheet", "area", "edge"):
             if quantity not in values:
                 raise KitError(f"{self.source}: {name} has no "
-                                      f"{self.keys.get(quantity, quantity)}")
+                               f"{self.keys.get(quantity, quantity)}")
+            if not values[quantity] > 0:
+                raise KitError(f"{self.source}: {self.keys.get(quantity, quantity)} of {name} "
+                               f"is {values[quantity]:g}, not above 0")
         return LayerValues(values["sheet"], values["area"], values["edge"])
 
     def cut(self, name: str) -> float:
         if name not in self.cuts:
             raise KitError(f"{self.source}: cut layer {name} has no resistance")
+        if not self.cuts[name] > 0:
+            raise KitError(f"{self.source}: resistance of cut layer {name} is "
+                           f"{self.cuts[name]:g}, not above 0")
         return self.cuts[name]
 
 
@@ -307,7 +313,7 @@ def lef_values(path: Path) -> ValueSet:
     units = re.search(r"^\s*UNITS\b(.*?)^\s*END\s+UNITS", text, re.M | re.S)
     if units and re.search(r"\b(CAPACITANCE|RESISTANCE)\b", units.group(1)):
         raise KitError(f"{path}: UNITS sets capacitance or resistance units, "
-                              f"which are not read here")
+                       f"which are not read here")
 
     found, cuts = {}, {}
     pattern = re.compile(r"^LAYER\s+(\S+)\s*\n(.*?)^\s*END\s+\1\s*$", re.M | re.S)

@@ -42,8 +42,11 @@ def read_layer_map(path: Path) -> LayerMap:
     drawing, pin, text = {}, {}, {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
-        if not words or words[0].startswith("#") or len(words) != 4:
+        if not words or words[0].startswith("#"):
             continue
+        if len(words) != 4:
+            raise LayoutError(f"{path}:{number}: expected a name, purposes and two layer "
+                              f"numbers, found {len(words)} words")
         try:
             numbers = (int(words[2]), int(words[3]))
         except ValueError:
@@ -101,11 +104,15 @@ def read_stack(path: Path) -> Stack:
         if kind is None:
             continue
         if kind.group(1).upper() == "ROUTING":
-            size = re.search(r"^\s*WIDTH\s+([0-9.eE+-]+)\s*;", body, re.M)
+            size = re.search(r"^\s*WIDTH\s+(\S+)\s*;", body, re.M)
             if size is None:
                 raise LayoutError(f"{path}: routing layer {name} has no WIDTH")
+            try:
+                width[name] = float(size.group(1))
+            except ValueError:
+                raise LayoutError(f"{path}: WIDTH {size.group(1)!r} of {name} is not a "
+                                  f"number") from None
             routing.append(name)
-            width[name] = float(size.group(1))
             order.append(("routing", name))
         elif kind.group(1).upper() == "CUT":
             order.append(("cut", name))
@@ -126,7 +133,14 @@ def read_stack(path: Path) -> Stack:
                 if layer in rects:
                     rects = {}
                     break
-                rects[layer] = tuple(float(value) for value in words[1:5])
+                try:
+                    rect = tuple(float(value) for value in words[1:])
+                except ValueError:
+                    rect = ()
+                if len(rect) != 4:
+                    raise LayoutError(f"{path}: via {name} has a RECT on {layer} that is not "
+                                      f"four numbers")
+                rects[layer] = rect
         found = [cut for cut, pair in cuts.items() if set(rects) == {cut, *pair}]
         if found and (found[0] not in vias or name == f"{found[0]}_XX"):
             vias[found[0]] = ViaShape(name, found[0], rects)

@@ -1,7 +1,8 @@
 # ==============================================================================
-# test_built_libraries.py  OpenSTA and Yosys on every library written
+# test_built_libraries.py  OpenSTA and Yosys on every library and SPEF written
 # ==============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
@@ -28,3 +29,27 @@ def test_opensta_reads_without_a_warning(library):
 def test_yosys_maps_and_proves_a_small_design(library, tmp_path):
     counts = sta.map_design(library, DESIGN, "map_small", tmp_path)
     assert set(counts) <= {"sg13g2_inv_4", "sg13g2_nand3_1"} and sum(counts.values()) > 0
+
+
+# ------------------------------------------------------------------------------
+# SPEF of the wire cases
+# ------------------------------------------------------------------------------
+
+WIRES = ROOT / "build" / "wires"
+
+
+@pytest.mark.parametrize("variant", ["rc", "lumped", "c_only"])
+def test_opensta_reads_the_built_spef_with_the_built_sample(variant):
+    spef = WIRES / f"tresk_wires_{variant}.spef"
+    verilog = WIRES / "tresk_wires.v"
+    assert spef.is_file() and verilog.is_file(), f"{WIRES}: the wire run wrote no SPEF"
+    nets = re.findall(r"^\*D_NET (\S+) (\S+)$", spef.read_text(), re.M)
+    assert len(nets) == 64
+
+    caps, messages = sta.report_wires([SAMPLE], verilog, "tresk_wires", spef,
+                                      [name for name, _ in nets])
+
+    assert messages == []
+    for name, total in nets:
+        for read in caps[name]:
+            assert read == pytest.approx(float(total), rel=1e-3), name

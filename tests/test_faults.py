@@ -1,0 +1,118 @@
+# ==============================================================================
+# test_faults.py  Planted faults must push their figure past the bound
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+PYTHON = ROOT / ".venv" / "bin" / "python"
+COPIED = ["tresk", "tests/cases", "lib", "signoff"]
+BOUND = 0.1
+TIMEOUT = 600
+
+# Figure that each fault must push past twice the bound
+HIT = {
+    "spef_pf":     "spef_c_error_pct",
+    "long_wire_r": "closed_r_error_pct",
+}
+FIGURES = ["closed_r_error_pct", "closed_c_error_pct", "spef_c_error_pct"]
+
+
+def project_copy(folder):
+    for part in COPIED:
+        shutil.copytree(ROOT / part, folder / part,
+                        ignore=shutil.ignore_patterns("__pycache__", "*.pyc"))
+    return folder
+
+
+def patch(folder, fault, *options):
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    return subprocess.run(["patch", "-p1", "--fuzz=0", "--batch", *options,
+                           "-i", str(FAULTS / f"{fault}.patch")],
+                          cwd=folder, capture_output=True, text=True, timeout=60)
+
+
+def python(folder, *arguments):
+    """Run the project's interpreter in a copy, so that -m finds the copy's tresk."""
+    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
+    return subprocess.run([str(PYTHON), *arguments], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=TIMEOUT)
+
+
+def wires(folder):
+    result = python(folder, "-m", "tresk", "wires", "--out", "out", "--sta")
+    assert result.returncode == 0, result.stderr
+    found = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    assert set(FIGURES) <= set(found), result.stdout[-2000:]
+    return {name: float(value) for name, value in found.items()}
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    folder = project_copy(tmp_path_factory.mktemp("clean"))
+    return folder, wires(folder)
+
+
+# ------------------------------------------------------------------------------
+# Patches
+# ------------------------------------------------------------------------------
+
+def test_every_patch_has_a_figure():
+    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(HIT)
+
+
+@pytest.mark.parametrize("fault", sorted(HIT))
+def test_patch_says_it_is_a_deliberate_bug(fault):
+    first = (FAULTS / f"{fault}.patch").read_text().splitlines()[0]
+    assert first.startswith("Deliberate test bug"), first
+
+
+@pytest.mark.parametrize("fault", sorted(HIT))
+def test_patch_still_applies_cleanly(fault, tmp_path):
+    folder = project_copy(tmp_path)
+    result = patch(folder, fault, "--dry-run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "FAILED" not in result.stdout and "fuzz" not in result.stdout, result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def test_copy_imports_its_own_package(clean):
+    folder, _ = clean
+    result = python(folder, "-c", "import tresk, tresk.kit; print(tresk.__file__); "
+                                  "print(tresk.kit.ROOT)")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == [str(folder / "tresk" / "__init__.py"), str(folder)]
+
+
+def test_clean_copy_keeps_every_figure_under_the_bound(clean):
+    _, found = clean
+    for name in FIGURES:
+        assert found[name] < BOUND, name
+    assert found["spef_messages"] == 0
+
+
+@pytest.mark.parametrize("fault", sorted(HIT))
+def test_fault_pushes_its_figure_past_twice_the_bound(fault, clean, tmp_path):
+    folder = project_copy(tmp_path)
+    result = patch(folder, fault)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    found = wires(folder)
+    figure = HIT[fault]
+    assert found[figure] > 2 * BOUND, (figure, found[figure])
+
+    # A figure apart from the clean run shows that the patched copy ran
+    assert found[figure] != clean[1][figure]
+    for name in ("extract.py", "spef.py"):
+        assert "Deliberate test bug" not in (ROOT / "tresk" / name).read_text()

@@ -1,0 +1,270 @@
+# ==============================================================================
+# test_wire_cli.py  tresk wires end to end, SPEF read by OpenSTA
+# ==============================================================================
+
+import contextlib
+import copy
+import io
+import re
+import shutil
+
+import klayout.db as db
+import pytest
+
+from tresk import cli, extract, kit as kit_module, layout, spef, sta
+from tresk.sta import ToolError
+
+BOUND = 0.1
+DESIGN = "tresk_wires"
+METAL1_2UM = "straight_metal1_2um"
+OUTPUTS = ["tresk_wires.v", "tresk_wires_c_only.spef", "tresk_wires_lumped.spef",
+           "tresk_wires_rc.spef"]
+FAULT_NETS = ["straight_metal1_2um", "straight_metal2_100um", "stacked_200um",
+              "branch_metal2_500um_3sinks"]
+
+
+def tresk(*arguments):
+    """Exit status, standard output and standard error of one tresk command."""
+    output, errors = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+        status = cli.main([str(argument) for argument in arguments])
+    return status, output.getvalue(), errors.getvalue()
+
+
+def figures(text):
+    found = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    return {name: float(value) for name, value in found.items()}
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    out = tmp_path_factory.mktemp("wires")
+    status, text, errors = tresk("wires", "--out", out, "--sta")
+    assert status == 0, errors
+    return out, text
+
+
+@pytest.fixture(scope="module")
+def typical(kit):
+    return kit_module.shipped_liberty(kit, kit_module.corner("tt_25C_1p20V"))
+
+
+@pytest.fixture(scope="module")
+def setting(kit):
+    return (layout.read_stack(kit.path("tech_lef")), layout.read_layer_map(kit.path("layer_map")),
+            kit_module.wire_values(kit, "lef"))
+
+
+def nets_of(cases, setting, names, cap_scale=1.0):
+    stack, layer_map, values = setting
+    nets = []
+    for name in names:
+        tree = extract.extract(layout.read(cases / "wires" / f"{name}.gds", stack, layer_map),
+                               stack, values)
+        if cap_scale != 1.0:
+            tree = copy.deepcopy(tree)
+            tree.cap = [value * cap_scale for value in tree.cap]
+        sinks = {label: spef.Pin(f"{name}_{label}", "A", cli.WIRE_CELL) for label in tree.sinks}
+        nets.append(spef.Net(name, tree, spef.Pin(f"{name}_drv", "Y", cli.WIRE_CELL), sinks))
+    return nets
+
+
+def written(folder, nets, variant="rc"):
+    verilog, parasitics = folder / f"{DESIGN}.v", folder / f"{DESIGN}_{variant}.spef"
+    verilog.write_text(sta.wire_netlist(DESIGN, nets))
+    parasitics.write_text(spef.write(DESIGN, nets, variant))
+    return verilog, parasitics
+
+
+# ------------------------------------------------------------------------------
+# Clean run
+# ------------------------------------------------------------------------------
+
+def test_wires_writes_the_netlist_and_three_spef(run):
+    out, _ = run
+    assert sorted(path.name for path in out.iterdir()) == OUTPUTS
+
+
+def test_wires_prints_every_figure_under_its_bound(run):
+    _, text = run
+    found = figures(text)
+    assert set(found) == {"closed_r_error_pct", "closed_c_error_pct", "spef_c_error_pct",
+                          "spef_messages"}
+    assert found["closed_r_error_pct"] < BOUND
+    assert found["closed_c_error_pct"] < BOUND
+    assert found["spef_c_error_pct"] < BOUND
+    assert found["spef_messages"] == 0
+
+
+def test_every_case_is_printed(run, cases):
+    _, text = run
+    for case in layout.load_cases(cases / "wires.toml"):
+        assert re.search(rf"^{case.name} +\d+ ", text, re.M), case.name
+
+
+@pytest.mark.parametrize("variant", spef.VARIANTS)
+def test_opensta_reads_the_2um_metal1_net_in_ff(run, typical, variant):
+    out, _ = run
+    caps, messages = sta.report_wires([typical], out / f"{DESIGN}.v", DESIGN,
+                                      out / f"{DESIGN}_{variant}.spef", [METAL1_2UM])
+    assert messages == []
+    low, high = caps[METAL1_2UM]
+
+    # 0.14768 fF, which report_net in pF would print as zero
+    assert low == pytest.approx(0.14768, rel=1e-3)
+    assert high == pytest.approx(0.14768, rel=1e-3)
+
+
+def test_opensta_reads_a_branch_net_whole(run, typical):
+    out, _ = run
+    caps, _ = sta.report_wires([typical], out / f"{DESIGN}.v", DESIGN, out / f"{DESIGN}_rc.spef",
+                               ["branch_metal2_500um_3sinks"])
+    assert caps["branch_metal2_500um_3sinks"] == pytest.approx((47.439476, 47.439476), rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Faulted SPEF
+# ------------------------------------------------------------------------------
+
+def test_spef_in_pf_under_an_ff_unit_is_caught(cases, setting, typical, tmp_path):
+    clean = nets_of(cases, setting, FAULT_NETS)
+    extracted = {net.name: net.tree.total_cap for net in clean}
+
+    verilog, parasitics = written(tmp_path, clean)
+    caps, _ = sta.report_wires([typical], verilog, DESIGN, parasitics, FAULT_NETS)
+    for name in FAULT_NETS:
+        assert max(100 * abs(read / extracted[name] - 1) for read in caps[name]) < BOUND, name
+
+    faulted = tmp_path / "faulted"
+    faulted.mkdir()
+    verilog, parasitics = written(faulted, nets_of(cases, setting, FAULT_NETS, 1e-3))
+    caps, _ = sta.report_wires([typical], verilog, DESIGN, parasitics, FAULT_NETS)
+    for name in FAULT_NETS:
+        assert min(100 * abs(read / extracted[name] - 1) for read in caps[name]) > 99, name
+
+
+# ------------------------------------------------------------------------------
+# OpenSTA output that cannot be trusted
+# ------------------------------------------------------------------------------
+
+NET_LINE = f'puts "tresk net {METAL1_2UM}"\n'
+DONE_LINE = f'puts "{sta.WIRES_MARKER}"\n'
+
+
+@pytest.mark.parametrize("script, message", [
+    (NET_LINE + 'puts " Wire capacitance: x"\n' + DONE_LINE, "unreadable wire capacitance"),
+    (NET_LINE + 'puts " Wire capacitance: 0.1x-0.2"\n' + DONE_LINE,
+     "unreadable wire capacitance"),
+    (NET_LINE + 'puts " Wire capacitance: 0.147680"\n', "stopped before the end"),
+    ("", "stopped before the end"),
+    (NET_LINE + DONE_LINE, f"no wire capacitance reported for {METAL1_2UM}"),
+    ('puts " Wire capacitance: 0.147680"\n' + NET_LINE + DONE_LINE,
+     "wire capacitance line outside a net's report"),
+    (NET_LINE + 'puts " Wire capacitance: 0.147680"\n' * 2 + DONE_LINE,
+     "wire capacitance line outside a net's report"),
+    ("error stopped\n", "sta exited with 1"),
+], ids=["letter", "garbled range", "no marker", "empty", "no value", "value before net",
+        "value twice", "script error"])
+def test_garbled_report_fails(run, typical, tmp_path, monkeypatch, script, message):
+    out, _ = run
+    (tmp_path / "report_wires.tcl").write_text(script)
+    monkeypatch.setattr(sta, "TCL", tmp_path)
+    with pytest.raises(ToolError, match=re.escape(message)):
+        sta.report_wires([typical], out / f"{DESIGN}.v", DESIGN, out / f"{DESIGN}_rc.spef",
+                         [METAL1_2UM])
+
+
+def test_report_of_a_missing_net_fails(run, typical):
+    out, _ = run
+    with pytest.raises(ToolError, match="nonet"):
+        sta.report_wires([typical], out / f"{DESIGN}.v", DESIGN, out / f"{DESIGN}_rc.spef",
+                         [METAL1_2UM, "nonet"])
+
+
+def test_report_without_its_inputs_fails(run, typical, tmp_path):
+    out, _ = run
+    with pytest.raises(ToolError, match="no such file"):
+        sta.report_wires([typical], out / f"{DESIGN}.v", DESIGN, tmp_path / "absent.spef",
+                         [METAL1_2UM])
+    with pytest.raises(ToolError, match="no Liberty file"):
+        sta.report_wires([], out / f"{DESIGN}.v", DESIGN, out / f"{DESIGN}_rc.spef",
+                         [METAL1_2UM])
+    with pytest.raises(ToolError, match="no nets"):
+        sta.report_wires([typical], out / f"{DESIGN}.v", DESIGN, out / f"{DESIGN}_rc.spef", [])
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def two_net_cases(cases, setting, tmp_path):
+    """A copy of the case files whose 2 um Metal1 case holds a second, unconnected wire."""
+    stack, layer_map, _ = setting
+    folder = tmp_path / "gds"
+    shutil.copytree(cases / "wires", folder)
+    case = next(case for case in layout.load_cases(cases / "wires.toml")
+                if case.name == METAL1_2UM)
+    drawing = layout.draw(case, stack, layer_map)
+    metal1 = drawing.layer(*layer_map.drawing["Metal1"])
+    drawing.top_cell().shapes(metal1).insert(db.Path([db.Point(0, 1000), db.Point(2000, 1000)],
+                                                     160))
+    layout.write_gds(drawing, folder / f"{METAL1_2UM}.gds")
+    return folder
+
+
+def test_bad_case_file_stops_wires_before_any_output(two_net_cases, tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    status, text, errors = tresk("wires", "--out", out, "--gds", two_net_cases, "--sta")
+
+    assert status == 2
+    assert errors.startswith("tresk: ")
+    assert f"{two_net_cases / METAL1_2UM}.gds: 2 unconnected nets" in errors
+    assert "spef_c_error_pct" not in text
+    assert list(out.iterdir()) == []
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--sections", "0"], "section count must be at least 1, not 0"),
+    (["--cases", "absent.toml"], "absent.toml: case table missing"),
+], ids=["no sections", "no table"])
+def test_bad_option_stops_wires_before_any_output(tmp_path, arguments, message):
+    out = tmp_path / "out"
+    status, _, errors = tresk("wires", "--out", out, *arguments)
+    assert status == 2
+    assert message in errors
+    assert not out.exists()
+
+
+def test_table_without_a_straight_case_fails(tmp_path):
+    table = tmp_path / "wires.toml"
+    table.write_text('[[family]]\nname = "stacked"\nlayers = ["Metal1", "Metal2", "Metal3"]\n'
+                     'lengths = [20]\n')
+    status, text, errors = tresk("wires", "--cases", table, "--out", tmp_path / "out")
+    assert status == 2
+    assert "tresk: no straight or wide case to hold against the closed form" in errors
+    assert "closed_r_error_pct" not in text
+
+
+def test_wires_without_opensta_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    status, text, errors = tresk("wires", "--out", tmp_path / "out", "--sta")
+    assert status == 2
+    assert "tresk: sta is not on PATH" in errors
+    assert "spef_c_error_pct" not in text
+
+
+# ------------------------------------------------------------------------------
+# Worst of a set
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("errors", [{"short": 0.001, "long": 0.3},
+                                    {"long": 0.3, "short": 0.001}], ids=["rising", "falling"])
+def test_worst_takes_the_greatest_in_either_order(errors):
+    assert cli.worst(errors) == ("long", 0.3)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        cli.worst({})

@@ -3,7 +3,9 @@
 Tresk builds cell, wire and driver models for the IHP SG13G2 kit and proves them
 against ngspice. This release characterises sg13g2_inv_4 and sg13g2_nand3_1 at
 `tt_25C_1p20V` from the project's own ngspice runs into Liberty that OpenSTA and
-Yosys read. The method, the figures and the open items are in `doc/datasheet.rst`.
+Yosys read. It also draws 64 wire cases as GDS, extracts their R and C from the
+kit's technology values and writes them as SPEF that OpenSTA reads. The method,
+the figures and the open items are in `doc/datasheet.rst`.
 
 ## Commands
 
@@ -13,11 +15,19 @@ pytest, all from PyPI).
 
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
-| `make run`  | characterises the sample at `tt_25C_1p20V` into `build/lib` and prints what was written |
-| `make test` | unit tests, the sample, OpenSTA and Yosys on every library, then `signoff run`          |
+| `make run`  | characterises the sample at `tt_25C_1p20V` into `build/lib`, extracts the wire cases into `build/wires` and prints what was written |
+| `make test` | unit tests, the samples, OpenSTA and Yosys on every library and SPEF, then `signoff run` |
 
 `make run CORNER=NAME` takes another corner of `signoff/sg13g2.limits.toml`, and
-`.venv/bin/tresk characterise --out lib` renews the committed library.
+`.venv/bin/tresk characterise --out lib` renews the committed library. The wire
+commands are listed in the following table.
+
+| command                     | does                                                              |
+|-----------------------------|-------------------------------------------------------------------|
+| `tresk draw`                | draws the cases of `tests/cases/wires.toml` into `tests/cases/wires/` |
+| `tresk wires --sta`         | extracts every case, writes `tresk_wires.v` and the `rc`, `lumped` and `c_only` SPEF into `build/wires`, and reads them into OpenSTA |
+| `tresk wires --values magic` | the same with the Magic extraction technology's values          |
+| `tresk magic`               | extracts every case with Magic and compares it with the project's extraction |
 
 ## Tools
 
@@ -28,11 +38,14 @@ had to be replaced by a near one.
 |-------------|------------------------------------------------------------------|
 | Python 3.11 | the `tresk` package                                              |
 | ngspice 45  | every characterisation run                                       |
-| OpenSTA     | reading every Liberty written (`sta`)                            |
+| OpenSTA     | reading every Liberty and SPEF written (`sta`)                   |
 | Yosys       | mapping a small design with every Liberty written                |
+| Magic       | the peer extraction of the wire cases                            |
 | `signoff`   | the project's sign-off, run by `make test`                       |
 
-The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`.
+The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`, and OpenROAD-flow-scripts
+in `$FLOW_HOME`, whose `platforms/ihp-sg13g2/setRC.tcl` is printed beside the
+kit's wire values.
 
 `signoff run signoff/sg13g2.toml` judges the library, and its last line is the
 verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
@@ -46,5 +59,5 @@ yet, which CI prints.
 | `tresk/`        | the package, with deck templates in `tresk/decks/`           |
 | `lib/`          | the committed Liberty                                        |
 | `signoff/`      | the sign-off configuration, the locked limits and the pending list |
-| `tests/`        | unit and flow tests, inputs in `tests/cases/`                |
+| `tests/`        | unit and flow tests, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/`          | the datasheet and the design review table                    |
