@@ -29,7 +29,14 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
      - high
      - Every segment is divided into the ladder's sections before moments and
        SPEF are written.
-     - Open row ``tresk:part:extraction`` (the extraction is not built).
+     - Built for the extraction and the SPEF: every wire segment is split into
+       8 pi sections (datasheet, section 4.2).
+       ``test_rc_straight_net_differs_from_the_lumped_one`` and
+       ``test_one_section_would_make_rc_and_lumped_alike`` in
+       ``tests/test_spef.py``, and ``test_section_count_moves_neither_r_nor_c``
+       in ``tests/test_extract.py``. The moments and their uniform-line check
+       are open row ``tresk:part:reduce``, and the segment-count rule open row
+       ``tresk:part:ladder``.
    * - DR-2
      - One ramp-plus-resistance triple per input slew misses sg13g2_buf_8 by 11%
        over 1 to 312 fF.
@@ -56,8 +63,15 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
      - The dropped-resistance fault had no working catch.
      - high
      - Closed-form R and C of every straight case, and R against Magic.
-     - Open rows ``tresk:part:extraction``, ``tresk:part:peers`` and
-       ``tresk:fault:long_wire_r``.
+     - Spec rows ``closed_form_r`` and ``closed_form_c`` of ``signoff run``
+       hold all 57 straight and wide cases to the closed form within 0.1%, as
+       does ``test_straight_case_meets_the_closed_form``, with the 5000 um case
+       of each layer named in ``test_longest_case_of_each_layer_is_checked``.
+       The fault ``long_wire_r`` is caught by ``closed_form_r`` at 100%.
+       Magic's resistance extraction crashes on every case, so the comparison
+       of R with Magic did not run and stands open as ``tresk:case:magic_r``,
+       an expected failure in ``tests/test_peers.py``. Magic's C is compared
+       there by ``test_magic_c_of_every_case_is_within_its_bound``.
    * - DR-6
      - The sg13g2_buf_8 rise and fall swap is invisible over much of the range.
      - medium
@@ -69,12 +83,19 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
        for a topological reason.
      - medium
      - The lumped variant is a star with one resistor a sink.
-     - Open row ``tresk:part:spef``.
+     - ``test_lumped_branch_is_a_star_of_path_resistances`` and
+       ``test_lumped_branch_caps_are_half_at_the_driver_and_shared_by_path_c``
+       in ``tests/test_spef.py``, on ``branch_metal2_500um_3sinks``.
    * - DR-8
      - ``report_net`` in pF prints the 2 um Metal1 net as zero.
      - medium
      - ``set_cmd_units -capacitance fF`` and six significant digits.
-     - Open rows ``tresk:part:spef`` and ``tresk:fault:spef_pf``.
+     - Spec row ``spef_capacitance`` reads every SPEF into OpenSTA under
+       ``set_cmd_units -capacitance fF`` with ``report_net -digits 6`` and
+       holds all 64 nets within 0.1%, the 2 um Metal1 net and the 5000 um
+       nets among them. ``test_opensta_reads_the_2um_metal1_net_in_ff``
+       reads 0.14768 fF for the 2 um Metal1 net. The fault ``spef_pf`` is
+       caught by ``spef_capacitance`` at 99.9%.
    * - DR-9
      - The full set ran to 15 to 32 core-hours.
      - high
@@ -96,7 +117,9 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
        and push CI past 60 minutes.
      - medium
      - Only benches under 20 s a corner become spec rows.
-     - Open rows ``tresk:part:rings`` and ``tresk:part:driver``.
+     - The wire bench took 2.3 s on 2 cores and became spec rows. The Magic
+       bench took 24.8 s and is a CI test instead. Rings and the driver bench
+       are open rows ``tresk:part:rings`` and ``tresk:part:driver``.
    * - DR-12
      - Saving every vector of a 61-stage ring writes about 4 GB.
      - medium

@@ -2,6 +2,10 @@
 # test_peers.py  Magic runs, .ext and netlist readers, comparison
 # ==============================================================================
 
+import contextlib
+import io
+import re
+
 import pytest
 
 from tresk import cli, peers
@@ -204,3 +208,36 @@ def test_magic_cap_of_a_straight_wire_meets_the_hand_figure(kit, cases, tmp_path
     assert set(net.ports) == {"drv", "snk0"}
     assert net.cap == pytest.approx(HAND_CAP, rel=1e-3)
     assert HAND_CAP == pytest.approx(7.337, abs=5e-4)
+
+
+# ------------------------------------------------------------------------------
+# Every case against Magic
+# ------------------------------------------------------------------------------
+
+C_BOUND_PCT = 10
+R_BOUND_PCT = 2
+
+
+@pytest.fixture(scope="module")
+def every_case(tmp_path_factory):
+    out = tmp_path_factory.mktemp("magic")
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        status = cli.main(["magic", "--out", str(out)])
+    text = buffer.getvalue()
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    return status, text, {name: float(value) for name, value in figures.items()}
+
+
+def test_magic_c_of_every_case_is_within_its_bound(every_case):
+    status, text, figures = every_case
+    assert status == 0, text
+    assert "capacitance did not run" not in text
+    assert figures["c_error_pct"] < C_BOUND_PCT, text
+
+
+@pytest.mark.xfail(strict=True, reason="Magic 8.3.629 ends its resistance extraction in a "
+                                       "segmentation fault on every wire case, so no R figure")
+def test_magic_r_of_every_case_is_within_its_bound(every_case):
+    _, text, figures = every_case
+    assert figures["r_error_pct"] < R_BOUND_PCT, text

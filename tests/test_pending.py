@@ -49,9 +49,10 @@ def test_garbled_row_fails(tmp_path, text):
     "tresk:bound:heldout",
     "tresk:part",
     "tresk:part:rings:period",
+    "tresk:corner",
     "sg13g2:spec:spef_capacitance",
     "sg13g2:spec:closed_form_r",
-    "sg13g2:spec:magicnot_r",
+    "sg13g2:spec:magic_r",
     "sg13g2:spec",
 ])
 def test_accuracy_rows_are_found(tmp_path, key):
@@ -59,20 +60,13 @@ def test_accuracy_rows_are_found(tmp_path, key):
     assert pending.accuracy_rows(rows) == rows
 
 
-@pytest.mark.parametrize("reason", ["misses by 12%", "the peer's extraction crashes",
-                                    "did not run"])
-def test_a_peer_row_that_runs_is_accuracy(tmp_path, reason):
-    rows = rows_of(f"sg13g2:spec:magic_c  {reason}\n", tmp_path)
-    assert pending.accuracy_rows(rows) == rows
-
-
 @pytest.mark.parametrize("key, reason", [
     ("sg13g2:liberty:sg13g2_buf_8/tt_25C_1p20V/present", "not characterised yet"),
     ("sg13g2:liberty:ss_125C_1p08V/present", "corner not characterised yet"),
+    ("tresk:corner:ss_125C_1p08V", "corner not characterised yet"),
     ("tresk:part:rings", "not built yet"),
     ("sg13g2:liberty:tt_25C_1p20V/opensta", "tool: a wrong complaint, seen as ..."),
-    ("sg13g2:spec:magic_r", "did not run: the peer's resistance extraction crashes"),
-    ("sg13g2:spec:kpex_c", "did not run: the peer is not installed"),
+    ("tresk:case:magic_r", "did not run: the peer's resistance extraction crashes"),
 ])
 def test_part_rows_pass(tmp_path, key, reason):
     assert pending.accuracy_rows(rows_of(f"{key}  {reason}\n", tmp_path)) == []
@@ -94,8 +88,9 @@ def test_every_missing_cell_and_corner_is_listed():
         listed = f"sg13g2:liberty:{cell}/tt_25C_1p20V/present" in keys
         assert listed == (cell not in built), cell
     for corner in kitmod.corners():
-        listed = f"sg13g2:liberty:{corner}/present" in keys
+        listed = f"tresk:corner:{corner}" in keys
         assert listed == (corner != "tt_25C_1p20V"), corner
+        assert f"sg13g2:liberty:{corner}/present" not in keys, corner
 
 
 def test_every_part_and_fault_not_built_is_listed():

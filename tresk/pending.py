@@ -13,12 +13,9 @@ class PendingError(ValueError):
     pass
 
 
-# Checks that judge accuracy; none of them may stand on the list. A spec row of
-# a peer extractor may, but only while the peer does not run, because the peer
-# can fail where the project does not.
+# Checks that judge accuracy; none of them may stand on the list.
 ACCURACY_CHECKS = ("arcs", "reference")
-PROJECT_KINDS = ("part", "fault", "case")
-PEERS = ("magic", "kpex")
+PROJECT_KINDS = ("part", "fault", "case", "corner")
 
 _ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
 
@@ -61,9 +58,6 @@ def accuracy_rows(rows: list[Row], project: str = "tresk") -> list[Row]:
             if check not in PROJECT_KINDS or len(row.parts) != 3:
                 found.append(row)
         elif row.reason.startswith("tool:"):
-            continue
-        elif (check == "spec" and len(row.parts) == 3 and row.parts[2].split("_")[0] in PEERS
-              and row.reason.startswith("did not run:")):
             continue
         elif check in ACCURACY_CHECKS or not row.key.endswith("/present"):
             found.append(row)
