@@ -148,7 +148,8 @@ library at ``tt_25C_1p20V``.
 The wire cases of section 4 are judged by the project's own spec rows, which
 signoff runs once for each of the nine corners although the wire values are
 the same at every corner. The rows and the planted faults are listed in the
-following table, with the figures of the same run.
+following table, with the figures of the ``signoff run`` in the clean-clone CI
+run of section 6, which ended ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1
@@ -522,20 +523,23 @@ architecture that is not built yet stands in ``signoff/pending``.
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
 ``.ci/run`` on a clean clone limited to 2 cores (``taskset -c 0,1``) with an empty
-HOME. The step times are those that pytest and ``tresk characterise`` print.
+HOME. The step times are those that pytest, ``tresk characterise`` and
+``signoff run`` print.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time (s)
-   * - unit tests (283)
-     - 12
+   * - unit tests (583 passed, 1 expected failure, Magic's R)
+     - 45
    * - characterise the sample (392 runs)
-     - 249
+     - 230
+   * - ``tresk wires --sta`` (64 cases, 12 OpenSTA runs)
+     - 2
    * - flow tests (OpenSTA, Yosys)
      - 1
-   * - ``signoff run``
-     - 3
-   * - whole ``.ci/run``, with set-up
-     - 297
+   * - ``signoff run``, of which spec rows 10 and faults 20
+     - 37
+   * - whole ``make test``, with set-up
+     - 335

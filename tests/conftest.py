@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from tresk import kit as kit_module
+from tresk import layout
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -19,3 +20,13 @@ def kit():
 @pytest.fixture(scope="session")
 def cases():
     return CASES
+
+
+@pytest.fixture(scope="session")
+def stack(kit):
+    return layout.read_stack(kit.path("tech_lef"))
+
+
+@pytest.fixture(scope="session")
+def layer_map(kit):
+    return layout.read_layer_map(kit.path("layer_map"))

@@ -25,16 +25,6 @@ STRAIGHT_AND_WIDE = [case.name for case in layout.load_cases(CASE_TABLE)
 
 
 @pytest.fixture(scope="module")
-def stack(kit):
-    return layout.read_stack(kit.path("tech_lef"))
-
-
-@pytest.fixture(scope="module")
-def layer_map(kit):
-    return layout.read_layer_map(kit.path("layer_map"))
-
-
-@pytest.fixture(scope="module")
 def table(cases):
     return {case.name: case for case in layout.load_cases(cases / "wires.toml")}
 

@@ -15,16 +15,6 @@ STRAIGHT_COUNT = 55
 
 
 @pytest.fixture(scope="module")
-def stack(kit):
-    return layout.read_stack(kit.path("tech_lef"))
-
-
-@pytest.fixture(scope="module")
-def layer_map(kit):
-    return layout.read_layer_map(kit.path("layer_map"))
-
-
-@pytest.fixture(scope="module")
 def table(cases):
     return layout.load_cases(cases / "wires.toml")
 
