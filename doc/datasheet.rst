@@ -234,8 +234,9 @@ straight wire gets Ca L W + 2 Ce (L + W). A landing pad adds its own area and
 edge capacitance to the node at its via. The capacitance of each layer is then
 scaled to Ca times the merged area plus Ce times the merged perimeter of that
 layer's shapes, so that a pad over a wire end or a stub over the trunk is
-counted once. The scale is exactly 1 for the straight and wide cases and lies
-between 0.937 (Metal2 of ``stacked_20um``) and 0.9996 for the others. A cut gets
+counted once. In the run of ``tresk wires --sta`` for this datasheet, which
+prints the least scale of each case, it was exactly 1 for the straight and wide
+cases and lay between 0.9369 (``stacked_20um``) and 0.9996 for the others. A cut gets
 the cut resistance divided by the number of cuts between the same two nodes.
 
 The RC tree has a node at each label, each via, each wire end and each point
@@ -483,8 +484,8 @@ values is compared with it. Over the 64 cases the worst C error was 0.659%, on
 ``stacked_20um``, against a bound of 10%, in the run of ``tresk magic`` for this
 datasheet. ``test_magic_c_of_every_case_is_within_its_bound`` in
 ``tests/test_peers.py`` runs the same comparison in CI. It is a test and not a
-spec row, because one run of the 64 cases took 24.8 s on 2 cores, over the 20 s
-a corner that a spec row may take. Every straight, wide and branch case lies
+spec row, because one run of ``tresk magic`` over the 64 cases took 24.8 s on 2
+cores (``taskset -c 2,3``), over the 20 s a corner that a spec row may take. Every straight, wide and branch case lies
 within 5e-4%, which is Magic's rounding to 0.01 aF. The stacked cases read lower
 in Magic (10.3 aF on ``stacked_20um``), although Magic's area and perimeter of
 each layer equal the project's. The difference is taken to be Magic's shielding
@@ -512,7 +513,7 @@ output switches.
 
 The wire extraction models no coupling between wires and no temperature
 dependence of the metal, and a landing pad does not shorten the wire resistance
-under it (about 0.12 ohm on a Metal1 pad). Every segment is split into 8
+under it (0.135 ohm/sq x 0.145 um / 0.16 um, about 0.12 ohm, on a Metal1 pad). Every segment is split into 8
 sections until the ladder's segment-count rule is built. klayout-pex is not run
 yet, and Magic's resistance is not compared (section 4.6). Everything of the
 architecture that is not built yet stands in ``signoff/pending``.

@@ -117,8 +117,9 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
        and push CI past 60 minutes.
      - medium
      - Only benches under 20 s a corner become spec rows.
-     - The wire bench took 2.3 s on 2 cores and became spec rows. The Magic
-       bench took 24.8 s and is a CI test instead. Rings and the driver bench
+     - One run of ``tresk wires --sta`` took 2.3 s on 2 cores
+       (``taskset -c 2,3``), so the wire bench became spec rows. One run of
+       ``tresk magic`` took 24.8 s there, so it is a CI test instead. Rings and the driver bench
        are open rows ``tresk:part:rings`` and ``tresk:part:driver``.
    * - DR-12
      - Saving every vector of a 61-stage ring writes about 4 GB.

@@ -179,13 +179,15 @@ def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None, se
 
     closed = {row[0]: row for row in extract.closed_form_errors(results, stack, values)}
     print(f"extraction with the {values.name} values, {sections} sections a segment")
-    print(f"{'case':<28} {'nodes':>5} {'C fF':>10} {'R to each sink, ohm':<28} "
+    print(f"{'case':<28} {'nodes':>5} {'C fF':>10} {'C scale':>8} {'R to each sink, ohm':<28} "
           f"{'R closed %':>10} {'C closed %':>10}")
     for case, tree in results:
         resistances = "/".join(f"{tree.path_resistance(node):.5g}" for node in tree.sinks.values())
         row = closed.get(case.name)
         errors = f"{row[3]:>10.2e} {row[4]:>10.2e}" if row else f"{'':>10} {'':>10}"
-        print(f"{case.name:<28} {tree.size:>5} {tree.total_cap:>10.5g} {resistances:<28} {errors}")
+        scale = min(tree.scale.values())
+        print(f"{case.name:<28} {tree.size:>5} {tree.total_cap:>10.5g} {scale:>8.4f} "
+              f"{resistances:<28} {errors}")
     print(f"wrote {verilog} and the {', '.join(spef.VARIANTS)} SPEF beside it")
     print()
     for column, quantity, figure in ((3, "R", "closed_r_error_pct"),

@@ -235,7 +235,7 @@ def extract(geometry: Geometry, stack: Stack, values: ValueSet,
         adjacent[first].append((second, element))
         adjacent[second].append((first, element))
     driver = nodes.root(nodes.index[labels["drv"]])
-    built = _Builder(geometry.name, values.name, sections)
+    built = _Builder(sections)
     built.grow(driver, nodes, adjacent, dbu)
     used = {nodes.root(node) for node in range(len(nodes.points))}
     if len(built.seen) != len(used):
@@ -256,7 +256,7 @@ def extract(geometry: Geometry, stack: Stack, values: ValueSet,
 class _Builder:
     """Walks the graph from the driver, splitting each wire into pi sections."""
 
-    def __init__(self, name: str, values: str, sections: int):
+    def __init__(self, sections: int):
         self.sections = sections
         self.seen: dict[int, int] = {}
         self.x, self.y, self.layer, self.cap = [], [], [], []

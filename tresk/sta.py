@@ -64,15 +64,20 @@ def read_liberty(paths) -> list[str]:
         raise ToolError("no Liberty file to read")
 
     environment = dict(os.environ, TRESK_LIBERTY_FILES="\n".join(str(path) for path in files))
-    command = [_tool("sta"), "-no_init", "-no_splash", "-exit", str(TCL / "read_liberty.tcl")]
+
+    # A clean read prints nothing but the marker, so every other line is a finding
+    return _sta_script("read_liberty.tcl", environment, MARKER)
+
+
+def _sta_script(script: str, environment: dict, marker: str) -> list[str]:
+    """Run one of the package's OpenSTA scripts; return its lines before the marker."""
+    command = [_tool("sta"), "-no_init", "-no_splash", "-exit", str(TCL / script)]
     status, output = _run(command, environment)
     lines = [line.rstrip() for line in output.splitlines() if line.strip()]
     if status != 0:
         raise ToolError(f"sta exited with {status}: {lines[-1] if lines else 'no output'}")
-    if not lines or lines[-1] != MARKER:
-        raise ToolError("sta stopped before the end of read_liberty.tcl")
-
-    # A clean read prints nothing but the marker, so every other line is a finding
+    if not lines or lines[-1] != marker:
+        raise ToolError(f"sta stopped before the end of {script}")
     return lines[:-1]
 
 
@@ -293,16 +298,10 @@ def report_wires(libraries, verilog, design: str, spef, nets: list[str]
                        TRESK_LIBERTY_FILES="\n".join(str(path) for path in files),
                        TRESK_VERILOG=str(_existing(verilog)), TRESK_DESIGN=design,
                        TRESK_SPEF=str(_existing(spef)), TRESK_NETS="\n".join(nets))
-    command = [_tool("sta"), "-no_init", "-no_splash", "-exit", str(TCL / "report_wires.tcl")]
-    status, output = _run(command, environment)
-    lines = [line.rstrip() for line in output.splitlines() if line.strip()]
-    if status != 0:
-        raise ToolError(f"sta exited with {status}: {lines[-1] if lines else 'no output'}")
-    if not lines or lines[-1] != WIRES_MARKER:
-        raise ToolError("sta stopped before the end of report_wires.tcl")
+    lines = _sta_script("report_wires.tcl", environment, WIRES_MARKER)
 
     caps, messages, current = {}, [], None
-    for line in lines[:-1]:
+    for line in lines:
         if line.startswith("tresk net "):
             current = line.split()[2]
             continue
