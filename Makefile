@@ -28,6 +28,8 @@ $(VENV)/installed: pyproject.toml
 run: setup
 	$(BIN)/tresk characterise --corner $(CORNER)
 	$(BIN)/tresk wires --out build/wires --sta
+	$(BIN)/tresk sections --out build/ladder
+	$(BIN)/tresk stage --out build/stage
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -40,5 +42,7 @@ test: setup
 	$(BIN)/python -m pytest -q -p no:cacheprovider tests --ignore=tests/flow
 	$(BIN)/tresk characterise --corner tt_25C_1p20V --out build/lib
 	$(BIN)/tresk wires --out build/wires --sta
+	$(BIN)/tresk sections --out build/ladder
+	$(BIN)/tresk stage --out build/stage
 	$(BIN)/python -m pytest -q -p no:cacheprovider tests/flow
 	signoff run signoff/sg13g2.toml

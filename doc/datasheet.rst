@@ -149,7 +149,7 @@ The wire cases of section 4 are judged by the project's own spec rows, which
 signoff runs once for each of the nine corners although the wire values are
 the same at every corner. The rows and the planted faults are listed in the
 following table, with the figures of the ``signoff run`` in the clean-clone CI
-run of section 6, which ended ``SIGNOFF OPEN``.
+run of section 7, which ended ``SIGNOFF OPEN``.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,10 @@ run of section 6, which ended ``SIGNOFF OPEN``.
    * - fault ``long_wire_r`` (resistance of a segment over 1000 um dropped)
      - caught by ``closed_form_r``
      - 100%, over twice the bound
+   * - fault ``pi_swap`` (near and far capacitances of the pi model exchanged)
+     - ``tresk stage`` on ``straight_metal1_2000um`` must fail
+     - caught, the bench printing "stage model misses the bound"; delay 31.9%
+       and transition 77% low at 100 ohm and 5 ps (section 5.4)
 
 ``tests/test_faults.py`` applies each patch of ``tests/faults/`` to a copy of
 the project and holds the figure it hits above twice its bound.
@@ -241,9 +245,10 @@ the cut resistance divided by the number of cuts between the same two nodes.
 
 The RC tree has a node at each label, each via, each wire end and each point
 where a stub leaves the trunk. Every wire segment between them is divided into
-8 pi sections, so that the tree, the ``rc`` SPEF and later the moments describe
-a distributed wire (design review DR-1). Eight is the first count of the
-ladder's doubling rule, which is not built yet.
+the pi sections that the rule of section 5.1 gives it (8 for every case), so
+that the tree, the ``rc`` SPEF and the moments of section 5 describe a
+distributed wire (design review DR-1). ``tresk wires`` reads each case's count
+from ``tests/cases/sections.toml``.
 
 4.3 Technology values
 ---------------------
@@ -502,7 +507,186 @@ is kept as an expected failure, and the miss stands in ``signoff/pending`` as
 ``tresk:case:magic_r``. The closed form of section 4.4 is the check of R that
 stands in for it.
 
-5. Limits of this release
+5. Ladders and reduced models
+=============================
+
+Each wire case is written as a SPICE subcircuit of its RC tree by
+``tresk/ladder.py``, from the deck template ``tresk/decks/ladder.sp``. Every
+run has its own folder under ``build/``, with the kit's ``.spiceinit`` beside
+the deck, ``PDK=ihp-sg13g2`` in the environment, one thread and
+``.option reltol=1e-6``. The deck saves only the vectors that are measured
+(design review DR-12), the raw file is read and deleted after measurement, and
+nothing is measured inside ngspice. A run that ngspice does not finish, such as
+one whose matrix is singular, fails with its log path and the log's first
+error line.
+
+5.1 Segment count
+-----------------
+
+The section count N a segment is chosen by doubling from 8 until the far-end
+50% delay of a step through 1 kohm changes by less than 0.1%. The step is a
+ramp a thousandth of the far end's first moment long, and the delay runs from
+its 50% point. The rule and its settings (``tests/cases/ladder.toml``) were
+chosen on the three Metal2 cases of 10, 100 and 1000 um only, and the greatest
+count they give is taken by every case, so that no other case takes part in
+the choice. ``tresk sections --write`` ran the rule and wrote
+``tests/cases/sections.toml``. Its figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Training case
+     - Delay at N = 8 (ps)
+     - Delay at N = 16 (ps)
+     - Change
+     - Chosen N
+   * - ``straight_metal2_10um``
+     - 0.659108
+     - 0.659106
+     - 0.0002%
+     - 8
+   * - ``straight_metal2_100um``
+     - 6.651144
+     - 6.651004
+     - 0.0021%
+     - 8
+   * - ``straight_metal2_1000um``
+     - 83.513526
+     - 83.500622
+     - 0.0155%
+     - 8
+
+Every one of the 64 cases therefore has 8 sections a segment. The same command
+also runs every case at 8 and at 16 sections as a check of the rule, not as a
+choice. The greatest change was 0.0220%, on ``straight_metal1_2000um``, so the
+rule holds on every case. ``make test`` runs ``tresk sections``, which fails
+when any case changes by 0.1% or more, or when its counts differ from the
+committed file.
+
+5.2 Moments and models
+----------------------
+
+``tresk/reduce.py`` computes, by path traversal of the subdivided tree, the
+transfer moments m1 and m2 of every node with the source resistance inside the
+network, and the first three moments y1, y2 and y3 of the admittance looking
+into the driver node. The models are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Definition
+   * - Elmore delay
+     - ln 2 x m1 of the wire alone
+   * - two-moment delay (D2M)
+     - ln 2 x m1^2 / sqrt(m2) of the wire alone
+   * - pi model
+     - C_far = y2^2 / y3, C_near = y1 - C_far, R = -y3^2 / y2^3
+   * - stage model
+     - both poles from the source resistance driving the pi model, and at each
+       sink a zero that matches the sink's own m1 with the source inside; the
+       sink waveform is its exact response to the input ramp
+
+Both poles of the stage model are real and negative for any positive source,
+pi resistance and capacitances. A pair of poles fitted to a sink's m1 and m2
+alone is not used. On ``branch_metal2_500um_2sinks`` with a 500 ohm source, the
+sink at 10% of the trunk has m1^2 - m2 = -69.5 ps^2, so such a fit would give a
+positive pole (design review case R2-3), while the stage model's poles there
+are 27.6 ps and 0.71 ps.
+
+The unit tests hold the moments against hand figures: a single RC, whose
+two-moment delay equals ln 2 RC; a uniform line of 256 sections, with
+m1 = RC/2 at the far end and a pi model of C/6, 12R/25 and 5C/6 within 0.1%;
+a tree with two unequal branches in both orders, with y3 also taken from the
+exact admittance at a low frequency; and ``straight_metal2_1000um``, whose far
+end m1 lies within 0.5% of RC/2 from the closed form. The ramp response is
+compared with the numerical integral of the step response, and on a lumped RC,
+where the stage model is exact, with ngspice within 0.2%.
+
+5.3 Comparison with the ladder
+------------------------------
+
+Until the driver models are built, an ideal rising ramp through a fixed
+resistance drives both the ladder in ngspice and the reduced models. The
+sources are 100 ohm and 2 kohm, with input transitions of 5 ps and 100 ps
+(``tests/cases/ladder.toml``), so the bench makes 256 runs. The network is
+linear, so a falling edge is the mirror of the rising one and is not run.
+Thresholds and derate come from the header of the kit's typical Liberty at
+1.20 V. Each deck also drives the pi model from the same source, so that the
+pi model's near-end waveform is compared with the ladder's. Delay runs from the
+input's 50% point, and the wire delay is the ladder's delay from its near end
+to the sink.
+
+The stage model must lie within 5% or 2 ps, whichever is larger, of the ladder
+in both delay and transition at every sink of every case. ``tresk stage``
+fails when it does not. The worst figures of the run of ``tresk stage`` for this
+datasheet are listed in the following table, with the error in percent of the
+ladder's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Input transition
+     - Worst delay error
+     - Worst transition error
+     - Worst error over the bound
+   * - 100 ohm
+     - 5 ps
+     - -3.05% (``straight_metal1_5000um``)
+     - -2.75% (``straight_metal1_500um``)
+     - 0.61
+   * - 100 ohm
+     - 100 ps
+     - -3.03% (``straight_metal1_5000um``)
+     - -3.58% (``straight_metal1_2000um``)
+     - 0.72
+   * - 2 kohm
+     - 5 ps
+     - -1.14% (``straight_metal1_5000um``)
+     - -0.42% (``straight_metal1_5000um``)
+     - 0.23
+   * - 2 kohm
+     - 100 ps
+     - -1.13% (``straight_metal1_5000um``)
+     - -0.44% (``straight_metal1_5000um``)
+     - 0.23
+
+All 280 sink points lie within the bound. At the 10% sink of
+``branch_metal2_500um_3sinks`` with 100 ohm and 5 ps, the ladder gives
+3.439 ps and the stage model 3.377 ps.
+
+The Elmore and two-moment delays of the wire alone are findings and feed
+nothing. Against the ladder's wire delay, the shortest straight length at which
+each leaves the bound was 1000 um on Metal2, Metal3 and Metal5 for both
+metrics at both sources and slews, 5000 um on TopMetal1, and on Metal1 500 um
+or 1000 um (the full table is printed by ``tresk stage``). Both metrics are
+low, because the near end is not driven by a step. On ``straight_metal1_2000um``
+the ladder's wire delay is 96.3 ps with 100 ohm and 5 ps and 131.5 ps with
+2 kohm, against 80.5 ps (Elmore) and 88.0 ps (D2M). On short wires the Elmore
+metric is 30.7% below the ladder under a slow ramp, where the sink lags by m1
+rather than ln 2 m1, but the difference lies within 2 ps there.
+
+The pi model's near end is a finding too. Its delay and transition lie within
+1% of the ladder's near end in 230 of the 256 runs, but not on long resistive
+wires. On
+``straight_metal1_5000um`` its 50% delay is 88% high with 100 ohm and 5 ps
+(4.72 ps against 2.51 ps) and 13.5% low with 2 kohm and 5 ps. The computed
+near end of the stage model equals the pi model's ngspice waveform within
+0.0005 ps in every run, which checks the ramp response against a second
+simulation.
+
+5.4 Fault
+---------
+
+The fault ``pi_swap`` (``tests/faults/pi_swap.patch``) exchanges the near and
+far capacitances of the pi model. Its ``[[fault]]`` entry runs ``tresk stage``
+on ``straight_metal1_2000um``, a long wire outside the training set, and
+expects the bench to fail. With the patch, the 100 ohm source at 5 ps gives a
+delay 31.9% low and a transition 77% low, over twice the bound, which
+``tests/test_faults.py`` asserts.
+
+6. Limits of this release
 =========================
 
 The library holds no ``internal_power`` or ``leakage_power``, and no ``when``
@@ -513,12 +697,13 @@ output switches.
 
 The wire extraction models no coupling between wires and no temperature
 dependence of the metal, and a landing pad does not shorten the wire resistance
-under it (0.135 ohm/sq x 0.145 um / 0.16 um, about 0.12 ohm, on a Metal1 pad). Every segment is split into 8
-sections until the ladder's segment-count rule is built. klayout-pex is not run
+under it (0.135 ohm/sq x 0.145 um / 0.16 um, about 0.12 ohm, on a Metal1 pad).
+The ladders are driven by ideal ramps through fixed resistances until the
+driver models are built, and only rising edges are run. klayout-pex is not run
 yet, and Magic's resistance is not compared (section 4.6). Everything of the
 architecture that is not built yet stands in ``signoff/pending``.
 
-6. CI
+7. CI
 =====
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints

@@ -29,14 +29,16 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
      - high
      - Every segment is divided into the ladder's sections before moments and
        SPEF are written.
-     - Built for the extraction and the SPEF: every wire segment is split into
-       8 pi sections (datasheet, section 4.2).
+     - Every wire segment is split into the section count of the ladder's rule,
+       8 for every case (datasheet, sections 4.2 and 5.1).
        ``test_rc_straight_net_differs_from_the_lumped_one`` and
        ``test_one_section_would_make_rc_and_lumped_alike`` in
-       ``tests/test_spef.py``, and ``test_section_count_moves_neither_r_nor_c``
-       in ``tests/test_extract.py``. The moments and their uniform-line check
-       are open row ``tresk:part:reduce``, and the segment-count rule open row
-       ``tresk:part:ladder``.
+       ``tests/test_spef.py``, ``test_section_count_moves_neither_r_nor_c``
+       and ``test_cases_take_their_own_section_count`` in
+       ``tests/test_extract.py``, and
+       ``test_straight_case_moments_match_a_uniform_line`` in
+       ``tests/test_reduce.py``. ``tresk sections`` in ``make test`` reruns the
+       rule and compares it with ``tests/cases/sections.toml``.
    * - DR-2
      - One ramp-plus-resistance triple per input slew misses sg13g2_buf_8 by 11%
        over 1 to 312 fF.
@@ -49,7 +51,13 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
      - high
      - The driver resistance sits inside the network and the sink waveform is
        the ramp response of the two-pole model.
-     - Open row ``tresk:part:reduce``.
+     - Built with an ideal ramp through 100 ohm and 2 kohm in place of the
+       driver: ``tresk stage`` in ``make test`` holds the stage model within
+       5% or 2 ps of the ladder at all 280 sink points and reports the Elmore
+       and two-moment break lengths (datasheet, section 5.3).
+       ``test_source_resistance_sits_inside_the_network`` in
+       ``tests/test_reduce.py``. With the cells' driver models it stays open
+       row ``tresk:part:driver``.
    * - DR-4
      - Held-out pairs beyond a driver's range would gate CI on nets that no STA
        accepts.
@@ -77,7 +85,10 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
      - medium
      - The held-out set holds the fastest slew with the shortest wire and the
        longest wire in range, and each fault must exceed twice its bound.
-     - Open rows ``tresk:part:driver`` and ``tresk:fault:buf8_rise_fall``.
+     - Open rows ``tresk:part:driver`` and ``tresk:fault:buf8_rise_fall``. The
+       fault ``pi_swap`` asserts twice its bound on ``straight_metal1_2000um``
+       with the 100 ohm source (``tests/test_faults.py``) and is a
+       ``[[fault]]`` entry of signoff.
    * - DR-7
      - A one-resistor lumped SPEF holds one sink, so a three-sink branch fails
        for a topological reason.
@@ -119,8 +130,11 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
      - Only benches under 20 s a corner become spec rows.
      - One run of ``tresk wires --sta`` took 2.3 s on 2 cores
        (``taskset -c 2,3``), so the wire bench became spec rows. One run of
-       ``tresk magic`` took 24.8 s there, so it is a CI test instead. Rings and the driver bench
-       are open rows ``tresk:part:rings`` and ``tresk:part:driver``.
+       ``tresk magic`` took 24.8 s there, so it is a CI test instead. One run
+       of ``tresk stage`` took 23 s on 2 cores (``taskset -c 0,1``), so it is
+       a ``make test`` step whose failure fails CI, and its fault is a
+       ``command`` entry. Rings and the driver bench are open rows
+       ``tresk:part:rings`` and ``tresk:part:driver``.
    * - DR-12
      - Saving every vector of a 61-stage ring writes about 4 GB.
      - medium
@@ -128,7 +142,10 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
        ``numpy.memmap`` and deleted after measurement.
      - Built for every characterisation run: the arc deck saves and writes only
        the input, output and source-current vectors, and
-       ``tests/test_ngspice.py`` covers the raw reader. Rings are open row
+       ``tests/test_ngspice.py`` covers the raw reader. Every ladder deck
+       writes only its input, near-end, sink and pi near-end vectors, and
+       ``test_step_delay_of_a_lumped_rc_matches_its_two_poles`` checks that
+       the raw file is gone after measurement. Rings are open row
        ``tresk:part:rings``.
    * - DR-13
      - A slow 61-stage ring ran for hours at a fixed step.
@@ -140,8 +157,8 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
 ============================
 
 A second reading of the plan raised five cases. The table below gives each, the
-result, and its row or test. None was simulated, because every case lies in a part
-that is not built yet, so each rule stands in its open row.
+result, and its row or test. R2-3 was run once the stage model was built. The
+others lie in parts that are not built yet, so each rule stands in its open row.
 
 .. list-table::
    :header-rows: 1
@@ -167,9 +184,13 @@ that is not built yet, so each rule stands in its open row.
    * - R2-3
      - Two poles fitted to m1 and m2 alone turn unstable at a sink near the
        driver (m2 above m1\ :sup:`2`).
-     - not built yet
-     - Open row ``tresk:case:review2-3``. Both poles come from the driver
-       resistance on the pi model, and a 10% branch sink is in the CI sample.
+     - confirmed: m1\ :sup:`2` - m2 = -69.5 ps\ :sup:`2` at the 10% sink of
+       ``branch_metal2_500um_2sinks`` with 500 ohm
+     - ``test_two_poles_fitted_to_a_near_sink_alone_are_unstable`` and
+       ``test_stage_poles_stay_stable_at_the_near_sink`` in
+       ``tests/test_reduce.py``. Both poles come from the source on the pi
+       model, and ``tresk stage`` in ``make test`` holds the 10% sinks of both
+       500 um branch cases within the bound.
    * - R2-4
      - CI read committed 61-stage results that no longer match a changed
        library.

@@ -357,3 +357,17 @@ def test_missing_case_file_fails(table, stack, layer_map, value_sets, tmp_path):
     with pytest.raises(layout.LayoutError, match="no such file"):
         extract.extract_cases([table["straight_metal1_2um"]], tmp_path, stack, layer_map,
                               value_sets["lef"])
+
+
+def test_case_without_a_section_count_fails(table, cases, stack, layer_map, value_sets):
+    with pytest.raises(ExtractionError, match="no section count for straight_metal1_5um"):
+        extract.extract_cases([table["straight_metal1_5um"]], cases / "wires", stack,
+                              layer_map, value_sets["lef"], {"straight_metal1_2um": 8})
+
+
+def test_cases_take_their_own_section_count(table, cases, stack, layer_map, value_sets):
+    picked = [table["straight_metal1_2um"], table["straight_metal1_5um"]]
+    results = extract.extract_cases(picked, cases / "wires", stack, layer_map,
+                                    value_sets["lef"],
+                                    {"straight_metal1_2um": 4, "straight_metal1_5um": 16})
+    assert [tree.size for _, tree in results] == [5, 17]

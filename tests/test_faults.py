@@ -2,6 +2,7 @@
 # test_faults.py  Planted faults must push their figure past the bound
 # ==============================================================================
 
+import csv
 import os
 import re
 import shutil
@@ -23,6 +24,12 @@ HIT = {
     "long_wire_r": "closed_r_error_pct",
 }
 FIGURES = ["closed_r_error_pct", "closed_c_error_pct", "spef_c_error_pct"]
+
+# Faults caught by the stage-model bench: the case and source of the check point
+STAGE = {
+    "pi_swap": ("straight_metal1_2000um", 100.0),
+}
+STAGE_MESSAGE = "stage model misses the bound"
 
 
 def project_copy(folder):
@@ -65,17 +72,39 @@ def clean(tmp_path_factory):
 # Patches
 # ------------------------------------------------------------------------------
 
+def stage_run(folder, case):
+    """Stage bench on one case; exit status, output and the worst error over the
+    bound at each source resistance."""
+    from tresk.stage import allowed
+    result = python(folder, "-m", "tresk", "stage", "--only", case, "--out", "out")
+    table = folder / "out" / "stage.csv"
+    assert table.is_file(), result.stdout[-2000:] + result.stderr
+    worst = {}
+    with open(table) as handle:
+        for row in csv.DictReader(handle):
+            source = float(row["source_ohm"])
+            for ladder, model in (("ladder_delay_ps", "model_delay_ps"),
+                                  ("ladder_slew_ps", "model_slew_ps")):
+                reference, value = float(row[ladder]) * 1e-12, float(row[model]) * 1e-12
+                ratio = abs(value - reference) / allowed(reference)
+                worst[source] = max(worst.get(source, 0.0), ratio)
+    return result, worst
+
+
+ALL = sorted(HIT) + sorted(STAGE)
+
+
 def test_every_patch_has_a_figure():
-    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(HIT)
+    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(ALL)
 
 
-@pytest.mark.parametrize("fault", sorted(HIT))
+@pytest.mark.parametrize("fault", ALL)
 def test_patch_says_it_is_a_deliberate_bug(fault):
     first = (FAULTS / f"{fault}.patch").read_text().splitlines()[0]
     assert first.startswith("Deliberate test bug"), first
 
 
-@pytest.mark.parametrize("fault", sorted(HIT))
+@pytest.mark.parametrize("fault", ALL)
 def test_patch_still_applies_cleanly(fault, tmp_path):
     folder = project_copy(tmp_path)
     result = patch(folder, fault, "--dry-run")
@@ -116,3 +145,21 @@ def test_fault_pushes_its_figure_past_twice_the_bound(fault, clean, tmp_path):
     assert found[figure] != clean[1][figure]
     for name in ("extract.py", "spef.py"):
         assert "Deliberate test bug" not in (ROOT / "tresk" / name).read_text()
+
+
+@pytest.mark.parametrize("fault", sorted(STAGE))
+def test_stage_fault_passes_clean_and_misses_by_twice_the_bound(fault, clean, tmp_path):
+    case, source = STAGE[fault]
+    folder, _ = clean
+    result, worst = stage_run(folder, case)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    assert worst[source] <= 1
+
+    patched = project_copy(tmp_path)
+    applied = patch(patched, fault)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    result, worst = stage_run(patched, case)
+    assert result.returncode == 1
+    assert STAGE_MESSAGE in result.stdout
+    assert worst[source] > 2, worst
+    assert "Deliberate test bug" not in (ROOT / "tresk" / "reduce.py").read_text()

@@ -13,10 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 LIBRARY = ROOT / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib"
 
-PARTS = ("ladder", "reduce", "driver", "power", "peers", "rings", "study", "report", "sdf")
-FAULTS = ("pi_swap", "buf8_rise_fall")
-BUILT_PARTS = ("wires", "extraction", "spef")
-BUILT_FAULTS = ("spef_pf", "long_wire_r")
+PARTS = ("driver", "power", "peers", "rings", "study", "report", "sdf", "jobs")
+FAULTS = ("buf8_rise_fall",)
+BUILT_PARTS = ("wires", "extraction", "spef", "ladder", "reduce")
+BUILT_FAULTS = ("spef_pf", "long_wire_r", "pi_swap")
+BUILT_CASES = ("review2-3",)
 
 
 def rows_of(text, tmp_path):
@@ -107,3 +108,5 @@ def test_built_parts_and_faults_are_not_listed():
         assert f"tresk:part:{part}" not in keys, part
     for fault in BUILT_FAULTS:
         assert f"tresk:fault:{fault}" not in keys, fault
+    for case in BUILT_CASES:
+        assert f"tresk:case:{case}" not in keys, case

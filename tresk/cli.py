@@ -9,7 +9,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, extract, kit as kitmod, layout, liberty, peers, spef, sta
+from . import (characterise, extract, jobs, kit as kitmod, ladder, layout, liberty, peers, reduce,
+               spef, sta, stage)
 
 SAMPLE_CELLS = ["sg13g2_inv_4", "sg13g2_nand3_1"]
 SAMPLE_CORNER = "tt_25C_1p20V"
@@ -154,8 +155,8 @@ def _wire_nets(results) -> list[spef.Net]:
     return nets
 
 
-def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None, sections: int,
-              read_back: bool) -> int:
+def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None,
+              sections: int | None, read_back: bool, record: Path = ladder.RECORD) -> int:
     kit = kitmod.load_kit()
     stack, layer_map = _wire_kit(kit)
     cases = layout.load_cases(cases_file)
@@ -163,7 +164,13 @@ def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None, se
     values = kitmod.wire_values(kit, value_name) if value_name else primary
     second = kitmod.wire_values(kit, "magic" if primary.name == "lef" else "lef")
     flow = kitmod.flow_values(kit)
-    results = extract.extract_cases(cases, gds, stack, layer_map, values, sections)
+    if sections is None:
+        counts = ladder.read_record(record, [case.name for case in cases])
+        described = f"the section counts of {record}"
+    else:
+        counts = sections
+        described = f"{sections} sections a segment"
+    results = extract.extract_cases(cases, gds, stack, layer_map, values, counts)
     nets = _wire_nets(results)
     texts = {variant: spef.write(WIRE_DESIGN, nets, variant) for variant in spef.VARIANTS}
     out.mkdir(parents=True, exist_ok=True)
@@ -178,7 +185,7 @@ def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None, se
     _print_values(stack, primary, second, flow, layers, cuts)
 
     closed = {row[0]: row for row in extract.closed_form_errors(results, stack, values)}
-    print(f"extraction with the {values.name} values, {sections} sections a segment")
+    print(f"extraction with the {values.name} values, {described}")
     print(f"{'case':<28} {'nodes':>5} {'C fF':>10} {'C scale':>8} {'R to each sink, ohm':<28} "
           f"{'R closed %':>10} {'C closed %':>10}")
     for case, tree in results:
@@ -233,6 +240,232 @@ def _check_spef(kit: kitmod.Kit, out: Path, nets: list[spef.Net], verilog: Path)
     print(f"worst SPEF capacitance error: {where}")
     print(f"spef_c_error_pct = {error:.6g}")
     print(f"spef_messages = {len(messages)}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# Ladders
+# ------------------------------------------------------------------------------
+
+def _case_trees(cases_file: Path, gds: Path):
+    """Reader of each case's geometry, extracted at any section count."""
+    kit = kitmod.load_kit()
+    stack, layer_map = _wire_kit(kit)
+    values = kitmod.wire_values(kit)
+    cases = layout.load_cases(cases_file)
+    geometries = {case.name: layout.read(gds / f"{case.name}.gds", stack, layer_map)
+                  for case in cases}
+
+    def tree(name: str, sections: int) -> extract.Tree:
+        return extract.extract(geometries[name], stack, values, sections)
+    return kit, cases, values, tree
+
+
+def _raise_first(results: list) -> list:
+    for result in results:
+        if isinstance(result, Exception):
+            raise result
+    return results
+
+
+def run_sections(cases_file: Path, gds: Path, settings: Path, record: Path, out: Path,
+                 write: bool, workers: int | None) -> int:
+    kit, cases, values, tree = _case_trees(cases_file, gds)
+    names = [case.name for case in cases]
+    rule = ladder.load_rule(settings)
+    unknown = [name for name in rule.training if name not in names]
+    if unknown:
+        raise ladder.LadderError(f"{settings}: training cases {unknown} are not in {cases_file}")
+    vdd = kitmod.corner(SAMPLE_CORNER).vdd
+    folder = out / "sections"
+
+    def delay_of(name):
+        return lambda built, count: ladder.step_delay(kit, built, rule.source, vdd,
+                                                      folder / f"{name}_n{count}")
+
+    def train(name):
+        return ladder.converge(name, lambda count: tree(name, count), delay_of(name), rule)
+
+    training = _raise_first(jobs.run_all([lambda name=name: train(name)
+                                          for name in rule.training], workers))
+    chosen = max(found.chosen for found in training)
+
+    def check(name):
+        return [(count, delay_of(name)(tree(name, count), count))
+                for count in (chosen, 2 * chosen)]
+
+    checks = _raise_first(jobs.run_all([lambda name=name: check(name) for name in names],
+                                       workers))
+
+    print(f"segment-count rule: step through {rule.source:g} ohm, doubling from {rule.start} "
+          f"until the far-end delay changes by under {rule.change_pct:g}%, "
+          f"{values.name} values")
+    print(f"{'training case':<28} {'sections':>8} {'delay ps':>12} {'change %':>10}")
+    for found in training:
+        for index, (count, delay) in enumerate(found.delays):
+            change = f"{found.change(index):>10.4f}" if index else f"{'':>10}"
+            print(f"{found.case:<28} {count:>8} {delay * 1e12:>12.6f} {change}")
+        print(f"{found.case:<28} chooses {found.chosen}")
+    print(f"every case takes {chosen} sections a segment")
+    print()
+    print(f"{'case':<28} {'sections':>8} {'delay ps':>12} {'at double':>12} {'change %':>10}")
+    changes = {}
+    for name, ((count, delay), (_, doubled)) in zip(names, checks):
+        changes[name] = 100 * abs(doubled / delay - 1)
+        print(f"{name:<28} {count:>8} {delay * 1e12:>12.6f} {doubled * 1e12:>12.6f} "
+              f"{changes[name]:>10.4f}")
+    text = ladder.record_text(rule, training, chosen, names)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sections.toml").write_text(text)
+    print()
+    name, change = worst(changes)
+    print(f"greatest change on doubling the chosen count: {name}")
+    print(f"sections_chosen = {chosen}")
+    print(f"sections_change_pct = {change:.6g}")
+
+    status = 0
+    missed = [name for name, value in changes.items() if value >= rule.change_pct]
+    if missed:
+        print(f"the rule does not hold on {len(missed)} cases: {', '.join(missed)}")
+        status = 1
+    if write:
+        record.write_text(text)
+        print(f"wrote {record}")
+        return status
+    committed = ladder.read_record(record, names, exact=True)
+    differ = [name for name in names if committed[name] != chosen]
+    if differ:
+        print(f"{record} differs from this run on {len(differ)} cases, first {differ[0]} "
+              f"({committed[differ[0]]} recorded, {chosen} now)")
+        return 1
+    print(f"{record} holds the same count for every case")
+    return status
+
+
+def _ps(value: float) -> str:
+    return f"{value * 1e12:>9.3f}"
+
+
+def _pct(model: float, reference: float) -> str:
+    return f"{100 * (model / reference - 1):>+8.2f}"
+
+
+def run_stage(cases_file: Path, gds: Path, settings: Path, record: Path, out: Path,
+              only: list[str] | None, workers: int | None) -> int:
+    kit, cases, values, tree = _case_trees(cases_file, gds)
+    names = [case.name for case in cases]
+    if only:
+        unknown = [name for name in only if name not in names]
+        if unknown:
+            raise ladder.LadderError(f"no cases {unknown} in {cases_file}")
+        cases = [case for case in cases if case.name in only]
+    counts = ladder.read_record(record, names)
+    sources = ladder.load_sources(settings)
+    corner = kitmod.corner(SAMPLE_CORNER)
+    thresholds = kitmod.thresholds(kit, corner)
+    trees = {case.name: tree(case.name, counts[case.name]) for case in cases}
+
+    points = [(case, resistance, slew) for case in cases for resistance in sources.resistances
+              for slew in sources.slews]
+
+    def task(case, resistance, slew):
+        folder = out / case.name / f"r{resistance:g}_s{slew * 1e3:g}ps"
+        return stage.run_point(kit, trees[case.name], resistance, slew * 1e-9, corner.vdd,
+                               thresholds, folder)
+
+    results = jobs.run_all([lambda point=point: task(*point) for point in points], workers)
+    failed = [(point, result) for point, result in zip(points, results)
+              if isinstance(result, Exception)]
+    for (case, resistance, slew), error in failed:
+        print(f"{case.name} {resistance:g} ohm {slew:g} ns: did not run, {error}")
+    if failed:
+        print(f"stage bench failed: {len(failed)} of {len(points)} runs did not run")
+        return 1
+    sinks = [row for found, _ in results for row in found]
+    nears = [near for _, near in results]
+
+    print(f"stage model against the ladder: ideal rising ramp through a resistance, "
+          f"{values.name} values, thresholds of {Path(thresholds.source).name}, "
+          f"{corner.vdd:g} V")
+    print(f"bound {stage.BOUND_PCT:g}% or {stage.BOUND_PS:g} ps, whichever is larger; "
+          f"wire delay is near end to sink in the ladder")
+    print(f"{'case':<28} {'ohm':>5} {'slew':>5} {'sink':<5} {'delay ps':>9} {'model':>9} "
+          f"{'err %':>8} {'slew ps':>9} {'model':>9} {'err %':>8} {'wire ps':>9} "
+          f"{'Elmore':>8} {'D2M':>8}")
+    for row in sinks:
+        print(f"{row.case:<28} {row.source:>5g} {row.slew * 1e12:>5g} {row.sink:<5} "
+              f"{_ps(row.ladder.delay)} {_ps(row.model.delay)} "
+              f"{_pct(row.model.delay, row.ladder.delay)} {_ps(row.ladder.transition)} "
+              f"{_ps(row.model.transition)} {_pct(row.model.transition, row.ladder.transition)} "
+              f"{_ps(row.wire)} {_pct(row.elmore, row.wire) if row.wire > 0 else '':>8} "
+              f"{_pct(row.two_moment, row.wire) if row.wire > 0 else '':>8}")
+    print()
+
+    print("near end: pi model in ngspice against the ladder, and the computed stage model "
+          "against the pi model in ngspice")
+    print(f"{'case':<28} {'ohm':>5} {'slew':>5} {'delay ps':>9} {'pi':>9} {'err %':>8} "
+          f"{'slew ps':>9} {'pi':>9} {'err %':>8} {'model-pi ps':>11}")
+    for near in nears:
+        print(f"{near.case:<28} {near.source:>5g} {near.slew * 1e12:>5g} "
+              f"{_ps(near.ladder.delay)} {_ps(near.pi.delay)} "
+              f"{_pct(near.pi.delay, near.ladder.delay)} {_ps(near.ladder.transition)} "
+              f"{_ps(near.pi.transition)} {_pct(near.pi.transition, near.ladder.transition)} "
+              f"{abs(near.model.delay - near.pi.delay) * 1e12:>11.4f}")
+    print()
+
+    lengths = {case.name: case.length for case in cases}
+    families = sorted({(case.family, case.layers[0]) for case in cases
+                       if case.family == "straight"}, key=lambda item: item[1])
+    if families:
+        print("shortest straight length (um) at which each wire-alone metric leaves the bound")
+        print(f"{'layer':<10} {'ohm':>5} {'slew':>5} {'Elmore':>8} {'D2M':>8}")
+        for family, layer in families:
+            members = {case.name for case in cases
+                       if case.family == family and case.layers[0] == layer}
+            for resistance in sources.resistances:
+                for slew in sources.slews:
+                    rows = [row for row in sinks if row.case in members
+                            and row.source == resistance and row.slew == slew * 1e-9]
+                    found = [stage.break_length([(lengths[row.case], getattr(row, key))
+                                                 for row in rows])
+                             for key in ("elmore_ratio", "two_moment_ratio")]
+                    print(f"{layer:<10} {resistance:>5g} {slew * 1e3:>5g} "
+                          + " ".join(f"{'none' if value is None else f'{value:g}':>8}"
+                                     for value in found))
+        print()
+
+    with open(out / "stage.csv", "w") as handle:
+        handle.write("case,source_ohm,slew_ps,sink,ladder_delay_ps,model_delay_ps,"
+                     "ladder_slew_ps,model_slew_ps,wire_delay_ps,elmore_ps,d2m_ps\n")
+        for row in sinks:
+            handle.write(",".join([row.case, f"{row.source:g}", f"{row.slew * 1e12:g}", row.sink]
+                                  + [f"{value * 1e12:.6g}" for value in
+                                     (row.ladder.delay, row.model.delay, row.ladder.transition,
+                                      row.model.transition, row.wire, row.elmore,
+                                      row.two_moment)]) + "\n")
+
+    row, value = stage.worst(sinks, lambda row: row.stage_ratio)
+    print(f"worst stage-model point: {row.case} {row.sink}, {row.source:g} ohm, "
+          f"{row.slew * 1e12:g} ps (delay {100 * (row.model.delay / row.ladder.delay - 1):+.2f}%, "
+          f"slew {100 * (row.model.transition / row.ladder.transition - 1):+.2f}%)")
+    near, near_value = stage.worst(nears, lambda near: near.pi_ratio)
+    check, check_value = stage.worst(nears, lambda near: abs(near.model.delay - near.pi.delay))
+    print(f"worst pi near end: {near.case}, {near.source:g} ohm, {near.slew * 1e12:g} ps")
+    print(f"stage_ratio = {value:.6g}")
+    print(f"stage_delay_error_pct = "
+          f"{max(100 * abs(row.model.delay / row.ladder.delay - 1) for row in sinks):.6g}")
+    print(f"stage_slew_error_pct = "
+          f"{max(100 * abs(row.model.transition / row.ladder.transition - 1) for row in sinks):.6g}")
+    print(f"pi_near_ratio = {near_value:.6g}")
+    print(f"stage_against_pi_ps = {check_value * 1e12:.6g}")
+    print(f"wrote {out / 'stage.csv'}")
+    missed = [row for row in sinks if row.stage_ratio > 1]
+    if missed:
+        print(f"stage model misses the bound on {len(missed)} of {len(sinks)} sink points: "
+              + ", ".join(f"{row.case} {row.sink} {row.source:g} ohm {row.slew * 1e12:g} ps"
+                          for row in missed))
+        return 1
+    print(f"stage model within the bound on all {len(sinks)} sink points")
     return 0
 
 
@@ -316,9 +549,27 @@ def main(argv: list[str] | None = None) -> int:
     wires.add_argument("--gds", type=Path, default=CASE_GDS)
     wires.add_argument("--out", type=Path, default=Path("build/wires"))
     wires.add_argument("--values", choices=("lef", "magic"), default=None)
-    wires.add_argument("--sections", type=int, default=extract.SECTIONS)
+    wires.add_argument("--sections", type=int, default=None,
+                       help="sections a segment (default: each case's count in the record)")
+    wires.add_argument("--record", type=Path, default=ladder.RECORD)
     wires.add_argument("--sta", action="store_true",
                        help="read every SPEF into OpenSTA with every shipped and Tresk Liberty")
+    sections = commands.add_parser("sections", help="choose the ladder section count")
+    sections.add_argument("--cases", type=Path, default=CASES)
+    sections.add_argument("--gds", type=Path, default=CASE_GDS)
+    sections.add_argument("--settings", type=Path, default=ladder.SETTINGS)
+    sections.add_argument("--record", type=Path, default=ladder.RECORD)
+    sections.add_argument("--out", type=Path, default=Path("build/ladder"))
+    sections.add_argument("--write", action="store_true", help="write the record afresh")
+    sections.add_argument("--jobs", type=int, default=None)
+    bench = commands.add_parser("stage", help="reduced models of every case against its ladder")
+    bench.add_argument("--cases", type=Path, default=CASES)
+    bench.add_argument("--gds", type=Path, default=CASE_GDS)
+    bench.add_argument("--settings", type=Path, default=ladder.SETTINGS)
+    bench.add_argument("--record", type=Path, default=ladder.RECORD)
+    bench.add_argument("--out", type=Path, default=Path("build/stage"))
+    bench.add_argument("--only", nargs="+", default=None, metavar="CASE")
+    bench.add_argument("--jobs", type=int, default=None)
     magic = commands.add_parser("magic", help="extract the wire cases with Magic and compare")
     magic.add_argument("--cases", type=Path, default=CASES)
     magic.add_argument("--gds", type=Path, default=CASE_GDS)
@@ -327,7 +578,8 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     failures = (kitmod.KitError, liberty.LibertyError, layout.LayoutError,
-                extract.ExtractionError, spef.SpefError, sta.ToolError, peers.PeerError)
+                extract.ExtractionError, spef.SpefError, sta.ToolError, peers.PeerError,
+                ladder.LadderError, reduce.ReductionError, stage.StageError)
     if args.command == "draw":
         try:
             return run_draw(args.cases, args.out)
@@ -337,7 +589,22 @@ def main(argv: list[str] | None = None) -> int:
     if args.command == "wires":
         try:
             return run_wires(args.cases, args.gds, args.out, args.values, args.sections,
-                             args.sta)
+                             args.sta, args.record)
+        except failures as error:
+            print(f"tresk: {error}", file=sys.stderr)
+            return 2
+
+    if args.command == "sections":
+        try:
+            return run_sections(args.cases, args.gds, args.settings, args.record, args.out,
+                                args.write, args.jobs)
+        except failures as error:
+            print(f"tresk: {error}", file=sys.stderr)
+            return 2
+    if args.command == "stage":
+        try:
+            return run_stage(args.cases, args.gds, args.settings, args.record, args.out,
+                             args.only, args.jobs)
         except failures as error:
             print(f"tresk: {error}", file=sys.stderr)
             return 2

@@ -326,8 +326,13 @@ def closed_form(case: Case, stack: Stack, values: ValueSet) -> tuple[float, floa
 # ------------------------------------------------------------------------------
 
 def extract_cases(cases: list[Case], folder, stack: Stack, layer_map, values: ValueSet,
-                  sections: int = SECTIONS) -> list[tuple[Case, Tree]]:
-    """Every case read from its GDS file and extracted; the first fault stops all."""
+                  sections: int | dict[str, int] = SECTIONS) -> list[tuple[Case, Tree]]:
+    """Every case read from its GDS file and extracted, at one section count or
+    at each case's own; the first fault stops all."""
+    if isinstance(sections, dict):
+        missing = [case.name for case in cases if case.name not in sections]
+        if missing:
+            raise ExtractionError(f"no section count for {', '.join(missing)}")
     results = []
     for case in cases:
         geometry = read(Path(folder) / f"{case.name}.gds", stack, layer_map)
@@ -338,7 +343,8 @@ def extract_cases(cases: list[Case], folder, stack: Stack, layer_map, values: Va
         if len(sinks) != case.sinks:
             raise ExtractionError(f"{geometry.path}: {len(sinks)} sinks, the table gives "
                                   f"{case.sinks}")
-        results.append((case, extract(geometry, stack, values, sections)))
+        count = sections[case.name] if isinstance(sections, dict) else sections
+        results.append((case, extract(geometry, stack, values, count)))
     return results
 
 

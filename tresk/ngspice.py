@@ -64,9 +64,10 @@ def run(kit: Kit, deck_text: str, folder: Path, raw_name: str | None = "out.raw"
         status = subprocess.run([executable, "-b", deck.name], cwd=folder, env=environment,
                                 stdout=handle, stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
-    if status != 0:
-        raise SimulationError(f"{log}: ngspice exited with {status}")
     failure = _FAILURE.search(text)
+    if status != 0:
+        reason = f": {failure.group(0).strip()}" if failure else ""
+        raise SimulationError(f"{log}: ngspice exited with {status}{reason}")
     if failure:
         raise SimulationError(f"{log}: {failure.group(0).strip()}")
     if raw is not None and not raw.is_file():

@@ -1,0 +1,184 @@
+# ==============================================================================
+# test_stage.py  Stage-model bench: bound, worst point and one-case runs
+# ==============================================================================
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tresk import kit as kit_module
+from tresk import stage
+from tresk.stage import StageError
+from test_reduce import make_tree
+
+ROOT = Path(__file__).resolve().parents[1]
+PS = 1e-12
+CORNER = "tt_25C_1p20V"
+
+
+# ------------------------------------------------------------------------------
+# Bound
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("reference, model, over", [
+    (100 * PS, 105.01 * PS, True),
+    (100 * PS, 104.99 * PS, False),
+    (100 * PS, 94.99 * PS, True),
+    (10 * PS, 12.01 * PS, True),
+    (10 * PS, 11.99 * PS, False),
+    (10 * PS, 7.99 * PS, True),
+], ids=["5% over", "5% under", "5% low", "2 ps over", "2 ps under", "2 ps low"])
+def test_bound_is_five_percent_or_two_ps(reference, model, over):
+    assert (stage.ratio(model, reference) > 1) == over
+
+
+def test_bound_switches_at_forty_ps():
+    assert stage.allowed(40 * PS) == pytest.approx(2 * PS, rel=1e-12)
+    assert stage.allowed(39 * PS) == pytest.approx(2 * PS, rel=1e-12)
+    assert stage.allowed(41 * PS) == pytest.approx(2.05 * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("values, expected", [([0.2, 0.9, 0.5], 1), ([0.9, 0.2, 0.5], 0),
+                                              ([0.5, 0.5], 0)],
+                         ids=["middle", "first", "tie takes the first"])
+def test_worst_takes_the_greatest(values, expected):
+    rows = list(enumerate(values))
+    row, value = stage.worst(rows, lambda row: row[1])
+    assert row[0] == expected and value == max(values)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(StageError):
+        stage.worst([], lambda row: row)
+
+
+@pytest.mark.parametrize("points, expected", [
+    ([(10, 0.1), (100, 1.2), (1000, 3.0)], 100),
+    ([(1000, 3.0), (100, 1.2), (10, 0.1)], 100),
+    ([(10, 1.0), (100, 0.5)], None),
+    ([(10, 1.0000001), (100, 0.5)], 10),
+], ids=["ascending", "descending", "at the bound", "just past"])
+def test_break_length_is_the_shortest_past_the_bound(points, expected):
+    assert stage.break_length(points) == expected
+
+
+# ------------------------------------------------------------------------------
+# One run on a lumped RC, where the stage model is exact
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def setting():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    kit = kit_module.load_kit()
+    corner = kit_module.corner(CORNER)
+    return kit, corner, kit_module.thresholds(kit, corner)
+
+
+@pytest.fixture(scope="module")
+def lumped_run(setting, tmp_path_factory):
+    kit, corner, thresholds = setting
+    tree = make_tree([3.0, 40.0], [-1, 0], [0.0, 500.0], {"snk0": 1}, name="lumped")
+    return stage.run_point(kit, tree, 2000.0, 20 * PS, corner.vdd, thresholds,
+                           tmp_path_factory.mktemp("stage") / "run")
+
+
+def test_lumped_rc_model_matches_ngspice(lumped_run):
+    sinks, near = lumped_run
+    (sink,) = sinks
+    assert sink.model.delay == pytest.approx(sink.ladder.delay, rel=2e-3)
+    assert sink.model.transition == pytest.approx(sink.ladder.transition, rel=2e-3)
+    assert near.pi.delay == pytest.approx(near.ladder.delay, rel=2e-3)
+    assert near.model.delay == pytest.approx(near.pi.delay, rel=2e-3)
+
+
+def test_lumped_rc_wire_metrics_by_hand(lumped_run):
+    (sink,), near = lumped_run
+    assert sink.elmore == pytest.approx(math.log(2) * 500.0 * 40e-15, rel=1e-9)
+    assert sink.two_moment == pytest.approx(math.log(2) * 500.0 * 40e-15, rel=1e-9)
+    assert sink.wire == pytest.approx(sink.ladder.delay - near.ladder.delay, rel=1e-12)
+
+
+def test_slow_ramp_delay_by_hand(setting, tmp_path):
+    """Under a ramp far slower than the net, the sink lags the input by its
+    first moment, so the delay is m1 and the transition that of the input."""
+    kit, corner, thresholds = setting
+    tree = make_tree([1.0, 4.0], [-1, 0], [0.0, 200.0], {"snk0": 1}, name="slow")
+    (sink,), _ = stage.run_point(kit, tree, 1000.0, 500 * PS, corner.vdd, thresholds,
+                                 tmp_path / "run")
+    m1 = (1000.0 * 5.0 + 200.0 * 4.0) * 1e-15
+    assert sink.ladder.delay == pytest.approx(m1, rel=1e-2)
+    assert sink.ladder.transition == pytest.approx(500 * PS, rel=1e-2)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def tresk(*arguments, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "tresk", *arguments], cwd=cwd,
+                          capture_output=True, text=True, timeout=600)
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_stage_command_on_two_cases(tmp_path):
+    result = tresk("stage", "--only", "straight_metal1_2000um", "branch_metal2_500um_3sinks",
+                   "--out", str(tmp_path))
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    found = figures(result.stdout)
+    assert 0 < found["stage_ratio"] <= 1
+    assert found["stage_against_pi_ps"] < 0.01
+    assert "stage model within the bound on all 16 sink points" in result.stdout
+    assert (tmp_path / "stage.csv").read_text().count("\n") == 17
+
+
+def test_stage_command_of_an_unknown_case_fails(tmp_path):
+    result = tresk("stage", "--only", "nokit_1um", "--out", str(tmp_path))
+    assert result.returncode == 2
+    assert "no cases ['nokit_1um']" in result.stderr
+
+
+def test_stage_command_with_a_garbled_record_fails(tmp_path):
+    record = tmp_path / "sections.toml"
+    record.write_text("[case]\nstraight_metal1_2um = 8\n")
+    result = tresk("stage", "--record", str(record), "--out", str(tmp_path / "out"))
+    assert result.returncode == 2
+    assert "cases missing" in result.stderr
+
+
+def test_sections_command_matches_the_record(tmp_path):
+    result = tresk("sections", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    found = figures(result.stdout)
+    assert found["sections_chosen"] == 8
+    assert found["sections_change_pct"] < 0.1
+    assert "holds the same count for every case" in result.stdout
+
+
+def test_sections_command_finds_a_changed_record(tmp_path):
+    record = tmp_path / "sections.toml"
+    text = (ROOT / "tests" / "cases" / "sections.toml").read_text()
+    changed = re.sub(r"^straight_metal3_20um( +)= 8$", r"straight_metal3_20um\1= 16", text,
+                     flags=re.M)
+    assert changed != text
+    record.write_text(changed)
+    result = tresk("sections", "--record", str(record), "--out", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert "differs from this run on 1 cases, first straight_metal3_20um" in result.stdout
+
+
+def test_sections_command_with_an_unknown_training_case_fails(tmp_path):
+    settings = tmp_path / "ladder.toml"
+    text = (ROOT / "tests" / "cases" / "ladder.toml").read_text()
+    settings.write_text(text.replace('"straight_metal2_10um"', '"nokit_10um"'))
+    result = tresk("sections", "--settings", str(settings), "--out", str(tmp_path / "out"))
+    assert result.returncode == 2
+    assert "training cases ['nokit_10um'] are not in" in result.stderr

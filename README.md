@@ -4,7 +4,9 @@ Tresk builds cell, wire and driver models for the IHP SG13G2 kit and proves them
 against ngspice. This release characterises sg13g2_inv_4 and sg13g2_nand3_1 at
 `tt_25C_1p20V` from the project's own ngspice runs into Liberty that OpenSTA and
 Yosys read. It also draws 64 wire cases as GDS, extracts their R and C from the
-kit's technology values and writes them as SPEF that OpenSTA reads. The method,
+kit's technology values and writes them as SPEF that OpenSTA reads, and holds
+the Elmore, two-moment, pi and stage models of every case against its
+distributed RC ladder in ngspice. The method,
 the figures and the open items are in `doc/datasheet.rst`.
 
 ## Commands
@@ -15,8 +17,8 @@ pytest, all from PyPI).
 
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
-| `make run`  | characterises the sample at `tt_25C_1p20V` into `build/lib`, extracts the wire cases into `build/wires` and prints what was written |
-| `make test` | unit tests, the samples, OpenSTA and Yosys on every library and SPEF, then `signoff run` |
+| `make run`  | characterises the sample at `tt_25C_1p20V` into `build/lib`, extracts the wire cases into `build/wires`, runs the ladder benches into `build/ladder` and `build/stage`, and prints what was written |
+| `make test` | unit tests, the samples, the ladder benches, OpenSTA and Yosys on every library and SPEF, then `signoff run` |
 
 `make run CORNER=NAME` takes another corner of `signoff/sg13g2.limits.toml`, and
 `.venv/bin/tresk characterise --out lib` renews the committed library. The wire
@@ -28,6 +30,8 @@ commands are listed in the following table.
 | `tresk wires --sta`         | extracts every case, writes `tresk_wires.v` and the `rc`, `lumped` and `c_only` SPEF into `build/wires`, and reads them into OpenSTA |
 | `tresk wires --values magic` | the same with the Magic extraction technology's values          |
 | `tresk magic`               | extracts every case with Magic and compares it with the project's extraction |
+| `tresk sections`            | runs the ladder segment-count rule and compares it with `tests/cases/sections.toml` (`--write` renews that file) |
+| `tresk stage`               | drives every case's ladder and its reduced models with the ideal sources of `tests/cases/ladder.toml` and fails when the stage model misses its bound |
 
 ## Tools
 
@@ -37,7 +41,7 @@ had to be replaced by a near one.
 | tool        | used for                                                         |
 |-------------|------------------------------------------------------------------|
 | Python 3.11 | the `tresk` package                                              |
-| ngspice 45  | every characterisation run                                       |
+| ngspice 45  | every characterisation and ladder run                            |
 | OpenSTA     | reading every Liberty and SPEF written (`sta`)                   |
 | Yosys       | mapping a small design with every Liberty written                |
 | Magic       | the peer extraction of the wire cases                            |
