@@ -671,7 +671,13 @@ The pi model's near end is a finding too. Its delay and transition lie within
 1% of the ladder's near end in 230 of the 256 runs, but not on long resistive
 wires. On
 ``straight_metal1_5000um`` its 50% delay is 88% high with 100 ohm and 5 ps
-(4.72 ps against 2.51 ps) and 13.5% low with 2 kohm and 5 ps. The computed
+(4.72 ps against 2.51 ps) and 13.5% low with 2 kohm and 5 ps. Part of the
+first figure is the ladder's own, because the rule of section 5.1 looks at the
+far end through 1 kohm. With 100 ohm and 5 ps the ladder's near end on that
+case crosses 50% at 2.51 ps with 8 sections, 2.00 ps with 16 and 1.85 ps with
+64, while its sink moves by 0.02% and its sink transition by 0.34%. This miss
+stands in ``signoff/pending`` as ``tresk:case:ladder_near_end``, with the
+expected failure ``test_near_end_is_settled_at_the_chosen_count``. The computed
 near end of the stage model equals the pi model's ngspice waveform within
 0.0005 ps in every run, which checks the ramp response against a second
 simulation.
@@ -699,7 +705,9 @@ The wire extraction models no coupling between wires and no temperature
 dependence of the metal, and a landing pad does not shorten the wire resistance
 under it (0.135 ohm/sq x 0.145 um / 0.16 um, about 0.12 ohm, on a Metal1 pad).
 The ladders are driven by ideal ramps through fixed resistances until the
-driver models are built, and only rising edges are run. klayout-pex is not run
+driver models are built, and only rising edges are run. The section count is
+settled at every sink but not at the near end of a long resistive wire under a
+small source resistance (section 5.3). klayout-pex is not run
 yet, and Magic's resistance is not compared (section 4.6). Everything of the
 architecture that is not built yet stands in ``signoff/pending``.
 

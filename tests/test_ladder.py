@@ -11,7 +11,7 @@ import pytest
 from tresk import kit as kit_module
 from tresk import ladder, reduce
 from tresk.ladder import LadderError
-from test_reduce import make_tree
+from test_reduce import approx, make_tree
 
 VDD = 1.2
 FEMTO = 1e-15
@@ -99,7 +99,7 @@ def test_step_delay_of_a_lumped_rc_matches_its_two_poles(kit, tmp_path):
     model = reduce.stage(tree, 1000.0)
     duration = m1 * 1e-3
     hand = model.crossing(1, duration, 0.5) - duration / 2
-    assert delay == pytest.approx(hand, rel=1e-3)
+    assert delay == approx(hand, rel=1e-3)
     assert not (tmp_path / "run" / "out.raw").exists()
 
 

@@ -14,7 +14,7 @@ import pytest
 from tresk import kit as kit_module
 from tresk import stage
 from tresk.stage import StageError
-from test_reduce import make_tree
+from test_reduce import approx, make_tree
 
 ROOT = Path(__file__).resolve().parents[1]
 PS = 1e-12
@@ -38,9 +38,9 @@ def test_bound_is_five_percent_or_two_ps(reference, model, over):
 
 
 def test_bound_switches_at_forty_ps():
-    assert stage.allowed(40 * PS) == pytest.approx(2 * PS, rel=1e-12)
-    assert stage.allowed(39 * PS) == pytest.approx(2 * PS, rel=1e-12)
-    assert stage.allowed(41 * PS) == pytest.approx(2.05 * PS, rel=1e-12)
+    assert stage.allowed(40 * PS) == approx(2 * PS, rel=1e-12)
+    assert stage.allowed(39 * PS) == approx(2 * PS, rel=1e-12)
+    assert stage.allowed(41 * PS) == approx(2.05 * PS, rel=1e-12)
 
 
 @pytest.mark.parametrize("values, expected", [([0.2, 0.9, 0.5], 1), ([0.9, 0.2, 0.5], 0),
@@ -91,17 +91,17 @@ def lumped_run(setting, tmp_path_factory):
 def test_lumped_rc_model_matches_ngspice(lumped_run):
     sinks, near = lumped_run
     (sink,) = sinks
-    assert sink.model.delay == pytest.approx(sink.ladder.delay, rel=2e-3)
-    assert sink.model.transition == pytest.approx(sink.ladder.transition, rel=2e-3)
-    assert near.pi.delay == pytest.approx(near.ladder.delay, rel=2e-3)
-    assert near.model.delay == pytest.approx(near.pi.delay, rel=2e-3)
+    assert sink.model.delay == approx(sink.ladder.delay, rel=2e-3)
+    assert sink.model.transition == approx(sink.ladder.transition, rel=2e-3)
+    assert near.pi.delay == approx(near.ladder.delay, rel=2e-3)
+    assert near.model.delay == approx(near.pi.delay, rel=2e-3)
 
 
 def test_lumped_rc_wire_metrics_by_hand(lumped_run):
     (sink,), near = lumped_run
-    assert sink.elmore == pytest.approx(math.log(2) * 500.0 * 40e-15, rel=1e-9)
-    assert sink.two_moment == pytest.approx(math.log(2) * 500.0 * 40e-15, rel=1e-9)
-    assert sink.wire == pytest.approx(sink.ladder.delay - near.ladder.delay, rel=1e-12)
+    assert sink.elmore == approx(math.log(2) * 500.0 * 40e-15, rel=1e-9)
+    assert sink.two_moment == approx(math.log(2) * 500.0 * 40e-15, rel=1e-9)
+    assert sink.wire == approx(sink.ladder.delay - near.ladder.delay, rel=1e-12)
 
 
 def test_slow_ramp_delay_by_hand(setting, tmp_path):
@@ -112,8 +112,28 @@ def test_slow_ramp_delay_by_hand(setting, tmp_path):
     (sink,), _ = stage.run_point(kit, tree, 1000.0, 500 * PS, corner.vdd, thresholds,
                                  tmp_path / "run")
     m1 = (1000.0 * 5.0 + 200.0 * 4.0) * 1e-15
-    assert sink.ladder.delay == pytest.approx(m1, rel=1e-2)
-    assert sink.ladder.transition == pytest.approx(500 * PS, rel=1e-2)
+    assert sink.ladder.delay == approx(m1, rel=1e-2)
+    assert sink.ladder.transition == approx(500 * PS, rel=1e-2)
+
+
+# ------------------------------------------------------------------------------
+# Near end of a long resistive ladder
+# ------------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="listed miss tresk:case:ladder_near_end: the rule "
+                   "looks at the far end through 1 kohm, and under 100 ohm and 5 ps the "
+                   "near end of straight_metal1_5000um at 8 sections is 36% above 64")
+def test_near_end_is_settled_at_the_chosen_count(setting, tmp_path):
+    kit, corner, thresholds = setting
+    from tresk import cli
+    _, _, _, tree = cli._case_trees(cli.CASES, cli.CASE_GDS)
+    found = {}
+    for count in (8, 64):
+        sinks, near = stage.run_point(kit, tree("straight_metal1_5000um", count), 100.0,
+                                      5 * PS, corner.vdd, thresholds, tmp_path / f"n{count}")
+        found[count] = (near.ladder.delay, sinks[0].ladder.delay)
+    assert found[8][1] == approx(found[64][1], rel=5e-3)
+    assert found[8][0] == approx(found[64][0], rel=1e-3)
 
 
 # ------------------------------------------------------------------------------

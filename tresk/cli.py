@@ -270,6 +270,7 @@ def _raise_first(results: list) -> list:
 
 def run_sections(cases_file: Path, gds: Path, settings: Path, record: Path, out: Path,
                  write: bool, workers: int | None) -> int:
+    began = time.monotonic()
     kit, cases, values, tree = _case_trees(cases_file, gds)
     names = [case.name for case in cases]
     rule = ladder.load_rule(settings)
@@ -322,6 +323,9 @@ def run_sections(cases_file: Path, gds: Path, settings: Path, record: Path, out:
     print(f"greatest change on doubling the chosen count: {name}")
     print(f"sections_chosen = {chosen}")
     print(f"sections_change_pct = {change:.6g}")
+    runs = sum(len(found.delays) for found in training) + 2 * len(names)
+    print(f"{runs} ngspice runs in {time.monotonic() - began:.1f} s on "
+          f"{jobs.workers(workers)} workers")
 
     status = 0
     missed = [name for name, value in changes.items() if value >= rule.change_pct]
@@ -352,6 +356,7 @@ def _pct(model: float, reference: float) -> str:
 
 def run_stage(cases_file: Path, gds: Path, settings: Path, record: Path, out: Path,
               only: list[str] | None, workers: int | None) -> int:
+    began = time.monotonic()
     kit, cases, values, tree = _case_trees(cases_file, gds)
     names = [case.name for case in cases]
     if only:
@@ -459,6 +464,8 @@ def run_stage(cases_file: Path, gds: Path, settings: Path, record: Path, out: Pa
     print(f"pi_near_ratio = {near_value:.6g}")
     print(f"stage_against_pi_ps = {check_value * 1e12:.6g}")
     print(f"wrote {out / 'stage.csv'}")
+    print(f"{len(points)} ngspice runs in {time.monotonic() - began:.1f} s on "
+          f"{jobs.workers(workers)} workers")
     missed = [row for row in sinks if row.stage_ratio > 1]
     if missed:
         print(f"stage model misses the bound on {len(missed)} of {len(sinks)} sink points: "
@@ -555,21 +562,16 @@ def main(argv: list[str] | None = None) -> int:
     wires.add_argument("--sta", action="store_true",
                        help="read every SPEF into OpenSTA with every shipped and Tresk Liberty")
     sections = commands.add_parser("sections", help="choose the ladder section count")
-    sections.add_argument("--cases", type=Path, default=CASES)
-    sections.add_argument("--gds", type=Path, default=CASE_GDS)
-    sections.add_argument("--settings", type=Path, default=ladder.SETTINGS)
-    sections.add_argument("--record", type=Path, default=ladder.RECORD)
-    sections.add_argument("--out", type=Path, default=Path("build/ladder"))
-    sections.add_argument("--write", action="store_true", help="write the record afresh")
-    sections.add_argument("--jobs", type=int, default=None)
     bench = commands.add_parser("stage", help="reduced models of every case against its ladder")
-    bench.add_argument("--cases", type=Path, default=CASES)
-    bench.add_argument("--gds", type=Path, default=CASE_GDS)
-    bench.add_argument("--settings", type=Path, default=ladder.SETTINGS)
-    bench.add_argument("--record", type=Path, default=ladder.RECORD)
-    bench.add_argument("--out", type=Path, default=Path("build/stage"))
+    for command, out in ((sections, "build/ladder"), (bench, "build/stage")):
+        command.add_argument("--cases", type=Path, default=CASES)
+        command.add_argument("--gds", type=Path, default=CASE_GDS)
+        command.add_argument("--settings", type=Path, default=ladder.SETTINGS)
+        command.add_argument("--record", type=Path, default=ladder.RECORD)
+        command.add_argument("--out", type=Path, default=Path(out))
+        command.add_argument("--jobs", type=int, default=None)
+    sections.add_argument("--write", action="store_true", help="write the record afresh")
     bench.add_argument("--only", nargs="+", default=None, metavar="CASE")
-    bench.add_argument("--jobs", type=int, default=None)
     magic = commands.add_parser("magic", help="extract the wire cases with Magic and compare")
     magic.add_argument("--cases", type=Path, default=CASES)
     magic.add_argument("--gds", type=Path, default=CASE_GDS)
@@ -580,38 +582,19 @@ def main(argv: list[str] | None = None) -> int:
     failures = (kitmod.KitError, liberty.LibertyError, layout.LayoutError,
                 extract.ExtractionError, spef.SpefError, sta.ToolError, peers.PeerError,
                 ladder.LadderError, reduce.ReductionError, stage.StageError)
-    if args.command == "draw":
+    commands = {
+        "draw": lambda: run_draw(args.cases, args.out),
+        "wires": lambda: run_wires(args.cases, args.gds, args.out, args.values, args.sections,
+                                   args.sta, args.record),
+        "sections": lambda: run_sections(args.cases, args.gds, args.settings, args.record,
+                                         args.out, args.write, args.jobs),
+        "stage": lambda: run_stage(args.cases, args.gds, args.settings, args.record, args.out,
+                                   args.only, args.jobs),
+        "magic": lambda: run_magic(args.cases, args.gds, args.out, args.jobs),
+    }
+    if args.command in commands:
         try:
-            return run_draw(args.cases, args.out)
-        except failures as error:
-            print(f"tresk: {error}", file=sys.stderr)
-            return 2
-    if args.command == "wires":
-        try:
-            return run_wires(args.cases, args.gds, args.out, args.values, args.sections,
-                             args.sta, args.record)
-        except failures as error:
-            print(f"tresk: {error}", file=sys.stderr)
-            return 2
-
-    if args.command == "sections":
-        try:
-            return run_sections(args.cases, args.gds, args.settings, args.record, args.out,
-                                args.write, args.jobs)
-        except failures as error:
-            print(f"tresk: {error}", file=sys.stderr)
-            return 2
-    if args.command == "stage":
-        try:
-            return run_stage(args.cases, args.gds, args.settings, args.record, args.out,
-                             args.only, args.jobs)
-        except failures as error:
-            print(f"tresk: {error}", file=sys.stderr)
-            return 2
-
-    if args.command == "magic":
-        try:
-            return run_magic(args.cases, args.gds, args.out, args.jobs)
+            return commands[args.command]()
         except failures as error:
             print(f"tresk: {error}", file=sys.stderr)
             return 2

@@ -85,25 +85,11 @@ def moments(tree: Tree, source: float = 0.0) -> Moments:
     resistance = np.array(tree.resistance, dtype=float)
     parent = tree.parent
 
-    # Downstream capacitance
-    down = cap.copy()
-    for node in range(size - 1, 0, -1):
-        down[parent[node]] += down[node]
-
-    # First moment
-    m1 = np.empty(size)
-    m1[0] = source * down[0]
-    for node in range(1, size):
-        m1[node] = m1[parent[node]] + resistance[node] * down[node]
-
-    # Second moment
-    weighted = cap * m1
-    for node in range(size - 1, 0, -1):
-        weighted[parent[node]] += weighted[node]
-    m2 = np.empty(size)
-    m2[0] = source * weighted[0]
-    for node in range(1, size):
-        m2[node] = m2[parent[node]] + resistance[node] * weighted[node]
+    # First and second moments
+    down = _subtree_sums(cap, parent)
+    m1 = _path_sums(source * down[0], resistance * down, parent)
+    weighted = _subtree_sums(cap * m1, parent)
+    m2 = _path_sums(source * weighted[0], resistance * weighted, parent)
 
     # Admittance looking into node 0
     series = np.zeros((size, 3))
@@ -114,6 +100,23 @@ def moments(tree: Tree, source: float = 0.0) -> Moments:
         series[parent[node]] += (a1, a2 - r * a1 * a1, a3 - 2 * r * a1 * a2 + r * r * a1 ** 3)
     y1, y2, y3 = series[0]
     return Moments(source, m1, m2, float(y1), float(y2), float(y3))
+
+
+def _subtree_sums(values: np.ndarray, parent: list[int]) -> np.ndarray:
+    """Sum of values over each node's subtree; parents precede their children."""
+    sums = values.copy()
+    for node in range(len(values) - 1, 0, -1):
+        sums[parent[node]] += sums[node]
+    return sums
+
+
+def _path_sums(root: float, steps: np.ndarray, parent: list[int]) -> np.ndarray:
+    """root plus the steps along the path from node 0 to each node."""
+    sums = np.empty(len(steps))
+    sums[0] = root
+    for node in range(1, len(steps)):
+        sums[node] = sums[parent[node]] + steps[node]
+    return sums
 
 
 def elmore(result: Moments, node: int) -> float:
