@@ -716,24 +716,31 @@ architecture that is not built yet stands in ``signoff/pending``.
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
-``.ci/run`` on a clean clone limited to 2 cores (``taskset -c 0,1``) with an empty
-HOME. The step times are those that pytest, ``tresk characterise`` and
-``signoff run`` print.
+``.ci/run`` on a clean clone of the commit that added the ladders, limited to 2
+cores (``taskset -c 0,1``) with an empty HOME and ``../shared`` beside it. It
+ended ``SIGNOFF OPEN``. The step times are those that pytest, ``tresk
+characterise``, ``tresk sections``, ``tresk stage`` and ``signoff run`` print.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time (s)
-   * - unit tests (583 passed, 1 expected failure, Magic's R)
-     - 45
+   * - unit tests (684 passed, 2 expected failures: Magic's R and the ladder's
+       near end)
+     - 47
    * - characterise the sample (392 runs)
-     - 230
+     - 200
    * - ``tresk wires --sta`` (64 cases, 12 OpenSTA runs)
      - 2
+   * - ``tresk sections`` (134 ngspice runs)
+     - 2
+   * - ``tresk stage`` (256 ngspice runs)
+     - 21
    * - flow tests (OpenSTA, Yosys)
      - 1
-   * - ``signoff run``, of which spec rows 10 and faults 20
-     - 37
+   * - ``signoff run``, the sum of its check times, of which spec rows 14 and
+       faults 37
+     - 61
    * - whole ``make test``, with set-up
-     - 335
+     - 347
