@@ -717,9 +717,9 @@ architecture that is not built yet stands in ``signoff/pending``.
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
 ``.ci/run`` on a clean clone of the commit that added the ladders, limited to 2
-cores (``taskset -c 0,1``) with an empty HOME and ``../shared`` beside it. It
-ended ``SIGNOFF OPEN``. The step times are those that pytest, ``tresk
-characterise``, ``tresk sections``, ``tresk stage`` and ``signoff run`` print.
+cores (``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF OPEN``. The
+step times are those that pytest, ``tresk characterise``, ``tresk sections``,
+``tresk stage`` and ``signoff run`` print.
 
 .. list-table::
    :header-rows: 1
