@@ -733,7 +733,7 @@ step times are those that pytest, ``tresk characterise``, ``tresk sections``,
      - 200
    * - ``tresk wires --sta`` (64 cases, 12 OpenSTA runs)
      - 2
-   * - ``tresk sections`` (134 ngspice runs)
+   * - ``tresk sections`` (128 ngspice runs)
      - 2
    * - ``tresk stage`` (256 ngspice runs)
      - 21

@@ -291,9 +291,12 @@ def run_sections(cases_file: Path, gds: Path, settings: Path, record: Path, out:
                                           for name in rule.training], workers))
     chosen = max(found.chosen for found in training)
 
+    # Training cases keep the delays they were chosen by
+    known = {(found.case, count): delay for found in training for count, delay in found.delays}
+
     def check(name):
-        return [(count, delay_of(name)(tree(name, count), count))
-                for count in (chosen, 2 * chosen)]
+        return [(count, known[(name, count)] if (name, count) in known
+                 else delay_of(name)(tree(name, count), count)) for count in (chosen, 2 * chosen)]
 
     checks = _raise_first(jobs.run_all([lambda name=name: check(name) for name in names],
                                        workers))
@@ -323,7 +326,8 @@ def run_sections(cases_file: Path, gds: Path, settings: Path, record: Path, out:
     print(f"greatest change on doubling the chosen count: {name}")
     print(f"sections_chosen = {chosen}")
     print(f"sections_change_pct = {change:.6g}")
-    runs = sum(len(found.delays) for found in training) + 2 * len(names)
+    runs = (sum(len(found.delays) for found in training) + 2 * len(names)
+            - sum((name, count) in known for name in names for count in (chosen, 2 * chosen)))
     print(f"{runs} ngspice runs in {time.monotonic() - began:.1f} s on "
           f"{jobs.workers(workers)} workers")
 

@@ -171,6 +171,7 @@ class Stage:
     slow: float
     fast: float
     zeros: dict[int, float]
+    driven: Moments | None = None
 
     def step(self, node: int, time: np.ndarray) -> np.ndarray:
         """Unit step response at a node."""
@@ -241,4 +242,4 @@ def stage(tree: Tree, source: float, nodes: list[int] | None = None) -> Stage:
         if not 0 <= node < tree.size:
             raise ReductionError(f"{tree.name}: node {node} is outside the tree")
         zeros[node] = b1 - float(result.m1[node])
-    return Stage(source, pi, slow, fast, zeros)
+    return Stage(source, pi, slow, fast, zeros, result)

@@ -130,8 +130,7 @@ def run_point(kit: Kit, tree: Tree, source: float, slew: float, vdd: float,
     model = reduce.stage(tree, source)
     alone = reduce.moments(tree)
     duration = thresholds.ramp(slew, "rise")
-    driven = reduce.moments(tree, source)
-    longest = max(model.slow, float(np.max(driven.m1)))
+    longest = max(model.slow, float(np.max(model.driven.m1)))
     stop = START + duration + 10 * longest
     step = max(min(duration, model.slow) / 400, stop / 50000)
     built = ladder.deck(tree, ladder.Drive(source, START, duration), vdd, step, stop,
