@@ -716,9 +716,9 @@ architecture that is not built yet stands in ``signoff/pending``.
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
-``.ci/run`` on a clean clone of the commit that added the ladders, limited to 2
-cores (``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF OPEN``. The
-step times are those that pytest, ``tresk characterise``, ``tresk sections``,
+``.ci/run`` on a clean clone of commit 02c2f27, limited to 2 cores
+(``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF OPEN``. The step
+times are those that pytest, ``tresk characterise``, ``tresk sections``,
 ``tresk stage`` and ``signoff run`` print.
 
 .. list-table::
@@ -728,19 +728,19 @@ step times are those that pytest, ``tresk characterise``, ``tresk sections``,
      - Time (s)
    * - unit tests (684 passed, 2 expected failures: Magic's R and the ladder's
        near end)
-     - 47
+     - 49
    * - characterise the sample (392 runs)
-     - 200
+     - 212
    * - ``tresk wires --sta`` (64 cases, 12 OpenSTA runs)
      - 2
    * - ``tresk sections`` (128 ngspice runs)
      - 2
    * - ``tresk stage`` (256 ngspice runs)
-     - 21
+     - 22
    * - flow tests (OpenSTA, Yosys)
      - 1
-   * - ``signoff run``, the sum of its check times, of which spec rows 14 and
-       faults 37
-     - 61
+   * - ``signoff run``, the sum of its check times, of which spec rows 10 and
+       faults 34
+     - 50
    * - whole ``make test``, with set-up
-     - 347
+     - 353
