@@ -6,6 +6,7 @@ PYTHON ?= python3.11
 VENV   := .venv
 BIN    := $(VENV)/bin
 CORNER ?= tt_25C_1p20V
+SAMPLE := sg13g2_inv_4 sg13g2_nand3_1
 
 .PHONY: setup run test
 
@@ -36,11 +37,11 @@ run: setup
 # ------------------------------------------------------------------------------
 
 # The flow tests read the library and the SPEF that the sample runs have just
-# written, so they run after them, and sign-off compares that library with the
-# committed one.
+# written, so they run after them, and sign-off compares that library, which
+# holds the two sample cells, with the same cells of the committed one.
 test: setup
 	$(BIN)/python -m pytest -q -p no:cacheprovider tests --ignore=tests/flow
-	$(BIN)/tresk characterise --corner tt_25C_1p20V --out build/lib
+	$(BIN)/tresk characterise --corner tt_25C_1p20V --cells $(SAMPLE) --out build/lib
 	$(BIN)/tresk wires --out build/wires --sta
 	$(BIN)/tresk sections --out build/ladder
 	$(BIN)/tresk stage --out build/stage

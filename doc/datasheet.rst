@@ -9,12 +9,16 @@ Tresk SG13G2 library datasheet
 1. Library
 ==========
 
-The library ``lib/tresk_sg13g2_tt_25C_1p20V.lib`` holds two kit cells
-characterised at ``tt_25C_1p20V`` (section ``mos_tt`` of ``cornerMOSlv.lib``,
-1.20 V, 25 C) from the kit's plain SPICE netlists. Every table value comes from
-the project's own ngspice 45 runs. The cells are listed in the following table,
-which was read from the committed library written by
-``tresk characterise --corner tt_25C_1p20V --out lib``.
+The library ``lib/tresk_sg13g2_tt_25C_1p20V.lib`` holds the six kit cells of
+"Tresk wire and driver models for IHP SG13G2: architecture", section 8.1 (Cells
+and arcs), characterised at
+``tt_25C_1p20V`` (section ``mos_tt`` of ``cornerMOSlv.lib``, 1.20 V, 25 C) from
+the kit's plain SPICE netlists. Every table value comes from the project's own
+ngspice 45 runs. The cells are listed in the following two tables, which were
+read from the committed library written by
+``tresk characterise --corner tt_25C_1p20V --out lib``. That run made 1530
+ngspice runs in 2807 s of ngspice CPU time (6 min 29 s on 8 cores), as the
+command printed.
 
 .. list-table::
    :header-rows: 1
@@ -22,31 +26,103 @@ which was read from the committed library written by
    * - Cell
      - Function
      - Area (um\ :sup:`2`)
-     - Arcs
+     - Arcs and side states
      - Grid (slews x loads)
      - max_capacitance (fF)
-     - Pin capacitance, rise / fall (fF)
    * - sg13g2_inv_4
      - ``!A``
      - 10.8864
      - A to Y
      - 17 x 13
      - 2400
-     - A 12.662 / 12.662
    * - sg13g2_nand3_1
      - ``!(A&B&C)``
      - 9.072
      - A, B, C to Y, others at 1
      - 17 x 11
      - 300
-     - A 3.750 / 3.749, B 3.694 / 3.645, C 3.685 / 3.630
+   * - sg13g2_a21oi_1
+     - ``!((A1&A2)|B1)``
+     - 9.072
+     - A1 (A2=1 B1=0), A2 (A1=1 B1=0), B1 (A1 A2 at 00, 01, 10) to Y
+     - 19 x 11
+     - 300
+   * - sg13g2_xnor2_1
+     - ``!(A^B)``
+     - 14.5152
+     - A, B to Y, the other at 0 (negative_unate) and at 1 (positive_unate)
+     - 15 x 8
+     - 290
+   * - sg13g2_mux2_1
+     - ``(A0&!S)|(A1&S)``
+     - 18.144
+     - A0 (S=0, A1 at 0 or 1), A1 (S=1, A0 at 0 or 1), S (A0=0 A1=1
+       positive_unate, A0=1 A1=0 negative_unate) to X
+     - 12 x 8
+     - 620
+   * - sg13g2_buf_8
+     - ``A``
+     - 23.5872
+     - A to X
+     - 11 x 9
+     - 4900
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin capacitance over states and grid (fF)
+     - leakage_power over input states (pW)
+     - cell_leakage_power (pW)
+   * - sg13g2_inv_4
+     - A 12.661 to 12.663
+     - 160.9 to 216.4 (2 states)
+     - 188.6
+   * - sg13g2_nand3_1
+     - A 3.749 to 3.750, B 3.644 to 3.695, C 3.628 to 3.686
+     - 37.9 to 162.3 (8 states)
+     - 60.4
+   * - sg13g2_a21oi_1
+     - A1 3.626 to 3.674, A2 3.567 to 3.573, B1 3.749 to 3.750
+     - 22.2 to 96.5 (8 states)
+     - 75.8
+   * - sg13g2_xnor2_1
+     - A 5.734 to 5.866, B 4.511 to 5.506
+     - 111.0 to 184.4 (4 states)
+     - 144.6
+   * - sg13g2_mux2_1
+     - A0 3.524 to 3.526, A1 3.524 to 3.526, S 5.409 to 6.164
+     - 164.7 to 212.9 (8 states)
+     - 194.4
+   * - sg13g2_buf_8
+     - A 9.691 to 9.692
+     - 483.5 to 761.7 (2 states)
+     - 622.6
 
 Each arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and
-``fall_transition``. Every input pin has ``max_transition`` of 2.5 ns. The area
-is the product of the cell's SIZE in the kit's standard-cell LEF. The header
-carries the delay and slew thresholds and ``slew_derate_from_library`` of the
-shipped typ 1.20 V Liberty, which are 50%, 20% and 80%, and 1. Units are ns, pF,
-V, uA and kohm.
+``fall_transition``, and each arc's related pin has ``internal_power`` with
+``rise_power`` and ``fall_power`` over the same grid (section 2.6). Where a pin
+switches the output in more than one side state, each state has its own arc
+with ``when`` and ``sdf_cond``, and one arc without ``when`` carries the slowest
+state at each point: the greatest delay, chosen entry by entry, with the
+transition of the same state. Its sense is ``non_unate`` where the states have
+both senses (xnor2_1 A and B, mux2_1 S). The ``internal_power`` group without
+``when`` holds the mean of the states' energies. Every input pin has
+``max_transition`` of 2.5 ns. The area is the product of the cell's SIZE in the
+kit's standard-cell LEF. The header carries the delay and slew thresholds and
+``slew_derate_from_library`` of the shipped typ 1.20 V Liberty, which are 50%,
+20% and 80%, and 1. Units are ns, pF, V, uA, kohm and pW, and internal energy
+is in pJ (pF x V\ :sup:`2`).
+
+The side states of each cell are listed in ``tresk/cells.toml``, and each
+cell's list must equal the input assignments under which its function lets the
+pin switch the output, or the cell fails (``test_state_list_must_equal_the_function_states``
+and ``test_garbled_state_list_fails`` in ``tests/test_characterise.py``).
+
+The CI sample, sg13g2_inv_4 and sg13g2_nand3_1, is also committed as its own
+library, ``lib/sample/tresk_sg13g2_tt_25C_1p20V.lib``, written by
+``tresk characterise --cells sg13g2_inv_4 sg13g2_nand3_1 --out lib/sample``
+(section 3).
 
 2. Method
 =========
@@ -66,8 +142,9 @@ current vectors of each instance and is deleted after it is measured.
 --------
 
 One ngspice run covers one arc, side state, input edge and slew, with one cell
-instance for each load of the grid. Each instance has its own input source, so
-the charge it draws is measured alone. A run uses ``reltol=1e-5``,
+instance for each load of the grid. Each instance has its own input source and
+its own supply source, so the charge and the supply energy it draws are
+measured alone. Side inputs are tied to a separate rail. A run uses ``reltol=1e-5``,
 ``trtol=1`` and a 20 ps maximum step. At one point, sg13g2_inv_4 at a 5 ps rising
 slew into 0.5 fF and 50 fF, a run with a 0.1 ps step agrees within 0.5% or
 0.2 ps (``test_default_step_against_a_fine_step``). Other slews and cells were
@@ -102,28 +179,142 @@ from the table's bilinear interpolation, that middle joins the grid, for up to
 four rounds. A grid that still misses after four rounds fails the cell. The
 bound is half of the sign-off bound between points, so that the library keeps a
 margin for the sign-off's own runs. The worst middle of the final grids lies at
-0.97 (sg13g2_inv_4) and 0.98 (sg13g2_nand3_1) of that bound, as printed by
-``tresk characterise --corner tt_25C_1p20V --out lib``.
+0.97 (sg13g2_inv_4), 0.98 (sg13g2_nand3_1), 0.97 (sg13g2_a21oi_1), 0.99
+(sg13g2_xnor2_1), 0.98 (sg13g2_mux2_1) and 0.97 (sg13g2_buf_8) of that bound, as
+printed by ``tresk characterise --corner tt_25C_1p20V --out lib``.
 
 2.5 Pin capacitance
 -------------------
 
 Pin capacitance is the charge drawn from the input source over the whole run
-divided by the swing, for the input's own rise and fall. Because the run starts
-and ends at rest, the charge is that of the two operating points, and it varies
-by under 0.02% over the grid. ``capacitance`` is the mean of rise and fall, and
+divided by the swing, for the input's own rise and fall, in every side state of
+the pin's arcs. Because the run starts and ends at rest, the charge is that of
+the two operating points, and within one state it varies by under 0.02% over
+the grid. ``rise_capacitance`` and ``fall_capacitance`` are the means over
+states and grid, ``capacitance`` is the mean of the two, and
 ``rise_capacitance_range`` and ``fall_capacitance_range`` give the spread over
-the grid. ``test_pin_capacitance_against_ac_runs`` compares it with a second
-simulation, an AC run at 1 MHz at 121 input levels across the swing whose
-capacitance is integrated over the swing, and holds the two within 3%. The AC
-integral gave 12.661 fF for sg13g2_inv_4 A and 3.655 fF for sg13g2_nand3_1 B.
+states and grid. The spread is widest on mux2_1 S, 5.41 fF with A0=1 A1=0
+against 6.16 fF with A0=0 A1=1.
+
+Two tests compare the measurement with a second simulation, an AC run at 1 MHz
+at 121 input levels across the swing whose capacitance is integrated over the
+swing, and hold the two within 3%. ``test_pin_capacitance_against_ac_runs``
+compares the committed value of sg13g2_inv_4 A and sg13g2_nand3_1 B, where the
+AC integral gave 12.661 fF and 3.655 fF.
+``test_state_pin_capacitance_against_ac_runs`` runs sg13g2_mux2_1 S in each of
+its states at a 0.1 ns slew into 10 fF, compares that point with the AC run of
+the same state, and holds it inside the committed range. In a run of the same
+decks outside the test, the AC integral gave 5.444 fF (A0=1 A1=0) and 6.141 fF
+(A0=0 A1=1), against 5.415 and 5.415 fF, and 6.156 and 6.152 fF, for the
+input's rise and fall.
+
+2.6 Internal power
+------------------
+
+The energy of an output edge is taken from the same runs as its delay. The
+window starts with the input ramp, 0.05 ns into the run, and ends with the
+run, which lasts the ramp plus the settling time of the cell plus 0.5 ns. The
+settling time is the greatest, over the load-limit runs of every arc and edge,
+of the delay plus six times the measured slew-threshold time, so every output
+lies within 1% of its rail at the end (section 2.2). A window that does not hold
+both slew crossings of the output edge fails the run.
+
+The supply energy is VDD times the charge that the instance's own supply
+delivers over the window, integrated by the trapezoid rule. The internal energy
+written to ``rise_power`` and ``fall_power`` is the supply energy less the
+leakage energy over the window and, on a rising output, less the load's
+C x VDD\ :sup:`2`, which OpenSTA counts as switching power (0.5 C x
+VDD\ :sup:`2` on each edge). The leakage energy takes the leakage power of
+the input state before the edge up to the output threshold crossing, and that
+of the state after it from there to the end of the window (section 2.7).
+
+The falling-output energy is negative at some points of four of the six cells,
+most of all at the smallest load (down to -5.74 fJ on inv_4 at 30 ps and
+0.5 fF). On an inverting cell a rising input drives charge through the gate
+capacitance of the pull-up into the supply, and a falling input draws it back,
+so the supply sees part of the input's energy, negative on the falling output
+and positive on the rising one. The energies written lie between the following
+bounds, read from the committed library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - rise_power (fJ)
+     - fall_power (fJ)
+   * - sg13g2_inv_4
+     - 13.66 to 55.81
+     - -5.74 to 36.05
+   * - sg13g2_nand3_1
+     - 5.73 to 17.30
+     - -0.33 to 7.84
+   * - sg13g2_a21oi_1
+     - 5.17 to 15.42
+     - -1.32 to 7.91
+   * - sg13g2_xnor2_1
+     - 2.26 to 15.13
+     - -0.05 to 19.23
+   * - sg13g2_mux2_1
+     - 3.62 to 21.48
+     - 10.67 to 30.88
+   * - sg13g2_buf_8
+     - 22.95 to 62.63
+     - 35.25 to 75.69
+
+``test_internal_energy_by_hand`` in ``tests/test_power.py`` checks the
+subtraction on hand numbers, with CV\ :sup:`2` on a rising output only and the
+leakage of each state over its own part of the window.
+``test_buf8_supply_energy_against_cv2`` is the hand check on a simulation: it
+runs sg13g2_buf_8 at a 0.1 ns slew into its ``max_capacitance`` of 4.9 pF
+(CV\ :sup:`2` = 7.056 pJ). The supply energy of a rising output must lie
+between 1.0 and 1.2 CV\ :sup:`2`, and that of a falling output below 0.2
+CV\ :sup:`2`, which catches a factor of 2 and a swapped edge. In a run of the
+same deck outside the test, the rising output drew 7.083 pJ (1.004
+CV\ :sup:`2`) and the falling one 0.040 pJ (0.006 CV\ :sup:`2`). A current
+vector with a non-finite sample, of the wrong length or too short for the
+window, and a window that misses the edge, each fail
+(``test_garbled_current_vector_fails``,
+``test_window_that_misses_the_edge_fails``).
+
+2.7 Leakage
+-----------
+
+``leakage_power`` is written for every input state with its ``when``, from one
+ngspice run a cell that holds one instance for each state, each with its own
+supply and its output open, and takes the DC operating point (``op``). The
+leakage power is VDD times the current its supply delivers.
+``cell_leakage_power`` is the mean over the states. A state whose supply current
+is missing from the log, is not a number, or delivers no power fails the cell.
+
+``test_inv4_leakage_against_a_long_transient`` compares the committed value of
+sg13g2_inv_4 with A at 0 with a second simulation: a 200 ns transient from all
+nodes at 0 V (``uic``) whose supply current is averaged by ngspice's ``meas``
+over the second half, within 2%. In its last run the transient gave
+-1.34095e-10 A, 160.914 pW against the committed 160.916 pW.
+
+2.8 Mapping
+-----------
+
+Yosys and ABC map ``tests/cases/map_small.v``, a multiplexer, a majority gate,
+an equality (xnor) and an and-or-invert, onto the library, and a SAT proof
+holds the mapped netlist equal to the RTL. On the six-cell library the mapping
+used sg13g2_mux2_1, sg13g2_xnor2_1, two sg13g2_a21oi_1 and two sg13g2_inv_4
+(``test_yosys_maps_map_small_onto_the_six_cells_and_proves_it`` in
+``tests/test_tools.py``). ABC's supergate mapper needs a two-input AND, NAND,
+OR or NOR, and the library's only two-input cell is xnor2_1. ``tresk/sta.py``
+therefore still gives ABC tied-input views where tying the last input to the
+one before makes such a gate (nand3_1 as a NAND2, mux2_1 with S on A1 as an
+OR2), and techmap turns them back into their cells before the proof. With no
+view, ABC stopped with "Could not match both phases of AIG node 4" on the
+six-cell library. The two-cell sample maps onto sg13g2_inv_4 and
+sg13g2_nand3_1 through the same views.
 
 3. Sign-off
 ===========
 
 ``signoff run signoff/sg13g2.toml`` judges the committed library and the sample
 that CI builds again. The figures below are from its run on the committed
-library at ``tt_25C_1p20V``.
+library at ``tt_25C_1p20V`` in the clean-clone CI run of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -131,25 +322,73 @@ library at ``tt_25C_1p20V``.
    * - Check
      - Result
    * - arcs
-     - 48 of 48 items pass (delay and slew at a grid point, between points and
-       at bends, and pin capacitance)
+     - 283 of 283 items pass: delay and slew at a grid point, between points
+       and at bends, the slowest side state of each arc without ``when``, and,
+       within a factor of 1.35, pin capacitance, three leakage states and each
+       pin's rise plus fall energy
    * - reference
-     - median error against the kit's tables 4.77% over 2400 entries (bound
-       25%, plain netlists)
+     - median error against the kit's tables 3.62% over 11076 entries (bound
+       25%, plain netlists); signoff names sg13g2_inv_4 as the furthest cell,
+       at 8.81%
    * - liberty, logic
-     - pass for both cells; the other four cells and the eight other corners
-       stand in ``signoff/pending`` as not characterised. The corners stand as
-       the project's rows ``tresk:corner:CORNER``, because signoff judges the
-       wire spec rows at every corner and so no longer fails a corner's
-       ``present`` item for want of a library.
+     - 22 and 6 items pass for the six cells; a note lists the eight corners
+       with no library
    * - rebuilt
-     - the sample built by CI equals the committed library
+     - the sample built by CI equals ``lib/sample/tresk_sg13g2_tt_25C_1p20V.lib``
+
+The median error of each cell against the kit's tables, taken from the
+``models/reference.tt_25C_1p20V.csv`` that the same run wrote (the median of
+\|own / kit - 1\| over the cell's delay and slew entries), is listed in the
+following table. Over all cells this gives 3.618%, against the 3.6179% that
+signoff prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Entries
+     - Median error against the kit (%)
+   * - sg13g2_inv_4
+     - 600
+     - 8.81
+   * - sg13g2_nand3_1
+     - 1800
+     - 3.96
+   * - sg13g2_a21oi_1
+     - 4080
+     - 4.52
+   * - sg13g2_xnor2_1
+     - 2184
+     - 2.46
+   * - sg13g2_mux2_1
+     - 2160
+     - 2.12
+   * - sg13g2_buf_8
+     - 252
+     - 7.86
+
+The ``rebuilt`` check compares whole files, and CI characterises only the
+sample, sg13g2_inv_4 and sg13g2_nand3_1, so that check compares the sample with
+its own committed library. ``test_committed_sample_cells_equal_the_library_cells``
+in ``tests/test_liberty.py`` holds the sample's two cell groups and header equal,
+as text, to those of the six-cell library. The other four cells are not
+characterised again in CI; ``signoff run`` simulates each of them again at its
+own points.
+
+The run ends ``SIGNOFF PASS``, and so does ``signoff run --release``, although
+eight of the nine corners of the locked corner table have no library: signoff
+1.6c prints them only as a note. That pass therefore judges
+``tt_25C_1p20V`` alone. The gap stands in ``signoff/pending`` as
+``tresk:case:signoff_corners``, whose reason starts with ``tool:``, and each
+corner without a library stands there as ``tresk:corner:CORNER``, which
+``test_every_missing_cell_and_corner_is_listed`` in ``tests/test_pending.py``
+requires. No release is cut while the list holds a row.
 
 The wire cases of section 4 are judged by the project's own spec rows, which
 signoff runs once for each of the nine corners although the wire values are
 the same at every corner. The rows and the planted faults are listed in the
 following table, with the figures of the ``signoff run`` in the clean-clone CI
-run of section 7, which ended ``SIGNOFF OPEN``.
+run of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -695,11 +934,17 @@ delay 31.9% low and a transition 77% low, over twice the bound, which
 6. Limits of this release
 =========================
 
-The library holds no ``internal_power`` or ``leakage_power``, and no ``when``
-arcs, because neither cell has more than one side state for an arc. The grid is
-refined against the interpolation bound of section 2.4 only, and the pin
-capacitance of sg13g2_nand3_1 is measured in the arc's own side state, where the
-output switches.
+The library covers one corner, ``tt_25C_1p20V``. The grid is refined against
+the interpolation bound of section 2.4 for delay and transition only; the
+``internal_power`` tables take the same grid, and their error between points
+is not measured. Pin capacitance is measured only in the side states where the
+pin switches the output, and no input pin has an ``internal_power`` of its own
+for edges that leave the output at rest. The ``internal_power`` group without
+``when`` is the mean of the states, not a weighted one, and the leakage states
+are those of the inputs alone. The energy split between the rising and the
+falling output follows the supply alone (section 2.6), so a single edge's
+figure is not comparable with a characteriser that splits it otherwise; only
+the rise plus fall sum is compared by ``signoff run``.
 
 The wire extraction models no coupling between wires and no temperature
 dependence of the metal, and a landing pad does not shorten the wire resistance

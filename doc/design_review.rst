@@ -121,8 +121,11 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
        committed cells.
      - ``make test`` characterises sg13g2_inv_4 and sg13g2_nand3_1 into
        ``build/lib``, and the ``rebuilt`` check of ``signoff run`` compares it
-       with ``lib/``. The CI time on 2 cores is given in the datasheet,
-       section 5.
+       with the committed sample ``lib/sample/``, because that check compares
+       whole files. ``test_committed_sample_cells_equal_the_library_cells`` in
+       ``tests/test_liberty.py`` holds the sample's cells equal to those of the
+       six-cell library. The CI time on 2 cores is given in the datasheet,
+       section 7.
    * - DR-11
      - Ring and playback rows as ``[[spec]]`` rows would rerun at nine corners
        and push CI past 60 minutes.
@@ -177,10 +180,17 @@ others lie in parts that are not built yet, so each rule stands in its open row.
    * - R2-2
      - Internal power written as the whole supply energy counts the load's
        CV\ :sup:`2` twice.
-     - not built yet
-     - Open row ``tresk:case:review2-2``. Internal energy is supply energy less
-       leakage and, on a rising output, less the load's CV\ :sup:`2`, with one
-       point against a hand calculation.
+     - built: each arc's ``internal_power`` is the supply energy of its own
+       instance over the window, less the leakage of the states before and
+       after the output threshold and, on a rising output, less the load's
+       CV\ :sup:`2`
+     - ``test_internal_energy_by_hand`` in ``tests/test_power.py`` checks the
+       subtraction, the rising-only CV\ :sup:`2` and the leakage split on hand
+       numbers. ``test_buf8_supply_energy_against_cv2`` runs ngspice on
+       sg13g2_buf_8 at its ``max_capacitance`` and holds the rising output's
+       supply energy between 1.0 and 1.2 CV\ :sup:`2` and the falling output's
+       below 0.2 CV\ :sup:`2`. ``signoff run`` compares each pin's rise plus
+       fall energy with its own ngspice runs (factor 1.35).
    * - R2-3
      - Two poles fitted to m1 and m2 alone turn unstable at a sink near the
        driver (m2 above m1\ :sup:`2`).

@@ -12,6 +12,7 @@ import pytest
 from tresk import characterise as ch
 from tresk import kit as kitmod
 from tresk import liberty, ngspice
+from tresk.liberty import numbers
 
 CASES = Path(__file__).resolve().parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,6 +106,56 @@ def test_load_cells_reads_ports_from_the_netlist(sg13g2):
     assert cells["sg13g2_nand3_1"].inputs == ("A", "B", "C")
     with pytest.raises(ch.CharacterisationError):
         ch.load_cells(sg13g2, ["sg13g2_nokit_cell"])
+
+
+def test_sdf_cond_and_when_of_a_state():
+    arc = ch.ArcSpec("B1", (("A1", 1), ("A2", 0)), "negative_unate")
+    assert arc.when == "A1&!A2"
+    assert arc.sdf_cond == "(A1 == 1'b1 && A2 == 1'b0)"
+    with pytest.raises(ch.CharacterisationError, match="no single output edge"):
+        ch.ArcSpec("A", (), "non_unate").output_edge("rise")
+
+
+def test_listed_states_of_every_cell_match_the_function(sg13g2):
+    cells = ch.load_cells(sg13g2)
+    assert len(cells) == 6
+    counts = {name: len(ch.arcs_of(cell)) for name, cell in cells.items()}
+    assert counts == {"sg13g2_inv_4": 1, "sg13g2_nand3_1": 3, "sg13g2_a21oi_1": 5,
+                      "sg13g2_xnor2_1": 4, "sg13g2_mux2_1": 6, "sg13g2_buf_8": 1}
+
+
+def with_states(cell, listed):
+    return ch.CellSpec(cell.name, cell.output, cell.function, cell.ports, cell.inputs,
+                       ch.read_states(cell, listed))
+
+
+XNOR = spec("sg13g2_xnor2_1", "!(A^B)", ["A", "B"])
+
+
+@pytest.mark.parametrize("listed, message", [
+    ({"A": ["B=0", "B=1"], "C": ["A=0"]}, "name pin C, which the cell lacks"),
+    ({"A": ["B=0", "Z=1"], "B": ["A=0", "A=1"]}, "names pin Z, which the cell lacks"),
+    ({"A": ["B=0", "B=2"], "B": ["A=0", "A=1"]}, "cannot read side state"),
+    ({"A": ["B=0", "A=1"], "B": ["A=0", "A=1"]}, "sets A twice or sets the pin"),
+    ({"A": ["none", "B=1"], "B": ["A=0", "A=1"]}, "leaves B unset"),
+    ({"A": [], "B": ["A=0", "A=1"]}, "lists no side state"),
+])
+def test_garbled_state_list_fails(listed, message):
+    with pytest.raises(ch.CharacterisationError, match=message):
+        with_states(XNOR, listed)
+
+
+def test_state_list_must_equal_the_function_states():
+    assert len(ch.arcs_of(with_states(XNOR, {"A": ["B=0", "B=1"], "B": ["A=0", "A=1"]}))) == 4
+    # one state short, and one state under which the pin does not switch
+    short = with_states(XNOR, {"A": ["B=0"], "B": ["A=0", "A=1"]})
+    with pytest.raises(ch.CharacterisationError, match="switching but not listed"):
+        ch.arcs_of(short)
+    nand = spec("sg13g2_nand3_1", "!(A&B&C)", ["A", "B", "C"])
+    dead = with_states(nand, {"A": ["B=1 C=1", "B=0 C=1"], "B": ["A=1 C=1"],
+                              "C": ["A=1 B=1"]})
+    with pytest.raises(ch.CharacterisationError, match="listed but not switching"):
+        ch.arcs_of(dead)
 
 
 # ------------------------------------------------------------------------------
@@ -217,6 +268,24 @@ def test_slowest_state_in_both_orders():
         ch.slowest([early], "A1")
 
 
+def test_slowest_state_of_both_senses_is_non_unate_in_both_orders():
+    shape = (2, 2)
+    low = ch.ArcTables(ch.ArcSpec("A", (("B", 0),), "negative_unate"))
+    high = ch.ArcTables(ch.ArcSpec("A", (("B", 1),), "positive_unate"))
+    for tables, base in ((low, 1.0), (high, 3.0)):
+        for edge in ("rise", "fall"):
+            tables.delay[edge] = np.full(shape, base)
+            tables.transition[edge] = np.full(shape, 10 * base)
+    low.delay["fall"][1, 1] = 4.0
+    low.transition["fall"][1, 1] = 7.0
+    for order in ([low, high], [high, low]):
+        merged = ch.slowest(order, "A")
+        assert merged.arc.sense == "non_unate" and merged.arc.when == ""
+        assert merged.delay["fall"].tolist() == [[3.0, 3.0], [3.0, 4.0]]
+        assert merged.transition["fall"].tolist() == [[30.0, 30.0], [30.0, 7.0]]
+        assert merged.delay["rise"].tolist() == [[3.0, 3.0], [3.0, 3.0]]
+
+
 # ------------------------------------------------------------------------------
 # Refinement on a model cell
 # ------------------------------------------------------------------------------
@@ -235,7 +304,17 @@ class ModelCell:
         if arc.pin == self.fail_pin:
             raise ngspice.SimulationError(f"model run {label} failed")
         return [ch.Point(self.delay(slew, load), self.transition(slew, load), 0.002,
-                         0.6 * self.transition(slew, load)) for load in loads]
+                         0.6 * self.transition(slew, load), 0.01 + 1.44 * load,
+                         (0.05, 0.05 + self.delay(slew, load), stop_ns)) for load in loads]
+
+    @staticmethod
+    def leakage(setting, cell):
+        return {state: 100.0 + index for index, state in enumerate(ch.input_states(cell))}
+
+
+def use_model(monkeypatch, model):
+    monkeypatch.setattr(ch, "simulate", model)
+    monkeypatch.setattr(ch, "leakage", model.leakage)
 
 
 GRID = dict(slew_min=0.005, slew_max=2.5, load_min=0.0005, slews=8, loads=8,
@@ -248,7 +327,7 @@ def model_setting(sg13g2, typical, tmp_path):
 
 def test_linear_cell_keeps_the_starting_grid(sg13g2, typical, tmp_path, monkeypatch):
     model = ModelCell(lambda s, c: 0.01 + 0.3 * s + 2.0 * c, lambda s, c: 0.005 + 3.0 * c)
-    monkeypatch.setattr(ch, "simulate", model)
+    use_model(monkeypatch, model)
     cell = spec("sg13g2_inv_4", "!A", ["A"])
     result = ch.characterise_cell(model_setting(sg13g2, typical, tmp_path), cell, GRID)
     assert (len(result.slews), len(result.loads)) == (8, 8)
@@ -261,7 +340,7 @@ def test_curved_cell_gains_slews_and_loads(sg13g2, typical, tmp_path, monkeypatc
     # saturating terms bend hardest near 50 ps and 5 fF
     model = ModelCell(lambda s, c: 0.05 + 0.3 * s / (s + 0.05) + 0.3 * c / (c + 0.005),
                       lambda s, c: 0.005 + 3.0 * c)
-    monkeypatch.setattr(ch, "simulate", model)
+    use_model(monkeypatch, model)
     cell = spec("sg13g2_inv_4", "!A", ["A"])
     result = ch.characterise_cell(model_setting(sg13g2, typical, tmp_path), cell, GRID)
     assert len(result.slews) > 8 and len(result.loads) > 8
@@ -278,7 +357,7 @@ def test_curved_cell_gains_slews_and_loads(sg13g2, typical, tmp_path, monkeypatc
 def test_grid_that_never_converges_fails(sg13g2, typical, tmp_path, monkeypatch):
     step = lambda s, c: 0.01 + (0.5 if s > 0.3 else 0.0) + 2.0 * c
     model = ModelCell(step, lambda s, c: 0.005 + 3.0 * c)
-    monkeypatch.setattr(ch, "simulate", model)
+    use_model(monkeypatch, model)
     cell = spec("sg13g2_inv_4", "!A", ["A"])
     with pytest.raises(ch.CharacterisationError, match="still misses"):
         ch.characterise_cell(model_setting(sg13g2, typical, tmp_path), cell,
@@ -316,7 +395,7 @@ def test_failed_run_leaves_the_cell_out(sg13g2, tmp_path, monkeypatch, capsys):
     from tresk import cli
     model = ModelCell(lambda s, c: 0.01 + 0.3 * s + 2.0 * c, lambda s, c: 0.005 + 3.0 * c,
                       fail_pin="B")
-    monkeypatch.setattr(ch, "simulate", model)
+    use_model(monkeypatch, model)
     status = cli.run_characterise("tt_25C_1p20V", ["sg13g2_inv_4", "sg13g2_nand3_1"],
                                   tmp_path / "lib", tmp_path / "runs", 2)
     assert status == 1
@@ -373,6 +452,36 @@ def test_pin_capacitance_against_ac_runs(sg13g2, typical, tmp_path, cell, pin, s
     attributes = committed_pin(cell, pin)
     for name in ("rise_capacitance", "fall_capacitance"):
         assert float(attributes[name]) * 1e3 == pytest.approx(ac_ff, rel=0.03), name
+
+
+def ac_capacitance(sg13g2, typical, folder, cell, pin, state):
+    corner, _ = typical
+    deck = fill("input_cap_ac.sp", cell=cell, pin=pin, models=sg13g2.path("models"),
+                section=sg13g2.section(corner.process), netlist=sg13g2.path("cell_netlist"),
+                temp=corner.temp, vdd=corner.vdd, load="10f", increment=0.01,
+                nodes=cell_nodes(sg13g2, cell, pin, state))
+    run = ngspice.run(sg13g2, deck, folder, raw_name=None)
+    points = np.array([[float(v) for v in line.split()[1:3]]
+                       for line in run.log.read_text().splitlines()
+                       if line.startswith("point ")])
+    assert len(points) == 121
+    return -np.trapezoid(points[:, 1], points[:, 0]) / corner.vdd * 1e15
+
+
+@pytest.mark.parametrize("state", [{"A0": 1, "A1": 0}, {"A0": 0, "A1": 1}])
+def test_state_pin_capacitance_against_ac_runs(sg13g2, typical, tmp_path, state):
+    """mux2_1 S differs by state, so each state's own point is compared."""
+    ac_ff = ac_capacitance(sg13g2, typical, tmp_path / "ac", "sg13g2_mux2_1", "S", state)
+    setting = setting_for(sg13g2, typical, tmp_path)
+    cell = ch.load_cells(sg13g2, ["sg13g2_mux2_1"])["sg13g2_mux2_1"]
+    arc, = [a for a in ch.arcs_of(cell) if a.pin == "S" and dict(a.state) == state]
+    attributes = committed_pin("sg13g2_mux2_1", "S")
+    for edge in ("rise", "fall"):
+        found, = ch.simulate(setting, cell, arc, edge, 0.1, [0.01], 10.0, f"point_{edge}")
+        assert found.capacitance * 1e3 == pytest.approx(ac_ff, rel=0.03), edge
+        # the committed range spans this state
+        low, high = numbers(attributes[f"{edge}_capacitance_range"], edge)
+        assert low * 0.999 <= found.capacitance <= high * 1.001, edge
 
 
 @pytest.mark.parametrize("cell, pin, state", [

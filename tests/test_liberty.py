@@ -8,12 +8,15 @@ from pathlib import Path
 import pytest
 
 from tresk.kit import Corner, load_kit, shipped_liberty, thresholds
-from tresk.liberty import (TABLE_ORDER, Arc, Cell, Library, LibertyError, Pin, Table, numbers,
-                           parse, read, write)
+from tresk.sta import _group_text
+from tresk.liberty import (POWER_ORDER, TABLE_ORDER, Arc, Cell, Library, LibertyError, Pin,
+                           Power, Table, numbers, parse, read, write)
 
 LIB = Path(__file__).resolve().parents[1] / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib"
 CORNER = Corner("tt_25C_1p20V", "tt", 1.20, 25)
-CELLS = {"sg13g2_inv_4": ["A"], "sg13g2_nand3_1": ["A", "B", "C"]}
+CELLS = {"sg13g2_inv_4": ["A"], "sg13g2_nand3_1": ["A", "B", "C"],
+         "sg13g2_a21oi_1": ["A1", "A2", "B1"], "sg13g2_xnor2_1": ["A", "B"],
+         "sg13g2_mux2_1": ["A0", "A1", "S"], "sg13g2_buf_8": ["A"]}
 
 
 def six(value):
@@ -32,9 +35,9 @@ def small_library():
     serial = iter(range(100))
 
     # Each table gets its own serial, so no two values anywhere are equal
-    def tables(slews, loads):
+    def tables(slews, loads, order=TABLE_ORDER):
         found = {}
-        for kind in TABLE_ORDER:
+        for kind in order:
             k = next(serial)
             values = [[0.0123456789 * (1 + k + 0.1 * i + 0.01 * j) for j in range(len(loads))]
                       for i in range(len(slews))]
@@ -59,10 +62,14 @@ def small_library():
         Pin("B", "input", capacitance=0.00412345678,
             rise_capacitance_range=(0.0040111111, 0.00422222222)),
         Pin("Y", "output", function="!(A&B)", max_capacitance=0.321987654, arcs=[
-            Arc("A", "negative_unate", "B", tables(nand_slews, nand_loads)),
+            Arc("A", "negative_unate", "B", tables(nand_slews, nand_loads),
+                sdf_cond="(B == 1'b1)"),
             Arc("B", "negative_unate", None, tables(nand_slews, nand_loads)),
+        ], power=[
+            Power("A", None, tables(nand_slews, nand_loads, POWER_ORDER)),
+            Power("A", "B", tables(nand_slews, nand_loads, POWER_ORDER)),
         ]),
-    ])
+    ], leakage=[("!A&!B", 12.3456789), ("A&B", 98.7654321)], cell_leakage_power=55.5555555)
     header = {
         "input_threshold_pct_rise":      48.1234567,
         "input_threshold_pct_fall":      51.7654321,
@@ -73,7 +80,8 @@ def small_library():
     library = Library("small", 1.23456789, 26.5432109, 1.01234567, header, [inverter, nand],
                       comment="written for the reader test")
 
-    written = [number for cell in library.cells for pin in cell.pins for arc in pin.arcs
+    written = [number for cell in library.cells for pin in cell.pins
+               for arc in pin.arcs + pin.power
                for table in arc.tables.values() for row in table.values for number in row]
     assert len(set(sixes(written))) == len(written)
     return library
@@ -134,6 +142,7 @@ def test_written_library_reads_back_to_six_digits():
                 assert timing.attribute("timing_sense") == arc.sense
                 assert timing.attribute("timing_type") == "combinational"
                 assert timing.attribute("when") == arc.when
+                assert timing.attribute("sdf_cond") == arc.sdf_cond
                 assert [group.kind for group in timing.groups] == list(TABLE_ORDER)
                 for kind, table in arc.tables.items():
                     read_table, = timing.find(kind)
@@ -142,6 +151,32 @@ def test_written_library_reads_back_to_six_digits():
                     assert numbers(read_table.attribute("index_2"), kind) == sixes(table.loads)
                     rows = [numbers(row, kind) for row in read_table.attribute("values")]
                     assert rows == [sixes(row) for row in table.values]
+
+            # Internal power
+            groups = read_pin.find("internal_power")
+            assert len(groups) == len(pin.power)
+            for power, group in zip(pin.power, groups):
+                assert group.attribute("related_pin") == power.related_pin
+                assert group.attribute("when") == power.when
+                assert [table.kind for table in group.groups] == list(POWER_ORDER)
+                for kind, table in power.tables.items():
+                    read_table, = group.find(kind)
+                    assert read_table.args == [f"power_{cell.name}"]
+                    rows = [numbers(row, kind) for row in read_table.attribute("values")]
+                    assert rows == [sixes(row) for row in table.values]
+
+        # Leakage
+        text = read_cell.attribute("cell_leakage_power")
+        assert (text is None if cell.cell_leakage_power is None
+                else float(text) == six(cell.cell_leakage_power))
+        read_leakage = [(group.attribute("when"), float(group.attribute("value")))
+                        for group in read_cell.find("leakage_power")]
+        assert read_leakage == [(when, six(value)) for when, value in cell.leakage]
+    template, = top.find("power_lut_template", "power_tnand2")
+    assert template.attribute("variable_1") == "input_transition_time"
+    assert numbers(template.attribute("index_2"), "template") == sixes(
+        library.cells[1].pins[-1].power[0].tables["rise_power"].loads)
+    assert not top.find("power_lut_template", "power_tinv")
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
@@ -214,11 +249,63 @@ def timings(cell):
     return [timing for pin in cell.find("pin") for timing in pin.find("timing")]
 
 
-def test_committed_lib_holds_both_cells_with_an_arc_from_every_input(committed):
+def test_committed_lib_holds_six_cells_with_an_arc_from_every_input(committed):
     assert sorted(cell.args[0] for cell in committed.find("cell")) == sorted(CELLS)
     for name, inputs in CELLS.items():
         cell, = committed.find("cell", name)
-        assert sorted(timing.attribute("related_pin") for timing in timings(cell)) == inputs
+        pins = [timing.attribute("related_pin") for timing in timings(cell)]
+        assert sorted(set(pins)) == sorted(inputs)
+        for pin in inputs:
+            # one arc without when, and one with when and sdf_cond for each state
+            chosen = [timing for timing in timings(cell)
+                      if timing.attribute("related_pin") == pin]
+            plain = [timing for timing in chosen if timing.attribute("when") is None]
+            assert len(plain) == 1, (name, pin)
+            assert all(timing.attribute("sdf_cond") for timing in chosen
+                       if timing.attribute("when") is not None), (name, pin)
+            assert len(chosen) != 2, (name, pin)
+
+
+def test_committed_sample_cells_equal_the_library_cells(committed):
+    # signoff's rebuilt check compares the CI sample with this committed sample
+    sample = read(LIB.parent / "sample" / LIB.name)
+    assert [cell.args[0] for cell in sample.find("cell")] == ["sg13g2_inv_4", "sg13g2_nand3_1"]
+    for cell in sample.find("cell"):
+        ours, = committed.find("cell", cell.args[0])
+        assert _group_text(cell, 1) == _group_text(ours, 1), cell.args[0]
+    heads = [[(key, value) for key, value in top.attributes] for top in (sample, committed)]
+    assert heads[0] == heads[1]
+
+
+def test_committed_senses_of_the_state_arcs(committed):
+    for name, pin, expected in [("sg13g2_xnor2_1", "A", ["non_unate", "negative_unate",
+                                                          "positive_unate"]),
+                                ("sg13g2_mux2_1", "S", ["non_unate", "positive_unate",
+                                                        "negative_unate"]),
+                                ("sg13g2_a21oi_1", "B1", ["negative_unate"] * 4),
+                                ("sg13g2_buf_8", "A", ["positive_unate"])]:
+        cell, = committed.find("cell", name)
+        senses = [timing.attribute("timing_sense") for timing in timings(cell)
+                  if timing.attribute("related_pin") == pin]
+        assert senses == expected, (name, pin)
+
+
+def test_committed_power_and_leakage_of_every_cell(committed):
+    for name, inputs in CELLS.items():
+        cell, = committed.find("cell", name)
+        leakage = cell.find("leakage_power")
+        assert len(leakage) == 2 ** len(inputs), name
+        values = [float(group.attribute("value")) for group in leakage]
+        assert min(values) > 0
+        mean = float(cell.attribute("cell_leakage_power"))
+        assert mean == pytest.approx(sum(values) / len(values), rel=1e-5), name
+        output = next(pin for pin in cell.find("pin") if pin.attribute("direction") == "output")
+        related = [group.attribute("related_pin") for group in output.find("internal_power")]
+        assert sorted(set(related)) == sorted(inputs), name
+        for pin in inputs:
+            states = [timing for timing in timings(cell)
+                      if timing.attribute("related_pin") == pin]
+            assert related.count(pin) == len(states), (name, pin)
 
 
 def test_committed_tables_have_the_template_sizes(committed):

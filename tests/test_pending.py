@@ -13,11 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 LIBRARY = ROOT / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib"
 
-PARTS = ("driver", "power", "peers", "rings", "study", "report", "sdf", "jobs")
+PARTS = ("driver", "peers", "rings", "study", "report", "sdf", "jobs")
 FAULTS = ("buf8_rise_fall",)
-BUILT_PARTS = ("wires", "extraction", "spef", "ladder", "reduce")
+BUILT_PARTS = ("wires", "extraction", "spef", "ladder", "reduce", "power")
 BUILT_FAULTS = ("spef_pf", "long_wire_r", "pi_swap")
-BUILT_CASES = ("review2-3",)
+BUILT_CASES = ("review2-2", "review2-3")
 
 
 def rows_of(text, tmp_path):

@@ -11,13 +11,14 @@ from tresk.sta import ProofError, ToolError, map_design, read_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib"
+SAMPLE = ROOT / "lib" / "sample" / "tresk_sg13g2_tt_25C_1p20V.lib"
 MAP_SMALL = ROOT / "tests" / "cases" / "map_small.v"
 NAND3 = 'function : "!(A&B&C)";'
 NOR3 = 'function : "!(A|B|C)";'
 
 
-def edited_copy(folder, old, new, name="edited.lib"):
-    text = LIB.read_text()
+def edited_copy(folder, old, new, name="edited.lib", source=LIB):
+    text = source.read_text()
     assert text.count(old) == 1, old
     path = folder / name
     path.write_text(text.replace(old, new))
@@ -72,17 +73,48 @@ def test_a_script_that_stops_early_is_not_a_clean_read(tmp_path, monkeypatch, sc
 # Yosys
 # ------------------------------------------------------------------------------
 
-def test_yosys_maps_map_small_onto_both_cells_and_proves_it(tmp_path):
+def test_yosys_maps_map_small_onto_the_six_cells_and_proves_it(tmp_path):
     counts = map_design(LIB, MAP_SMALL, "map_small", tmp_path)
+
+    assert {"sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_a21oi_1"} <= set(counts), counts
+    # xnor2_1 is the only two-input cell, so ABC still needs the tied views
+    assert "module tresk_tied_sg13g2_nand3_1" in (tmp_path / "tied.v").read_text()
+
+
+def test_yosys_maps_map_small_onto_both_sample_cells_and_proves_it(tmp_path):
+    counts = map_design(SAMPLE, MAP_SMALL, "map_small", tmp_path)
 
     assert set(counts) == {"sg13g2_inv_4", "sg13g2_nand3_1"}
     assert min(counts.values()) > 0
 
 
+@pytest.mark.parametrize("function, first, second, gate", [
+    ("!(A&B)", "A", "B", True), ("A&B", "A", "B", True), ("A|B", "A", "B", True),
+    ("!(A|B)", "A", "B", True), ("!(A^B)", "A", "B", False), ("A^B", "A", "B", False),
+    ("!A", "A", "B", False), ("A&!B", "A", "B", False),
+])
+def test_two_input_gate_by_truth_table(function, first, second, gate):
+    assert sta._two_input_gate(function, first, second) is gate
+
+
+def test_tied_views_only_where_they_make_a_two_input_gate():
+    views, techmap = sta._tied_views(sta.liberty_format.read(LIB))
+    # nand3 tied is a NAND2 and mux2 with S on A1 an OR2; a21oi tied is !A2
+    assert "tresk_tied_sg13g2_nand3_1" in views and "tresk_tied_sg13g2_mux2_1" in views
+    assert "a21oi" not in views and ".S(A1)" in techmap
+    # a library with a NAND2 needs none
+    nand2 = sta.liberty_format.parse(
+        'library (x) { cell (n2) { pin (A) { direction : input; } '
+        'pin (B) { direction : input; } '
+        'pin (Y) { direction : output; function : "!(A&B)"; } } }')
+    assert sta._tied_views(nand2) == ("", "")
+
+
 @pytest.mark.parametrize("mapped_with_nor", [True, False], ids=["mapped as nor", "proved as nor"])
 def test_a_nand3_read_as_nor_fails_the_proof(tmp_path, mapped_with_nor):
-    nor = edited_copy(tmp_path, NAND3, NOR3, "nor.lib")
-    library, models = (nor, LIB) if mapped_with_nor else (LIB, nor)
+    # the sample, whose mapping of map_small needs nand3_1
+    nor = edited_copy(tmp_path, NAND3, NOR3, "nor.lib", source=SAMPLE)
+    library, models = (nor, SAMPLE) if mapped_with_nor else (SAMPLE, nor)
 
     with pytest.raises(ProofError):
         map_design(library, MAP_SMALL, "map_small", tmp_path / "map", models=models)

@@ -109,6 +109,9 @@ def evaluate(expression: str, values: dict[str, int]) -> int:
 # Cells and arcs
 # ------------------------------------------------------------------------------
 
+State = tuple[tuple[str, int], ...]
+
+
 @dataclass(frozen=True)
 class CellSpec:
     name: str
@@ -116,6 +119,7 @@ class CellSpec:
     function: str
     ports: tuple[str, ...]
     inputs: tuple[str, ...]
+    states: tuple[tuple[str, tuple[State, ...]], ...] | None = None   # listed, by pin
 
 
 @dataclass(frozen=True)
@@ -127,6 +131,9 @@ class ArcSpec:
     def output_edge(self, input_edge: str) -> str:
         if self.sense == "positive_unate":
             return input_edge
+        if self.sense != "negative_unate":
+            raise CharacterisationError(f"arc {self.label} of sense {self.sense} has no "
+                                        f"single output edge")
         return "fall" if input_edge == "rise" else "rise"
 
     def input_edge(self, output_edge: str) -> str:
@@ -135,6 +142,10 @@ class ArcSpec:
     @property
     def when(self) -> str:
         return "&".join(name if level else f"!{name}" for name, level in self.state)
+
+    @property
+    def sdf_cond(self) -> str:
+        return "(" + " && ".join(f"{name} == 1'b{level}" for name, level in self.state) + ")"
 
     @property
     def label(self) -> str:
@@ -165,8 +176,51 @@ def load_cells(kit: Kit, names: list[str] | None = None,
         for pin in _logic_tokens(cell.function):
             if re.fullmatch(r"[A-Za-z_]\w*", pin) and pin not in inputs:
                 raise CharacterisationError(f"{name}: function names {pin}, not an input port")
+        if "states" not in entry:
+            raise CharacterisationError(f"{settings}: cell {name} lists no side states")
+        cell = CellSpec(name, output, entry["function"], ports, inputs,
+                        read_states(cell, entry["states"]))
+        arcs_of(cell)
         cells[name] = cell
     return cells
+
+
+def read_states(cell: CellSpec, listed: dict) -> tuple[tuple[str, tuple[State, ...]], ...]:
+    """Side states as listed, "PIN=LEVEL ..." for every other input or "none"."""
+    if not isinstance(listed, dict):
+        raise CharacterisationError(f"{cell.name}: side states are not a table by pin")
+    result = []
+    for pin, texts in listed.items():
+        if pin not in cell.inputs:
+            raise CharacterisationError(f"{cell.name}: side states name pin {pin}, "
+                                        f"which the cell lacks")
+        if not isinstance(texts, list) or not texts:
+            raise CharacterisationError(f"{cell.name}: pin {pin} lists no side state")
+        states = []
+        for text in texts:
+            if not isinstance(text, str):
+                raise CharacterisationError(f"{cell.name}: side state {text!r} is not text")
+            levels: dict[str, int] = {}
+            for item in ([] if text.strip() == "none" else text.split()):
+                match = re.fullmatch(r"([A-Za-z_]\w*)=([01])", item)
+                if match is None:
+                    raise CharacterisationError(f"{cell.name}: cannot read side state "
+                                                f"{item!r} of pin {pin}")
+                side, level = match.group(1), int(match.group(2))
+                if side not in cell.inputs:
+                    raise CharacterisationError(f"{cell.name}: side state of {pin} names pin "
+                                                f"{side}, which the cell lacks")
+                if side == pin or side in levels:
+                    raise CharacterisationError(f"{cell.name}: side state {text!r} of {pin} "
+                                                f"sets {side} twice or sets the pin itself")
+                levels[side] = level
+            missing = [p for p in cell.inputs if p != pin and p not in levels]
+            if missing:
+                raise CharacterisationError(f"{cell.name}: side state {text!r} of {pin} "
+                                            f"leaves {', '.join(missing)} unset")
+            states.append(tuple(sorted(levels.items())))
+        result.append((pin, tuple(states)))
+    return tuple(result)
 
 
 def arcs_of(cell: CellSpec) -> list[ArcSpec]:
@@ -183,6 +237,16 @@ def arcs_of(cell: CellSpec) -> list[ArcSpec]:
                 found.append(ArcSpec(pin, tuple(sorted(state.items())), sense))
     if not found:
         raise CharacterisationError(f"{cell.name}: no input switches the output")
+    if cell.states is not None:
+        listed = {(pin, state) for pin, states in cell.states for state in states}
+        derived = {(arc.pin, arc.state) for arc in found}
+        if listed != derived:
+            extra = sorted(f"{pin} {dict(state)}" for pin, state in listed - derived)
+            lacking = sorted(f"{pin} {dict(state)}" for pin, state in derived - listed)
+            raise CharacterisationError(
+                f"{cell.name}: listed side states differ from the function's; "
+                f"listed but not switching: {extra or 'none'}; "
+                f"switching but not listed: {lacking or 'none'}")
     return found
 
 
@@ -232,7 +296,7 @@ def _port_nodes(cell: CellSpec, arc: ArcSpec, index: int) -> list[str]:
     nodes = []
     for port in cell.ports:
         if port == "VDD":
-            nodes.append("vdd")
+            nodes.append(f"vdd{index}")
         elif port == "VSS":
             nodes.append("vss")
         elif port == cell.output:
@@ -256,9 +320,11 @@ def arc_deck(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: fl
         nodes = " ".join(_port_nodes(cell, arc, index))
         lines.append(f"vin{index} in{index} 0 pwl(0 {low} {start:.9g}n {low} "
                      f"{start + ramp:.9g}n {high})")
+        lines.append(f"vdd{index} vdd{index} 0 {vdd:g}")
         lines.append(f"xdut{index} {nodes} {cell.name}")
         lines.append(f"cload{index} out{index} 0 {load * 1e3:.9g}f")
-        vectors += [f"v(in{index})", f"v(out{index})", f"vin{index}#branch"]
+        vectors += [f"v(in{index})", f"v(out{index})", f"vin{index}#branch",
+                    f"vdd{index}#branch"]
     kit = setting.kit
     return _template("arc.sp").substitute(
         cell=cell.name, pin=arc.label, edge=edge, slew=f"{slew:.6g}",
@@ -279,6 +345,8 @@ class Point:
     transition: float   # ns, Liberty transition of the output
     capacitance: float  # pF, input charge over swing
     settle: float       # ns, output slew-threshold time as measured
+    energy: float       # pJ, drawn from the instance's supply over the window
+    window: tuple[float, float, float]   # ns: input ramp start, output threshold, run end
 
 
 def measure(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: str,
@@ -301,8 +369,8 @@ def measure(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: str,
                                  name=f"in{index}")
         t_out = waveform.crossing(time, vout, thresholds.output(out_edge) * vdd, out_edge,
                                   after=start, name=f"out{index}")
-        measured, _, _ = waveform.slew(time, vout, lower * vdd, upper * vdd, out_edge,
-                                       after=start, name=f"out{index}")
+        measured, first, last = waveform.slew(time, vout, lower * vdd, upper * vdd, out_edge,
+                                              after=start, name=f"out{index}")
         waveform.settled(vout, vdd if out_edge == "rise" else 0.0, vdd, 0.01,
                          name=f"{raw.path} out{index}")
         delivered = -waveform.charge(time, current, 0.0, float(time[-1]))
@@ -311,9 +379,31 @@ def measure(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: str,
         if capacitance <= 0:
             raise waveform.WaveformError(f"{raw.path}: input charge of in{index} has the "
                                          f"wrong sign ({delivered:.6g} C)")
+        end = float(time[-1])
+        energy = waveform.supply_energy(time, _branch(raw, f"vdd{index}"), vdd, start, end,
+                                        (first, last), name=f"vdd{index}")
         points.append(Point((t_out - t_in) * 1e9, thresholds.liberty_slew(measured) * 1e9,
-                            capacitance * 1e12, measured * 1e9))
+                            capacitance * 1e12, measured * 1e9, energy * 1e12,
+                            (start * 1e9, t_out * 1e9, end * 1e9)))
     return points
+
+
+def internal_energy(point: Point, load: float, vdd: float, out_edge: str,
+                    before: float, after: float) -> float:
+    """Internal energy (pJ) of one output edge into load (pF).
+
+    Supply energy over the window less the leakage of the state before the
+    output threshold and of the state after it (pW), and on a rising output
+    less the load's C x VDD^2.
+    """
+    begin, middle, end = point.window
+    if not begin <= middle <= end:
+        raise CharacterisationError(f"window {point.window} ns does not hold its threshold")
+    if before < 0 or after < 0:
+        raise CharacterisationError(f"leakage {before:.6g} or {after:.6g} pW is negative")
+    leakage = (before * (middle - begin) + after * (end - middle)) * 1e-9
+    stored = load * vdd * vdd if out_edge == "rise" else 0.0
+    return point.energy - leakage - stored
 
 
 def _branch(raw: ngspice.Raw, source: str) -> np.ndarray:
@@ -338,6 +428,78 @@ def simulate(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: fl
         raise CharacterisationError(f"{result.log}: {error}") from None
     ngspice.clean(result)
     return points
+
+
+# ------------------------------------------------------------------------------
+# Leakage
+# ------------------------------------------------------------------------------
+
+def input_states(cell: CellSpec) -> list[State]:
+    return [tuple(zip(cell.inputs, levels))
+            for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+def when_of(state: State) -> str:
+    return "&".join(name if level else f"!{name}" for name, level in state)
+
+
+def leakage_deck(setting: Setting, cell: CellSpec, states: list[State]) -> str:
+    lines, vectors = [], []
+    for index, state in enumerate(states):
+        levels = dict(state)
+        nodes = []
+        for port in cell.ports:
+            if port == "VDD":
+                nodes.append(f"vdd{index}")
+            elif port == "VSS":
+                nodes.append("vss")
+            elif port == cell.output:
+                nodes.append(f"out{index}")
+            else:
+                nodes.append("high" if levels[port] else "vss")
+        lines.append(f"vdd{index} vdd{index} 0 {setting.vdd:g}")
+        lines.append(f"xdut{index} {' '.join(nodes)} {cell.name}")
+        vectors.append(f"vdd{index}#branch")
+    kit = setting.kit
+    return _template("leakage.sp").substitute(
+        cell=cell.name, models=kit.path("models"), section=kit.section(setting.corner.process),
+        netlist=kit.path("cell_netlist"), temp=f"{setting.corner.temp:g}",
+        options=setting.options, vdd=f"{setting.vdd:g}", instances="\n".join(lines),
+        vectors=" ".join(vectors))
+
+
+_PRINTED = re.compile(r"^\s*(vdd\d+#branch)\s*=\s*(\S+)\s*$", re.M)
+
+
+def read_leakage(text: str, states: list[State], vdd: float, source: str) -> dict[State, float]:
+    """Leakage power (pW) of each state from the printed supply currents."""
+    printed: dict[str, float] = {}
+    for name, value in _PRINTED.findall(text):
+        try:
+            printed[name] = float(value)
+        except ValueError:
+            raise CharacterisationError(f"{source}: {name} = {value!r} is not a number") \
+                from None
+    result = {}
+    for index, state in enumerate(states):
+        name = f"vdd{index}#branch"
+        if name not in printed:
+            raise CharacterisationError(f"{source}: no current printed for {name}")
+        current = printed[name]
+        if not math.isfinite(current) or current >= 0:
+            raise CharacterisationError(f"{source}: supply {name} of {when_of(state)} "
+                                        f"delivers no power ({current:.6g} A)")
+        result[state] = -current * vdd * 1e12
+    return result
+
+
+def leakage(setting: Setting, cell: CellSpec) -> dict[State, float]:
+    """Leakage power (pW) of every input state from one operating-point run."""
+    states = input_states(cell)
+    result = ngspice.run(setting.kit, leakage_deck(setting, cell, states),
+                         setting.folder / cell.name / "leakage", raw_name=None)
+    return read_leakage(result.log.read_text(errors="replace"), states, setting.vdd,
+                        str(result.log))
 
 
 # ------------------------------------------------------------------------------
@@ -412,6 +574,7 @@ class ArcTables:
     delay: dict[str, np.ndarray] = field(default_factory=dict)        # by output edge
     transition: dict[str, np.ndarray] = field(default_factory=dict)   # by output edge
     capacitance: dict[str, np.ndarray] = field(default_factory=dict)  # by input edge
+    power: dict[str, np.ndarray] = field(default_factory=dict)        # by output edge, pJ
 
 
 @dataclass
@@ -424,6 +587,7 @@ class CellTables:
     arcs: list[ArcTables]
     runs: int
     worst_between: float = 0.0     # share of the between-point bound
+    leakage: dict[State, float] = field(default_factory=dict)   # pW by input state
 
 
 def midpoints(values: list[float]) -> list[float]:
@@ -465,6 +629,7 @@ class Refinement:
 def characterise_cell(setting: Setting, cell: CellSpec, grid: dict) -> CellTables:
     arcs = arcs_of(cell)
     slew_max = float(grid["slew_max"])
+    leaks = leakage(setting, cell)
     refine = Refinement(float(grid["between_pct"]), float(grid["between_ps"]) / 1e3,
                         int(grid["rounds"]))
 
@@ -480,7 +645,7 @@ def characterise_cell(setting: Setting, cell: CellSpec, grid: dict) -> CellTable
     max_capacitance = capacitance_limit(limits)
     loads = geometric(float(grid["load_min"]), max_capacitance, int(grid["loads"]))
     settle = settle_time(limits)
-    runs = len(limit_tasks)
+    runs = len(limit_tasks) + 1
 
     # one run per arc, input edge and slew, over the loads it still lacks
     rows: dict[tuple[ArcSpec, str, float], dict[float, Point]] = {}
@@ -563,16 +728,25 @@ def characterise_cell(setting: Setting, cell: CellSpec, grid: dict) -> CellTable
             delay = np.zeros(shape)
             transition = np.zeros(shape)
             capacitance = np.zeros(shape)
+            power = np.zeros(shape)
+            start = 0 if edge == "rise" else 1
+            before = leaks[tuple(sorted(dict(arc.state, **{arc.pin: start}).items(),
+                                        key=lambda item: cell.inputs.index(item[0])))]
+            after = leaks[tuple(sorted(dict(arc.state, **{arc.pin: 1 - start}).items(),
+                                       key=lambda item: cell.inputs.index(item[0])))]
             for i, slew in enumerate(slews):
                 chosen = [rows[arc, edge, slew][load] for load in loads]
                 delay[i] = [p.delay for p in chosen]
                 transition[i] = [p.transition for p in chosen]
                 capacitance[i] = [p.capacitance for p in chosen]
+                power[i] = [internal_energy(p, load, setting.vdd, out_edge, before, after)
+                            for p, load in zip(chosen, loads)]
             entry.delay[out_edge] = delay
             entry.transition[out_edge] = transition
             entry.capacitance[edge] = capacitance
+            entry.power[out_edge] = power
     return CellTables(cell, slews, loads, max_capacitance, slew_max,
-                      [tables[arc] for arc in arcs], runs, worst)
+                      [tables[arc] for arc in arcs], runs, worst, leaks)
 
 
 def slowest(tables: list[ArcTables], pin: str) -> ArcTables:
@@ -582,7 +756,8 @@ def slowest(tables: list[ArcTables], pin: str) -> ArcTables:
         raise CharacterisationError(f"no arc from pin {pin}")
     if len(chosen) == 1:
         return chosen[0]
-    merged = ArcTables(ArcSpec(pin, (), chosen[0].arc.sense))
+    senses = {t.arc.sense for t in chosen}
+    merged = ArcTables(ArcSpec(pin, (), senses.pop() if len(senses) == 1 else "non_unate"))
     for out_edge in ("rise", "fall"):
         delays = np.stack([t.delay[out_edge] for t in chosen])
         pick = np.argmax(delays, axis=0)
@@ -605,6 +780,7 @@ def library_cell(result: CellTables, area: float):
         entry = liberty.Pin(pin, "input", max_transition=result.max_transition)
         values = {}
         for edge in ("rise", "fall"):
+            # every side state of the pin's arcs over the whole grid
             data = np.concatenate([t.capacitance[edge].ravel() for t in result.arcs
                                    if t.arc.pin == pin])
             values[edge] = (float(data.mean()), float(data.min()), float(data.max()))
@@ -615,21 +791,39 @@ def library_cell(result: CellTables, area: float):
         entry.fall_capacitance_range = values["fall"][1:]
         pins.append(entry)
 
+    def table(values):
+        return liberty.Table(result.slews, result.loads, np.asarray(values).tolist())
+
     output = liberty.Pin(cell.output, "output", function=cell.function,
                          max_capacitance=result.max_capacitance)
     for pin in cell.inputs:
         chosen = [t for t in result.arcs if t.arc.pin == pin]
         groups = [(slowest(result.arcs, pin), None)]
         if len(chosen) > 1:
-            groups += [(t, t.arc.when) for t in chosen]
-        for tables, when in groups:
-            def table(values):
-                return liberty.Table(result.slews, result.loads, values.tolist())
-            output.arcs.append(liberty.Arc(pin, tables.arc.sense, when, {
-                "cell_rise": table(tables.delay["rise"]),
-                "rise_transition": table(tables.transition["rise"]),
-                "cell_fall": table(tables.delay["fall"]),
-                "fall_transition": table(tables.transition["fall"]),
+            groups += [(t, t.arc) for t in chosen]
+        for tables, state in groups:
+            output.arcs.append(liberty.Arc(
+                pin, tables.arc.sense, state.when if state else None, {
+                    "cell_rise": table(tables.delay["rise"]),
+                    "rise_transition": table(tables.transition["rise"]),
+                    "cell_fall": table(tables.delay["fall"]),
+                    "fall_transition": table(tables.transition["fall"]),
+                }, sdf_cond=state.sdf_cond if state else None))
+
+        # internal energy of each state, and their mean where no state is known
+        powers = [(None, {edge: np.mean([t.power[edge] for t in chosen], axis=0)
+                          for edge in ("rise", "fall")})]
+        if len(chosen) > 1:
+            powers += [(t.arc.when, t.power) for t in chosen]
+        for when, power in powers:
+            output.power.append(liberty.Power(pin, when, {
+                "rise_power": table(power["rise"]),
+                "fall_power": table(power["fall"]),
             }))
     pins.append(output)
-    return liberty.Cell(cell.name, area, pins)
+
+    leakage = [(when_of(state), value) for state, value in result.leakage.items()]
+    if not leakage:
+        raise CharacterisationError(f"{cell.name}: no leakage state")
+    mean = sum(value for _, value in leakage) / len(leakage)
+    return liberty.Cell(cell.name, area, pins, leakage, mean)

@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import argparse
+import resource
 import sys
 import time
 from pathlib import Path
@@ -13,6 +14,7 @@ from . import (characterise, extract, jobs, kit as kitmod, ladder, layout, liber
                spef, sta, stage)
 
 SAMPLE_CELLS = ["sg13g2_inv_4", "sg13g2_nand3_1"]
+LIBRARY_CELLS = list(characterise.load_settings()["cell"])
 SAMPLE_CORNER = "tt_25C_1p20V"
 CASES = kitmod.ROOT / "tests" / "cases" / "wires.toml"
 CASE_GDS = kitmod.ROOT / "tests" / "cases" / "wires"
@@ -28,6 +30,11 @@ def library_name(corner: str) -> str:
     return f"tresk_sg13g2_{corner}"
 
 
+def _child_cpu() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_characterise(corner_name: str, cells: list[str], out: Path, runs: Path,
                      workers: int | None) -> int:
     kit = kitmod.load_kit()
@@ -41,6 +48,7 @@ def run_characterise(corner_name: str, cells: list[str], out: Path, runs: Path,
     setting = characterise.Setting(kit, corner, thresholds, runs / corner.name, workers)
 
     built, failed, rows = [], [], []
+    cpu_began = _child_cpu()
     for name, spec in specs.items():
         began = time.monotonic()
         try:
@@ -51,8 +59,10 @@ def run_characterise(corner_name: str, cells: list[str], out: Path, runs: Path,
             continue
         area = kitmod.cell_area(kit.path("cell_lef"), name)
         built.append(characterise.library_cell(result, area))
+        leaks = list(result.leakage.values())
         rows.append((name, len(result.arcs), f"{len(result.slews)}x{len(result.loads)}",
-                     result.max_capacitance * 1e3, result.worst_between, result.runs,
+                     result.max_capacitance * 1e3, result.worst_between,
+                     f"{min(leaks):.4g}-{max(leaks):.4g}", result.runs,
                      time.monotonic() - began))
 
     name = library_name(corner.name)
@@ -69,12 +79,14 @@ def run_characterise(corner_name: str, cells: list[str], out: Path, runs: Path,
     print(f"corner {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C; "
           f"thresholds from {thresholds.source}")
     print(f"{'cell':<18} {'arcs':>4} {'grid':>6} {'max_cap fF':>10} {'between':>8} "
-          f"{'runs':>5} {'time s':>7}")
-    for cell, arcs, grid, cap, between, count, seconds in rows:
+          f"{'leakage pW':>15} {'runs':>5} {'time s':>7}")
+    for cell, arcs, grid, cap, between, leaks, count, seconds in rows:
         print(f"{cell:<18} {arcs:>4} {grid:>6} {cap:>10.4g} {between:>8.2f} "
-              f"{count:>5} {seconds:>7.1f}")
+              f"{leaks:>15} {count:>5} {seconds:>7.1f}")
     for cell, reason in failed:
         print(f"{cell:<18} left out: {reason}")
+    print(f"{sum(row[6] for row in rows)} ngspice runs of the cells written, "
+          f"{_child_cpu() - cpu_began:.0f} s of ngspice CPU time in all")
     print(f"wrote {target}" if built else "wrote nothing: every cell failed")
     return 1 if failed else 0
 
@@ -548,7 +560,7 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command")
     run = commands.add_parser("characterise", help="characterise cells into Liberty")
     run.add_argument("--corner", default=SAMPLE_CORNER)
-    run.add_argument("--cells", nargs="+", default=SAMPLE_CELLS)
+    run.add_argument("--cells", nargs="+", default=LIBRARY_CELLS)
     run.add_argument("--out", type=Path, default=Path("build/lib"))
     run.add_argument("--runs", type=Path, default=Path("build/runs"))
     run.add_argument("--jobs", type=int, default=None)

@@ -205,6 +205,15 @@ class Arc:
     sense: str
     when: str | None
     tables: dict[str, Table]
+    sdf_cond: str | None = None
+
+
+@dataclass
+class Power:
+    """internal_power of an output pin: energy per output edge (pJ)."""
+    related_pin: str
+    when: str | None
+    tables: dict[str, Table]
 
 
 @dataclass
@@ -220,6 +229,7 @@ class Pin:
     max_transition: float | None = None
     max_capacitance: float | None = None
     arcs: list[Arc] = field(default_factory=list)
+    power: list[Power] = field(default_factory=list)
 
 
 @dataclass
@@ -227,6 +237,8 @@ class Cell:
     name: str
     area: float
     pins: list[Pin]
+    leakage: list[tuple[str, float]] = field(default_factory=list)   # when, pW
+    cell_leakage_power: float | None = None                          # pW
 
 
 @dataclass
@@ -241,6 +253,19 @@ class Library:
 
 
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_ORDER = ("rise_power", "fall_power")
+
+
+def _table_lines(put, kind: str, template: str, table: Table, where: str) -> None:
+    _check(table, where)
+    put(f"        {kind} ({template}) {{")
+    put(f'          index_1 ("{_row(table.slews)}");')
+    put(f'          index_2 ("{_row(table.loads)}");')
+    put("          values ( \\")
+    rows = [f'            "{_row(row)}"' for row in table.values]
+    put(", \\\n".join(rows) + " \\")
+    put("          );")
+    put("        }")
 
 
 def write(library: Library) -> str:
@@ -280,10 +305,26 @@ def write(library: Library) -> str:
             put(f'    index_1 ("{_row(table.slews)}");')
             put(f'    index_2 ("{_row(table.loads)}");')
             put("  }")
+        power = next((entry for pin in cell.pins for entry in pin.power), None)
+        if power is not None:
+            table = power.tables[POWER_ORDER[0]]
+            put(f"  power_lut_template (power_{cell.name}) {{")
+            put("    variable_1 : input_transition_time;")
+            put("    variable_2 : total_output_net_capacitance;")
+            put(f'    index_1 ("{_row(table.slews)}");')
+            put(f'    index_2 ("{_row(table.loads)}");')
+            put("  }")
 
     for cell in library.cells:
         put(f"  cell ({cell.name}) {{")
         put(f"    area : {number(cell.area)};")
+        if cell.cell_leakage_power is not None:
+            put(f"    cell_leakage_power : {number(cell.cell_leakage_power)};")
+        for when, value in cell.leakage:
+            put("    leakage_power () {")
+            put(f"      value : {number(value)};")
+            put(f'      when : "{_text(when)}";')
+            put("    }")
         for pin in cell.pins:
             put(f"    pin ({pin.name}) {{")
             put(f"      direction : {pin.direction};")
@@ -305,17 +346,20 @@ def write(library: Library) -> str:
                 put("        timing_type : combinational;")
                 if arc.when:
                     put(f'        when : "{_text(arc.when)}";')
+                if arc.sdf_cond:
+                    put(f'        sdf_cond : "{_text(arc.sdf_cond)}";')
                 for kind in TABLE_ORDER:
-                    table = arc.tables[kind]
-                    _check(table, f"{cell.name}/{pin.name}/{arc.related_pin}/{kind}")
-                    put(f"        {kind} (delay_{cell.name}) {{")
-                    put(f'          index_1 ("{_row(table.slews)}");')
-                    put(f'          index_2 ("{_row(table.loads)}");')
-                    put("          values ( \\")
-                    rows = [f'            "{_row(row)}"' for row in table.values]
-                    put(", \\\n".join(rows) + " \\")
-                    put("          );")
-                    put("        }")
+                    _table_lines(put, kind, f"delay_{cell.name}", arc.tables[kind],
+                                 f"{cell.name}/{pin.name}/{arc.related_pin}/{kind}")
+                put("      }")
+            for entry in pin.power:
+                put("      internal_power () {")
+                put(f'        related_pin : "{entry.related_pin}";')
+                if entry.when:
+                    put(f'        when : "{_text(entry.when)}";')
+                for kind in POWER_ORDER:
+                    _table_lines(put, kind, f"power_{cell.name}", entry.tables[kind],
+                                 f"{cell.name}/{pin.name}/{entry.related_pin}/{kind}")
                 put("      }")
             put("    }")
         put("  }")

@@ -109,19 +109,39 @@ def _pins(cell: liberty_format.Group, direction: str) -> list[liberty_format.Gro
     return [pin for pin in cell.find("pin") if pin.attribute("direction") == direction]
 
 
+# Truth tables over (00, 01, 10, 11) of AND2, NAND2, OR2 and NOR2
+TWO_INPUT_GATES = {(0, 0, 0, 1), (1, 1, 1, 0), (0, 1, 1, 1), (1, 0, 0, 0)}
+
+
+def _two_input_gate(function: str, first: str, second: str) -> bool:
+    from .characterise import evaluate
+
+    table = tuple(evaluate(function, {first: a, second: b}) for a in (0, 1) for b in (0, 1))
+    return table in TWO_INPUT_GATES
+
+
 def _tied_views(top: liberty_format.Group) -> tuple[str, str]:
-    """Liberty cells whose last input is tied to the one before, and their techmap."""
+    """Views whose last input is tied to the one before where that makes a
+    two-input AND, NAND, OR or NOR, and their techmap."""
     cells = top.find("cell")
-    if any(len(_pins(cell, "input")) == 2 for cell in cells):
-        return "", ""
+    for cell in cells:
+        inputs = [pin.args[0] for pin in _pins(cell, "input")]
+        outputs = _pins(cell, "output")
+        if (len(inputs) == 2 and len(outputs) == 1 and outputs[0].attribute("function")
+                and _two_input_gate(outputs[0].attribute("function"), *inputs)):
+            return "", ""
 
     views, modules = [], []
     for cell in cells:
         inputs = [pin.args[0] for pin in _pins(cell, "input")]
         outputs = _pins(cell, "output")
-        if len(inputs) < 3 or len(outputs) != 1 or outputs[0].attribute("function") is None:
+        if len(inputs) != 3 or len(outputs) != 1 or outputs[0].attribute("function") is None:
             continue
         name, kept, tied, output = cell.args[0], inputs[-2], inputs[-1], outputs[0].args[0]
+        function = outputs[0].attribute("function")
+        tied_function = re.sub(rf"\b{re.escape(tied)}\b", kept, function)
+        if not _two_input_gate(tied_function, inputs[0], kept):
+            continue
 
         view = copy.deepcopy(cell)
         view.args = [f"tresk_tied_{name}"]
@@ -182,8 +202,9 @@ def map_design(liberty, verilog, top: str, folder, models=None) -> dict[str, int
     top_group = liberty_format.read(library)
     cells = {cell.args[0] for cell in top_group.find("cell")}
 
-    # ABC refuses a library of fewer than three functions, and its mappers need a
-    # two-input gate. A library without one (inv_4 and nand3_1) is therefore given
+    # ABC refuses a library of fewer than three functions, and its supergate
+    # mapper needs a two-input AND, NAND, OR or NOR. A library without one (the
+    # six cells, whose only two-input cell is xnor2_1) is therefore given
     # tied-input views for ABC alone, and techmap turns them back into their cells.
     views, techmap = _tied_views(top_group)
     mapper = library

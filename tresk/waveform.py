@@ -63,6 +63,23 @@ def charge(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> 
     return float(np.trapezoid(i, t))
 
 
+def supply_energy(time: np.ndarray, current: np.ndarray, voltage: float, start: float,
+                  stop: float, edge: tuple[float, float], name: str = "supply") -> float:
+    """Energy a source of fixed voltage delivers from start to stop (J).
+
+    The edge, the times of its two slew crossings, must lie inside the window.
+    A source that delivers power has a negative branch current.
+    """
+    first, last = edge
+    if not start <= min(first, last) <= max(first, last) <= stop:
+        raise WaveformError(f"{name}: window {start:.6g} to {stop:.6g} s misses the edge "
+                            f"from {first:.6g} to {last:.6g} s")
+    try:
+        return -voltage * charge(time, current, start, stop)
+    except WaveformError as error:
+        raise WaveformError(f"{name}: {error}") from None
+
+
 def settled(value: np.ndarray, target: float, swing: float, fraction: float,
             name: str = "signal") -> None:
     """Fail unless the last sample lies within fraction of swing from target."""

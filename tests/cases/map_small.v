@@ -1,5 +1,5 @@
 // =============================================================================
-// map_small.v  Multiplexer and majority gate for library mapping
+// map_small.v  Multiplexer, majority, equality and and-or-invert for mapping
 // =============================================================================
 
 module map_small (
@@ -8,10 +8,14 @@ module map_small (
   input  wire c,
   input  wire select,
   output wire mux,
-  output wire majority
+  output wire majority,
+  output wire same,
+  output wire aoi
 );
 
   assign mux      = select ? b : a;
   assign majority = (a & b) | (a & c) | (b & c);
+  assign same     = ~(a ^ c);
+  assign aoi      = ~((a & b) | c);
 
 endmodule

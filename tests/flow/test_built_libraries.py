@@ -25,10 +25,22 @@ def test_opensta_reads_without_a_warning(library):
     assert sta.read_liberty(library) == []
 
 
+SAMPLE_CELLS = {"sg13g2_inv_4", "sg13g2_nand3_1"}
+LIBRARY_CELLS = SAMPLE_CELLS | {"sg13g2_a21oi_1", "sg13g2_xnor2_1", "sg13g2_mux2_1",
+                                "sg13g2_buf_8"}
+
+
 @pytest.mark.parametrize("library", LIBRARIES, ids=lambda path: str(path.relative_to(ROOT)))
 def test_yosys_maps_and_proves_a_small_design(library, tmp_path):
     counts = sta.map_design(library, DESIGN, "map_small", tmp_path)
-    assert set(counts) <= {"sg13g2_inv_4", "sg13g2_nand3_1"} and sum(counts.values()) > 0
+    if library == SAMPLE:
+        # the sample has two cells, and ABC maps onto them through the tied view
+        assert set(counts) <= SAMPLE_CELLS and sum(counts.values()) > 0
+        assert (tmp_path / "tied.v").is_file()
+    else:
+        # the design needs a mux, an xnor and an and-or-invert
+        assert set(counts) <= LIBRARY_CELLS
+        assert {"sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_a21oi_1"} <= set(counts), counts
 
 
 # ------------------------------------------------------------------------------

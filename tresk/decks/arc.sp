@@ -8,11 +8,12 @@
 .temp ${temp}
 .option ${options}
 
+* tie rail of the side inputs; each instance has its own supply below
 vdd vdd 0 ${vdd}
 vss vss 0 0
 
 * ------------------------------------------------------------------------------
-* Instances, each with its own input source and load
+* Instances, each with its own supply, input source and load
 * ------------------------------------------------------------------------------
 
 ${instances}

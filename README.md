@@ -1,9 +1,10 @@
 # Tresk
 
 Tresk builds cell, wire and driver models for the IHP SG13G2 kit and proves them
-against ngspice. This release characterises sg13g2_inv_4 and sg13g2_nand3_1 at
-`tt_25C_1p20V` from the project's own ngspice runs into Liberty that OpenSTA and
-Yosys read. It also draws 64 wire cases as GDS, extracts their R and C from the
+against ngspice. This release characterises six cells (sg13g2_inv_4,
+sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8)
+at `tt_25C_1p20V` from the project's own ngspice runs into Liberty that OpenSTA
+and Yosys read, with side-state arcs, internal power and leakage. It also draws 64 wire cases as GDS, extracts their R and C from the
 kit's technology values and writes them as SPEF that OpenSTA reads, and holds
 the Elmore, two-moment, pi and stage models of every case against its
 distributed RC ladder in ngspice. The method,
@@ -17,11 +18,13 @@ pytest, all from PyPI).
 
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
-| `make run`  | characterises the sample at `tt_25C_1p20V` into `build/lib`, extracts the wire cases into `build/wires`, runs the ladder benches into `build/ladder` and `build/stage`, and prints what was written |
-| `make test` | unit tests, the samples, the ladder benches, OpenSTA and Yosys on every library and SPEF, then `signoff run` |
+| `make run`  | characterises the six cells at `tt_25C_1p20V` into `build/lib`, extracts the wire cases into `build/wires`, runs the ladder benches into `build/ladder` and `build/stage`, and prints what was written |
+| `make test` | unit tests, the two-cell sample (sg13g2_inv_4 and sg13g2_nand3_1), the ladder benches, OpenSTA and Yosys on every library and SPEF, then `signoff run` |
 
-`make run CORNER=NAME` takes another corner of `signoff/sg13g2.limits.toml`, and
-`.venv/bin/tresk characterise --out lib` renews the committed library. The wire
+`make run CORNER=NAME` takes another corner of `signoff/sg13g2.limits.toml`.
+`.venv/bin/tresk characterise --out lib` renews the committed library, and
+`.venv/bin/tresk characterise --cells sg13g2_inv_4 sg13g2_nand3_1 --out lib/sample`
+the committed sample that sign-off compares with the one CI builds. The wire
 commands are listed in the following table.
 
 | command                     | does                                                              |
@@ -54,14 +57,17 @@ kit's wire values.
 `signoff run signoff/sg13g2.toml` judges the library, and its last line is the
 verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, the list of what is not built or not met
-yet, which CI prints.
+yet, which CI prints. In this release the run ends `SIGNOFF PASS` while eight of
+the nine corners have no library, because signoff only notes a missing corner;
+that pass covers `tt_25C_1p20V` alone, the gap stands in `signoff/pending` as a
+`tool:` row, and no release is cut while the list holds a row.
 
 ## Layout
 
 | path            | holds                                                        |
 |-----------------|--------------------------------------------------------------|
 | `tresk/`        | the package, with deck templates in `tresk/decks/`           |
-| `lib/`          | the committed Liberty                                        |
+| `lib/`          | the committed Liberty, and in `lib/sample/` the two-cell sample |
 | `signoff/`      | the sign-off configuration, the locked limits and the pending list |
 | `tests/`        | unit and flow tests, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/`          | the datasheet and the design review table                    |
