@@ -30,3 +30,10 @@ def stack(kit):
 @pytest.fixture(scope="session")
 def layer_map(kit):
     return layout.read_layer_map(kit.path("layer_map"))
+
+
+@pytest.fixture(scope="session")
+def typical(kit):
+    """The first corner and the thresholds of its shipped Liberty header."""
+    corner = kit_module.corners()["tt_25C_1p20V"]
+    return corner, kit_module.thresholds(kit, corner)

@@ -24,12 +24,6 @@ def sg13g2():
     return kitmod.load_kit()
 
 
-@pytest.fixture(scope="module")
-def typical(sg13g2):
-    corner = kitmod.corners()["tt_25C_1p20V"]
-    return corner, kitmod.thresholds(sg13g2, corner)
-
-
 def setting_for(sg13g2, typical, folder):
     corner, thresholds = typical
     return ch.Setting(sg13g2, corner, thresholds, Path(folder), workers=2)
@@ -249,14 +243,22 @@ def test_between_error_at_the_bound():
     assert ch.between_error(0.010, 0.01101, 2.5, 0.001) > 1
 
 
-def test_slowest_state_in_both_orders():
-    shape = (2, 2)
-    early = ch.ArcTables(ch.ArcSpec("B1", (("A1", 0), ("A2", 0)), "negative_unate"))
-    late = ch.ArcTables(ch.ArcSpec("B1", (("A1", 1), ("A2", 0)), "negative_unate"))
-    for tables, base in ((early, 1.0), (late, 2.0)):
+def flat_tables(*arcs):
+    """2 x 2 tables of each (arc, base): delay base, transition 10 x base."""
+    found = []
+    for arc, base in arcs:
+        tables = ch.ArcTables(arc)
         for edge in ("rise", "fall"):
-            tables.delay[edge] = np.full(shape, base)
-            tables.transition[edge] = np.full(shape, 10 * base)
+            tables.delay[edge] = np.full((2, 2), base)
+            tables.transition[edge] = np.full((2, 2), 10 * base)
+        found.append(tables)
+    return found
+
+
+def test_slowest_state_in_both_orders():
+    early, late = flat_tables(
+        (ch.ArcSpec("B1", (("A1", 0), ("A2", 0)), "negative_unate"), 1.0),
+        (ch.ArcSpec("B1", (("A1", 1), ("A2", 0)), "negative_unate"), 2.0))
     late.delay["rise"][0, 0] = 0.5
     late.transition["rise"][0, 0] = 5.0
     for order in ([early, late], [late, early]):
@@ -269,13 +271,8 @@ def test_slowest_state_in_both_orders():
 
 
 def test_slowest_state_of_both_senses_is_non_unate_in_both_orders():
-    shape = (2, 2)
-    low = ch.ArcTables(ch.ArcSpec("A", (("B", 0),), "negative_unate"))
-    high = ch.ArcTables(ch.ArcSpec("A", (("B", 1),), "positive_unate"))
-    for tables, base in ((low, 1.0), (high, 3.0)):
-        for edge in ("rise", "fall"):
-            tables.delay[edge] = np.full(shape, base)
-            tables.transition[edge] = np.full(shape, 10 * base)
+    low, high = flat_tables((ch.ArcSpec("A", (("B", 0),), "negative_unate"), 1.0),
+                            (ch.ArcSpec("A", (("B", 1),), "positive_unate"), 3.0))
     low.delay["fall"][1, 1] = 4.0
     low.transition["fall"][1, 1] = 7.0
     for order in ([low, high], [high, low]):
@@ -298,18 +295,24 @@ class ModelCell:
         self.transition = transition
         self.fail_pin = fail_pin
         self.calls = 0
+        self.points = {}
 
     def __call__(self, setting, cell, arc, edge, slew, loads, stop_ns, label, step_ps=None):
         self.calls += 1
         if arc.pin == self.fail_pin:
             raise ngspice.SimulationError(f"model run {label} failed")
-        return [ch.Point(self.delay(slew, load), self.transition(slew, load), 0.002,
-                         0.6 * self.transition(slew, load), 0.01 + 1.44 * load,
-                         (0.05, 0.05 + self.delay(slew, load), stop_ns)) for load in loads]
+        points = [ch.Point(self.delay(slew, load), self.transition(slew, load), 0.002,
+                           0.6 * self.transition(slew, load), 0.01 + 1.44 * load,
+                           (0.05, 0.05 + self.delay(slew, load), stop_ns)) for load in loads]
+        self.points.update({(arc, edge, slew, load): point
+                            for load, point in zip(loads, points)})
+        return points
 
     @staticmethod
     def leakage(setting, cell):
-        return {state: 100.0 + index for index, state in enumerate(ch.input_states(cell))}
+        # large and unequal, so that a swapped state shows in the energy
+        return {state: 1e5 * (1 + 2 * index)
+                for index, state in enumerate(ch.input_states(cell))}
 
 
 def use_model(monkeypatch, model):
@@ -334,6 +337,29 @@ def test_linear_cell_keeps_the_starting_grid(sg13g2, typical, tmp_path, monkeypa
     # transition reaches 2.5 ns at (2.5 - 0.005) / 3 pF, rounded down
     assert result.max_capacitance == pytest.approx(0.83)
     assert result.worst_between < 1e-6
+
+
+def test_internal_energy_takes_each_edge_its_own_states(sg13g2, typical, tmp_path,
+                                                         monkeypatch):
+    model = ModelCell(lambda s, c: 0.01 + 0.3 * s + 2.0 * c, lambda s, c: 0.005 + 3.0 * c)
+    use_model(monkeypatch, model)
+    cell = spec("sg13g2_inv_4", "!A", ["A"])
+    result = ch.characterise_cell(model_setting(sg13g2, typical, tmp_path), cell, GRID)
+    tables, = result.arcs
+    assert result.leakage == {(("A", 0),): 1e5, (("A", 1),): 3e5}
+    slew, load = result.slews[2], result.loads[3]
+    vdd = typical[0].vdd
+    # a rising input leaves A=0 for A=1, and only a rising output pays the load's CV2
+    for in_edge, out_edge, before, after, stored in (
+            ("rise", "fall", 1e5, 3e5, 0.0), ("fall", "rise", 3e5, 1e5, load * vdd * vdd)):
+        point = model.points[tables.arc, in_edge, slew, load]
+        begin, middle, end = point.window
+        expected = (point.energy - (before * (middle - begin) + after * (end - middle)) * 1e-9
+                    - stored)
+        value = tables.power[out_edge][2, 3]
+        assert value == pytest.approx(expected, rel=1e-12, abs=0), out_edge
+        swapped = point.energy - (after * (middle - begin) + before * (end - middle)) * 1e-9
+        assert abs(value + stored - swapped) > 1e-6, out_edge
 
 
 def test_curved_cell_gains_slews_and_loads(sg13g2, typical, tmp_path, monkeypatch):
@@ -431,29 +457,6 @@ def committed_pin(cell, pin):
     return {name: value for name, value in group.attributes}
 
 
-@pytest.mark.parametrize("cell, pin, state", [
-    ("sg13g2_inv_4", "A", {}),
-    ("sg13g2_nand3_1", "B", {"A": 1, "C": 1}),
-])
-def test_pin_capacitance_against_ac_runs(sg13g2, typical, tmp_path, cell, pin, state):
-    corner, _ = typical
-    deck = fill("input_cap_ac.sp", cell=cell, pin=pin, models=sg13g2.path("models"),
-                section=sg13g2.section(corner.process), netlist=sg13g2.path("cell_netlist"),
-                temp=corner.temp, vdd=corner.vdd, load="10f", increment=0.01,
-                nodes=cell_nodes(sg13g2, cell, pin, state))
-    run = ngspice.run(sg13g2, deck, tmp_path / "ac", raw_name=None)
-    points = np.array([[float(v) for v in line.split()[1:3]]
-                       for line in run.log.read_text().splitlines()
-                       if line.startswith("point ")])
-    assert len(points) == 121
-    # the source current of a capacitor lags, so its imaginary part is negative
-    charge = -np.trapezoid(points[:, 1], points[:, 0])
-    ac_ff = charge / corner.vdd * 1e15
-    attributes = committed_pin(cell, pin)
-    for name in ("rise_capacitance", "fall_capacitance"):
-        assert float(attributes[name]) * 1e3 == pytest.approx(ac_ff, rel=0.03), name
-
-
 def ac_capacitance(sg13g2, typical, folder, cell, pin, state):
     corner, _ = typical
     deck = fill("input_cap_ac.sp", cell=cell, pin=pin, models=sg13g2.path("models"),
@@ -465,7 +468,19 @@ def ac_capacitance(sg13g2, typical, folder, cell, pin, state):
                        for line in run.log.read_text().splitlines()
                        if line.startswith("point ")])
     assert len(points) == 121
+    # the source current of a capacitor lags, so its imaginary part is negative
     return -np.trapezoid(points[:, 1], points[:, 0]) / corner.vdd * 1e15
+
+
+@pytest.mark.parametrize("cell, pin, state", [
+    ("sg13g2_inv_4", "A", {}),
+    ("sg13g2_nand3_1", "B", {"A": 1, "C": 1}),
+])
+def test_pin_capacitance_against_ac_runs(sg13g2, typical, tmp_path, cell, pin, state):
+    ac_ff = ac_capacitance(sg13g2, typical, tmp_path / "ac", cell, pin, state)
+    attributes = committed_pin(cell, pin)
+    for name in ("rise_capacitance", "fall_capacitance"):
+        assert float(attributes[name]) * 1e3 == pytest.approx(ac_ff, rel=0.03), name
 
 
 @pytest.mark.parametrize("state", [{"A0": 1, "A1": 0}, {"A0": 0, "A1": 1}])

@@ -17,17 +17,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 COMMITTED = Path(__file__).resolve().parents[1] / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib"
 
 
-@pytest.fixture(scope="module")
-def sg13g2():
-    return kitmod.load_kit()
-
-
-@pytest.fixture(scope="module")
-def typical(sg13g2):
-    corner = kitmod.corners()["tt_25C_1p20V"]
-    return corner, kitmod.thresholds(sg13g2, corner)
-
-
 # ------------------------------------------------------------------------------
 # Supply energy
 # ------------------------------------------------------------------------------
@@ -101,15 +90,15 @@ def test_internal_energy_refuses_a_bad_window_or_leakage():
         ch.internal_energy(point(0.02, (0.0, 1.0, 3.0)), 0.01, 1.2, "rise", -1.0, 1.0)
 
 
-def test_buf8_supply_energy_against_cv2(sg13g2, typical, tmp_path):
+def test_buf8_supply_energy_against_cv2(kit, typical, tmp_path):
     """Hand check: at the largest load the supply energy of a rising output is
     about C x VDD^2, and that of a falling output a small share of it."""
     corner, thresholds = typical
     top = liberty.read(COMMITTED)
     cell_group, = top.find("cell", "sg13g2_buf_8")
     load = float(cell_group.find("pin", "X")[0].attribute("max_capacitance"))
-    setting = ch.Setting(sg13g2, corner, thresholds, tmp_path, workers=1)
-    cell = ch.load_cells(sg13g2, ["sg13g2_buf_8"])["sg13g2_buf_8"]
+    setting = ch.Setting(kit, corner, thresholds, tmp_path, workers=1)
+    cell = ch.load_cells(kit, ["sg13g2_buf_8"])["sg13g2_buf_8"]
     arc, = ch.arcs_of(cell)
     cv2 = load * corner.vdd ** 2
     ratios = {}
@@ -147,26 +136,26 @@ def test_read_leakage_garbled_fails(text, message):
         ch.read_leakage(text, STATES, 1.2, "log")
 
 
-def test_input_states_and_their_when(sg13g2):
-    cell = ch.load_cells(sg13g2, ["sg13g2_a21oi_1"])["sg13g2_a21oi_1"]
+def test_input_states_and_their_when(kit):
+    cell = ch.load_cells(kit, ["sg13g2_a21oi_1"])["sg13g2_a21oi_1"]
     states = ch.input_states(cell)
     assert len(states) == 8 and len(set(states)) == 8
     assert ch.when_of(states[0]) == "!A1&!A2&!B1" and ch.when_of(states[-1]) == "A1&A2&B1"
 
 
-def test_inv4_leakage_against_a_long_transient(sg13g2, typical, tmp_path):
+def test_inv4_leakage_against_a_long_transient(kit, typical, tmp_path):
     corner, _ = typical
     top = liberty.read(COMMITTED)
     cell_group, = top.find("cell", "sg13g2_inv_4")
     committed = {group.attribute("when"): float(group.attribute("value"))
                  for group in cell_group.find("leakage_power")}
     nodes = {"A": "in", "Y": "out", "VDD": "vdd", "VSS": "vss"}
-    ports = kitmod.subckt_ports(sg13g2.path("cell_netlist"), "sg13g2_inv_4")
+    ports = kitmod.subckt_ports(kit.path("cell_netlist"), "sg13g2_inv_4")
     deck = string.Template((CASES / "leakage_tran.sp").read_text()).substitute(
-        cell="sg13g2_inv_4", models=sg13g2.path("models"),
-        section=sg13g2.section(corner.process), netlist=sg13g2.path("cell_netlist"),
+        cell="sg13g2_inv_4", models=kit.path("models"),
+        section=kit.section(corner.process), netlist=kit.path("cell_netlist"),
         temp=corner.temp, vdd=corner.vdd, level=0, nodes=" ".join(nodes[p] for p in ports))
-    run = ngspice.run(sg13g2, deck, tmp_path / "tran", raw_name=None)
+    run = ngspice.run(kit, deck, tmp_path / "tran", raw_name=None)
     match = re.search(r"^averaged\s+(\S+)", run.log.read_text(), re.M)
     assert match, f"{run.log}: no current printed"
     power = -float(match.group(1)) * corner.vdd * 1e12

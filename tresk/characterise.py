@@ -291,8 +291,10 @@ def _template(name: str) -> string.Template:
     return string.Template((DECKS / name).read_text())
 
 
-def _port_nodes(cell: CellSpec, arc: ArcSpec, index: int) -> list[str]:
-    state = dict(arc.state)
+def _port_nodes(cell: CellSpec, levels: dict[str, int], index: int,
+                pin: str | None = None) -> list[str]:
+    """Nodes of instance `index`: its own supply and output, `pin` on its input
+    source, and every other input tied to the vdd or vss rail."""
     nodes = []
     for port in cell.ports:
         if port == "VDD":
@@ -301,10 +303,10 @@ def _port_nodes(cell: CellSpec, arc: ArcSpec, index: int) -> list[str]:
             nodes.append("vss")
         elif port == cell.output:
             nodes.append(f"out{index}")
-        elif port == arc.pin:
+        elif port == pin:
             nodes.append(f"in{index}")
         else:
-            nodes.append("vdd" if state[port] else "vss")
+            nodes.append("vdd" if levels[port] else "vss")
     return nodes
 
 
@@ -317,7 +319,7 @@ def arc_deck(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: fl
     low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     lines, vectors = [], []
     for index, load in enumerate(loads):
-        nodes = " ".join(_port_nodes(cell, arc, index))
+        nodes = " ".join(_port_nodes(cell, dict(arc.state), index, arc.pin))
         lines.append(f"vin{index} in{index} 0 pwl(0 {low} {start:.9g}n {low} "
                      f"{start + ramp:.9g}n {high})")
         lines.append(f"vdd{index} vdd{index} 0 {vdd:g}")
@@ -439,6 +441,12 @@ def input_states(cell: CellSpec) -> list[State]:
             for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
 
 
+def full_state(cell: CellSpec, arc: ArcSpec, level: int) -> State:
+    """The input state of an arc with its pin at level, in the cell's input order."""
+    levels = dict(arc.state, **{arc.pin: level})
+    return tuple((pin, levels[pin]) for pin in cell.inputs)
+
+
 def when_of(state: State) -> str:
     return "&".join(name if level else f"!{name}" for name, level in state)
 
@@ -446,19 +454,9 @@ def when_of(state: State) -> str:
 def leakage_deck(setting: Setting, cell: CellSpec, states: list[State]) -> str:
     lines, vectors = [], []
     for index, state in enumerate(states):
-        levels = dict(state)
-        nodes = []
-        for port in cell.ports:
-            if port == "VDD":
-                nodes.append(f"vdd{index}")
-            elif port == "VSS":
-                nodes.append("vss")
-            elif port == cell.output:
-                nodes.append(f"out{index}")
-            else:
-                nodes.append("high" if levels[port] else "vss")
+        nodes = " ".join(_port_nodes(cell, dict(state), index))
         lines.append(f"vdd{index} vdd{index} 0 {setting.vdd:g}")
-        lines.append(f"xdut{index} {' '.join(nodes)} {cell.name}")
+        lines.append(f"xdut{index} {nodes} {cell.name}")
         vectors.append(f"vdd{index}#branch")
     kit = setting.kit
     return _template("leakage.sp").substitute(
@@ -730,10 +728,8 @@ def characterise_cell(setting: Setting, cell: CellSpec, grid: dict) -> CellTable
             capacitance = np.zeros(shape)
             power = np.zeros(shape)
             start = 0 if edge == "rise" else 1
-            before = leaks[tuple(sorted(dict(arc.state, **{arc.pin: start}).items(),
-                                        key=lambda item: cell.inputs.index(item[0])))]
-            after = leaks[tuple(sorted(dict(arc.state, **{arc.pin: 1 - start}).items(),
-                                       key=lambda item: cell.inputs.index(item[0])))]
+            before = leaks[full_state(cell, arc, start)]
+            after = leaks[full_state(cell, arc, 1 - start)]
             for i, slew in enumerate(slews):
                 chosen = [rows[arc, edge, slew][load] for load in loads]
                 delay[i] = [p.delay for p in chosen]

@@ -294,26 +294,23 @@ def write(library: Library) -> str:
     put("  }")
     put(f"  default_operating_conditions : {library.name};")
 
+    def template(kind: str, name: str, slew: str, table: Table) -> None:
+        put(f"  {kind} ({name}) {{")
+        put(f"    variable_1 : {slew};")
+        put("    variable_2 : total_output_net_capacitance;")
+        put(f'    index_1 ("{_row(table.slews)}");')
+        put(f'    index_2 ("{_row(table.loads)}");')
+        put("  }")
+
     for cell in library.cells:
-        template = f"delay_{cell.name}"
         first = next((arc for pin in cell.pins for arc in pin.arcs), None)
         if first is not None:
-            table = first.tables[TABLE_ORDER[0]]
-            put(f"  lu_table_template ({template}) {{")
-            put("    variable_1 : input_net_transition;")
-            put("    variable_2 : total_output_net_capacitance;")
-            put(f'    index_1 ("{_row(table.slews)}");')
-            put(f'    index_2 ("{_row(table.loads)}");')
-            put("  }")
+            template("lu_table_template", f"delay_{cell.name}", "input_net_transition",
+                     first.tables[TABLE_ORDER[0]])
         power = next((entry for pin in cell.pins for entry in pin.power), None)
         if power is not None:
-            table = power.tables[POWER_ORDER[0]]
-            put(f"  power_lut_template (power_{cell.name}) {{")
-            put("    variable_1 : input_transition_time;")
-            put("    variable_2 : total_output_net_capacitance;")
-            put(f'    index_1 ("{_row(table.slews)}");')
-            put(f'    index_2 ("{_row(table.loads)}");')
-            put("  }")
+            template("power_lut_template", f"power_{cell.name}", "input_transition_time",
+                     power.tables[POWER_ORDER[0]])
 
     for cell in library.cells:
         put(f"  cell ({cell.name}) {{")

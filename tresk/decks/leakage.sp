@@ -8,8 +8,8 @@
 .temp ${temp}
 .option ${options}
 
-* input rails; each instance has its own supply below
-vhigh high 0 ${vdd}
+* tie rail of the inputs; each instance has its own supply below
+vdd vdd 0 ${vdd}
 vss vss 0 0
 
 * ------------------------------------------------------------------------------
