@@ -961,31 +961,32 @@ architecture that is not built yet stands in ``signoff/pending``.
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
-``.ci/run`` on a clean clone of commit 02c2f27, limited to 2 cores
-(``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF OPEN``. The step
-times are those that pytest, ``tresk characterise``, ``tresk sections``,
-``tresk stage`` and ``signoff run`` print.
+``.ci/run`` on a clean clone of commit bc5487c, limited to 2 cores
+(``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF PASS`` (section 3).
+The step times are those that pytest, ``tresk characterise``,
+``tresk sections``, ``tresk stage`` and ``signoff run`` print. CI characterises
+only the two-cell sample; the six-cell corner took 1530 ngspice runs and 2807 s
+of ngspice CPU time (section 1), about 24 minutes on 2 cores if it scales with
+the cores, which was not run.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time (s)
-   * - unit tests (684 passed, 2 expected failures: Magic's R and the ladder's
+   * - unit tests (728 passed, 2 expected failures: Magic's R and the ladder's
        near end)
-     - 49
-   * - characterise the sample (392 runs)
-     - 212
-   * - ``tresk wires --sta`` (64 cases, 12 OpenSTA runs)
-     - 2
+     - 61
+   * - characterise the sample (394 runs, 433 s of ngspice CPU time)
+     - 222
    * - ``tresk sections`` (128 ngspice runs)
      - 2
    * - ``tresk stage`` (256 ngspice runs)
-     - 22
+     - 20
    * - flow tests (OpenSTA, Yosys)
      - 1
-   * - ``signoff run``, the sum of its check times, of which spec rows 10 and
-       faults 34
-     - 50
+   * - ``signoff run``, the sum of its check times, of which arcs 16, spec
+       rows 12 and faults 34
+     - 71
    * - whole ``make test``, with set-up
-     - 353
+     - 380
