@@ -16,9 +16,10 @@ and arcs), characterised at
 the kit's plain SPICE netlists. Every table value comes from the project's own
 ngspice 45 runs. The cells are listed in the following two tables, which were
 read from the committed library written by
-``tresk characterise --corner tt_25C_1p20V --out lib``. That run made 1530
-ngspice runs in 2807 s of ngspice CPU time (6 min 29 s on 8 cores), as the
-command printed.
+``tresk characterise --corner tt_25C_1p20V --out lib --jobs 5``. That run made
+1530 ngspice runs in 2356 s of ngspice CPU time, as the command printed, and
+took 8 min 31 s with five workers on an 8-core machine that other runs were
+sharing.
 
 .. list-table::
    :header-rows: 1
@@ -75,29 +76,29 @@ command printed.
      - leakage_power over input states (pW)
      - cell_leakage_power (pW)
    * - sg13g2_inv_4
-     - A 12.661 to 12.663
-     - 160.9 to 216.4 (2 states)
-     - 188.6
+     - A 12.660 to 12.661
+     - 160.9 to 320.1 (2 states)
+     - 240.5
    * - sg13g2_nand3_1
      - A 3.749 to 3.750, B 3.644 to 3.695, C 3.628 to 3.686
-     - 37.9 to 162.3 (8 states)
-     - 60.4
+     - 37.9 to 238.6 (8 states)
+     - 82.9
    * - sg13g2_a21oi_1
-     - A1 3.626 to 3.674, A2 3.567 to 3.573, B1 3.749 to 3.750
-     - 22.2 to 96.5 (8 states)
-     - 75.8
+     - A1 3.625 to 3.674, A2 3.567 to 3.573, B1 3.749 to 3.750
+     - 79.0 to 138.8 (8 states)
+     - 109.9
    * - sg13g2_xnor2_1
-     - A 5.734 to 5.866, B 4.511 to 5.506
-     - 111.0 to 184.4 (4 states)
-     - 144.6
+     - A 5.733 to 5.866, B 4.510 to 5.506
+     - 111.0 to 217.2 (4 states)
+     - 184.9
    * - sg13g2_mux2_1
-     - A0 3.524 to 3.526, A1 3.524 to 3.526, S 5.409 to 6.164
-     - 164.7 to 212.9 (8 states)
-     - 194.4
+     - A0 3.524 to 3.525, A1 3.524 to 3.525, S 5.409 to 6.163
+     - 206.5 to 260.7 (8 states)
+     - 234.2
    * - sg13g2_buf_8
-     - A 9.691 to 9.692
-     - 483.5 to 761.7 (2 states)
-     - 622.6
+     - A 9.690 to 9.691
+     - 561.2 to 761.7 (2 states)
+     - 661.4
 
 Each arc has ``cell_rise``, ``cell_fall``, ``rise_transition`` and
 ``fall_transition``, and each arc's related pin has ``internal_power`` with
@@ -186,27 +187,57 @@ printed by ``tresk characterise --corner tt_25C_1p20V --out lib``.
 2.5 Pin capacitance
 -------------------
 
-Pin capacitance is the charge drawn from the input source over the whole run
-divided by the swing, for the input's own rise and fall, in every side state of
-the pin's arcs. Because the run starts and ends at rest, the charge is that of
-the two operating points, and within one state it varies by under 0.02% over
-the grid. ``rise_capacitance`` and ``fall_capacitance`` are the means over
-states and grid, ``capacitance`` is the mean of the two, and
-``rise_capacitance_range`` and ``fall_capacitance_range`` give the spread over
-states and grid. The spread is widest on mux2_1 S, 5.41 fF with A0=1 A1=0
-against 6.16 fF with A0=0 A1=1.
+Pin capacitance is the charge drawn from the input source over the whole run,
+less the source's static current, divided by the swing. It is measured for the
+input's own rise and fall, in every side state of the pin's arcs.
+``rise_capacitance`` and ``fall_capacitance`` are the means over states and
+grid, ``capacitance`` is the mean of the two, and ``rise_capacitance_range`` and
+``fall_capacitance_range`` give the spread over states and grid. Within one
+state the figure varies by under 0.02% over the grid. The spread is widest on
+mux2_1 S, 5.41 fF with A0=1 A1=0 against 6.16 fF with A0=0 A1=1.
 
-Two tests compare the measurement with a second simulation, an AC run at 1 MHz
-at 121 input levels across the swing whose capacitance is integrated over the
-swing, and hold the two within 3%. ``test_pin_capacitance_against_ac_runs``
-compares the committed value of sg13g2_inv_4 A and sg13g2_nand3_1 B, where the
-AC integral gave 12.661 fF and 3.655 fF.
-``test_state_pin_capacitance_against_ac_runs`` runs sg13g2_mux2_1 S in each of
-its states at a 0.1 ns slew into 10 fF, compares that point with the AC run of
-the same state, and holds it inside the committed range. In a run of the same
-decks outside the test, the AC integral gave 5.444 fF (A0=1 A1=0) and 6.141 fF
-(A0=0 A1=1), against 5.415 and 5.415 fF, and 6.156 and 6.152 fF, for the
-input's rise and fall.
+An input held high draws gate current, so the static current of each state is
+subtracted over its own part of the run, the state before the edge up to the
+input's 50% crossing and the state after it from there to the end. The static
+current before the edge is the run's first sample, which is its operating
+point. That after the edge comes from an operating point (``op``) of the state
+after the edge, which each arc deck runs once its transient is written, with
+the input sources at their ``dc`` values. The tail of the transient cannot
+give it, because the trapezoidal integration leaves the input current
+alternating by about 130 to 360 nA from one sample to the next. In a run of
+sg13g2_a21oi_1 A1 with Gear integration, which does not ring, the current of
+the rising edge was still 1.5 nA after 10 ns, against a static 21 pA. A run
+that prints no static current, or one that is not a number, fails.
+
+The static currents are tens of pA, so the correction is small. For
+sg13g2_a21oi_1 A1 at a 0.1 ns slew into 10 fF, the operating points give 18 pA
+with A1 low and -21 pA with A1 high at ``tt_25C_1p20V``, and 54 pA and -94 pA at
+``ff_m40C_1p32V``. Over a 10 ns run the correction is 0.15 to 0.17 aF at
+``tt_25C_1p20V`` and 0.39 to 0.70 aF at ``ff_m40C_1p32V``, against a pin of
+3.6 to 3.9 fF, as a run of the decks of
+``test_pin_capacitance_at_the_fast_corner_against_ac`` outside the test gave.
+No pin capacitance of the renewed library moved by more than 0.014%. The same
+runs show that the rising edge of that pin still grows by 0.016 fF from a 3 ns
+to a 10 ns run, which the static current does not explain, while the falling
+edge stays within 0.00001 fF.
+
+Three tests compare the measurement with a second simulation, an AC run at
+1 MHz at input levels 10 mV apart across the swing whose capacitance is
+integrated over the swing, and hold the two within 3%.
+``test_pin_capacitance_against_ac_runs`` compares the committed value of
+sg13g2_inv_4 A and sg13g2_nand3_1 B, where the AC integral gave 12.661 fF and
+3.655 fF. ``test_state_pin_capacitance_against_ac_runs`` runs sg13g2_mux2_1 S
+in each of its states at a 0.1 ns slew into 10 fF, compares that point with
+the AC run of the same state, and holds it inside the committed range. In a
+run of the same decks outside the test, the AC integral gave 5.444 fF (A0=1
+A1=0) and 6.141 fF (A0=0 A1=1), against 5.415 and 5.415 fF, and 6.156 and
+6.152 fF, for the input's rise and fall.
+``test_pin_capacitance_at_the_fast_corner_against_ac`` runs sg13g2_a21oi_1 A1
+at ``ff_m40C_1p32V`` for 10 ns, holds both edges within 3% of the AC integral
+there, and holds the static current after each edge equal to the first sample
+of the run of the other edge. The AC deck writes its points to a file of its
+own, because an ngspice note on stderr (dynamic gmin stepping at 0.69 V at
+that corner) had landed inside a line of its buffered stdout.
 
 2.6 Internal power
 ------------------
@@ -222,11 +253,14 @@ both slew crossings of the output edge fails the run.
 The supply energy is VDD times the charge that the instance's own supply
 delivers over the window, integrated by the trapezoid rule. The internal energy
 written to ``rise_power`` and ``fall_power`` is the supply energy less the
-leakage energy over the window and, on a rising output, less the load's
+supply's static energy over the window and, on a rising output, less the load's
 C x VDD\ :sup:`2`, which OpenSTA counts as switching power (0.5 C x
-VDD\ :sup:`2` on each edge). The leakage energy takes the leakage power of
-the input state before the edge up to the output threshold crossing, and that
-of the state after it from there to the end of the window (section 2.7).
+VDD\ :sup:`2` on each edge). The static energy takes the supply's share of the
+leakage of the input state before the edge up to the output threshold
+crossing, and that of the state after it from there to the end of the window
+(section 2.7). It is the supply's share alone, because the supply energy is
+measured on the supply alone, and ``test_internal_energy_takes_each_edge_its_own_states``
+gives each high input a share that the energy must not lose.
 
 The falling-output energy is negative at some points of four of the six cells,
 most of all at the smallest load (down to -5.74 fJ on inv_4 at 30 ps and
@@ -280,17 +314,99 @@ window, and a window that misses the edge, each fail
 -----------
 
 ``leakage_power`` is written for every input state with its ``when``, from one
-ngspice run a cell that holds one instance for each state, each with its own
-supply and its output open, and takes the DC operating point (``op``). The
-leakage power is VDD times the current its supply delivers.
-``cell_leakage_power`` is the mean over the states. A state whose supply current
-is missing from the log, is not a number, or delivers no power fails the cell.
+ngspice run a cell that holds one instance for each state and takes the DC
+operating point (``op``). Each instance has its own supply, its own source on
+every input and its output open. The leakage power is the static power that
+every source of the state delivers, VDD times the supply's current plus VDD
+times the current of each input held high. An input held low delivers none at
+0 V, and its current is not counted. The gate current of a high input is
+dissipated in the cell and is a large share on some states. On sg13g2_a21oi_1
+with every input high the supply delivers 22.2 pW and the three inputs 74.0 pW
+of the 96.2 pW. ``cell_leakage_power`` is the mean over the states. A state
+whose supply or input current is missing from the log, is not a number or is
+not finite fails the cell, and so does a supply that delivers no power or a
+state whose sources deliver none in all (``test_read_leakage_garbled_fails``,
+``test_read_leakage_total_of_zero_fails``).
 
-``test_inv4_leakage_against_a_long_transient`` compares the committed value of
-sg13g2_inv_4 with A at 0 with a second simulation: a 200 ns transient from all
-nodes at 0 V (``uic``) whose supply current is averaged by ngspice's ``meas``
-over the second half, within 2%. In its last run the transient gave
--1.34095e-10 A, 160.914 pW against the committed 160.916 pW.
+``test_leakage_against_a_long_transient_over_every_source`` compares three
+committed states with a second simulation, a transient from all nodes at 0 V
+(``uic``) whose source currents are averaged by ngspice's ``meas`` from 10 to
+20 us, within 2%. The run lasts 20 us because a node between off transistors
+settles through leakage alone. Averaged from 100 to 200 ns, sg13g2_a21oi_1 with
+every input high read 124.5 pW, 29% above its operating point, and from 9 to
+10 us it was within 0.6%. The figures of a run of the test's decks outside the
+test are listed in the following table, in pW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and state
+     - Supply
+     - Inputs
+     - Transient, all sources
+     - Library
+   * - sg13g2_a21oi_1 ``A1&A2&B1``
+     - 22.22
+     - 74.15
+     - 96.37
+     - 96.25
+   * - sg13g2_inv_4 ``A``
+     - 216.37
+     - 103.72
+     - 320.10
+     - 320.10
+   * - sg13g2_inv_4 ``!A``
+     - 160.92
+     - 0
+     - 160.92
+     - 160.92
+
+``test_leakage_fault_misses_the_long_transient_by_twice_the_bound`` applies
+``tests/faults/supply_only_leakage.patch``, which drops the inputs' share, to a
+copy of the project and requires that copy's figure for sg13g2_a21oi_1
+``A1&A2&B1`` to miss the transient by more than twice the 2% bound.
+
+The kit's typ 1.20 V Liberty gives leakage for the same input states, and
+``test_leakage_states_against_the_kit_typ_table`` holds every committed state
+within a factor of 1.25 of it. The committed states lie at the ratios to the
+kit's table listed below, read from the committed library and the kit's file.
+The kit gives 98.36 pW for sg13g2_a21oi_1 ``A1&A2&B1``, against 96.25 pW here
+and 22.21 pW from the supply alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Least ratio, state
+     - Greatest ratio, state
+     - cell_leakage_power, own and kit (pW)
+   * - sg13g2_inv_4
+     - 0.924, ``!A``
+     - 0.971, ``A``
+     - 240.5 and 251.9
+   * - sg13g2_nand3_1
+     - 0.838, ``A&B&!C``
+     - 0.975, ``!A&!B&C``
+     - 82.9 and 87.2
+   * - sg13g2_a21oi_1
+     - 0.909, ``A1&!A2&!B1``
+     - 0.978, ``A1&A2&B1``
+     - 109.9 and 114.5
+   * - sg13g2_xnor2_1
+     - 0.923, ``!A&!B``
+     - 0.962, ``A&B``
+     - 184.9 and 194.8
+   * - sg13g2_mux2_1
+     - 0.938, ``!A0&A1&!S``
+     - 0.961, ``A0&A1&S``
+     - 234.2 and 246.3
+   * - sg13g2_buf_8
+     - 0.942, ``A``
+     - 0.964, ``!A``
+     - 661.4 and 692.7
+
+Every state lies below the kit's figure, by 2 to 16%. The cause was not
+looked for.
 
 2.8 Mapping
 -----------
@@ -413,11 +529,16 @@ run of section 7.
      - 100%, over twice the bound
    * - fault ``pi_swap`` (near and far capacitances of the pi model exchanged)
      - ``tresk stage`` on ``straight_metal1_2000um`` must fail
-     - caught, the bench printing "stage model misses the bound"; delay 31.9%
-       and transition 77% low at 100 ohm and 5 ps (section 5.4)
+     - caught, the bench printing "stage model misses the bound"; delay 32.7%
+       and transition 78% low at 100 ohm and 5 ps (section 5.4)
 
 ``tests/test_faults.py`` applies each patch of ``tests/faults/`` to a copy of
-the project and holds the figure it hits above twice its bound.
+the project and holds the figure it hits above twice its bound. The fault
+``supply_only_leakage`` (the inputs' share of leakage dropped) has no
+``[[fault]]`` entry, because signoff compares leakage only within a factor of
+1.35 and would pass either figure. Its test holds the copy's leakage of
+sg13g2_a21oi_1 ``A1&A2&B1`` against the long transient of section 2.7, which it
+misses by 77% (22.21 against 96.37 pW), over twice the 2% bound.
 
 4. Wire cases
 =============
@@ -484,10 +605,10 @@ the cut resistance divided by the number of cuts between the same two nodes.
 
 The RC tree has a node at each label, each via, each wire end and each point
 where a stub leaves the trunk. Every wire segment between them is divided into
-the pi sections that the rule of section 5.1 gives it (8 for every case), so
-that the tree, the ``rc`` SPEF and the moments of section 5 describe a
-distributed wire (design review DR-1). ``tresk wires`` reads each case's count
-from ``tests/cases/sections.toml``.
+the pi sections that the rule of section 5.1 gives its case (8 on most cases
+and up to 32 on the longest), so that the tree, the ``rc`` SPEF and the
+moments of section 5 describe a distributed wire (design review DR-1).
+``tresk wires`` reads each case's count from ``tests/cases/sections.toml``.
 
 4.3 Technology values
 ---------------------
@@ -762,45 +883,70 @@ error line.
 5.1 Segment count
 -----------------
 
-The section count N a segment is chosen by doubling from 8 until the far-end
-50% delay of a step through 1 kohm changes by less than 0.1%. The step is a
-ramp a thousandth of the far end's first moment long, and the delay runs from
-its 50% point. The rule and its settings (``tests/cases/ladder.toml``) were
-chosen on the three Metal2 cases of 10, 100 and 1000 um only, and the greatest
-count they give is taken by every case, so that no other case takes part in
-the choice. ``tresk sections --write`` ran the rule and wrote
-``tests/cases/sections.toml``. Its figures are listed in the following table.
+The section count N a segment is chosen for each case on its own. N starts at
+8 and is doubled until the 50% delay of the near end and of every sink changes
+by less than 0.1% of the delay at the lower count or 0.05 ps, whichever is
+larger, under each of two sources. The count before the last doubling is
+chosen. The rule compares the ladder with its own refinement and uses no
+measured reference, so it is run on every case. Its settings are kept in
+``tests/cases/ladder.toml`` and are listed in the following table.
 
 .. list-table::
    :header-rows: 1
 
-   * - Training case
-     - Delay at N = 8 (ps)
-     - Delay at N = 16 (ps)
-     - Change
-     - Chosen N
-   * - ``straight_metal2_10um``
-     - 0.659108
-     - 0.659106
-     - 0.0002%
-     - 8
-   * - ``straight_metal2_100um``
-     - 6.651144
-     - 6.651004
-     - 0.0021%
-     - 8
-   * - ``straight_metal2_1000um``
-     - 83.513526
-     - 83.500622
-     - 0.0155%
+   * - Setting
+     - Value
+   * - start
+     - 8 sections a segment
+   * - doublings
+     - at most 5, so N is 128 or less
+   * - change limit
+     - 0.1% or 0.05 ps, whichever is larger
+   * - fast source
+     - 100 ohm, 5 ps input transition
+   * - slow source
+     - 15 kohm, 2.5 ns input transition
+
+Each source is an ideal rising ramp through its resistance, applied as on the
+stage bench of section 5.3. The ramp is a straight line whose Liberty
+transition, taken between the kit's 20% and 80% thresholds with its derate, is
+the given slew, and delays run from the input's 50% point. A case that does
+not settle within the doublings fails the command with its name and its last
+change, and is given no count.
+
+``tresk sections --write`` ran the rule and wrote ``tests/cases/sections.toml``,
+which states that it is generated and holds the rule's settings and each
+case's N. The counts are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - N
+   * - ``straight_metal1_5000um``, ``straight_metal2_5000um``,
+       ``straight_metal3_5000um``, ``straight_metal5_5000um``
+     - 32
+   * - ``straight_metal1_2000um``, ``straight_metal2_2000um``,
+       ``straight_metal3_2000um``, ``straight_metal5_2000um``
+     - 16
+   * - the other 56 cases
      - 8
 
-Every one of the 64 cases therefore has 8 sections a segment. The same command
-also runs every case at 8 and at 16 sections as a check of the rule, not as a
-choice. The greatest change was 0.0220%, on ``straight_metal1_2000um``, so the
-rule holds on every case. ``make test`` runs ``tresk sections``, which fails
-when any case changes by 0.1% or more, or when its counts differ from the
-committed file.
+Every count above 8 was set by the near end under the fast source.
+``straight_topmetal1_5000um`` keeps 8, because its resistance is low. The
+greatest change at a chosen count was 0.65 of the limit, on the near end of
+``straight_metal2_5000um`` (2.661 ps at 32 sections, 2.629 ps at 64). With
+100 ohm and 5 ps on the stage bench, the near end of ``straight_metal1_5000um``
+crosses 50% at 2.507 ps with 8 sections, 2.003 ps with 16, 1.881 ps with the
+chosen 32 and 1.845 ps with 128, so the chosen count lies 0.037 ps from four
+times its count. Its sink moves by 0.0013% over the same step.
+
+On 2 cores (``taskset -c 0,1`` and ``--jobs 2``), ``tresk sections --write``
+made 280 ngspice runs in 28.8 s, and ``tresk sections`` made the same runs in
+25.4 s. Each case, count and source is run once. ``make test`` runs
+``tresk sections``, which fails when a case does not settle, when the rule of
+the committed file differs from the settings, or when any case's count
+differs from the committed file.
 
 5.2 Moments and models
 ----------------------
@@ -858,9 +1004,10 @@ to the sink.
 
 The stage model must lie within 5% or 2 ps, whichever is larger, of the ladder
 in both delay and transition at every sink of every case. ``tresk stage``
-fails when it does not. The worst figures of the run of ``tresk stage`` for this
-datasheet are listed in the following table, with the error in percent of the
-ladder's figure.
+fails when it does not. Each ladder has the count of section 5.1. The run of
+``tresk stage`` for this datasheet made 256 ngspice runs in 20.7 s on 2 cores
+(``taskset -c 0,1`` and ``--jobs 2``). Its worst figures are listed in the
+following table, with the error in percent of the ladder's figure.
 
 .. list-table::
    :header-rows: 1
@@ -872,23 +1019,23 @@ ladder's figure.
      - Worst error over the bound
    * - 100 ohm
      - 5 ps
-     - -3.05% (``straight_metal1_5000um``)
+     - -3.04% (``straight_metal1_5000um``)
      - -2.75% (``straight_metal1_500um``)
      - 0.61
    * - 100 ohm
      - 100 ps
      - -3.03% (``straight_metal1_5000um``)
-     - -3.58% (``straight_metal1_2000um``)
+     - -3.61% (``straight_metal1_2000um``)
      - 0.72
    * - 2 kohm
      - 5 ps
      - -1.14% (``straight_metal1_5000um``)
-     - -0.42% (``straight_metal1_5000um``)
+     - -0.41% (``straight_metal1_5000um``)
      - 0.23
    * - 2 kohm
      - 100 ps
-     - -1.13% (``straight_metal1_5000um``)
-     - -0.44% (``straight_metal1_5000um``)
+     - -1.14% (``straight_metal1_5000um``)
+     - -0.43% (``straight_metal1_5000um``)
      - 0.23
 
 All 280 sink points lie within the bound. At the 10% sink of
@@ -901,22 +1048,19 @@ each leaves the bound was 1000 um on Metal2, Metal3 and Metal5 for both
 metrics at both sources and slews, 5000 um on TopMetal1, and on Metal1 500 um
 or 1000 um (the full table is printed by ``tresk stage``). Both metrics are
 low, because the near end is not driven by a step. On ``straight_metal1_2000um``
-the ladder's wire delay is 96.3 ps with 100 ohm and 5 ps and 131.5 ps with
-2 kohm, against 80.5 ps (Elmore) and 88.0 ps (D2M). On short wires the Elmore
+the ladder's wire delay is 96.4 ps with 100 ohm and 5 ps and 131.4 ps with
+2 kohm, against 80.5 ps (Elmore) and 88.1 ps (D2M). On short wires the Elmore
 metric is 30.7% below the ladder under a slow ramp, where the sink lags by m1
 rather than ln 2 m1, but the difference lies within 2 ps there.
 
 The pi model's near end is a finding too. Its delay and transition lie within
 1% of the ladder's near end in 230 of the 256 runs, but not on long resistive
-wires. On
-``straight_metal1_5000um`` its 50% delay is 88% high with 100 ohm and 5 ps
-(4.72 ps against 2.51 ps) and 13.5% low with 2 kohm and 5 ps. Part of the
-first figure is the ladder's own, because the rule of section 5.1 looks at the
-far end through 1 kohm. With 100 ohm and 5 ps the ladder's near end on that
-case crosses 50% at 2.51 ps with 8 sections, 2.00 ps with 16 and 1.85 ps with
-64, while its sink moves by 0.02% and its sink transition by 0.34%. This miss
-stands in ``signoff/pending`` as ``tresk:case:ladder_near_end``, with the
-expected failure ``test_near_end_is_settled_at_the_chosen_count``. The computed
+wires. On ``straight_metal1_5000um`` its 50% delay is 144% high with 100 ohm
+and 5 ps (4.59 ps against 1.88 ps) and 14.8% low with 2 kohm and 5 ps. The
+ladder's near end there is settled by the rule of section 5.1, so the error is
+the pi model's own. ``test_near_end_is_settled_at_the_chosen_count`` runs that
+case at its recorded count and at four times that count, and holds the near
+end and the sink within the rule's limit. The computed
 near end of the stage model equals the pi model's ngspice waveform within
 0.0005 ps in every run, which checks the ramp response against a second
 simulation.
@@ -926,9 +1070,9 @@ simulation.
 
 The fault ``pi_swap`` (``tests/faults/pi_swap.patch``) exchanges the near and
 far capacitances of the pi model. Its ``[[fault]]`` entry runs ``tresk stage``
-on ``straight_metal1_2000um``, a long wire outside the training set, and
-expects the bench to fail. With the patch, the 100 ohm source at 5 ps gives a
-delay 31.9% low and a transition 77% low, over twice the bound, which
+on ``straight_metal1_2000um``, a long wire, and expects the bench to fail.
+With the patch, the 100 ohm source at 5 ps gives a delay 32.7% low and a
+transition 78% low, over twice the bound, which
 ``tests/test_faults.py`` asserts.
 
 6. Limits of this release
@@ -941,7 +1085,9 @@ is not measured. Pin capacitance is measured only in the side states where the
 pin switches the output, and no input pin has an ``internal_power`` of its own
 for edges that leave the output at rest. The ``internal_power`` group without
 ``when`` is the mean of the states, not a weighted one, and the leakage states
-are those of the inputs alone. The energy split between the rising and the
+are those of the inputs alone. Leakage lies 2 to 16% below the kit's typ table
+in every state (section 2.7), and the pin capacitance of a rising edge still
+depends slightly on the run's length (section 2.5). The energy split between the rising and the
 falling output follows the supply alone (section 2.6), so a single edge's
 figure is not comparable with a characteriser that splits it otherwise; only
 the rise plus fall sum is compared by ``signoff run``.
@@ -950,9 +1096,10 @@ The wire extraction models no coupling between wires and no temperature
 dependence of the metal, and a landing pad does not shorten the wire resistance
 under it (0.135 ohm/sq x 0.145 um / 0.16 um, about 0.12 ohm, on a Metal1 pad).
 The ladders are driven by ideal ramps through fixed resistances until the
-driver models are built, and only rising edges are run. The section count is
-settled at every sink but not at the near end of a long resistive wire under a
-small source resistance (section 5.3). klayout-pex is not run
+driver models are built, and only rising edges are run. The section count
+settles the near end and every sink to 0.1% or 0.05 ps, whichever is larger,
+so on the 1.8 to 2.7 ps near ends of the 5000 um wires under 100 ohm and 5 ps
+the 0.05 ps floor still allows about 2% (section 5.1). klayout-pex is not run
 yet, and Magic's resistance is not compared (section 4.6). Everything of the
 architecture that is not built yet stands in ``signoff/pending``.
 

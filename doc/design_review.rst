@@ -29,8 +29,8 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
      - high
      - Every segment is divided into the ladder's sections before moments and
        SPEF are written.
-     - Every wire segment is split into the section count of the ladder's rule,
-       8 for every case (datasheet, sections 4.2 and 5.1).
+     - Every wire segment is split into the section count that the ladder's
+       rule gives its case, 8 to 32 (datasheet, sections 4.2 and 5.1).
        ``test_rc_straight_net_differs_from_the_lumped_one`` and
        ``test_one_section_would_make_rc_and_lumped_alike`` in
        ``tests/test_spef.py``, ``test_section_count_moves_neither_r_nor_c``
@@ -147,7 +147,7 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
        the input, output and source-current vectors, and
        ``tests/test_ngspice.py`` covers the raw reader. Every ladder deck
        writes only its input, near-end, sink and pi near-end vectors, and
-       ``test_step_delay_of_a_lumped_rc_matches_its_two_poles`` checks that
+       ``test_ramp_delays_of_a_lumped_rc_match_its_two_poles`` checks that
        the raw file is gone after measurement. Rings are open row
        ``tresk:part:rings``.
    * - DR-13
@@ -213,3 +213,86 @@ others lie in parts that are not built yet, so each rule stands in its open row.
      - not built yet
      - Open row ``tresk:case:review2-5``. Characterisation has no job cache
        today, so every figure is measured afresh on each run.
+
+3. Review of the changes at the third landing
+=============================================
+
+Three parts of the plan changed after the wires, ladders and six cells had
+landed: leakage from every source, a segment-count rule that watches the near
+end, and the wire value sets with klayout-pex. A reading of those changes
+raised five cases, recorded here as R3-1 to R3-5. R3-3 and R3-4 are built, and
+the other three lie in parts that are not built yet, so each rule stands in its
+open row. The near-end rule itself is covered by the tests in the last row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 40 18 35
+
+   * - Id
+     - Case
+     - Result
+     - Covered by
+   * - R3-1
+     - klayout-pex carries its own copy of the Magic nominal values, so a
+       verdict on which value set to trust, taken against it, names the Magic
+       set by construction.
+     - not built yet
+     - Open row ``tresk:case:review3-1``. The value sets must be judged against
+       the Magic nominal set and a closed form of a lone line from the ITF
+       stack.
+   * - R3-2
+     - The flow's ``setRC.tcl`` is a routing fit (Metal1 C clamped, no
+       TopMetal values), so ranking it per layer is meaningless and a missing
+       value could print as zero.
+     - in part: ``tresk wires`` prints it beside the kit's values, with
+       ``none`` for a missing value, and ranks nothing
+     - Open row ``tresk:case:review3-2``.
+   * - R3-3
+     - signoff passes a state whose leakage matches either the supply-only or
+       the all-source figure, so a slip back to supply-only leakage
+       (sg13g2_a21oi_1 with A1, A2 and B1 high, 22 against 96 pW) would pass
+       CI.
+     - built: ``leakage_power`` is the static power of the supply and of every
+       input held high, from one operating point a cell
+     - ``test_leakage_against_a_long_transient_over_every_source`` in
+       ``tests/test_power.py`` holds the committed figure of sg13g2_a21oi_1
+       ``A1&A2&B1``, sg13g2_inv_4 ``A`` and sg13g2_inv_4 ``!A`` within 2% of a
+       20 us ``uic`` transient averaged over every source.
+       ``test_leakage_fault_misses_the_long_transient_by_twice_the_bound`` in
+       ``tests/test_faults.py`` applies ``tests/faults/supply_only_leakage.patch``,
+       which drops the inputs' share, to a copy and requires the copy's figure
+       to miss the transient by more than 4%. ``test_supply_alone_misses_the_long_transient``,
+       ``test_input_held_low_is_not_counted`` and
+       ``test_read_leakage_total_of_zero_fails`` cover the sum itself.
+   * - R3-4
+     - Charge over swing integrates an input's static gate current, so the pin
+       capacitance would grow with the run's length and the corner.
+     - built, with a smaller effect than the case states: the gate current of
+       sg13g2_a21oi_1 A1 at ``ff_m40C_1p32V`` is 54 pA low and 94 pA high, which
+       over a 10 ns run is 0.4 to 0.7 aF, not 0.45 fF (datasheet, section 2.5)
+     - Each run's static current before the edge is its first sample, and that
+       after the edge comes from an operating point of the state after it in
+       the same ngspice run. ``test_pin_capacitance_at_the_fast_corner_against_ac``
+       in ``tests/test_characterise.py`` holds both edges of sg13g2_a21oi_1 A1 at
+       ``ff_m40C_1p32V`` within 3% of the AC integral, and
+       ``test_dynamic_charge_by_hand`` and
+       ``test_dynamic_charge_weighs_each_static_current_its_own_side`` in
+       ``tests/test_waveform.py`` check the subtraction.
+   * - R3-5
+     - A klayout-pex environment found by name can be a shim that exits 127,
+       so every case would print "did not run" while CI stayed green.
+     - not built yet
+     - Open row ``tresk:case:review3-5`` with ``tresk:part:peers``.
+   * - near end
+     - A rule that watched only the far end through 1 kohm left the near end of
+       ``straight_metal1_5000um`` 36% off under 100 ohm and 5 ps.
+     - built: every case takes its own count, settled at the near end and at
+       every sink under 100 ohm at 5 ps and 15 kohm at 2.5 ns
+     - ``test_near_end_is_settled_at_the_chosen_count`` in
+       ``tests/test_stage.py`` runs that case at its recorded count and four
+       times it. ``test_a_change_at_one_node_alone_keeps_doubling``,
+       ``test_every_source_must_settle``, ``test_doubling_stops_inside_the_limit``
+       and ``test_a_case_that_never_settles_fails_with_its_name`` in
+       ``tests/test_ladder.py`` cover the rule, and ``tresk sections`` in
+       ``make test`` reruns it on every case against
+       ``tests/cases/sections.toml``.

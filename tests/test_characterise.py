@@ -310,8 +310,10 @@ class ModelCell:
 
     @staticmethod
     def leakage(setting, cell):
-        # large and unequal, so that a swapped state shows in the energy
-        return {state: 1e5 * (1 + 2 * index)
+        # large and unequal, so that a swapped state shows in the energy; each
+        # high input adds more, which the supply energy must never lose
+        return {state: ch.Leakage(1e5 * (1 + 2 * index),
+                                  tuple((pin, 7e5) for pin, level in state if level))
                 for index, state in enumerate(ch.input_states(cell))}
 
 
@@ -346,7 +348,8 @@ def test_internal_energy_takes_each_edge_its_own_states(sg13g2, typical, tmp_pat
     cell = spec("sg13g2_inv_4", "!A", ["A"])
     result = ch.characterise_cell(model_setting(sg13g2, typical, tmp_path), cell, GRID)
     tables, = result.arcs
-    assert result.leakage == {(("A", 0),): 1e5, (("A", 1),): 3e5}
+    assert result.leakage == {(("A", 0),): ch.Leakage(1e5, ()),
+                              (("A", 1),): ch.Leakage(3e5, (("A", 7e5),))}
     slew, load = result.slews[2], result.loads[3]
     vdd = typical[0].vdd
     # a rising input leaves A=0 for A=1, and only a rising output pays the load's CV2
@@ -459,15 +462,21 @@ def committed_pin(cell, pin):
 
 def ac_capacitance(sg13g2, typical, folder, cell, pin, state):
     corner, _ = typical
+    increment = 0.01
     deck = fill("input_cap_ac.sp", cell=cell, pin=pin, models=sg13g2.path("models"),
                 section=sg13g2.section(corner.process), netlist=sg13g2.path("cell_netlist"),
-                temp=corner.temp, vdd=corner.vdd, load="10f", increment=0.01,
+                temp=corner.temp, vdd=corner.vdd, load="10f", increment=increment,
                 nodes=cell_nodes(sg13g2, cell, pin, state))
     run = ngspice.run(sg13g2, deck, folder, raw_name=None)
-    points = np.array([[float(v) for v in line.split()[1:3]]
-                       for line in run.log.read_text().splitlines()
-                       if line.startswith("point ")])
-    assert len(points) == 121
+    written = run.folder / "points.txt"
+    assert written.is_file(), f"{run.log}: no points written"
+    points = []
+    for line in written.read_text().splitlines():
+        match = re.fullmatch(r"point (\S+) (\S+)", line.strip())
+        assert match, f"{written}: cannot read {line!r}"
+        points.append([float(match.group(1)), float(match.group(2))])
+    points = np.array(points)
+    assert len(points) == round(corner.vdd / increment) + 1
     # the source current of a capacitor lags, so its imaginary part is negative
     return -np.trapezoid(points[:, 1], points[:, 0]) / corner.vdd * 1e15
 
@@ -497,6 +506,60 @@ def test_state_pin_capacitance_against_ac_runs(sg13g2, typical, tmp_path, state)
         # the committed range spans this state
         low, high = numbers(attributes[f"{edge}_capacitance_range"], edge)
         assert low * 0.999 <= found.capacitance <= high * 1.001, edge
+
+
+def test_pin_capacitance_at_the_fast_corner_against_ac(sg13g2, tmp_path):
+    """sg13g2_a21oi_1 A1 draws the most gate current at ff_m40C_1p32V; a 10 ns
+    run holds the pin at each level for most of its length."""
+    corner = kitmod.corners()["ff_m40C_1p32V"]
+    fast = (corner, kitmod.thresholds(sg13g2, corner))
+    state = {"A2": 1, "B1": 0}
+    ac_ff = ac_capacitance(sg13g2, fast, tmp_path / "ac", "sg13g2_a21oi_1", "A1", state)
+    setting = ch.Setting(sg13g2, corner, fast[1], tmp_path, workers=1)
+    cell = ch.load_cells(sg13g2, ["sg13g2_a21oi_1"])["sg13g2_a21oi_1"]
+    arc, = [a for a in ch.arcs_of(cell) if a.pin == "A1"]
+    statics = {}
+    for edge in ("rise", "fall"):
+        deck = ch.arc_deck(setting, cell, arc, edge, 0.1, [0.01], 10.0)
+        run = ngspice.run(sg13g2, deck, tmp_path / edge)
+        raw = ngspice.read_raw(run.raw)
+        after = ch.read_statics(run.log.read_text(), 1)[0]
+        statics[edge] = (float(raw["i(vin0)"][0]), after)
+        found, = ch.measure(raw, setting, arc, edge, 1, 10.0, {0: after})
+        assert found.capacitance * 1e3 == pytest.approx(ac_ff, rel=0.03), edge
+    # the operating point after one edge is the state at the start of the other
+    assert statics["rise"][1] == pytest.approx(statics["fall"][0], rel=1e-3)
+    assert statics["fall"][1] == pytest.approx(statics["rise"][0], rel=1e-3)
+    # a high input draws tens of pA here
+    assert 10e-12 < -statics["rise"][1] < 1e-9
+
+
+def test_read_statics_by_hand():
+    text = "vin0#branch = -2.000000e-11\n vin1#branch = 3.5e-11\nvdd0#branch = 1\n"
+    assert ch.read_statics(text, 2) == {0: -2e-11, 1: 3.5e-11}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("vin0#branch = -2e-11\n", "no static current printed for vin1"),
+    ("vin0#branch = -2e-11\nvin1#branch = 3e-1x\n", "not a number"),
+    ("vin0#branch = nan\nvin1#branch = 3e-11\n", "nan"),
+    ("", "vin0, vin1"),
+])
+def test_read_statics_missing_or_garbled_fails(text, message):
+    from tresk import waveform
+    with pytest.raises(waveform.WaveformError, match=message):
+        ch.read_statics(text, 2)
+
+
+def test_measure_without_a_static_current_fails(sg13g2, typical, tmp_path):
+    setting = setting_for(sg13g2, typical, tmp_path)
+    cell = ch.load_cells(sg13g2, ["sg13g2_inv_4"])["sg13g2_inv_4"]
+    arc, = ch.arcs_of(cell)
+    run = ngspice.run(sg13g2, ch.arc_deck(setting, cell, arc, "rise", 0.05, [0.001], 1.0),
+                      tmp_path / "run")
+    from tresk import waveform
+    with pytest.raises(waveform.WaveformError, match="no static current of vin0"):
+        ch.measure(ngspice.read_raw(run.raw), setting, arc, "rise", 1, 1.0, {})
 
 
 @pytest.mark.parametrize("cell, pin, state", [

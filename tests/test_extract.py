@@ -205,6 +205,14 @@ def test_branch_splits_each_of_its_five_segments(trees):
     assert trees["lef"]["stacked_20um"].size == 1 + 3 * 8 + 2
 
 
+def test_tree_carries_no_node_places(trees):
+    # Nothing downstream reads where a section node lies, so the tree holds no places
+    names = {field.name for field in dataclasses.fields(extract.Tree)}
+    assert not names & {"x", "y"}
+    tree = trees["lef"]["straight_metal1_2um"]
+    assert not hasattr(tree, "x") and not hasattr(tree, "y")
+
+
 @pytest.mark.parametrize("sections", [0, -1])
 def test_section_count_below_one_fails(cases, stack, layer_map, value_sets, sections):
     geometry = geometry_of(cases, stack, layer_map, "straight_metal1_2um")

@@ -31,6 +31,23 @@ STAGE = {
 }
 STAGE_MESSAGE = "stage model misses the bound"
 
+# Faults caught by the long transient over every source: cell, input levels
+# and the bound of the leakage check
+LEAKAGE = {
+    "supply_only_leakage": ("sg13g2_a21oi_1", {"A1": 1, "A2": 1, "B1": 1}, 0.02),
+}
+LEAKAGE_SCRIPT = """
+import sys
+from pathlib import Path
+from tresk import characterise as ch, kit as km
+kit = km.load_kit()
+corner = km.corners()["tt_25C_1p20V"]
+setting = ch.Setting(kit, corner, km.thresholds(kit, corner), Path("out"))
+cell = ch.load_cells(kit, [sys.argv[1]])[sys.argv[1]]
+for state, value in ch.leakage(setting, cell).items():
+    print(ch.when_of(state), repr(value.total))
+"""
+
 
 def project_copy(folder):
     for part in COPIED:
@@ -91,7 +108,7 @@ def stage_run(folder, case):
     return result, worst
 
 
-ALL = sorted(HIT) + sorted(STAGE)
+ALL = sorted(HIT) + sorted(STAGE) + sorted(LEAKAGE)
 
 
 def test_every_patch_has_a_figure():
@@ -163,3 +180,34 @@ def test_stage_fault_passes_clean_and_misses_by_twice_the_bound(fault, clean, tm
     assert STAGE_MESSAGE in result.stdout
     assert worst[source] > 2, worst
     assert "Deliberate test bug" not in (ROOT / "tresk" / "reduce.py").read_text()
+
+
+def copy_leakage(folder, cell):
+    """Static power (pW) of every state of a cell, by the copy's own code."""
+    result = python(folder, "-c", LEAKAGE_SCRIPT, cell)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    found = dict(line.rsplit(" ", 1) for line in result.stdout.splitlines())
+    assert found, result.stdout
+    return {when: float(value) for when, value in found.items()}
+
+
+@pytest.mark.parametrize("fault", sorted(LEAKAGE))
+def test_leakage_fault_misses_the_long_transient_by_twice_the_bound(fault, clean, tmp_path):
+    from tresk import characterise as ch, kit as kitmod
+    from test_power import transient_leakage
+
+    cell, levels, bound = LEAKAGE[fault]
+    when = ch.when_of(tuple(levels.items()))
+    kit = kitmod.load_kit()
+    corner = kitmod.corners()["tt_25C_1p20V"]
+    reference = sum(transient_leakage(kit, corner, cell, levels, tmp_path / "tran").values())
+
+    folder, _ = clean
+    assert abs(copy_leakage(folder, cell)[when] / reference - 1) <= bound
+
+    patched = project_copy(tmp_path / "patched")
+    applied = patch(patched, fault)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    error = abs(copy_leakage(patched, cell)[when] / reference - 1)
+    assert error > 2 * bound, error
+    assert "Deliberate test bug" not in (ROOT / "tresk" / "characterise.py").read_text()

@@ -4,6 +4,7 @@
 
 import re
 import shutil
+import tomllib
 
 import numpy as np
 import pytest
@@ -21,8 +22,14 @@ def lumped(r=1000.0, near=3.0, far=10.0):
     return make_tree([near, far], [-1, 0], [0.0, r], {"snk0": 1}, name="lumped")
 
 
+PS = 1e-12
+FAST = ladder.RuleSource(100.0, 5 * PS)
+SLOW = ladder.RuleSource(15000.0, 2500 * PS)
+
+
 def rule(**changes):
-    settings = dict(source=1000.0, start=8, change_pct=0.1, doublings=3, training=["a"])
+    settings = dict(start=8, doublings=3, change_pct=0.1, change_ps=0.05,
+                    sources=(FAST, SLOW))
     settings.update(changes)
     return ladder.Rule(**settings)
 
@@ -90,16 +97,19 @@ def kit():
     return kit_module.load_kit()
 
 
-def test_step_delay_of_a_lumped_rc_matches_its_two_poles(kit, tmp_path):
+def test_ramp_delays_of_a_lumped_rc_match_its_two_poles(kit, tmp_path):
     tree = lumped()
-    delay = ladder.step_delay(kit, tree, 1000.0, VDD, tmp_path / "run")
+    source = ladder.RuleSource(1000.0, 20 * PS)
+    thresholds = kit_module.thresholds(kit, kit_module.corner("tt_25C_1p20V"))
+    delays = ladder.ramp_delays(kit, tree, source, VDD, thresholds, tmp_path / "run")
+    assert list(delays) == ["near", "snk0"]
 
     # The stage model is exact on two capacitors and a resistor
-    m1 = reduce.moments(tree, 1000.0).m1[1]
     model = reduce.stage(tree, 1000.0)
-    duration = m1 * 1e-3
-    hand = model.crossing(1, duration, 0.5) - duration / 2
-    assert delay == approx(hand, rel=1e-3)
+    duration = thresholds.ramp(20 * PS, "rise")
+    for node, name in ((0, "near"), (1, "snk0")):
+        assert delays[name] == approx(model.crossing(node, duration, 0.5) - duration / 2,
+                                      rel=2e-3)
     assert not (tmp_path / "run" / "out.raw").exists()
 
 
@@ -121,35 +131,151 @@ def test_run_that_stops_short_fails(kit, tmp_path):
         ladder.simulate(kit, built, tmp_path / "run")
 
 
-@pytest.mark.parametrize("order", [("snk0", "snk1"), ("snk1", "snk0")])
-def test_far_sink_is_the_slowest_in_either_order(order):
-    sinks = dict(zip(order, (2, 3)))
-    tree = make_tree([1.0, 2.0, 3.0, 4.0], [-1, 0, 1, 1], [0.0, 10.0, 20.0, 300.0], sinks)
-    assert ladder.far_sink(tree) == order[1]
-
-
 # ------------------------------------------------------------------------------
 # Doubling
 # ------------------------------------------------------------------------------
 
-def delays_from(table):
-    return lambda tree, count: table[count]
+def settled(value=100 * PS):
+    return {"near": value, "snk0": value, "snk1": value}
 
 
-@pytest.mark.parametrize("change, chosen", [(0.0999, 8), (0.1001, 16)],
-                         ids=["just under", "just over"])
-def test_doubling_stops_below_the_limit(change, chosen):
-    table = {8: 100.0, 16: 100.0 * (1 + change / 100), 32: 100.0 * (1 + change / 100)}
-    found = ladder.converge("a", lambda count: count, delays_from(table), rule())
+def fake(moves):
+    """Delays of every node at every count, with moves[(source, node)] mapping a
+    count to a delay; the other delays are the same at every count."""
+    calls = []
+
+    def delays_of(count, source):
+        calls.append((count, source))
+        found = settled()
+        for (where, node), table in moves.items():
+            if where == source and count in table:
+                found[node] = table[count]
+        return found
+    return delays_of, calls
+
+
+@pytest.mark.parametrize("before, after, chosen", [
+    (100 * PS, 100.0999 * PS, 8),
+    (100 * PS, 100.1001 * PS, 16),
+    (100 * PS, 99.9001 * PS, 8),
+    (100 * PS, 99.8999 * PS, 16),
+    (10 * PS, 10.0499 * PS, 8),
+    (10 * PS, 10.0501 * PS, 16),
+    (10 * PS, 9.9501 * PS, 8),
+    (10 * PS, 9.9499 * PS, 16),
+], ids=["0.1% inside", "0.1% past", "0.1% low inside", "0.1% low past",
+        "0.05 ps inside", "0.05 ps past", "0.05 ps low inside", "0.05 ps low past"])
+def test_doubling_stops_inside_the_limit(before, after, chosen):
+    delays_of, _ = fake({(FAST, "snk1"): {8: before, 16: after, 32: after, 64: after}})
+    found = ladder.converge("a", delays_of, rule())
     assert found.chosen == chosen
-    assert found.delays[0] == (8, table[8])
+    assert found.doublings[0].worst.node == "snk1"
+    assert found.doublings[0].worst.before == before
 
 
-def test_doubling_that_never_settles_fails():
-    table = {8: 1.0, 16: 2.0, 32: 3.0, 64: 4.0}
-    with pytest.raises(LadderError, match=r"a: the far-end delay still changes by 33.3% "
-                                          r"from 32 to 64 sections, after 3 doublings"):
-        ladder.converge("a", lambda count: count, delays_from(table), rule())
+@pytest.mark.parametrize("node", ["near", "snk0", "snk1"])
+def test_a_change_at_one_node_alone_keeps_doubling(node):
+    delays_of, _ = fake({(FAST, node): {8: 2.5 * PS, 16: 2.0 * PS, 32: 1.88 * PS,
+                                        64: 1.85 * PS}})
+    found = ladder.converge("a", delays_of, rule())
+    assert found.chosen == 32
+    assert [step.count for step in found.doublings] == [8, 16, 32]
+    assert {step.worst.node for step in found.doublings[:2]} == {node}
+
+
+@pytest.mark.parametrize("source", [FAST, SLOW], ids=["fast", "slow"])
+def test_every_source_must_settle(source):
+    delays_of, _ = fake({(source, "near"): {8: 3.0 * PS, 16: 2.0 * PS, 32: 2.01 * PS,
+                                            64: 2.01 * PS}})
+    found = ladder.converge("a", delays_of, rule())
+    assert found.chosen == 16
+    assert found.doublings[0].worst.source == source
+
+
+def test_each_count_and_source_runs_once():
+    delays_of, calls = fake({(SLOW, "snk0"): {8: 1.0 * PS, 16: 2.0 * PS, 32: 2.2 * PS,
+                                              64: 2.2 * PS}})
+    found = ladder.converge("a", delays_of, rule())
+    assert found.chosen == 32
+    assert sorted(calls, key=lambda call: (call[0], call[1].resistance)) == [
+        (count, source) for count in (8, 16, 32, 64) for source in (FAST, SLOW)]
+    assert found.runs == 8
+
+
+def test_a_case_that_never_settles_fails_with_its_name():
+    delays_of, _ = fake({(SLOW, "snk0"): {8: 100 * PS, 16: 110 * PS, 32: 120 * PS,
+                                          64: 130 * PS}})
+    with pytest.raises(LadderError, match=r"^a: not settled after 3 doublings; from 32 to 64 "
+                                          r"sections the snk0 delay under 15000 ohm and "
+                                          r"2500 ps moves 120 to 130 ps \(10 ps, 8.333%, "
+                                          r"83.3 of the limit\)$"):
+        ladder.converge("a", delays_of, rule())
+
+
+def test_nodes_that_differ_between_counts_fail():
+    def delays_of(count, source):
+        return settled() if count == 8 else {"near": 100 * PS, "snk0": 100 * PS}
+    with pytest.raises(LadderError, match="differ between counts"):
+        ladder.converge("a", delays_of, rule())
+
+
+def change(node, before, after):
+    return ladder.Change(FAST, node, before, after, rule().allowed(before))
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["small first", "large first"])
+def test_greatest_change_in_either_order(reverse):
+    changes = [change("near", 2.0 * PS, 2.01 * PS), change("snk0", 2.0 * PS, 2.04 * PS)]
+    if reverse:
+        changes.reverse()
+    found = ladder.greatest(changes)
+    assert found.node == "snk0"
+    assert found.ratio == approx(0.8, rel=1e-9)
+
+
+def test_greatest_change_of_equals_is_the_first():
+    changes = [change("near", 2.0 * PS, 2.01 * PS), change("snk0", 2.0 * PS, 2.01 * PS)]
+    assert ladder.greatest(changes).node == "near"
+
+
+def test_greatest_change_of_nothing_fails():
+    with pytest.raises(LadderError, match="no changes"):
+        ladder.greatest([])
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["small first", "large first"])
+def test_least_settled_case_in_either_order(reverse):
+    found = [ladder.Convergence("a", 8, [ladder.Doubling(8, change("near", 2 * PS, 2.01 * PS))], 4),
+             ladder.Convergence("b", 16, [ladder.Doubling(8, change("near", 2 * PS, 2.3 * PS)),
+                                          ladder.Doubling(16, change("near", 2 * PS, 2.03 * PS))],
+                                6)]
+    if reverse:
+        found.reverse()
+    assert ladder.least_settled(found).case == "b"
+
+
+def test_choose_lists_a_case_that_fails_and_keeps_the_others(monkeypatch, tmp_path):
+    def ramp_delays(kit, tree, source, vdd, thresholds, folder):
+        if tree == "b" and count_of[folder.name] >= 16:
+            raise LadderError(f"{folder}: run failed")
+        return settled()
+    count_of = {f"n{count}_r{source.resistance:g}": count
+                for count in (8, 16, 32) for source in (FAST, SLOW)}
+    monkeypatch.setattr(ladder, "ramp_delays", ramp_delays)
+    choice = ladder.choose(None, ["a", "b"], lambda name, count: name, rule(), VDD, None,
+                           tmp_path, workers=1)
+    assert [found.case for found in choice.found] == ["a"]
+    assert [name for name, _ in choice.failed] == ["b"]
+    assert "run failed" in choice.failed[0][1]
+    assert choice.runs == 4 + 2
+
+
+def test_choose_passes_on_an_error_that_is_no_ladder_failure(monkeypatch, tmp_path):
+    def ramp_delays(*arguments):
+        raise ZeroDivisionError("bug")
+    monkeypatch.setattr(ladder, "ramp_delays", ramp_delays)
+    with pytest.raises(ZeroDivisionError):
+        ladder.choose(None, ["a"], lambda name, count: name, rule(), VDD, None, tmp_path, 1)
 
 
 # ------------------------------------------------------------------------------
@@ -158,25 +284,55 @@ def test_doubling_that_never_settles_fails():
 
 def test_committed_settings_read():
     found = ladder.load_rule()
-    assert (found.source, found.start, found.change_pct) == (1000.0, 8, 0.1)
-    assert found.training == ["straight_metal2_10um", "straight_metal2_100um",
-                              "straight_metal2_1000um"]
+    assert found == rule_text()
     sources = ladder.load_sources()
     assert sources.resistances == [100.0, 2000.0]
 
 
-@pytest.mark.parametrize("text, message", [
-    ("", "no \\[sections\\] table"),
-    ("[sections]\nsource_ohm = 1000\n", "incomplete or garbled"),
-    ("[sections]\nsource_ohm = 0\nstart = 8\nchange_pct = 0.1\ndoublings = 3\n"
-     "training = ['a']\n", "positive source"),
-    ("[sections]\nsource_ohm = 1000\nstart = 8\nchange_pct = 0.1\ndoublings = 3\n"
-     "training = []\n", "no training case"),
-    ("[sections\n", "Expected"),
-], ids=["no table", "incomplete", "zero source", "no training", "garbled"])
-def test_bad_rule_fails(tmp_path, text, message):
+RULE_TEXT = """[sections]
+start          = 8
+doublings      = 5
+change_pct     = 0.1
+change_ps      = 0.05
+resistance_ohm = [100, 15000]
+slew_ns        = [0.005, 2.5]
+"""
+
+
+def rule_text():
+    return ladder.rule_from(tomllib.loads(RULE_TEXT)["sections"], "here")
+
+
+def test_rule_text_reads():
+    found = rule_text()
+    assert (found.start, found.doublings, found.change_pct, found.change_ps) == (8, 5, 0.1, 0.05)
+    assert [(source.resistance, source.slew) for source in found.sources] == [
+        (100.0, approx(5 * PS)), (15000.0, approx(2500 * PS))]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[sections]", "[other]", "\\[sections\\] is missing"),
+    ("change_ps      = 0.05\n", "", "incomplete or garbled \\('change_ps'\\)"),
+    ("start          = 8\n", "start = 8\nsource_ohm = 1000\n", "unknown keys \\['source_ohm'\\]"),
+    ("start          = 8", "start = 8.5", "start = 8.5 is not a count"),
+    ("doublings      = 5", "doublings = true", "doublings = True is not a count"),
+    ("doublings      = 5", "doublings = 0", "doubling count of at least 1"),
+    ("change_pct     = 0.1", "change_pct = 0", "positive change limits"),
+    ("change_ps      = 0.05", "change_ps = -0.05", "positive change limits"),
+    ("change_ps      = 0.05", "change_ps = '0.05'", "change_ps holds '0.05', not a number"),
+    ("slew_ns        = [0.005, 2.5]", "slew_ns = [0.005]", "one slew for each source"),
+    ("[100, 15000]", "[]", "one slew for each source"),
+    ("[100, 15000]", "[100, 0]", "must be positive"),
+    ("[100, 15000]", "['x', 15000]", "resistance_ohm holds 'x', not a number"),
+    ("[100, 15000]", "100", "incomplete or garbled"),
+    ("[sections]", "[sections", "Expected"),
+], ids=["no table", "incomplete", "old key", "fraction count", "boolean count", "no doubling",
+        "zero percent", "negative ps", "text limit", "unpaired slew", "no source",
+        "zero resistance", "text resistance", "not a list", "garbled"])
+def test_bad_rule_fails(tmp_path, old, new, message):
+    assert old in RULE_TEXT
     path = tmp_path / "ladder.toml"
-    path.write_text(text)
+    path.write_text(RULE_TEXT.replace(old, new, 1))
     with pytest.raises(LadderError, match=message):
         ladder.load_rule(path)
 
@@ -200,18 +356,41 @@ def test_missing_settings_fail(tmp_path):
         ladder.load_rule(tmp_path / "none.toml")
 
 
+def convergence(case, chosen):
+    return ladder.Convergence(case, chosen, [ladder.Doubling(chosen, change("near", PS, PS))], 4)
+
+
 def test_record_reads_back_what_it_wrote(tmp_path):
-    found = ladder.Convergence("a", 8, [(8, 1e-12), (16, 1.0001e-12)])
     path = tmp_path / "sections.toml"
-    path.write_text(ladder.record_text(rule(), [found], 8, ["a", "b"]))
-    assert ladder.read_record(path, ["a", "b"]) == {"a": 8, "b": 8}
+    written = rule_text()
+    path.write_text(ladder.record_text(written, [convergence("a", 8), convergence("bb", 32)]))
+    assert ladder.read_record(path, ["a", "bb"], exact=True) == {"a": 8, "bb": 32}
+    assert ladder.read_record_rule(path) == written
+    assert "Generated by `tresk sections --write`" in path.read_text()
 
 
 def test_committed_record_covers_every_case(cases):
     from tresk import layout
     names = [case.name for case in layout.load_cases(cases / "wires.toml")]
-    counts = ladder.read_record(ladder.RECORD, names)
-    assert set(counts.values()) == {8}
+    counts = ladder.read_record(ladder.RECORD, names, exact=True)
+    settings = ladder.load_rule()
+    assert ladder.read_record_rule(ladder.RECORD) == settings
+    reachable = {settings.start * 2 ** step for step in range(settings.doublings)}
+    assert set(counts.values()) <= reachable
+    assert counts["straight_metal1_5000um"] > settings.start
+
+
+@pytest.mark.parametrize("body, message", [
+    ("", "\\[rule\\] is missing"),
+    ("[rule]\nstart = 8\n", "incomplete or garbled"),
+    ("[rule]\nstart = 8\nchosen = 8\n", "unknown keys \\['chosen'\\]"),
+    ("[rule\n", "Expected"),
+], ids=["no table", "incomplete", "old key", "garbled"])
+def test_bad_record_rule_fails(tmp_path, body, message):
+    path = tmp_path / "sections.toml"
+    path.write_text(body)
+    with pytest.raises(LadderError, match=message):
+        ladder.read_record_rule(path)
 
 
 @pytest.mark.parametrize("body, message", [

@@ -109,6 +109,64 @@ def test_garbled_technology_lef_fails(kit, tmp_path, old, new, message):
     assert message in str(error.value)
 
 
+def line_of(path, text):
+    return next(number for number, line in enumerate(path.read_text().splitlines(), 1)
+                if text in line)
+
+
+@pytest.mark.parametrize("old, new, number, message", [
+    ("TYPE		ROUTING ;", "TYPE		ROUTING", 71, "TYPE of layer Metal1 is garbled"),
+    ("TYPE		ROUTING ;", "TYPE ;", 71, "TYPE of layer Metal1 is garbled"),
+    ("TYPE		ROUTING ;", "TYPE;", 71, "TYPE of layer Metal1 is garbled"),
+    ("TYPE	CUT ;", "TYPE	CUT", 101, "TYPE of layer Via1 is garbled"),
+    ("TYPE		ROUTING ;", "TYPE		ROUTING ;\n  TYPE CUT ;", 72,
+     "layer Metal1 has a second TYPE"),
+], ids=["no semicolon", "no kind", "no space", "cut without semicolon", "two types"])
+def test_garbled_layer_type_fails_naming_line_and_layer(kit, tmp_path, old, new, number,
+                                                        message):
+    path = edited_copy(kit.path("tech_lef"), tmp_path, old, new, "sg13g2_tech.lef")
+    with pytest.raises(LayoutError, match=re.escape(f"{path}:{number}: {message}")):
+        layout.read_stack(path)
+
+
+def test_layer_type_lines_are_where_the_test_expects(kit):
+    # Line numbers of the kit's LEF that the garbled copies above rely on
+    path = kit.path("tech_lef")
+    assert line_of(path, "TYPE		ROUTING ;") == 71
+    assert line_of(path, "TYPE	CUT ;") == 101
+    assert line_of(path, "LAYER Metal2") == 113
+
+
+def test_layer_without_a_type_fails(kit, tmp_path):
+    # LEF requires a TYPE in every LAYER block, and the kit's own LEF has one in each
+    path = edited_copy(kit.path("tech_lef"), tmp_path, "LAYER Metal2\n  TYPE		ROUTING ;\n",
+                       "LAYER Metal2\n", "sg13g2_tech.lef")
+    with pytest.raises(LayoutError,
+                       match=re.escape(f"{path}:113: layer Metal2 has no TYPE")):
+        layout.read_stack(path)
+
+
+def test_layer_without_its_end_fails(kit, tmp_path):
+    path = edited_copy(kit.path("tech_lef"), tmp_path, "END Metal2\n", "END Metal 2\n",
+                       "sg13g2_tech.lef")
+    with pytest.raises(LayoutError,
+                       match=re.escape(f"{path}:113: layer Metal2 has no END Metal2")):
+        layout.read_stack(path)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("TYPE MASTERSLICE ;\nEND GatPoly", "TYPE IMPLANT ;\nEND GatPoly"),
+    ("TYPE MASTERSLICE ;\nEND GatPoly", "TYPE MASTERSLICE ; # poly\nEND GatPoly"),
+], ids=["implant", "trailing comment"])
+def test_other_well_formed_layer_type_is_still_read(kit, stack, tmp_path, old, new):
+    path = edited_copy(kit.path("tech_lef"), tmp_path, old, new, "sg13g2_tech.lef")
+    found = layout.read_stack(path)
+    assert found.routing == stack.routing
+    assert found.width == stack.width
+    assert found.cuts == stack.cuts
+    assert found.vias == stack.vias
+
+
 # ------------------------------------------------------------------------------
 # Case table
 # ------------------------------------------------------------------------------
@@ -403,6 +461,11 @@ def pin_drawn_as_path(sketch):
         db.Path([db.Point(1000, 0), db.Point(1000, 500)], 160))
 
 
+def pin_without_label(sketch):
+    wire_2um(sketch)
+    sketch.box(sketch.map.pin["Metal1"], 900, -80, 1100, 80)
+
+
 def nothing_but_labels(sketch):
     sketch.text("Metal1", "drv", 0, 0)
     sketch.text("Metal1", "snk0", 2000, 0)
@@ -425,6 +488,7 @@ def nothing_but_labels(sketch):
     (stray_label, "label 'out' is neither drv nor snkN"),
     (sink_numbers_with_a_gap, "sink labels must be snk0 to snkN"),
     (pin_drawn_as_path, "pin shape on Metal1 at (1, 0) is a path"),
+    (pin_without_label, "pin shape on Metal1 from (0.9, -0.08) to (1.1, 0.08) has no label"),
     (nothing_but_labels, "no metal"),
 ], ids=lambda value: value.__name__ if callable(value) else None)
 def test_bad_case_file_fails_naming_it(stack, layer_map, tmp_path, drawing, message):
@@ -435,6 +499,21 @@ def test_bad_case_file_fails_naming_it(stack, layer_map, tmp_path, drawing, mess
     with pytest.raises(LayoutError, match=re.escape(str(path))) as error:
         layout.read(path, stack, layer_map)
     assert message in str(error.value)
+
+
+def test_committed_case_without_one_label_fails(stack, layer_map, cases, tmp_path):
+    drawing = db.Layout()
+    drawing.read(str(cases / "wires" / "branch_metal2_500um_3sinks.gds"))
+    shapes = drawing.top_cell().shapes(drawing.layer(*layer_map.text["Metal2"]))
+    label = next(shape for shape in shapes.each() if shape.text.string == "snk2")
+    shapes.erase(label)
+    path = tmp_path / "branch_metal2_500um_3sinks.gds"
+    drawing.write(str(path))
+
+    # The snk2 pin reaches one 0.2 um width down the stub from the label at (450, 5)
+    with pytest.raises(LayoutError, match=re.escape(
+            f"{path}: pin shape on Metal2 from (449.9, 4.8) to (450.1, 5) has no label")):
+        layout.read(path, stack, layer_map)
 
 
 def test_sketch_of_the_good_case_reads(stack, layer_map, tmp_path):

@@ -49,7 +49,7 @@ def fake_magic(monkeypatch, folder, body):
 
 def tree(cap, resistance=10.0):
     """A driver and one sink joined by one resistor, the C split between them."""
-    return Tree("wire", "magic", 1, [0.0, 1.0], [0.0, 0.0], ["Metal2"] * 2,
+    return Tree("wire", "magic", 1, ["Metal2"] * 2,
                 [cap / 2, cap / 2], [-1, 0], [0.0, resistance], ["driver", "wire"],
                 {"snk0": 1}, {"Metal2": 1.0})
 

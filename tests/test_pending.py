@@ -17,7 +17,7 @@ PARTS = ("driver", "peers", "rings", "study", "report", "sdf", "jobs")
 FAULTS = ("buf8_rise_fall",)
 BUILT_PARTS = ("wires", "extraction", "spef", "ladder", "reduce", "power")
 BUILT_FAULTS = ("spef_pf", "long_wire_r", "pi_swap")
-BUILT_CASES = ("review2-2", "review2-3")
+BUILT_CASES = ("review2-2", "review2-3", "review3-3", "review3-4", "ladder_near_end")
 
 
 def rows_of(text, tmp_path):

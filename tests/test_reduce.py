@@ -24,7 +24,7 @@ def approx(expected, rel=1e-12, abs=0.0):
 def make_tree(caps, parents, resistances, sinks, name="hand"):
     """A tree from lists; caps in fF, node 0 the driver."""
     size = len(caps)
-    return extract.Tree(name, "hand", 1, [0.0] * size, [0.0] * size, ["Metal2"] * size,
+    return extract.Tree(name, "hand", 1, ["Metal2"] * size,
                         list(caps), list(parents), list(resistances),
                         ["driver"] + ["wire"] * (size - 1), dict(sinks), {"Metal2": 1.0})
 

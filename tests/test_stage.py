@@ -120,20 +120,21 @@ def test_slow_ramp_delay_by_hand(setting, tmp_path):
 # Near end of a long resistive ladder
 # ------------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="listed miss tresk:case:ladder_near_end: the rule "
-                   "looks at the far end through 1 kohm, and under 100 ohm and 5 ps the "
-                   "near end of straight_metal1_5000um at 8 sections is 36% above 64")
 def test_near_end_is_settled_at_the_chosen_count(setting, tmp_path):
     kit, corner, thresholds = setting
-    from tresk import cli
+    from tresk import cli, ladder
+    name = "straight_metal1_5000um"
+    rule = ladder.load_rule()
+    chosen = ladder.read_record(ladder.RECORD, [name])[name]
     _, _, _, tree = cli._case_trees(cli.CASES, cli.CASE_GDS)
     found = {}
-    for count in (8, 64):
-        sinks, near = stage.run_point(kit, tree("straight_metal1_5000um", count), 100.0,
-                                      5 * PS, corner.vdd, thresholds, tmp_path / f"n{count}")
-        found[count] = (near.ladder.delay, sinks[0].ladder.delay)
-    assert found[8][1] == approx(found[64][1], rel=5e-3)
-    assert found[8][0] == approx(found[64][0], rel=1e-3)
+    for count in (chosen, 4 * chosen):
+        (sink,), near = stage.run_point(kit, tree(name, count), 100.0, 5 * PS, corner.vdd,
+                                        thresholds, tmp_path / f"n{count}")
+        found[count] = (near.ladder.delay, sink.ladder.delay)
+    for node in (0, 1):
+        coarse, fine = found[chosen][node], found[4 * chosen][node]
+        assert abs(coarse - fine) < rule.allowed(coarse)
 
 
 # ------------------------------------------------------------------------------
@@ -178,27 +179,86 @@ def test_sections_command_matches_the_record(tmp_path):
     result = tresk("sections", "--out", str(tmp_path))
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
     found = figures(result.stdout)
-    assert found["sections_chosen"] == 8
-    assert found["sections_change_pct"] < 0.1
+    assert found["sections_max"] >= 16
+    assert found["sections_above_start"] >= 1
+    assert found["sections_change_ratio"] < 1
+    assert "holds the same count for every case" in result.stdout
+    assert re.search(r"^straight_metal1_5000um +32 ", result.stdout, re.M)
+
+
+LONG_METAL1 = """[[family]]
+name    = "straight"
+layers  = ["Metal1"]
+width   = 0
+lengths = [2000, 5000]
+"""
+
+
+def long_metal1(folder, counts=(16, 32), rule_text=None):
+    """A case table of the two longest Metal1 wires and a record for it."""
+    cases = folder / "wires.toml"
+    cases.write_text(LONG_METAL1)
+    text = (ROOT / "tests" / "cases" / "sections.toml").read_text()
+    head = text[:text.index("[case]")]
+    if rule_text is not None:
+        changed = rule_text(head)
+        assert changed != head
+        head = changed
+    record = folder / "sections.toml"
+    record.write_text(head + f"[case]\nstraight_metal1_2000um = {counts[0]}\n"
+                             f"straight_metal1_5000um = {counts[1]}\n")
+    return cases, record
+
+
+def test_sections_command_on_two_cases(tmp_path):
+    cases, record = long_metal1(tmp_path)
+    result = tresk("sections", "--cases", str(cases), "--record", str(record),
+                   "--out", str(tmp_path / "out"))
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    assert re.search(r"^straight_metal1_2000um +16 +6 ", result.stdout, re.M)
+    assert re.search(r"^straight_metal1_5000um +32 +8 ", result.stdout, re.M)
+    assert "14 ngspice runs in" in result.stdout
     assert "holds the same count for every case" in result.stdout
 
 
 def test_sections_command_finds_a_changed_record(tmp_path):
-    record = tmp_path / "sections.toml"
-    text = (ROOT / "tests" / "cases" / "sections.toml").read_text()
-    changed = re.sub(r"^straight_metal3_20um( +)= 8$", r"straight_metal3_20um\1= 16", text,
-                     flags=re.M)
-    assert changed != text
-    record.write_text(changed)
-    result = tresk("sections", "--record", str(record), "--out", str(tmp_path / "out"))
+    cases, record = long_metal1(tmp_path, counts=(16, 16))
+    result = tresk("sections", "--cases", str(cases), "--record", str(record),
+                   "--out", str(tmp_path / "out"))
     assert result.returncode == 1
-    assert "differs from this run on 1 cases, first straight_metal3_20um" in result.stdout
+    assert ("differs from this run on 1 cases, first straight_metal1_5000um "
+            "(16 recorded, 32 now)") in result.stdout
 
 
-def test_sections_command_with_an_unknown_training_case_fails(tmp_path):
+def test_sections_command_finds_a_record_of_another_rule(tmp_path):
+    cases, record = long_metal1(tmp_path, rule_text=lambda head: head.replace(
+        "change_ps      = 0.05", "change_ps      = 0.04"))
+    result = tresk("sections", "--cases", str(cases), "--record", str(record),
+                   "--out", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert "was written under another rule" in result.stdout
+
+
+def test_sections_command_that_does_not_settle_writes_no_record(tmp_path):
+    cases, _ = long_metal1(tmp_path)
     settings = tmp_path / "ladder.toml"
     text = (ROOT / "tests" / "cases" / "ladder.toml").read_text()
-    settings.write_text(text.replace('"straight_metal2_10um"', '"nokit_10um"'))
+    settings.write_text(text.replace("doublings      = 5", "doublings      = 2"))
+    record = tmp_path / "new.toml"
+    result = tresk("sections", "--cases", str(cases), "--settings", str(settings),
+                   "--record", str(record), "--out", str(tmp_path / "out"), "--write")
+    assert result.returncode == 1
+    assert re.search(r"^straight_metal1_5000um +fails: straight_metal1_5000um: not settled "
+                     r"after 2 doublings; from 16 to 32 sections the near delay under 100 ohm "
+                     r"and 5 ps moves", result.stdout, re.M)
+    assert "the rule does not settle on 1 cases: straight_metal1_5000um" in result.stdout
+    assert not record.exists()
+
+
+def test_sections_command_with_a_rule_of_the_old_form_fails(tmp_path):
+    settings = tmp_path / "ladder.toml"
+    text = (ROOT / "tests" / "cases" / "ladder.toml").read_text()
+    settings.write_text(text.replace("change_ps      = 0.05", "source_ohm     = 1000"))
     result = tresk("sections", "--settings", str(settings), "--out", str(tmp_path / "out"))
     assert result.returncode == 2
-    assert "training cases ['nokit_10um'] are not in" in result.stderr
+    assert "unknown keys ['source_ohm']" in result.stderr

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from tresk.waveform import WaveformError, charge, crossing, settled, slew
+from tresk.waveform import WaveformError, charge, crossing, dynamic_charge, settled, slew
 
 NS = 1e-9
 
@@ -170,6 +170,54 @@ def test_charge_of_a_current_with_a_missing_sample_fails():
     current = np.array([1.0, 1.0, np.nan, 1.0, 1.0])
     with pytest.raises(WaveformError):
         charge(time, current, 0.0, 4.0 * NS)
+
+
+# Static 20 pA before 1.5 ns and -50 pA after it, with a 1 fC triangle of
+# displacement current between 1 and 2 ns, over a 10 ns run.
+STATIC_TIME = np.array([0.0, 1.0, 1.5, 2.0, 10.0]) * NS
+
+
+def static_current():
+    return np.array([20e-12, 20e-12, 2e-6 + 20e-12, -50e-12, -50e-12])
+
+
+def test_dynamic_charge_by_hand():
+    current = static_current()
+    # the trapezoid adds the static parts of the triangle's own samples
+    total = charge(STATIC_TIME, current, 0.0, 10 * NS)
+    static = 20e-12 * 1.5 * NS - 50e-12 * 8.5 * NS
+    assert dynamic_charge(STATIC_TIME, current, 1.5 * NS, (20e-12, -50e-12)) == \
+        pytest.approx(total - static, rel=1e-12, abs=0)
+    assert total - static == pytest.approx(1e-15, rel=0.02)
+
+
+def test_dynamic_charge_weighs_each_static_current_its_own_side():
+    current = static_current()
+    right = dynamic_charge(STATIC_TIME, current, 1.5 * NS, (20e-12, -50e-12))
+    swapped = dynamic_charge(STATIC_TIME, current, 1.5 * NS, (-50e-12, 20e-12))
+    # 70 pA a side, 1.5 ns before and 8.5 ns after the switch
+    assert right - swapped == pytest.approx(70e-12 * (8.5 - 1.5) * NS, rel=1e-9)
+
+
+@pytest.mark.parametrize("switch", [0.0, 10.0, -1.0, 10.5])
+def test_dynamic_charge_switch_outside_the_run_fails(switch):
+    with pytest.raises(WaveformError, match="outside the run"):
+        dynamic_charge(STATIC_TIME, static_current(), switch * NS, (0.0, 0.0))
+
+
+@pytest.mark.parametrize("static", [(np.nan, 0.0), (0.0, np.inf)])
+def test_dynamic_charge_with_a_static_current_not_finite_fails(static):
+    with pytest.raises(WaveformError, match="not finite"):
+        dynamic_charge(STATIC_TIME, static_current(), 1.5 * NS, static)
+
+
+def test_dynamic_charge_of_a_garbled_current_fails():
+    current = static_current()
+    current[3] = np.nan
+    with pytest.raises(WaveformError):
+        dynamic_charge(STATIC_TIME, current, 1.5 * NS, (0.0, 0.0))
+    with pytest.raises(WaveformError):
+        dynamic_charge(STATIC_TIME, current[:-1], 1.5 * NS, (0.0, 0.0))
 
 
 # ------------------------------------------------------------------------------

@@ -253,6 +253,75 @@ def test_wires_without_opensta_fails(tmp_path, monkeypatch):
     assert status == 2
     assert "tresk: sta is not on PATH" in errors
     assert "spef_c_error_pct" not in text
+    assert list((tmp_path / "out").rglob("*.spef")) == []
+
+
+# ------------------------------------------------------------------------------
+# Output only after OpenSTA has read it
+# ------------------------------------------------------------------------------
+
+def read_totals(spef_path):
+    """Each net's wire C as the D_NET lines give it, low and high alike."""
+    found = re.findall(r"^\*D_NET (\S+) (\S+)$", spef_path.read_text(), re.M)
+    return {name: (float(total), float(total)) for name, total in found}
+
+
+def test_failed_opensta_read_leaves_no_spef(tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    out.mkdir()
+    for name in OUTPUTS:
+        (out / name).write_text("from an earlier run\n")
+    calls = []
+
+    def report_wires(libraries, verilog, design, parasitics, nets):
+        calls.append(parasitics)
+        if len(calls) == 2:
+            raise ToolError("sta exited with 1: Error: refused")
+        return read_totals(parasitics), []
+
+    monkeypatch.setattr(sta, "report_wires", report_wires)
+    status, text, errors = tresk("wires", "--out", out, "--sta")
+
+    assert status == 2
+    assert "tresk: sta exited with 1: Error: refused" in errors
+    assert "spef_c_error_pct" not in text
+    assert len(calls) == 2
+    assert list(out.rglob("*.spef")) == []
+    assert list(out.iterdir()) == []
+
+
+def test_spef_reaches_out_only_after_every_read(run, tmp_path, monkeypatch):
+    clean, _ = run
+    out = tmp_path / "out"
+    read = {}
+
+    def report_wires(libraries, verilog, design, parasitics, nets):
+        assert not list(out.glob("*.spef")) and not (out / f"{DESIGN}.v").exists()
+        read.setdefault(parasitics.name, parasitics.read_text())
+        return read_totals(parasitics), []
+
+    monkeypatch.setattr(sta, "report_wires", report_wires)
+    status, text, errors = tresk("wires", "--out", out, "--sta")
+
+    assert status == 0, errors
+    assert sorted(path.name for path in out.iterdir()) == OUTPUTS
+    assert sorted(read) == [name for name in OUTPUTS if name.endswith(".spef")]
+    for name, written_text in read.items():
+        assert (out / name).read_text() == written_text == (clean / name).read_text(), name
+    assert (out / f"{DESIGN}.v").read_text() == (clean / f"{DESIGN}.v").read_text()
+    assert figures(text)["spef_c_error_pct"] < BOUND
+
+
+def test_wires_without_sta_writes_spef_and_reads_none(tmp_path, monkeypatch):
+    def report_wires(*arguments):
+        raise AssertionError("OpenSTA run without --sta")
+
+    monkeypatch.setattr(sta, "report_wires", report_wires)
+    out = tmp_path / "out"
+    status, text, errors = tresk("wires", "--out", out)
+    assert status == 0, errors
+    assert sorted(path.name for path in out.iterdir()) == OUTPUTS
+    assert "spef_c_error_pct" not in text
 
 
 # ------------------------------------------------------------------------------

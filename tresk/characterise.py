@@ -292,9 +292,10 @@ def _template(name: str) -> string.Template:
 
 
 def _port_nodes(cell: CellSpec, levels: dict[str, int], index: int,
-                pin: str | None = None) -> list[str]:
+                pin: str | None = None, sources: bool = False) -> list[str]:
     """Nodes of instance `index`: its own supply and output, `pin` on its input
-    source, and every other input tied to the vdd or vss rail."""
+    source, and every other input tied to the vdd or vss rail, or with sources
+    set, on a node of its own for a source of its own."""
     nodes = []
     for port in cell.ports:
         if port == "VDD":
@@ -305,6 +306,8 @@ def _port_nodes(cell: CellSpec, levels: dict[str, int], index: int,
             nodes.append(f"out{index}")
         elif port == pin:
             nodes.append(f"in{index}")
+        elif sources:
+            nodes.append(f"in{index}_{port.lower()}")
         else:
             nodes.append("vdd" if levels[port] else "vss")
     return nodes
@@ -320,7 +323,8 @@ def arc_deck(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: fl
     lines, vectors = [], []
     for index, load in enumerate(loads):
         nodes = " ".join(_port_nodes(cell, dict(arc.state), index, arc.pin))
-        lines.append(f"vin{index} in{index} 0 pwl(0 {low} {start:.9g}n {low} "
+        # the dc value serves the operating point after the transient
+        lines.append(f"vin{index} in{index} 0 dc {high} pwl(0 {low} {start:.9g}n {low} "
                      f"{start + ramp:.9g}n {high})")
         lines.append(f"vdd{index} vdd{index} 0 {vdd:g}")
         lines.append(f"xdut{index} {nodes} {cell.name}")
@@ -334,6 +338,7 @@ def arc_deck(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: fl
         netlist=kit.path("cell_netlist"), temp=f"{setting.corner.temp:g}",
         options=setting.options, vdd=f"{vdd:g}", instances="\n".join(lines),
         vectors=" ".join(vectors), raw="out.raw",
+        statics=" ".join(f"vin{index}#branch" for index in range(len(loads))),
         step=f"{(step_ps or setting.step_ps):g}p", stop=f"{stop_ns:.9g}n")
 
 
@@ -345,14 +350,16 @@ def arc_deck(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: fl
 class Point:
     delay: float        # ns, input to output threshold
     transition: float   # ns, Liberty transition of the output
-    capacitance: float  # pF, input charge over swing
+    capacitance: float  # pF, input charge less static current, over swing
     settle: float       # ns, output slew-threshold time as measured
     energy: float       # pJ, drawn from the instance's supply over the window
     window: tuple[float, float, float]   # ns: input ramp start, output threshold, run end
 
 
 def measure(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: str,
-            count: int, stop_ns: float) -> list[Point]:
+            count: int, stop_ns: float, statics: dict[int, float]) -> list[Point]:
+    """Points of one run; statics holds each input source's current (A) at the
+    operating point of the state after the edge."""
     thresholds = setting.thresholds
     vdd = setting.vdd
     out_edge = arc.output_edge(edge)
@@ -375,7 +382,12 @@ def measure(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: str,
                                               after=start, name=f"out{index}")
         waveform.settled(vout, vdd if out_edge == "rise" else 0.0, vdd, 0.01,
                          name=f"{raw.path} out{index}")
-        delivered = -waveform.charge(time, current, 0.0, float(time[-1]))
+        # gate current of the static states is no part of the pin capacitance
+        if index not in statics:
+            raise waveform.WaveformError(f"{raw.path}: no static current of vin{index}")
+        delivered = -waveform.dynamic_charge(time, current, t_in,
+                                             (float(current[0]), statics[index]),
+                                             name=f"vin{index}")
         swing = vdd if edge == "rise" else -vdd
         capacitance = delivered / swing
         if capacitance <= 0:
@@ -390,13 +402,35 @@ def measure(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: str,
     return points
 
 
+_STATIC = re.compile(r"^\s*vin(\d+)#branch\s*=\s*(\S+)\s*$", re.M)
+
+
+def read_statics(text: str, count: int) -> dict[int, float]:
+    """Input source currents (A) printed at the operating point after the run."""
+    found: dict[int, float] = {}
+    for index, value in _STATIC.findall(text):
+        try:
+            current = float(value)
+        except ValueError:
+            raise waveform.WaveformError(f"static current of vin{index} is {value!r}, "
+                                         f"not a number") from None
+        if not math.isfinite(current):
+            raise waveform.WaveformError(f"static current of vin{index} is {current!r}")
+        found[int(index)] = current
+    missing = [index for index in range(count) if index not in found]
+    if missing:
+        raise waveform.WaveformError(f"no static current printed for "
+                                     f"{', '.join(f'vin{index}' for index in missing)}")
+    return found
+
+
 def internal_energy(point: Point, load: float, vdd: float, out_edge: str,
                     before: float, after: float) -> float:
     """Internal energy (pJ) of one output edge into load (pF).
 
-    Supply energy over the window less the leakage of the state before the
-    output threshold and of the state after it (pW), and on a rising output
-    less the load's C x VDD^2.
+    Supply energy over the window less the supply's static power in the state
+    before the output threshold and in the state after it (pW), and on a rising
+    output less the load's C x VDD^2.
     """
     begin, middle, end = point.window
     if not begin <= middle <= end:
@@ -425,7 +459,8 @@ def simulate(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: fl
     result = ngspice.run(setting.kit, deck, folder)
     raw = ngspice.read_raw(result.raw)
     try:
-        points = measure(raw, setting, arc, edge, len(loads), stop_ns)
+        statics = read_statics(result.log.read_text(errors="replace"), len(loads))
+        points = measure(raw, setting, arc, edge, len(loads), stop_ns, statics)
     except waveform.WaveformError as error:
         raise CharacterisationError(f"{result.log}: {error}") from None
     ngspice.clean(result)
@@ -435,6 +470,17 @@ def simulate(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: fl
 # ------------------------------------------------------------------------------
 # Leakage
 # ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Leakage:
+    """Static power (pW) of one input state, by the source that delivers it."""
+    supply: float
+    inputs: tuple[tuple[str, float], ...]   # pin, pW; a pin held low delivers none
+
+    @property
+    def total(self) -> float:
+        return self.supply + sum(value for _, value in self.inputs)
+
 
 def input_states(cell: CellSpec) -> list[State]:
     return [tuple(zip(cell.inputs, levels))
@@ -451,10 +497,19 @@ def when_of(state: State) -> str:
     return "&".join(name if level else f"!{name}" for name, level in state)
 
 
+def input_source(index: int, pin: str) -> str:
+    return f"vin{index}_{pin.lower()}"
+
+
 def leakage_deck(setting: Setting, cell: CellSpec, states: list[State]) -> str:
+    """One instance a state, each with its own supply and a source on every input."""
     lines, vectors = [], []
     for index, state in enumerate(states):
-        nodes = " ".join(_port_nodes(cell, dict(state), index))
+        for pin, level in state:
+            name = input_source(index, pin)
+            lines.append(f"{name} in{index}_{pin.lower()} 0 {setting.vdd * level:g}")
+            vectors.append(f"{name}#branch")
+        nodes = " ".join(_port_nodes(cell, dict(state), index, sources=True))
         lines.append(f"vdd{index} vdd{index} 0 {setting.vdd:g}")
         lines.append(f"xdut{index} {nodes} {cell.name}")
         vectors.append(f"vdd{index}#branch")
@@ -466,33 +521,54 @@ def leakage_deck(setting: Setting, cell: CellSpec, states: list[State]) -> str:
         vectors=" ".join(vectors))
 
 
-_PRINTED = re.compile(r"^\s*(vdd\d+#branch)\s*=\s*(\S+)\s*$", re.M)
+_PRINTED = re.compile(r"^\s*(v\w+#branch)\s*=\s*(\S+)\s*$", re.M)
 
 
-def read_leakage(text: str, states: list[State], vdd: float, source: str) -> dict[State, float]:
-    """Leakage power (pW) of each state from the printed supply currents."""
+def read_leakage(text: str, states: list[State], vdd: float,
+                 source: str) -> dict[State, Leakage]:
+    """Static power (pW) of each state from the printed source currents.
+
+    A source that delivers power has a negative branch current. The supply must
+    deliver power, and so must the state as a whole.
+    """
     printed: dict[str, float] = {}
     for name, value in _PRINTED.findall(text):
         try:
-            printed[name] = float(value)
+            printed[name.lower()] = float(value)
         except ValueError:
             raise CharacterisationError(f"{source}: {name} = {value!r} is not a number") \
                 from None
-    result = {}
-    for index, state in enumerate(states):
-        name = f"vdd{index}#branch"
+
+    def current(name: str, state: State) -> float:
         if name not in printed:
             raise CharacterisationError(f"{source}: no current printed for {name}")
-        current = printed[name]
-        if not math.isfinite(current) or current >= 0:
-            raise CharacterisationError(f"{source}: supply {name} of {when_of(state)} "
-                                        f"delivers no power ({current:.6g} A)")
-        result[state] = -current * vdd * 1e12
+        found = printed[name]
+        if not math.isfinite(found):
+            raise CharacterisationError(f"{source}: {name} of {when_of(state)} is "
+                                        f"{found!r}, not a current")
+        return found
+
+    result = {}
+    for index, state in enumerate(states):
+        supply = current(f"vdd{index}#branch", state)
+        if supply >= 0:
+            raise CharacterisationError(f"{source}: supply vdd{index} of {when_of(state)} "
+                                        f"delivers no power ({supply:.6g} A)")
+        inputs = []
+        for pin, level in state:
+            delivered = current(f"{input_source(index, pin)}#branch", state)
+            if level:
+                inputs.append((pin, -delivered * vdd * 1e12))
+        found = Leakage(-supply * vdd * 1e12, tuple(inputs))
+        if not found.total > 0:
+            raise CharacterisationError(f"{source}: {when_of(state)} takes "
+                                        f"{found.total:.6g} pW from all its sources")
+        result[state] = found
     return result
 
 
-def leakage(setting: Setting, cell: CellSpec) -> dict[State, float]:
-    """Leakage power (pW) of every input state from one operating-point run."""
+def leakage(setting: Setting, cell: CellSpec) -> dict[State, Leakage]:
+    """Static power of every input state from one operating-point run."""
     states = input_states(cell)
     result = ngspice.run(setting.kit, leakage_deck(setting, cell, states),
                          setting.folder / cell.name / "leakage", raw_name=None)
@@ -585,7 +661,7 @@ class CellTables:
     arcs: list[ArcTables]
     runs: int
     worst_between: float = 0.0     # share of the between-point bound
-    leakage: dict[State, float] = field(default_factory=dict)   # pW by input state
+    leakage: dict[State, Leakage] = field(default_factory=dict)   # by input state
 
 
 def midpoints(values: list[float]) -> list[float]:
@@ -728,8 +804,9 @@ def characterise_cell(setting: Setting, cell: CellSpec, grid: dict) -> CellTable
             capacitance = np.zeros(shape)
             power = np.zeros(shape)
             start = 0 if edge == "rise" else 1
-            before = leaks[full_state(cell, arc, start)]
-            after = leaks[full_state(cell, arc, 1 - start)]
+            # the supply energy is the supply's alone, so only its static power goes
+            before = leaks[full_state(cell, arc, start)].supply
+            after = leaks[full_state(cell, arc, 1 - start)].supply
             for i, slew in enumerate(slews):
                 chosen = [rows[arc, edge, slew][load] for load in loads]
                 delay[i] = [p.delay for p in chosen]
@@ -818,7 +895,7 @@ def library_cell(result: CellTables, area: float):
             }))
     pins.append(output)
 
-    leakage = [(when_of(state), value) for state, value in result.leakage.items()]
+    leakage = [(when_of(state), value.total) for state, value in result.leakage.items()]
     if not leakage:
         raise CharacterisationError(f"{cell.name}: no leakage state")
     mean = sum(value for _, value in leakage) / len(leakage)

@@ -6,7 +6,9 @@ from __future__ import annotations
 
 import argparse
 import resource
+import shutil
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -59,7 +61,7 @@ def run_characterise(corner_name: str, cells: list[str], out: Path, runs: Path,
             continue
         area = kitmod.cell_area(kit.path("cell_lef"), name)
         built.append(characterise.library_cell(result, area))
-        leaks = list(result.leakage.values())
+        leaks = [value.total for value in result.leakage.values()]
         rows.append((name, len(result.arcs), f"{len(result.slews)}x{len(result.loads)}",
                      result.max_capacitance * 1e3, result.worst_between,
                      f"{min(leaks):.4g}-{max(leaks):.4g}", result.runs,
@@ -167,35 +169,8 @@ def _wire_nets(results) -> list[spef.Net]:
     return nets
 
 
-def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None,
-              sections: int | None, read_back: bool, record: Path = ladder.RECORD) -> int:
-    kit = kitmod.load_kit()
-    stack, layer_map = _wire_kit(kit)
-    cases = layout.load_cases(cases_file)
-    primary = kitmod.wire_values(kit)
-    values = kitmod.wire_values(kit, value_name) if value_name else primary
-    second = kitmod.wire_values(kit, "magic" if primary.name == "lef" else "lef")
-    flow = kitmod.flow_values(kit)
-    if sections is None:
-        counts = ladder.read_record(record, [case.name for case in cases])
-        described = f"the section counts of {record}"
-    else:
-        counts = sections
-        described = f"{sections} sections a segment"
-    results = extract.extract_cases(cases, gds, stack, layer_map, values, counts)
-    nets = _wire_nets(results)
-    texts = {variant: spef.write(WIRE_DESIGN, nets, variant) for variant in spef.VARIANTS}
-    out.mkdir(parents=True, exist_ok=True)
-    verilog = out / f"{WIRE_DESIGN}.v"
-    verilog.write_text(sta.wire_netlist(WIRE_DESIGN, nets))
-    for variant, text in texts.items():
-        (out / f"{WIRE_DESIGN}_{variant}.spef").write_text(text)
-
-    layers = sorted({layer for case in cases for layer in case.layers}, key=stack.routing.index)
-    cuts = sorted({tree.layer[node] for _, tree in results for node in range(tree.size)
-                   if tree.kind[node] == "via"}, key=list(stack.cuts).index)
-    _print_values(stack, primary, second, flow, layers, cuts)
-
+def _print_extraction(cases, results, stack: layout.Stack, values: kitmod.ValueSet,
+                      described: str, verilog: Path) -> None:
     closed = {row[0]: row for row in extract.closed_form_errors(results, stack, values)}
     print(f"extraction with the {values.name} values, {described}")
     print(f"{'case':<28} {'nodes':>5} {'C fF':>10} {'C scale':>8} {'R to each sink, ohm':<28} "
@@ -215,10 +190,59 @@ def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None,
         print(f"worst {quantity} against the closed form: {name}")
         print(f"{figure} = {error:.6g}")
 
+
+def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None,
+              sections: int | None, read_back: bool, record: Path = ladder.RECORD) -> int:
+    kit = kitmod.load_kit()
+    stack, layer_map = _wire_kit(kit)
+    cases = layout.load_cases(cases_file)
+    primary = kitmod.wire_values(kit)
+    values = kitmod.wire_values(kit, value_name) if value_name else primary
+    second = kitmod.wire_values(kit, "magic" if primary.name == "lef" else "lef")
+    flow = kitmod.flow_values(kit)
+    if sections is None:
+        counts = ladder.read_record(record, [case.name for case in cases])
+        described = f"the section counts of {record}"
+    else:
+        counts = sections
+        described = f"{sections} sections a segment"
+    results = extract.extract_cases(cases, gds, stack, layer_map, values, counts)
+    nets = _wire_nets(results)
+    texts = {f"{WIRE_DESIGN}.v": sta.wire_netlist(WIRE_DESIGN, nets)}
+    texts.update({f"{WIRE_DESIGN}_{variant}.spef": spef.write(WIRE_DESIGN, nets, variant)
+                  for variant in spef.VARIANTS})
+    out.mkdir(parents=True, exist_ok=True)
+    verilog = out / f"{WIRE_DESIGN}.v"
+
+    layers = sorted({layer for case in cases for layer in case.layers}, key=stack.routing.index)
+    cuts = sorted({tree.layer[node] for _, tree in results for node in range(tree.size)
+                   if tree.kind[node] == "via"}, key=list(stack.cuts).index)
     if not read_back:
+        for name, text in texts.items():
+            (out / name).write_text(text)
+        _print_values(stack, primary, second, flow, layers, cuts)
+        _print_extraction(cases, results, stack, values, described, verilog)
         return 0
-    print()
-    return _check_spef(kit, out, nets, verilog)
+
+    # The files wait in a scratch folder until OpenSTA has read every one, so
+    # that a failed read leaves no SPEF in out, not even one of an earlier run
+    scratch = Path(tempfile.mkdtemp(prefix=f".{WIRE_DESIGN}_", dir=out))
+    try:
+        for name, text in texts.items():
+            (scratch / name).write_text(text)
+        _print_values(stack, primary, second, flow, layers, cuts)
+        _print_extraction(cases, results, stack, values, described, verilog)
+        print()
+        status = _check_spef(kit, scratch, nets, scratch / verilog.name)
+        for name in texts:
+            (scratch / name).replace(out / name)
+    except BaseException:
+        for name in texts:
+            (out / name).unlink(missing_ok=True)
+        raise
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    return status
 
 
 def _check_spef(kit: kitmod.Kit, out: Path, nets: list[spef.Net], verilog: Path) -> int:
@@ -273,11 +297,8 @@ def _case_trees(cases_file: Path, gds: Path):
     return kit, cases, values, tree
 
 
-def _raise_first(results: list) -> list:
-    for result in results:
-        if isinstance(result, Exception):
-            raise result
-    return results
+def _source(source: ladder.RuleSource) -> str:
+    return f"{source.resistance:g} ohm {source.slew * 1e12:g} ps"
 
 
 def run_sections(cases_file: Path, gds: Path, settings: Path, record: Path, out: Path,
@@ -286,80 +307,66 @@ def run_sections(cases_file: Path, gds: Path, settings: Path, record: Path, out:
     kit, cases, values, tree = _case_trees(cases_file, gds)
     names = [case.name for case in cases]
     rule = ladder.load_rule(settings)
-    unknown = [name for name in rule.training if name not in names]
-    if unknown:
-        raise ladder.LadderError(f"{settings}: training cases {unknown} are not in {cases_file}")
-    vdd = kitmod.corner(SAMPLE_CORNER).vdd
-    folder = out / "sections"
+    corner = kitmod.corner(SAMPLE_CORNER)
+    thresholds = kitmod.thresholds(kit, corner)
+    choice = ladder.choose(kit, names, tree, rule, corner.vdd, thresholds, out / "sections",
+                           workers)
 
-    def delay_of(name):
-        return lambda built, count: ladder.step_delay(kit, built, rule.source, vdd,
-                                                      folder / f"{name}_n{count}")
-
-    def train(name):
-        return ladder.converge(name, lambda count: tree(name, count), delay_of(name), rule)
-
-    training = _raise_first(jobs.run_all([lambda name=name: train(name)
-                                          for name in rule.training], workers))
-    chosen = max(found.chosen for found in training)
-
-    # Training cases keep the delays they were chosen by
-    known = {(found.case, count): delay for found in training for count, delay in found.delays}
-
-    def check(name):
-        return [(count, known[(name, count)] if (name, count) in known
-                 else delay_of(name)(tree(name, count), count)) for count in (chosen, 2 * chosen)]
-
-    checks = _raise_first(jobs.run_all([lambda name=name: check(name) for name in names],
-                                       workers))
-
-    print(f"segment-count rule: step through {rule.source:g} ohm, doubling from {rule.start} "
-          f"until the far-end delay changes by under {rule.change_pct:g}%, "
-          f"{values.name} values")
-    print(f"{'training case':<28} {'sections':>8} {'delay ps':>12} {'change %':>10}")
-    for found in training:
-        for index, (count, delay) in enumerate(found.delays):
-            change = f"{found.change(index):>10.4f}" if index else f"{'':>10}"
-            print(f"{found.case:<28} {count:>8} {delay * 1e12:>12.6f} {change}")
-        print(f"{found.case:<28} chooses {found.chosen}")
-    print(f"every case takes {chosen} sections a segment")
+    print(f"segment-count rule: doubling from {rule.start} sections, at most "
+          f"{rule.doublings} times, until the 50% delay of the near end and of every sink "
+          f"changes by under the larger of {rule.change_pct:g}% and {rule.change_ps:g} ps under "
+          f"{' and '.join(_source(source) for source in rule.sources)}; {values.name} values, "
+          f"thresholds of {Path(thresholds.source).name}")
+    print(f"{'case':<28} {'N':>4} {'runs':>4}  {'greatest change on doubling N':<30} "
+          f"{'delay ps':>11} {'change ps':>10} {'change %':>9} {'ratio':>6}  "
+          f"ratio at each doubling")
+    for found in choice.found:
+        change = found.doublings[-1].worst
+        print(f"{found.case:<28} {found.chosen:>4} {found.runs:>4}  "
+              f"{change.node + ' ' + _source(change.source):<30} {change.before * 1e12:>11.6f} "
+              f"{abs(change.after - change.before) * 1e12:>10.6f} {change.pct:>9.4f} "
+              f"{change.ratio:>6.3f}  "
+              + " ".join(f"{step.worst.ratio:.3g}" for step in found.doublings))
+    for name, message in choice.failed:
+        print(f"{name:<28} fails: {message}")
     print()
-    print(f"{'case':<28} {'sections':>8} {'delay ps':>12} {'at double':>12} {'change %':>10}")
-    changes = {}
-    for name, ((count, delay), (_, doubled)) in zip(names, checks):
-        changes[name] = 100 * abs(doubled / delay - 1)
-        print(f"{name:<28} {count:>8} {delay * 1e12:>12.6f} {doubled * 1e12:>12.6f} "
-              f"{changes[name]:>10.4f}")
-    text = ladder.record_text(rule, training, chosen, names)
+
+    counts = {found.case: found.chosen for found in choice.found}
+    spread = sorted(set(counts.values()))
+    if spread:
+        print("counts: " + ", ".join(f"{count} on {list(counts.values()).count(count)} cases"
+                                     for count in spread))
+        worst_found = ladder.least_settled(choice.found)
+        print(f"greatest change at the chosen counts: {worst_found.case}, from "
+              f"{worst_found.chosen} sections {worst_found.doublings[-1].worst.describe()}")
+        print(f"sections_max = {max(spread)}")
+        print(f"sections_above_start = {sum(count > rule.start for count in counts.values())}")
+        print(f"sections_change_ratio = {worst_found.doublings[-1].worst.ratio:.6g}")
+    print(f"{choice.runs} ngspice runs in {time.monotonic() - began:.1f} s on "
+          f"{jobs.workers(workers)} workers")
+    if choice.failed:
+        print(f"the rule does not settle on {len(choice.failed)} cases: "
+              f"{', '.join(name for name, _ in choice.failed)}; no record is written")
+        return 1
+
+    text = ladder.record_text(rule, choice.found)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sections.toml").write_text(text)
-    print()
-    name, change = worst(changes)
-    print(f"greatest change on doubling the chosen count: {name}")
-    print(f"sections_chosen = {chosen}")
-    print(f"sections_change_pct = {change:.6g}")
-    runs = (sum(len(found.delays) for found in training) + 2 * len(names)
-            - sum((name, count) in known for name in names for count in (chosen, 2 * chosen)))
-    print(f"{runs} ngspice runs in {time.monotonic() - began:.1f} s on "
-          f"{jobs.workers(workers)} workers")
-
-    status = 0
-    missed = [name for name, value in changes.items() if value >= rule.change_pct]
-    if missed:
-        print(f"the rule does not hold on {len(missed)} cases: {', '.join(missed)}")
-        status = 1
     if write:
         record.write_text(text)
         print(f"wrote {record}")
-        return status
+        return 0
     committed = ladder.read_record(record, names, exact=True)
-    differ = [name for name in names if committed[name] != chosen]
+    if ladder.read_record_rule(record) != rule:
+        print(f"{record} was written under another rule than {settings}")
+        return 1
+    differ = [name for name in names if committed[name] != counts[name]]
     if differ:
         print(f"{record} differs from this run on {len(differ)} cases, first {differ[0]} "
-              f"({committed[differ[0]]} recorded, {chosen} now)")
+              f"({committed[differ[0]]} recorded, {counts[differ[0]]} now)")
         return 1
     print(f"{record} holds the same count for every case")
-    return status
+    return 0
 
 
 def _ps(value: float) -> str:

@@ -29,8 +29,6 @@ class Tree:
     name: str
     values: str
     sections: int
-    x: list[float]
-    y: list[float]
     layer: list[str]
     cap: list[float]
     parent: list[int]
@@ -236,7 +234,7 @@ def extract(geometry: Geometry, stack: Stack, values: ValueSet,
         adjacent[second].append((first, element))
     driver = nodes.root(nodes.index[labels["drv"]])
     built = _Builder(sections)
-    built.grow(driver, nodes, adjacent, dbu)
+    built.grow(driver, nodes, adjacent)
     used = {nodes.root(node) for node in range(len(nodes.points))}
     if len(built.seen) != len(used):
         raise ExtractionError(f"{where}: {len(used) - len(built.seen)} nodes are not reached "
@@ -248,7 +246,7 @@ def extract(geometry: Geometry, stack: Stack, values: ValueSet,
             built.cap[built.seen[node]] += cap * scale[layer]
     sinks = {name: built.seen[nodes.root(nodes.index[key])]
              for name, key in labels.items() if name != "drv"}
-    return Tree(geometry.name, values.name, sections, built.x, built.y, built.layer, built.cap,
+    return Tree(geometry.name, values.name, sections, built.layer, built.cap,
                 built.parent, built.resistance, built.kind,
                 dict(sorted(sinks.items(), key=lambda item: int(item[0][3:]))), scale)
 
@@ -259,13 +257,10 @@ class _Builder:
     def __init__(self, sections: int):
         self.sections = sections
         self.seen: dict[int, int] = {}
-        self.x, self.y, self.layer, self.cap = [], [], [], []
+        self.layer, self.cap = [], []
         self.parent, self.resistance, self.kind = [], [], []
 
-    def _node(self, x: float, y: float, layer: str, parent: int, resistance: float,
-              kind: str) -> int:
-        self.x.append(x)
-        self.y.append(y)
+    def _node(self, layer: str, parent: int, resistance: float, kind: str) -> int:
         self.layer.append(layer)
         self.cap.append(0.0)
         self.parent.append(parent)
@@ -273,9 +268,8 @@ class _Builder:
         self.kind.append(kind)
         return len(self.cap) - 1
 
-    def grow(self, driver: int, nodes: _Nodes, adjacent: dict, dbu: float) -> None:
-        layer, x, y = nodes.points[driver]
-        self.seen[driver] = self._node(x * dbu, y * dbu, layer, -1, 0.0, "driver")
+    def grow(self, driver: int, nodes: _Nodes, adjacent: dict) -> None:
+        self.seen[driver] = self._node(nodes.points[driver][0], -1, 0.0, "driver")
         queue = [driver]
         while queue:
             here = queue.pop(0)
@@ -283,20 +277,14 @@ class _Builder:
                 if there in self.seen:
                     continue
                 start = self.seen[here]
-                _, x1, y1 = nodes.points[there]
                 if kind == "via":
-                    self.seen[there] = self._node(x1 * dbu, y1 * dbu, layer, start, resistance,
-                                                  "via")
+                    self.seen[there] = self._node(layer, start, resistance, "via")
                     queue.append(there)
                     continue
-                x0, y0 = self.x[start], self.y[start]
                 count = self.sections
                 previous = start
-                for step in range(1, count + 1):
-                    share = step / count
-                    previous_node = self._node(x0 + (x1 * dbu - x0) * share,
-                                               y0 + (y1 * dbu - y0) * share, layer, previous,
-                                               resistance / count, "wire")
+                for _ in range(count):
+                    previous_node = self._node(layer, previous, resistance / count, "wire")
                     self.cap[previous] += cap / count / 2
                     self.cap[previous_node] += cap / count / 2
                     previous = previous_node

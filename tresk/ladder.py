@@ -5,15 +5,16 @@
 from __future__ import annotations
 
 import string
+import threading
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, reduce, waveform
+from . import jobs, ngspice, reduce, waveform
 from .extract import Tree
-from .kit import ROOT, Kit
+from .kit import ROOT, Kit, Thresholds
 
 PACKAGE = Path(__file__).resolve().parent
 TEMPLATE = PACKAGE / "decks" / "ladder.sp"
@@ -29,13 +30,23 @@ class LadderError(RuntimeError):
 # Settings
 # ------------------------------------------------------------------------------
 
-@dataclass
+@dataclass(frozen=True)
+class RuleSource:
+    resistance: float   # ohm
+    slew: float         # s, Liberty transition of the input ramp
+
+
+@dataclass(frozen=True)
 class Rule:
-    source: float         # ohm
     start: int
-    change_pct: float
     doublings: int
-    training: list[str]
+    change_pct: float
+    change_ps: float
+    sources: tuple[RuleSource, ...]
+
+    def allowed(self, delay: float) -> float:
+        """Allowed change (s) of a delay (s) on one doubling."""
+        return max(self.change_pct / 100 * abs(delay), self.change_ps * 1e-12)
 
 
 @dataclass
@@ -54,21 +65,52 @@ def _settings(path: Path) -> dict:
         raise LadderError(f"{path}: {error}") from None
 
 
-def load_rule(path: Path = SETTINGS) -> Rule:
-    table = _settings(path).get("sections")
+RULE_KEYS = ("start", "doublings", "change_pct", "change_ps", "resistance_ohm", "slew_ns")
+
+
+def _count(table: dict, key: str) -> int:
+    value = table[key]
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise ValueError(f"{key} = {value!r} is not a count")
+    return value
+
+
+def _number(value, key: str) -> float:
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise ValueError(f"{key} holds {value!r}, not a number")
+    return float(value)
+
+
+def rule_from(table, where: str) -> Rule:
+    """The segment-count rule of a [sections] or [rule] table."""
     if not isinstance(table, dict):
-        raise LadderError(f"{path}: no [sections] table")
+        raise LadderError(f"{where} is missing")
+    unknown = sorted(set(table) - set(RULE_KEYS))
+    if unknown:
+        raise LadderError(f"{where} holds unknown keys {unknown}")
     try:
-        rule = Rule(float(table["source_ohm"]), int(table["start"]), float(table["change_pct"]),
-                    int(table["doublings"]), [str(name) for name in table["training"]])
+        resistances = [_number(value, "resistance_ohm") for value in table["resistance_ohm"]]
+        slews = [_number(value, "slew_ns") for value in table["slew_ns"]]
+        rule = Rule(_count(table, "start"), _count(table, "doublings"),
+                    _number(table["change_pct"], "change_pct"),
+                    _number(table["change_ps"], "change_ps"),
+                    tuple(RuleSource(resistance, slew / 1e9)
+                          for resistance, slew in zip(resistances, slews)))
     except (KeyError, TypeError, ValueError) as error:
-        raise LadderError(f"{path}: [sections] is incomplete or garbled ({error})") from None
-    if rule.source <= 0 or rule.start < 1 or rule.change_pct <= 0 or rule.doublings < 1:
-        raise LadderError(f"{path}: [sections] needs a positive source, start, change and "
-                          f"doubling count")
-    if not rule.training:
-        raise LadderError(f"{path}: [sections] names no training case")
+        raise LadderError(f"{where} is incomplete or garbled ({error})") from None
+    if rule.start < 1 or rule.doublings < 1:
+        raise LadderError(f"{where} needs a start and a doubling count of at least 1")
+    if not (rule.change_pct > 0 and rule.change_ps > 0):
+        raise LadderError(f"{where} needs positive change limits")
+    if not resistances or len(resistances) != len(slews):
+        raise LadderError(f"{where} needs one slew for each source resistance")
+    if not all(value > 0 for value in resistances + slews):
+        raise LadderError(f"{where}: source resistances and slews must be positive")
     return rule
+
+
+def load_rule(path: Path = SETTINGS) -> Rule:
+    return rule_from(_settings(path).get("sections"), f"{path}: [sections]")
 
 
 def load_sources(path: Path = SETTINGS) -> Sources:
@@ -179,6 +221,23 @@ def deck(tree: Tree, drive: Drive, vdd: float, step: float, stop: float, purpose
     return Deck(text, vectors, stop, sinks)
 
 
+START = 10e-12
+
+
+def ramp_deck(tree: Tree, source: float, duration: float, vdd: float, purpose: str,
+              pi: reduce.Pi | None = None) -> Deck:
+    """A ramp of duration (s) from START through source (ohm), run until the
+    slowest node of the stage model has settled."""
+    try:
+        model = reduce.stage(tree, source)
+    except reduce.ReductionError as error:
+        raise LadderError(f"ladder {tree.name}: {error}") from None
+    longest = max(model.slow, float(np.max(model.driven.m1)))
+    stop = START + duration + 10 * longest
+    step = max(min(duration, model.slow) / 400, stop / 50000)
+    return deck(tree, Drive(source, START, duration), vdd, step, stop, purpose, pi)
+
+
 def simulate(kit: Kit, built: Deck, folder: Path) -> dict[str, np.ndarray]:
     """Run a deck and return its time axis and vectors; the raw file is deleted."""
     try:
@@ -200,58 +259,150 @@ def simulate(kit: Kit, built: Deck, folder: Path) -> dict[str, np.ndarray]:
 # Segment-count rule
 # ------------------------------------------------------------------------------
 
-def far_sink(tree: Tree) -> str:
-    """The sink of greatest Elmore delay from the driver."""
-    result = reduce.moments(tree)
-    return max(tree.sinks, key=lambda sink: (result.m1[tree.sinks[sink]], sink))
+NEAR = "near"
 
 
-def step_delay(kit: Kit, tree: Tree, source: float, vdd: float, folder: Path) -> float:
-    """Far-end 50% delay (s) of a step through the source resistance.
-
-    The step is a ramp a thousandth of the far end's first moment long, and the
-    delay is taken from its own 50% point.
-    """
-    sink = far_sink(tree)
-    m1 = float(reduce.moments(tree, source).m1[tree.sinks[sink]])
-    drive = Drive(source, 0.0, m1 * 1e-3)
-    built = deck(tree, drive, vdd, m1 / 500, 6 * m1, f"step through {source:g} ohm")
+def ramp_delays(kit: Kit, tree: Tree, source: RuleSource, vdd: float,
+                thresholds: Thresholds, folder: Path) -> dict[str, float]:
+    """50% delay (s) of the near end and of each sink from the input's 50% point,
+    under the stage bench's ramp of the source's Liberty transition."""
+    duration = thresholds.ramp(source.slew, "rise")
+    built = ramp_deck(tree, source.resistance, duration, vdd,
+                      f"ramp {source.slew * 1e12:g} ps through {source.resistance:g} ohm")
     found = simulate(kit, built, folder)
+    time = found["time"]
     try:
-        start = waveform.crossing(found["time"], found["v(in)"], vdd / 2, "rise", name="in")
-        end = waveform.crossing(found["time"], found[f"v({sink}_l)"], vdd / 2, "rise",
-                                name=sink)
+        start = waveform.crossing(time, found["v(in)"], vdd / 2, "rise", name="in")
+        delays = {NEAR: waveform.crossing(time, found["v(near)"], vdd / 2, "rise",
+                                          after=START, name=NEAR) - start}
+        for sink, vector in zip(tree.sinks, built.sinks):
+            delays[sink] = waveform.crossing(time, found[f"v({vector})"], vdd / 2, "rise",
+                                             after=START, name=sink) - start
     except waveform.WaveformError as error:
         raise LadderError(f"{folder}: {error}") from None
-    return end - start
+    return delays
+
+
+@dataclass
+class Change:
+    """The delay of one node at a count and at twice that count."""
+    source: RuleSource
+    node: str
+    before: float       # s
+    after: float        # s
+    allowed: float      # s
+
+    @property
+    def ratio(self) -> float:
+        return abs(self.after - self.before) / self.allowed
+
+    @property
+    def pct(self) -> float:
+        return 100 * abs(self.after / self.before - 1) if self.before else float("inf")
+
+    def describe(self) -> str:
+        return (f"the {self.node} delay under {self.source.resistance:g} ohm and "
+                f"{self.source.slew * 1e12:g} ps moves {self.before * 1e12:.6g} to "
+                f"{self.after * 1e12:.6g} ps ({abs(self.after - self.before) * 1e12:.4g} ps, "
+                f"{self.pct:.4g}%, {self.ratio:.3g} of the limit)")
+
+
+def greatest(changes: list[Change]) -> Change:
+    """The change of greatest ratio to its limit, first in order among equals."""
+    if not changes:
+        raise LadderError("no changes to take the greatest of")
+    best = max(range(len(changes)), key=lambda index: (changes[index].ratio, -index))
+    return changes[best]
+
+
+def node_changes(rule: Rule, source: RuleSource, before: dict[str, float],
+                 after: dict[str, float]) -> list[Change]:
+    if list(before) != list(after):
+        raise LadderError(f"nodes {list(before)} and {list(after)} differ between counts")
+    return [Change(source, node, before[node], after[node], rule.allowed(before[node]))
+            for node in before]
+
+
+@dataclass
+class Doubling:
+    count: int          # the lower count
+    worst: Change
 
 
 @dataclass
 class Convergence:
     case: str
     chosen: int
-    delays: list[tuple[int, float]]    # sections, far-end delay (s)
-
-    def change(self, index: int) -> float:
-        """Change (%) of the delay from entry index - 1 to index."""
-        return 100 * abs(self.delays[index][1] / self.delays[index - 1][1] - 1)
+    doublings: list[Doubling]
+    runs: int
 
 
-def converge(case: str, extract_at, delay_of, rule: Rule) -> Convergence:
-    """Double the section count from the rule's start until the far-end delay
-    changes by less than the rule's limit; the count before the last doubling
-    is chosen."""
-    sections = rule.start
-    delays = [(sections, delay_of(extract_at(sections), sections))]
+def least_settled(found: list[Convergence]) -> Convergence:
+    """The case whose chosen count came closest to the limit, first among equals."""
+    if not found:
+        raise LadderError("no settled cases to compare")
+    best = max(range(len(found)), key=lambda index: (found[index].doublings[-1].worst.ratio,
+                                                     -index))
+    return found[best]
+
+
+def converge(case: str, delays_of, rule: Rule) -> Convergence:
+    """Double the section count from the rule's start until no node's delay under
+    any of the rule's sources changes by its limit; the count before the last
+    doubling is chosen. delays_of(count, source) gives the delay (s) of each node."""
+    found = {}
+
+    def delays(count, source):
+        if (count, source) not in found:
+            found[(count, source)] = delays_of(count, source)
+        return found[(count, source)]
+
+    count = rule.start
+    doublings = []
     for _ in range(rule.doublings):
-        sections *= 2
-        delays.append((sections, delay_of(extract_at(sections), sections)))
-        found = Convergence(case, delays[-2][0], delays)
-        if found.change(len(delays) - 1) < rule.change_pct:
-            return found
-    raise LadderError(f"{case}: the far-end delay still changes by "
-                      f"{found.change(len(delays) - 1):.3g}% from {delays[-2][0]} to "
-                      f"{sections} sections, after {rule.doublings} doublings")
+        changes = [change for source in rule.sources
+                   for change in node_changes(rule, source, delays(count, source),
+                                              delays(2 * count, source))]
+        doublings.append(Doubling(count, greatest(changes)))
+        if doublings[-1].worst.ratio < 1:
+            return Convergence(case, count, doublings, len(found))
+        count *= 2
+    raise LadderError(f"{case}: not settled after {rule.doublings} doublings; from "
+                      f"{count // 2} to {count} sections {doublings[-1].worst.describe()}")
+
+
+@dataclass
+class Choice:
+    found: list[Convergence]
+    failed: list[tuple[str, str]]   # case, message
+    runs: int
+
+
+def choose(kit: Kit, names: list[str], tree_of, rule: Rule, vdd: float,
+           thresholds: Thresholds, folder: Path, workers: int | None = None) -> Choice:
+    """Run the rule on every named case; tree_of(name, count) extracts a case."""
+    lock = threading.Lock()
+    runs = [0]
+
+    def delays_of(name):
+        def run(count, source):
+            with lock:
+                runs[0] += 1
+            return ramp_delays(kit, tree_of(name, count), source, vdd, thresholds,
+                               folder / name / f"n{count}_r{source.resistance:g}")
+        return run
+
+    results = jobs.run_all([lambda name=name: converge(name, delays_of(name), rule)
+                            for name in names], workers)
+    found, failed = [], []
+    for name, result in zip(names, results):
+        if isinstance(result, LadderError):
+            failed.append((name, str(result)))
+        elif isinstance(result, Exception):
+            raise result
+        else:
+            found.append(result)
+    return Choice(found, failed, runs[0])
 
 
 # ------------------------------------------------------------------------------
@@ -264,38 +415,45 @@ RECORD_BANNER = """\
 # ==============================================================================
 
 # Generated by `tresk sections --write`, which runs the rule of [rule] in
-# ngspice on its training cases. Every case takes the rule's count."""
+# ngspice on every case. Each case holds its own count."""
 
 
-def record_text(rule: Rule, training: list[Convergence], chosen: int,
-                cases: list[str]) -> str:
-    lines = [RECORD_BANNER, "", "[rule]",
-             f"source_ohm = {rule.source:g}",
-             f"start      = {rule.start}",
-             f"change_pct = {rule.change_pct:g}",
-             f"chosen     = {chosen}", ""]
-    for found in training:
-        lines.append(f"[training.{found.case}]")
-        lines.append(f"chosen    = {found.chosen}")
-        lines.append(f"sections  = [{', '.join(str(count) for count, _ in found.delays)}]")
-        lines.append(f"delay_ps  = [{', '.join(f'{delay * 1e12:.6f}' for _, delay in found.delays)}]")
-        lines.append("")
-    lines.append("[case]")
-    width = max(len(name) for name in cases)
-    lines += [f"{name:<{width}} = {chosen}" for name in cases]
-    return "\n".join(lines) + "\n"
+def rule_lines(rule: Rule) -> list[str]:
+    resistances = ", ".join(repr(source.resistance) for source in rule.sources)
+    slews = ", ".join(f"{source.slew * 1e9:.12g}" for source in rule.sources)
+    return [f"start          = {rule.start}",
+            f"doublings      = {rule.doublings}",
+            f"change_pct     = {rule.change_pct!r}",
+            f"change_ps      = {rule.change_ps!r}",
+            f"resistance_ohm = [{resistances}]",
+            f"slew_ns        = [{slews}]"]
+
+
+def record_text(rule: Rule, found: list[Convergence]) -> str:
+    width = max(len(convergence.case) for convergence in found)
+    return "\n".join([RECORD_BANNER, "", "[rule]", *rule_lines(rule), "", "[case]"]
+                     + [f"{convergence.case:<{width}} = {convergence.chosen}"
+                        for convergence in found]) + "\n"
+
+
+def _record(path: Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise LadderError(f"{path}: section record missing; run tresk sections --write")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LadderError(f"{path}: {error}") from None
+
+
+def read_record_rule(path: Path) -> Rule:
+    return rule_from(_record(path).get("rule"), f"{path}: [rule]")
 
 
 def read_record(path: Path, cases: list[str], exact: bool = False) -> dict[str, int]:
     """Section count of each named case. A missing or garbled entry fails, and so
     does an entry for a case not named when exact is set."""
-    path = Path(path)
-    if not path.is_file():
-        raise LadderError(f"{path}: section record missing; run tresk sections --write")
-    try:
-        table = tomllib.loads(path.read_text()).get("case")
-    except tomllib.TOMLDecodeError as error:
-        raise LadderError(f"{path}: {error}") from None
+    table = _record(path).get("case")
     if not isinstance(table, dict):
         raise LadderError(f"{path}: no [case] table")
     missing = [name for name in cases if name not in table]

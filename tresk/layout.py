@@ -87,9 +87,27 @@ class Stack:
         raise LayoutError(f"{self.source}: no cut layer between {below} and {above}")
 
 
-def _blocks(text: str, keyword: str) -> list[tuple[str, str]]:
+def _blocks(text: str, keyword: str) -> list[tuple[str, int, str]]:
+    """Name, line number of the opening line, and body of each block."""
     pattern = re.compile(rf"^{keyword}\s+(\S+)[^\n]*\n(.*?)^\s*END\s+\1\s*$", re.M | re.S | re.I)
-    return [(match.group(1), match.group(2)) for match in pattern.finditer(text)]
+    return [(match.group(1), text.count("\n", 0, match.start()) + 1, match.group(2))
+            for match in pattern.finditer(text)]
+
+
+def _layer_type(path: Path, name: str, start: int, body: str) -> str:
+    """The TYPE of one LAYER block, which LEF requires once in every block."""
+    found = [(start + offset, line) for offset, line in enumerate(body.splitlines(), 1)
+             if re.match(r"\s*TYPE\b", line)]
+    if not found:
+        raise LayoutError(f"{path}:{start}: layer {name} has no TYPE")
+    if len(found) > 1:
+        raise LayoutError(f"{path}:{found[1][0]}: layer {name} has a second TYPE")
+    number, line = found[0]
+    kind = re.match(r"\s*TYPE\s+(\w+)\s*;", line)
+    if kind is None:
+        raise LayoutError(f"{path}:{number}: TYPE of layer {name} is garbled "
+                          f"({line.strip()!r}, expected 'TYPE kind ;')")
+    return kind.group(1).upper()
 
 
 def read_stack(path: Path) -> Stack:
@@ -98,12 +116,19 @@ def read_stack(path: Path) -> Stack:
         raise LayoutError(f"{path}: technology LEF missing")
     text = path.read_text()
 
+    # Every LAYER line must open a block that its END closes
+    blocks = _blocks(text, "LAYER")
+    opened = {start for _, start, _ in blocks}
+    for match in re.finditer(r"^LAYER\s+(\S+)", text, re.M):
+        number = text.count("\n", 0, match.start()) + 1
+        if number not in opened:
+            raise LayoutError(f"{path}:{number}: layer {match.group(1)} has no "
+                              f"END {match.group(1)}")
+
     routing, width, cuts, order = [], {}, {}, []
-    for name, body in _blocks(text, "LAYER"):
-        kind = re.search(r"^\s*TYPE\s+(\w+)\s*;", body, re.M)
-        if kind is None:
-            continue
-        if kind.group(1).upper() == "ROUTING":
+    for name, start, body in blocks:
+        kind = _layer_type(path, name, start, body)
+        if kind == "ROUTING":
             size = re.search(r"^\s*WIDTH\s+(\S+)\s*;", body, re.M)
             if size is None:
                 raise LayoutError(f"{path}: routing layer {name} has no WIDTH")
@@ -114,7 +139,7 @@ def read_stack(path: Path) -> Stack:
                                   f"number") from None
             routing.append(name)
             order.append(("routing", name))
-        elif kind.group(1).upper() == "CUT":
+        elif kind == "CUT":
             order.append(("cut", name))
     for index, (kind, name) in enumerate(order):
         if kind != "cut" or index == 0 or index + 1 == len(order):
@@ -123,7 +148,7 @@ def read_stack(path: Path) -> Stack:
             cuts[name] = (order[index - 1][1], order[index + 1][1])
 
     vias = {}
-    for name, body in _blocks(text, "VIA"):
+    for name, _, body in _blocks(text, "VIA"):
         rects, layer = {}, None
         for line in body.splitlines():
             words = line.replace(";", " ").split()
@@ -524,3 +549,8 @@ def _check_labels(path: Path, labels: list[Label], pins: list[Rect],
         if not any(pin.layer == label.layer and pin.holds(label.point) for pin in pins):
             raise LayoutError(f"{path}: label {label.name} at {where} has no {label.layer} "
                               f"pin shape under it")
+    for pin in pins:
+        if not any(label.layer == pin.layer and pin.holds(label.point) for label in labels):
+            left, bottom, right, top = (value * dbu for value in pin.box)
+            raise LayoutError(f"{path}: pin shape on {pin.layer} from ({left:g}, {bottom:g}) "
+                              f"to ({right:g}, {top:g}) has no label")

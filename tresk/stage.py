@@ -7,8 +7,6 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import ladder, reduce, waveform
 from .extract import Tree
 from .kit import Kit, Thresholds
@@ -17,7 +15,7 @@ from .kit import Kit, Thresholds
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
 
-START = 10e-12
+START = ladder.START
 
 
 class StageError(RuntimeError):
@@ -130,11 +128,8 @@ def run_point(kit: Kit, tree: Tree, source: float, slew: float, vdd: float,
     model = reduce.stage(tree, source)
     alone = reduce.moments(tree)
     duration = thresholds.ramp(slew, "rise")
-    longest = max(model.slow, float(np.max(model.driven.m1)))
-    stop = START + duration + 10 * longest
-    step = max(min(duration, model.slow) / 400, stop / 50000)
-    built = ladder.deck(tree, ladder.Drive(source, START, duration), vdd, step, stop,
-                        f"ramp {slew * 1e12:g} ps through {source:g} ohm", model.pi)
+    built = ladder.ramp_deck(tree, source, duration, vdd,
+                             f"ramp {slew * 1e12:g} ps through {source:g} ohm", model.pi)
     found = ladder.simulate(kit, built, folder)
     time = found["time"]
     try:

@@ -63,6 +63,26 @@ def charge(time: np.ndarray, current: np.ndarray, start: float, stop: float) -> 
     return float(np.trapezoid(i, t))
 
 
+def dynamic_charge(time: np.ndarray, current: np.ndarray, switch: float,
+                   static: tuple[float, float], name: str = "source") -> float:
+    """Charge over the whole run less the source's static current (C).
+
+    The static current is static[0] before `switch` and static[1] after it.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    try:
+        total = charge(time, current, float(time[0]), float(time[-1]))
+    except (WaveformError, IndexError) as error:
+        raise WaveformError(f"{name}: {error}") from None
+    if not time[0] < switch < time[-1]:
+        raise WaveformError(f"{name}: switching time {switch:.6g} s lies outside the run")
+    before, after = static
+    if not (np.isfinite(before) and np.isfinite(after)):
+        raise WaveformError(f"{name}: static current {before!r} or {after!r} is not finite")
+    return total - (before * (switch - time[0]) + after * (time[-1] - switch))
+
+
 def supply_energy(time: np.ndarray, current: np.ndarray, voltage: float, start: float,
                   stop: float, edge: tuple[float, float], name: str = "supply") -> float:
     """Energy a source of fixed voltage delivers from start to stop (J).

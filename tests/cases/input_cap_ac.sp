@@ -17,6 +17,9 @@ cload out 0 ${load}
 * Sweep
 * ------------------------------------------------------------------------------
 
+* The points go to a file of their own, because ngspice's notes on stderr can
+* land inside a line of its buffered stdout.
+
 .control
 set num_threads=1
 let level = 0
@@ -24,7 +27,7 @@ while level < ${vdd} + 1e-6
   alter vin dc = level
   ac lin 1 1meg 1meg
   let cap = imag(vin#branch) / (2 * 3.14159265358979 * 1meg)
-  echo "point $$&level $$&cap"
+  echo "point $$&level $$&cap" >> points.txt
   let level = level + ${increment}
 end
 .endc

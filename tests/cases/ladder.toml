@@ -2,16 +2,20 @@
 # ladder.toml  Segment-count rule and ideal sources of the ladder benches
 # ==============================================================================
 
-# The rule doubles the pi sections a segment from `start` until the far-end
-# 50% delay of a step through `source_ohm` changes by less than `change_pct`.
-# It is run on the training cases only, and their greatest count is given to
-# every case.
+# The rule doubles the pi sections a segment from `start` until the 50% delay
+# of the near end and of every sink changes by less than `change_pct` of the
+# delay at the lower count or `change_ps`, whichever is larger, under each
+# source. A source is an ideal ramp through a resistance, applied as on the
+# stage bench. Its Liberty transition at the kit's slew thresholds and derate
+# is the slew, and delays run from the input's 50% point. The count before the
+# last doubling is chosen, and every case gets its own count.
 [sections]
-source_ohm = 1000
-start      = 8
-change_pct = 0.1
-doublings  = 5
-training   = ["straight_metal2_10um", "straight_metal2_100um", "straight_metal2_1000um"]
+start          = 8
+doublings      = 5
+change_pct     = 0.1
+change_ps      = 0.05
+resistance_ohm = [100, 15000]
+slew_ns        = [0.005, 2.5]
 
 # Until the driver models land, an ideal rising ramp of each Liberty
 # transition drives every case through each resistance.

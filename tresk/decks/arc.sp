@@ -28,6 +28,9 @@ set filetype=binary
 save ${vectors}
 tran ${step} ${stop} 0 ${step}
 write ${raw} ${vectors}
+* static input currents of the state after the edge, from the sources' dc values
+op
+print ${statics}
 .endc
 
 .end

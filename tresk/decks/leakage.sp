@@ -8,13 +8,14 @@
 .temp ${temp}
 .option ${options}
 
-* tie rail of the inputs; each instance has its own supply below
-vdd vdd 0 ${vdd}
 vss vss 0 0
 
 * ------------------------------------------------------------------------------
 * Instances, one for each input state, outputs open
 * ------------------------------------------------------------------------------
+
+* Every instance has its own supply and a source on each input, so that the
+* static power of an input held high is counted with the supply's.
 
 ${instances}
 
