@@ -441,7 +441,9 @@ library at ``tt_25C_1p20V`` in the clean-clone CI run of section 7.
      - 283 of 283 items pass: delay and slew at a grid point, between points
        and at bends, the slowest side state of each arc without ``when``, and,
        within a factor of 1.35, pin capacitance, three leakage states and each
-       pin's rise plus fall energy
+       pin's rise plus fall energy. In all 14 leakage states that it ran,
+       signoff's sum over every source equals the library's figure to the four
+       digits it prints
    * - reference
      - median error against the kit's tables 3.62% over 11076 entries (bound
        25%, plain netlists); signoff names sg13g2_inv_4 as the furthest cell,
@@ -1108,12 +1110,12 @@ architecture that is not built yet stands in ``signoff/pending``.
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
-``.ci/run`` on a clean clone of commit bc5487c, limited to 2 cores
+``.ci/run`` on a clean clone of commit 6807112, limited to 2 cores
 (``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF PASS`` (section 3).
 The step times are those that pytest, ``tresk characterise``,
 ``tresk sections``, ``tresk stage`` and ``signoff run`` print. CI characterises
-only the two-cell sample; the six-cell corner took 1530 ngspice runs and 2807 s
-of ngspice CPU time (section 1), about 24 minutes on 2 cores if it scales with
+only the two-cell sample; the six-cell corner took 1530 ngspice runs and 2356 s
+of ngspice CPU time (section 1), about 20 minutes on 2 cores if it scales with
 the cores, which was not run.
 
 .. list-table::
@@ -1121,19 +1123,19 @@ the cores, which was not run.
 
    * - Step
      - Time (s)
-   * - unit tests (728 passed, 2 expected failures: Magic's R and the ladder's
-       near end)
-     - 61
-   * - characterise the sample (394 runs, 433 s of ngspice CPU time)
-     - 222
-   * - ``tresk sections`` (128 ngspice runs)
-     - 2
+   * - unit tests (818 passed, 1 expected failure: Magic's R)
+     - 107
+   * - characterise the sample (394 runs, 404 s of ngspice CPU time), the sum
+       of the two cells' times
+     - 207
+   * - ``tresk sections`` (280 ngspice runs)
+     - 22
    * - ``tresk stage`` (256 ngspice runs)
-     - 20
+     - 21
    * - flow tests (OpenSTA, Yosys)
      - 1
-   * - ``signoff run``, the sum of its check times, of which arcs 16, spec
-       rows 12 and faults 34
-     - 71
+   * - ``signoff run``, the sum of its check times, of which arcs 15, spec
+       rows 13 and faults 31
+     - 66
    * - whole ``make test``, with set-up
-     - 380
+     - 430

@@ -341,6 +341,20 @@ def test_lef_with_a_garbled_number_fails(kit, tmp_path, old, new):
     assert "is not a number" in str(error.value)
 
 
+@pytest.mark.parametrize("new", ["TYPE ROUTING", "TYPE ;", ""], ids=["no semicolon", "no kind",
+                                                                 "no type"])
+def test_lef_values_of_a_layer_with_a_garbled_type_fail(kit, tmp_path, new):
+    text = kit.path("tech_lef").read_text()
+    old = re.search(r"^LAYER Metal2\n\s*(TYPE\s+ROUTING\s*;)", text, re.M)
+    assert old, "no Metal2 TYPE line in the kit's LEF"
+    start, end = old.span(1)
+    path = tmp_path / "sg13g2_tech.lef"
+    path.write_text(text[:start] + new + text[end:])
+    with pytest.raises(KitError, match=re.escape(str(path))) as error:
+        kit_module.lef_values(path)
+    assert "Metal2 has no TYPE line" in str(error.value)
+
+
 def test_case_file_of_another_case_fails(table, cases, stack, layer_map, value_sets, tmp_path):
     (tmp_path / "straight_metal1_5um.gds").write_bytes(
         (cases / "wires" / "straight_metal1_2um.gds").read_bytes())

@@ -319,9 +319,11 @@ def lef_values(path: Path) -> ValueSet:
     pattern = re.compile(r"^LAYER\s+(\S+)\s*\n(.*?)^\s*END\s+\1\s*$", re.M | re.S)
     for match in pattern.finditer(text):
         name, body = match.group(1), match.group(2)
-        kind = re.search(r"^\s*TYPE\s+(\w+)\s*;", body, re.M)
-        kind = kind.group(1).upper() if kind else ""
         where = f"{path}: {name}"
+        kind = re.search(r"^\s*TYPE\s+(\w+)\s*;", body, re.M)
+        if kind is None:
+            raise KitError(f"{where} has no TYPE line of the form 'TYPE kind ;'")
+        kind = kind.group(1).upper()
         if kind == "ROUTING":
             values = {}
             for quantity, pattern_text in (("sheet", r"RESISTANCE\s+RPERSQ"),
