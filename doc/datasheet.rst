@@ -332,9 +332,10 @@ state whose sources deliver none in all (``test_read_leakage_garbled_fails``,
 committed states with a second simulation, a transient from all nodes at 0 V
 (``uic``) whose source currents are averaged by ngspice's ``meas`` from 10 to
 20 us, within 2%. The run lasts 20 us because a node between off transistors
-settles through leakage alone. Averaged from 100 to 200 ns, sg13g2_a21oi_1 with
-every input high read 124.5 pW, 29% above its operating point, and from 9 to
-10 us it was within 0.6%. The figures of a run of the test's decks outside the
+settles through leakage alone. In a 10 us run of the same deck on
+sg13g2_a21oi_1 with every input high, the average from 100 to 200 ns was
+124.5 pW, 29% above the operating point, and that from 9 to 10 us lay within
+0.6% of it. The figures of a run of the test's decks outside the
 test are listed in the following table, in pW.
 
 .. list-table::
@@ -539,8 +540,9 @@ the project and holds the figure it hits above twice its bound. The fault
 ``supply_only_leakage`` (the inputs' share of leakage dropped) has no
 ``[[fault]]`` entry, because signoff compares leakage only within a factor of
 1.35 and would pass either figure. Its test holds the copy's leakage of
-sg13g2_a21oi_1 ``A1&A2&B1`` against the long transient of section 2.7, which it
-misses by 77% (22.21 against 96.37 pW), over twice the 2% bound.
+sg13g2_a21oi_1 ``A1&A2&B1`` against the long transient of section 2.7. Taking
+the supply share and the transient of the table there, that is a miss of 77%
+(22.21 against 96.37 pW), over twice the 2% bound.
 
 4. Wire cases
 =============
