@@ -562,6 +562,62 @@ def test_measure_without_a_static_current_fails(sg13g2, typical, tmp_path):
         ch.measure(ngspice.read_raw(run.raw), setting, arc, "rise", 1, 1.0, {})
 
 
+def test_measure_fails_on_a_run_that_ends_away_from_its_stop(sg13g2, typical, tmp_path):
+    # the run stops at 1 ns; the bound is 0.1% of the stop time that measure is given
+    setting = setting_for(sg13g2, typical, tmp_path)
+    cell = ch.load_cells(sg13g2, ["sg13g2_inv_4"])["sg13g2_inv_4"]
+    arc, = ch.arcs_of(cell)
+    run = ngspice.run(sg13g2, ch.arc_deck(setting, cell, arc, "rise", 0.05, [0.001], 1.0),
+                      tmp_path / "run")
+    raw = ngspice.read_raw(run.raw)
+    statics = ch.read_statics(run.log.read_text(errors="replace"), 1)
+    assert raw.time[-1] == pytest.approx(1e-9, rel=1e-9)
+    from tresk import waveform
+    for stop in (1.0009, 0.9991):
+        ch.measure(raw, setting, arc, "rise", 1, stop, statics)
+    # 1.0011: ngspice stopped early; 0.9989: it ran past the stop
+    for stop in (1.0011, 0.9989):
+        with pytest.raises(waveform.WaveformError, match="run ends at 1e-09 s"):
+            ch.measure(raw, setting, arc, "rise", 1, stop, statics)
+
+
+def capacitance_cell(order):
+    """Two-state pin A of an xnor with capacitances that spread over the grid."""
+    cell = ch.CellSpec("xnor", "Y", "!(A^B)", ("A", "B", "Y", "VDD", "VSS"), ("A", "B"))
+    arcs = [ch.ArcSpec("A", (("B", 0),), "negative_unate"),
+            ch.ArcSpec("A", (("B", 1),), "positive_unate"),
+            ch.ArcSpec("B", (("A", 0),), "negative_unate")]
+    tables = flat_tables(*((arc, 1.0) for arc in arcs))
+    rise = ([[1.0, 2.0], [2.0, 3.0]], [[3.0, 4.0], [4.0, 15.0]], [[7.0, 7.0], [7.0, 7.0]])
+    fall = ([[2.0, 2.0], [2.0, 2.0]], [[6.0, 2.0], [2.0, 2.0]], [[7.0, 7.0], [7.0, 7.0]])
+    for table, up, down in zip(tables, rise, fall):
+        values = np.array(up), np.array(down)
+        if order < 0:
+            values = tuple(v[::-1, ::-1] for v in values)
+        table.capacitance = {"rise": values[0], "fall": values[1]}
+        table.power = {"rise": np.ones((2, 2)), "fall": np.ones((2, 2))}
+    leakage = {state: ch.Leakage(1.0, ()) for state in ch.input_states(cell)}
+    if order < 0:
+        tables = [tables[1], tables[0], tables[2]]
+    return ch.CellTables(cell, [0.01, 0.1], [0.001, 0.01], 0.01, 0.5, tables, 0,
+                         leakage=leakage)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitance_is_the_mean_and_its_range_the_extremes(order):
+    # A rise: 1 2 2 3 3 4 4 15, mean 4.25; A fall: 2 2 2 2 6 2 2 2, mean 2.5
+    cell = ch.library_cell(capacitance_cell(order), 1.0)
+    pin = next(p for p in cell.pins if p.name == "A")
+    assert pin.rise_capacitance == pytest.approx(4.25, rel=1e-12)
+    assert pin.fall_capacitance == pytest.approx(2.5, rel=1e-12)
+    assert pin.capacitance == pytest.approx(3.375, rel=1e-12)
+    assert pin.rise_capacitance_range == (1.0, 15.0)
+    assert pin.fall_capacitance_range == (2.0, 6.0)
+    # B's one arc is flat at 7 and takes nothing from A's arcs
+    other = next(p for p in cell.pins if p.name == "B")
+    assert other.rise_capacitance == 7.0 and other.rise_capacitance_range == (7.0, 7.0)
+
+
 @pytest.mark.parametrize("cell, pin, state", [
     ("sg13g2_inv_4", "A", {}),
     ("sg13g2_nand3_1", "A", {"B": 1, "C": 1}),

@@ -225,6 +225,14 @@ def test_parser_names_file_and_line_of_a_fault(text, message):
         parse(text, "bad.lib")
 
 
+def test_parser_quotes_the_text_at_an_unreadable_token():
+    # an unclosed string matches no token; the error quotes 20 characters from it
+    tail = '"unclosed value;\n  }\n}\n'
+    with pytest.raises(LibertyError) as raised:
+        parse(HEAD + "    pin_name : " + tail, "bad.lib")
+    assert str(raised.value) == f"bad.lib:5: cannot read {tail[:20]!r}"
+
+
 @pytest.mark.parametrize("text", [
     "0.1, 0.2x, 0.3",
     "0.1, 0.2 0.3",

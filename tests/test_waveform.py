@@ -246,3 +246,19 @@ def test_settled_judges_the_last_sample():
 def test_settled_fails_on_a_missing_last_sample():
     with pytest.raises(WaveformError):
         settled(np.array([0.0, 1.2, np.nan]), 1.2, 1.2, 0.01)
+
+
+@pytest.mark.parametrize("swing", [0.0, -1.2])
+def test_settled_fails_on_a_swing_that_is_not_above_zero(swing):
+    # a zero swing would let a flat trace at the target pass
+    with pytest.raises(WaveformError, match="a swing of"):
+        settled(np.array([0.0, 0.0]), 0.0, swing, 0.01)
+
+
+@pytest.mark.parametrize("target, final", [(1.0, 0.75), (0.0, 0.25)])
+def test_settled_passes_exactly_at_the_limit(target, final):
+    # 0.25 of a swing of 1.0 is exact in binary, so the limit itself is met
+    settled(np.array([0.5, final]), target, 1.0, 0.25)
+    past = final + (final - target) * 1e-9
+    with pytest.raises(WaveformError, match="not within"):
+        settled(np.array([0.5, past]), target, 1.0, 0.25)
