@@ -5,7 +5,7 @@
 PYTHON ?= python3.11
 VENV   := .venv
 BIN    := $(VENV)/bin
-CORNER ?= tt_25C_1p20V
+CORNER ?= all
 SAMPLE := sg13g2_inv_4 sg13g2_nand3_1
 
 .PHONY: setup run test

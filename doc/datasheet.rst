@@ -9,17 +9,16 @@ Tresk SG13G2 library datasheet
 1. Library
 ==========
 
-The library ``lib/tresk_sg13g2_tt_25C_1p20V.lib`` holds the six kit cells of
+Nine libraries, ``lib/tresk_sg13g2_CORNER.lib``, hold the six kit cells of
 "Tresk wire and driver models for IHP SG13G2: architecture", section 8.1 (Cells
-and arcs), characterised at
-``tt_25C_1p20V`` (section ``mos_tt`` of ``cornerMOSlv.lib``, 1.20 V, 25 C) from
-the kit's plain SPICE netlists. Every table value comes from the project's own
-ngspice 45 runs. The cells are listed in the following two tables, which were
-read from the committed library written by
-``tresk characterise --corner tt_25C_1p20V --out lib --jobs 5``. That run made
-1530 ngspice runs in 2356 s of ngspice CPU time, as the command printed, and
-took 8 min 31 s with five workers on an 8-core machine that other runs were
-sharing.
+and arcs), each characterised at one corner of the locked corner table (section
+1.1) from the kit's plain SPICE netlists. Every table value comes from the
+project's own ngspice 45 runs. The cells at ``tt_25C_1p20V`` (section ``mos_tt``
+of ``cornerMOSlv.lib``, 1.20 V, 25 C) are listed in the following two tables,
+which were read from the committed library. It was written by
+``tresk characterise --corner all --out build/lib-all`` (section 1.2), and it
+is byte for byte the library that the earlier run
+``tresk characterise --corner tt_25C_1p20V --out lib --jobs 5`` had committed.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +124,217 @@ library, ``lib/sample/tresk_sg13g2_tt_25C_1p20V.lib``, written by
 ``tresk characterise --cells sg13g2_inv_4 sg13g2_nand3_1 --out lib/sample``
 (section 3).
 
+1.1 Corners
+-----------
+
+Each corner is a section of ``cornerMOSlv.lib``, a supply and a temperature,
+as locked in ``signoff/sg13g2.limits.toml``. The delay and slew thresholds and
+``slew_derate_from_library`` come from the header of the shipped Liberty of the
+corner's process family whose supply and temperature match the corner, and
+where none matches, from the one whose supply lies nearest and then whose
+temperature does; the library's comment names the file, and adds "the nearest
+shipped corner of the process" where it did not match. All six shipped files
+have thresholds of 50%, 20% and 80% and a derate of 1, so the nearest file
+changes no figure. Each corner has its own ``max_capacitance`` and grid by the
+rule of sections 2.3 and 2.4. The following table gives, for each corner, the
+shipped file, the least and greatest ``max_capacitance`` over the six cells,
+and the median error of delay and slew against the kit's tables and the arcs
+result from the ``signoff run`` of section 3. The kit ships cells at three of
+the nine corners only; signoff compares no other corner with the kit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shipped Liberty for thresholds
+     - max_capacitance (fF), least to greatest
+     - Median error against the kit (%)
+     - arcs items passed
+   * - ``tt_25C_1p20V``
+     - typ 1.20 V 25 C, matches
+     - 290 (xnor2_1) to 4900 (buf_8)
+     - 3.62 over 11076 entries
+     - 280 of 280
+   * - ``tt_m40C_1p20V``
+     - typ 1.20 V 25 C, nearest
+     - 310 (nand3_1, a21oi_1, xnor2_1) to 5200 (buf_8)
+     - not compared: no shipped cells
+     - 280 of 280
+   * - ``tt_125C_1p20V``
+     - typ 1.20 V 25 C, nearest
+     - 270 (nand3_1) to 4700 (buf_8)
+     - not compared: no shipped cells
+     - 280 of 280
+   * - ``ss_125C_1p08V``
+     - slow 1.08 V 125 C, matches
+     - 180 (nand3_1) to 3200 (buf_8)
+     - 3.74 over 9632 entries
+     - 280 of 280
+   * - ``ss_m40C_1p08V``
+     - slow 1.08 V 125 C, nearest
+     - 190 (nand3_1) to 3400 (buf_8)
+     - not compared: no shipped cells
+     - 280 of 280
+   * - ``ss_25C_1p08V``
+     - slow 1.08 V 125 C, nearest
+     - 190 (a21oi_1, xnor2_1) to 3200 (buf_8)
+     - not compared: no shipped cells
+     - 280 of 280
+   * - ``ff_m40C_1p32V``
+     - fast 1.32 V -40 C, matches
+     - 430 (nand3_1) to 7700 (buf_8)
+     - 4.15 over 10384 entries
+     - 280 of 280
+   * - ``ff_125C_1p32V``
+     - fast 1.32 V -40 C, nearest
+     - 340 (nand3_1) to 6800 (buf_8)
+     - not compared: no shipped cells
+     - 280 of 280
+   * - ``ff_25C_1p32V``
+     - fast 1.32 V -40 C, nearest
+     - 400 (nand3_1) to 7200 (buf_8)
+     - not compared: no shipped cells
+     - 280 of 280
+
+The spread from the fast to the slow corners reads from one arc at one point.
+The following table gives sg13g2_inv_4 from A at an input slew of 0.1 ns into
+10 fF, interpolated bilinearly in each committed library by
+``tresk spread lib/*.lib``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cell_rise (ps)
+     - cell_fall (ps)
+     - rise_transition (ps)
+     - fall_transition (ps)
+   * - ``ff_m40C_1p32V``
+     - 31.73
+     - 32.56
+     - 27.19
+     - 24.01
+   * - ``ff_25C_1p32V``
+     - 31.31
+     - 30.71
+     - 27.89
+     - 24.87
+   * - ``ff_125C_1p32V``
+     - 29.23
+     - 29.88
+     - 29.03
+     - 27.10
+   * - ``tt_m40C_1p20V``
+     - 46.62
+     - 47.14
+     - 31.19
+     - 26.45
+   * - ``tt_25C_1p20V``
+     - 45.19
+     - 43.95
+     - 32.56
+     - 27.52
+   * - ``tt_125C_1p20V``
+     - 41.46
+     - 41.04
+     - 33.95
+     - 29.79
+   * - ``ss_m40C_1p08V``
+     - 68.43
+     - 67.12
+     - 32.28
+     - 26.99
+   * - ``ss_25C_1p08V``
+     - 66.59
+     - 63.49
+     - 34.53
+     - 28.78
+   * - ``ss_125C_1p08V``
+     - 60.82
+     - 58.69
+     - 37.62
+     - 32.44
+
+At this point the delay falls as the temperature rises in every process, by
+8 to 13% from -40 to 125 C, while the output transition grows. So in these
+models the slowest delay of the slow process lies at -40 C, not at the 125 C of
+the kit's slow Liberty. The cold and hot corners were compared with the kit's
+tables only at ``ff_m40C_1p32V`` and ``ss_125C_1p08V``, where both agree with it
+(table above); the ordering at the other temperatures rests on the project's
+own runs and on signoff's runs of the arcs, which agree with the libraries.
+
+1.2 Run records and budget
+--------------------------
+
+The nine libraries were written by
+``tresk characterise --corner all --out build/lib-all`` on an 8-core machine
+with 8 workers (the default: the cores, capped at one a 2 GB of free memory,
+which left 11), and copied into ``lib/``. The run was stopped twice on purpose
+while it ran ``ss_m40C_1p08V``: the first stop came after 585 of that corner's
+runs had been recorded, and the second while the corners already done were
+being read back. The third start read the 7056 records it found and made only
+the 1247 runs that ``ss_m40C_1p08V`` still lacked, then the three ``ff``
+corners. At the first run, sg13g2_a21oi_1 at ``ss_125C_1p08V`` missed the
+between-point bound after four rounds (1.00 times the bound on one slew
+interval), so the round count of ``tresk/cells.toml`` was raised to six. A
+probe with six rounds made 20 more runs for that cell, and
+``tresk characterise --corner ss_125C_1p08V`` then read all 1425 runs from their
+records. The between-point bound itself is unchanged. The following table gives
+each corner's runs and ngspice CPU time, as printed by the run that made them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ngspice runs
+     - ngspice CPU time (s)
+     - Wall time (s)
+   * - ``tt_25C_1p20V``
+     - 1628
+     - 2403
+     - 313
+   * - ``tt_m40C_1p20V``
+     - 1858
+     - 2726
+     - 374
+   * - ``tt_125C_1p20V``
+     - 1580
+     - 2216
+     - 295
+   * - ``ss_125C_1p08V``
+     - 1405 and 20
+     - 2154 for the 1405; the probe's 20 were not timed
+     - 282
+   * - ``ss_m40C_1p08V``
+     - 585 and 1247
+     - 1657 for the 1247; the 585 before the stop were not printed
+     - 215 for the 1247
+   * - ``ss_25C_1p08V``
+     - 1594
+     - 2174
+     - 281
+   * - ``ff_m40C_1p32V``
+     - 1709
+     - 2699
+     - 345
+   * - ``ff_125C_1p32V``
+     - 1564
+     - 2280
+     - 293
+   * - ``ff_25C_1p32V``
+     - 1725
+     - 2807
+     - 363
+
+That is 14915 runs and at least 21117 s (5.9 h) of ngspice CPU time. The three
+starts took 22 min 31 s, 3 min 0 s and 26 min 9 s of wall time. In the third
+start, which made 7839 runs in 11618 s of ngspice CPU time within 1568 s on 8
+workers, ngspice took 0.93 of the workers' time. At that share a corner takes
+about 2200 to 2800 s of CPU time, about 20 to 25 minutes on 2 cores, which was
+not run. The run count is about four times the 3,600 that "Tresk wire and driver
+models for IHP SG13G2: architecture", section 14 (Budgets) estimates, because
+the grid of every cell is refined and each load limit takes up to eight runs.
+
 2. Method
 =========
 
@@ -155,6 +365,23 @@ thread. A failed run, an output that never crosses a threshold, or an output tha
 ends further than 1% of the swing from its rail leaves the cell out of the
 library, and the command lists it and exits with status 1.
 
+The measured points of each finished run are recorded in
+``build/runs/records``, one JSON file a run, under a sha256 key of the deck
+text, of every file that the deck and the ``.spiceinit`` bring in (the model
+library with every file it includes, all its sections' files among them, the
+cell netlist and the four OSDI models), of the measuring code (the Measurement
+and Leakage sections of ``characterise.py``, ``waveform.py``, ``ngspice.py`` and
+the threshold class of ``kit.py``), of the thresholds and of what
+``ngspice --version`` prints. A run whose record exists is not made again, so an
+interrupted corner, started again, makes only the runs it lacks, and a change to
+any of those parts measures afresh (design review case R2-5). A record is
+written to a scratch name and renamed, so an interrupt leaves none half
+written; a record that cannot be read, or whose key, point count or fields do
+not fit, stops the corner with its path and no library is written. The cells of
+a corner run side by side, and at most one ngspice run a worker goes at once
+over all of them. Workers default to the cores, capped at one for each 2 GB of
+free memory.
+
 2.3 Output load limit
 ---------------------
 
@@ -177,12 +404,16 @@ The grid starts from 8 slews from 5 ps to 2.5 ns and 8 loads from 0.5 fF to
 middle of each load interval, and a run is made at the middle of each slew
 interval. Wherever a middle lies further than 2.5% or 1 ps, whichever is larger,
 from the table's bilinear interpolation, that middle joins the grid, for up to
-four rounds. A grid that still misses after four rounds fails the cell. The
+six rounds. A grid that still misses after six rounds fails the cell. The
 bound is half of the sign-off bound between points, so that the library keeps a
-margin for the sign-off's own runs. The worst middle of the final grids lies at
-0.97 (sg13g2_inv_4), 0.98 (sg13g2_nand3_1), 0.97 (sg13g2_a21oi_1), 0.99
-(sg13g2_xnor2_1), 0.98 (sg13g2_mux2_1) and 0.97 (sg13g2_buf_8) of that bound, as
-printed by ``tresk characterise --corner tt_25C_1p20V --out lib``.
+margin for the sign-off's own runs. At ``tt_25C_1p20V`` the worst middle of the
+final grids lies at 0.97 (sg13g2_inv_4), 0.98 (sg13g2_nand3_1), 0.97
+(sg13g2_a21oi_1), 0.99 (sg13g2_xnor2_1), 0.98 (sg13g2_mux2_1) and 0.97
+(sg13g2_buf_8) of that bound, and over the 54 cells and corners it lies between
+0.79 and 1.00, as printed by the runs of section 1.2. Every cell at every corner
+but one converged within four rounds; sg13g2_a21oi_1 at ``ss_125C_1p08V`` needed
+five, for a bend of its delay near a 1.5 ns input slew, and ended with 23 slews
+and 8 loads.
 
 2.5 Pin capacitance
 -------------------
@@ -429,9 +660,9 @@ sg13g2_nand3_1 through the same views.
 3. Sign-off
 ===========
 
-``signoff run signoff/sg13g2.toml`` judges the committed library and the sample
-that CI builds again. The figures below are from its run on the committed
-library at ``tt_25C_1p20V`` in the clean-clone CI run of section 7.
+``signoff run signoff/sg13g2.toml`` judges the nine committed libraries and the
+sample that CI builds again. The figures below are from its run in the
+clean-clone CI run of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -439,69 +670,75 @@ library at ``tt_25C_1p20V`` in the clean-clone CI run of section 7.
    * - Check
      - Result
    * - arcs
-     - 283 of 283 items pass: delay and slew at a grid point, between points
-       and at bends, the slowest side state of each arc without ``when``, and,
-       within a factor of 1.35, pin capacitance, three leakage states and each
-       pin's rise plus fall energy. In all 14 leakage states that it ran,
-       signoff's sum over every source equals the library's figure to the four
-       digits it prints
+     - 2520 of 2520 items pass, 280 at each corner: delay and slew at a grid
+       point, between points and at bends, the slowest side state of each arc
+       without ``when``, and, within a factor of 1.35, pin capacitance, three
+       leakage states and each pin's rise plus fall energy
    * - reference
-     - median error against the kit's tables 3.62% over 11076 entries (bound
-       25%, plain netlists); signoff names sg13g2_inv_4 as the furthest cell,
-       at 8.81%
+     - median error against the kit's tables 3.62% over 11076 entries at
+       ``tt_25C_1p20V``, 3.74% over 9632 at ``ss_125C_1p08V`` and 4.15% over
+       10384 at ``ff_m40C_1p32V`` (bound 25%, plain netlists); the other six
+       corners have no shipped cells and are not compared
    * - liberty, logic
-     - 22 and 6 items pass for the six cells; a note lists the eight corners
-       with no library
+     - 198 and 54 items pass, 22 and 6 at each corner
    * - rebuilt
      - the sample built by CI equals ``lib/sample/tresk_sg13g2_tt_25C_1p20V.lib``
 
 The median error of each cell against the kit's tables, taken from the
-``models/reference.tt_25C_1p20V.csv`` that the same run wrote (the median of
-\|own / kit - 1\| over the cell's delay and slew entries), is listed in the
-following table. Over all cells this gives 3.618%, against the 3.6179% that
-signoff prints.
+``models/reference.CORNER.csv`` files that a local ``signoff run`` on the same
+libraries wrote (the median of \|own / kit - 1\| over the cell's delay and slew
+entries), is listed in the following table with the entry counts. Over all
+cells this gives 3.618%, 3.738% and 4.145%, against the 3.6179%, 3.738% and
+4.1451% that signoff prints.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Entries
-     - Median error against the kit (%)
+     - ``tt_25C_1p20V`` (%)
+     - ``ss_125C_1p08V`` (%)
+     - ``ff_m40C_1p32V`` (%)
    * - sg13g2_inv_4
-     - 600
-     - 8.81
+     - 8.81 (600)
+     - 6.89 (640)
+     - 8.19 (840)
    * - sg13g2_nand3_1
-     - 1800
-     - 3.96
+     - 3.96 (1800)
+     - 3.97 (1176)
+     - 4.56 (1716)
    * - sg13g2_a21oi_1
-     - 4080
-     - 4.52
+     - 4.52 (4080)
+     - 5.17 (3528)
+     - 5.05 (3240)
    * - sg13g2_xnor2_1
-     - 2184
-     - 2.46
+     - 2.46 (2184)
+     - 2.44 (1848)
+     - 2.64 (2688)
    * - sg13g2_mux2_1
-     - 2160
-     - 2.12
+     - 2.12 (2160)
+     - 2.01 (2160)
+     - 2.81 (1620)
    * - sg13g2_buf_8
-     - 252
-     - 7.86
+     - 7.86 (252)
+     - 8.68 (280)
+     - 6.76 (280)
 
 The ``rebuilt`` check compares whole files, and CI characterises only the
 sample, sg13g2_inv_4 and sg13g2_nand3_1, so that check compares the sample with
 its own committed library. ``test_committed_sample_cells_equal_the_library_cells``
 in ``tests/test_liberty.py`` holds the sample's two cell groups and header equal,
-as text, to those of the six-cell library. The other four cells are not
-characterised again in CI; ``signoff run`` simulates each of them again at its
+as text, to those of the six-cell library at ``tt_25C_1p20V``. The other four
+cells, and every cell at the other eight corners, are not characterised again
+in CI; ``signoff run`` simulates each of them again at its
 own points.
 
-The run ends ``SIGNOFF PASS``, and so does ``signoff run --release``, although
-eight of the nine corners of the locked corner table have no library: signoff
-1.6c prints them only as a note. That pass therefore judges
-``tt_25C_1p20V`` alone. The gap stands in ``signoff/pending`` as
-``tresk:case:signoff_corners``, whose reason starts with ``tool:``, and each
-corner without a library stands there as ``tresk:corner:CORNER``, which
+Each of the nine corners of the locked corner table has its library and a
+``[[corner]]`` entry in ``signoff/sg13g2.toml``.
 ``test_every_missing_cell_and_corner_is_listed`` in ``tests/test_pending.py``
-requires. No release is cut while the list holds a row.
+holds that every corner with a library has its entry, that every corner without
+one stands in ``signoff/pending``, and that every cell missing from a library
+stands there too. signoff 1.6c notes a corner with no library but does not fail
+it, so that test is the gate for a missing corner.
 
 The wire cases of section 4 are judged by the project's own spec rows, which
 signoff runs once for each of the nine corners although the wire values are
@@ -1082,7 +1319,14 @@ transition 78% low, over twice the bound, which
 6. Limits of this release
 =========================
 
-The library covers one corner, ``tt_25C_1p20V``. The grid is refined against
+The libraries cover the nine corners of the locked table; six of them are
+compared with nothing of the kit, because the kit ships cells at three corners
+only, and the thresholds of those six come from the nearest shipped file. The
+leakage of the other corners is not compared with any kit table (section 2.7
+compares ``tt_25C_1p20V`` alone). Wire values are the same at every corner. A
+run record is keyed by the include lines of the model library as a whole, so a
+change to any of its sections, including those a corner does not use, measures
+every corner afresh. The grid is refined against
 the interpolation bound of section 2.4 for delay and transition only; the
 ``internal_power`` tables take the same grid, and their error between points
 is not measured. Pin capacitance is measured only in the side states where the

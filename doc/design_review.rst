@@ -160,8 +160,9 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
 ============================
 
 A second reading of the plan raised five cases. The table below gives each, the
-result, and its row or test. R2-3 was run once the stage model was built. The
-others lie in parts that are not built yet, so each rule stands in its open row.
+result, and its row or test. R2-2 was built with the power tables, R2-3 was run
+once the stage model was built, and R2-5 was built with the run records. R2-1 and
+R2-4 lie in parts that are not built yet, so each rule stands in its open row.
 
 .. list-table::
    :header-rows: 1
@@ -210,9 +211,20 @@ others lie in parts that are not built yet, so each rule stands in its open row.
    * - R2-5
      - Jobs keyed by deck content alone keep old figures after the measuring
        code changes.
-     - not built yet
-     - Open row ``tresk:case:review2-5``. Characterisation has no job cache
-       today, so every figure is measured afresh on each run.
+     - built: a finished run's measured points are recorded under
+       ``build/runs/records`` and read back only under an equal key
+     - ``tresk/jobs.py`` keys each characterisation run by its deck, every
+       file that the deck and ``.spiceinit`` bring in (model sections and the
+       files they include, the cell netlist, the OSDI models), the measuring
+       code (the Measurement and Leakage sections of ``characterise.py``,
+       ``waveform.py``, ``ngspice.py`` and the threshold class), the
+       thresholds and the output of ``ngspice --version``.
+       ``test_run_key_changes_with_each_part_and_fails_without_it``,
+       ``test_record_key_changes_with_every_file_the_deck_reads`` and
+       ``test_record_key_changes_with_deck_code_context_and_version`` in
+       ``tests/test_jobs.py`` change each part once and require a new key;
+       ``test_resume_makes_only_the_missing_runs`` reruns a corner whose
+       records were cut short.
 
 3. Review of the changes at the third landing
 =============================================

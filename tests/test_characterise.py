@@ -243,6 +243,56 @@ def test_between_error_at_the_bound():
     assert ch.between_error(0.010, 0.01101, 2.5, 0.001) > 1
 
 
+def committed_table(kind):
+    top = liberty.read(COMMITTED)
+    timing, = [t for pin in top.find("cell", "sg13g2_inv_4")[0].find("pin")
+               for t in pin.find("timing")]
+    table = timing.find(kind)[0]
+    return (numbers(table.attribute("index_1"), kind), numbers(table.attribute("index_2"), kind),
+            np.reshape(numbers(table.attribute("values"), kind), (-1, len(numbers(
+                table.attribute("index_2"), kind)))))
+
+
+def test_library_value_on_and_off_the_grid_of_a_committed_table():
+    slews, loads, values = committed_table("cell_fall")
+    assert ch.library_value(COMMITTED, "sg13g2_inv_4", "A", "cell_fall",
+                            slews[2], loads[3]) == pytest.approx(values[2, 3], rel=1e-12)
+    # a third of the way into the last slew interval, a quarter into the last load one
+    slew = slews[-2] + (slews[-1] - slews[-2]) / 3
+    load = loads[-2] + (loads[-1] - loads[-2]) / 4
+    a, b, c, d = values[-2, -2], values[-2, -1], values[-1, -2], values[-1, -1]
+    assert len({a, b, c, d}) == 4
+    hand = (2 / 3) * (0.75 * a + 0.25 * b) + (1 / 3) * (0.75 * c + 0.25 * d)
+    assert ch.library_value(COMMITTED, "sg13g2_inv_4", "A", "cell_fall",
+                            slew, load) == pytest.approx(hand, rel=1e-12)
+    # and the same in the first interval of each axis
+    slew = slews[0] + (slews[1] - slews[0]) / 3
+    load = loads[0] + (loads[1] - loads[0]) / 4
+    a, b, c, d = values[0, 0], values[0, 1], values[1, 0], values[1, 1]
+    hand = (2 / 3) * (0.75 * a + 0.25 * b) + (1 / 3) * (0.75 * c + 0.25 * d)
+    assert ch.library_value(COMMITTED, "sg13g2_inv_4", "A", "cell_fall",
+                            slew, load) == pytest.approx(hand, rel=1e-12)
+
+
+def test_library_value_fails_out_of_range_or_on_a_missing_or_garbled_table(tmp_path):
+    slews, loads, _ = committed_table("cell_rise")
+    with pytest.raises(ch.CharacterisationError, match="outside the table"):
+        ch.library_value(COMMITTED, "sg13g2_inv_4", "A", "cell_rise", slews[-1] * 1.01, loads[0])
+    with pytest.raises(ch.CharacterisationError, match="outside the table"):
+        ch.library_value(COMMITTED, "sg13g2_inv_4", "A", "cell_rise", slews[0], loads[0] * 0.99)
+    with pytest.raises(ch.CharacterisationError, match="0 cells named sg13g2_inv_1"):
+        ch.library_value(COMMITTED, "sg13g2_inv_1", "A", "cell_rise", slews[0], loads[0])
+    with pytest.raises(ch.CharacterisationError, match="0 cell_rise tables from B"):
+        ch.library_value(COMMITTED, "sg13g2_inv_4", "B", "cell_rise", slews[0], loads[0])
+    text = COMMITTED.read_text()
+    start = text.index("cell (sg13g2_inv_4)")
+    start = text.index("values (", text.index("cell_rise", start))
+    garbled = tmp_path / "short.lib"
+    garbled.write_text(text[:start] + 'values ("0.1", ' + text[start + len("values ("):])
+    with pytest.raises(ch.CharacterisationError, match="values for"):
+        ch.library_value(garbled, "sg13g2_inv_4", "A", "cell_rise", slews[0], loads[0])
+
+
 def flat_tables(*arcs):
     """2 x 2 tables of each (arc, base): delay base, transition 10 x base."""
     found = []
@@ -403,6 +453,7 @@ def test_load_limit_secant_and_its_run_count(sg13g2, typical, tmp_path, monkeypa
     monkeypatch.setattr(ch, "simulate", model)
     limit = ch.load_limit(setting, cell, arc, "rise", 2.5, 2.5)
     assert limit.load == pytest.approx(2.495 / 3.0) and model.calls == 2
+    assert limit.runs == model.calls
 
     # a curve needs more steps, and one step too few fails
     curve = lambda s, c: 0.005 + 3.0 * c + 4.0 * c * c
@@ -410,6 +461,7 @@ def test_load_limit_secant_and_its_run_count(sg13g2, typical, tmp_path, monkeypa
     limit = ch.load_limit(setting, cell, arc, "rise", 2.5, 2.5)
     assert curve(2.5, limit.load) == pytest.approx(2.5, rel=0.005)
     needed = ch.simulate.calls - 1
+    assert limit.runs == ch.simulate.calls
     monkeypatch.setattr(ch, "simulate", ModelCell(lambda s, c: 0.1, curve))
     with pytest.raises(ch.CharacterisationError, match="not found"):
         ch.load_limit(setting, cell, arc, "rise", 2.5, 2.5, tries=needed - 1)
@@ -551,12 +603,18 @@ def test_read_statics_missing_or_garbled_fails(text, message):
         ch.read_statics(text, 2)
 
 
-def test_measure_without_a_static_current_fails(sg13g2, typical, tmp_path):
-    setting = setting_for(sg13g2, typical, tmp_path)
+def inv4_run(sg13g2, typical, folder):
+    """One rising run of sg13g2_inv_4 at 50 ps into 1 fF that stops at 1 ns."""
+    setting = setting_for(sg13g2, typical, folder)
     cell = ch.load_cells(sg13g2, ["sg13g2_inv_4"])["sg13g2_inv_4"]
     arc, = ch.arcs_of(cell)
     run = ngspice.run(sg13g2, ch.arc_deck(setting, cell, arc, "rise", 0.05, [0.001], 1.0),
-                      tmp_path / "run")
+                      folder / "run")
+    return setting, arc, run
+
+
+def test_measure_without_a_static_current_fails(sg13g2, typical, tmp_path):
+    setting, arc, run = inv4_run(sg13g2, typical, tmp_path)
     from tresk import waveform
     with pytest.raises(waveform.WaveformError, match="no static current of vin0"):
         ch.measure(ngspice.read_raw(run.raw), setting, arc, "rise", 1, 1.0, {})
@@ -564,11 +622,7 @@ def test_measure_without_a_static_current_fails(sg13g2, typical, tmp_path):
 
 def test_measure_fails_on_a_run_that_ends_away_from_its_stop(sg13g2, typical, tmp_path):
     # the run stops at 1 ns; the bound is 0.1% of the stop time that measure is given
-    setting = setting_for(sg13g2, typical, tmp_path)
-    cell = ch.load_cells(sg13g2, ["sg13g2_inv_4"])["sg13g2_inv_4"]
-    arc, = ch.arcs_of(cell)
-    run = ngspice.run(sg13g2, ch.arc_deck(setting, cell, arc, "rise", 0.05, [0.001], 1.0),
-                      tmp_path / "run")
+    setting, arc, run = inv4_run(sg13g2, typical, tmp_path)
     raw = ngspice.read_raw(run.raw)
     statics = ch.read_statics(run.log.read_text(errors="replace"), 1)
     assert raw.time[-1] == pytest.approx(1e-9, rel=1e-9)
@@ -670,3 +724,13 @@ def test_default_step_against_a_fine_step(sg13g2, typical, tmp_path):
         assert abs(a.delay - b.delay) <= max(0.005 * b.delay, 0.0002)
         assert abs(a.transition - b.transition) <= max(0.005 * b.transition, 0.0002)
         assert a.capacitance == pytest.approx(b.capacitance, rel=0.002)
+
+
+def test_spread_prints_the_interpolated_values(capsys):
+    from tresk import cli
+    assert cli.main(["spread", str(COMMITTED), "--slew", "0.1", "--load", "0.01"]) == 0
+    row = capsys.readouterr().out.splitlines()[-1].split()
+    assert row[0] == "tresk_sg13g2_tt_25C_1p20V"
+    expected = ch.library_value(COMMITTED, "sg13g2_inv_4", "A", "cell_fall", 0.1, 0.01)
+    assert float(row[2]) == pytest.approx(expected * 1e3, abs=0.005)
+    assert cli.main(["spread", str(COMMITTED), "--cell", "sg13g2_inv_1"]) == 2

@@ -3,12 +3,14 @@
 # ==============================================================================
 
 import re
+from pathlib import Path
 
 import pytest
 
-from tresk.kit import (LIMITS, THRESHOLD_NAMES, Corner, Kit, KitError, cell_area, corner,
-                       corners, load_kit, shipped_liberty, subckt_ports, thresholds,
-                       thresholds_from)
+from tresk.kit import (LIMITS, THRESHOLD_NAMES, Corner, Kit, KitError, Shipped, cell_area,
+                       corner, corners, load_kit, model_section, nearest_shipped,
+                       shipped_corner, shipped_liberty, shipped_match, subckt_ports,
+                       thresholds, thresholds_from)
 
 PERCENT_NAMES = THRESHOLD_NAMES[:-1]
 DERATE = "slew_derate_from_library"
@@ -256,12 +258,74 @@ def test_shipped_liberty_of_each_corner(kit, name):
     assert shipped_liberty(kit, chosen).name == SHIPPED[chosen.process]
 
 
-@pytest.mark.parametrize("made_up", [Corner("tt_25C_1p00V", "tt", 1.00, 25),
-                                     Corner("ss_125C_1p20V", "ss", 1.20, 125),
-                                     Corner("xx_25C_1p20V", "xx", 1.20, 25)])
-def test_corner_without_shipped_liberty_fails(kit, made_up):
-    with pytest.raises(KitError):
-        shipped_liberty(kit, made_up)
+EXACT = {"tt_25C_1p20V", "ss_125C_1p08V", "ff_m40C_1p32V"}
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_shipped_liberty_matches_three_corners_and_is_nearest_for_six(kit, name):
+    path, exact = shipped_match(kit, corner(name))
+    assert exact == (name in EXACT)
+
+
+@pytest.mark.parametrize("made_up, expected", [
+    (Corner("tt_25C_1p00V", "tt", 1.00, 25), "sg13g2_stdcell_typ_1p20V_25C.lib"),
+    (Corner("tt_25C_1p40V", "tt", 1.40, 25), "sg13g2_stdcell_typ_1p50V_25C.lib"),
+    (Corner("ss_125C_1p20V", "ss", 1.20, 125), "sg13g2_stdcell_slow_1p08V_125C.lib"),
+])
+def test_corner_off_the_shipped_supplies_takes_the_nearest(kit, made_up, expected):
+    path, exact = shipped_match(kit, made_up)
+    assert path.name == expected and not exact
+
+
+def test_corner_of_no_shipped_family_fails(kit):
+    with pytest.raises(KitError, match="no shipped Liberty family"):
+        shipped_liberty(kit, Corner("xx_25C_1p20V", "xx", 1.20, 25))
+
+
+def entries(*pairs):
+    return [Shipped(Path(f"lib{index}.lib"), vdd, temp) for index, (vdd, temp) in enumerate(pairs)]
+
+
+def test_nearest_shipped_takes_supply_first_then_temperature_in_both_orders():
+    target = Corner("tt_m40C_1p20V", "tt", 1.20, -40)
+    # same supply far in temperature beats a near temperature at another supply
+    for order in (1, -1):
+        found, exact = nearest_shipped(entries((1.20, 25), (1.25, -40))[::order], target)
+        assert (found.vdd, found.temp, exact) == (1.20, 25, False)
+        found, exact = nearest_shipped(entries((1.20, 25), (1.20, 0))[::order], target)
+        assert (found.vdd, found.temp, exact) == (1.20, 0, False)
+        found, exact = nearest_shipped(entries((1.20, -40), (1.20, -39))[::order], target)
+        assert (found.temp, exact) == (-40, True)
+
+
+def test_nearest_shipped_fails_on_a_tie_or_no_candidate():
+    target = Corner("tt_25C_1p20V", "tt", 1.20, 25)
+    with pytest.raises(KitError, match="equally near"):
+        nearest_shipped(entries((1.10, 25), (1.30, 25)), target)
+    with pytest.raises(KitError, match="no shipped Liberty"):
+        nearest_shipped([], target)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("library (x) {\n nom_temperature : 25;\n", "no nom_voltage"),
+    ("library (x) {\n nom_voltage : 1.2V;\n nom_temperature : 25;\n", "not a number"),
+])
+def test_shipped_header_without_a_readable_supply_fails(tmp_path, text, message):
+    path = tmp_path / "x.lib"
+    path.write_text(text)
+    with pytest.raises(KitError, match=message):
+        shipped_corner(path)
+
+
+def test_model_section_must_open_in_the_model_library(kit, tmp_path):
+    for process in ("tt", "ss", "ff"):
+        assert model_section(kit, process) == f"mos_{process}"
+    root = tmp_path / "nokit"
+    root.mkdir()
+    (root / "m.lib").write_text(".LIB mos_tt_mismatch\n.ENDL mos_tt_mismatch\n")
+    made_up = Kit("nokit", root, {"models": "m.lib", "section": {"tt": "mos_tt"}})
+    with pytest.raises(KitError, match="no section mos_tt for process tt in kit nokit"):
+        model_section(made_up, "tt")
 
 
 # ------------------------------------------------------------------------------

@@ -11,13 +11,14 @@ from tresk import liberty, pending
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
-LIBRARY = ROOT / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib"
+CONFIG = ROOT / "signoff" / "sg13g2.toml"
 
-PARTS = ("driver", "peers", "rings", "study", "report", "sdf", "jobs")
+PARTS = ("driver", "peers", "rings", "study", "report", "sdf")
 FAULTS = ("buf8_rise_fall",)
-BUILT_PARTS = ("wires", "extraction", "spef", "ladder", "reduce", "power")
+BUILT_PARTS = ("wires", "extraction", "spef", "ladder", "reduce", "power", "jobs")
 BUILT_FAULTS = ("spef_pf", "long_wire_r", "pi_swap")
-BUILT_CASES = ("review2-2", "review2-3", "review3-3", "review3-4", "ladder_near_end")
+BUILT_CASES = ("review2-2", "review2-3", "review2-5", "review3-3", "review3-4",
+               "ladder_near_end", "signoff_corners")
 
 
 def rows_of(text, tmp_path):
@@ -84,14 +85,21 @@ def test_no_accuracy_check_stands_on_the_list():
 def test_every_missing_cell_and_corner_is_listed():
     keys = {row.key for row in pending.read(PENDING)}
     limits = kitmod.tomllib.loads(kitmod.LIMITS.read_text())
-    built = {group.args[0] for group in liberty.read(LIBRARY).find("cell")}
-    for cell in limits["library"]["cells"]:
-        listed = f"sg13g2:liberty:{cell}/tt_25C_1p20V/present" in keys
-        assert listed == (cell not in built), cell
+    entries = {entry["name"]: entry["lib"] for entry in
+               kitmod.tomllib.loads(CONFIG.read_text()).get("corner", [])}
     for corner in kitmod.corners():
-        listed = f"tresk:corner:{corner}" in keys
-        assert listed == (corner != "tt_25C_1p20V"), corner
+        library = ROOT / "lib" / f"tresk_sg13g2_{corner}.lib"
+        # a corner with a library is judged by signoff; one without stands here
+        assert (f"tresk:corner:{corner}" in keys) == (not library.exists()), corner
+        assert (corner in entries) == library.exists(), corner
         assert f"sg13g2:liberty:{corner}/present" not in keys, corner
+        if not library.exists():
+            continue
+        assert entries[corner] == [f"lib/{library.name}"], corner
+        built = {group.args[0] for group in liberty.read(library).find("cell")}
+        for cell in limits["library"]["cells"]:
+            listed = f"sg13g2:liberty:{cell}/{corner}/present" in keys
+            assert listed == (cell not in built), (cell, corner)
 
 
 def test_every_part_and_fault_not_built_is_listed():

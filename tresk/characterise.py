@@ -4,10 +4,18 @@
 
 from __future__ import annotations
 
+import contextlib
+import dataclasses
+import functools
+import hashlib
+import inspect
 import itertools
 import math
 import re
+import resource
 import string
+import threading
+import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -281,10 +289,15 @@ class Setting:
     start_ns: float = 0.05
     step_ps: float = 20.0
     options: str = "reltol=1e-5 trtol=1"
+    store: jobs.Store | None = None
+    slots: threading.Semaphore | None = None   # ngspice runs at once, over every cell
 
     @property
     def vdd(self) -> float:
         return self.corner.vdd
+
+    def slot(self):
+        return self.slots if self.slots is not None else contextlib.nullcontext()
 
 
 def _template(name: str) -> string.Template:
@@ -451,22 +464,6 @@ def _branch(raw: ngspice.Raw, source: str) -> np.ndarray:
     return raw[f"i({source})"]
 
 
-def simulate(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: float,
-             loads: list[float], stop_ns: float, label: str,
-             step_ps: float | None = None) -> list[Point]:
-    folder = setting.folder / cell.name / label
-    deck = arc_deck(setting, cell, arc, edge, slew, loads, stop_ns, step_ps)
-    result = ngspice.run(setting.kit, deck, folder)
-    raw = ngspice.read_raw(result.raw)
-    try:
-        statics = read_statics(result.log.read_text(errors="replace"), len(loads))
-        points = measure(raw, setting, arc, edge, len(loads), stop_ns, statics)
-    except waveform.WaveformError as error:
-        raise CharacterisationError(f"{result.log}: {error}") from None
-    ngspice.clean(result)
-    return points
-
-
 # ------------------------------------------------------------------------------
 # Leakage
 # ------------------------------------------------------------------------------
@@ -567,13 +564,124 @@ def read_leakage(text: str, states: list[State], vdd: float,
     return result
 
 
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# A finished run's measured figures are recorded under the key of everything
+# that made them, and a run whose record exists is not made again (jobs.Store).
+
+_MEASURING = ("Measurement", "Leakage")
+
+
+@functools.lru_cache(maxsize=8)
+def _code_digest(sources: tuple[str, ...]) -> str:
+    """The measuring code as this process loaded it: read once for each set of
+    source files, whose paths and change times are the cache key."""
+    code = [jobs.section_text(Path(__file__), title) for title in _MEASURING]
+    code += [Path(module.__file__).read_text() for module in (waveform, ngspice)]
+    code.append(inspect.getsource(kitmod.Thresholds))
+    return hashlib.sha256("\n".join(code).encode()).hexdigest()
+
+
+def record_key(setting: Setting, deck: str, context: tuple) -> str:
+    kit = setting.kit
+    environment = {"PDK_ROOT": str(kit.root.parent), "PDK": kit.name}
+    files = jobs.included_files(deck, kit.path("models").parent)
+    files += jobs.spiceinit_files(kit.path("spiceinit"), environment)
+    sources = tuple(f"{path} {Path(path).stat().st_mtime_ns}"
+                    for path in (__file__, waveform.__file__, ngspice.__file__,
+                                 kitmod.__file__))
+    thresholds = dataclasses.astuple(setting.thresholds)[:-1]
+    return jobs.run_key({
+        "deck": deck,
+        "files": jobs.files_part(files),
+        "code": _code_digest(sources),
+        "context": repr((thresholds, setting.start_ns, setting.vdd) + context),
+        "ngspice": jobs.ngspice_version(),
+    })
+
+
+def _points(figures, count: int, where: Path) -> list[Point]:
+    names = [f.name for f in dataclasses.fields(Point)]
+    if not isinstance(figures, list) or len(figures) != count:
+        raise jobs.JobError(f"{where}: record holds no list of {count} points")
+    points = []
+    for entry in figures:
+        if not isinstance(entry, dict) or sorted(entry) != sorted(names):
+            raise jobs.JobError(f"{where}: a point of the record lacks or adds a figure")
+        window = entry["window"]
+        if not isinstance(window, list) or len(window) != 3:
+            raise jobs.JobError(f"{where}: a point's window is not three times")
+        values = {name: entry[name] for name in names if name != "window"}
+        if not all(isinstance(value, (int, float)) for value in values.values()):
+            raise jobs.JobError(f"{where}: a figure of the record is not a number")
+        points.append(Point(**values, window=tuple(float(t) for t in window)))
+    return points
+
+
+def simulate(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: float,
+             loads: list[float], stop_ns: float, label: str,
+             step_ps: float | None = None) -> list[Point]:
+    folder = setting.folder / cell.name / label
+    deck = arc_deck(setting, cell, arc, edge, slew, loads, stop_ns, step_ps)
+    store = setting.store
+    if store is not None:
+        key = record_key(setting, deck, ("arc", arc, edge, len(loads), stop_ns))
+        figures = store.read(key)
+        if figures is not None:
+            return _points(figures, len(loads), store.path(key))
+    with setting.slot():
+        result = ngspice.run(setting.kit, deck, folder)
+    raw = ngspice.read_raw(result.raw)
+    try:
+        statics = read_statics(result.log.read_text(errors="replace"), len(loads))
+        points = measure(raw, setting, arc, edge, len(loads), stop_ns, statics)
+    except waveform.WaveformError as error:
+        raise CharacterisationError(f"{result.log}: {error}") from None
+    ngspice.clean(result)
+    if store is not None:
+        store.write(key, [dataclasses.asdict(point) for point in points],
+                    f"{cell.name}/{label}")
+    return points
+
+
+def _leaks(figures, states: list[State], where: Path) -> dict[State, Leakage]:
+    if not isinstance(figures, list) or len(figures) != len(states):
+        raise jobs.JobError(f"{where}: record holds no list of {len(states)} states")
+    result = {}
+    for state, entry in zip(states, figures):
+        try:
+            when, supply, inputs = entry
+            inputs = tuple((str(pin), float(value)) for pin, value in inputs)
+        except (TypeError, ValueError):
+            raise jobs.JobError(f"{where}: a state of the record is garbled") from None
+        if when != when_of(state) or not isinstance(supply, (int, float)):
+            raise jobs.JobError(f"{where}: state {when!r} of the record is not "
+                                f"{when_of(state)!r} with a supply figure")
+        result[state] = Leakage(float(supply), inputs)
+    return result
+
+
 def leakage(setting: Setting, cell: CellSpec) -> dict[State, Leakage]:
     """Static power of every input state from one operating-point run."""
     states = input_states(cell)
-    result = ngspice.run(setting.kit, leakage_deck(setting, cell, states),
-                         setting.folder / cell.name / "leakage", raw_name=None)
-    return read_leakage(result.log.read_text(errors="replace"), states, setting.vdd,
-                        str(result.log))
+    deck = leakage_deck(setting, cell, states)
+    store = setting.store
+    if store is not None:
+        key = record_key(setting, deck, ("leakage", len(states)))
+        figures = store.read(key)
+        if figures is not None:
+            return _leaks(figures, states, store.path(key))
+    with setting.slot():
+        result = ngspice.run(setting.kit, deck, setting.folder / cell.name / "leakage",
+                             raw_name=None)
+    found = read_leakage(result.log.read_text(errors="replace"), states, setting.vdd,
+                         str(result.log))
+    if store is not None:
+        store.write(key, [[when_of(state), value.supply, [list(item) for item in value.inputs]]
+                          for state, value in found.items()], f"{cell.name}/leakage")
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -585,6 +693,7 @@ class Limit:
     load: float          # pF where the output transition reaches the target
     delay: float         # ns at that load
     settle: float        # ns, measured slew-threshold time at that load
+    runs: int = 1        # ngspice runs that found it
 
 
 def load_limit(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
@@ -619,7 +728,7 @@ def load_limit(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
                          f"limit_{arc.label}_{out_edge}_{attempt}")[0]
         history.append((guess, point))
         if abs(point.transition - target) <= tolerance * target:
-            return Limit(guess, point.delay, point.settle)
+            return Limit(guess, point.delay, point.settle, attempt + 1)
     raise CharacterisationError(f"{cell.name} {arc.label}: load limit not found in "
                                 f"{tries} runs")
 
@@ -719,7 +828,7 @@ def characterise_cell(setting: Setting, cell: CellSpec, grid: dict) -> CellTable
     max_capacitance = capacitance_limit(limits)
     loads = geometric(float(grid["load_min"]), max_capacitance, int(grid["loads"]))
     settle = settle_time(limits)
-    runs = len(limit_tasks) + 1
+    runs = sum(limit.runs for limit in limits) + 1
 
     # one run per arc, input edge and slew, over the loads it still lacks
     rows: dict[tuple[ArcSpec, str, float], dict[float, Point]] = {}
@@ -900,3 +1009,135 @@ def library_cell(result: CellTables, area: float):
         raise CharacterisationError(f"{cell.name}: no leakage state")
     mean = sum(value for _, value in leakage) / len(leakage)
     return liberty.Cell(cell.name, area, pins, leakage, mean)
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+@dataclass
+class CornerResult:
+    corner: Corner
+    thresholds: Thresholds
+    exact: bool              # the shipped Liberty is at the corner's supply and temperature
+    target: Path | None      # library written, None when every cell failed
+    rows: list[tuple]        # cell, arcs, grid, max_cap fF, between, leakage pW, runs, s
+    failed: list[tuple[str, str]]
+    made: int                # ngspice runs made
+    reused: int              # runs whose record was read
+    cpu: float               # s of ngspice CPU time
+    wall: float              # s
+    workers: int
+
+
+def library_name(corner: str) -> str:
+    return f"tresk_sg13g2_{corner}"
+
+
+def _child_cpu() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def corner_names(name: str, kit: Kit, limits: Path = kitmod.LIMITS) -> list[str]:
+    """The corners that a --corner argument names: one of the table, or all."""
+    table = kitmod.corners(limits, kit_name=kit.name)
+    if name == "all":
+        return list(table)
+    if name not in table:
+        raise kitmod.KitError(f"no corner {name!r}; the corners are {', '.join(table)} or all")
+    return [name]
+
+
+def characterise_corner(kit: Kit, corner_name: str, cells: list[str], out: Path,
+                        runs: Path, workers: int | None, settings_file: Path = SETTINGS,
+                        limits: Path = kitmod.LIMITS) -> CornerResult:
+    """Every cell at one corner into one library; finished runs are recorded
+    under runs/records and read back instead of being made again."""
+    began = time.monotonic()
+    if corner_names(corner_name, kit, limits) != [corner_name]:
+        raise kitmod.KitError(f"characterise_corner takes one corner, not {corner_name!r}")
+    corner = kitmod.corners(limits, kit_name=kit.name)[corner_name]
+    kitmod.model_section(kit, corner.process)
+    exact = kitmod.shipped_match(kit, corner)[1]
+    thresholds = kitmod.thresholds(kit, corner)
+    settings = load_settings(settings_file)
+    specs = load_cells(kit, cells, settings_file)
+    store = jobs.Store(Path(runs) / "records")
+    jobs.writable(Path(runs) / corner.name)
+    jobs.writable(out)
+    count = jobs.workers(workers)
+    setting = Setting(kit, corner, thresholds, Path(runs) / corner.name, count, store=store,
+                      slots=threading.BoundedSemaphore(count))
+
+    # the cells run side by side, and the slots keep count ngspice runs going
+    cpu_began = _child_cpu()
+
+    def one(spec: CellSpec):
+        cell_began = time.monotonic()
+        return characterise_cell(setting, spec, settings["grid"]), time.monotonic() - cell_began
+
+    outcomes = jobs.run_all([lambda spec=spec: one(spec) for spec in specs.values()],
+                            len(specs))
+    built, failed, rows = [], [], []
+    for name, outcome in zip(specs, outcomes):
+        if isinstance(outcome, jobs.JobError):
+            raise outcome
+        if isinstance(outcome, (CharacterisationError, kitmod.KitError, RuntimeError,
+                                ValueError)):
+            failed.append((name, str(outcome)))
+            continue
+        if isinstance(outcome, Exception):
+            raise outcome
+        result, seconds = outcome
+        area = kitmod.cell_area(kit.path("cell_lef"), name)
+        built.append(library_cell(result, area))
+        leaks = [value.total for value in result.leakage.values()]
+        rows.append((name, len(result.arcs), f"{len(result.slews)}x{len(result.loads)}",
+                     result.max_capacitance * 1e3, result.worst_between,
+                     f"{min(leaks):.4g}-{max(leaks):.4g}", result.runs, seconds))
+
+    from . import liberty
+    name = library_name(corner.name)
+    source = Path(thresholds.source).name
+    library = liberty.Library(
+        name=name, voltage=corner.vdd, temperature=corner.temp, process=1.0,
+        header=thresholds.header(), cells=built,
+        comment=f"tresk characterisation at {corner.name} from ngspice runs; "
+                f"thresholds of {source}"
+                + ("" if exact else ", the nearest shipped corner of the process"))
+    target = Path(out) / f"{name}.lib"
+    if built:
+        target.write_text(liberty.write(library))
+    return CornerResult(corner, thresholds, exact, target if built else None, rows, failed,
+                        store.made, store.reused, _child_cpu() - cpu_began,
+                        time.monotonic() - began, count)
+
+
+def library_value(path: Path, cell: str, related: str, kind: str, slew: float,
+                  load: float) -> float:
+    """A table of a written library at (slew ns, load pF), read as OpenSTA reads
+    it; the arc is the one without a `when`, and the point must lie in range."""
+    from . import liberty
+
+    top = liberty.read(path)
+    cells = top.find("cell", cell)
+    if len(cells) != 1:
+        raise CharacterisationError(f"{path}: {len(cells)} cells named {cell}")
+    tables = [table for pin in cells[0].find("pin") for timing in pin.find("timing")
+              if timing.attribute("related_pin") == related
+              and timing.attribute("when") is None for table in timing.find(kind)]
+    if len(tables) != 1:
+        raise CharacterisationError(f"{path}: {cell} has {len(tables)} {kind} tables "
+                                    f"from {related} without a when")
+    where = f"{path}: {cell} {related} {kind}"
+    slews = liberty.numbers(tables[0].attribute("index_1"), where)
+    loads = liberty.numbers(tables[0].attribute("index_2"), where)
+    values = liberty.numbers(tables[0].attribute("values"), where)
+    if len(values) != len(slews) * len(loads):
+        raise CharacterisationError(f"{where}: {len(values)} values for "
+                                    f"{len(slews)} x {len(loads)} indices")
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise CharacterisationError(f"{where}: ({slew} ns, {load} pF) lies outside the table")
+    rows = np.reshape(values, (len(slews), len(loads)))
+    return bilinear(slews, loads, rows, slew, load)

@@ -5,7 +5,7 @@
 from __future__ import annotations
 
 import argparse
-import resource
+import os
 import shutil
 import sys
 import tempfile
@@ -28,69 +28,58 @@ WIRE_CELL = "sg13g2_inv_4"
 # Characterisation
 # ------------------------------------------------------------------------------
 
-def library_name(corner: str) -> str:
-    return f"tresk_sg13g2_{corner}"
-
-
-def _child_cpu() -> float:
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def print_corner(result: characterise.CornerResult) -> None:
+    corner, thresholds = result.corner, result.thresholds
+    print(f"corner {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C; "
+          f"thresholds from {thresholds.source}"
+          + ("" if result.exact else " (nearest shipped corner)"))
+    print(f"{'cell':<18} {'arcs':>4} {'grid':>6} {'max_cap fF':>10} {'between':>8} "
+          f"{'leakage pW':>15} {'runs':>5} {'time s':>7}")
+    for cell, arcs, grid, cap, between, leaks, count, seconds in result.rows:
+        print(f"{cell:<18} {arcs:>4} {grid:>6} {cap:>10.4g} {between:>8.2f} "
+              f"{leaks:>15} {count:>5} {seconds:>7.1f}")
+    for cell, reason in result.failed:
+        print(f"{cell:<18} left out: {reason}")
+    print(f"{result.made} ngspice runs made and {result.reused} read from their records, "
+          f"{result.cpu:.0f} s of ngspice CPU time, {result.wall:.0f} s on "
+          f"{result.workers} workers")
+    print(f"wrote {result.target}" if result.target else "wrote nothing: every cell failed")
 
 
 def run_characterise(corner_name: str, cells: list[str], out: Path, runs: Path,
                      workers: int | None) -> int:
     kit = kitmod.load_kit()
-    table = kitmod.corners(kit_name=kit.name)
-    if corner_name not in table:
-        raise kitmod.KitError(f"no corner {corner_name!r}; the corners are {', '.join(table)}")
-    corner = table[corner_name]
-    thresholds = kitmod.thresholds(kit, corner)
-    settings = characterise.load_settings()
-    specs = characterise.load_cells(kit, cells)
-    setting = characterise.Setting(kit, corner, thresholds, runs / corner.name, workers)
+    names = characterise.corner_names(corner_name, kit)
+    began = time.monotonic()
+    results = []
+    for name in names:
+        result = characterise.characterise_corner(kit, name, cells, out, runs, workers)
+        print_corner(result)
+        results.append(result)
+    if len(results) > 1:
+        wall = time.monotonic() - began
+        cpu = sum(r.cpu for r in results)
+        count = results[0].workers
+        print(f"{'corner':<16} {'made':>6} {'read':>6} {'CPU s':>8} {'wall s':>8}")
+        for r in results:
+            print(f"{r.corner.name:<16} {r.made:>6} {r.reused:>6} {r.cpu:>8.0f} {r.wall:>8.0f}")
+        print(f"all corners: {sum(r.made for r in results)} runs made, "
+              f"{sum(r.reused for r in results)} read, {cpu:.0f} s ngspice CPU, "
+              f"{wall:.0f} s wall on {count} workers of {len(os.sched_getaffinity(0))} cores, "
+              f"ngspice share {cpu / (wall * count):.2f}")
+    return 1 if any(r.failed or r.target is None for r in results) else 0
 
-    built, failed, rows = [], [], []
-    cpu_began = _child_cpu()
-    for name, spec in specs.items():
-        began = time.monotonic()
-        try:
-            result = characterise.characterise_cell(setting, spec, settings["grid"])
-        except (characterise.CharacterisationError, kitmod.KitError,
-                RuntimeError, ValueError) as error:
-            failed.append((name, str(error)))
-            continue
-        area = kitmod.cell_area(kit.path("cell_lef"), name)
-        built.append(characterise.library_cell(result, area))
-        leaks = [value.total for value in result.leakage.values()]
-        rows.append((name, len(result.arcs), f"{len(result.slews)}x{len(result.loads)}",
-                     result.max_capacitance * 1e3, result.worst_between,
-                     f"{min(leaks):.4g}-{max(leaks):.4g}", result.runs,
-                     time.monotonic() - began))
 
-    name = library_name(corner.name)
-    library = liberty.Library(
-        name=name, voltage=corner.vdd, temperature=corner.temp, process=1.0,
-        header=thresholds.header(), cells=built,
-        comment=f"tresk characterisation at {corner.name} from ngspice runs; "
-                f"thresholds of {Path(thresholds.source).name}")
-    out.mkdir(parents=True, exist_ok=True)
-    target = out / f"{name}.lib"
-    if built:
-        target.write_text(liberty.write(library))
-
-    print(f"corner {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C; "
-          f"thresholds from {thresholds.source}")
-    print(f"{'cell':<18} {'arcs':>4} {'grid':>6} {'max_cap fF':>10} {'between':>8} "
-          f"{'leakage pW':>15} {'runs':>5} {'time s':>7}")
-    for cell, arcs, grid, cap, between, leaks, count, seconds in rows:
-        print(f"{cell:<18} {arcs:>4} {grid:>6} {cap:>10.4g} {between:>8.2f} "
-              f"{leaks:>15} {count:>5} {seconds:>7.1f}")
-    for cell, reason in failed:
-        print(f"{cell:<18} left out: {reason}")
-    print(f"{sum(row[6] for row in rows)} ngspice runs of the cells written, "
-          f"{_child_cpu() - cpu_began:.0f} s of ngspice CPU time in all")
-    print(f"wrote {target}" if built else "wrote nothing: every cell failed")
-    return 1 if failed else 0
+def run_spread(libraries: list[Path], cell: str, pin: str, slew: float, load: float) -> int:
+    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    print(f"{cell} from {pin} at {slew:g} ns and {load * 1e3:g} fF, "
+          f"interpolated in each library (ps)")
+    print(f"{'library':<34} " + " ".join(f"{kind:>15}" for kind in kinds))
+    for path in libraries:
+        values = [characterise.library_value(path, cell, pin, kind, slew, load) * 1e3
+                  for kind in kinds]
+        print(f"{path.stem:<34} " + " ".join(f"{value:>15.2f}" for value in values))
+    return 0
 
 
 # ------------------------------------------------------------------------------
@@ -571,6 +560,12 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--out", type=Path, default=Path("build/lib"))
     run.add_argument("--runs", type=Path, default=Path("build/runs"))
     run.add_argument("--jobs", type=int, default=None)
+    spread = commands.add_parser("spread", help="one arc's delay and slew in each library")
+    spread.add_argument("libraries", type=Path, nargs="+")
+    spread.add_argument("--cell", default="sg13g2_inv_4")
+    spread.add_argument("--pin", default="A")
+    spread.add_argument("--slew", type=float, default=0.1, help="ns")
+    spread.add_argument("--load", type=float, default=0.01, help="pF")
     draw = commands.add_parser("draw", help="draw the wire cases as GDS")
     draw.add_argument("--cases", type=Path, default=CASES)
     draw.add_argument("--out", type=Path, default=CASE_GDS)
@@ -604,7 +599,8 @@ def main(argv: list[str] | None = None) -> int:
 
     failures = (kitmod.KitError, liberty.LibertyError, layout.LayoutError,
                 extract.ExtractionError, spef.SpefError, sta.ToolError, peers.PeerError,
-                ladder.LadderError, reduce.ReductionError, stage.StageError)
+                ladder.LadderError, reduce.ReductionError, stage.StageError,
+                characterise.CharacterisationError)
     commands = {
         "draw": lambda: run_draw(args.cases, args.out),
         "wires": lambda: run_wires(args.cases, args.gds, args.out, args.values, args.sections,
@@ -614,6 +610,7 @@ def main(argv: list[str] | None = None) -> int:
         "stage": lambda: run_stage(args.cases, args.gds, args.settings, args.record, args.out,
                                    args.only, args.jobs),
         "magic": lambda: run_magic(args.cases, args.gds, args.out, args.jobs),
+        "spread": lambda: run_spread(args.libraries, args.cell, args.pin, args.slew, args.load),
     }
     if args.command in commands:
         try:
@@ -627,7 +624,8 @@ def main(argv: list[str] | None = None) -> int:
             args = run.parse_args([])
         try:
             return run_characterise(args.corner, args.cells, args.out, args.runs, args.jobs)
-        except (kitmod.KitError, liberty.LibertyError) as error:
+        except (kitmod.KitError, liberty.LibertyError, jobs.JobError,
+                characterise.CharacterisationError) as error:
             print(f"tresk: {error}", file=sys.stderr)
             return 2
     parser.error(f"unknown command {args.command}")

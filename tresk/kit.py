@@ -202,18 +202,78 @@ def thresholds_from(path: Path) -> Thresholds:
         found["slew_derate_from_library"], str(path))
 
 
-def shipped_liberty(kit: Kit, corner: Corner) -> Path:
-    """The shipped Liberty of the corner's process family at its supply."""
+@dataclass(frozen=True)
+class Shipped:
+    path: Path
+    vdd: float
+    temp: float
+
+
+_NOMINAL = {name: re.compile(rf"^\s*nom_{name}\s*:\s*([^;\s]+)\s*;", re.M)
+            for name in ("voltage", "temperature")}
+
+
+def shipped_corner(path: Path) -> Shipped:
+    """Supply and temperature of a shipped Liberty, from its header."""
+    path = Path(path)
+    with open(path, errors="replace") as handle:
+        head = handle.read(1 << 16)
+    found = {}
+    for name, pattern in _NOMINAL.items():
+        match = pattern.search(head)
+        if match is None:
+            raise KitError(f"{path}: header has no nom_{name}")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise KitError(f"{path}: nom_{name} is {match.group(1)!r}, not a number") from None
+    return Shipped(path, found["voltage"], found["temperature"])
+
+
+def nearest_shipped(candidates: list[Shipped], corner: Corner) -> tuple[Shipped, bool]:
+    """The candidate at the corner's supply and temperature, else the one whose
+    supply lies nearest and then whose temperature does; whether it matches."""
+    if not candidates:
+        raise KitError(f"no shipped Liberty for corner {corner.name}")
+
+    def distance(entry: Shipped) -> tuple[float, float]:
+        return (round(abs(entry.vdd - corner.vdd), 6), round(abs(entry.temp - corner.temp), 6))
+
+    ranked = sorted(candidates, key=distance)
+    best = distance(ranked[0])
+    tied = [entry.path.name for entry in ranked if distance(entry) == best]
+    if len(tied) > 1:
+        raise KitError(f"shipped Liberty files {', '.join(sorted(tied))} lie equally near "
+                       f"corner {corner.name}")
+    return ranked[0], best == (0.0, 0.0)
+
+
+def shipped_match(kit: Kit, corner: Corner) -> tuple[Path, bool]:
+    """The shipped Liberty of the corner's process family nearest the corner."""
     family = kit.settings["liberty_family"].get(corner.process)
     if family is None:
         raise KitError(f"no shipped Liberty family for process {corner.process!r}")
     folder = kit.path("liberty_dir")
-    volts = f"{corner.vdd:.2f}".replace(".", "p")
-    matches = sorted(folder.glob(f"sg13g2_stdcell_{family}_{volts}V_*.lib"))
-    if len(matches) != 1:
-        raise KitError(f"{folder}: {len(matches)} shipped Liberty files for {family} at "
-                       f"{corner.vdd} V, expected one")
-    return matches[0]
+    files = sorted(folder.glob(f"sg13g2_stdcell_{family}_*.lib"))
+    if not files:
+        raise KitError(f"{folder}: no shipped Liberty of family {family}")
+    chosen, exact = nearest_shipped([shipped_corner(path) for path in files], corner)
+    return chosen.path, exact
+
+
+def shipped_liberty(kit: Kit, corner: Corner) -> Path:
+    return shipped_match(kit, corner)[0]
+
+
+def model_section(kit: Kit, process: str) -> str:
+    """The corner's section of the model library, which must open in that file."""
+    section = kit.section(process)
+    models = kit.path("models")
+    pattern = re.compile(rf"^\s*\.lib\s+{re.escape(section)}\s*$", re.I | re.M)
+    if pattern.search(models.read_text(errors="replace")) is None:
+        raise KitError(f"{models}: no section {section} for process {process} "
+                       f"in kit {kit.name}")
+    return section
 
 
 @lru_cache(maxsize=None)

@@ -3,12 +3,13 @@
 Tresk builds cell, wire and driver models for the IHP SG13G2 kit and proves them
 against ngspice. This release characterises six cells (sg13g2_inv_4,
 sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8)
-at `tt_25C_1p20V` from the project's own ngspice runs into Liberty that OpenSTA
-and Yosys read, with side-state arcs, internal power and leakage. It also draws 64 wire cases as GDS, extracts their R and C from the
-kit's technology values and writes them as SPEF that OpenSTA reads, and holds
-the Elmore, two-moment, pi and stage models of every case against its
-distributed RC ladder in ngspice. The method,
-the figures and the open items are in `doc/datasheet.rst`.
+at the nine corners of `signoff/sg13g2.limits.toml` (tt, ss and ff at -40, 25
+and 125 C) from the project's own ngspice runs into Liberty that OpenSTA and
+Yosys read, with side-state arcs, internal power and leakage. It also draws 64
+wire cases as GDS, extracts their R and C from the kit's technology values and
+writes them as SPEF that OpenSTA reads, and holds the Elmore, two-moment, pi and
+stage models of every case against its distributed RC ladder in ngspice. The
+method, the figures and the open items are in `doc/datasheet.rst`.
 
 ## Commands
 
@@ -18,14 +19,20 @@ pytest, all from PyPI).
 
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
-| `make run`  | characterises the six cells at `tt_25C_1p20V` into `build/lib`, extracts the wire cases into `build/wires`, runs the ladder benches into `build/ladder` and `build/stage`, and prints what was written |
-| `make test` | unit tests, the two-cell sample (sg13g2_inv_4 and sg13g2_nand3_1), the ladder benches, OpenSTA and Yosys on every library and SPEF, then `signoff run` |
+| `make run`  | characterises the six cells at the nine corners into `build/lib`, extracts the wire cases into `build/wires`, runs the ladder benches into `build/ladder` and `build/stage`, and prints what was written |
+| `make test` | unit tests, the two-cell sample (sg13g2_inv_4 and sg13g2_nand3_1) at `tt_25C_1p20V`, the ladder benches, OpenSTA and Yosys on every library and SPEF, then `signoff run` |
 
-`make run CORNER=NAME` takes another corner of `signoff/sg13g2.limits.toml`.
-`.venv/bin/tresk characterise --out lib` renews the committed library, and
-`.venv/bin/tresk characterise --cells sg13g2_inv_4 sg13g2_nand3_1 --out lib/sample`
-the committed sample that sign-off compares with the one CI builds. The wire
-commands are listed in the following table.
+`make run CORNER=NAME` takes one corner of `signoff/sg13g2.limits.toml`. Each
+finished ngspice run's measured points are recorded in `build/runs/records`
+under a key of its deck, every kit file it reads, the measuring code and the
+ngspice version, so an interrupted run, started again, makes only the runs it
+lacks, and a changed kit file or measuring module measures afresh.
+`.venv/bin/tresk characterise --corner all --out lib` renews the nine committed
+libraries, and
+`.venv/bin/tresk characterise --corner tt_25C_1p20V --cells sg13g2_inv_4 sg13g2_nand3_1 --out lib/sample`
+the committed sample that sign-off compares with the one CI builds.
+`.venv/bin/tresk spread lib/*.lib` prints one arc's delay and slew, interpolated
+in each library. The wire commands are listed in the following table.
 
 | command                     | does                                                              |
 |-----------------------------|-------------------------------------------------------------------|
@@ -54,13 +61,11 @@ The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`, and OpenROAD-flow-scripts
 in `$FLOW_HOME`, whose `platforms/ihp-sg13g2/setRC.tcl` is printed beside the
 kit's wire values.
 
-`signoff run signoff/sg13g2.toml` judges the library, and its last line is the
-verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending`, the list of what is not built or not met
-yet, which CI prints. In this release the run ends `SIGNOFF PASS` while eight of
-the nine corners have no library, because signoff only notes a missing corner;
-that pass covers `tt_25C_1p20V` alone, the gap stands in `signoff/pending` as a
-`tool:` row, and no release is cut while the list holds a row.
+`signoff run signoff/sg13g2.toml` judges the nine libraries, and its last line
+is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`, the list of what is not
+built or not met yet, which CI prints. No release is cut while the list holds a
+row.
 
 ## Layout
 
