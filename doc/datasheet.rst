@@ -1356,32 +1356,32 @@ architecture that is not built yet stands in ``signoff/pending``.
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
-``.ci/run`` on a clean clone of commit 6807112, limited to 2 cores
+``.ci/run`` on a clean clone of commit 7e904b8, limited to 2 cores
 (``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF PASS`` (section 3).
 The step times are those that pytest, ``tresk characterise``,
 ``tresk sections``, ``tresk stage`` and ``signoff run`` print. CI characterises
-only the two-cell sample; the six-cell corner took 1530 ngspice runs and 2356 s
-of ngspice CPU time (section 1), about 20 minutes on 2 cores if it scales with
-the cores, which was not run.
+only the two-cell sample at ``tt_25C_1p20V``, with no run records from before;
+the nine corners took 14915 ngspice runs and at least 21117 s of ngspice CPU
+time (section 1.2).
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time (s)
-   * - unit tests (818 passed, 1 expected failure: Magic's R)
-     - 107
-   * - characterise the sample (394 runs, 404 s of ngspice CPU time), the sum
-       of the two cells' times
-     - 207
+   * - unit tests (882 passed, 1 expected failure: Magic's R)
+     - 124
+   * - characterise the sample (417 runs, 406 s of ngspice CPU time, the two
+       cells side by side on 2 workers)
+     - 208
    * - ``tresk sections`` (280 ngspice runs)
-     - 22
+     - 24
    * - ``tresk stage`` (256 ngspice runs)
-     - 21
-   * - flow tests (OpenSTA, Yosys)
-     - 1
-   * - ``signoff run``, the sum of its check times, of which arcs 15, spec
-       rows 13 and faults 31
-     - 66
+     - 23
+   * - flow tests (OpenSTA, Yosys, on the nine libraries and the sample)
+     - 5
+   * - ``signoff run`` on the nine libraries, the sum of its check times, of
+       which arcs 80, logic 40, faults 49 and spec rows 25
+     - 198
    * - whole ``make test``, with set-up
-     - 430
+     - 539
