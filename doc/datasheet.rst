@@ -856,64 +856,91 @@ moments of section 5 describe a distributed wire (design review DR-1).
 
 The primary value set is the technology LEF, ``sg13g2_tech.lef`` of the kit's
 standard-cell library (``RESISTANCE RPERSQ``, ``CAPACITANCE CPERSQDIST``,
-``EDGECAPACITANCE`` and each cut layer's ``RESISTANCE``). The second set is the
-Magic extraction technology ``ihp-sg13g2-extract.tech``, style ``ngspice``,
-variant ``()`` (``resist``, ``contact``, ``defaultareacap``,
-``defaultperimeter``). The flow's ``platforms/ihp-sg13g2/setRC.tcl`` of
-OpenROAD-flow-scripts is printed beside them, read as kohm/um and pF/um. The
-following table was printed by ``tresk wires --sta``. Per-length values are at
-the layer's minimum width.
+``EDGECAPACITANCE`` and each cut layer's ``RESISTANCE``). Beside it,
+``tresk wires`` and ``tresk values`` print the Magic extraction technology
+``ihp-sg13g2-extract.tech``, style ``ngspice``, in its nominal variant ``()``
+and its corners ``hrhc`` (high R, high C) and ``lrlc`` (low R, low C)
+(``resist``, ``contact``, ``defaultareacap``, ``defaultperimeter``); the flow's
+``platforms/ihp-sg13g2/setRC.tcl``, read as kohm/um and pF/um, printed as a
+routing correlation fit with "not given" where it has no value; and a closed
+form of a lone line over the substrate. The closed form takes R as the stack
+file's ``RPSQ`` over the width, and C from Sakurai and Tamaru's fit,
+C = e (1.15 W/H + 2.80 (T/H)\ :sup:`0.222`), with the thickness T of
+``sg13g2_typ.itf`` and, for H and e, every dielectric between the line's bottom
+and the substrate in series. A conductor sits on the dielectric listed after
+it, so Metal2 lies 2.40 um up (Trench, fox, nitride, dummyOx and ox1), where
+the series permittivity is 4.50. ``test_lone_metal2_line_against_a_hand_calculation``
+in ``tests/test_values.py`` writes that case out (82.26 aF/um). The following
+table gives R and C of a line of each layer's least width, from
+``tresk values``.
 
 .. list-table::
    :header-rows: 1
 
    * - Layer
      - Width (um)
-     - Rs LEF / Magic (ohm/sq)
-     - Ca LEF / Magic (aF/um\ :sup:`2`)
-     - Ce LEF / Magic (aF/um)
-     - R LEF / Magic / flow (ohm/um)
-     - C LEF / Magic / flow (aF/um)
+     - H (um)
+     - R LEF / Magic / hrhc / lrlc / closed form / setRC (ohm/um)
+     - C LEF / Magic / hrhc / lrlc / closed form / setRC (aF/um)
    * - Metal1
      - 0.16
-     - 0.135 / 0.110
-     - 34.9 / 35.02
-     - 31.6 / 39.59
-     - 0.844 / 0.688 / 8.55
-     - 68.8 / 84.8 / 0.0001
+     - 1.48
+     - 0.844 / 0.688 / 0.844 / 0.531 / 0.688 / 8.55
+     - 68.8 / 84.8 / 92.0 / 77.4 / 95.1 / 0.0001
    * - Metal2
      - 0.20
-     - 0.103 / 0.088
-     - 18.1 / 18.18
-     - 44.7 / 34.8
-     - 0.515 / 0.440 / 2.54
-     - 93.0 / 73.2 / 169.1
+     - 2.40
+     - 0.515 / 0.440 / 0.515 / 0.365 / 0.440 / 2.54
+     - 93.0 / 73.2 / 80.0 / 66.4 / 82.3 / 169.1
    * - Metal3
      - 0.20
-     - 0.103 / 0.088
-     - 12.0 / 11.99
-     - 44.8 / 31.35
-     - 0.515 / 0.440 / 1.54
-     - 92.0 / 65.1 / 182.8
+     - 3.43
+     - 0.515 / 0.440 / 0.515 / 0.365 / 0.440 / 1.54
+     - 92.0 / 65.1 / 71.3 / 58.9 / 73.0 / 182.8
+   * - Metal4
+     - 0.20
+     - 4.46
+     - 0.515 / 0.440 / 0.515 / 0.365 / 0.440 / 0.631
+     - 91.8 / 60.0 / 65.9 / 54.2 / 67.4 / 166.5
    * - Metal5
      - 0.20
-     - 0.103 / 0.088
-     - 7.13 / 7.136
-     - 43.7 / 27.53
-     - 0.515 / 0.440 / 0.684
-     - 88.8 / 56.5 / 85.7
+     - 5.49
+     - 0.515 / 0.440 / 0.515 / 0.365 / 0.440 / 0.684
+     - 88.8 / 56.5 / 62.1 / 51.1 / 63.4 / 85.7
    * - TopMetal1
      - 1.64
-     - 0.021 / 0.018
-     - 5.64 / 5.649
-     - 50.8 / 37.38
-     - 0.0128 / 0.0110 / none
-     - 110.8 / 84.0 / none
+     - 6.83
+     - 0.0128 / 0.0110 / 0.0128 / 0.0091 / 0.0110 / not given
+     - 110.8 / 84.0 / 91.4 / 76.6 / 90.2 / not given
+   * - TopMetal2
+     - 2.00
+     - 11.63
+     - 0.0073 / 0.0055 / 0.0075 / 0.0035 / 0.0055 / not given
+     - 90.1 / 68.8 / 72.6 / 64.9 / 84.0 / not given
 
-The cut resistance of Via1 and Via2 is 20 ohm in the LEF, 9 ohm in the Magic
-technology and 2 ohm in ``setRC.tcl``. The flow's values are a correlation to
-routed designs and are not used here (its Metal1 capacitance is set to a
-minuscule positive value in the file itself).
+The cut resistance of Via1 to Via4 is 20 ohm in the LEF, 9 ohm in the Magic
+nominal set (and the stack file), 20 and 5 ohm in ``hrhc`` and ``lrlc``, and 2
+ohm in ``setRC.tcl``. The same sets on the straight 1000 um cases, with R x C
+and every ratio to Magic nominal and to the closed form, are in
+``doc/results/wire_values.rst``, written by ``tresk values --write``.
+
+The LEF's sheet resistances and via resistances are those of the Magic
+``hrhc`` and ``hrlc`` corners on every layer from Metal1 to TopMetal1 and on
+every cut (``test_lef_resistance_is_that_of_the_high_resistance_corner``); on
+TopMetal2 the LEF has 0.0145 ohm/sq against the corners' 0.015 and the
+nominal 0.011. Its area capacitance equals Magic nominal's within 0.5%, while
+its edge capacitance is 20% lower on Metal1 and 28% to 59% higher on Metal2 to
+Metal5. So the LEF set is a high-resistance corner with its own edge term: its
+R x C is 1.00 times Magic nominal on Metal1, 1.49 on Metal2 and 1.84 on Metal5.
+The Magic nominal set, which capiche fitted to field-solver runs, has the stack
+file's sheet and via resistances, and its C lies 7% to 11% below the lone-line
+closed form on Metal1 to TopMetal1, which counts no shielding by neighbours;
+the ``hrhc`` corner's C lies within 3.5% of it there. A typical wire delay
+should therefore be computed with the Magic nominal set, with ``hrhc`` and
+``lrlc`` as its bounds. The LEF set belongs with the high-resistance corner,
+and ``setRC.tcl`` is a fit to routed designs, not a value of a line, so it is
+not ranked. This release still extracts with the LEF set as its primary set
+(``tresk/kit.toml``), so its wire figures lean towards a slow wire.
 
 4.4 R and C of the cases
 ------------------------

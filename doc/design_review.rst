@@ -248,17 +248,26 @@ open row. The near-end rule itself is covered by the tests in the last row.
      - klayout-pex carries its own copy of the Magic nominal values, so a
        verdict on which value set to trust, taken against it, names the Magic
        set by construction.
-     - not built yet
-     - Open row ``tresk:case:review3-1``. The value sets must be judged against
-       the Magic nominal set and a closed form of a lone line from the ITF
-       stack.
+     - built: ``tresk values`` and ``tresk wires`` print the LEF, Magic
+       nominal, ``hrhc`` and ``lrlc``, ``setRC.tcl`` and a closed form of a
+       lone line from the stack file; every ratio in
+       ``doc/results/wire_values.rst`` is to Magic nominal and to the closed
+       form, and the datasheet (section 4.3) names the LEF R as the
+       high-resistance corner
+     - ``test_lone_metal2_line_against_a_hand_calculation``,
+       ``test_lef_resistance_is_that_of_the_high_resistance_corner`` and
+       ``test_report_of_the_committed_values_is_current`` in
+       ``tests/test_values.py``.
    * - R3-2
      - The flow's ``setRC.tcl`` is a routing fit (Metal1 C clamped, no
        TopMetal values), so ranking it per layer is meaningless and a missing
        value could print as zero.
-     - in part: ``tresk wires`` prints it beside the kit's values, with
-       ``none`` for a missing value, and ranks nothing
-     - Open row ``tresk:case:review3-2``.
+     - built: ``tresk wires`` and ``tresk values`` print it as a routing
+       correlation fit, with "not given" where it has no value, and the
+       datasheet (section 4.3) leaves it out of the choice of a value set
+     - ``test_setrc_gaps_stay_not_given`` in ``tests/test_values.py`` holds
+       TopMetal1 and TopMetal2 as not given, in the table and in the printed
+       line.
    * - R3-3
      - signoff passes a state whose leakage matches either the supply-only or
        the all-source figure, so a slip back to supply-only leakage

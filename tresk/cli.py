@@ -14,6 +14,7 @@ from pathlib import Path
 
 from . import (characterise, extract, jobs, kit as kitmod, ladder, layout, liberty, peers, reduce,
                spef, sta, stage)
+from . import values as value_sets
 
 SAMPLE_CELLS = ["sg13g2_inv_4", "sg13g2_nand3_1"]
 LIBRARY_CELLS = list(characterise.load_settings()["cell"])
@@ -111,42 +112,43 @@ def run_draw(cases_file: Path, out: Path) -> int:
     return 0
 
 
-def _cell(number: float | None) -> str:
-    return f"{'none':>12}" if number is None else f"{number:>12.4g}"
+def _cell(number: float | None, width: int = 12) -> str:
+    return f"{'not given':>{width}}" if number is None else f"{number:>{width}.4g}"
 
 
-def _print_values(stack: layout.Stack, primary: kitmod.ValueSet, second: kitmod.ValueSet,
-                  flow: kitmod.FlowValues, layers: list[str], cuts: list[str]) -> None:
-    print(f"values {primary.name}: {primary.source}")
-    print(f"values {second.name}: {second.source}")
-    print(f"values flow: {flow.source} (set_layer_rc, read as kohm/um and pF/um)")
+def _print_values(found: value_sets.ValueTable, layers: list[str], cuts: list[str]) -> None:
+    for name, source in found.sources.items():
+        print(f"values {name}: {source}")
     print()
-    sets = (primary, second)
-    print(f"{'layer':<10} {'width':>6} " + " ".join(
-        f"{label + ' ' + values.name:>12}" for label in ("Rs", "Ca", "Ce") for values in sets)
-        + " " + " ".join(f"{label + ' ' + name:>12}" for label in ("R/um", "C/um")
-                         for name in (primary.name, second.name, "flow")))
-    print(f"{'':<10} {'um':>6} " + " ".join(f"{unit:>12}" for unit in
-                                            ("ohm/sq", "ohm/sq", "aF/um2", "aF/um2",
-                                             "aF/um", "aF/um", "ohm/um", "ohm/um", "ohm/um",
-                                             "aF/um", "aF/um", "aF/um")))
-    for layer in layers:
-        width = stack.width[layer]
-        own = [values.layer(layer) for values in sets]
-        per_r = [value.sheet / width for value in own]
-        per_c = [1000 * (value.area * width + 2 * value.edge) for value in own]
-        flow_r, flow_c = flow.layers.get(layer, (None, None))
-        cells = ([own[0].sheet, own[1].sheet] + [1000 * value.area for value in own]
-                 + [1000 * value.edge for value in own] + per_r + [flow_r] + per_c
-                 + [None if flow_c is None else 1000 * flow_c])
-        print(f"{layer:<10} {width:>6.3g} " + " ".join(_cell(cell) for cell in cells))
-    print()
-    print(f"{'cut':<10} " + " ".join(f"{'R ' + name:>12}" for name in
-                                    (primary.name, second.name, "flow")) + "   (ohm a cut)")
+    names = list(found.sources)
+    for title, attribute, unit in (("R", "resistance", "ohm/um"), ("C", "capacitance", "aF/um")):
+        print(f"{title} of a least-width line ({unit})")
+        print(f"{'layer':<10} {'width um':>8} {'H um':>6} {'er':>5} "
+              + " ".join(f"{name:>12}" for name in names))
+        for row in found.rows:
+            if row.layer not in layers:
+                continue
+            print(f"{row.layer:<10} {row.width:>8.3g} {row.height:>6.3g} {row.permittivity:>5.3g} "
+                  + " ".join(_cell(getattr(row.sets[name], attribute)) for name in names))
+        print()
+    print(f"{'cut':<10} " + " ".join(f"{name:>12}" for name in names[:-1]) + "   (ohm a cut)")
     for cut in cuts:
-        print(f"{cut:<10} {_cell(primary.cut(cut))} {_cell(second.cut(cut))} "
-              f"{_cell(flow.vias.get(cut))}")
+        print(f"{cut:<10} " + " ".join(_cell(found.cuts[cut][name]) for name in names[:-1]))
     print()
+
+
+VALUES_REPORT = kitmod.ROOT / "doc" / "results" / "wire_values.rst"
+
+
+def run_values(write: Path | None) -> int:
+    kit = kitmod.load_kit()
+    stack = layout.read_stack(kit.path("tech_lef"))
+    found = value_sets.table(kit, stack)
+    _print_values(found, list(stack.routing), list(stack.cuts))
+    if write is not None:
+        value_sets.write_report(found, write, "tresk values --write")
+        print(f"wrote {write}")
+    return 0
 
 
 def _wire_nets(results) -> list[spef.Net]:
@@ -186,16 +188,15 @@ def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None,
     stack, layer_map = _wire_kit(kit)
     cases = layout.load_cases(cases_file)
     primary = kitmod.wire_values(kit)
-    values = kitmod.wire_values(kit, value_name) if value_name else primary
-    second = kitmod.wire_values(kit, "magic" if primary.name == "lef" else "lef")
-    flow = kitmod.flow_values(kit)
+    chosen = kitmod.wire_values(kit, value_name) if value_name else primary
+    found = value_sets.table(kit, stack)
     if sections is None:
         counts = ladder.read_record(record, [case.name for case in cases])
         described = f"the section counts of {record}"
     else:
         counts = sections
         described = f"{sections} sections a segment"
-    results = extract.extract_cases(cases, gds, stack, layer_map, values, counts)
+    results = extract.extract_cases(cases, gds, stack, layer_map, chosen, counts)
     nets = _wire_nets(results)
     texts = {f"{WIRE_DESIGN}.v": sta.wire_netlist(WIRE_DESIGN, nets)}
     texts.update({f"{WIRE_DESIGN}_{variant}.spef": spef.write(WIRE_DESIGN, nets, variant)
@@ -209,8 +210,8 @@ def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None,
     if not read_back:
         for name, text in texts.items():
             (out / name).write_text(text)
-        _print_values(stack, primary, second, flow, layers, cuts)
-        _print_extraction(cases, results, stack, values, described, verilog)
+        _print_values(found, layers, cuts)
+        _print_extraction(cases, results, stack, chosen, described, verilog)
         return 0
 
     # The files wait in a scratch folder until OpenSTA has read every one, so
@@ -219,8 +220,8 @@ def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None,
     try:
         for name, text in texts.items():
             (scratch / name).write_text(text)
-        _print_values(stack, primary, second, flow, layers, cuts)
-        _print_extraction(cases, results, stack, values, described, verilog)
+        _print_values(found, layers, cuts)
+        _print_extraction(cases, results, stack, chosen, described, verilog)
         print()
         status = _check_spef(kit, scratch, nets, scratch / verilog.name)
         for name in texts:
@@ -566,6 +567,9 @@ def main(argv: list[str] | None = None) -> int:
     spread.add_argument("--pin", default="A")
     spread.add_argument("--slew", type=float, default=0.1, help="ns")
     spread.add_argument("--load", type=float, default=0.01, help="pF")
+    table = commands.add_parser("values", help="every wire value set of the kit, per layer")
+    table.add_argument("--write", type=Path, nargs="?", const=VALUES_REPORT, default=None,
+                       help="also write the per-layer report (default doc/results/wire_values.rst)")
     draw = commands.add_parser("draw", help="draw the wire cases as GDS")
     draw.add_argument("--cases", type=Path, default=CASES)
     draw.add_argument("--out", type=Path, default=CASE_GDS)
@@ -610,6 +614,7 @@ def main(argv: list[str] | None = None) -> int:
         "stage": lambda: run_stage(args.cases, args.gds, args.settings, args.record, args.out,
                                    args.only, args.jobs),
         "magic": lambda: run_magic(args.cases, args.gds, args.out, args.jobs),
+        "values": lambda: run_values(args.write),
         "spread": lambda: run_spread(args.libraries, args.cell, args.pin, args.slew, args.load),
     }
     if args.command in commands:

@@ -519,3 +519,121 @@ def flow_values(kit: Kit) -> FlowValues:
     if not flow:
         raise KitError("FLOW_HOME is not set, so the flow's setRC.tcl cannot be read")
     return setrc_values(Path(flow) / kit.settings["wires"]["setrc"])
+
+
+def magic_corner_values(kit: Kit, variant: str) -> ValueSet:
+    """A corner variant of the Magic extraction technology (hrhc, lrlc, ...)."""
+    settings = kit.settings.get("wires", {})
+    found = magic_values(kit.path("magic_extract"), kit.path("magic_tech"),
+                         settings.get("magic_style", "ngspice"), variant)
+    return ValueSet(f"magic {variant}", found.source, found.found, found.cuts, found.keys)
+
+
+# ------------------------------------------------------------------------------
+# Dielectric stack
+# ------------------------------------------------------------------------------
+
+EPSILON_0 = 8.8541878128e-12   # F/m
+
+
+@dataclass(frozen=True)
+class StackLayer:
+    kind: str                  # DIELECTRIC or CONDUCTOR
+    name: str
+    thickness: float           # um
+    permittivity: float | None
+    sheet: float | None        # ohm/sq
+    width: float | None        # um, least drawn width
+
+
+@dataclass(frozen=True)
+class Dielectric:
+    """What lies between a conductor's bottom and the substrate."""
+    height: float              # um
+    permittivity: float        # relative, of the layers in series
+    layers: tuple[tuple[str, float, float], ...]   # name, um, relative permittivity
+
+
+_ITF_LAYER = re.compile(r"^\s*(DIELECTRIC|CONDUCTOR)\s+(\S+)\s*\{([^}]*)\}\s*$")
+_ITF_FIELD = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+def read_itf(path: Path) -> list[StackLayer]:
+    """Layers of an ITF stack file, top first, as the file lists them."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: stack file missing")
+    layers = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("$")[0].strip()
+        if not words.upper().startswith(("DIELECTRIC", "CONDUCTOR")):
+            continue
+        where = f"{path}:{number}"
+        match = _ITF_LAYER.match(words)
+        if match is None:
+            raise KitError(f"{where}: cannot read {words!r}")
+        kind, name, body = match.groups()
+        fields = dict(_ITF_FIELD.findall(body))
+        if "THICKNESS" not in fields:
+            raise KitError(f"{where}: {name} has no THICKNESS")
+        thickness = _number(fields["THICKNESS"], where)
+        if not thickness > 0:
+            raise KitError(f"{where}: {name} is {thickness:g} um thick")
+        if kind == "DIELECTRIC":
+            if "ER" not in fields:
+                raise KitError(f"{where}: dielectric {name} has no ER")
+            layer = StackLayer(kind, name, thickness, _number(fields["ER"], where), None, None)
+            if not layer.permittivity >= 1:
+                raise KitError(f"{where}: dielectric {name} has ER {layer.permittivity:g}")
+        else:
+            for key in ("RPSQ", "WMIN"):
+                if key not in fields:
+                    raise KitError(f"{where}: conductor {name} has no {key}")
+            layer = StackLayer(kind, name, thickness, None, _number(fields["RPSQ"], where),
+                               _number(fields["WMIN"], where))
+        layers.append(layer)
+    if not layers:
+        raise KitError(f"{path}: no DIELECTRIC or CONDUCTOR lines")
+    return layers
+
+
+def dielectric_under(layers: list[StackLayer], conductor: str) -> Dielectric:
+    """Dielectrics below a conductor, down to the substrate.
+
+    A conductor sits on the top of the dielectric listed after it, so its height
+    is the sum of every dielectric listed after it; conductors further down are
+    embedded in their dielectrics and add no height.
+    """
+    names = [layer.name for layer in layers if layer.kind == "CONDUCTOR"]
+    if conductor not in names:
+        raise KitError(f"stack has no conductor {conductor}; it has {', '.join(names)}")
+    position = next(index for index, layer in enumerate(layers)
+                    if layer.kind == "CONDUCTOR" and layer.name == conductor)
+    below = [layer for layer in layers[position + 1:] if layer.kind == "DIELECTRIC"]
+    if not below:
+        raise KitError(f"stack has no dielectric under {conductor}")
+    height = sum(layer.thickness for layer in below)
+    series = sum(layer.thickness / layer.permittivity for layer in below)
+    return Dielectric(height, height / series,
+                      tuple((layer.name, layer.thickness, layer.permittivity) for layer in below))
+
+
+def stack_conductor(layers: list[StackLayer], name: str) -> StackLayer:
+    for layer in layers:
+        if layer.kind == "CONDUCTOR" and layer.name == name:
+            return layer
+    raise KitError(f"stack has no conductor {name}")
+
+
+def lone_line(layers: list[StackLayer], name: str, width: float) -> tuple[float, float]:
+    """R (ohm/um) and C (aF/um) of a lone line of the given width over the
+    substrate: Rs / W, and Sakurai and Tamaru's fit
+    C = eps (1.15 W/H + 2.80 (T/H)^0.222), with eps that of the dielectrics
+    under the line in series."""
+    if not width > 0:
+        raise KitError(f"{name}: width {width:g} um is not above 0")
+    conductor = stack_conductor(layers, name)
+    under = dielectric_under(layers, name)
+    shape = 1.15 * width / under.height + 2.80 * (conductor.thickness / under.height) ** 0.222
+    farad_per_m = EPSILON_0 * under.permittivity * shape
+    return conductor.sheet / width, farad_per_m * 1e12

@@ -39,6 +39,7 @@ in each library. The wire commands are listed in the following table.
 | `tresk draw`                | draws the cases of `tests/cases/wires.toml` into `tests/cases/wires/` |
 | `tresk wires --sta`         | extracts every case, writes `tresk_wires.v` and the `rc`, `lumped` and `c_only` SPEF into `build/wires`, and reads them into OpenSTA |
 | `tresk wires --values magic` | the same with the Magic extraction technology's values          |
+| `tresk values --write`      | prints every wire value set of the kit per layer (LEF, Magic nominal and corners, `setRC.tcl`, a closed form from the stack file) and writes `doc/results/wire_values.rst` |
 | `tresk magic`               | extracts every case with Magic and compares it with the project's extraction |
 | `tresk sections`            | runs the ladder segment-count rule and compares it with `tests/cases/sections.toml` (`--write` renews that file) |
 | `tresk stage`               | drives every case's ladder and its reduced models with the ideal sources of `tests/cases/ladder.toml` and fails when the stage model misses its bound |
