@@ -1107,33 +1107,82 @@ run of ``tresk wires --sta`` for this datasheet the worst error was 0.00135%, on
 the 2 um Metal1 net of the ``lumped`` SPEF with the fast Liberty, and OpenSTA
 printed no warning or error.
 
-4.6 Magic as a peer
--------------------
+4.6 Peers
+---------
 
-``tresk magic`` reads each case GDS into Magic 8.3.629 with the kit's
-``ihp-sg13g2.magicrc``, extracts it with style ``ngspice()`` and reads the net's
-capacitance from the ``.ext`` file. The project's extraction with the Magic
-values is compared with it. Over the 64 cases the worst C error was 0.659%, on
-``stacked_20um``, against a bound of 10%, in the run of ``tresk magic`` for this
-datasheet. ``test_magic_c_of_every_case_is_within_its_bound`` in
-``tests/test_peers.py`` runs the same comparison in CI. It is a test and not a
-spec row, because one run of ``tresk magic`` over the 64 cases took 24.8 s on 2
-cores (``taskset -c 2,3``), over the 20 s a corner that a spec row may take. Every straight, wide and branch case lies
-within 5e-4%, which is Magic's rounding to 0.01 aF. The stacked cases read lower
-in Magic (10.3 aF on ``stacked_20um``), although Magic's area and perimeter of
-each layer equal the project's. The difference is taken to be Magic's shielding
+``tresk peers`` extracts each case with Magic and with klayout-pex and compares
+both with the project's extraction under the Magic nominal values, one run
+folder a worker. A case on which a peer fails is printed as "did not run" with
+the peer's message, and the command then exits non-zero. The per-case figures
+of the last full run, ``tresk peers --write``, are in
+``doc/results/peers.rst``. ``make test`` runs the three cases
+``straight_metal2_100um``, ``stacked_200um`` and ``branch_metal2_500um_3sinks``,
+and ``test_sample_case_equals_its_committed_row`` in
+``tests/flow/test_built_peers.py`` holds each of their rows equal to the
+committed report. The following table gives the worst error of each family in
+that run, with the bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family
+     - klayout-pex R (%, bound 2)
+     - klayout-pex C (%, bound 10)
+   * - straight (55 cases)
+     - 2.2e-11
+     - 3.5e-4
+   * - wide (2)
+     - 2.2e-14
+     - 4.5e-5
+   * - stacked (3)
+     - 0.094
+     - 0.85
+   * - branch (4)
+     - 1.01
+     - 3.3e-3
+
+klayout-pex 0.6.12 runs in its own environment, ``.venv-kpex``, which
+``make setup`` builds from the interpreter named by ``KPEX_PYTHON``
+(``/usr/bin/python3.13``, which ``.ci/run`` installs from Debian). The set-up
+fails, naming the interpreter, when it does not run or is older than 3.12, and
+it extracts ``straight_metal2_100um`` once before it passes, so a shim that
+exits with an error fails the install (design review case R3-5). Each case runs
+``kpex extract --pdk ihp-sg13g2 --2.5D --mode RC --threads 1``, and the R of
+each path from ``drv`` to a sink is solved from the resistors of the netlist
+that klayout-pex writes, with the C of the net as the sum of its capacitors.
+klayout-pex reads its values from a technology file of its own, which
+``test_kpex_values_are_the_magic_nominal_set`` in ``tests/test_peers.py`` holds
+equal to the Magic nominal set, so the comparison checks the geometry
+handling and not the values (design review case R3-1). On the lone 100 um
+Metal2 wire both give 44 ohm (500 squares of 0.088 ohm) and 7.3371 fF. Every
+straight and wide case agrees to rounding. At a branch's junction the two part
+by about half a square, 0.044 ohm on 4.4 ohm on ``branch_metal2_50um_2sinks``,
+which is 1.01%, and on the stacked cases klayout-pex reads up to 0.85% less C.
+The full run of the 64 cases took 55.6 s on 6 workers of an 8-core machine.
+On 2 cores (``taskset -c 0,1``, ``--jobs 2``), timed while other runs shared the
+machine, the three-case sample took 9.6 s and the 64 cases 159.7 s.
+
+Magic 8.3.629 reads each case GDS with the kit's ``ihp-sg13g2.magicrc``,
+extracts it with style ``ngspice()`` and gives the net's capacitance from the
+``.ext`` file. Over the 64 cases the worst C error was 0.659%, on
+``stacked_20um``, against a bound of 10%, in the same run.
+``test_magic_c_of_every_case_is_within_its_bound`` in ``tests/test_peers.py``
+runs that comparison in CI. Every straight, wide and branch case lies within
+5e-4%, which is Magic's rounding to 0.01 aF. The stacked cases read lower in
+Magic (10.3 aF on ``stacked_20um``), although Magic's area and perimeter of each
+layer equal the project's. The difference is taken to be Magic's shielding
 where Metal2 lies over Metal1 of the same net at the vias, which the per-area
 model does not have.
 
-The resistance was not compared. Magic's resistance extraction (``ext2sim``,
+Magic's resistance was not compared. Its resistance extraction (``ext2sim``,
 ``extresist all``, ``ext2spice extresist on``) ended in a segmentation fault
 (signal 11) on all 64 cases, in a second Magic run of each case, and the same
 happened on a wire drawn inside Magic and with ``extract do resistance``. Each
-case's R is therefore printed as "did not run" with Magic's message and no R
-figure is printed. ``test_magic_r_of_every_case_is_within_its_bound`` (bound 2%)
-is kept as an expected failure, and the miss stands in ``signoff/pending`` as
-``tresk:case:magic_r``. The closed form of section 4.4 is the check of R that
-stands in for it.
+case's Magic R is therefore printed as "did not run" with Magic's message.
+``test_magic_r_of_every_case_is_within_its_bound`` (bound 2%) is kept as an
+expected failure, and the miss stands in ``signoff/pending`` as
+``tresk:case:magic_r``. klayout-pex's R and the closed form of section 4.4 are
+the checks of R that stand in for it.
 
 5. Ladders and reduced models
 =============================
@@ -1374,8 +1423,9 @@ The ladders are driven by ideal ramps through fixed resistances until the
 driver models are built, and only rising edges are run. The section count
 settles the near end and every sink to 0.1% or 0.05 ps, whichever is larger,
 so on the 1.8 to 2.7 ps near ends of the 5000 um wires under 100 ohm and 5 ps
-the 0.05 ps floor still allows about 2% (section 5.1). klayout-pex is not run
-yet, and Magic's resistance is not compared (section 4.6). Everything of the
+the 0.05 ps floor still allows about 2% (section 5.1). Magic's resistance is not
+compared (section 4.6), and klayout-pex, whose values are the Magic nominal set,
+checks only the geometry handling of the extraction. Everything of the
 architecture that is not built yet stands in ``signoff/pending``.
 
 7. CI

@@ -232,9 +232,8 @@ R2-4 lie in parts that are not built yet, so each rule stands in its open row.
 Three parts of the plan changed after the wires, ladders and six cells had
 landed: leakage from every source, a segment-count rule that watches the near
 end, and the wire value sets with klayout-pex. A reading of those changes
-raised five cases, recorded here as R3-1 to R3-5. R3-3 and R3-4 are built, and
-the other three lie in parts that are not built yet, so each rule stands in its
-open row. The near-end rule itself is covered by the tests in the last row.
+raised five cases, recorded here as R3-1 to R3-5. All five are built. The
+near-end rule itself is covered by the tests in the last row.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +256,9 @@ open row. The near-end rule itself is covered by the tests in the last row.
      - ``test_lone_metal2_line_against_a_hand_calculation``,
        ``test_lef_resistance_is_that_of_the_high_resistance_corner`` and
        ``test_report_of_the_committed_values_is_current`` in
-       ``tests/test_values.py``.
+       ``tests/test_values.py``. ``test_kpex_values_are_the_magic_nominal_set``
+       in ``tests/test_peers.py`` holds klayout-pex's own values equal to the
+       Magic nominal set, so its comparison checks geometry handling only.
    * - R3-2
      - The flow's ``setRC.tcl`` is a routing fit (Metal1 C clamped, no
        TopMetal values), so ranking it per layer is meaningless and a missing
@@ -302,8 +303,14 @@ open row. The near-end rule itself is covered by the tests in the last row.
    * - R3-5
      - A klayout-pex environment found by name can be a shim that exits 127,
        so every case would print "did not run" while CI stayed green.
-     - not built yet
-     - Open row ``tresk:case:review3-5`` with ``tresk:part:peers``.
+     - built: ``make setup`` builds ``.venv-kpex`` from ``KPEX_PYTHON``
+       (``/usr/bin/python3.13``), fails with the interpreter named when it does
+       not run or is older than 3.12, and extracts ``straight_metal2_100um``
+       with ``kpex`` once before the set-up passes
+     - ``test_kpex_setup_fails_on_an_old_interpreter`` and
+       ``test_kpex_setup_fails_on_an_interpreter_that_does_not_run`` in
+       ``tests/test_peers.py`` run the set-up with Python 3.11, a shim that
+       exits with an error and a missing path.
    * - near end
      - A rule that watched only the far end through 1 kohm left the near end of
        ``straight_metal1_5000um`` 36% off under 100 ohm and 5 ps.

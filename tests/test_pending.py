@@ -13,12 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 CONFIG = ROOT / "signoff" / "sg13g2.toml"
 
-PARTS = ("driver", "peers", "rings", "study", "report", "sdf")
+PARTS = ("driver", "rings", "study", "report", "sdf")
 FAULTS = ("buf8_rise_fall",)
-BUILT_PARTS = ("wires", "extraction", "spef", "ladder", "reduce", "power", "jobs")
+BUILT_PARTS = ("wires", "extraction", "spef", "ladder", "reduce", "power", "jobs", "peers")
 BUILT_FAULTS = ("spef_pf", "long_wire_r", "pi_swap")
 BUILT_CASES = ("review2-2", "review2-3", "review2-5", "review3-1", "review3-2", "review3-3",
-               "review3-4", "ladder_near_end", "signoff_corners")
+               "review3-4", "review3-5", "ladder_near_end", "signoff_corners")
 
 
 def rows_of(text, tmp_path):

@@ -490,37 +490,75 @@ def run_stage(cases_file: Path, gds: Path, settings: Path, record: Path, out: Pa
 
 
 # ------------------------------------------------------------------------------
-# Magic as a peer extractor
+# Peer extractors
 # ------------------------------------------------------------------------------
 
 def _plain(text: str) -> str:
-    # signoff reads every "name = number" line as a figure, so Magic's own text
+    # signoff reads every "name = number" line as a figure, so a peer's own text
     # is printed without that pattern.
     return text.replace(" = ", "=")
 
 
-def run_magic(cases_file: Path, gds: Path, out: Path, workers: int | None) -> int:
+def _figure(value: float | None, form: str) -> str:
+    return "did not run" if value is None else format(value, form)
+
+
+PEERS_REPORT = kitmod.ROOT / "doc" / "results" / "peers.rst"
+
+
+def run_peers(cases_file: Path, gds: Path, out: Path, workers: int | None,
+              only: list[str] | None, kpex: Path | None, write: Path | None = None) -> int:
+    began = time.monotonic()
     kit = kitmod.load_kit()
     stack, layer_map = _wire_kit(kit)
     cases = layout.load_cases(cases_file)
+    if only:
+        unknown = [name for name in only if name not in {case.name for case in cases}]
+        if unknown:
+            raise peers.PeerError(f"no cases {', '.join(unknown)} in {cases_file}")
+        cases = [case for case in cases if case.name in only]
     values = kitmod.wire_values(kit, "magic")
     results = extract.extract_cases(cases, gds, stack, layer_map, values)
-    found = peers.run_cases(kit, [(case.name, list(tree.sinks)) for case, tree in results],
-                            gds, out, workers)
-    rows = [peers.compare(tree, peer) for (_, tree), peer in zip(results, found)]
+    magic, found = peers.run_peers(kit, [(case.name, list(tree.sinks)) for case, tree in results],
+                                   gds, out, workers, kpex)
+    rows = [peers.compare(tree, peer, other)
+            for (_, tree), peer, other in zip(results, magic, found or [None] * len(magic))]
 
+    # Header
     print(f"Magic style {peers.magic_style(kit)} with {kit.path('magic_rc')}, runs in {out}")
     print(f"values {values.name}: {values.source}")
-    print()
-    print(f"{'case':<28} {'C magic fF':>11} {'C ours fF':>11} {'C error %':>11} "
-          f"{'R error %':>11}")
-    for row in rows:
-        magic = "did not run" if row.magic_cap is None else f"{row.magic_cap:.5g}"
-        error = "" if row.cap_error is None else f"{row.cap_error:.2e}"
-        resistance = "did not run" if row.r_error is None else f"{row.r_error:.2e}"
-        print(f"{row.name:<28} {magic:>11} {row.our_cap:>11.5g} {error:>11} {resistance:>11}")
+    if kpex is not None:
+        tech = peers.kpex_tech_file(kpex)
+        differences = peers.value_differences(peers.kpex_values(tech), values)
+        print(f"klayout-pex {peers.kpex_version(kpex)}, 2.5D engine in RC mode, values of {tech}, "
+              + ("equal to the Magic nominal set" if not differences else
+                 f"unlike the Magic nominal set in {'; '.join(differences)}"))
+        print(f"R in ohm from drv to the sink of the largest klayout-pex R error, C in fF, "
+              f"% columns are errors against the peer, bounds {peers.R_BOUND_PCT:g}% on R "
+              f"and {peers.C_BOUND_PCT:g}% on C")
     print()
 
+    # Table
+    head = (f"{'case':<28} {'sink':<5} {'R ours':>9} {'C ours':>9} {'C magic':>11} "
+            f"{'C magic %':>11} {'R magic %':>11}")
+    if kpex is not None:
+        head += f" {'R kpex':>9} {'R kpex %':>9} {'C kpex':>9} {'C kpex %':>9}"
+    print(head)
+    for row in rows:
+        sink = row.kpex_r_sink or next(iter(row.our_resistance))
+        line = (f"{row.name:<28} {sink:<5} {row.our_resistance[sink]:>9.5g} "
+                f"{row.our_cap:>9.5g} {_figure(row.magic_cap, '.5g'):>11} "
+                f"{'' if row.cap_error is None else format(row.cap_error, '.2e'):>11} "
+                f"{_figure(row.r_error, '.2e'):>11}")
+        if kpex is not None and row.kpex_failure is not None:
+            line += f"  did not run: {_plain(str(row.kpex_failure))}"
+        elif kpex is not None:
+            line += (f" {row.kpex_resistance[sink]:>9.5g} {row.kpex_r_error:>9.2e} "
+                     f"{row.kpex_cap:>9.5g} {row.kpex_cap_error:>9.2e}")
+        print(line)
+    print()
+
+    # Runs that failed
     cap_failed = [row for row in rows if row.cap_failure is not None]
     for row in cap_failed:
         print(f"{row.name}: capacitance did not run, {_plain(str(row.cap_failure))}")
@@ -531,21 +569,48 @@ def run_magic(cases_file: Path, gds: Path, out: Path, workers: int | None) -> in
     for reason, logs in reasons.items():
         print(f"resistance did not run on {len(logs)} of {len(rows)} cases: {_plain(reason)} "
               f"(first log {logs[0]})")
+    kpex_failed = [row for row in rows if row.kpex_failure is not None]
+    if kpex_failed:
+        print(f"klayout-pex did not run on {len(kpex_failed)} of {len(rows)} cases")
+
+    # Figures
     if cap_failed:
         print(f"no C figure, because Magic's capacitance run failed on {len(cap_failed)} "
               f"of {len(rows)} cases")
-        return 1
-
-    cap_worst, r_worst = peers.worst(rows, "cap"), peers.worst(rows, "r")
-    print(f"worst C error {cap_worst[0]:.3g}% on {cap_worst[1]}")
-    print(f"c_error_pct = {cap_worst[0]:.6g}")
+    else:
+        value, name = peers.worst(rows, "cap")
+        print(f"worst Magic C error {value:.3g}% on {name}")
+        print(f"c_error_pct = {value:.6g}")
     if reasons:
         print(f"no R figure, because Magic's resistance run did not run on "
               f"{sum(len(logs) for logs in reasons.values())} of {len(rows)} cases")
-        return 0
-    print(f"worst R error {r_worst[0]:.3g}% on {r_worst[1]}")
-    print(f"r_error_pct = {r_worst[0]:.6g}")
-    return 0
+    else:
+        value, name = peers.worst(rows, "r")
+        print(f"worst Magic R error {value:.3g}% on {name}")
+        print(f"r_error_pct = {value:.6g}")
+    if kpex is not None and kpex_failed:
+        print("no klayout-pex figure, because klayout-pex did not run on every case")
+    elif kpex is not None:
+        for label, quantity, figure in (("R", "kpex_r", "kpex_r_error_pct"),
+                                        ("C", "kpex_cap", "kpex_c_error_pct")):
+            value, name = peers.worst(rows, quantity)
+            print(f"worst klayout-pex {label} error {value:.3g}% on {name}")
+            print(f"{figure} = {value:.6g}")
+    print(f"{len(rows)} cases in {time.monotonic() - began:.1f} s wall time on "
+          f"{jobs.workers(workers)} workers")
+
+    if write is not None:
+        described = [f"Extraction with the {values.name} values; Magic style "
+                     f"{peers.magic_style(kit)}; klayout-pex {peers.kpex_version(kpex)}, "
+                     f"2.5D engine in RC mode.", "Magic's resistance did not run (segmentation "
+                     "fault), so only its C is listed."] if kpex is not None else []
+        write.parent.mkdir(parents=True, exist_ok=True)
+        write.write_text(peers.report(rows, "tresk peers --write", described))
+        print(f"wrote {write}")
+    missed = peers.misses(rows, kpex is not None)
+    for reason in missed:
+        print(f"fails: {_plain(reason)}")
+    return 1 if missed else 0
 
 
 # ------------------------------------------------------------------------------
@@ -594,11 +659,19 @@ def main(argv: list[str] | None = None) -> int:
         command.add_argument("--jobs", type=int, default=None)
     sections.add_argument("--write", action="store_true", help="write the record afresh")
     bench.add_argument("--only", nargs="+", default=None, metavar="CASE")
-    magic = commands.add_parser("magic", help="extract the wire cases with Magic and compare")
-    magic.add_argument("--cases", type=Path, default=CASES)
-    magic.add_argument("--gds", type=Path, default=CASE_GDS)
-    magic.add_argument("--out", type=Path, default=Path("build/magic"))
-    magic.add_argument("--jobs", type=int, default=None)
+    magic = commands.add_parser("magic", help="extract the wire cases with Magic alone and "
+                                              "compare")
+    both = commands.add_parser("peers", help="extract the wire cases with Magic and "
+                                             "klayout-pex and compare")
+    for command, out in ((magic, "build/magic"), (both, "build/peers")):
+        command.add_argument("--cases", type=Path, default=CASES)
+        command.add_argument("--gds", type=Path, default=CASE_GDS)
+        command.add_argument("--out", type=Path, default=Path(out))
+        command.add_argument("--jobs", type=int, default=None)
+        command.add_argument("--only", nargs="+", default=None, metavar="CASE")
+    both.add_argument("--kpex", type=Path, default=peers.KPEX, help="kpex executable")
+    both.add_argument("--write", type=Path, nargs="?", const=PEERS_REPORT, default=None,
+                      help="also write the per-case report (default doc/results/peers.rst)")
     args = parser.parse_args(argv)
 
     failures = (kitmod.KitError, liberty.LibertyError, layout.LayoutError,
@@ -613,7 +686,9 @@ def main(argv: list[str] | None = None) -> int:
                                          args.out, args.write, args.jobs),
         "stage": lambda: run_stage(args.cases, args.gds, args.settings, args.record, args.out,
                                    args.only, args.jobs),
-        "magic": lambda: run_magic(args.cases, args.gds, args.out, args.jobs),
+        "magic": lambda: run_peers(args.cases, args.gds, args.out, args.jobs, args.only, None),
+        "peers": lambda: run_peers(args.cases, args.gds, args.out, args.jobs, args.only,
+                                   args.kpex, args.write),
         "values": lambda: run_values(args.write),
         "spread": lambda: run_spread(args.libraries, args.cell, args.pin, args.slew, args.load),
     }

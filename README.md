@@ -15,7 +15,7 @@ method, the figures and the open items are in `doc/datasheet.rst`.
 
 Both commands set up everything they need on a fresh machine (a virtual
 environment in `.venv` with NumPy, SciPy, matplotlib, the `klayout` module and
-pytest, all from PyPI).
+pytest, and one in `.venv-kpex` with klayout-pex, all from PyPI).
 
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
@@ -40,7 +40,7 @@ in each library. The wire commands are listed in the following table.
 | `tresk wires --sta`         | extracts every case, writes `tresk_wires.v` and the `rc`, `lumped` and `c_only` SPEF into `build/wires`, and reads them into OpenSTA |
 | `tresk wires --values magic` | the same with the Magic extraction technology's values          |
 | `tresk values --write`      | prints every wire value set of the kit per layer (LEF, Magic nominal and corners, `setRC.tcl`, a closed form from the stack file) and writes `doc/results/wire_values.rst` |
-| `tresk magic`               | extracts every case with Magic and compares it with the project's extraction |
+| `tresk peers --write`       | extracts every case with Magic and klayout-pex, compares both with the project's extraction and writes `doc/results/peers.rst` (`tresk magic`: Magic alone) |
 | `tresk sections`            | runs the ladder segment-count rule and compares it with `tests/cases/sections.toml` (`--write` renews that file) |
 | `tresk stage`               | drives every case's ladder and its reduced models with the ideal sources of `tests/cases/ladder.toml` and fails when the stage model misses its bound |
 
@@ -56,8 +56,11 @@ had to be replaced by a near one.
 | OpenSTA     | reading every Liberty and SPEF written (`sta`)                   |
 | Yosys       | mapping a small design with every Liberty written                |
 | Magic       | the peer extraction of the wire cases                            |
+| KLayout     | klayout-pex's runs, which use the system's `klayout`             |
 | `signoff`   | the project's sign-off, run by `make test`                       |
 
+klayout-pex 0.6.12 is installed from PyPI by `make setup` into `.venv-kpex`, from
+the Python 3.12 or later named by `KPEX_PYTHON` (default `/usr/bin/python3.13`).
 The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`, and OpenROAD-flow-scripts
 in `$FLOW_HOME`, whose `platforms/ihp-sg13g2/setRC.tcl` is printed beside the
 kit's wire values.
