@@ -1433,32 +1433,33 @@ architecture that is not built yet stands in ``signoff/pending``.
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
-``.ci/run`` on a clean clone of commit 7e904b8, limited to 2 cores
-(``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF PASS`` (section 3).
-The step times are those that pytest, ``tresk characterise``,
-``tresk sections``, ``tresk stage`` and ``signoff run`` print. CI characterises
-only the two-cell sample at ``tt_25C_1p20V``, with no run records from before;
-the nine corners took 14915 ngspice runs and at least 21117 s of ngspice CPU
-time (section 1.2).
+``.ci/run`` on a clean clone of commit b44c284, limited to 2 cores
+(``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF PASS`` (section 3)
+after 541 s of ``make test`` and 9 min 3 s in all. The step times are those that
+pytest, ``tresk characterise``, ``tresk peers``, ``tresk sections``,
+``tresk stage`` and ``signoff run`` print. CI characterises only the two-cell
+sample at ``tt_25C_1p20V``, with no run records from before; the nine corners
+took 14915 ngspice runs and at least 21117 s of ngspice CPU time (section 1.2).
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time (s)
-   * - unit tests (882 passed, 1 expected failure: Magic's R)
-     - 124
-   * - characterise the sample (417 runs, 406 s of ngspice CPU time, the two
+   * - unit tests (947 passed, 1 expected failure: Magic's R)
+     - 115
+   * - characterise the sample (417 runs, 393 s of ngspice CPU time, the two
        cells side by side on 2 workers)
-     - 208
+     - 201
+   * - ``tresk peers`` on the three-case sample (Magic and klayout-pex)
+     - 10
    * - ``tresk sections`` (280 ngspice runs)
      - 24
    * - ``tresk stage`` (256 ngspice runs)
      - 23
-   * - flow tests (OpenSTA, Yosys, on the nine libraries and the sample)
-     - 5
+   * - flow tests (OpenSTA, Yosys, on the nine libraries and the sample, and
+       the peers sample against its committed rows)
+     - 7
    * - ``signoff run`` on the nine libraries, the sum of its check times, of
-       which arcs 80, logic 40, faults 49 and spec rows 25
-     - 198
-   * - whole ``make test``, with set-up
-     - 539
+       which arcs 73, faults 42, logic 39 and spec rows 26
+     - 187
