@@ -326,6 +326,10 @@ def _port_nodes(cell: CellSpec, levels: dict[str, int], index: int,
     return nodes
 
 
+# the playback bench writes its cell instance the same way
+port_nodes = _port_nodes
+
+
 def arc_deck(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: float,
              loads: list[float], stop_ns: float, step_ps: float | None = None) -> str:
     """Deck of one arc, input edge and Liberty slew (ns) over loads (pF)."""
