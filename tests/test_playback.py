@@ -218,11 +218,16 @@ def test_driver_source_follows_the_output_edge(setting, short_tree, edge, source
         in built.text
 
 
-def test_driver_ramp_before_the_run_fails(setting, short_tree):
+def test_driver_ramp_that_leads_the_input_moves_the_input_later(setting, short_tree):
     found, cell, arc = setting
+    early = dataclasses.replace(DRIVER, start=-1e-9)
+    built = playback.deck(found, cell, arc, "rise", SLEW, short_tree, early)
+    assert built.t_input + early.start == pytest.approx(50 * PS, rel=1e-12)
+    assert built.t_input == pytest.approx(50 * PS + 1e-9, rel=1e-12)
+    # with no lead-in at all, the driver ramp would start at time zero
     with pytest.raises(PlaybackError, match="before the run"):
-        playback.deck(found, cell, arc, "rise", SLEW, short_tree,
-                      dataclasses.replace(DRIVER, start=-1e-9))
+        playback.deck(dataclasses.replace(found, start_ns=0.0), cell, arc, "rise", SLEW,
+                      short_tree, early)
 
 
 # ------------------------------------------------------------------------------

@@ -105,10 +105,13 @@ def deck(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: float,
     except (reduce.ReductionError, ladder.LadderError) as error:
         raise PlaybackError(f"{tree.name}: {error}") from None
 
-    # Input ramp and its threshold crossing
-    start = setting.start_ns * 1e-9
+    # Input ramp and its threshold crossing. A driver ramp may start before the
+    # input crosses its threshold (a strong cell into a large effective load), so
+    # the input starts late enough for the driver ramp to start inside the run.
     ramp = thresholds.ramp(slew, edge)
-    t_input = start + _share(thresholds.input(edge), edge) * ramp
+    lead = _share(thresholds.input(edge), edge) * ramp
+    start = setting.start_ns * 1e-9 + max(0.0, -(lead + driver.start))
+    t_input = start + lead
     begin = t_input + driver.start
     if not begin > 0:
         raise PlaybackError(f"driver ramp would start at {begin:.6g} s, before the run")
