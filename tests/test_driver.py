@@ -180,10 +180,9 @@ def test_shielded_far_end_lowers_the_effective_capacitance():
     pi = Pi(20 * FF, 1e5, 50 * FF)
     found, _ = driver.effective_capacitance(pi, flat_table(), 0.1)
     assert 0.020 < found < 0.035
-    # the charge at the threshold matches a lumped load of that size: a ramp
-    # through 2 kohm into found pF reaches 50% with 0.5 x found of charge
-    duration, tau = 50 * PS, 2e3 * found * 1e-12
-    assert driver.ramp_rc_crossing(0.5, duration, tau) > 0
+    # the same capacitances tied by a small resistance count in full
+    tight, _ = driver.effective_capacitance(Pi(20 * FF, 1e-3, 50 * FF), flat_table(), 0.1)
+    assert tight == pytest.approx(0.070, rel=2e-3) and found < 0.5 * tight
 
 
 def test_iteration_that_does_not_settle_within_its_count_fails():

@@ -267,11 +267,6 @@ class Store:
         with self._lock:
             self.made += 1
 
-    def count_made(self) -> None:
-        """A run made whose figures are not recorded."""
-        with self._lock:
-            self.made += 1
-
 
 def _finite(value, path: Path) -> None:
     """Records hold numbers, text and lists of them; every number is finite."""
