@@ -65,6 +65,7 @@ run: setup
 	$(BIN)/tresk peers --out build/peers --write build/peers/peers.rst
 	$(BIN)/tresk sections --out build/ladder
 	$(BIN)/tresk stage --out build/stage
+	$(BIN)/tresk drivers --corner $(CORNER) --out build/drivers
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -80,5 +81,6 @@ test: setup
 	$(BIN)/tresk peers --only $(PEER_SAMPLE) --out build/peers --write build/peers/peers.rst
 	$(BIN)/tresk sections --out build/ladder
 	$(BIN)/tresk stage --out build/stage
+	$(BIN)/tresk drivers --sample --out build/drivers
 	$(BIN)/python -m pytest -q -p no:cacheprovider tests/flow
 	signoff run signoff/sg13g2.toml

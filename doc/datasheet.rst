@@ -662,7 +662,7 @@ sg13g2_nand3_1 through the same views.
 
 ``signoff run signoff/sg13g2.toml`` judges the nine committed libraries and the
 sample that CI builds again. The figures below are from its run in the
-clean-clone CI run of section 7.
+clean-clone CI run of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -744,7 +744,7 @@ The wire cases of section 4 are judged by the project's own spec rows, which
 signoff runs once for each of the nine corners although the wire values are
 the same at every corner. The rows and the planted faults are listed in the
 following table, with the figures of the ``signoff run`` in the clean-clone CI
-run of section 7.
+run of section 8.
 
 .. list-table::
    :header-rows: 1
@@ -1392,7 +1392,307 @@ With the patch, the 100 ohm source at 5 ps gives a delay 32.7% low and a
 transition 78% low, over twice the bound, which
 ``tests/test_faults.py`` asserts.
 
-6. Limits of this release
+6. Driver models
+================
+
+The driver model of a ring arc and output edge is a voltage ramp that starts
+t0 after the input's threshold crossing and lasts dt, in series with a
+resistance Rd, after Dartu, Menezes and Pileggi (1996). The three parameters
+are tabulated over input slew and load in ``lib/drivers/CORNER.toml``, one file
+a corner, written by ``tresk drivers --corner all --write``. The arcs are those
+of the rings: one arc a pin, in the first side state that the cell lists, and
+sg13g2_xnor2_1 switching on A alone with B tied to 0, which gives 12 arcs and
+24 arc edges over the six cells.
+
+6.1 Fit
+-------
+
+Each table entry comes from the cell's own ngspice run into one lumped load.
+The run gives the times from the input's threshold crossing to the output's
+20%, 50% and 80% points (the Liberty thresholds) and to 90% of the swing. Rd is
+the time constant of the tail from 80% to 90%, (t90 - t80) / ln 2, over the
+load. With Rd fixed, dt is the ramp length whose response through Rd into the
+load passes from 20% to 80% in the measured time, and t0 places its 50% point
+on the measured one, both by the closed form of a ramp through R into C. Every
+entry therefore meets the cell's delay and slew into its own load, within
+2.5e-7 ps in the committed tables. A tail slower than an RC step of the
+measured slew allows has no ramp that meets it, and Rd is then held at 98% of
+that limit. No entry of the committed tables needed it.
+
+The fit grid is 8 slews from 5 ps to 2.5 ns and 24 loads from 0.1 fF to the
+cell's ``max_capacitance``, both geometric, so every held-out slew but the
+fastest lies between two fit slews. Start and length are interpolated
+bilinearly. The resistance is interpolated as its time constant Rd x load and
+divided by the load again, because at small loads the tail's Rd falls as one
+over the load while its time constant holds. In trial fits of sg13g2_inv_4
+rising at ``tt_25C_1p20V``, the worst lumped error between grid points was 1.03
+times the bound with Rd interpolated directly, 2.64 with its conductance and
+0.72 with its time constant.
+
+The grid is checked against the cell's own runs at the 23 middle loads of each
+fit slew and at the 23 middle loads of each of the 7 middle slews, 345 lumped
+points an arc edge. The worst error over the bound of each arc edge stands in
+the ``between`` column of the results, and an arc edge past 1 there is left
+out like one that misses a held-out point. The worst points lie in the last
+slew interval, between 1.03 and 2.5 ns.
+
+6.2 Effective capacitance
+-------------------------
+
+For an RC load the net is reduced to its pi model (section 5.2). The effective
+capacitance is the load whose charge, at the time the near end of the pi model
+passes 75% of the swing, equals the pi model's, each driven by the table's
+driver at that load. The iteration starts at the total capacitance, clipped
+to the table, and must settle to 1e-4 within 30 steps, or the point fails.
+The ramp response of the pi model is computed in closed form from its two
+poles, and ``test_pi_response_against_a_matrix_exponential`` holds it to
+scipy's matrix exponential within 1e-6. A net whose effective capacitance
+settles beyond the table has a total load past ``max_capacitance`` and is
+reported as outside the range without a playback.
+
+6.3 Development set and choice of rule
+--------------------------------------
+
+The tail levels and the charge level were chosen on the development cases of
+``tests/cases/driver_dev.toml``: eleven wires that are not held out, at the
+fit slews 5 ps and 71.7 ps, so that these runs see the model and not the
+interpolation in slew. A first trial fitted Rd to the three crossings alone,
+choosing among exact answers by the growth of delay with load. Its Rd was
+often far from any output resistance (down to 1e-45 kohm at small loads), and
+on long Metal1 the sink slew of sg13g2_buf_8 came out 26% high. Rules for Rd
+from the tail (80 to 90%, 90 to 95% and 95 to 98% of the swing, and the tail
+at the largest load of a row) and charge levels from 50% to 95% were then
+played on the development set at ``tt_25C_1p20V`` with dense tables of 36
+loads. The 80 to 90% tail gave the fewest points past the bound at both
+levels where it was compared with the others (50% and 80%). Its count of arc
+edges past the bound on the development set was 8 at 65%, 4 at 70%, 1 at 75%,
+8 at 80% and 10 at 85%, so 75% was taken. The same two levels through the committed
+code (``tresk drivers --corner tt_25C_1p20V --points tests/cases/driver_dev.toml
+--level L``) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge level
+     - Arc edges past the bound
+     - Worst ratio
+     - Child CPU time (s)
+   * - 75%
+     - 4 (sg13g2_mux2_1 falling, three arcs, 1.001 to 1.003; sg13g2_buf_8
+       falling, 1.220)
+     - 1.220
+     - 3080
+   * - 80%
+     - 8 (sg13g2_inv_4 falling, sg13g2_mux2_1 both edges on three arcs,
+       sg13g2_buf_8 falling)
+     - 1.147
+     - 3041
+
+The held-out set was played once before the charge level was chosen, with the
+upper slew threshold (80%) as the level: 10 of the 24 arc edges missed at
+``tt_25C_1p20V``, worst 1.834 (sg13g2_buf_8 falling on ``stacked_2000um`` at
+0.2717 ns). That run is the reason the level was swept. No parameter was
+taken from it, but the held-out set was not unseen when 75% was chosen, and
+the development figures above are the ground on which that choice stands.
+
+A self-consistent tail, in which the model's own 80 to 90% time meets the
+cell's while the ramp still runs, was tried for two-stage cells at light
+loads. There the 80 to 90% time hardly depends on Rd. For a 300 ps ramp
+through 100 ohm into 10 fF that fit returned 3.46 kohm, whose ramp meets the
+same 20%, 50%, 80% and 90% crossings, so Rd cannot be read from them and the
+bare tail was kept.
+
+6.4 Held-out results
+--------------------
+
+Every arc edge is played on the 13 points of ``tests/cases/heldout.toml`` at
+every corner: the fastest slew (5 ps) on the 2 um wire and on the long wires,
+middle slews between fit slews on wires of every family, the 10% branch sink of
+design review case R2-3, and the slowest held-out slew (1.604 ns) on a short and
+a long wire. The cell's transistor netlist and the driver model each drive a
+copy of the case's full ladder from the same input ramp in one ngspice deck,
+and the stage model of section 5.2 is computed with the driver's Rd. Every
+sink's delay and slew of the playback and of the stage model must lie within
+5% or 2 ps, whichever is larger, of the cell's. A point whose total load or
+sink slew lies past the cell's ``max_capacitance`` or ``max_transition`` is
+reported in section 3 of its corner's results and gates nothing (design review
+DR-4). An arc edge that misses at any point in range, or whose between-grid
+check exceeds 1, is left out of ``lib/drivers/CORNER.toml`` and listed in
+``signoff/pending`` as ``tresk:driver:CORNER/CELL/ARC/EDGE`` with its figure.
+
+The results of ``tresk drivers --corner all --write`` are in the following
+table, one row a corner, each from its file ``doc/results/drivers_CORNER.rst``.
+Of the 216 arc edges, 173 are within the bound and 43 are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Within the bound
+     - Worst ratio within
+     - Left out (ratio; between-grid ratio where that is past 1)
+   * - ``tt_25C_1p20V``
+     - 22
+     - 0.998
+     - buf_8 rise 1.326, fall 2.011
+   * - ``tt_m40C_1p20V``
+     - 18
+     - 0.965
+     - inv_4 rise 1.012; mux2_1 fall on three arcs 1.054 to 1.055; buf_8 rise
+       1.420, fall 2.092
+   * - ``tt_125C_1p20V``
+     - 21
+     - 0.916
+     - nand3_1 A rise 1.002 (1.277); buf_8 rise 1.287, fall 1.809
+   * - ``ss_25C_1p08V``
+     - 20
+     - 0.872
+     - mux2_1 fall on three arcs 1.168 to 1.171 (A0 1.129, A1 1.096); buf_8
+       fall 1.660
+   * - ``ss_m40C_1p08V``
+     - 19
+     - 0.965
+     - a21oi_1 A1 fall 0.561 (1.012); mux2_1 fall on three arcs 1.198 to
+       1.200 (A0 1.074, A1 1.078); buf_8 fall 1.740
+   * - ``ss_125C_1p08V``
+     - 20
+     - 0.923
+     - mux2_1 fall on three arcs 1.073 to 1.075; buf_8 fall 1.427
+   * - ``ff_25C_1p32V``
+     - 18
+     - 0.883
+     - nand3_1 A rise 1.468 (1.548), fall on three arcs 1.033 to 1.040;
+       buf_8 rise 1.789, fall 2.043
+   * - ``ff_m40C_1p32V``
+     - 18
+     - 0.949
+     - nand3_1 A rise 1.241 (1.471), fall on three arcs 1.027 to 1.034;
+       buf_8 rise 1.853, fall 2.100
+   * - ``ff_125C_1p32V``
+     - 17
+     - 0.852
+     - inv_4 rise 0.805 (1.002); nand3_1 A rise 1.617 (2.064), B rise 1.460
+       (1.484), C fall 0.644 (1.303); a21oi_1 A1 rise 0.841 (1.022); buf_8
+       rise 1.740, fall 1.940
+
+sg13g2_buf_8 is left out at every corner on its falling edge and at six on its
+rising one. At its worst points, on ``straight_metal1_2000um`` and
+``stacked_2000um``, its sink slew comes out 6.4 to 10.5% high in the playback
+and 5.1 to 9.8% in the stage model, while its delay lies within 3.6%. The
+misses of sg13g2_mux2_1 falling, and of sg13g2_nand3_1 falling at the ff
+corners, lie between 1.03 and 1.20 times the bound on the 5000 um wires at
+5 ps. The other misses lie in the last slew interval of the fit grid, 1.03 to
+2.5 ns: sg13g2_nand3_1 rising on ``straight_metal2_20um`` at 1.604 ns (1.002 to
+1.617; at ``ff_125C_1p32V`` the cell's delay there is 1.5 ps, so the 3.2 ps miss
+is 213% of it), sg13g2_inv_4 rising on ``straight_metal2_2000um`` at 1.604 ns
+and ``tt_m40C_1p20V`` (1.012), and the arc edges left out by the between-grid
+check alone (1.002 to 1.303).
+
+6.5 Errors against wire length
+------------------------------
+
+The following table gives, for each held-out point, the worst ratio over the
+24 arc edges and the nine corners, from section 2 of the nine results files,
+with the arc edges left out counted. The errors grow with the wire's
+resistance. Short wires and wide or upper-layer wires lie well inside the
+bound at every slew, and the points past it are Metal1 and stacked wires of
+1000 um and more, the 2000 um Metal2 wire under the slowest held-out slew, and
+the 20 um wire in the last slew interval.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Slew (ns)
+     - Worst ratio
+     - Median over corners
+   * - ``straight_metal1_2um``
+     - 0.005
+     - 0.155
+     - 0.092
+   * - ``straight_metal2_20um``
+     - 1.604
+     - 1.617
+     - 0.749
+   * - ``straight_metal2_100um``
+     - 0.04601
+     - 0.563
+     - 0.491
+   * - ``stacked_200um``
+     - 0.04601
+     - 0.620
+     - 0.399
+   * - ``branch_metal2_500um_2sinks``
+     - 0.1118
+     - 0.745
+     - 0.422
+   * - ``straight_metal3_500um``
+     - 0.2717
+     - 0.739
+     - 0.623
+   * - ``wide_metal2_1000um``
+     - 0.04601
+     - 0.349
+     - 0.305
+   * - ``straight_metal1_1000um``
+     - 0.005
+     - 1.987
+     - 1.353
+   * - ``stacked_2000um``
+     - 0.2717
+     - 2.100
+     - 1.940
+   * - ``straight_metal1_2000um``
+     - 0.005
+     - 1.907
+     - 1.661
+   * - ``straight_metal2_2000um``
+     - 1.604
+     - 1.523
+     - 1.067
+   * - ``straight_metal1_5000um``
+     - 0.005
+     - 1.200
+     - 1.034
+   * - ``straight_metal5_5000um``
+     - 0.005
+     - 1.141
+     - 0.998
+
+6.6 CI sample and fault
+-----------------------
+
+``make test`` runs ``tresk drivers --sample``. It fits sg13g2_buf_8 at
+``tt_25C_1p20V`` (30 runs) and plays both edges at 5 ps on
+``straight_metal1_2um``, ``straight_metal1_5000um`` and
+``straight_metal5_5000um``, and at 0.1118 ns on the two sinks of
+``branch_metal2_500um_2sinks``. Its worst ratio was 0.816 (falling,
+``straight_metal5_5000um``), so these points pass although the arc is left out
+of the ``tt_25C_1p20V`` tables on other held-out points.
+``tests/flow/test_built_drivers.py`` holds the sample's transistor delay and
+slew on the 2 um wire to the committed library's sg13g2_buf_8 tables at 5 ps
+within the bound (37.98 ps against 38.24 ps rising), a second run of the same
+arc in which a swapped edge would miss by 7.7 ps.
+
+The fault ``buf8_rise_fall`` (``tests/faults/buf8_rise_fall.patch``) files
+sg13g2_buf_8's rising table as its falling one and the reverse. Its
+``[[fault]]`` entry runs the sample and expects "driver model misses the
+bound". In a patched copy the 2 um point at 5 ps gave 3.84 times the bound
+rising and 3.37 falling, and
+``test_driver_fault_passes_clean_and_misses_by_twice_the_bound`` asserts more
+than twice the bound there. On ``straight_metal1_5000um`` the rising edge
+stayed within the bound (0.54), the blind band of design review DR-6.
+
+6.7 Budget
+----------
+
+``tresk drivers --corner all --write`` made 3240 fit runs and 2659 playback
+runs in 18714 s of child CPU time and 2532 s on 8 workers, 253 to 316 s a
+corner. On 2 cores a corner is about 18 minutes, estimated from the CPU time
+and not run. The two development runs of section 6.3 took 3080 and 3041 s of
+child CPU time.
+
+7. Limits of this release
 =========================
 
 The libraries cover the nine corners of the locked table; six of them are
@@ -1419,16 +1719,28 @@ the rise plus fall sum is compared by ``signoff run``.
 The wire extraction models no coupling between wires and no temperature
 dependence of the metal, and a landing pad does not shorten the wire resistance
 under it (0.135 ohm/sq x 0.145 um / 0.16 um, about 0.12 ohm, on a Metal1 pad).
-The ladders are driven by ideal ramps through fixed resistances until the
-driver models are built, and only rising edges are run. The section count
+The stage bench of section 5.3 drives the ladders with ideal ramps through
+fixed resistances and runs rising edges only; the cells drive them in the
+driver bench of section 6. The section count
 settles the near end and every sink to 0.1% or 0.05 ps, whichever is larger,
 so on the 1.8 to 2.7 ps near ends of the 5000 um wires under 100 ohm and 5 ps
 the 0.05 ps floor still allows about 2% (section 5.1). Magic's resistance is not
 compared (section 4.6), and klayout-pex, whose values are the Magic nominal set,
-checks only the geometry handling of the extraction. Everything of the
+checks only the geometry handling of the extraction.
+
+One ramp through one resistance at one effective capacitance does not follow a
+cell whose output current is limited early and resistive late, so on long
+resistive wires the driver and stage models miss by up to twice the bound
+(section 6.4). Of the 216 arc edges, 43 are left out of the driver tables,
+sg13g2_buf_8 falling at every corner among them. The tail's resistance is
+biased where the ramp still runs at the upper threshold (two-stage cells at
+light loads), and the slew grid's last interval, 1.03 to 2.5 ns, is the
+coarsest for interpolation; no slew is added there. The charge level was
+chosen after one held-out run had been seen (section 6.3). The driver models
+are fitted for the ring arcs only, in one side state a pin. Everything of the
 architecture that is not built yet stands in ``signoff/pending``.
 
-7. CI
+8. CI
 =====
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints

@@ -44,7 +44,14 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
        over 1 to 312 fF.
      - high
      - Driver parameters are tabulated over slew and effective capacitance.
-     - Open row ``tresk:part:driver``.
+     - Built: ``lib/drivers/CORNER.toml`` holds start, length and resistance
+       over 8 slews and 24 loads for every ring arc and edge (datasheet,
+       section 6.1). ``test_fit_of_a_ramp_through_r_into_c_against_the_hand_calculation``,
+       ``test_table_off_the_grid_in_both_axes_and_the_last_interval`` and
+       ``test_iteration_that_does_not_settle_within_its_count_fails`` in
+       ``tests/test_driver.py``; each table's lumped error between its grid
+       points is measured against the cell's own runs and stands in the
+       results of ``tresk drivers``.
    * - DR-3
      - Adding a step-response wire delay to the near-end delay makes the stage
        delay 12 to 16% low on long Metal1.
@@ -63,10 +70,12 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
        accepts.
      - high
      - Bounds hold inside ``max_capacitance`` and ``max_transition`` only.
-     - The limits themselves are built: ``max_capacitance`` comes from the
-       project's own runs by the rule of the datasheet, section 2.3, and
-       ``test_max_capacitance_by_ngspice_measure`` checks it with ngspice's own
-       measure. The held-out gate is open row ``tresk:part:driver``.
+     - ``max_capacitance`` comes from the project's own runs by the rule of the
+       datasheet, section 2.3, and ``test_max_capacitance_by_ngspice_measure``
+       checks it with ngspice's own measure. ``tresk drivers`` reports every
+       held-out point outside the range in section 3 of its results and gates
+       none of them (``test_points_out_of_range_gate_nothing`` and
+       ``test_range_just_inside_and_past_each_limit``).
    * - DR-5
      - The dropped-resistance fault had no working catch.
      - high
@@ -85,10 +94,12 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
      - medium
      - The held-out set holds the fastest slew with the shortest wire and the
        longest wire in range, and each fault must exceed twice its bound.
-     - Open rows ``tresk:part:driver`` and ``tresk:fault:buf8_rise_fall``. The
-       fault ``pi_swap`` asserts twice its bound on ``straight_metal1_2000um``
-       with the 100 ohm source (``tests/test_faults.py``) and is a
-       ``[[fault]]`` entry of signoff.
+     - ``tests/cases/heldout.toml`` holds both for every cell. The fault
+       ``buf8_rise_fall`` is caught by the CI sample at the fastest slew on the
+       2 um wire, over twice the bound
+       (``test_driver_fault_passes_clean_and_misses_by_twice_the_bound``), and
+       is a ``[[fault]]`` entry of signoff. The fault ``pi_swap`` asserts twice
+       its bound on ``straight_metal1_2000um`` with the 100 ohm source.
    * - DR-7
      - A one-resistor lumped SPEF holds one sink, so a three-sink branch fails
        for a topological reason.
@@ -125,7 +136,7 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
        whole files. ``test_committed_sample_cells_equal_the_library_cells`` in
        ``tests/test_liberty.py`` holds the sample's cells equal to those of the
        six-cell library. The CI time on 2 cores is given in the datasheet,
-       section 7.
+       section 8.
    * - DR-11
      - Ring and playback rows as ``[[spec]]`` rows would rerun at nine corners
        and push CI past 60 minutes.
@@ -161,8 +172,9 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
 
 A second reading of the plan raised five cases. The table below gives each, the
 result, and its row or test. R2-2 was built with the power tables, R2-3 was run
-once the stage model was built, and R2-5 was built with the run records. R2-1 and
-R2-4 lie in parts that are not built yet, so each rule stands in its open row.
+once the stage model was built, R2-5 was built with the run records and R2-1 with
+the driver bench. R2-4 lies in a part that is not built yet, so its rule stands in
+its open row.
 
 .. list-table::
    :header-rows: 1
@@ -175,9 +187,12 @@ R2-4 lie in parts that are not built yet, so each rule stands in its open row.
    * - R2-1
      - The held-out gate ran only on a CI sample at one corner, so a driver
        model wrong at another corner would ship.
-     - not built yet
-     - Open row ``tresk:case:review2-1``. The full run must fit and replay every
-       cell, arc, edge and corner and fail on a missing or out-of-bound error.
+     - built: ``tresk drivers --corner all --write`` fits and plays back every
+       cell, arc, edge and corner and commits one results table a corner with
+       the digests it was made from
+     - ``tests/test_driver_results.py`` fails on a missing corner, arc or edge,
+       on a results table made from another library, table, deck or held-out
+       set, and on an arc past the bound that is still shipped or not listed.
    * - R2-2
      - Internal power written as the whole supply energy counts the load's
        CV\ :sup:`2` twice.
@@ -201,7 +216,9 @@ R2-4 lie in parts that are not built yet, so each rule stands in its open row.
        ``test_stage_poles_stay_stable_at_the_near_sink`` in
        ``tests/test_reduce.py``. Both poles come from the source on the pi
        model, and ``tresk stage`` in ``make test`` holds the 10% sinks of both
-       500 um branch cases within the bound.
+       500 um branch cases within the bound. The driver
+       bench's CI sample plays sg13g2_buf_8 onto
+       ``branch_metal2_500um_2sinks``, whose second sink is the 10% one.
    * - R2-4
      - CI read committed 61-stage results that no longer match a changed
        library.

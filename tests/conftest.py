@@ -11,6 +11,25 @@ from tresk import layout
 
 CASES = Path(__file__).resolve().parent / "cases"
 
+# ------------------------------------------------------------------------------
+# Comparisons
+# ------------------------------------------------------------------------------
+
+# pytest.approx adds an absolute tolerance of 1e-12 unless told otherwise, which
+# is a whole picosecond or picofarad on the SI values these tests compare; here
+# a comparison is relative only, unless it names its own absolute tolerance.
+_approx = pytest.approx
+
+
+def _relative_approx(expected, rel=None, abs=None, nan_ok=False):
+    if abs is None:
+        abs = 0.0
+        rel = 1e-6 if rel is None else rel
+    return _approx(expected, rel=rel, abs=abs, nan_ok=nan_ok)
+
+
+pytest.approx = _relative_approx
+
 
 @pytest.fixture(scope="session")
 def kit():

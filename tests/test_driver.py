@@ -47,81 +47,106 @@ def test_ramp_rc_fails_without_a_duration_or_tau():
 # Fit of one point
 # ------------------------------------------------------------------------------
 
-def crossings(start, duration, tau):
-    return tuple(start + driver.ramp_rc_crossing(level, duration, tau) for level in LEVELS)
+def crossings(start, duration, tau, levels=LEVELS + (driver.TAIL,)):
+    return tuple(start + driver.ramp_rc_crossing(level, duration, tau) for level in levels)
+
+
+def test_fit_of_a_ramp_through_r_into_c_against_the_hand_calculation():
+    # 60 ps ramp through 2 kohm into 10 fF (tau 20 ps), starting 10 ps after the
+    # input. The ramp ends at 68.3% of the swing, so 80% to 90% lies on the pure
+    # exponential and takes tau ln 2 = 13.863 ps
+    start, duration, resistance, load = 10 * PS, 60 * PS, 2e3, 10 * FF
+    times = crossings(start, duration, resistance * load)
+    assert driver.ramp_rc(np.array([duration]), duration, 20 * PS)[0] == pytest.approx(
+        1 - (1 / 3) * -math.expm1(-3.0), rel=1e-12)
+    assert times[3] - times[2] == pytest.approx(13.863 * PS, rel=1e-4)
+    found = driver.fit_point(LEVELS, times[:3], times[3], load)
+    assert found.resistance == pytest.approx(resistance, rel=1e-9)
+    assert found.duration == pytest.approx(duration, rel=1e-7)
+    assert found.start == pytest.approx(start, rel=1e-6)
+    assert found.residual < 1e-6 * PS and not found.limited
 
 
 @pytest.mark.parametrize("start, duration, resistance, load", [
-    (10 * PS, 60 * PS, 2e3, 10 * FF),
-    (-5 * PS, 400 * PS, 500.0, 50 * FF),
+    (-5 * PS, 100 * PS, 500.0, 50 * FF),
+    (2 * PS, 30 * PS, 8e3, 2 * FF),
 ])
 def test_fit_recovers_a_known_driver(start, duration, resistance, load):
-    # a hint 30% off still picks the right one of the exact answers
     times = crossings(start, duration, resistance * load)
-    found = driver.fit_point(LEVELS, times, load, 1.3 * resistance)
-    assert found.residual < 1e-3 * PS
-    assert found.start == pytest.approx(start, abs=0.01 * PS)
-    assert found.duration == pytest.approx(duration, rel=1e-3)
-    assert found.resistance == pytest.approx(resistance, rel=1e-3)
+    found = driver.fit_point(LEVELS, times[:3], times[3], load)
+    assert found.resistance == pytest.approx(resistance, rel=1e-9)
+    assert found.duration == pytest.approx(duration, rel=1e-6)
+    assert found.start == pytest.approx(start, rel=1e-6, abs=1e-6 * PS)
 
 
-def test_two_exact_answers_are_told_apart_by_the_hint():
-    # a 60 ps ramp through 2 kohm and a 69.9 ps ramp through 790 ohm both cross
-    # 20, 50 and 80% of 10 fF within 1e-13 ps
-    times = crossings(10 * PS, 60 * PS, 2e3 * 10 * FF)
-    high = driver.fit_point(LEVELS, times, 10 * FF, 2.5e3)
-    low = driver.fit_point(LEVELS, times, 10 * FF, 600.0)
-    assert high.resistance == pytest.approx(2e3, rel=1e-3)
-    assert low.resistance == pytest.approx(790.4, rel=2e-3)
-    assert low.duration == pytest.approx(69.86 * PS, rel=2e-3)
-    assert max(high.residual, low.residual) < 1e-3 * PS
-
-
-def test_fit_of_a_ramp_far_shorter_than_tau_keeps_what_it_can_tell():
-    # with T = 5 ps under tau = 160 ps the response is nearly exponential, so the
-    # ramp's start and length are not fixed apart; the resistance is, and the
-    # fit predicts the crossings into twice the load within 1%
+def test_ramp_that_ends_before_the_lower_crossing_is_held_at_the_limit():
+    # a 5 ps ramp under tau = 160 ps ends before 20%, so 20 to 80% is the step's
+    # tau ln 4 and only a ramp of no length meets it with the tail's resistance
     start, duration, resistance, load = 2 * PS, 5 * PS, 8e3, 20 * FF
-    found = driver.fit_point(LEVELS, crossings(start, duration, resistance * load), load,
-                             resistance)
-    assert found.residual < 1e-3 * PS
-    assert found.resistance == pytest.approx(resistance, rel=1e-3)
-    for level in LEVELS:
-        assert found.start + driver.ramp_rc_crossing(
-            level, found.duration, found.resistance * 2 * load) == pytest.approx(
-            start + driver.ramp_rc_crossing(level, duration, resistance * 2 * load),
-            rel=0.01)
+    times = crossings(start, duration, resistance * load)
+    assert times[2] - times[0] == pytest.approx(resistance * load * math.log(4), rel=1e-9)
+    found = driver.fit_point(LEVELS, times[:3], times[3], load)
+    assert found.limited
+    assert found.resistance == pytest.approx(driver.LIMIT * resistance, rel=1e-6)
+    tau = found.resistance * load
+    assert found.start + driver.ramp_rc_crossing(0.5, found.duration, tau) == pytest.approx(
+        times[1], rel=1e-9)
 
 
-def test_fit_of_a_shape_no_ramp_can_make_reports_its_miss():
-    # 20-50 is as long as 50-80 only for a pure ramp; a tail longer than an
-    # exponential's cannot be met, and the miss is reported, not hidden
-    found = driver.fit_point(LEVELS, (0.0, 10 * PS, 60 * PS), 10 * FF, 3e3)
-    assert found.residual > 1 * PS
+def test_tail_inside_the_ramp_still_meets_the_threshold_and_the_slew():
+    # a 300 ps ramp through 100 ohm into 10 fF is still running at 90%, so the
+    # tail's resistance is not the driver's, but the fit meets what it must
+    start, duration, resistance, load = 0.0, 300 * PS, 100.0, 10 * FF
+    times = crossings(start, duration, resistance * load)
+    found = driver.fit_point(LEVELS, times[:3], times[3], load)
+    assert found.resistance > 10 * resistance
+    tau = found.resistance * load
+    assert found.start + driver.ramp_rc_crossing(0.5, found.duration, tau) == pytest.approx(
+        times[1], rel=1e-9)
+    assert (driver.ramp_rc_crossing(0.8, found.duration, tau)
+            - driver.ramp_rc_crossing(0.2, found.duration, tau)) == pytest.approx(
+        times[2] - times[0], rel=1e-9)
 
 
-def test_resistance_hint_from_the_delay_slope():
-    loads = [1 * FF, 2 * FF, 4 * FF]
-    delays = [math.log(2) * 1e3 * load + 3 * PS for load in loads]
-    assert driver.resistance_hint(loads, delays, 1) == pytest.approx(1e3, rel=1e-9)
-    assert driver.resistance_hint(loads, delays, 0) == pytest.approx(1e3, rel=1e-9)
-    with pytest.raises(DriverError, match="does not grow"):
-        driver.resistance_hint(loads, [3 * PS, 3 * PS, 3 * PS], 2)
-    with pytest.raises(DriverError, match="two loads"):
-        driver.resistance_hint(loads[:1], delays[:1], 0)
+@pytest.mark.parametrize("share, limited", [(1 - 1e-6, False), (1 + 1e-6, True)])
+def test_tail_just_inside_and_past_the_slew_limit(share, limited):
+    # the 20-80 span of an RC step is tau ln 4, the quickest any ramp through
+    # that resistance gives; a tail past it is held at LIMIT of it
+    load, span = 10 * FF, 30 * PS
+    limit = span / (math.log(4) * load)
+    tail = share * limit * load * math.log(2)
+    times = (5 * PS, 15 * PS, 5 * PS + span)
+    found = driver.fit_point(LEVELS, times, times[2] + tail, load)
+    assert found.limited is limited
+    assert found.resistance == pytest.approx(driver.LIMIT * limit if limited else share * limit,
+                                             rel=1e-9)
+    tau = found.resistance * load
+    assert (driver.ramp_rc_crossing(0.8, found.duration, tau)
+            - driver.ramp_rc_crossing(0.2, found.duration, tau)) == pytest.approx(span,
+                                                                                  rel=1e-6)
 
 
-@pytest.mark.parametrize("levels, times, load, message", [
-    ((0.2, 0.5, 0.8), (3e-12, 2e-12, 4e-12), 1e-14, "rising times"),
-    ((0.2, 0.5, 0.8), (1e-12, float("nan"), 4e-12), 1e-14, "rising times"),
-    ((0.5, 0.2, 0.8), (1e-12, 2e-12, 4e-12), 1e-14, "rising shares"),
-    ((0.0, 0.5, 0.8), (1e-12, 2e-12, 4e-12), 1e-14, "rising shares"),
-    ((0.2, 0.5, 0.8), (1e-12, 2e-12, 4e-12), 0.0, "load"),
+def test_tail_resistance_of_both_orders_of_times():
+    assert driver.tail_resistance(0.8, 0.9, 10 * PS, 10 * PS + 20 * PS * math.log(2),
+                                  10 * FF) == pytest.approx(2e3, rel=1e-12)
+    with pytest.raises(DriverError, match="does not follow"):
+        driver.tail_resistance(0.8, 0.9, 10 * PS + 20 * PS * math.log(2), 10 * PS, 10 * FF)
+
+
+@pytest.mark.parametrize("levels, times, tail, load, message", [
+    ((0.2, 0.5, 0.8), (3e-12, 2e-12, 4e-12), 5e-12, 1e-14, "rising times"),
+    ((0.2, 0.5, 0.8), (1e-12, float("nan"), 4e-12), 5e-12, 1e-14, "rising times"),
+    ((0.5, 0.2, 0.8), (1e-12, 2e-12, 4e-12), 5e-12, 1e-14, "rising shares"),
+    ((0.0, 0.5, 0.8), (1e-12, 2e-12, 4e-12), 5e-12, 1e-14, "rising shares"),
+    ((0.2, 0.5, 0.8), (1e-12, 2e-12, 4e-12), 5e-12, 0.0, "load"),
+    ((0.2, 0.5, 0.8), (1e-12, 2e-12, 4e-12), 4e-12, 1e-14, "does not follow"),
+    ((0.2, 0.5, 0.8), (1e-12, 2e-12, 4e-12), float("nan"), 1e-14, "does not follow"),
+    ((0.2, 0.5, 0.95), (1e-12, 2e-12, 4e-12), 5e-12, 1e-14, "does not lie between"),
 ], ids=["times out of order", "missing time", "levels out of order", "level at the rail",
-        "no load"])
-def test_garbled_fit_input_fails(levels, times, load, message):
+        "no load", "tail at the upper crossing", "no tail", "upper past the tail"])
+def test_garbled_fit_input_fails(levels, times, tail, load, message):
     with pytest.raises(DriverError, match=message):
-        driver.fit_point(levels, times, load, 1e3)
+        driver.fit_point(levels, times, tail, load)
 
 
 # ------------------------------------------------------------------------------
@@ -140,9 +165,13 @@ def test_table_off_the_grid_in_both_axes_and_the_last_interval():
     table = corner_table()
     slew = 0.1 + 0.9 / 3
     load = 0.01 + 0.09 / 4
-    # a third into the last slew interval, a quarter into the last load one
+    # a third into the last slew interval, a quarter into the last load one; the
+    # resistance goes by its time constant, resistance x load, over the load
     start = (2 / 3) * (0.75 * 5 + 0.25 * 8) + (1 / 3) * (0.75 * 9 + 0.25 * 15)
-    resistance = (2 / 3) * (0.75 * 1.5 + 0.25 * 1.9) + (1 / 3) * (0.75 * 2.0 + 0.25 * 2.9)
+    tau = ((2 / 3) * (0.75 * 1.5 * 0.01 + 0.25 * 1.9 * 0.1)
+           + (1 / 3) * (0.75 * 2.0 * 0.01 + 0.25 * 2.9 * 0.1))
+    resistance = tau / load
+    assert resistance == pytest.approx(2.10256, rel=1e-5)
     found = table.at(slew, load)
     assert found[0] == pytest.approx(start, rel=1e-12)
     assert found[1] == pytest.approx(10 * start, rel=1e-12)
@@ -169,20 +198,68 @@ def flat_table(resistance_kohm=2.0):
                  [[resistance_kohm] * 2] * 2)
 
 
+def reference_pi_response(pi, resistance, duration, time):
+    """The same response stepped by scipy's matrix exponential."""
+    from scipy.linalg import expm
+    near, far, wire = pi.near, pi.far, pi.resistance
+    matrix = np.array([[-(1 / resistance + 1 / wire) / near, 1 / (wire * near)],
+                       [1 / (wire * far), -1 / (wire * far)]])
+    full = np.zeros((4, 4))
+    full[:2, :2] = matrix
+    full[:2, 2] = [1 / (resistance * near), 0.0]
+    full[2, 3] = 1.0
+    found = []
+    for moment in time:
+        state = expm(full * min(moment, duration)) @ np.array([0.0, 0.0, 0.0, 1 / duration])
+        if moment > duration:
+            rest = np.zeros((3, 3))
+            rest[:2, :3] = full[:2, :3]
+            state = expm(rest * (moment - duration)) @ np.array([state[0], state[1], 1.0])
+        found.append(state[:2])
+    found = np.array(found)
+    return found[:, 0], near * found[:, 0] + far * found[:, 1]
+
+
+@pytest.mark.parametrize("pi", [Pi(12 * FF, 410.0, 57 * FF), Pi(20 * FF, 1e-3, 30 * FF),
+                                Pi(1e-3 * FF, 5e3, 300 * FF)])
+def test_pi_response_against_a_matrix_exponential(pi):
+    time = np.array([0.0, 3e-12, 20e-12, 33.5e-12, 50e-12, 400e-12, 40e-9])
+    near, charge = driver.pi_response(pi, 473.0, 33.5e-12, time)
+    want_near, want_charge = reference_pi_response(pi, 473.0, 33.5e-12, time)
+    assert near == pytest.approx(want_near, rel=1e-6, abs=1e-9)
+    assert charge == pytest.approx(want_charge, rel=1e-6, abs=1e-9 * FF)
+    # a full swing at the end holds the total charge
+    assert charge[-1] == pytest.approx(pi.near + pi.far, rel=1e-6, abs=0)
+    assert near[-1] == pytest.approx(1.0, rel=1e-6, abs=0)
+
+
 def test_tight_pi_is_its_total_capacitance():
     pi = Pi(20 * FF, 1e-3, 30 * FF)
-    found, steps = driver.effective_capacitance(pi, flat_table(), 0.1)
+    found, steps = driver.effective_capacitance(pi, flat_table(), 0.1, 0.5)
     assert found == pytest.approx(0.050, rel=2e-3)
 
 
 def test_shielded_far_end_lowers_the_effective_capacitance():
     # 100 kohm between the ends hides most of the far 50 fF by the 50% point
     pi = Pi(20 * FF, 1e5, 50 * FF)
-    found, _ = driver.effective_capacitance(pi, flat_table(), 0.1)
+    found, _ = driver.effective_capacitance(pi, flat_table(), 0.1, 0.5)
     assert 0.020 < found < 0.035
     # the same capacitances tied by a small resistance count in full
-    tight, _ = driver.effective_capacitance(Pi(20 * FF, 1e-3, 50 * FF), flat_table(), 0.1)
+    tight, _ = driver.effective_capacitance(Pi(20 * FF, 1e-3, 50 * FF), flat_table(), 0.1,
+                                           0.5)
     assert tight == pytest.approx(0.070, rel=2e-3) and found < 0.5 * tight
+
+
+def test_a_later_level_counts_more_of_a_shielded_far_end():
+    pi = Pi(20 * FF, 1e5, 50 * FF)
+    half, _ = driver.effective_capacitance(pi, flat_table(), 0.1, 0.5)
+    upper, _ = driver.effective_capacitance(pi, flat_table(), 0.1, 0.8)
+    assert half < upper < 0.070
+    # a tight pi is its total at any level
+    tight, _ = driver.effective_capacitance(Pi(20 * FF, 1e-3, 50 * FF), flat_table(), 0.1, 0.8)
+    assert tight == pytest.approx(0.070, rel=2e-3)
+    with pytest.raises(DriverError, match="inside the swing"):
+        driver.effective_capacitance(pi, flat_table(), 0.1, 1.0)
 
 
 def test_iteration_that_does_not_settle_within_its_count_fails():
@@ -192,8 +269,8 @@ def test_iteration_that_does_not_settle_within_its_count_fails():
                   [[0.5, 50.0], [0.5, 50.0]])
     pi = Pi(20 * FF, 2e4, 50 * FF)
     with pytest.raises(DriverError, match="did not settle in 1 steps"):
-        driver.effective_capacitance(pi, table, 0.1, count=1)
-    found, steps = driver.effective_capacitance(pi, table, 0.1, count=60)
+        driver.effective_capacitance(pi, table, 0.1, 0.5, count=1)
+    found, steps = driver.effective_capacitance(pi, table, 0.1, 0.5, count=60)
     assert steps > 1
 
 
@@ -246,16 +323,37 @@ def test_tables_round_trip_and_a_garbled_file_fails(tmp_path):
 
 
 def test_fit_of_inv_4_into_lumped_loads_meets_its_own_crossings(kit, typical, tmp_path):
-    # two slews and three loads of the real cell; every entry's fit must
-    # reproduce its own crossings within the 2 ps floor of the playback bound,
-    # and the resistance falls as the load grows
+    # two slews and three loads of the real cell; every entry meets its own
+    # threshold crossing and slew, the tail's resistance falls as the load
+    # grows, and the table meets the cell's own runs between its grid points
     from tresk import characterise as ch
     corner, thresholds = typical
     setting = ch.Setting(kit, corner, thresholds, tmp_path, 2)
     cell = ch.load_cells(kit, ["sg13g2_inv_4"])["sg13g2_inv_4"]
     arc, = driver.ring_arcs(cell)
-    table, residual = driver.fit_arc(setting, cell, arc, "fall", [0.02, 0.1],
-                                     [0.005, 0.02, 0.08], [2.0, 2.0])
-    assert residual < 2 * PS
+    slews = [0.02, 0.1]
+    stops = {slew: 2.0 for slew in slews + driver.between(slews)}
+    table, residual, limited, check = driver.fit_arc(setting, cell, arc, "fall", slews,
+                                                     [0.005, 0.02, 0.08], stops)
+    assert residual < 1e-3 * PS and limited == 0
     for row in table.resistance:
         assert row[0] > row[-1] > 0
+    # 2 fit slews x 2 middle loads, and the middle slew x 2 middle loads
+    assert check.points == 6
+    # a grid this coarse is not the bench's; the check only has to measure it
+    assert math.isfinite(check.ratio) and check.ratio > 0
+
+
+def test_between_takes_geometric_middles():
+    assert driver.between([1.0, 4.0, 16.0]) == pytest.approx([2.0, 8.0], rel=1e-12)
+
+
+def test_lumped_figures_of_a_table_against_the_closed_form():
+    table = corner_table()
+    delay, span = driver.lumped(table, LEVELS, 0.01, 0.001)
+    # first grid point: start 1 ns, ramp 10 ns, 1 kohm into 1 fF (tau 1 ps)
+    tau, duration = 1e-12, 10e-9
+    assert delay == pytest.approx(1e-9 + driver.ramp_rc_crossing(0.5, duration, tau),
+                                  rel=1e-12)
+    # a ramp far longer than tau passes 20 to 80% in 60% of its length
+    assert span == pytest.approx(0.6 * duration, rel=1e-6)

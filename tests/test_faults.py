@@ -31,6 +31,13 @@ STAGE = {
 }
 STAGE_MESSAGE = "stage model misses the bound"
 
+# Faults caught by the driver bench's CI sample: the case and slew (ns) of the
+# check point
+DRIVER = {
+    "buf8_rise_fall": ("straight_metal1_2um", 0.005),
+}
+DRIVER_MESSAGE = "driver model misses the bound"
+
 # Faults caught by the long transient over every source: cell, input levels
 # and the bound of the leakage check
 LEAKAGE = {
@@ -108,7 +115,29 @@ def stage_run(folder, case):
     return result, worst
 
 
-ALL = sorted(HIT) + sorted(STAGE) + sorted(LEAKAGE)
+def driver_run(folder):
+    """Driver sample; exit status, output and the worst error over the bound of
+    the playback and the stage model at each in-range case and slew."""
+    from tresk.stage import allowed
+    result = python(folder, "-m", "tresk", "drivers", "--sample", "--out", "out")
+    table = folder / "out" / "drivers_sample.csv"
+    assert table.is_file(), result.stdout[-2000:] + result.stderr
+    worst = {}
+    with open(table) as handle:
+        for row in csv.DictReader(handle):
+            if row["node"] == "near" or row["in_range"] != "1":
+                continue
+            key = (row["case"], float(row["slew_ns"]))
+            for kind in ("delay", "slew"):
+                reference = float(row[f"transistor_{kind}_ps"]) * 1e-12
+                for model in ("playback", "model"):
+                    value = float(row[f"{model}_{kind}_ps"]) * 1e-12
+                    worst[key] = max(worst.get(key, 0.0),
+                                     abs(value - reference) / allowed(reference))
+    return result, worst
+
+
+ALL = sorted(HIT) + sorted(STAGE) + sorted(LEAKAGE) + sorted(DRIVER)
 
 
 def test_every_patch_has_a_figure():
@@ -211,3 +240,21 @@ def test_leakage_fault_misses_the_long_transient_by_twice_the_bound(fault, clean
     error = abs(copy_leakage(patched, cell)[when] / reference - 1)
     assert error > 2 * bound, error
     assert "Deliberate test bug" not in (ROOT / "tresk" / "characterise.py").read_text()
+
+
+@pytest.mark.parametrize("fault", sorted(DRIVER))
+def test_driver_fault_passes_clean_and_misses_by_twice_the_bound(fault, clean, tmp_path):
+    point = DRIVER[fault]
+    folder, _ = clean
+    result, worst = driver_run(folder)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    assert worst[point] <= 1
+
+    patched = project_copy(tmp_path)
+    applied = patch(patched, fault)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    result, worst = driver_run(patched)
+    assert result.returncode == 1
+    assert DRIVER_MESSAGE in result.stdout
+    assert worst[point] > 2, worst
+    assert "Deliberate test bug" not in (ROOT / "tresk" / "driver.py").read_text()

@@ -13,12 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 CONFIG = ROOT / "signoff" / "sg13g2.toml"
 
-PARTS = ("driver", "rings", "study", "report", "sdf")
-FAULTS = ("buf8_rise_fall",)
-BUILT_PARTS = ("wires", "extraction", "spef", "ladder", "reduce", "power", "jobs", "peers")
-BUILT_FAULTS = ("spef_pf", "long_wire_r", "pi_swap")
-BUILT_CASES = ("review2-2", "review2-3", "review2-5", "review3-1", "review3-2", "review3-3",
-               "review3-4", "review3-5", "ladder_near_end", "signoff_corners")
+PARTS = ("rings", "study", "report", "sdf")
+FAULTS = ()
+BUILT_PARTS = ("wires", "extraction", "spef", "ladder", "reduce", "power", "jobs", "peers",
+               "driver")
+BUILT_FAULTS = ("spef_pf", "long_wire_r", "pi_swap", "buf8_rise_fall")
+BUILT_CASES = ("review2-1", "review2-2", "review2-3", "review2-5", "review3-1", "review3-2",
+               "review3-3", "review3-4", "review3-5", "ladder_near_end", "signoff_corners")
 
 
 def rows_of(text, tmp_path):
@@ -52,6 +53,8 @@ def test_garbled_row_fails(tmp_path, text):
     "tresk:part",
     "tresk:part:rings:period",
     "tresk:corner",
+    "tresk:driver",
+    "tresk:drivers:tt_25C_1p20V/sg13g2_inv_4/A/fall",
     "sg13g2:spec:spef_capacitance",
     "sg13g2:spec:closed_form_r",
     "sg13g2:spec:magic_r",
@@ -69,6 +72,7 @@ def test_accuracy_rows_are_found(tmp_path, key):
     ("tresk:part:rings", "not built yet"),
     ("sg13g2:liberty:tt_25C_1p20V/opensta", "tool: a wrong complaint, seen as ..."),
     ("tresk:case:magic_r", "did not run: the peer's resistance extraction crashes"),
+    ("tresk:driver:tt_25C_1p20V/sg13g2_inv_4/A/fall", "left out: held-out ratio 1.009"),
 ])
 def test_part_rows_pass(tmp_path, key, reason):
     assert pending.accuracy_rows(rows_of(f"{key}  {reason}\n", tmp_path)) == []

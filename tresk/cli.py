@@ -12,8 +12,8 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import (characterise, extract, jobs, kit as kitmod, ladder, layout, liberty, peers, reduce,
-               spef, sta, stage)
+from . import (characterise, driver, drivers, extract, jobs, kit as kitmod, ladder, layout,
+               liberty, peers, playback, reduce, spef, sta, stage)
 from . import values as value_sets
 
 SAMPLE_CELLS = ["sg13g2_inv_4", "sg13g2_nand3_1"]
@@ -614,6 +614,79 @@ def run_peers(cases_file: Path, gds: Path, out: Path, workers: int | None,
 
 
 # ------------------------------------------------------------------------------
+# Driver models
+# ------------------------------------------------------------------------------
+
+def print_arcs(arcs: list[drivers.ArcResult]) -> None:
+    print(f"{'cell':<16} {'arc':<11} {'edge':<4} {'in':>3} {'out':>3} {'ratio':>6} "
+          f"{'play d%':>8} {'play s%':>8} {'model d%':>8} {'model s%':>8} {'between':>7}  "
+          f"worst at")
+    for a in arcs:
+        print(f"{a.cell:<16} {a.arc:<11} {a.edge:<4} {a.inside:>3} {a.outside:>3} "
+              f"{a.ratio:>6.3f} {a.playback[0]:>+8.2f} {a.playback[1]:>+8.2f} "
+              f"{a.model[0]:>+8.2f} {a.model[1]:>+8.2f} {a.between:>7.3f}  "
+              f"{a.case} {a.slew:g} ns")
+
+
+def run_drivers(corner_name: str, cells: list[str], out: Path, write: bool,
+                workers: int | None, points: Path, level: float) -> int:
+    kit = kitmod.load_kit()
+    names = characterise.corner_names(corner_name, kit)
+    began = time.monotonic()
+    missed, cpu = [], 0.0
+    for name in names:
+        command = f"tresk drivers --corner {name}" + (" --write" if write else "")
+        job = drivers.corner_job(kit, name, cells, out, write, workers, command, points, level)
+        bench = job.bench
+        cpu += bench.cpu
+        print(f"corner {name}: {bench.fit_runs} fit runs, {bench.play_runs} playback runs, "
+              f"{bench.cpu:.0f} s child CPU, {bench.wall:.0f} s wall")
+        print_arcs(job.arcs)
+        for miss in job.misses:
+            print(f"left out: {name} {miss}")
+        print(f"wrote {job.tables if job.tables.exists() else 'no tables'} and {job.results}")
+        missed += job.misses
+    if len(names) > 1:
+        print(f"all corners: {cpu:.0f} s child CPU, {time.monotonic() - began:.0f} s wall")
+    if missed:
+        print(f"{drivers.MISSES}: {len(missed)} arcs and edges left out")
+        return 1
+    return 0
+
+
+def run_driver_sample(out: Path, workers: int | None) -> int:
+    kit = kitmod.load_kit()
+    bench, tables, figures = drivers.sample_job(kit, out, workers, "tresk drivers --sample")
+    print(f"sample: {drivers.SAMPLE_CELL} at {drivers.SAMPLE_CORNER}, {bench.fit_runs} fit runs, "
+          f"{bench.play_runs} playback runs, {bench.cpu:.0f} s child CPU, "
+          f"{bench.wall:.0f} s wall")
+    print(f"{'edge':<4} {'slew':>6} {'case':<28} {'sink':<5} {'in':<3} {'delay ps':>9} "
+          f"{'play':>9} {'model':>9} {'slew ps':>9} {'play':>9} {'model':>9} {'ratio':>6}")
+    worst = 0.0
+    for point in bench.played:
+        for row in point.sinks():
+            ratio = max(row.playback_ratio, row.model_ratio)
+            if row.in_range:
+                worst = max(worst, ratio)
+            print(f"{point.out_edge:<4} {point.slew:>6g} {point.case:<28} {row.node:<5} "
+                  f"{'yes' if row.in_range else 'no':<3} {row.transistor.delay * 1e12:>9.2f} "
+                  f"{row.playback.delay * 1e12:>9.2f} {row.model.delay * 1e12:>9.2f} "
+                  f"{row.transistor.transition * 1e12:>9.2f} "
+                  f"{row.playback.transition * 1e12:>9.2f} {row.model.transition * 1e12:>9.2f} "
+                  f"{ratio:>6.3f}")
+    for fit in bench.fits:
+        print(f"{fit.cell} {fit.arc.label} {fit.out_edge}: between-grid ratio "
+              f"{fit.between.ratio:.3f} ({fit.between.figure} at {fit.between.slew:.4g} ns, "
+              f"{fit.between.load * 1e3:.4g} fF)")
+    print(f"worst ratio in range {worst:.3f}; wrote {tables} and {figures}")
+    between = max(fit.between.ratio for fit in bench.fits)
+    if worst > 1 or between > 1:
+        print(drivers.MISSES)
+        return 1
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
@@ -672,12 +745,28 @@ def main(argv: list[str] | None = None) -> int:
     both.add_argument("--kpex", type=Path, default=peers.KPEX, help="kpex executable")
     both.add_argument("--write", type=Path, nargs="?", const=PEERS_REPORT, default=None,
                       help="also write the per-case report (default doc/results/peers.rst)")
+    fits = commands.add_parser("drivers", help="fit driver models and play them back on the "
+                                               "held-out wires")
+    fits.add_argument("--corner", default="all")
+    fits.add_argument("--cells", nargs="+", default=LIBRARY_CELLS)
+    fits.add_argument("--out", type=Path, default=Path("build/drivers"))
+    fits.add_argument("--jobs", type=int, default=None)
+    fits.add_argument("--write", action="store_true",
+                      help="write lib/drivers and doc/results instead of under --out")
+    fits.add_argument("--points", type=Path, default=drivers.HELDOUT,
+                      help="wire cases and slews to play back (default the held-out set)")
+    fits.add_argument("--level", type=float, default=driver.CHARGE_LEVEL,
+                      help="share of the swing at which the effective capacitance matches "
+                           "charge")
+    fits.add_argument("--sample", action="store_true",
+                      help=f"the CI sample: {drivers.SAMPLE_CELL} at {drivers.SAMPLE_CORNER}")
     args = parser.parse_args(argv)
 
     failures = (kitmod.KitError, liberty.LibertyError, layout.LayoutError,
                 extract.ExtractionError, spef.SpefError, sta.ToolError, peers.PeerError,
                 ladder.LadderError, reduce.ReductionError, stage.StageError,
-                characterise.CharacterisationError)
+                characterise.CharacterisationError, driver.DriverError, drivers.BenchError,
+                playback.PlaybackError, jobs.JobError)
     commands = {
         "draw": lambda: run_draw(args.cases, args.out),
         "wires": lambda: run_wires(args.cases, args.gds, args.out, args.values, args.sections,
@@ -691,6 +780,9 @@ def main(argv: list[str] | None = None) -> int:
                                    args.kpex, args.write),
         "values": lambda: run_values(args.write),
         "spread": lambda: run_spread(args.libraries, args.cell, args.pin, args.slew, args.load),
+        "drivers": lambda: (run_driver_sample(args.out, args.jobs) if args.sample else
+                            run_drivers(args.corner, args.cells, args.out, args.write, args.jobs,
+                                        args.points, args.level)),
     }
     if args.command in commands:
         try:

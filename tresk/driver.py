@@ -10,8 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.linalg import expm
-from scipy.optimize import least_squares
+from scipy.optimize import brentq
 from scipy.special import lambertw
 
 from . import jobs, ngspice, waveform
@@ -68,76 +67,84 @@ def ramp_rc_crossing(level: float, duration: float, tau: float) -> float:
 # Fit of one point
 # ------------------------------------------------------------------------------
 
+# The resistance comes from the lumped waveform's tail, from the upper slew
+# threshold to this share of the swing, where the output stage works as a
+# resistance; the ramp then meets the threshold crossing and the slew exactly.
+TAIL = 0.9
+# A tail slower than an RC step of the measured slew allows cannot be met by any
+# ramp; the resistance is then held at this share of that limit.
+LIMIT = 0.98
+
+
 @dataclass(frozen=True)
 class Fit:
     start: float        # s, ramp start after the input's threshold crossing
     duration: float     # s
     resistance: float   # ohm
-    residual: float     # s, largest miss of the three crossings
+    residual: float     # s, larger miss of the threshold crossing and the slew
+    limited: bool       # the tail's resistance was held at the slew's limit
+
+
+def tail_resistance(upper: float, tail: float, upper_time: float, tail_time: float,
+                    load: float) -> float:
+    """Resistance (ohm) of an exponential tail into load (F) that passes the
+    upper share at upper_time and the tail share at tail_time (s)."""
+    if not (0 < upper < tail < 1):
+        raise DriverError(f"tail share {tail} does not lie between {upper} and the rail")
+    if not (math.isfinite(upper_time) and math.isfinite(tail_time) and tail_time > upper_time):
+        raise DriverError(f"tail crossing at {tail_time!r} s does not follow the upper "
+                          f"crossing at {upper_time!r} s")
+    if not load > 0:
+        raise DriverError(f"load of {load!r} F")
+    return (tail_time - upper_time) / math.log((1 - upper) / (1 - tail)) / load
 
 
 def fit_point(levels: tuple[float, float, float], times: tuple[float, float, float],
-              load: float, hint: float) -> Fit:
-    """Ramp start, length and resistance whose response into load (F) crosses
-    the three levels (lower, threshold, upper) at the measured times (s after
-    the input's threshold crossing).
+              tail_time: float, load: float, tail: float = TAIL) -> Fit:
+    """Ramp start, length and resistance of one lumped load (F) from the times
+    (s after the input's threshold crossing) at which the output passes the
+    lower, threshold and upper levels (shares of the swing) and the tail share.
 
-    Three crossings into one load can have more than one exact answer: a longer
-    ramp through a smaller resistance can cross the same three levels at the
-    same times. Of the answers found, the one whose resistance lies nearest the
-    hint (ohm, from how the delay grows with load) is taken.
+    The resistance is the tail's; the ramp length then gives the measured time
+    from lower to upper, and the start the measured threshold crossing.
     """
     levels = tuple(float(level) for level in levels)
     times = tuple(float(time) for time in times)
-    if not all(0 < level < 1 for level in levels) or sorted(levels) != list(levels) \
-            or len(set(levels)) != 3:
+    if len(levels) != 3 or not all(0 < level < 1 for level in levels) \
+            or sorted(levels) != list(levels) or len(set(levels)) != 3:
         raise DriverError(f"levels {levels} are not three rising shares of the swing")
     if len(times) != 3 or not all(math.isfinite(time) for time in times) \
             or sorted(times) != list(times) or len(set(times)) != 3:
         raise DriverError(f"crossing times {times} are not three rising times")
-    if not (load > 0 and hint > 0):
-        raise DriverError(f"load of {load!r} F or resistance hint of {hint!r} ohm")
-
+    if not load > 0:
+        raise DriverError(f"load of {load!r} F")
+    lower, middle, upper = levels
+    resistance = tail_resistance(upper, tail, times[2], tail_time, load)
     span = times[2] - times[0]
 
-    def misses(parameters):
-        start, log_duration, log_resistance = parameters
-        try:
-            duration, tau = math.exp(log_duration), math.exp(log_resistance) * load
-            return [(start + ramp_rc_crossing(level, duration, tau) - time) / span
-                    for level, time in zip(levels, times)]
-        except (ValueError, OverflowError, DriverError):
-            # a step of the search far outside any driver
-            return [1e6] * 3
+    # an RC step is the quickest a resistance can pass from lower to upper
+    step_span = math.log((1 - lower) / (1 - upper)) * load
+    limited = resistance * step_span >= span
+    if limited:
+        resistance = LIMIT * span / step_span
+    tau = resistance * load
 
-    found = []
-    for share in (0.25, 0.5, 1.0, 2.0, 4.0):
-        for ramp in (0.3, 1.0, 3.0):
-            resistance = hint * share
-            duration = ramp * span / 0.6
-            start = times[1] - ramp_rc_crossing(levels[1], duration, resistance * load)
-            result = least_squares(misses, [start, math.log(duration), math.log(resistance)],
-                                   method="lm", xtol=1e-12, ftol=1e-12, max_nfev=400)
-            found.append((max(abs(value) for value in misses(result.x)) * span, result.x))
-    exact = [entry for entry in found if entry[0] <= 1e-4 * span]
-    if exact:
-        residual, best = min(exact, key=lambda entry: abs(entry[1][2] - math.log(hint)))
-    else:
-        residual, best = min(found, key=lambda entry: entry[0])
-    start, log_duration, log_resistance = best
-    return Fit(float(start), math.exp(log_duration), math.exp(log_resistance), float(residual))
+    def miss(duration):
+        return (ramp_rc_crossing(upper, duration, tau)
+                - ramp_rc_crossing(lower, duration, tau) - span)
 
-
-def resistance_hint(loads: list[float], delays: list[float], index: int) -> float:
-    """Resistance (ohm) from the growth of the threshold delay (s) with load (F)
-    about one entry, as for an RC step, t50 = ln 2 R C."""
-    low, high = max(index - 1, 0), min(index + 1, len(loads) - 1)
-    if low == high:
-        raise DriverError("a resistance hint needs two loads")
-    growth = (delays[high] - delays[low]) / (loads[high] - loads[low])
-    if not growth > 0:
-        raise DriverError(f"the delay does not grow with load near {loads[index]:.6g} F")
-    return growth / math.log(2)
+    low, high = 1e-9 * tau, span / (upper - lower) + 10 * tau
+    for _ in range(60):
+        if miss(high) > 0:
+            break
+        high *= 2
+    if not (miss(low) < 0 < miss(high)):
+        raise DriverError(f"no ramp through {resistance:.6g} ohm into {load:.6g} F passes "
+                          f"from {lower} to {upper} in {span:.6g} s")
+    duration = brentq(miss, low, high, xtol=1e-9 * span, rtol=1e-12, maxiter=200)
+    start = times[1] - ramp_rc_crossing(middle, duration, tau)
+    residual = abs(miss(duration))
+    return Fit(start, duration, resistance, residual, limited)
 
 
 # ------------------------------------------------------------------------------
@@ -155,58 +162,77 @@ class Table:
     resistance: list[list[float]]   # kohm
 
     def at(self, slew: float, load: float) -> tuple[float, float, float]:
-        """(start ns, duration ns, resistance kohm) inside the grid, bilinear."""
+        """(start ns, duration ns, resistance kohm) inside the grid, bilinear in
+        start, duration and the time constant resistance x load, which is then
+        divided by the load: at small loads the tail's resistance falls as one
+        over the load and its time constant holds, at large loads both lie
+        near a line."""
         if not (self.slews[0] <= slew <= self.slews[-1]
                 and self.loads[0] <= load <= self.loads[-1]):
             raise DriverError(f"({slew:.6g} ns, {load:.6g} pF) lies outside the driver table "
                               f"({self.slews[0]:g} to {self.slews[-1]:g} ns, "
                               f"{self.loads[0]:g} to {self.loads[-1]:g} pF)")
         try:
-            return tuple(bilinear(self.slews, self.loads, values, slew, load)
-                         for values in (self.start, self.duration, self.resistance))
+            resistance = np.asarray(self.resistance, dtype=float)
+            if not np.all(resistance > 0):
+                raise DriverError("a driver table holds a resistance that is not positive")
+            start, duration = (bilinear(self.slews, self.loads, values, slew, load)
+                               for values in (self.start, self.duration))
+            tau = bilinear(self.slews, self.loads, resistance * np.asarray(self.loads), slew,
+                           load)
         except CharacterisationError as error:
             raise DriverError(str(error)) from None
+        return start, duration, tau / load
 
 
 # ------------------------------------------------------------------------------
 # Effective capacitance of a pi load
 # ------------------------------------------------------------------------------
 
+# Share of the output swing at which the charge of the pi model and of the
+# effective capacitance are matched, chosen on the development wire cases,
+# never on the held-out ones (datasheet, driver models)
+CHARGE_LEVEL = 0.75
+
 def pi_response(pi: Pi, resistance: float, duration: float,
                 time: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     """Near-end share of the swing and charge (share x F) of a ramp of the given
-    duration through resistance (ohm) into the pi model, at each time (s)."""
+    duration through resistance (ohm) into the pi model, at each time (s).
+
+    With x' = A x + b u, the response to u = t is
+    x_r(t) = A^-2 (exp(At) - I) b - A^-1 b t, and the ramp that holds at one
+    after the duration T is (x_r(t) - x_r(t - T)) / T, each term taken where its
+    time is positive; A is diagonalised once, its two poles real and negative.
+    """
     time = np.asarray(time, dtype=float)
+    if not (resistance > 0 and duration > 0 and pi.resistance > 0 and pi.far > 0):
+        raise DriverError(f"pi response of {resistance!r} ohm, {duration!r} s and {pi}")
     near = max(pi.near, 1e-6 * (pi.near + pi.far))
     matrix = np.array([[-(1 / resistance + 1 / pi.resistance) / near, 1 / (pi.resistance * near)],
                        [1 / (pi.resistance * pi.far), -1 / (pi.resistance * pi.far)]])
     drive = np.array([1 / (resistance * near), 0.0])
-    # exact steps for a piecewise-linear source: augment the state with u and du/dt
-    full = np.zeros((4, 4))
-    full[:2, :2] = matrix
-    full[:2, 2] = drive
-    full[2, 3] = 1.0
-    states = np.zeros((time.size, 2))
-    for index, moment in enumerate(time):
-        if moment <= 0:
-            continue
-        ramp = min(moment, duration)
-        state = expm(full * ramp) @ np.array([0.0, 0.0, 0.0, 1 / duration])
-        if moment > duration:
-            rest = np.zeros((3, 3))
-            rest[:2, :2] = matrix
-            rest[:2, 2] = drive
-            state = expm(rest * (moment - duration)) @ np.array([state[0], state[1], 1.0])
-        states[index] = state[:2]
+    poles, vectors = np.linalg.eig(matrix)
+    poles, vectors = poles.real, vectors.real
+    # drive in the pole basis
+    weights = np.linalg.solve(vectors, drive)
+
+    def ramp(moment):
+        moment = np.maximum(moment, 0.0)[:, None]
+        modal = weights * (np.expm1(poles * moment) / poles ** 2 - moment / poles)
+        return modal @ vectors.T
+
+    states = (ramp(time) - ramp(time - duration)) / duration
     charge = pi.near * states[:, 0] + pi.far * states[:, 1]
     return states[:, 0], charge
 
 
-def effective_capacitance(pi: Pi, table: Table, slew: float, level: float = 0.5,
+def effective_capacitance(pi: Pi, table: Table, slew: float, level: float,
                           tolerance: float = 1e-4, count: int = 30) -> tuple[float, int]:
-    """Load (pF) whose charge at the driver's threshold crossing equals that of
-    the pi model, each driven by the table's parameters at that load; the
-    iteration must settle within count steps."""
+    """Load (pF) whose charge at the time the near end passes level (a share of
+    the swing) equals that of the pi model, each driven by the table's
+    parameters at that load; the iteration must settle within count steps."""
+    if not 0 < level < 1:
+        raise DriverError(f"level {level} is not inside the swing")
     # a long resistive net can shield its far end below max_capacitance, so the
     # first step starts inside the table and only a settled value must lie in it
     total = (pi.near + pi.far) * 1e12
@@ -217,15 +243,16 @@ def effective_capacitance(pi: Pi, table: Table, slew: float, level: float = 0.5,
         resistance *= 1e3
         tau = resistance * (pi.near + pi.far)
         stop = duration + 30 * tau + 30 * resistance * pi.far
-        grid = np.linspace(0.0, stop, 4001)
-        near, charge = pi_response(pi, resistance, duration, grid)
+        grid = np.linspace(0.0, stop, 20001)
+        near, _ = pi_response(pi, resistance, duration, grid)
         above = np.nonzero(near >= level)[0]
         if above.size == 0 or above[0] == 0:
             raise DriverError(f"the pi model's near end never reaches {level} of the swing")
         index = above[0]
-        share = (level - near[index - 1]) / (near[index] - near[index - 1])
-        crossed = charge[index - 1] + share * (charge[index] - charge[index - 1])
-        found = crossed / level * 1e12
+        moment = brentq(lambda t: pi_response(pi, resistance, duration, np.array([t]))[0][0]
+                        - level, grid[index - 1], grid[index], xtol=1e-9 * stop, rtol=1e-12)
+        _, charge = pi_response(pi, resistance, duration, np.array([moment]))
+        found = float(charge[0]) / level * 1e12
         if abs(found - effective) <= tolerance * effective:
             return found, step
         effective = found
@@ -258,12 +285,17 @@ def ring_arcs(cell: CellSpec) -> list[ArcSpec]:
 
 SLEWS = (0.005, 2.5, 8)         # ns, least, greatest and count of the fit slews
 LEAST_LOAD = 0.0001             # pF
-LOADS = 8
+LOADS = 24
 
 
 def fit_grid(max_capacitance: float) -> tuple[list[float], list[float]]:
     """Fit slews (ns) and loads (pF), both geometric, inside the cell's range."""
     return geometric(*SLEWS), geometric(LEAST_LOAD, max_capacitance, LOADS)
+
+
+def between(values: list[float]) -> list[float]:
+    """Geometric middles of each interval of a grid."""
+    return [math.sqrt(low * high) for low, high in zip(values, values[1:])]
 
 
 def share_levels(thresholds: Thresholds, out_edge: str) -> tuple[float, float, float]:
@@ -276,13 +308,15 @@ def share_levels(thresholds: Thresholds, out_edge: str) -> tuple[float, float, f
 
 
 def measure_crossings(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: str,
-                      count: int) -> list[tuple[float, float, float]]:
+                      count: int) -> list[tuple[float, float, float, float]]:
     """Times (s) from each instance's input threshold crossing to its output's
-    three crossings, in the order of share_levels."""
+    lower, threshold, upper and tail crossings, as shares of the swing."""
     out_edge = arc.output_edge(edge)
     vdd = setting.vdd
     time = raw.time
     start = setting.start_ns * 1e-9
+    levels = share_levels(setting.thresholds, out_edge) + (TAIL,)
+    volts = [level * vdd if out_edge == "rise" else (1 - level) * vdd for level in levels]
     found = []
     for index in range(count):
         t_in = waveform.crossing(time, raw[f"v(in{index})"], setting.thresholds.input(edge) * vdd,
@@ -290,52 +324,103 @@ def measure_crossings(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: st
         output = raw[f"v(out{index})"]
         waveform.settled(output, vdd if out_edge == "rise" else 0.0, vdd, 0.01,
                          name=f"{raw.path} out{index}")
-        levels = share_levels(setting.thresholds, out_edge)
-        volts = [level * vdd if out_edge == "rise" else (1 - level) * vdd for level in levels]
         found.append(tuple(waveform.crossing(time, output, volt, out_edge, after=start,
                                              name=f"out{index}") - t_in for volt in volts))
     return found
 
 
+def lumped(table: Table, levels: tuple[float, float, float], slew: float,
+           load: float) -> tuple[float, float]:
+    """Threshold delay and lower-to-upper time (s) of the table's driver into a
+    lumped load (pF) at slew (ns)."""
+    start, duration, resistance = table.at(slew, load)
+    tau = resistance * 1e3 * load * 1e-12
+    duration *= 1e-9
+    lower, middle, upper = levels
+    return (start * 1e-9 + ramp_rc_crossing(middle, duration, tau),
+            ramp_rc_crossing(upper, duration, tau) - ramp_rc_crossing(lower, duration, tau))
+
+
+@dataclass
+class Between:
+    """Worst miss of the table between its grid points, against the cell's own
+    runs into lumped loads; ratio is the error over the bound."""
+    ratio: float
+    slew: float          # ns
+    load: float          # pF
+    figure: str          # delay or slew
+    points: int
+
+
+def _bound_ratio(model: float, reference: float) -> float:
+    from .stage import ratio
+    return ratio(model, reference)
+
+
 def fit_arc(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
-            slews: list[float], loads: list[float], stops: list[float]) -> tuple[Table, float]:
-    """One run a fit slew over every fit load, and an entry a grid point fitted to
-    its own load and its neighbours; returns the table and its worst residual (s)."""
+            slews: list[float], loads: list[float],
+            stops: dict[float, float]) -> tuple[Table, float, int, Between]:
+    """One run a fit slew over every fit load and the middles between them, and
+    one run a middle slew over the middle loads; the table is fitted on the grid
+    alone and checked at every other load. Returns the table, the worst
+    residual (s), the count of limited entries and the check."""
     edge = arc.input_edge(out_edge)
     levels = share_levels(setting.thresholds, out_edge)
+    thresholds = setting.thresholds
+    middles = between(loads)
+    interleaved = [value for pair in zip(loads, middles + [None]) for value in pair
+                   if value is not None]
+    runs = [(slew, interleaved) for slew in slews] + [(slew, middles) for slew in between(slews)]
 
-    def one(slew, stop):
+    def one(slew, run_loads):
         folder = setting.folder / cell.name / f"driver_{arc.label}_{out_edge}_{slew * 1e3:.5g}ps"
-        deck = arc_deck(setting, cell, arc, edge, slew, loads, stop)
+        deck = arc_deck(setting, cell, arc, edge, slew, run_loads, stops[slew])
         with setting.slot():
             result = ngspice.run(setting.kit, deck, folder)
         try:
             found = measure_crossings(ngspice.read_raw(result.raw), setting, arc, edge,
-                                      len(loads))
+                                      len(run_loads))
         except waveform.WaveformError as error:
             raise DriverError(f"{result.log}: {error}") from None
         ngspice.clean(result)
         return found
 
-    outcomes = jobs.run_all([lambda slew=slew, stop=stop: one(slew, stop)
-                             for slew, stop in zip(slews, stops)], setting.workers)
+    outcomes = jobs.run_all([lambda slew=slew, run_loads=run_loads: one(slew, run_loads)
+                             for slew, run_loads in runs], setting.workers)
     for outcome in outcomes:
         if isinstance(outcome, Exception):
             raise outcome
 
     start, duration, resistance = ([[0.0] * len(loads) for _ in slews] for _ in range(3))
-    worst = 0.0
-    farads = [load * 1e-12 for load in loads]
-    for i, crossings in enumerate(outcomes):
-        delays = [times[1] for times in crossings]
-        for j in range(len(loads)):
-            hint = resistance_hint(farads, delays, j)
-            fit = fit_point(levels, crossings[j], farads[j], hint)
+    worst, limited = 0.0, 0
+    for i, crossings in enumerate(outcomes[:len(slews)]):
+        for j, load in enumerate(loads):
+            times = crossings[2 * j]
+            fit = fit_point(levels, times[:3], times[3], load * 1e-12)
             start[i][j] = fit.start * 1e9
             duration[i][j] = fit.duration * 1e9
             resistance[i][j] = fit.resistance / 1e3
             worst = max(worst, fit.residual)
-    return Table(list(slews), list(loads), start, duration, resistance), worst
+            limited += fit.limited
+    table = Table(list(slews), list(loads), start, duration, resistance)
+
+    # every load between grid loads at the fit slews, every middle load at the
+    # middle slews
+    checks = [(slew, middles[j], crossings[2 * j + 1]) for slew, crossings
+              in zip(slews, outcomes) for j in range(len(middles))]
+    checks += [(slew, middles[j], crossings[j]) for slew, crossings
+               in zip(between(slews), outcomes[len(slews):]) for j in range(len(middles))]
+    found = Between(0.0, 0.0, 0.0, "delay", len(checks))
+    for slew, load, times in checks:
+        delay, span = lumped(table, levels, slew, load)
+        for figure, model, reference in (
+                ("delay", delay, times[1]),
+                ("slew", thresholds.liberty_slew(span),
+                 thresholds.liberty_slew(times[2] - times[0]))):
+            value = _bound_ratio(model, reference)
+            if value > found.ratio:
+                found = Between(value, slew, load, figure, len(checks))
+    return table, worst, limited, found
 
 
 # ------------------------------------------------------------------------------
@@ -349,41 +434,49 @@ class ArcFit:
     out_edge: str
     table: Table
     residual: float       # s, worst miss of the table's fits
+    limited: int = 0      # entries whose resistance was held at the slew's limit
+    between: Between | None = None
 
 
 def stop_times(library: Path, cell: str, arc: ArcSpec, out_edge: str, setting: Setting,
-               slews: list[float], load: float) -> list[float]:
+               slews: list[float], load: float) -> dict[float, float]:
     """Run lengths (ns) from the library's delay and transition at the top load."""
     edge = arc.input_edge(out_edge)
-    stops = []
+    stops = {}
     for slew in slews:
         delay = library_value(library, cell, arc.pin, f"cell_{out_edge}", slew, load)
         transition = library_value(library, cell, arc.pin, f"{out_edge}_transition", slew,
                                    load)
-        stops.append(setting.start_ns + setting.thresholds.ramp(slew, edge)
-                     + 2 * max(delay, 0.0) + 6 * transition + 0.5)
+        stops[slew] = (setting.start_ns + setting.thresholds.ramp(slew, edge)
+                       + 2 * max(delay, 0.0) + 6 * transition + 0.5)
     return stops
+
+
+def max_capacitance(library: Path, cell: str) -> float:
+    """The output pin's max_capacitance (pF) of a cell in a library."""
+    from . import liberty
+
+    groups = liberty.read(library).find("cell", cell)
+    if len(groups) != 1:
+        raise DriverError(f"{library}: {len(groups)} cells named {cell}")
+    pins = [pin for pin in groups[0].find("pin") if pin.attribute("max_capacitance")]
+    if len(pins) != 1:
+        raise DriverError(f"{library}: {cell} has no single output max_capacitance")
+    return float(pins[0].attribute("max_capacitance"))
 
 
 def fit_cells(setting: Setting, cells: list[CellSpec], library: Path) -> list[ArcFit]:
     """Every ring arc and output edge of the cells at the setting's corner."""
-    from . import liberty
-
-    top = liberty.read(library)
     found = []
     for cell in cells:
-        groups = top.find("cell", cell.name)
-        if len(groups) != 1:
-            raise DriverError(f"{library}: {len(groups)} cells named {cell.name}")
-        pins = [pin for pin in groups[0].find("pin") if pin.attribute("max_capacitance")]
-        if len(pins) != 1:
-            raise DriverError(f"{library}: {cell.name} has no single output max_capacitance")
-        slews, loads = fit_grid(float(pins[0].attribute("max_capacitance")))
+        slews, loads = fit_grid(max_capacitance(library, cell.name))
         for arc in ring_arcs(cell):
             for out_edge in ("rise", "fall"):
-                stops = stop_times(library, cell.name, arc, out_edge, setting, slews, loads[-1])
-                table, residual = fit_arc(setting, cell, arc, out_edge, slews, loads, stops)
-                found.append(ArcFit(cell.name, arc, out_edge, table, residual))
+                stops = stop_times(library, cell.name, arc, out_edge, setting,
+                                   slews + between(slews), loads[-1])
+                table, residual, limited, check = fit_arc(setting, cell, arc, out_edge,
+                                                          slews, loads, stops)
+                found.append(ArcFit(cell.name, arc, out_edge, table, residual, limited, check))
     return found
 
 
@@ -397,12 +490,19 @@ def write_tables(fits: list[ArcFit], path: Path, corner: str, command: str) -> N
     lines = ["# " + "=" * 78, f"# {Path(path).name}  Driver models at {corner}", "# " + "=" * 78,
              "", f"# Written by `{command}`; do not edit. Slews and ramp start and",
              "# length in ns, loads in pF, resistance in kohm; the start runs from the",
-             "# input's threshold crossing.", "", f'corner = "{corner}"']
+             "# input's threshold crossing. Each entry is fitted to the cell's own",
+             "# ngspice run into a lumped load of the grid.", "", f'corner = "{corner}"']
     for fit in fits:
         lines += ["", "[[driver]]", f'cell       = "{fit.cell}"', f'pin        = "{fit.arc.pin}"',
                   f'state      = "{fit.arc.label}"', f'edge       = "{fit.out_edge}"',
                   f"residual   = {fit.residual * 1e12:.4g}   # ps, worst miss of a fit",
-                  "slews      = [" + ", ".join(f"{x:.6g}" for x in fit.table.slews) + "]",
+                  f"limited    = {fit.limited}   # entries held at the slew's limit"]
+        if fit.between is not None:
+            check = fit.between
+            lines += [f"between    = {check.ratio:.3g}   # worst error over the bound, "
+                      f"{check.figure} at {check.slew:.4g} ns and {check.load:.4g} pF, "
+                      f"{check.points} lumped points between the grid"]
+        lines += ["slews      = [" + ", ".join(f"{x:.6g}" for x in fit.table.slews) + "]",
                   "loads      = [" + ", ".join(f"{x:.6g}" for x in fit.table.loads) + "]",
                   f"start      = {_rows(fit.table.start)}",
                   f"duration   = {_rows(fit.table.duration)}",

@@ -15,7 +15,8 @@ class PendingError(ValueError):
 
 # Checks that judge accuracy; none of them may stand on the list.
 ACCURACY_CHECKS = ("arcs", "reference")
-PROJECT_KINDS = ("part", "fault", "case", "corner")
+# a driver row names an arc left out of the driver tables, with its error
+PROJECT_KINDS = ("part", "fault", "case", "corner", "driver")
 
 _ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
 

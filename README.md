@@ -8,8 +8,11 @@ and 125 C) from the project's own ngspice runs into Liberty that OpenSTA and
 Yosys read, with side-state arcs, internal power and leakage. It also draws 64
 wire cases as GDS, extracts their R and C from the kit's technology values and
 writes them as SPEF that OpenSTA reads, and holds the Elmore, two-moment, pi and
-stage models of every case against its distributed RC ladder in ngspice. The
-method, the figures and the open items are in `doc/datasheet.rst`.
+stage models of every case against its distributed RC ladder in ngspice. It fits
+a ramp-plus-resistance driver model to every ring arc and edge of the six cells
+at every corner and plays it back, with the stage model, on held-out wires
+against the cells' transistor netlists. The method, the figures and the open
+items are in `doc/datasheet.rst`.
 
 ## Commands
 
@@ -19,8 +22,8 @@ pytest, and one in `.venv-kpex` with klayout-pex, all from PyPI).
 
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
-| `make run`  | characterises the six cells at the nine corners into `build/lib`, extracts the wire cases into `build/wires`, runs the ladder benches into `build/ladder` and `build/stage`, and prints what was written |
-| `make test` | unit tests, the two-cell sample (sg13g2_inv_4 and sg13g2_nand3_1) at `tt_25C_1p20V`, the ladder benches, OpenSTA and Yosys on every library and SPEF, then `signoff run` |
+| `make run`  | characterises the six cells at the nine corners into `build/lib`, extracts the wire cases into `build/wires`, runs the ladder benches into `build/ladder` and `build/stage`, runs the driver bench at every corner into `build/drivers`, and prints what was written |
+| `make test` | unit tests, the two-cell sample (sg13g2_inv_4 and sg13g2_nand3_1) at `tt_25C_1p20V`, the ladder benches, the driver sample (sg13g2_buf_8 at `tt_25C_1p20V`), OpenSTA and Yosys on every library and SPEF, then `signoff run` |
 
 `make run CORNER=NAME` takes one corner of `signoff/sg13g2.limits.toml`. Each
 finished ngspice run's measured points are recorded in `build/runs/records`
@@ -43,6 +46,9 @@ in each library. The wire commands are listed in the following table.
 | `tresk peers --write`       | extracts every case with Magic and klayout-pex, compares both with the project's extraction and writes `doc/results/peers.rst` (`tresk magic`: Magic alone) |
 | `tresk sections`            | runs the ladder segment-count rule and compares it with `tests/cases/sections.toml` (`--write` renews that file) |
 | `tresk stage`               | drives every case's ladder and its reduced models with the ideal sources of `tests/cases/ladder.toml` and fails when the stage model misses its bound |
+| `tresk drivers --corner NAME --write` | fits the driver models of one corner (or `all`), plays them back on `tests/cases/heldout.toml`, writes `lib/drivers/NAME.toml` without the arcs that miss and `doc/results/drivers_NAME.rst`, and fails when an arc misses |
+| `tresk drivers --sample`    | the CI sample: sg13g2_buf_8 at `tt_25C_1p20V` on the 2 um and 5000 um wires at 5 ps and on the 10% branch sink |
+| `tresk drivers --points tests/cases/driver_dev.toml --level L` | a development run on wires outside the held-out set, written under `--out` only |
 
 ## Tools
 
