@@ -357,3 +357,24 @@ def test_lumped_figures_of_a_table_against_the_closed_form():
                                   rel=1e-12)
     # a ramp far longer than tau passes 20 to 80% in 60% of its length
     assert span == pytest.approx(0.6 * duration, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_between_check_takes_the_worst_point_in_both_orders(order, typical):
+    # the table's own lumped figures at two points, the cell's delay 2% and 4%
+    # later than the model's
+    _, thresholds = typical
+    table = corner_table()
+    checks = []
+    for slew, load, share in ((0.05, 0.005, 0.02), (0.5, 0.05, 0.04)):
+        delay, span = driver.lumped(table, LEVELS, slew, load)
+        lower = delay - 0.5 * span
+        checks.append((slew, load, (lower, (1 + share) * delay, lower + span)))
+    if order:
+        checks.reverse()
+    found = driver.between_check(table, LEVELS, thresholds, checks)
+    assert (found.slew, found.load, found.figure) == (0.5, 0.05, "delay")
+    assert found.ratio == pytest.approx(0.04 / (0.05 * 1.04), rel=1e-6)
+    assert found.points == 2
+    with pytest.raises(DriverError, match="no lumped points"):
+        driver.between_check(table, LEVELS, thresholds, [])

@@ -84,6 +84,17 @@ def test_worst_point_of_an_arc_in_both_orders(order):
     assert arcs[0].playback[0] == pytest.approx(7.0, rel=1e-9)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_arc_of_a_case_in_both_orders(order):
+    points = [played("long", 103.0), played("long", 108.0, edge="fall")]
+    if order:
+        points.reverse()
+    (case, slew, inside, outside, ratio, where), = drivers.case_results(
+        bench(points, [fit(), fit(edge="fall")]))
+    assert (case, inside, outside, where) == ("long", 2, 0, "sg13g2_inv_4 A fall")
+    assert ratio == pytest.approx(8 / 5, rel=1e-9)
+
+
 def test_signed_worst_keeps_the_sign_in_both_orders():
     assert drivers._signed_worst([3.0, -4.0]) == -4.0
     assert drivers._signed_worst([-4.0, 3.0]) == -4.0

@@ -410,7 +410,16 @@ def fit_arc(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
               in zip(slews, outcomes) for j in range(len(middles))]
     checks += [(slew, middles[j], crossings[j]) for slew, crossings
                in zip(between(slews), outcomes[len(slews):]) for j in range(len(middles))]
-    found = Between(0.0, 0.0, 0.0, "delay", len(checks))
+    return table, worst, limited, between_check(table, levels, thresholds, checks)
+
+
+def between_check(table: Table, levels: tuple[float, float, float], thresholds: Thresholds,
+                  checks: list[tuple[float, float, tuple]]) -> Between:
+    """Worst error over the bound of the table's driver into lumped loads against
+    the cell's crossing times (s) at (slew ns, load pF), first among equals."""
+    if not checks:
+        raise DriverError("no lumped points between the grid to check")
+    found = None
     for slew, load, times in checks:
         delay, span = lumped(table, levels, slew, load)
         for figure, model, reference in (
@@ -418,9 +427,9 @@ def fit_arc(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
                 ("slew", thresholds.liberty_slew(span),
                  thresholds.liberty_slew(times[2] - times[0]))):
             value = _bound_ratio(model, reference)
-            if value > found.ratio:
+            if found is None or value > found.ratio:
                 found = Between(value, slew, load, figure, len(checks))
-    return table, worst, limited, found
+    return found
 
 
 # ------------------------------------------------------------------------------
