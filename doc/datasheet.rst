@@ -771,6 +771,11 @@ run of section 8.
      - ``tresk stage`` on ``straight_metal1_2000um`` must fail
      - caught, the bench printing "stage model misses the bound"; delay 32.7%
        and transition 78% low at 100 ohm and 5 ps (section 5.4)
+   * - fault ``buf8_rise_fall`` (sg13g2_buf_8's rising and falling driver
+       tables exchanged)
+     - ``tresk drivers --sample`` must fail
+     - caught, the sample printing "driver model misses the bound"; 3.84 and
+       3.37 times the bound on the 2 um wire at 5 ps (section 6.6)
 
 ``tests/test_faults.py`` applies each patch of ``tests/faults/`` to a copy of
 the project and holds the figure it hits above twice its bound. The fault
@@ -1419,9 +1424,9 @@ entry therefore meets the cell's delay and slew into its own load, within
 measured slew allows has no ramp that meets it, and Rd is then held at 98% of
 that limit. No entry of the committed tables needed it.
 
-The fit grid is 8 slews from 5 ps to 2.5 ns and 24 loads from 0.1 fF to the
-cell's ``max_capacitance``, both geometric, so every held-out slew but the
-fastest lies between two fit slews. Start and length are interpolated
+The fit grid starts from 8 slews from 5 ps to 2.5 ns and 24 loads from 0.1 fF
+to the cell's ``max_capacitance``, both geometric. Start and length are
+interpolated
 bilinearly. The resistance is interpolated as its time constant Rd x load and
 divided by the load again, because at small loads the tail's Rd falls as one
 over the load while its time constant holds. In trial fits of sg13g2_inv_4
@@ -1430,11 +1435,18 @@ times the bound with Rd interpolated directly, 2.64 with its conductance and
 0.72 with its time constant.
 
 The grid is checked against the cell's own runs at the 23 middle loads of each
-fit slew and at the 23 middle loads of each of the 7 middle slews, 345 lumped
-points an arc edge. The worst error over the bound of each arc edge stands in
-the ``between`` column of the results, and an arc edge past 1 there is left
-out like one that misses a held-out point. The worst points lie in the last
-slew interval, between 1.03 and 2.5 ns.
+fit slew and at the 23 middle loads of the geometric middle of each slew
+interval. A slew interval whose middle lies past half the bound is split in
+thirds, for up to three rounds, as the characterisation grid is refined against
+half its bound (section 2.4). Thirds and not halves, because the held-out slews
+lie at the middles of the first grid, so they stay between fit slews, and the
+middle third keeps the middle already run. The worst error over the bound of
+each arc edge, over all those points, stands in the ``between`` column of the
+results, and an arc edge past 1 there is left out like one that misses a
+held-out point. Without the split, the worst points lay in the last slew
+interval, 1.03 to 2.5 ns, up to 2.06 times the bound (sg13g2_nand3_1 A rising
+at ``ff_125C_1p32V``, in the first run of the whole bench of section 6.4); a
+trial of the split on that cell at that corner left it at 0.47.
 
 6.2 Effective capacitance
 -------------------------
@@ -1522,7 +1534,8 @@ check exceeds 1, is left out of ``lib/drivers/CORNER.toml`` and listed in
 
 The results of ``tresk drivers --corner all --write`` are in the following
 table, one row a corner, each from its file ``doc/results/drivers_CORNER.rst``.
-Of the 216 arc edges, 173 are within the bound and 43 are left out.
+Of the 216 arc edges, 183 are within the bound and 33 are left out. The left
+out arcs are named by their first pin.
 
 .. list-table::
    :header-rows: 1
@@ -1530,63 +1543,58 @@ Of the 216 arc edges, 173 are within the bound and 43 are left out.
    * - Corner
      - Within the bound
      - Worst ratio within
-     - Left out (ratio; between-grid ratio where that is past 1)
+     - Left out (worst ratio)
    * - ``tt_25C_1p20V``
      - 22
      - 0.998
-     - buf_8 rise 1.326, fall 2.011
+     - buf_8 A fall 2.019; buf_8 A rise 1.326
    * - ``tt_m40C_1p20V``
-     - 18
-     - 0.965
-     - inv_4 rise 1.012; mux2_1 fall on three arcs 1.054 to 1.055; buf_8 rise
-       1.420, fall 2.092
+     - 19
+     - 0.907
+     - buf_8 A fall 2.099; buf_8 A rise 1.414; mux2_1 A0 fall 1.054; mux2_1 A1 fall 1.054; mux2_1 S fall 1.055
    * - ``tt_125C_1p20V``
-     - 21
+     - 22
      - 0.916
-     - nand3_1 A rise 1.002 (1.277); buf_8 rise 1.287, fall 1.809
+     - buf_8 A fall 1.809; buf_8 A rise 1.287
    * - ``ss_25C_1p08V``
      - 20
-     - 0.872
-     - mux2_1 fall on three arcs 1.168 to 1.171 (A0 1.129, A1 1.096); buf_8
-       fall 1.660
+     - 0.873
+     - buf_8 A fall 1.660; mux2_1 A0 fall 1.171; mux2_1 A1 fall 1.171; mux2_1 S fall 1.168
    * - ``ss_m40C_1p08V``
-     - 19
+     - 20
      - 0.965
-     - a21oi_1 A1 fall 0.561 (1.012); mux2_1 fall on three arcs 1.198 to
-       1.200 (A0 1.074, A1 1.078); buf_8 fall 1.740
+     - buf_8 A fall 1.740; mux2_1 A0 fall 1.200; mux2_1 A1 fall 1.200; mux2_1 S fall 1.198
    * - ``ss_125C_1p08V``
      - 20
-     - 0.923
-     - mux2_1 fall on three arcs 1.073 to 1.075; buf_8 fall 1.427
+     - 0.804
+     - buf_8 A fall 1.427; mux2_1 A0 fall 1.075; mux2_1 A1 fall 1.075; mux2_1 S fall 1.073
    * - ``ff_25C_1p32V``
-     - 18
+     - 19
      - 0.883
-     - nand3_1 A rise 1.468 (1.548), fall on three arcs 1.033 to 1.040;
-       buf_8 rise 1.789, fall 2.043
+     - buf_8 A fall 2.043; buf_8 A rise 1.789; nand3_1 A fall 1.040; nand3_1 B fall 1.035; nand3_1 C fall 1.033
    * - ``ff_m40C_1p32V``
-     - 18
-     - 0.949
-     - nand3_1 A rise 1.241 (1.471), fall on three arcs 1.027 to 1.034;
-       buf_8 rise 1.853, fall 2.100
+     - 19
+     - 0.990
+     - buf_8 A fall 2.100; buf_8 A rise 1.853; nand3_1 A fall 1.034; nand3_1 B fall 1.029; nand3_1 C fall 1.027
    * - ``ff_125C_1p32V``
-     - 17
+     - 22
      - 0.852
-     - inv_4 rise 0.805 (1.002); nand3_1 A rise 1.617 (2.064), B rise 1.460
-       (1.484), C fall 0.644 (1.303); a21oi_1 A1 rise 0.841 (1.022); buf_8
-       rise 1.740, fall 1.940
+     - buf_8 A fall 1.940; buf_8 A rise 1.740
 
 sg13g2_buf_8 is left out at every corner on its falling edge and at six on its
 rising one. At its worst points, on ``straight_metal1_2000um`` and
 ``stacked_2000um``, its sink slew comes out 6.4 to 10.5% high in the playback
 and 5.1 to 9.8% in the stage model, while its delay lies within 3.6%. The
-misses of sg13g2_mux2_1 falling, and of sg13g2_nand3_1 falling at the ff
-corners, lie between 1.03 and 1.20 times the bound on the 5000 um wires at
-5 ps. The other misses lie in the last slew interval of the fit grid, 1.03 to
-2.5 ns: sg13g2_nand3_1 rising on ``straight_metal2_20um`` at 1.604 ns (1.002 to
-1.617; at ``ff_125C_1p32V`` the cell's delay there is 1.5 ps, so the 3.2 ps miss
-is 213% of it), sg13g2_inv_4 rising on ``straight_metal2_2000um`` at 1.604 ns
-and ``tt_m40C_1p20V`` (1.012), and the arc edges left out by the between-grid
-check alone (1.002 to 1.303).
+misses of sg13g2_mux2_1 falling at four corners, and of sg13g2_nand3_1 falling
+at two ff corners, lie between 1.03 and 1.20 times the bound on the 5000 um
+wires at 5 ps. No arc edge is left out by the between-grid check.
+
+A first run of the whole bench, on the 8 slews without the split of section
+6.1, left out 43 arc edges. The 10 more than now were the misses at the
+slowest held-out slew, 1.604 ns, and those of the between-grid check alone,
+up to 2.06 times the bound in the last slew interval. The split was then added
+by the rule of section 2.4, and the figures of this section are of the second
+run; as with the charge level, the held-out set had been seen when it was.
 
 6.5 Errors against wire length
 ------------------------------
@@ -1594,10 +1602,10 @@ check alone (1.002 to 1.303).
 The following table gives, for each held-out point, the worst ratio over the
 24 arc edges and the nine corners, from section 2 of the nine results files,
 with the arc edges left out counted. The errors grow with the wire's
-resistance. Short wires and wide or upper-layer wires lie well inside the
-bound at every slew, and the points past it are Metal1 and stacked wires of
-1000 um and more, the 2000 um Metal2 wire under the slowest held-out slew, and
-the 20 um wire in the last slew interval.
+resistance. Wires up to 500 um, and the wide and upper-layer wires, lie within
+0.52 of the bound at every slew. The points past the bound are the Metal1 and
+stacked wires of 1000 um and more at their held-out slews and the 2000 um
+Metal2 wire under the slowest held-out slew.
 
 .. list-table::
    :header-rows: 1
@@ -1612,32 +1620,32 @@ the 20 um wire in the last slew interval.
      - 0.092
    * - ``straight_metal2_20um``
      - 1.604
-     - 1.617
-     - 0.749
+     - 0.504
+     - 0.473
    * - ``straight_metal2_100um``
      - 0.04601
-     - 0.563
-     - 0.491
+     - 0.519
+     - 0.461
    * - ``stacked_200um``
      - 0.04601
-     - 0.620
-     - 0.399
+     - 0.464
+     - 0.379
    * - ``branch_metal2_500um_2sinks``
      - 0.1118
-     - 0.745
-     - 0.422
+     - 0.480
+     - 0.386
    * - ``straight_metal3_500um``
      - 0.2717
-     - 0.739
-     - 0.623
-   * - ``wide_metal2_1000um``
-     - 0.04601
-     - 0.349
-     - 0.305
+     - 0.353
+     - 0.304
    * - ``straight_metal1_1000um``
      - 0.005
      - 1.987
      - 1.353
+   * - ``wide_metal2_1000um``
+     - 0.04601
+     - 0.349
+     - 0.305
    * - ``stacked_2000um``
      - 0.2717
      - 2.100
@@ -1648,8 +1656,8 @@ the 20 um wire in the last slew interval.
      - 1.661
    * - ``straight_metal2_2000um``
      - 1.604
-     - 1.523
-     - 1.067
+     - 1.585
+     - 1.100
    * - ``straight_metal1_5000um``
      - 0.005
      - 1.200
@@ -1663,10 +1671,11 @@ the 20 um wire in the last slew interval.
 -----------------------
 
 ``make test`` runs ``tresk drivers --sample``. It fits sg13g2_buf_8 at
-``tt_25C_1p20V`` (30 runs) and plays both edges at 5 ps on
-``straight_metal1_2um``, ``straight_metal1_5000um`` and
+``tt_25C_1p20V`` (54 runs after the split of section 6.1) and plays both edges
+at 5 ps on ``straight_metal1_2um``, ``straight_metal1_5000um`` and
 ``straight_metal5_5000um``, and at 0.1118 ns on the two sinks of
-``branch_metal2_500um_2sinks``. Its worst ratio was 0.816 (falling,
+``branch_metal2_500um_2sinks``. Run alone on 2 cores it took 134 s of child
+CPU time and 73 s. Its worst ratio was 0.816 (falling,
 ``straight_metal5_5000um``), so these points pass although the arc is left out
 of the ``tt_25C_1p20V`` tables on other held-out points.
 ``tests/flow/test_built_drivers.py`` holds the sample's transistor delay and
@@ -1686,11 +1695,14 @@ stayed within the bound (0.54), the blind band of design review DR-6.
 6.7 Budget
 ----------
 
-``tresk drivers --corner all --write`` made 3240 fit runs and 2659 playback
-runs in 18714 s of child CPU time and 2532 s on 8 workers, 253 to 316 s a
-corner. On 2 cores a corner is about 18 minutes, estimated from the CPU time
-and not run. The two development runs of section 6.3 took 3080 and 3041 s of
-child CPU time.
+``tresk drivers --corner all --write`` made 5516 fit runs and 2659 playback
+runs in 27164 s of child CPU time and 4701 s on 6 workers (``--jobs 6``, cores
+2 to 7), 430 to 573 s a corner, with a CI run on the other two cores for part
+of it. On 2 cores a corner is about 25 minutes, estimated from the CPU time
+and not run. The first run without the split made 3240 fit runs in 18714 s of
+child CPU time. The two development runs of section 6.3 took 3080 and 3041 s
+of child CPU time.
+
 
 7. Limits of this release
 =========================
@@ -1731,12 +1743,11 @@ checks only the geometry handling of the extraction.
 One ramp through one resistance at one effective capacitance does not follow a
 cell whose output current is limited early and resistive late, so on long
 resistive wires the driver and stage models miss by up to twice the bound
-(section 6.4). Of the 216 arc edges, 43 are left out of the driver tables,
+(section 6.4). Of the 216 arc edges, 33 are left out of the driver tables,
 sg13g2_buf_8 falling at every corner among them. The tail's resistance is
 biased where the ramp still runs at the upper threshold (two-stage cells at
-light loads), and the slew grid's last interval, 1.03 to 2.5 ns, is the
-coarsest for interpolation; no slew is added there. The charge level was
-chosen after one held-out run had been seen (section 6.3). The driver models
+light loads). The charge level and the slew split were each chosen after a
+held-out run had been seen (sections 6.3 and 6.4), and the loads are not split. The driver models
 are fitted for the ring arcs only, in one side state a pin. Everything of the
 architecture that is not built yet stands in ``signoff/pending``.
 
@@ -1745,33 +1756,43 @@ architecture that is not built yet stands in ``signoff/pending``.
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
-``.ci/run`` on a clean clone of commit b44c284, limited to 2 cores
+``.ci/run`` on a clean clone of commit d45b336, limited to 2 cores
 (``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF PASS`` (section 3)
-after 541 s of ``make test`` and 9 min 3 s in all. The step times are those that
-pytest, ``tresk characterise``, ``tresk peers``, ``tresk sections``,
-``tresk stage`` and ``signoff run`` print. CI characterises only the two-cell
-sample at ``tt_25C_1p20V``, with no run records from before; the nine corners
-took 14915 ngspice runs and at least 21117 s of ngspice CPU time (section 1.2).
+after 936 s of ``make test``. The step times are those that pytest,
+``tresk characterise``, ``tresk peers``, ``tresk sections``, ``tresk stage``,
+``tresk drivers`` and ``signoff run`` print. That commit's driver sample fitted
+sg13g2_buf_8 on the 8 first slews alone (30 runs); with the split of section
+6.1 the sample makes 54 fit runs, 134 s of child CPU time and 73 s on 2 cores
+when run alone. CI characterises only the two-cell sample at
+``tt_25C_1p20V``, with no run records from before; the nine corners took 14915
+ngspice runs and at least 21117 s of ngspice CPU time (section 1.2), and the
+whole driver bench the time of section 6.7.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time (s)
-   * - unit tests (947 passed, 1 expected failure: Magic's R)
-     - 115
-   * - characterise the sample (417 runs, 393 s of ngspice CPU time, the two
+   * - unit tests (1077 passed, 1 expected failure: Magic's R), with the
+       fault tests that run the stage bench, the leakage transient and the
+       driver sample in patched copies
+     - 262
+   * - characterise the sample (417 runs, 478 s of ngspice CPU time, the two
        cells side by side on 2 workers)
-     - 201
+     - 245
    * - ``tresk peers`` on the three-case sample (Magic and klayout-pex)
-     - 10
+     - 11
    * - ``tresk sections`` (280 ngspice runs)
-     - 24
+     - 31
    * - ``tresk stage`` (256 ngspice runs)
-     - 23
-   * - flow tests (OpenSTA, Yosys, on the nine libraries and the sample, and
-       the peers sample against its committed rows)
-     - 7
+     - 27
+   * - ``tresk drivers --sample`` (30 fit and 8 playback runs, 87 s of child
+       CPU time)
+     - 48
+   * - flow tests (OpenSTA, Yosys, on the nine libraries and the sample, the
+       peers sample against its committed rows, and the driver sample against
+       the library)
+     - 6
    * - ``signoff run`` on the nine libraries, the sum of its check times, of
-       which arcs 73, faults 42, logic 39 and spec rows 26
-     - 187
+       which faults 162, arcs 87, logic 42 and spec rows 25
+     - 321

@@ -45,8 +45,8 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
      - high
      - Driver parameters are tabulated over slew and effective capacitance.
      - Built: ``lib/drivers/CORNER.toml`` holds start, length and resistance
-       over 8 slews and 24 loads for every ring arc and edge (datasheet,
-       section 6.1). ``test_fit_of_a_ramp_through_r_into_c_against_the_hand_calculation``,
+       over 8 or more slews and 24 loads for every ring arc and edge within
+       the bound (datasheet, sections 6.1 and 6.4). ``test_fit_of_a_ramp_through_r_into_c_against_the_hand_calculation``,
        ``test_table_off_the_grid_in_both_axes_and_the_last_interval`` and
        ``test_iteration_that_does_not_settle_within_its_count_fails`` in
        ``tests/test_driver.py``; each table's lumped error between its grid

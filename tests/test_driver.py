@@ -332,16 +332,36 @@ def test_fit_of_inv_4_into_lumped_loads_meets_its_own_crossings(kit, typical, tm
     cell = ch.load_cells(kit, ["sg13g2_inv_4"])["sg13g2_inv_4"]
     arc, = driver.ring_arcs(cell)
     slews = [0.02, 0.1]
-    stops = {slew: 2.0 for slew in slews + driver.between(slews)}
     table, residual, limited, check = driver.fit_arc(setting, cell, arc, "fall", slews,
-                                                     [0.005, 0.02, 0.08], stops)
+                                                     [0.005, 0.02, 0.08], lambda slew: 2.0)
     assert residual < 1e-3 * PS and limited == 0
     for row in table.resistance:
         assert row[0] > row[-1] > 0
-    # 2 fit slews x 2 middle loads, and the middle slew x 2 middle loads
-    assert check.points == 6
+    # every fit slew x 2 middle loads, and every middle slew x 2 middle loads
+    assert check.points == 2 * len(table.slews) + 2 * (len(table.slews) - 1)
+    assert table.slews[0] == 0.02 and table.slews[-1] == 0.1
     # a grid this coarse is not the bench's; the check only has to measure it
     assert math.isfinite(check.ratio) and check.ratio > 0
+
+
+@pytest.mark.parametrize("ratio, split", [(driver.HALF, False), (driver.HALF + 1e-9, True)])
+def test_slew_interval_split_just_at_and_past_half_the_bound(ratio, split):
+    grid = [1.0, 8.0, 27.0]
+    middles = driver.between(grid)
+    fits, new = driver.split(grid, {middles[0]: 0.1, middles[1]: ratio})
+    if not split:
+        assert fits == [] and new == []
+        return
+    # thirds of 8 to 27 in a geometric sense, and the middles of the outer two;
+    # the middle third keeps the old middle
+    assert fits == pytest.approx([12.0, 18.0], rel=1e-12)
+    assert new == pytest.approx([math.sqrt(8 * 12), math.sqrt(18 * 27)], rel=1e-12)
+    assert math.sqrt(fits[0] * fits[1]) == pytest.approx(middles[1], rel=1e-12)
+
+
+def test_split_without_a_checked_middle_fails():
+    with pytest.raises(DriverError, match="was not checked"):
+        driver.split([1.0, 4.0], {})
 
 
 def test_between_takes_geometric_middles():

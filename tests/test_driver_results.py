@@ -98,3 +98,18 @@ def test_left_out_rows_of_one_corner(tmp_path):
                     "tresk:driver:ff_25C_1p32V/sg13g2_inv_4/A/fall  left out: ratio 1.3\n")
     assert drivers.left_out(pending.read(path), "tt_25C_1p20V") == {
         ("sg13g2_inv_4", "A", "fall"): "left out: ratio 1.2"}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_held_out_slews_stay_between_the_fit_slews(corner):
+    # the fastest held-out slew is the grid's first; every other lies strictly
+    # between two fit slews of every committed table, after any split
+    tables = drivers.tables_path(corner)
+    if not tables.exists():
+        pytest.fail(f"{tables}: no driver tables at {corner}")
+    slews = sorted({slew for slew, _ in drivers.load_heldout()})
+    for key, table in driver.read_tables(tables).items():
+        assert slews[0] == table.slews[0], key
+        for slew in slews[1:]:
+            assert not any(abs(slew - fit) <= 1e-3 * fit for fit in table.slews), (key, slew)
+            assert table.slews[0] < slew < table.slews[-1], (key, slew)

@@ -357,24 +357,50 @@ def _bound_ratio(model: float, reference: float) -> float:
     return ratio(model, reference)
 
 
+# A slew interval whose middle lies past half the bound is split in thirds, so
+# that the held-out slews, which lie at the middles of the first grid, stay
+# between fit slews; at most this many rounds
+HALF = 0.5
+ROUNDS = 3
+
+
+def split(grid: list[float], ratios: dict[float, float]) -> tuple[list[float], list[float]]:
+    """New fit slews and new middle slews after splitting in thirds every
+    interval of the grid whose middle's ratio (keyed by the middle) passes
+    HALF. The middle third keeps the interval's middle, already measured."""
+    fits, middles = [], []
+    for low, high in zip(grid, grid[1:]):
+        middle = math.sqrt(low * high)
+        if middle not in ratios:
+            raise DriverError(f"the middle {middle:.6g} ns of {low:.6g} to {high:.6g} ns "
+                              f"was not checked")
+        if ratios[middle] <= HALF:
+            continue
+        first, second = low * (high / low) ** (1 / 3), low * (high / low) ** (2 / 3)
+        fits += [first, second]
+        middles += [math.sqrt(low * first), math.sqrt(second * high)]
+    return fits, middles
+
+
 def fit_arc(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
             slews: list[float], loads: list[float],
-            stops: dict[float, float]) -> tuple[Table, float, int, Between]:
+            stop) -> tuple[Table, float, int, Between]:
     """One run a fit slew over every fit load and the middles between them, and
     one run a middle slew over the middle loads; the table is fitted on the grid
-    alone and checked at every other load. Returns the table, the worst
-    residual (s), the count of limited entries and the check."""
+    alone and checked at every other load, and slew intervals are split while
+    their middles miss half the bound. stop(slew) gives a run's length (ns).
+    Returns the table, the worst residual (s), the count of limited entries
+    and the check."""
     edge = arc.input_edge(out_edge)
     levels = share_levels(setting.thresholds, out_edge)
     thresholds = setting.thresholds
     middles = between(loads)
     interleaved = [value for pair in zip(loads, middles + [None]) for value in pair
                    if value is not None]
-    runs = [(slew, interleaved) for slew in slews] + [(slew, middles) for slew in between(slews)]
 
     def one(slew, run_loads):
         folder = setting.folder / cell.name / f"driver_{arc.label}_{out_edge}_{slew * 1e3:.5g}ps"
-        deck = arc_deck(setting, cell, arc, edge, slew, run_loads, stops[slew])
+        deck = arc_deck(setting, cell, arc, edge, slew, run_loads, stop(slew))
         with setting.slot():
             result = ngspice.run(setting.kit, deck, folder)
         try:
@@ -385,31 +411,58 @@ def fit_arc(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
         ngspice.clean(result)
         return found
 
-    outcomes = jobs.run_all([lambda slew=slew, run_loads=run_loads: one(slew, run_loads)
-                             for slew, run_loads in runs], setting.workers)
-    for outcome in outcomes:
-        if isinstance(outcome, Exception):
-            raise outcome
+    measured, checked = {}, {}
 
-    start, duration, resistance = ([[0.0] * len(loads) for _ in slews] for _ in range(3))
-    worst, limited = 0.0, 0
-    for i, crossings in enumerate(outcomes[:len(slews)]):
-        for j, load in enumerate(loads):
-            times = crossings[2 * j]
-            fit = fit_point(levels, times[:3], times[3], load * 1e-12)
-            start[i][j] = fit.start * 1e9
-            duration[i][j] = fit.duration * 1e9
-            resistance[i][j] = fit.resistance / 1e3
-            worst = max(worst, fit.residual)
-            limited += fit.limited
-    table = Table(list(slews), list(loads), start, duration, resistance)
+    def run(fit_slews, check_slews):
+        runs = [(slew, interleaved) for slew in fit_slews] + [(slew, middles)
+                                                              for slew in check_slews]
+        outcomes = jobs.run_all([lambda slew=slew, run_loads=run_loads: one(slew, run_loads)
+                                 for slew, run_loads in runs], setting.workers)
+        for outcome in outcomes:
+            if isinstance(outcome, Exception):
+                raise outcome
+        measured.update(zip(fit_slews, outcomes[:len(fit_slews)]))
+        checked.update(zip(check_slews, outcomes[len(fit_slews):]))
+
+    def fitted(grid):
+        start, duration, resistance = ([[0.0] * len(loads) for _ in grid] for _ in range(3))
+        worst, limited = 0.0, 0
+        for i, slew in enumerate(grid):
+            for j, load in enumerate(loads):
+                times = measured[slew][2 * j]
+                fit = fit_point(levels, times[:3], times[3], load * 1e-12)
+                start[i][j] = fit.start * 1e9
+                duration[i][j] = fit.duration * 1e9
+                resistance[i][j] = fit.resistance / 1e3
+                worst = max(worst, fit.residual)
+                limited += fit.limited
+        return Table(list(grid), list(loads), start, duration, resistance), worst, limited
+
+    def middle_checks(slew):
+        # a middle third's middle is its interval's, up to rounding
+        key = next((known for known in checked if math.isclose(known, slew, rel_tol=1e-9)),
+                   None)
+        if key is None:
+            raise DriverError(f"the middle slew {slew:.6g} ns was not run")
+        return [(slew, middles[j], checked[key][j]) for j in range(len(middles))]
+
+    grid = sorted(slews)
+    run(grid, between(grid))
+    for round_ in range(ROUNDS + 1):
+        table, worst, limited = fitted(grid)
+        ratios = {middle: between_check(table, levels, thresholds, middle_checks(middle)).ratio
+                  for middle in between(grid)}
+        fits, new_middles = split(grid, ratios)
+        if not fits or round_ == ROUNDS:
+            break
+        run(fits, new_middles)
+        grid = sorted(grid + fits)
 
     # every load between grid loads at the fit slews, every middle load at the
     # middle slews
-    checks = [(slew, middles[j], crossings[2 * j + 1]) for slew, crossings
-              in zip(slews, outcomes) for j in range(len(middles))]
-    checks += [(slew, middles[j], crossings[j]) for slew, crossings
-               in zip(between(slews), outcomes[len(slews):]) for j in range(len(middles))]
+    checks = [(slew, middles[j], measured[slew][2 * j + 1]) for slew in grid
+              for j in range(len(middles))]
+    checks += [check for middle in between(grid) for check in middle_checks(middle)]
     return table, worst, limited, between_check(table, levels, thresholds, checks)
 
 
@@ -447,18 +500,14 @@ class ArcFit:
     between: Between | None = None
 
 
-def stop_times(library: Path, cell: str, arc: ArcSpec, out_edge: str, setting: Setting,
-               slews: list[float], load: float) -> dict[float, float]:
-    """Run lengths (ns) from the library's delay and transition at the top load."""
+def stop_time(library: Path, cell: str, arc: ArcSpec, out_edge: str, setting: Setting,
+              slew: float, load: float) -> float:
+    """Run length (ns) from the library's delay and transition at the top load."""
     edge = arc.input_edge(out_edge)
-    stops = {}
-    for slew in slews:
-        delay = library_value(library, cell, arc.pin, f"cell_{out_edge}", slew, load)
-        transition = library_value(library, cell, arc.pin, f"{out_edge}_transition", slew,
-                                   load)
-        stops[slew] = (setting.start_ns + setting.thresholds.ramp(slew, edge)
-                       + 2 * max(delay, 0.0) + 6 * transition + 0.5)
-    return stops
+    delay = library_value(library, cell, arc.pin, f"cell_{out_edge}", slew, load)
+    transition = library_value(library, cell, arc.pin, f"{out_edge}_transition", slew, load)
+    return (setting.start_ns + setting.thresholds.ramp(slew, edge) + 2 * max(delay, 0.0)
+            + 6 * transition + 0.5)
 
 
 def max_capacitance(library: Path, cell: str) -> float:
@@ -481,10 +530,12 @@ def fit_cells(setting: Setting, cells: list[CellSpec], library: Path) -> list[Ar
         slews, loads = fit_grid(max_capacitance(library, cell.name))
         for arc in ring_arcs(cell):
             for out_edge in ("rise", "fall"):
-                stops = stop_times(library, cell.name, arc, out_edge, setting,
-                                   slews + between(slews), loads[-1])
+                def stop(slew, arc=arc, out_edge=out_edge):
+                    return stop_time(library, cell.name, arc, out_edge, setting, slew,
+                                     loads[-1])
+
                 table, residual, limited, check = fit_arc(setting, cell, arc, out_edge,
-                                                          slews, loads, stops)
+                                                          slews, loads, stop)
                 found.append(ArcFit(cell.name, arc, out_edge, table, residual, limited, check))
     return found
 

@@ -5,12 +5,12 @@ Driver models at ss_25C_1p08V
 
 Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the driver model played back in ngspice and of the stage model, against the cell's transistor netlist on the same ladder. A ratio is the worst error over that bound; above 1 misses.
 
-Runs: 360 fit runs and 284 playback runs, 1981 s of child CPU time, 263 s wall.
+Runs: 668 fit runs and 284 playback runs, 3102 s of child CPU time, 536 s wall.
 
 Made from:
 
 - library sha256 afe2494a1e10ffa7ce225178ae48e2f7378d4d84c681429655cffec8d26e55ce
-- tables sha256 d377fc17c199b76294e7421653294d290be23ebf6bfe810a43c8c6b94c1aa962
+- tables sha256 4a6e102a0efe3411d23ad2335a76beba575db5fad845fa99ed0202f920d117e7
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008
 
@@ -20,52 +20,52 @@ Made from:
 ==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  =======  ======================  =======
 cell            arc         edge  in  out  ratio  play_d%  play_s%  model_d%  model_s%  between  case                    slew_ns
 ==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  =======  ======================  =======
-sg13g2_inv_4    A           rise  13  0    0.852  +3.52    +4.30    +3.60     +4.30     0.714    straight_metal2_2000um  1.604
-sg13g2_inv_4    A           fall  13  0    0.862  +3.15    +4.91    +3.27     +4.91     0.773    straight_metal2_2000um  1.604
-sg13g2_nand3_1  A_B1_C1     rise  11  2    0.642  -3.21    -2.24    -3.21     -2.24     0.647    straight_metal2_20um    1.604
-sg13g2_nand3_1  A_B1_C1     fall  11  2    0.565  -2.82    -2.27    -2.82     -2.27     0.595    straight_metal2_20um    1.604
-sg13g2_nand3_1  B_A1_C1     rise  11  2    0.639  -3.20    -2.24    -3.20     -2.24     0.669    straight_metal2_20um    1.604
-sg13g2_nand3_1  B_A1_C1     fall  11  2    0.605  -3.02    -1.57    -3.02     -1.59     0.821    straight_metal2_20um    1.604
-sg13g2_nand3_1  C_A1_B1     rise  11  2    0.635  -3.18    -2.11    -3.18     -2.11     0.724    straight_metal2_20um    1.604
-sg13g2_nand3_1  C_A1_B1     fall  11  2    0.617  -3.08    -1.57    -3.08     -1.59     0.655    straight_metal2_20um    1.604
-sg13g2_a21oi_1  A1_A21_B10  rise  11  2    0.674  -3.37    -1.04    -3.37     -1.06     0.879    straight_metal2_20um    1.604
-sg13g2_a21oi_1  A1_A21_B10  fall  11  2    0.590  -2.95    -2.31    -2.95     -2.35     0.829    straight_metal2_20um    1.604
-sg13g2_a21oi_1  A2_A11_B10  rise  11  2    0.640  -3.20    -1.01    -3.20     -1.03     0.671    straight_metal2_20um    1.604
-sg13g2_a21oi_1  A2_A11_B10  fall  11  2    0.613  -3.06    -2.31    -3.06     -2.35     0.740    straight_metal2_20um    1.604
-sg13g2_a21oi_1  B1_A10_A20  rise  11  2    0.605  -3.03    -2.27    -3.03     -2.27     0.733    straight_metal2_20um    1.604
-sg13g2_a21oi_1  B1_A10_A20  fall  11  2    0.872  +3.27    -4.22    +3.30     -4.36     0.793    stacked_2000um          0.2717
-sg13g2_xnor2_1  A_B0        rise  11  2    0.630  -3.15    -1.07    -3.15     -1.07     0.661    straight_metal2_20um    1.604
-sg13g2_xnor2_1  A_B0        fall  11  2    0.621  -3.11    -2.30    -3.11     -2.34     0.695    straight_metal2_20um    1.604
-sg13g2_mux2_1   A0_A10_S0   rise  12  1    0.719  +3.31    -2.86    +3.11     -3.60     0.567    straight_metal1_5000um  0.005
-sg13g2_mux2_1   A0_A10_S0   fall  12  1    1.171  -2.74    -4.58    -2.74     -5.86     1.129    straight_metal1_5000um  0.005
-sg13g2_mux2_1   A1_A00_S1   rise  12  1    0.719  +3.32    -2.86    +3.11     -3.60     0.568    straight_metal1_5000um  0.005
-sg13g2_mux2_1   A1_A00_S1   fall  12  1    1.171  -2.74    -4.58    -2.74     -5.86     1.096    straight_metal1_5000um  0.005
-sg13g2_mux2_1   S_A00_A11   rise  12  1    0.719  +3.31    -2.86    +3.10     -3.60     0.575    straight_metal1_5000um  0.005
-sg13g2_mux2_1   S_A00_A11   fall  12  1    1.168  -2.70    -4.56    -2.70     -5.84     0.552    straight_metal1_5000um  0.005
-sg13g2_buf_8    A           rise  13  0    0.850  -2.89    +4.25    -2.89     +2.69     0.588    straight_metal1_2000um  0.005
-sg13g2_buf_8    A           fall  13  0    1.660  +3.33    +8.30    -2.97     +6.97     0.596    stacked_2000um          0.2717
+sg13g2_inv_4    A           rise  13  0    0.720  +3.52    -2.97    +3.60     -3.41     0.309    straight_metal1_1000um  0.005
+sg13g2_inv_4    A           fall  13  0    0.789  +3.15    +4.91    +3.27     +4.91     0.482    straight_metal1_1000um  0.005
+sg13g2_nand3_1  A_B1_C1     rise  11  2    0.581  +2.89    -1.84    +2.91     -1.92     0.139    straight_metal1_2000um  0.005
+sg13g2_nand3_1  A_B1_C1     fall  11  2    0.377  +1.88    -1.57    +1.89     -1.59     0.206    straight_metal1_2000um  0.005
+sg13g2_nand3_1  B_A1_C1     rise  11  2    0.574  +2.85    -1.78    +2.87     -1.86     0.150    straight_metal1_2000um  0.005
+sg13g2_nand3_1  B_A1_C1     fall  11  2    0.372  +1.86    -1.57    +1.86     -1.59     0.461    straight_metal1_2000um  0.005
+sg13g2_nand3_1  C_A1_B1     rise  11  2    0.569  +2.82    -1.72    +2.84     -1.80     0.357    straight_metal1_2000um  0.005
+sg13g2_nand3_1  C_A1_B1     fall  11  2    0.371  +1.85    -1.57    +1.85     -1.59     0.450    straight_metal1_2000um  0.005
+sg13g2_a21oi_1  A1_A21_B10  rise  11  2    0.383  +1.91    -1.04    +1.91     -1.06     0.438    straight_metal1_2000um  0.005
+sg13g2_a21oi_1  A1_A21_B10  fall  11  2    0.482  +2.40    -2.31    +2.41     -2.35     0.162    straight_metal1_2000um  0.005
+sg13g2_a21oi_1  A2_A11_B10  rise  11  2    0.375  +1.87    -1.01    +1.87     -1.03     0.455    straight_metal1_2000um  0.005
+sg13g2_a21oi_1  A2_A11_B10  fall  11  2    0.479  +2.39    -2.31    +2.39     -2.35     0.137    straight_metal1_2000um  0.005
+sg13g2_a21oi_1  B1_A10_A20  rise  11  2    0.479  +2.38    -1.35    +2.39     -1.39     0.239    straight_metal1_2000um  0.005
+sg13g2_a21oi_1  B1_A10_A20  fall  11  2    0.873  +3.27    -4.23    +3.30     -4.37     0.153    stacked_2000um          0.2717
+sg13g2_xnor2_1  A_B0        rise  11  2    0.374  +1.86    -1.00    +1.87     -1.02     0.430    straight_metal1_2000um  0.005
+sg13g2_xnor2_1  A_B0        fall  11  2    0.475  +2.36    -2.30    +2.37     -2.34     0.140    straight_metal1_2000um  0.005
+sg13g2_mux2_1   A0_A10_S0   rise  12  1    0.719  +3.31    -2.86    +3.11     -3.60     0.383    straight_metal1_5000um  0.005
+sg13g2_mux2_1   A0_A10_S0   fall  12  1    1.171  +2.52    -4.58    +2.54     -5.86     0.493    straight_metal1_5000um  0.005
+sg13g2_mux2_1   A1_A00_S1   rise  12  1    0.719  +3.32    -2.86    +3.11     -3.60     0.385    straight_metal1_5000um  0.005
+sg13g2_mux2_1   A1_A00_S1   fall  12  1    1.171  +2.52    -4.58    +2.55     -5.86     0.494    straight_metal1_5000um  0.005
+sg13g2_mux2_1   S_A00_A11   rise  12  1    0.719  +3.31    -2.86    +3.10     -3.60     0.447    straight_metal1_5000um  0.005
+sg13g2_mux2_1   S_A00_A11   fall  12  1    1.168  +2.52    -4.56    +2.54     -5.84     0.464    straight_metal1_5000um  0.005
+sg13g2_buf_8    A           rise  13  0    0.850  +2.30    +4.25    -1.61     +2.69     0.468    straight_metal1_2000um  0.005
+sg13g2_buf_8    A           fall  13  0    1.660  +3.33    +8.30    -1.69     +6.97     0.472    stacked_2000um          0.2717
 ==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  =======  ======================  =======
 
 2. Worst held-out error of each case and slew
 ---------------------------------------------
 
-==========================  =======  ==  ===  =====  ==============================
+==========================  =======  ==  ===  =====  ============================
 case                        slew_ns  in  out  ratio  worst_arc
-==========================  =======  ==  ===  =====  ==============================
+==========================  =======  ==  ===  =====  ============================
 straight_metal1_2um         0.005    24  0    0.155  sg13g2_mux2_1:S_A00_A11:fall
 straight_metal1_1000um      0.005    24  0    0.789  sg13g2_inv_4:A:fall
 straight_metal1_2000um      0.005    24  0    1.652  sg13g2_buf_8:A:fall
 straight_metal1_5000um      0.005    10  14   1.171  sg13g2_mux2_1:A1_A00_S1:fall
 straight_metal5_5000um      0.005    4   20   1.095  sg13g2_buf_8:A:fall
-straight_metal2_100um       0.04601  24  0    0.491  sg13g2_inv_4:A:rise
-stacked_200um               0.04601  24  0    0.529  sg13g2_inv_4:A:rise
+straight_metal2_100um       0.04601  24  0    0.435  sg13g2_inv_4:A:fall
+stacked_200um               0.04601  24  0    0.379  sg13g2_inv_4:A:fall
 wide_metal2_1000um          0.04601  24  0    0.272  sg13g2_buf_8:A:fall
-straight_metal3_500um       0.2717   24  0    0.386  sg13g2_inv_4:A:rise
+straight_metal3_500um       0.2717   24  0    0.338  sg13g2_buf_8:A:fall
 stacked_2000um              0.2717   24  0    1.660  sg13g2_buf_8:A:fall
-branch_metal2_500um_2sinks  0.1118   24  0    0.422  sg13g2_inv_4:A:rise
-straight_metal2_20um        1.604    24  0    0.674  sg13g2_a21oi_1:A1_A21_B10:rise
-straight_metal2_2000um      1.604    24  0    0.862  sg13g2_inv_4:A:fall
-==========================  =======  ==  ===  =====  ==============================
+branch_metal2_500um_2sinks  0.1118   24  0    0.313  sg13g2_buf_8:A:fall
+straight_metal2_20um        1.604    24  0    0.087  sg13g2_mux2_1:S_A00_A11:fall
+straight_metal2_2000um      1.604    24  0    0.649  sg13g2_inv_4:A:rise
+==========================  =======  ==  ===  =====  ============================
 
 3. Points outside the driver's range
 ------------------------------------
