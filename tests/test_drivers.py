@@ -183,6 +183,11 @@ def test_a_development_run_is_never_written(kit, tmp_path):
                            level=0.8)
 
 
+def test_a_run_of_some_cells_is_never_written(kit, tmp_path):
+    with pytest.raises(BenchError, match="every cell at once"):
+        drivers.corner_job(kit, "tt_25C_1p20V", ["sg13g2_inv_4"], tmp_path, True, 1, "probe")
+
+
 def test_development_cases_are_not_held_out():
     held = {case for _, case in drivers.load_heldout()}
     dev = {case for _, case in drivers.load_heldout(

@@ -471,6 +471,9 @@ def corner_job(kit: kitmod.Kit, corner: str, cells: list[str] | None, out: Path,
     points file or level is a development run, never written."""
     if write and (Path(points).resolve() != HELDOUT.resolve() or level != driver.CHARGE_LEVEL):
         raise BenchError("only the held-out set at the fixed charge level is written")
+    if write and cells is not None and sorted(cells) != sorted(characterise.load_cells(kit)):
+        raise BenchError("a corner's tables are written for every cell at once, not for "
+                         f"{', '.join(cells)}")
     bench = bench_corner(kit, corner, cells, out / "runs", workers,
                          load_heldout(points, None), level=level)
     arcs = arc_results(bench)
