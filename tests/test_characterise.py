@@ -2,6 +2,7 @@
 # test_characterise.py  Arcs, grids, refinement and measured figures
 # ==============================================================================
 
+import dataclasses
 import re
 import string
 from pathlib import Path
@@ -470,6 +471,29 @@ def test_load_limit_secant_and_its_run_count(sg13g2, typical, tmp_path, monkeypa
     monkeypatch.setattr(ch, "simulate", ModelCell(lambda s, c: 0.1, lambda s, c: 0.2))
     with pytest.raises(ch.CharacterisationError, match="does not change"):
         ch.load_limit(setting, cell, arc, "rise", 2.5, 2.5)
+
+
+# stop of the limit run, by hand: base 0.05 + 0.5 ramp, full 0.6 * 0.305 / 0.8 = 0.22875,
+# probe delay held to zero when negative and scale held to 1 below the second probe
+@pytest.mark.parametrize("delay, target, stop", [
+    (0.3, 2.5, 0.55 + 0.3 * 2.495 / 0.3 + 6 * 0.22875 * 2.495 / 0.3 + 1.0),
+    (-0.05, 0.2, 0.55 + 6 * 0.22875 + 1.0)])
+def test_load_limit_stop_time_by_hand(sg13g2, typical, tmp_path, monkeypatch,
+                                      delay, target, stop):
+    corner, thresholds = typical
+    thresholds = dataclasses.replace(thresholds, lower_rise=0.1, upper_rise=0.9,
+                                     lower_fall=0.2, upper_fall=0.8, derate=1.0)
+    setting = ch.Setting(sg13g2, corner, thresholds, tmp_path, workers=2)
+    cell = spec("sg13g2_inv_4", "!A", ["A"])
+    arc = ch.arcs_of(cell)[0]
+    model = ModelCell(lambda s, c: delay, lambda s, c: 0.005 + 3.0 * c)
+    monkeypatch.setattr(ch, "simulate", model)
+
+    limit = ch.load_limit(setting, cell, arc, "rise", 0.3, target)
+    assert model.calls == 2
+    assert model.points[arc, "fall", 0.3, 0.1].window[2] == pytest.approx(0.55 + 20.0)
+    assert model.points[arc, "fall", 0.3, limit.load].window[2] == pytest.approx(stop,
+                                                                                  rel=1e-9)
 
 
 def test_failed_run_leaves_the_cell_out(sg13g2, tmp_path, monkeypatch, capsys):

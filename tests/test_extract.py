@@ -121,6 +121,18 @@ def test_straight_metal1_2um_by_hand(trees):
     assert round(tree.total_cap, 3) == 0.148
 
 
+def test_straight_metal1_2um_by_hand_with_the_primary_set(kit, trees):
+    assert kit_module.wire_values(kit).name == "magic"
+    tree = trees["magic"]["straight_metal1_2um"]
+
+    # 0.110 ohm/sq over 2 / 0.16 squares
+    assert tree.path_resistance(tree.sinks["snk0"]) == pytest.approx(1.375, rel=EXACT)
+
+    # 35.015 aF/um2 under 2 x 0.16 um, 39.585 aF/um along 2 x (2 + 0.16) um of edge
+    assert tree.total_cap == pytest.approx(0.0112048 + 0.1710072, rel=EXACT)
+    assert round(tree.total_cap, 3) == 0.182
+
+
 def test_straight_metal2_100um_by_hand(trees):
     tree = trees["lef"]["straight_metal2_100um"]
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from tresk import kit as kitmod
 from tresk.kit import (LIMITS, THRESHOLD_NAMES, Corner, Kit, KitError, Shipped, cell_area,
                        corner, corners, load_kit, model_section, nearest_shipped,
                        shipped_corner, shipped_liberty, shipped_match, subckt_ports,
@@ -354,3 +355,29 @@ def test_macro_without_size_fails(tmp_path):
 def test_subckt_port_order(kit):
     ports = subckt_ports(kit.path("cell_netlist"), "sg13g2_nand3_1")
     assert ports == ["Y", "A", "B", "C", "VDD", "VSS"]
+
+
+# ------------------------------------------------------------------------------
+# Wire value sets
+# ------------------------------------------------------------------------------
+
+def test_primary_set_is_magic_nominal_and_the_lef_is_named_apart(kit):
+    primary = kitmod.wire_values(kit)
+    assert primary.name == "magic"
+    assert "variant ()" in primary.source
+    assert kitmod.wire_values(kit, "lef").name == "lef"
+
+
+@pytest.mark.parametrize("name, sheet", [("hrhc", 0.135), ("lrlc", 0.085)])
+def test_magic_corners_by_name(kit, name, sheet):
+    found = kitmod.wire_values(kit, name)
+    assert found.name == f"magic {name}"
+    assert f"variant ({name})" in found.source
+    assert found.layer("Metal1").sheet == pytest.approx(sheet, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["nokit", "typ", "Magic"])
+def test_unknown_value_set_fails(kit, name):
+    with pytest.raises(KitError, match=f"no wire value set '{name}'; the sets are lef, magic, "
+                                       f"hrhc, lrlc"):
+        kitmod.wire_values(kit, name)

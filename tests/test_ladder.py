@@ -2,6 +2,7 @@
 # test_ladder.py  Ladder decks, the segment-count rule and its record
 # ==============================================================================
 
+import dataclasses
 import re
 import shutil
 import tomllib
@@ -42,10 +43,21 @@ def test_subcircuit_holds_every_element_once():
     tree = make_tree([1.0, 2.0, 3.0, 4.0], [-1, 0, 1, 1], [0.0, 10.0, 20.0, 30.0],
                      {"snk0": 2, "snk1": 3})
     lines = ladder.subcircuit(tree, "net").splitlines()
-    assert lines[0] == ".subckt net drv snk0 snk1"
+    assert lines[0] == "* wire values hand"
+    assert lines[1] == ".subckt net drv snk0 snk1"
     assert lines[-1] == ".ends"
-    assert lines[1:4] == ["r1 drv n1 10", "r2 n1 snk0 20", "r3 n1 snk1 30"]
-    assert lines[4:8] == ["c0 drv 0 1f", "c1 n1 0 2f", "c2 snk0 0 3f", "c3 snk1 0 4f"]
+    assert lines[2:5] == ["r1 drv n1 10", "r2 n1 snk0 20", "r3 n1 snk1 30"]
+    assert lines[5:9] == ["c0 drv 0 1f", "c1 n1 0 2f", "c2 snk0 0 3f", "c3 snk1 0 4f"]
+
+
+def test_subcircuit_names_the_value_set_and_its_file():
+    tree = dataclasses.replace(lumped(), values="magic", source="sets.tech (style ngspice)")
+    assert ladder.subcircuit(tree, "net").splitlines()[0] == \
+        "* wire values magic from sets.tech (style ngspice)"
+    built = ladder.deck(tree, ladder.Drive(100.0, 1e-11, 1e-11), VDD, 1e-13, 1e-10, "test")
+    assert built.text.startswith("* tresk ladder lumped test, magic wire values\n")
+    assert "\n* wire values magic from sets.tech (style ngspice)\n.subckt ladder_lumped" \
+        in built.text
 
 
 @pytest.mark.parametrize("caps, resistances, message", [
@@ -81,7 +93,7 @@ def test_deck_of_a_bad_drive_fails(drive):
 def test_deck_begins_with_its_title_and_saves_only_measured_vectors():
     built = ladder.deck(lumped(), ladder.Drive(100.0, 1e-11, 1e-11), VDD, 1e-13, 1e-10,
                         "test", reduce.Pi(3e-15, 1000.0, 1e-14))
-    assert built.text.startswith("* tresk ladder lumped test\n")
+    assert built.text.startswith("* tresk ladder lumped test, hand wire values\n")
     assert re.search(r"^save v\(in\) v\(near\) v\(snk0_l\) v\(nearpi\)$", built.text, re.M)
     assert "set num_threads=1" in built.text
 

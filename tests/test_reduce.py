@@ -241,9 +241,11 @@ def test_stage_needs_a_positive_source(source):
 # Near sink of a branch (design review case R2-3)
 # ------------------------------------------------------------------------------
 
+# The review's figure (-70 ps^2) was worked with the LEF values, which this
+# fixture keeps; the primary set gives -36.5 ps^2, unstable all the same
 @pytest.fixture(scope="module")
 def branch(kit, cases, stack, layer_map):
-    values = kit_module.wire_values(kit)
+    values = kit_module.wire_values(kit, "lef")
     geometry = layout.read(cases / "wires" / "branch_metal2_500um_2sinks.gds", stack,
                            layer_map)
     return extract.extract(geometry, stack, values)

@@ -69,6 +69,17 @@ def test_header_declares_ff_ohm_and_ps(cases, setting, variant):
     assert not any(line.startswith("*C_UNIT") and line != "*C_UNIT 1 FF" for line in lines)
 
 
+@pytest.mark.parametrize("name", ["lef", "magic", "hrhc"])
+def test_header_names_the_value_set_and_its_file(kit, cases, name):
+    setting = (layout.read_stack(kit.path("tech_lef")),
+               layout.read_layer_map(kit.path("layer_map")), kit_module.wire_values(kit, name))
+    values = setting[2]
+    text = spef.write(DESIGN, [net_of(tree_of(cases, setting, "straight_metal1_2um"))], "rc")
+    comments = [line for line in text.splitlines() if line.startswith("//")]
+    assert comments == [f"// wire values {values.name} from {values.source}"]
+    assert text.index(comments[0]) < text.index("*D_NET")
+
+
 def test_value_keeps_six_significant_digits():
     assert spef.value(1.6875 / 8) == "0.210938"
     assert spef.value(1 / 3) == "0.333333"

@@ -52,7 +52,7 @@ def typical(kit):
 @pytest.fixture(scope="module")
 def setting(kit):
     return (layout.read_stack(kit.path("tech_lef")), layout.read_layer_map(kit.path("layer_map")),
-            kit_module.wire_values(kit, "lef"))
+            kit_module.wire_values(kit))
 
 
 def nets_of(cases, setting, names, cap_scale=1.0):
@@ -102,24 +102,51 @@ def test_every_case_is_printed(run, cases):
         assert re.search(rf"^{case.name} +\d+ ", text, re.M), case.name
 
 
+def nominal_metal1(named: str) -> tuple[float, float]:
+    """Metal1 area (aF/um2) and perimeter (aF/um) capacitance of the nominal
+    variant, read from the Magic extraction file that a SPEF names."""
+    match = re.fullmatch(r"// wire values magic from (\S+) \(style ngspice, variant \(\)\)",
+                         named)
+    assert match, named
+    lines = open(match.group(1)).read().splitlines()
+    nominal = lines.index("variants ()")
+    found = {}
+    for line in lines[nominal + 1:]:
+        words = line.split()
+        if words[:1] == ["variants"]:
+            break
+        if words[:3] in (["defaultareacap", "allm1", "metal1"],
+                         ["defaultperimeter", "allm1", "metal1"]):
+            found.setdefault(words[0], float(words[3]))
+    return found["defaultareacap"], found["defaultperimeter"]
+
+
 @pytest.mark.parametrize("variant", spef.VARIANTS)
-def test_opensta_reads_the_2um_metal1_net_in_ff(run, typical, variant):
+def test_opensta_reads_the_2um_metal1_net_in_ff(run, typical, stack, variant):
     out, _ = run
-    caps, messages = sta.report_wires([typical], out / f"{DESIGN}.v", DESIGN,
-                                      out / f"{DESIGN}_{variant}.spef", [METAL1_2UM])
+    parasitics = out / f"{DESIGN}_{variant}.spef"
+    named = next(line for line in parasitics.read_text().splitlines() if line.startswith("//"))
+    area, perimeter = nominal_metal1(named)
+
+    # area under 2 x W and perimeter along 2 x (2 + W), in aF, to fF: 0.182 fF,
+    # which report_net in pF would print as zero
+    width = stack.width["Metal1"]
+    expected = (area * 2 * width + perimeter * 2 * (2 + width)) / 1000
+    assert round(expected, 3) == 0.182
+
+    caps, messages = sta.report_wires([typical], out / f"{DESIGN}.v", DESIGN, parasitics,
+                                      [METAL1_2UM])
     assert messages == []
     low, high = caps[METAL1_2UM]
-
-    # 0.14768 fF, which report_net in pF would print as zero
-    assert low == pytest.approx(0.14768, rel=1e-3)
-    assert high == pytest.approx(0.14768, rel=1e-3)
+    assert low == pytest.approx(expected, rel=1e-3)
+    assert high == pytest.approx(expected, rel=1e-3)
 
 
 def test_opensta_reads_a_branch_net_whole(run, typical):
     out, _ = run
     caps, _ = sta.report_wires([typical], out / f"{DESIGN}.v", DESIGN, out / f"{DESIGN}_rc.spef",
                                ["branch_metal2_500um_3sinks"])
-    assert caps["branch_metal2_500um_3sinks"] == pytest.approx((47.439476, 47.439476), rel=1e-3)
+    assert caps["branch_metal2_500um_3sinks"] == pytest.approx((37.347593, 37.347593), rel=1e-3)
 
 
 # ------------------------------------------------------------------------------

@@ -187,8 +187,7 @@ def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None,
     kit = kitmod.load_kit()
     stack, layer_map = _wire_kit(kit)
     cases = layout.load_cases(cases_file)
-    primary = kitmod.wire_values(kit)
-    chosen = kitmod.wire_values(kit, value_name) if value_name else primary
+    chosen = kitmod.wire_values(kit, value_name)
     found = value_sets.table(kit, stack)
     if sections is None:
         counts = ladder.read_record(record, [case.name for case in cases])
@@ -273,11 +272,11 @@ def _check_spef(kit: kitmod.Kit, out: Path, nets: list[spef.Net], verilog: Path)
 # Ladders
 # ------------------------------------------------------------------------------
 
-def _case_trees(cases_file: Path, gds: Path):
+def _case_trees(cases_file: Path, gds: Path, value_name: str | None = None):
     """Reader of each case's geometry, extracted at any section count."""
     kit = kitmod.load_kit()
     stack, layer_map = _wire_kit(kit)
-    values = kitmod.wire_values(kit)
+    values = kitmod.wire_values(kit, value_name)
     cases = layout.load_cases(cases_file)
     geometries = {case.name: layout.read(gds / f"{case.name}.gds", stack, layer_map)
                   for case in cases}
@@ -292,9 +291,9 @@ def _source(source: ladder.RuleSource) -> str:
 
 
 def run_sections(cases_file: Path, gds: Path, settings: Path, record: Path, out: Path,
-                 write: bool, workers: int | None) -> int:
+                 write: bool, workers: int | None, value_name: str | None = None) -> int:
     began = time.monotonic()
-    kit, cases, values, tree = _case_trees(cases_file, gds)
+    kit, cases, values, tree = _case_trees(cases_file, gds, value_name)
     names = [case.name for case in cases]
     rule = ladder.load_rule(settings)
     corner = kitmod.corner(SAMPLE_CORNER)
@@ -368,9 +367,10 @@ def _pct(model: float, reference: float) -> str:
 
 
 def run_stage(cases_file: Path, gds: Path, settings: Path, record: Path, out: Path,
-              only: list[str] | None, workers: int | None) -> int:
+              only: list[str] | None, workers: int | None,
+              value_name: str | None = None) -> int:
     began = time.monotonic()
-    kit, cases, values, tree = _case_trees(cases_file, gds)
+    kit, cases, values, tree = _case_trees(cases_file, gds, value_name)
     names = [case.name for case in cases]
     if only:
         unknown = [name for name in only if name not in names]
@@ -507,7 +507,8 @@ PEERS_REPORT = kitmod.ROOT / "doc" / "results" / "peers.rst"
 
 
 def run_peers(cases_file: Path, gds: Path, out: Path, workers: int | None,
-              only: list[str] | None, kpex: Path | None, write: Path | None = None) -> int:
+              only: list[str] | None, kpex: Path | None, write: Path | None = None,
+              value_name: str = "magic") -> int:
     began = time.monotonic()
     kit = kitmod.load_kit()
     stack, layer_map = _wire_kit(kit)
@@ -517,7 +518,7 @@ def run_peers(cases_file: Path, gds: Path, out: Path, workers: int | None,
         if unknown:
             raise peers.PeerError(f"no cases {', '.join(unknown)} in {cases_file}")
         cases = [case for case in cases if case.name in only]
-    values = kitmod.wire_values(kit, "magic")
+    values = kitmod.wire_values(kit, value_name)
     results = extract.extract_cases(cases, gds, stack, layer_map, values)
     magic, found = peers.run_peers(kit, [(case.name, list(tree.sinks)) for case, tree in results],
                                    gds, out, workers, kpex)
@@ -715,7 +716,8 @@ def main(argv: list[str] | None = None) -> int:
     wires.add_argument("--cases", type=Path, default=CASES)
     wires.add_argument("--gds", type=Path, default=CASE_GDS)
     wires.add_argument("--out", type=Path, default=Path("build/wires"))
-    wires.add_argument("--values", choices=("lef", "magic"), default=None)
+    wires.add_argument("--values", choices=kitmod.VALUE_SETS, default=None,
+                       help="wire value set (default the kit's primary set, magic)")
     wires.add_argument("--sections", type=int, default=None,
                        help="sections a segment (default: each case's count in the record)")
     wires.add_argument("--record", type=Path, default=ladder.RECORD)
@@ -730,6 +732,8 @@ def main(argv: list[str] | None = None) -> int:
         command.add_argument("--record", type=Path, default=ladder.RECORD)
         command.add_argument("--out", type=Path, default=Path(out))
         command.add_argument("--jobs", type=int, default=None)
+        command.add_argument("--values", choices=kitmod.VALUE_SETS, default=None,
+                             help="wire value set (default the kit's primary set, magic)")
     sections.add_argument("--write", action="store_true", help="write the record afresh")
     bench.add_argument("--only", nargs="+", default=None, metavar="CASE")
     magic = commands.add_parser("magic", help="extract the wire cases with Magic alone and "
@@ -742,6 +746,9 @@ def main(argv: list[str] | None = None) -> int:
         command.add_argument("--out", type=Path, default=Path(out))
         command.add_argument("--jobs", type=int, default=None)
         command.add_argument("--only", nargs="+", default=None, metavar="CASE")
+        command.add_argument("--values", choices=kitmod.VALUE_SETS, default="magic",
+                             help="wire value set of the project's extraction (default magic, "
+                                  "the set of the Magic extraction technology)")
     both.add_argument("--kpex", type=Path, default=peers.KPEX, help="kpex executable")
     both.add_argument("--write", type=Path, nargs="?", const=PEERS_REPORT, default=None,
                       help="also write the per-case report (default doc/results/peers.rst)")
@@ -772,12 +779,13 @@ def main(argv: list[str] | None = None) -> int:
         "wires": lambda: run_wires(args.cases, args.gds, args.out, args.values, args.sections,
                                    args.sta, args.record),
         "sections": lambda: run_sections(args.cases, args.gds, args.settings, args.record,
-                                         args.out, args.write, args.jobs),
+                                         args.out, args.write, args.jobs, args.values),
         "stage": lambda: run_stage(args.cases, args.gds, args.settings, args.record, args.out,
-                                   args.only, args.jobs),
-        "magic": lambda: run_peers(args.cases, args.gds, args.out, args.jobs, args.only, None),
+                                   args.only, args.jobs, args.values),
+        "magic": lambda: run_peers(args.cases, args.gds, args.out, args.jobs, args.only, None,
+                                   None, args.values),
         "peers": lambda: run_peers(args.cases, args.gds, args.out, args.jobs, args.only,
-                                   args.kpex, args.write),
+                                   args.kpex, args.write, args.values),
         "values": lambda: run_values(args.write),
         "spread": lambda: run_spread(args.libraries, args.cell, args.pin, args.slew, args.load),
         "drivers": lambda: (run_driver_sample(args.out, args.jobs) if args.sample else

@@ -36,6 +36,7 @@ class Tree:
     kind: list[str]
     sinks: dict[str, int]
     scale: dict[str, float]
+    source: str = ""                # file and variant the values came from
 
     @property
     def size(self) -> int:
@@ -248,7 +249,8 @@ def extract(geometry: Geometry, stack: Stack, values: ValueSet,
              for name, key in labels.items() if name != "drv"}
     return Tree(geometry.name, values.name, sections, built.layer, built.cap,
                 built.parent, built.resistance, built.kind,
-                dict(sorted(sinks.items(), key=lambda item: int(item[0][3:]))), scale)
+                dict(sorted(sinks.items(), key=lambda item: int(item[0][3:]))), scale,
+                values.source)
 
 
 class _Builder:

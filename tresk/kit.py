@@ -501,8 +501,13 @@ def setrc_values(path: Path) -> FlowValues:
     return FlowValues(str(path), layers, vias)
 
 
+VALUE_SETS = ("lef", "magic", "hrhc", "lrlc")
+
+
 def wire_values(kit: Kit, name: str | None = None) -> ValueSet:
-    """The named value set, by default the primary one of the kit configuration."""
+    """The named value set, by default the primary one of the kit configuration:
+    the technology LEF (the router's set), the Magic nominal set, or one of the
+    Magic corners hrhc and lrlc."""
     settings = kit.settings.get("wires", {})
     name = name or settings.get("primary")
     if name == "lef":
@@ -511,7 +516,9 @@ def wire_values(kit: Kit, name: str | None = None) -> ValueSet:
         return magic_values(kit.path("magic_extract"), kit.path("magic_tech"),
                             settings.get("magic_style", "ngspice"),
                             settings.get("magic_variant", ""))
-    raise KitError(f"no wire value set {name!r}; the sets are lef and magic")
+    if name in ("hrhc", "lrlc"):
+        return magic_corner_values(kit, name)
+    raise KitError(f"no wire value set {name!r}; the sets are {', '.join(VALUE_SETS)}")
 
 
 def flow_values(kit: Kit) -> FlowValues:

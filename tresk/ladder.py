@@ -140,6 +140,11 @@ def node_names(tree: Tree) -> list[str]:
     return names
 
 
+def values_line(tree: Tree) -> str:
+    """Comment naming the wire value set of a tree and the file it came from."""
+    return f"* wire values {tree.values}" + (f" from {tree.source}" if tree.source else "")
+
+
 def subcircuit(tree: Tree, name: str) -> str:
     """The tree as a subcircuit with ports drv and each sink, R in ohm, C in fF."""
     try:
@@ -149,7 +154,7 @@ def subcircuit(tree: Tree, name: str) -> str:
     for sink in tree.sinks:
         reduce.sink_node(tree, sink)
     names = node_names(tree)
-    lines = [f".subckt {name} drv {' '.join(tree.sinks)}"]
+    lines = [values_line(tree), f".subckt {name} drv {' '.join(tree.sinks)}"]
     for node in range(1, tree.size):
         lines.append(f"r{node} {names[tree.parent[node]]} {names[node]} "
                      f"{tree.resistance[node]:.9g}")
@@ -215,7 +220,8 @@ def deck(tree: Tree, drive: Drive, vdd: float, step: float, stop: float, purpose
                   f"xpi nearpi farpi {pi_name}"]
         vectors.append("v(nearpi)")
     text = string.Template(TEMPLATE.read_text()).substitute(
-        case=tree.name, purpose=purpose, subcircuits="\n\n".join(parts),
+        case=tree.name, purpose=purpose, values=tree.values,
+        subcircuits="\n\n".join(parts),
         instances="\n".join(lines), vectors=" ".join(vectors), raw="out.raw",
         step=f"{step:.6g}", stop=f"{stop:.9g}")
     return Deck(text, vectors, stop, sinks)

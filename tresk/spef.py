@@ -111,6 +111,11 @@ def write(design: str, nets: list[Net], variant: str) -> str:
     if variant not in _BUILDERS:
         raise SpefError(f"variant {variant!r} is none of {', '.join(VARIANTS)}")
     lines = [HEADER.format(design=design, version=__version__)]
+    lines += [f"// wire values {name}" + (f" from {source}" if source else "")
+              for name, source in dict.fromkeys((net.tree.values, net.tree.source)
+                                                for net in nets)]
+    if nets:
+        lines.append("")
     for net in nets:
         if set(net.sinks) != set(net.tree.sinks):
             raise SpefError(f"{net.name}: pins for {sorted(net.sinks)} but the tree has sinks "

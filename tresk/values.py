@@ -60,6 +60,9 @@ def table(kit: kitmod.Kit, stack: layout.Stack, layers: list[str] | None = None)
     itf_path = kit.path("stack_itf")
     itf = kitmod.read_itf(itf_path)
     sources = {values.name: values.source for values in sets}
+    sources["lef"] += " (the router's set, no corner of the nominal set)"
+    primary = kitmod.wire_values(kit).name
+    sources[primary] += " (the primary set)"
     sources["setRC fit"] = f"{flow.source} (set_layer_rc, a routing correlation fit)"
     sources["closed form"] = f"{itf_path} (Sakurai and Tamaru, lone line over the substrate)"
 

@@ -1,4 +1,4 @@
-* tresk ladder ${case} ${purpose}
+* tresk ladder ${case} ${purpose}, ${values} wire values
 * ==============================================================================
 * ladder.sp  Distributed RC ladder of one wire case and its sources
 * ==============================================================================
