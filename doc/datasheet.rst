@@ -844,10 +844,8 @@ straight wire gets Ca L W + 2 Ce (L + W). A landing pad adds its own area and
 edge capacitance to the node at its via. The capacitance of each layer is then
 scaled to Ca times the merged area plus Ce times the merged perimeter of that
 layer's shapes, so that a pad over a wire end or a stub over the trunk is
-counted once. In the run of ``tresk wires --sta`` for this datasheet, which
-prints the least scale of each case, it was exactly 1 for the straight and wide
-cases and lay between 0.9369 (``stacked_20um``) and 0.9996 for the others. A cut gets
-the cut resistance divided by the number of cuts between the same two nodes.
+counted once. A cut gets the cut resistance divided by the number of cuts
+between the same two nodes.
 
 The RC tree has a node at each label, each via, each wire end and each point
 where a stub leaves the trunk. Every wire segment between them is divided into
@@ -856,27 +854,55 @@ and up to 32 on the longest), so that the tree, the ``rc`` SPEF and the
 moments of section 5 describe a distributed wire (design review DR-1).
 ``tresk wires`` reads each case's count from ``tests/cases/sections.toml``.
 
+The wire figures of sections 4 and 5 come from the runs
+``tresk wires --sta``, ``tresk values``, ``tresk sections --jobs 1``,
+``tresk stage --jobs 1`` and
+``tresk peers --jobs 1 --only straight_metal2_100um stacked_200um branch_metal2_500um_3sinks``,
+made for this datasheet with the primary value set and with ``--out`` in a
+scratch folder, which changes no figure. The run of ``tresk wires --sta``
+prints the least capacitance scale of each case. It was 1.0000 on the straight
+and wide cases and lay between 0.9372 (``stacked_20um``) and 0.9996
+(``branch_metal2_500um_2sinks``) on the others.
+
 4.3 Technology values
 ---------------------
 
-The primary value set is the technology LEF, ``sg13g2_tech.lef`` of the kit's
-standard-cell library (``RESISTANCE RPERSQ``, ``CAPACITANCE CPERSQDIST``,
-``EDGECAPACITANCE`` and each cut layer's ``RESISTANCE``). Beside it,
-``tresk wires`` and ``tresk values`` print the Magic extraction technology
-``ihp-sg13g2-extract.tech``, style ``ngspice``, in its nominal variant ``()``
-and its corners ``hrhc`` (high R, high C) and ``lrlc`` (low R, low C)
-(``resist``, ``contact``, ``defaultareacap``, ``defaultperimeter``); the flow's
-``platforms/ihp-sg13g2/setRC.tcl``, read as kohm/um and pF/um, printed as a
-routing correlation fit with "not given" where it has no value; and a closed
-form of a lone line over the substrate. The closed form takes R as the stack
-file's ``RPSQ`` over the width, and C from Sakurai and Tamaru's fit,
+The primary value set, named in ``tresk/kit.toml``, is the Magic extraction
+technology ``ihp-sg13g2-extract.tech`` in style ``ngspice`` and its nominal
+variant ``()`` (``resist``, ``contact``, ``defaultareacap``,
+``defaultperimeter``). The wire corners are its variants ``hrhc`` (high R,
+high C) and ``lrlc`` (low R, low C). Every extracting command (``tresk wires``,
+``sections``, ``stage``, ``drivers``, ``peers`` and ``magic``) takes
+``--values lef|magic|hrhc|lrlc``. The default is the primary set, and for
+``peers`` and ``magic`` it is ``magic``, the set of Magic's own extraction.
+Every SPEF names its set in a comment line after its header, as in the
+following line of the ``rc`` SPEF of ``tresk wires --sta``.
+
+.. code-block:: text
+
+   // wire values magic from /opt/pdk/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech (style ngspice, variant ())
+
+Every ladder subcircuit begins with the same line as a SPICE comment
+(``* wire values magic from ...``), and the title line of each ladder deck ends
+with ``, magic wire values``. ``test_header_names_the_value_set_and_its_file``
+in ``tests/test_spef.py`` and ``test_subcircuit_names_the_value_set_and_its_file``
+in ``tests/test_ladder.py`` hold both.
+
+Beside the Magic sets, ``tresk values`` prints three others. The technology
+LEF, ``sg13g2_tech.lef`` of the kit's standard-cell library, is the router's
+set (``RESISTANCE RPERSQ``, ``CAPACITANCE CPERSQDIST``, ``EDGECAPACITANCE`` and
+each cut layer's ``RESISTANCE``). The flow's ``platforms/ihp-sg13g2/setRC.tcl``
+is read as kohm/um and pF/um and printed as a routing correlation fit, with
+"not given" where it has no value. The third is a closed form of a lone line
+over the substrate, which takes R as the stack file's ``RPSQ`` over the width,
+and C from Sakurai and Tamaru's fit,
 C = e (1.15 W/H + 2.80 (T/H)\ :sup:`0.222`), with the thickness T of
 ``sg13g2_typ.itf`` and, for H and e, every dielectric between the line's bottom
 and the substrate in series. A conductor sits on the dielectric listed after
 it, so Metal2 lies 2.40 um up (Trench, fox, nitride, dummyOx and ox1), where
 the series permittivity is 4.50. ``test_lone_metal2_line_against_a_hand_calculation``
 in ``tests/test_values.py`` writes that case out (82.26 aF/um). The following
-table gives R and C of a line of each layer's least width, from
+table gives R and C of a line of each layer's least width, as printed by
 ``tresk values``.
 
 .. list-table::
@@ -885,75 +911,81 @@ table gives R and C of a line of each layer's least width, from
    * - Layer
      - Width (um)
      - H (um)
-     - R LEF / Magic / hrhc / lrlc / closed form / setRC (ohm/um)
-     - C LEF / Magic / hrhc / lrlc / closed form / setRC (aF/um)
+     - R Magic / hrhc / lrlc / LEF / closed form / setRC (ohm/um)
+     - C Magic / hrhc / lrlc / LEF / closed form / setRC (aF/um)
    * - Metal1
      - 0.16
      - 1.48
-     - 0.844 / 0.688 / 0.844 / 0.531 / 0.688 / 8.55
-     - 68.8 / 84.8 / 92.0 / 77.4 / 95.1 / 0.0001
+     - 0.6875 / 0.8438 / 0.5312 / 0.8438 / 0.6875 / 8.546
+     - 84.77 / 91.95 / 77.41 / 68.78 / 95.14 / 0.0001
    * - Metal2
      - 0.20
      - 2.40
-     - 0.515 / 0.440 / 0.515 / 0.365 / 0.440 / 2.54
-     - 93.0 / 73.2 / 80.0 / 66.4 / 82.3 / 169.1
+     - 0.44 / 0.515 / 0.365 / 0.515 / 0.44 / 2.535
+     - 73.23 / 79.99 / 66.38 / 93.02 / 82.26 / 169.1
    * - Metal3
      - 0.20
      - 3.43
-     - 0.515 / 0.440 / 0.515 / 0.365 / 0.440 / 1.54
-     - 92.0 / 65.1 / 71.3 / 58.9 / 73.0 / 182.8
+     - 0.44 / 0.515 / 0.365 / 0.515 / 0.44 / 1.543
+     - 65.1 / 71.26 / 58.89 / 92 / 72.98 / 182.8
    * - Metal4
      - 0.20
      - 4.46
-     - 0.515 / 0.440 / 0.515 / 0.365 / 0.440 / 0.631
-     - 91.8 / 60.0 / 65.9 / 54.2 / 67.4 / 166.5
+     - 0.44 / 0.515 / 0.365 / 0.515 / 0.44 / 0.6314
+     - 59.96 / 65.9 / 54.21 / 91.79 / 67.36 / 166.5
    * - Metal5
      - 0.20
      - 5.49
-     - 0.515 / 0.440 / 0.515 / 0.365 / 0.440 / 0.684
-     - 88.8 / 56.5 / 62.1 / 51.1 / 63.4 / 85.7
+     - 0.44 / 0.515 / 0.365 / 0.515 / 0.44 / 0.6841
+     - 56.48 / 62.09 / 51.09 / 88.83 / 63.44 / 85.74
    * - TopMetal1
      - 1.64
      - 6.83
-     - 0.0128 / 0.0110 / 0.0128 / 0.0091 / 0.0110 / not given
-     - 110.8 / 84.0 / 91.4 / 76.6 / 90.2 / not given
+     - 0.01098 / 0.0128 / 0.009146 / 0.0128 / 0.01098 / not given
+     - 84.03 / 91.42 / 76.59 / 110.8 / 90.24 / not given
    * - TopMetal2
      - 2.00
-     - 11.63
-     - 0.0073 / 0.0055 / 0.0075 / 0.0035 / 0.0055 / not given
-     - 90.1 / 68.8 / 72.6 / 64.9 / 84.0 / not given
+     - 11.6
+     - 0.0055 / 0.0075 / 0.0035 / 0.00725 / 0.0055 / not given
+     - 68.82 / 72.62 / 64.94 / 90.06 / 83.97 / not given
 
-The cut resistance of Via1 to Via4 is 20 ohm in the LEF, 9 ohm in the Magic
-nominal set (and the stack file), 20 and 5 ohm in ``hrhc`` and ``lrlc``, and 2
-ohm in ``setRC.tcl``. The same sets on the straight 1000 um cases, with R x C
-and every ratio to Magic nominal and to the closed form, are in
-``doc/results/wire_values.rst``, written by ``tresk values --write``.
+The cut resistance of Via1 to Via4 is 9 ohm in the Magic nominal set (and the
+stack file), 20 and 5 ohm in ``hrhc`` and ``lrlc``, 20 ohm in the LEF and 2 ohm
+in ``setRC.tcl``. The same sets on the straight 1000 um cases, with R x C and
+every ratio to Magic nominal and to the closed form, are given in the report
+"Wire value sets per layer", which ``tresk values --write`` writes and which
+a run of it to a scratch file for this datasheet wrote unchanged.
 
-The LEF's sheet resistances and via resistances are those of the Magic
-``hrhc`` and ``hrlc`` corners on every layer from Metal1 to TopMetal1 and on
-every cut (``test_lef_resistance_is_that_of_the_high_resistance_corner``); on
-TopMetal2 the LEF has 0.0145 ohm/sq against the corners' 0.015 and the
-nominal 0.011. Its area capacitance equals Magic nominal's within 0.5%, while
-its edge capacitance is 20% lower on Metal1 and 28% to 59% higher on Metal2 to
-Metal5. So the LEF set is a high-resistance corner with its own edge term: its
-R x C is 1.00 times Magic nominal on Metal1, 1.49 on Metal2 and 1.84 on Metal5.
-The Magic nominal set, which capiche fitted to field-solver runs, has the stack
-file's sheet and via resistances, and its C lies 7% to 11% below the lone-line
-closed form on Metal1 to TopMetal1, which counts no shielding by neighbours;
-the ``hrhc`` corner's C lies within 3.5% of it there. A typical wire delay
-should therefore be computed with the Magic nominal set, with ``hrhc`` and
-``lrlc`` as its bounds. The LEF set belongs with the high-resistance corner,
-and ``setRC.tcl`` is a fit to routed designs, not a value of a line, so it is
-not ranked. This release still extracts with the LEF set as its primary set
-(``tresk/kit.toml``), so its wire figures lean towards a slow wire.
+The Magic nominal set has the stack file's sheet and via resistances. Its C
+lies 7% to 11% below the lone-line closed form on Metal1 to TopMetal1, because
+the closed form counts no shielding by neighbours, and the ``hrhc`` corner's C
+lies within 3.5% of the closed form there. A typical wire delay is therefore
+computed with the nominal set, with ``hrhc`` and ``lrlc`` as its bounds.
+
+The LEF is the router's set and no corner of the nominal set. Its sheet and
+via resistances are those of ``hrhc`` on every layer from Metal1 to TopMetal1
+and on every cut (``test_lef_resistance_is_that_of_the_high_resistance_corner``).
+On TopMetal2 the LEF has 0.0145 ohm/sq against 0.015 in ``hrhc`` and 0.011 in
+the nominal set. Its C lies outside the Magic corners on both sides: above
+``hrhc`` on Metal2 to TopMetal2 (93.0 against 80.0 aF/um on Metal2) and below
+``lrlc`` on Metal1 (68.8 against 77.4 aF/um). As ``tresk/kit.py`` reads the two
+files, the LEF's area capacitance equals the nominal set's within 0.5% on every
+layer, and the difference lies in the edge term, which is 20% lower on Metal1
+and 28% to 59% higher on Metal2 to Metal5. The LEF's R x C is 1.00 times the
+nominal set's on Metal1, 1.49 times on Metal2 and 1.84 times on Metal5, from
+the figures of the table above. ``setRC.tcl`` is a fit to routed designs, not a
+value of a line, so it is not ranked.
 
 4.4 R and C of the cases
 ------------------------
 
 The following table gives the resistance from ``drv`` to ``snk0`` (ohm) and the
-total capacitance (fF) of every straight case with the LEF values, as printed by
-``tresk wires --sta``. Each lies within 1e-13% of the closed form
-Rs L / W and Ca L W + 2 Ce (L + W).
+total capacitance (fF) of every straight case with the primary set, as printed
+by ``tresk wires --sta`` and, for C, as written to its ``rc`` SPEF, both
+rounded to four digits. The same run prints the worst error against the closed
+form Rs L / W and Ca L W + 2 Ce (L + W) as ``closed_r_error_pct = 3.33067e-14``
+(``straight_topmetal1_500um``) and ``closed_c_error_pct = 6.66134e-14``
+(``straight_metal1_5000um``).
 
 .. list-table::
    :header-rows: 1
@@ -965,71 +997,82 @@ Rs L / W and Ca L W + 2 Ce (L + W).
      - Metal5
      - TopMetal1
    * - 2
-     - 1.688 / 0.1477
-     - 1.03 / 0.2039
-     - 1.03 / 0.2019
-     - 1.03 / 0.1951
-     - 0.02561 / 0.3883
+     - 1.375 / 0.1822
+     - 0.88 / 0.1604
+     - 0.88 / 0.1427
+     - 0.88 / 0.124
+     - 0.02195 / 0.2907
    * - 5
-     - 4.219 / 0.354
-     - 2.575 / 0.483
-     - 2.575 / 0.4779
-     - 2.575 / 0.4616
-     - 0.06402 / 0.7209
+     - 3.438 / 0.4365
+     - 2.2 / 0.3801
+     - 2.2 / 0.3381
+     - 2.2 / 0.2934
+     - 0.05488 / 0.5428
    * - 10
-     - 8.438 / 0.698
-     - 5.15 / 0.9481
-     - 5.15 / 0.9379
-     - 5.15 / 0.9057
-     - 0.128 / 1.275
+     - 6.875 / 0.8604
+     - 4.4 / 0.7462
+     - 4.4 / 0.6636
+     - 4.4 / 0.5758
+     - 0.1098 / 0.9629
    * - 20
-     - 16.88 / 1.386
-     - 10.3 / 1.878
-     - 10.3 / 1.858
-     - 10.3 / 1.794
-     - 0.2561 / 2.384
+     - 13.75 / 1.708
+     - 8.8 / 1.479
+     - 8.8 / 1.315
+     - 8.8 / 1.141
+     - 0.2195 / 1.803
    * - 50
-     - 42.19 / 3.449
-     - 25.75 / 4.669
-     - 25.75 / 4.618
-     - 25.75 / 4.459
-     - 0.6402 / 5.709
+     - 34.38 / 4.251
+     - 22 / 3.676
+     - 22 / 3.268
+     - 22 / 2.835
+     - 0.5488 / 4.324
    * - 100
-     - 84.38 / 6.889
-     - 51.5 / 9.32
-     - 51.5 / 9.218
-     - 51.5 / 8.9
-     - 1.28 / 11.25
+     - 68.75 / 8.49
+     - 44 / 7.337
+     - 44 / 6.523
+     - 44 / 5.659
+     - 1.098 / 8.526
    * - 200
-     - 168.8 / 13.77
-     - 103 / 18.62
-     - 103 / 18.42
-     - 103 / 17.78
-     - 2.561 / 22.34
+     - 137.5 / 16.97
+     - 88 / 14.66
+     - 88 / 13.03
+     - 88 / 11.31
+     - 2.195 / 16.93
    * - 500
-     - 421.9 / 34.4
-     - 257.5 / 46.53
-     - 257.5 / 46.02
-     - 257.5 / 44.43
-     - 6.402 / 55.59
+     - 343.8 / 42.4
+     - 220 / 36.63
+     - 220 / 32.56
+     - 220 / 28.25
+     - 5.488 / 42.14
    * - 1000
-     - 843.8 / 68.79
-     - 515 / 93.04
-     - 515 / 92.02
-     - 515 / 88.84
-     - 12.8 / 111
+     - 687.5 / 84.79
+     - 440 / 73.25
+     - 440 / 65.12
+     - 440 / 56.49
+     - 10.98 / 84.15
    * - 2000
-     - 1688 / 137.6
-     - 1030 / 186.1
-     - 1030 / 184
-     - 1030 / 177.7
-     - 25.61 / 221.9
+     - 1375 / 169.6
+     - 880 / 146.5
+     - 880 / 130.2
+     - 880 / 113
+     - 21.95 / 168.2
    * - 5000
-     - 4219 / 343.9
-     - 2575 / 465.1
-     - 2575 / 460
-     - 2575 / 444.1
-     - 64.02 / 554.4
+     - 3438 / 423.9
+     - 2200 / 366.2
+     - 2200 / 325.5
+     - 2200 / 282.4
+     - 54.88 / 420.3
+
+The 2 um Metal1 case is written out by hand in
+``test_straight_metal1_2um_by_hand_with_the_primary_set`` in
+``tests/test_extract.py``: 0.110 ohm/sq x 2 / 0.16 squares gives 1.375 ohm, and
+35.015 aF/um\ :sup:`2` x 2 x 0.16 um\ :sup:`2` plus 39.585 aF/um x 2 x 2.16 um
+gives 0.182212 fF. With the LEF the same case gives 1.6875 ohm and 0.148 fF
+(``test_straight_metal1_2um_by_hand``, and 0.14768 fF in the run of
+``tresk wires --values lef``). The spec rows ``closed_form_r`` and
+``closed_form_c`` of ``signoff run`` check the closed form on the primary set,
+and ``test_straight_case_meets_the_closed_form`` in ``tests/test_extract.py``
+runs every straight and wide case with both the LEF and the Magic nominal set.
 
 The other cases are given in the following table, from the same run. The
 resistance is given to each sink in turn.
@@ -1042,41 +1085,46 @@ resistance is given to each sink in turn.
      - C (fF)
      - Nodes
    * - wide_metal2_100um
-     - 10.3
-     - 10.84
+     - 8.8
+     - 8.847
      - 9
    * - wide_metal2_1000um
-     - 103
-     - 107.6
+     - 88
+     - 87.85
      - 9
    * - stacked_20um
-     - 52.49
-     - 1.793
+     - 28.45
+     - 1.575
      - 27
    * - stacked_200um
-     - 164.9
-     - 17.02
+     - 122.5
+     - 14.96
      - 27
    * - stacked_2000um
-     - 1289
-     - 169.3
+     - 1063
+     - 148.8
      - 27
    * - branch_metal2_50um_2sinks
-     - 25.75, 5.15
-     - 5.125
+     - 22, 4.4
+     - 4.034
      - 25
    * - branch_metal2_50um_3sinks
-     - 25.75, 5.15, 25.75
-     - 5.58
+     - 22, 4.4, 22
+     - 4.393
      - 41
    * - branch_metal2_500um_2sinks
-     - 257.5, 28.32
-     - 46.98
+     - 220, 24.2
+     - 36.99
      - 25
    * - branch_metal2_500um_3sinks
-     - 257.5, 28.32, 234.3
-     - 47.44
+     - 220, 24.2, 200.2
+     - 37.35
      - 41
+
+The branch net ``branch_metal2_500um_3sinks`` totals 37.347593 fF in that run's
+``rc`` SPEF, against 47.4395 fF in that of ``tresk wires --values lef``, and
+``test_opensta_reads_a_branch_net_whole`` in ``tests/test_wire_cli.py`` holds
+OpenSTA's reading of it to the first figure.
 
 4.5 SPEF
 --------
@@ -1085,9 +1133,9 @@ resistance is given to each sink in turn.
 net driven by an sg13g2_inv_4 from an input port and loading an sg13g2_inv_4 at
 each sink. Its Verilog and three SPEF files are written only once every case
 has been read and extracted, so that a bad input writes nothing. The SPEF
-declares ``*T_UNIT 1 PS``, ``*C_UNIT 1 FF`` and ``*R_UNIT 1 OHM`` and writes
-every value with six significant digits. The variants are listed in the
-following table.
+declares ``*T_UNIT 1 PS``, ``*C_UNIT 1 FF`` and ``*R_UNIT 1 OHM``, names its
+value set in the comment line of section 4.3 and writes every value with six
+significant digits. The variants are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1105,27 +1153,39 @@ following table.
 
 With ``--sta`` every SPEF is read into OpenSTA with each shipped Liberty of the
 corner table (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C) and with
-each committed Tresk Liberty, 12 runs in all. ``report_net -digits 6`` under
-``set_cmd_units -capacitance fF`` gives each net's wire capacitance, which is
-compared with the extracted total for all 64 nets (design review DR-8). In the
-run of ``tresk wires --sta`` for this datasheet the worst error was 0.00135%, on
-the 2 um Metal1 net of the ``lumped`` SPEF with the fast Liberty, and OpenSTA
-printed no warning or error.
+each of the nine committed Tresk Liberty files, 36 OpenSTA runs in all.
+``report_net -digits 6`` under ``set_cmd_units -capacitance fF`` gives each
+net's wire capacitance, which is compared with the extracted total for all 64
+nets (design review DR-8). The files are first written to a scratch folder and
+reach ``--out`` only after OpenSTA has read every one, so a failed read leaves
+``--out`` as it was. The command's last line, "wrote ...", names the files in
+``--out``.
+
+In the run of ``tresk wires --sta`` the worst error was 0.0011%
+(``spef_c_error_pct = 0.00109762``), on the 2 um Metal1 net of the ``lumped``
+SPEF with the fast shipped Liberty, and OpenSTA printed no warning or error
+(``spef_messages = 0``). ``test_opensta_reads_the_2um_metal1_net_in_ff`` in
+``tests/test_wire_cli.py`` reads the Metal1 area and perimeter capacitance from
+the Magic file that the SPEF names, derives 0.182 fF (0.182212 fF) from them
+and holds OpenSTA's reading of each variant to it. The LEF would give 0.148 fF.
 
 4.6 Peers
 ---------
 
 ``tresk peers`` extracts each case with Magic and with klayout-pex and compares
-both with the project's extraction under the Magic nominal values, one run
-folder a worker. A case on which a peer fails is printed as "did not run" with
-the peer's message, and the command then exits non-zero. The per-case figures
-of the last full run, ``tresk peers --write``, are in
-``doc/results/peers.rst``. ``make test`` runs the three cases
+both with the project's extraction under the Magic nominal set, one run folder
+a worker. A case on which Magic's capacitance run or
+klayout-pex fails, or whose error passes its bound, is printed and fails the
+command. Magic's resistance run, which fails on every case (see below), is
+printed as "did not run" with Magic's message and does not fail the command.
+The per-case figures of the last full run, ``tresk peers --write``, are in the
+report "Wire cases against the peers". ``make test`` runs the three cases
 ``straight_metal2_100um``, ``stacked_200um`` and ``branch_metal2_500um_3sinks``,
 and ``test_sample_case_equals_its_committed_row`` in
 ``tests/flow/test_built_peers.py`` holds each of their rows equal to the
 committed report. The following table gives the worst error of each family in
-that run, with the bounds.
+that report, with the bounds. The full 64-case run was not repeated for this
+datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -1146,6 +1206,25 @@ that run, with the bounds.
      - 1.01
      - 3.3e-3
 
+The run of the three-case sample for this datasheet gave the committed rows
+to every printed digit. Its worst figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value (%)
+     - Case
+   * - ``c_error_pct`` (Magic C)
+     - 0.0704
+     - ``stacked_200um``
+   * - ``kpex_r_error_pct``
+     - 0.182
+     - ``branch_metal2_500um_3sinks``, sink ``snk1`` (24.2 against 24.156 ohm)
+   * - ``kpex_c_error_pct``
+     - 0.0856
+     - ``stacked_200um``
+
 klayout-pex 0.6.12 runs in its own environment, ``.venv-kpex``, which
 ``make setup`` builds from the interpreter named by ``KPEX_PYTHON``
 (``/usr/bin/python3.13``, which ``.ci/run`` installs from Debian). The set-up
@@ -1161,16 +1240,16 @@ equal to the Magic nominal set, so the comparison checks the geometry
 handling and not the values (design review case R3-1). On the lone 100 um
 Metal2 wire both give 44 ohm (500 squares of 0.088 ohm) and 7.3371 fF. Every
 straight and wide case agrees to rounding. At a branch's junction the two part
-by about half a square, 0.044 ohm on 4.4 ohm on ``branch_metal2_50um_2sinks``,
-which is 1.01%, and on the stacked cases klayout-pex reads up to 0.85% less C.
+by about half a square, 0.044 ohm on 4.4 ohm on the 50 um branch cases, which
+is 1.01%, and on the stacked cases klayout-pex reads up to 0.85% less C.
 The full run of the 64 cases took 55.6 s on 6 workers of an 8-core machine.
-On 2 cores (``taskset -c 0,1``, ``--jobs 2``), timed while other runs shared the
-machine, the three-case sample took 9.6 s and the 64 cases 159.7 s.
+The three-case sample took 14.2 s of wall time on one worker (``--jobs 1``),
+while other runs shared the machine.
 
 Magic 8.3.629 reads each case GDS with the kit's ``ihp-sg13g2.magicrc``,
 extracts it with style ``ngspice()`` and gives the net's capacitance from the
-``.ext`` file. Over the 64 cases the worst C error was 0.659%, on
-``stacked_20um``, against a bound of 10%, in the same run.
+``.ext`` file. Over the 64 cases of the full run the worst C error was 0.659%,
+on ``stacked_20um``, against a bound of 10%.
 ``test_magic_c_of_every_case_is_within_its_bound`` in ``tests/test_peers.py``
 runs that comparison in CI. Every straight, wide and branch case lies within
 5e-4%, which is Magic's rounding to 0.01 aF. The stacked cases read lower in
@@ -1181,9 +1260,11 @@ model does not have.
 
 Magic's resistance was not compared. Its resistance extraction (``ext2sim``,
 ``extresist all``, ``ext2spice extresist on``) ended in a segmentation fault
-(signal 11) on all 64 cases, in a second Magic run of each case, and the same
-happened on a wire drawn inside Magic and with ``extract do resistance``. Each
-case's Magic R is therefore printed as "did not run" with Magic's message.
+(signal 11) on all 64 cases of the full run, in a second Magic run of each
+case, and the same happened on a wire drawn inside Magic and with
+``extract do resistance``. The three-case sample ended the same way ("magic
+killed by SIGSEGV (signal 11)"). Each case's Magic R is therefore printed as
+"did not run" with Magic's message.
 ``test_magic_r_of_every_case_is_within_its_bound`` (bound 2%) is kept as an
 expected failure, and the miss stands in ``signoff/pending`` as
 ``tresk:case:magic_r``. klayout-pex's R and the closed form of section 4.4 are
@@ -1193,9 +1274,11 @@ the checks of R that stand in for it.
 =============================
 
 Each wire case is written as a SPICE subcircuit of its RC tree by
-``tresk/ladder.py``, from the deck template ``tresk/decks/ladder.sp``. Every
-run has its own folder under ``build/``, with the kit's ``.spiceinit`` beside
-the deck, ``PDK=ihp-sg13g2`` in the environment, one thread and
+``tresk/ladder.py``, from the deck template ``tresk/decks/ladder.sp``. The
+subcircuit begins with the comment line that names its value set and file
+(section 4.3), and the deck's title line ends with ``, NAME wire values``.
+Every run has its own folder under ``build/``, with the kit's ``.spiceinit``
+beside the deck, ``PDK=ihp-sg13g2`` in the environment, one thread and
 ``.option reltol=1e-6``. The deck saves only the vectors that are measured
 (design review DR-12), the raw file is read and deleted after measurement, and
 nothing is measured inside ngspice. A run that ngspice does not finish, such as
@@ -1236,9 +1319,15 @@ the given slew, and delays run from the input's 50% point. A case that does
 not settle within the doublings fails the command with its name and its last
 change, and is given no count.
 
-``tresk sections --write`` ran the rule and wrote ``tests/cases/sections.toml``,
+``tresk sections --write`` runs the rule and writes ``tests/cases/sections.toml``,
 which states that it is generated and holds the rule's settings and each
-case's N. The counts are listed in the following table.
+case's N. The counts were renewed under the Magic nominal set. Against the counts
+chosen earlier under the LEF, ``straight_metal3_2000um`` and
+``straight_metal5_2000um`` went from 16 to 8, and every other case kept its
+count. The run of ``tresk sections --jobs 1``
+for this datasheet chose the counts of the following table
+(``sections_max = 32``, ``sections_above_start = 6``) and printed that the
+committed file holds the same count for every case.
 
 .. list-table::
    :header-rows: 1
@@ -1248,27 +1337,33 @@ case's N. The counts are listed in the following table.
    * - ``straight_metal1_5000um``, ``straight_metal2_5000um``,
        ``straight_metal3_5000um``, ``straight_metal5_5000um``
      - 32
-   * - ``straight_metal1_2000um``, ``straight_metal2_2000um``,
-       ``straight_metal3_2000um``, ``straight_metal5_2000um``
+   * - ``straight_metal1_2000um``, ``straight_metal2_2000um``
      - 16
-   * - the other 56 cases
+   * - the other 58 cases
      - 8
 
 Every count above 8 was set by the near end under the fast source.
 ``straight_topmetal1_5000um`` keeps 8, because its resistance is low. The
-greatest change at a chosen count was 0.65 of the limit, on the near end of
-``straight_metal2_5000um`` (2.661 ps at 32 sections, 2.629 ps at 64). With
-100 ohm and 5 ps on the stage bench, the near end of ``straight_metal1_5000um``
-crosses 50% at 2.507 ps with 8 sections, 2.003 ps with 16, 1.881 ps with the
-chosen 32 and 1.845 ps with 128, so the chosen count lies 0.037 ps from four
-times its count. Its sink moves by 0.0013% over the same step.
+greatest change at a chosen count was 0.931 of the limit
+(``sections_change_ratio = 0.930999``), on the near end of
+``straight_metal3_2000um`` under the fast source (2.4615 ps at 8 sections,
+2.4150 ps at 16). With 100 ohm and 5 ps on the stage bench, the near end of
+``straight_metal1_5000um`` crosses 50% at 2.987 ps with 8 sections, 2.404 ps
+with 16, 2.261 ps with the chosen 32 and 2.218 ps with 128, so the chosen count
+lies 0.043 ps from four times its count. Its sink moves by 0.0012% over the
+same step. These four figures come from ``tresk stage --jobs 1`` (32 sections)
+and from ``tresk stage --only straight_metal1_5000um --jobs 1 --record R``,
+where R is a scratch copy of the record with that case's count set to 8, 16 or
+128.
 
-On 2 cores (``taskset -c 0,1`` and ``--jobs 2``), ``tresk sections --write``
-made 280 ngspice runs in 28.8 s, and ``tresk sections`` made the same runs in
-25.4 s. Each case, count and source is run once. ``make test`` runs
-``tresk sections``, which fails when a case does not settle, when the rule of
-the committed file differs from the settings, or when any case's count
-differs from the committed file.
+The run made 276 ngspice runs in 50.3 s on one worker (``--jobs 1``) while
+other runs shared the 8-core machine. Each case, count and source is run once.
+``tresk sections`` takes ``--cases``, ``--gds`` and ``--record`` as
+``tresk stage`` does. Without ``--write`` it fails (exit 1) when a case does
+not settle, when the rule of the record differs from the settings, when any
+case's count differs from the record, or when the record lacks a case of the
+run or holds one the run lacks, and it names those cases and ``--write``.
+``make test`` runs ``tresk sections`` on the committed record.
 
 5.2 Moments and models
 ----------------------
@@ -1297,9 +1392,14 @@ into the driver node. The models are listed in the following table.
 Both poles of the stage model are real and negative for any positive source,
 pi resistance and capacitances. A pair of poles fitted to a sink's m1 and m2
 alone is not used. On ``branch_metal2_500um_2sinks`` with a 500 ohm source, the
-sink at 10% of the trunk has m1^2 - m2 = -69.5 ps^2, so such a fit would give a
-positive pole (design review case R2-3), while the stage model's poles there
-are 27.6 ps and 0.71 ps.
+sink at 10% of the trunk has m1^2 - m2 = -36.5 ps^2 with the Magic nominal
+set, so such a fit would give a positive pole, while the stage model's poles
+there are 21.2 ps and 0.49 ps. With the LEF the same sink has -69.5 ps^2 and
+the poles are 27.6 ps and 0.71 ps. These figures were computed by
+``tresk/reduce.py`` on each set's tree at 8 sections a segment. Design review
+case R2-3 gives the LEF figure, and
+``test_two_poles_fitted_to_a_near_sink_alone_are_unstable`` in
+``tests/test_reduce.py`` keeps the LEF set to hold it.
 
 The unit tests hold the moments against hand figures: a single RC, whose
 two-moment delay equals ln 2 RC; a uniform line of 256 sections, with
@@ -1327,8 +1427,10 @@ to the sink.
 The stage model must lie within 5% or 2 ps, whichever is larger, of the ladder
 in both delay and transition at every sink of every case. ``tresk stage``
 fails when it does not. Each ladder has the count of section 5.1. The run of
-``tresk stage`` for this datasheet made 256 ngspice runs in 20.7 s on 2 cores
-(``taskset -c 0,1`` and ``--jobs 2``). Its worst figures are listed in the
+``tresk stage --jobs 1`` for this datasheet made 256 ngspice runs in 44.7 s on
+one worker while other runs shared the machine. It printed
+``stage_ratio = 0.703716``, ``stage_delay_error_pct = 3.00423`` and
+``stage_slew_error_pct = 3.51858``. Its worst figures are listed in the
 following table, with the error in percent of the ladder's figure.
 
 .. list-table::
@@ -1341,28 +1443,28 @@ following table, with the error in percent of the ladder's figure.
      - Worst error over the bound
    * - 100 ohm
      - 5 ps
-     - -3.04% (``straight_metal1_5000um``)
-     - -2.75% (``straight_metal1_500um``)
-     - 0.61
+     - -3.00% (``straight_metal1_5000um``)
+     - -2.48% (``straight_metal1_500um``)
+     - 0.60
    * - 100 ohm
      - 100 ps
-     - -3.03% (``straight_metal1_5000um``)
-     - -3.61% (``straight_metal1_2000um``)
-     - 0.72
+     - -2.99% (``straight_metal1_5000um``)
+     - -3.52% (``straight_metal1_2000um``)
+     - 0.70
    * - 2 kohm
      - 5 ps
-     - -1.14% (``straight_metal1_5000um``)
-     - -0.41% (``straight_metal1_5000um``)
-     - 0.23
+     - -0.95% (``straight_metal1_5000um``)
+     - -0.30% (``straight_metal1_5000um``)
+     - 0.19
    * - 2 kohm
      - 100 ps
-     - -1.14% (``straight_metal1_5000um``)
-     - -0.43% (``straight_metal1_5000um``)
-     - 0.23
+     - -0.95% (``straight_metal1_5000um``)
+     - -0.32% (``straight_metal1_5000um``)
+     - 0.19
 
 All 280 sink points lie within the bound. At the 10% sink of
 ``branch_metal2_500um_3sinks`` with 100 ohm and 5 ps, the ladder gives
-3.439 ps and the stage model 3.377 ps.
+3.030 ps and the stage model 3.003 ps.
 
 The Elmore and two-moment delays of the wire alone are findings and feed
 nothing. Against the ladder's wire delay, the shortest straight length at which
@@ -1370,32 +1472,37 @@ each leaves the bound was 1000 um on Metal2, Metal3 and Metal5 for both
 metrics at both sources and slews, 5000 um on TopMetal1, and on Metal1 500 um
 or 1000 um (the full table is printed by ``tresk stage``). Both metrics are
 low, because the near end is not driven by a step. On ``straight_metal1_2000um``
-the ladder's wire delay is 96.4 ps with 100 ohm and 5 ps and 131.4 ps with
-2 kohm, against 80.5 ps (Elmore) and 88.1 ps (D2M). On short wires the Elmore
-metric is 30.7% below the ladder under a slow ramp, where the sink lags by m1
-rather than ln 2 m1, but the difference lies within 2 ps there.
+the ladder's wire delay is 98.8 ps with 100 ohm and 5 ps and 129.3 ps with
+2 kohm and 5 ps, against 80.8 ps (Elmore) and 88.5 ps (D2M). On short wires the
+Elmore metric is 30.7% below the ladder under a slow ramp, where the sink lags
+by m1 rather than ln 2 m1, but the difference lies within 2 ps there.
 
 The pi model's near end is a finding too. Its delay and transition lie within
-1% of the ladder's near end in 230 of the 256 runs, but not on long resistive
-wires. On ``straight_metal1_5000um`` its 50% delay is 144% high with 100 ohm
-and 5 ps (4.59 ps against 1.88 ps) and 14.8% low with 2 kohm and 5 ps. The
+1% of the ladder's near end in 240 of the 256 runs, but not on long resistive
+wires. On ``straight_metal1_5000um`` its 50% delay is 142% high with 100 ohm
+and 5 ps (5.474 ps against 2.261 ps) and 8.6% low with 2 kohm and 5 ps.
+Measured against the bound of the stage model, the worst near end is the
+transition of ``straight_metal2_2000um`` with 100 ohm and 5 ps (8.859 ps
+against 12.984 ps), 2.06 times the bound (``pi_near_ratio = 2.06259``). The
 ladder's near end there is settled by the rule of section 5.1, so the error is
-the pi model's own. ``test_near_end_is_settled_at_the_chosen_count`` runs that
-case at its recorded count and at four times that count, and holds the near
-end and the sink within the rule's limit. The computed
-near end of the stage model equals the pi model's ngspice waveform within
-0.0005 ps in every run, which checks the ramp response against a second
-simulation.
+the pi model's own. ``test_near_end_is_settled_at_the_chosen_count`` runs
+``straight_metal1_5000um`` at its recorded count and at four times that count,
+and holds the near end and the sink within the rule's limit. The computed near
+end of the stage model equals the pi model's ngspice waveform within 0.0006 ps
+in every run (``stage_against_pi_ps = 0.000551951``), which checks the ramp
+response against a second simulation.
 
 5.4 Fault
 ---------
 
 The fault ``pi_swap`` (``tests/faults/pi_swap.patch``) exchanges the near and
 far capacitances of the pi model. Its ``[[fault]]`` entry runs ``tresk stage``
-on ``straight_metal1_2000um``, a long wire, and expects the bench to fail.
-With the patch, the 100 ohm source at 5 ps gives a delay 32.7% low and a
-transition 78% low, over twice the bound, which
-``tests/test_faults.py`` asserts.
+on ``straight_metal1_2000um``, a long wire, and expects the bench to fail,
+which ``tests/test_faults.py`` asserts. The patch was applied to a scratch copy
+of the package, where ``tresk stage --only straight_metal1_2000um --jobs 1``
+failed with "stage model misses the bound" on all 4 sink points. The 100 ohm
+source at 5 ps gave a delay 29.9% low and a transition 76.3% low
+(``stage_ratio = 15.2681``), well over twice the bound.
 
 6. Driver models
 ================

@@ -116,7 +116,8 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
        ``set_cmd_units -capacitance fF`` with ``report_net -digits 6`` and
        holds all 64 nets within 0.1%, the 2 um Metal1 net and the 5000 um
        nets among them. ``test_opensta_reads_the_2um_metal1_net_in_ff``
-       reads 0.14768 fF for the 2 um Metal1 net. The fault ``spef_pf`` is
+       reads 0.182 fF for the 2 um Metal1 net, derived in the test from the
+       Magic extraction file that the SPEF names (R4-3). The fault ``spef_pf`` is
        caught by ``spef_capacitance`` at 99.9%.
    * - DR-9
      - The full set ran to 15 to 32 core-hours.
@@ -211,7 +212,8 @@ its open row.
      - Two poles fitted to m1 and m2 alone turn unstable at a sink near the
        driver (m2 above m1\ :sup:`2`).
      - confirmed: m1\ :sup:`2` - m2 = -69.5 ps\ :sup:`2` at the 10% sink of
-       ``branch_metal2_500um_2sinks`` with 500 ohm
+       ``branch_metal2_500um_2sinks`` with 500 ohm and the LEF values, and
+       -36.5 ps\ :sup:`2` with the Magic nominal set
      - ``test_two_poles_fitted_to_a_near_sink_alone_are_unstable`` and
        ``test_stage_poles_stay_stable_at_the_near_sink`` in
        ``tests/test_reduce.py``. Both poles come from the source on the pi
@@ -341,3 +343,68 @@ near-end rule itself is covered by the tests in the last row.
        ``tests/test_ladder.py`` cover the rule, and ``tresk sections`` in
        ``make test`` reruns it on every case against
        ``tests/cases/sections.toml``.
+
+4. Review of the changes before the rings
+=========================================
+
+The plan changed before the rings were built: the Magic nominal set became the
+primary wire values, and the rings, the study and the budgets gained detail. A
+reading of those changes raised five cases, recorded here as R4-1 to R4-5. R4-2
+and R4-3 were built with the change of the primary set. The other three lie in
+parts that are not built yet, so their rules stand in the open rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 40 18 35
+
+   * - Id
+     - Case
+     - Result
+     - Covered by
+   * - R4-1
+     - The study's break length of present practice would count the kit
+       tables' own error (sg13g2_buf_8 22 to 26% slow at 1 fF) as the wire's.
+     - not built yet
+     - Open row ``tresk:part:study``.
+   * - R4-2
+     - The LEF set was called the high-resistance corner, but its C lies
+       outside the Magic corners on both sides.
+     - built: the kit configuration names the Magic nominal set as primary,
+       ``tresk values`` and ``doc/results/wire_values.rst`` describe the LEF as
+       the router's set and no corner of the nominal set, and the wire corners
+       are ``hrhc`` and ``lrlc``, each by name on every extracting command
+       (``--values lef|magic|hrhc|lrlc``)
+     - ``test_primary_set_is_magic_nominal_and_the_lef_is_named_apart``,
+       ``test_magic_corners_by_name`` and ``test_unknown_value_set_fails`` in
+       ``tests/test_kit.py``. ``test_header_names_the_value_set_and_its_file``
+       in ``tests/test_spef.py`` and
+       ``test_subcircuit_names_the_value_set_and_its_file`` in
+       ``tests/test_ladder.py`` hold the set and its file in every SPEF and
+       ladder. ``test_straight_case_meets_the_closed_form`` runs on the LEF
+       and the primary set.
+   * - R4-3
+     - The SPEF check's 2 um Metal1 figure of 0.148 fF is the LEF value, so a
+       test written from the plan fails by 23% under the Magic nominal set.
+     - built: the figure is 0.182 fF under the primary set
+     - ``test_opensta_reads_the_2um_metal1_net_in_ff`` in
+       ``tests/test_wire_cli.py`` reads the Metal1 area and perimeter
+       capacitance from the Magic file that the SPEF names and derives the
+       figure from them. ``test_straight_metal1_2um_by_hand_with_the_primary_set``
+       in ``tests/test_extract.py`` writes out the hand calculation (1.375 ohm,
+       0.182212 fF), and ``test_straight_metal1_2um_by_hand`` keeps the LEF's
+       0.148 fF.
+   * - R4-4
+     - A corner job of the plan did not fit an hour on 2 cores, and the run
+       figures were stale.
+     - built for the parts that exist: characterisation and the driver bench
+       run one corner a job, each run under a content key
+     - ``test_resume_makes_only_the_missing_runs`` in ``tests/test_jobs.py``
+       and the driver bench's resume test in ``tests/test_drivers.py``. The
+       rings and the study are open rows ``tresk:part:rings`` and
+       ``tresk:part:study``.
+   * - R4-5
+     - A ring that gave 6 periods passed the rerun guard, and the OpenSTA
+       estimate set the deck's stop time.
+     - not built yet
+     - Open row ``tresk:part:rings``, whose rule needs 8 rising crossings and
+       keeps the OpenSTA estimate out of the deck.

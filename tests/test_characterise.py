@@ -758,3 +758,35 @@ def test_spread_prints_the_interpolated_values(capsys):
     expected = ch.library_value(COMMITTED, "sg13g2_inv_4", "A", "cell_fall", 0.1, 0.01)
     assert float(row[2]) == pytest.approx(expected * 1e3, abs=0.005)
     assert cli.main(["spread", str(COMMITTED), "--cell", "sg13g2_inv_1"]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("failing", [None, "ss_125C_1p08V"])
+def test_corners_run_in_table_order_and_fail_with_any_corner(kit, monkeypatch, failing):
+    seen, done = [], []
+
+    def made_up(kit, name, cells, out, runs, workers):
+        seen.append(name)
+        failed = [("sg13g2_inv_4", "run failed")] if name == failing else []
+        return ch.CornerResult(kitmod.corners()[name], None, True, Path(f"{name}.lib"), [],
+                               failed, 3, 2, 1.5, 1.0, 2)
+
+    monkeypatch.setattr(ch, "characterise_corner", made_up)
+    found = ch.characterise_corners(kit, "all", ["sg13g2_inv_4"], Path("lib"), Path("runs"), 2,
+                                    done=lambda result: done.append(result.corner.name))
+    assert seen == done == list(kitmod.corners())
+    assert (found.made, found.reused, found.cpu) == (27, 18, 13.5)
+    assert found.passed == (failing is None)
+
+
+def test_corner_that_wrote_no_library_fails_the_run(kit, monkeypatch):
+    def made_up(kit, name, cells, out, runs, workers):
+        return ch.CornerResult(kitmod.corners()[name], None, True, None, [], [], 0, 0, 0.0,
+                               0.0, 1)
+
+    monkeypatch.setattr(ch, "characterise_corner", made_up)
+    assert not ch.characterise_corners(kit, "tt_25C_1p20V", [], Path("lib"), Path("runs"),
+                                       1).passed

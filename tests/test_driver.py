@@ -3,13 +3,17 @@
 # ==============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tresk import driver
+from tresk import characterise as ch
+from tresk import driver, jobs, waveform
+from tresk import kit as kitmod
 from tresk.driver import DriverError, Table
 from tresk.reduce import Pi
+from test_jobs import fake_kit
 
 PS = 1e-12
 FF = 1e-15
@@ -262,6 +266,36 @@ def test_a_later_level_counts_more_of_a_shielded_far_end():
         driver.effective_capacitance(pi, flat_table(), 0.1, 1.0)
 
 
+def recording(table):
+    """The table, keeping the load of every lookup."""
+    seen, lookup = [], table.at
+
+    def at(slew, load):
+        seen.append(load)
+        return lookup(slew, load)
+
+    table.at = at
+    return table, seen
+
+
+def test_iteration_starts_at_the_total_held_inside_the_table():
+    # inside the table the first lookup is at the total of 50 fF
+    table, seen = recording(flat_table())
+    driver.effective_capacitance(Pi(20 * FF, 1e-3, 30 * FF), table, 0.1, 0.5)
+    assert seen[0] == pytest.approx(0.050, rel=1e-12)
+    # a total past the last load of 40 fF starts there and settles inside
+    table, seen = recording(Table([0.01, 1.0], [0.0001, 0.04], [[0.0, 0.0]] * 2,
+                                  [[0.05, 0.05]] * 2, [[2.0, 2.0]] * 2))
+    found, _ = driver.effective_capacitance(Pi(20 * FF, 1e5, 50 * FF), table, 0.1, 0.5)
+    assert seen[0] == 0.04 and found < 0.04
+    # a total of 0.05 fF below the first load of 0.1 fF starts at the first load;
+    # it settles below the table, which fails at the second lookup
+    table, seen = recording(flat_table())
+    with pytest.raises(DriverError, match="outside the driver table"):
+        driver.effective_capacitance(Pi(0.02 * FF, 1e-3, 0.03 * FF), table, 0.1, 0.5)
+    assert seen[0] == 0.0001 and seen[1] == pytest.approx(0.00005, rel=2e-3)
+
+
 def test_iteration_that_does_not_settle_within_its_count_fails():
     # resistance that grows with load makes the first steps move
     slews, loads = [0.01, 1.0], [0.0001, 1.0]
@@ -398,3 +432,89 @@ def test_between_check_takes_the_worst_point_in_both_orders(order, typical):
     assert found.points == 2
     with pytest.raises(DriverError, match="no lumped points"):
         driver.between_check(table, LEVELS, thresholds, [])
+
+
+# ------------------------------------------------------------------------------
+# Run records
+# ------------------------------------------------------------------------------
+
+def fit_key(kit, typical, deck=None, context=("driver fit", 3), code=None):
+    corner, thresholds = typical
+    setting = ch.Setting(kit, corner, thresholds, Path("unused"))
+    deck = deck or (f'.lib "{kit.path("models")}" mos_tt\n'
+                    f'.include "{kit.path("cell_netlist")}"\n.end\n')
+    return driver.record_key(setting, deck, code or driver.fit_code(), context)
+
+
+@pytest.mark.parametrize("changed", ["models/corner.lib", "models/mod.lib", "models/parm.lib",
+                                     "cells.spice", ".spiceinit", "x.osdi"])
+def test_fit_key_changes_with_every_file_the_deck_reads(tmp_path, typical, changed):
+    kit = fake_kit(tmp_path)
+    before = fit_key(kit, typical)
+    assert fit_key(kit, typical) == before
+    path = kit.root / changed
+    path.write_bytes(path.read_bytes() + b"\n* changed\n")
+    assert fit_key(kit, typical) != before
+
+
+def test_fit_key_changes_with_deck_context_and_version(tmp_path, typical, monkeypatch):
+    kit = fake_kit(tmp_path)
+    corner, thresholds = typical
+    before = fit_key(kit, typical)
+    deck = (f'.lib "{kit.path("models")}" mos_tt\n'
+            f'.include "{kit.path("cell_netlist")}"\n.temp 26\n.end\n')
+    assert fit_key(kit, typical, deck) != before
+    assert fit_key(kit, typical, context=("driver fit", 4)) != before
+    shifted = (corner, kitmod.Thresholds(*([0.5] * 4 + [0.1, 0.2, 0.9, 0.8, 1.0]),
+                                         thresholds.source))
+    assert fit_key(kit, shifted) != before
+    monkeypatch.setattr(jobs, "_version", ["ngspice-46"])
+    assert fit_key(kit, typical) != before
+
+
+def test_fit_key_follows_the_measuring_code_and_not_the_fitting_code(tmp_path, typical,
+                                                                      monkeypatch):
+    kit = fake_kit(tmp_path)
+    before = fit_key(kit, typical)
+    source = Path(driver.__file__).read_text()
+    copy = tmp_path / "driver.py"
+    # fitting code: the split share
+    assert "\nHALF = 0.5\n" in source
+    copy.write_text(source.replace("\nHALF = 0.5\n", "\nHALF = 0.4\n"))
+    monkeypatch.setattr(driver, "__file__", str(copy))
+    assert fit_key(kit, typical) == before
+    # measuring code: the settling tolerance of measure_crossings
+    measuring = jobs.section_text(Path(driver.__file__), "Measurement")
+    assert "vdd, 0.01," in measuring
+    # a file of its own, since a change time may not move between two quick writes
+    other = tmp_path / "measuring" / "driver.py"
+    other.parent.mkdir()
+    other.write_text(source.replace(measuring, measuring.replace("vdd, 0.01,", "vdd, 0.02,")))
+    monkeypatch.setattr(driver, "__file__", str(other))
+    assert fit_key(kit, typical) != before
+    monkeypatch.undo()
+    assert fit_key(kit, typical) == before
+    # and the shared measuring code
+    changed = tmp_path / "waveform.py"
+    changed.write_text(Path(waveform.__file__).read_text() + "\n# changed\n")
+    monkeypatch.setattr(waveform, "__file__", str(changed))
+    assert fit_key(kit, typical) != before
+
+
+def test_measurement_section_holds_the_measuring_code():
+    measuring = jobs.section_text(Path(driver.__file__), "Measurement")
+    assert "def measure_crossings(" in measuring and "def share_levels(" in measuring
+    assert "def fit_point(" not in measuring and "def record_key(" not in measuring
+
+
+def test_crossings_of_a_record_read_back_and_a_garbled_one_fails(tmp_path):
+    where = tmp_path / "r.json"
+    assert driver.read_crossings([[1e-12, 2e-12, 3e-12, 4e-12]], 1, where) == [
+        (1e-12, 2e-12, 3e-12, 4e-12)]
+    for figures, message in (([[1e-12, 2e-12, 3e-12, 4e-12]], "list of 2 loads"),
+                             ({"a": 1}, "list of 2 loads"),
+                             ([[1e-12, 2e-12, 3e-12]] * 2, "not four crossing times"),
+                             ([[1e-12, 2e-12, 3e-12, "4"]] * 2, "not four crossing times")):
+        with pytest.raises(jobs.JobError, match=message) as raised:
+            driver.read_crossings(figures, 2, where)
+        assert str(where) in str(raised.value)

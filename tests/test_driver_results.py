@@ -32,7 +32,9 @@ def test_results_are_made_from_the_committed_files(corner):
     assert found.corner == corner
     library = ROOT / "lib" / f"{characterise.library_name(corner)}.lib"
     tables = drivers.tables_path(corner)
-    want = drivers.digests(library, tables if tables.exists() else None)
+    names = [case for _, case in drivers.load_heldout()]
+    want = drivers.digests(library, tables if tables.exists() else None,
+                           drivers.wire_digest(kitmod.load_kit(), names))
     for name in want:
         assert found.made_from[name] == want[name], (
             f"{corner}: the results were made from another {name}; run "

@@ -353,18 +353,20 @@ def test_lef_with_a_garbled_number_fails(kit, tmp_path, old, new):
     assert "is not a number" in str(error.value)
 
 
-@pytest.mark.parametrize("new", ["TYPE ROUTING", "TYPE ;", ""], ids=["no semicolon", "no kind",
-                                                                 "no type"])
-def test_lef_values_of_a_layer_with_a_garbled_type_fail(kit, tmp_path, new):
+@pytest.mark.parametrize("new, where, message", [
+    ("TYPE ROUTING", 114, "TYPE of layer Metal2 is garbled"),
+    ("TYPE ;", 114, "TYPE of layer Metal2 is garbled"),
+    ("", 113, "layer Metal2 has no TYPE"),
+], ids=["no semicolon", "no kind", "no type"])
+def test_lef_values_of_a_layer_with_a_garbled_type_fail(kit, tmp_path, new, where, message):
     text = kit.path("tech_lef").read_text()
     old = re.search(r"^LAYER Metal2\n\s*(TYPE\s+ROUTING\s*;)", text, re.M)
     assert old, "no Metal2 TYPE line in the kit's LEF"
     start, end = old.span(1)
     path = tmp_path / "sg13g2_tech.lef"
     path.write_text(text[:start] + new + text[end:])
-    with pytest.raises(KitError, match=re.escape(str(path))) as error:
+    with pytest.raises(KitError, match=re.escape(f"{path}:{where}: {message}")):
         kit_module.lef_values(path)
-    assert "Metal2 has no TYPE line" in str(error.value)
 
 
 def test_case_file_of_another_case_fails(table, cases, stack, layer_map, value_sets, tmp_path):
@@ -405,3 +407,27 @@ def test_cases_take_their_own_section_count(table, cases, stack, layer_map, valu
                                     value_sets["lef"],
                                     {"straight_metal1_2um": 4, "straight_metal1_5um": 16})
     assert [tree.size for _, tree in results] == [5, 17]
+
+
+# ------------------------------------------------------------------------------
+# Worst of a set
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("errors", [{"short": 0.001, "long": 0.3},
+                                    {"long": 0.3, "short": 0.001}], ids=["rising", "falling"])
+def test_worst_takes_the_greatest_in_either_order(errors):
+    assert extract.worst(errors) == ("long", 0.3)
+
+
+def test_worst_of_equals_is_the_first():
+    assert extract.worst({"a": 0.3, "b": 0.3}) == ("a", 0.3)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ExtractionError, match="no errors to take the worst of"):
+        extract.worst({})
+
+
+def test_worst_of_an_unread_error_fails():
+    with pytest.raises(ExtractionError, match="error of long is not a number"):
+        extract.worst({"short": 0.001, "long": float("nan")})

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from tresk import kit as kitmod
+from tresk import layout
 from tresk.kit import (LIMITS, THRESHOLD_NAMES, Corner, Kit, KitError, Shipped, cell_area,
                        corner, corners, load_kit, model_section, nearest_shipped,
                        shipped_corner, shipped_liberty, shipped_match, subckt_ports,
@@ -355,6 +356,69 @@ def test_macro_without_size_fails(tmp_path):
 def test_subckt_port_order(kit):
     ports = subckt_ports(kit.path("cell_netlist"), "sg13g2_nand3_1")
     assert ports == ["Y", "A", "B", "C", "VDD", "VSS"]
+
+
+# ------------------------------------------------------------------------------
+# Technology LEF layers
+# ------------------------------------------------------------------------------
+
+LEF_LAYERS = ["OVERLAP", "LOCKED", "LOCKED1", "LOCKED2", "GatPoly", "Cont", "Metal1", "Via1",
+              "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+              "TopMetal1", "TopVia2", "TopMetal2"]
+
+
+def lef_copy(kit, folder, old, new):
+    text = kit.path("tech_lef").read_text()
+    assert text.count(old) == 1, old
+    path = folder / "sg13g2_tech.lef"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_lef_layers_are_the_blocks_and_not_the_via_lines(kit):
+    found = kitmod.lef_layers(kit.path("tech_lef"))
+    assert [layer.name for layer in found] == LEF_LAYERS
+    metal2 = found[LEF_LAYERS.index("Metal2")]
+    assert (metal2.line, metal2.kind) == (113, "ROUTING")
+    assert "WIDTH" in metal2.body and "END" not in metal2.body
+
+
+def test_indented_layer_line_is_read(kit, stack, tmp_path):
+    path = lef_copy(kit, tmp_path, "\nLAYER Metal2\n", "\n   LAYER Metal2\n")
+    assert layout.read_stack(path).routing == stack.routing
+    assert kitmod.lef_values(path).found == kitmod.lef_values(kit.path("tech_lef")).found
+    assert [layer.name for layer in kitmod.lef_layers(path)] == LEF_LAYERS
+
+
+@pytest.mark.parametrize("old, new", [("END Metal2\n", "END Metal 2\n"),
+                                      ("END Metal2\n", "")],
+                         ids=["garbled end", "no end"])
+def test_layer_without_its_end_fails_in_both_readers(kit, tmp_path, old, new):
+    path = lef_copy(kit, tmp_path, old, new)
+    message = re.escape(f"{path}:113: layer Metal2 has no END Metal2")
+    with pytest.raises(KitError, match=message):
+        kitmod.lef_values(path)
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.read_stack(path)
+
+
+@pytest.mark.parametrize("new, where, message", [
+    ("LAYER Metal2\n  TYPE ROUTING\n", 114, "TYPE of layer Metal2 is garbled"),
+    ("LAYER Metal2\n", 113, "layer Metal2 has no TYPE"),
+    ("LAYER Metal2\n  TYPE ROUTING ;\n  TYPE CUT ;\n", 115, "layer Metal2 has a second TYPE"),
+], ids=["garbled", "none", "two"])
+def test_layer_without_a_readable_type_fails_in_both_readers(kit, tmp_path, new, where,
+                                                              message):
+    path = lef_copy(kit, tmp_path, "LAYER Metal2\n  TYPE\t\tROUTING ;\n", new)
+    with pytest.raises(KitError, match=re.escape(f"{path}:{where}: {message}")):
+        kitmod.lef_values(path)
+    with pytest.raises(layout.LayoutError, match=re.escape(f"{path}:{where}: {message}")):
+        layout.read_stack(path)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(KitError, match="technology LEF missing"):
+        kitmod.lef_layers(tmp_path / "sg13g2_tech.lef")
 
 
 # ------------------------------------------------------------------------------

@@ -5,15 +5,20 @@
 import dataclasses
 import re
 import shutil
+import subprocess
+import sys
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from tresk import kit as kit_module
-from tresk import ladder, reduce
+from tresk import ladder, layout, reduce
 from tresk.ladder import LadderError
 from test_reduce import approx, make_tree
+
+ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.2
 FEMTO = 1e-15
@@ -430,3 +435,231 @@ def test_record_may_cover_more_cases_than_asked(tmp_path):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(LadderError, match="section record missing"):
         ladder.read_record(tmp_path / "sections.toml", ["a"])
+
+
+# ------------------------------------------------------------------------------
+# Run against the record
+# ------------------------------------------------------------------------------
+
+def record_of(folder, counts, written=None):
+    path = folder / "sections.toml"
+    path.write_text("\n".join(["[rule]", *ladder.rule_lines(written or rule_text()), "",
+                               "[case]", *(f"{name} = {count}"
+                                           for name, count in counts.items())]) + "\n")
+    return path
+
+
+def test_record_that_holds_the_run(tmp_path):
+    check = ladder.check_record(record_of(tmp_path, {"a": 8, "b": 16}), rule_text(),
+                                {"a": 8, "b": 16})
+    assert check.holds
+    assert (check.missing, check.unknown, check.other_rule, check.differ) == ([], [], False, [])
+
+
+@pytest.mark.parametrize("recorded, missing, unknown, differ", [
+    ({"a": 8}, ["b"], [], []),
+    ({"a": 8, "b": 16, "c": 8}, [], ["c"], []),
+    ({"a": 8, "b": 32}, [], [], [("b", 32, 16)]),
+    ({"a": 16, "b": 16}, [], [], [("a", 16, 8)]),
+], ids=["missing", "unknown", "later differs", "first differs"])
+def test_record_that_does_not_hold_the_run(tmp_path, recorded, missing, unknown, differ):
+    check = ladder.check_record(record_of(tmp_path, recorded), rule_text(), {"a": 8, "b": 16})
+    assert not check.holds
+    assert (check.missing, check.unknown, check.differ) == (missing, unknown, differ)
+
+
+def test_record_of_another_rule_does_not_hold(tmp_path):
+    other = dataclasses.replace(rule_text(), change_ps=0.04)
+    check = ladder.check_record(record_of(tmp_path, {"a": 8}, other), rule_text(), {"a": 8})
+    assert check.other_rule and not check.holds
+
+
+@pytest.mark.parametrize("body, message", [
+    ("[case]\na = 8\nc = 0\n", "c = 0 is not a section count"),
+    ("[case]\na = 8\nc = '8'\n", "c = '8' is not a section count"),
+    ("[case\n", "Expected"),
+    ("a = 8\n", "no \\[case\\] table"),
+], ids=["zero elsewhere", "text elsewhere", "garbled", "no table"])
+def test_garbled_record_fails_the_check(tmp_path, body, message):
+    path = tmp_path / "sections.toml"
+    path.write_text(body)
+    with pytest.raises(LadderError, match=message):
+        ladder.check_record(path, rule_text(), {"a": 8})
+
+
+def test_missing_record_fails_the_check(tmp_path):
+    with pytest.raises(LadderError, match="section record missing"):
+        ladder.check_record(tmp_path / "sections.toml", rule_text(), {"a": 8})
+
+
+def section_run(failed=(), recorded=False, check=None):
+    choice = ladder.Choice([], list(failed), 0)
+    return ladder.SectionRun(rule_text(), "magic", "typ.lib", choice, {}, {}, None, 0, 0.0, 1,
+                             None, Path("sections.toml"), recorded, check)
+
+
+@pytest.mark.parametrize("run, passed", [
+    (section_run(), False),
+    (section_run(recorded=True), True),
+    (section_run(failed=[("a", "not settled")], recorded=True), False),
+    (section_run(check=ladder.RecordCheck(Path("r"), [], [], False, [])), True),
+    (section_run(check=ladder.RecordCheck(Path("r"), ["a"], [], False, [])), False),
+], ids=["no check", "recorded", "unsettled", "held", "not held"])
+def test_section_run_verdict(run, passed):
+    assert run.passed == passed
+
+
+def test_case_set_without_its_gds_fails(cases, tmp_path):
+    with pytest.raises(layout.LayoutError, match="no such file"):
+        ladder.case_set(cases / "wires.toml", tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def tresk(*arguments, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "tresk", *map(str, arguments)], cwd=cwd,
+                          capture_output=True, text=True, timeout=600)
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_sections_command_matches_the_record(tmp_path):
+    result = tresk("sections", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    found = figures(result.stdout)
+    assert found["sections_max"] >= 16
+    assert found["sections_above_start"] >= 1
+    assert found["sections_change_ratio"] < 1
+    assert "holds the same count for every case" in result.stdout
+    assert re.search(r"^straight_metal1_5000um +32 ", result.stdout, re.M)
+
+
+LONG_METAL1 = """[[family]]
+name    = "straight"
+layers  = ["Metal1"]
+width   = 0
+lengths = [2000, 5000]
+"""
+
+
+def long_metal1(folder, counts=(16, 32), rule_text=None):
+    """A case table of the two longest Metal1 wires and a record for it."""
+    cases = folder / "wires.toml"
+    cases.write_text(LONG_METAL1)
+    text = (ROOT / "tests" / "cases" / "sections.toml").read_text()
+    head = text[:text.index("[case]")]
+    if rule_text is not None:
+        changed = rule_text(head)
+        assert changed != head
+        head = changed
+    record = folder / "sections.toml"
+    record.write_text(head + f"[case]\nstraight_metal1_2000um = {counts[0]}\n"
+                             f"straight_metal1_5000um = {counts[1]}\n")
+    return cases, record
+
+
+def test_sections_command_on_two_cases(tmp_path):
+    cases, record = long_metal1(tmp_path)
+    result = tresk("sections", "--cases", str(cases), "--record", str(record),
+                   "--out", str(tmp_path / "out"))
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    assert re.search(r"^straight_metal1_2000um +16 +6 ", result.stdout, re.M)
+    assert re.search(r"^straight_metal1_5000um +32 +8 ", result.stdout, re.M)
+    assert "14 ngspice runs in" in result.stdout
+    assert "holds the same count for every case" in result.stdout
+
+
+def test_sections_command_finds_a_changed_record(tmp_path):
+    cases, record = long_metal1(tmp_path, counts=(16, 16))
+    result = tresk("sections", "--cases", str(cases), "--record", str(record),
+                   "--out", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert ("differs from this run on 1 cases, first straight_metal1_5000um "
+            "(16 recorded, 32 now)") in result.stdout
+
+
+def test_sections_command_finds_a_record_of_another_rule(tmp_path):
+    cases, record = long_metal1(tmp_path, rule_text=lambda head: head.replace(
+        "change_ps      = 0.05", "change_ps      = 0.04"))
+    result = tresk("sections", "--cases", str(cases), "--record", str(record),
+                   "--out", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert "was written under another rule" in result.stdout
+
+
+def test_sections_command_that_does_not_settle_writes_no_record(tmp_path):
+    cases, _ = long_metal1(tmp_path)
+    settings = tmp_path / "ladder.toml"
+    text = (ROOT / "tests" / "cases" / "ladder.toml").read_text()
+    settings.write_text(text.replace("doublings      = 5", "doublings      = 2"))
+    record = tmp_path / "new.toml"
+    result = tresk("sections", "--cases", str(cases), "--settings", str(settings),
+                   "--record", str(record), "--out", str(tmp_path / "out"), "--write")
+    assert result.returncode == 1
+    assert re.search(r"^straight_metal1_5000um +fails: straight_metal1_5000um: not settled "
+                     r"after 2 doublings; from 16 to 32 sections the near delay under 100 ohm "
+                     r"and 5 ps moves", result.stdout, re.M)
+    assert "the rule does not settle on 1 cases: straight_metal1_5000um" in result.stdout
+    assert not record.exists()
+
+
+def test_sections_command_with_a_rule_of_the_old_form_fails(tmp_path):
+    settings = tmp_path / "ladder.toml"
+    text = (ROOT / "tests" / "cases" / "ladder.toml").read_text()
+    settings.write_text(text.replace("change_ps      = 0.05", "source_ohm     = 1000"))
+    result = tresk("sections", "--settings", str(settings), "--out", str(tmp_path / "out"))
+    assert result.returncode == 2
+    assert "unknown keys ['source_ohm']" in result.stderr
+
+
+SHORT_METAL3 = """[[family]]
+name    = "straight"
+layers  = ["Metal3"]
+width   = 0
+lengths = [3, 7]
+"""
+SHORT_NAMES = ["straight_metal3_3um", "straight_metal3_7um"]
+
+
+@pytest.fixture
+def short_cases(tmp_path):
+    """A case table of two short Metal3 wires that the committed record lacks, drawn."""
+    table = tmp_path / "short.toml"
+    table.write_text(SHORT_METAL3)
+    gds = tmp_path / "gds"
+    drawn = tresk("draw", "--cases", table, "--out", gds)
+    assert drawn.returncode == 0, drawn.stderr
+    assert sorted(path.stem for path in gds.iterdir()) == SHORT_NAMES
+    return table, gds
+
+
+def test_sections_command_on_a_new_case_table(short_cases, tmp_path):
+    table, gds = short_cases
+    record = tmp_path / "sections.toml"
+    record.write_text(ladder.RECORD.read_text())
+    command = ["sections", "--cases", table, "--gds", gds, "--record", record,
+               "--out", tmp_path / "out"]
+
+    # The committed record holds none of the cases, so the run asks for --write
+    result = tresk(*command)
+    assert result.returncode == 1, result.stdout[-3000:] + result.stderr
+    assert (f"{record} holds no count for 2 cases of this run: {', '.join(SHORT_NAMES)}; "
+            f"run with --write to record them") in result.stdout
+    assert f"{record} holds 64 cases that this run lacks, first " in result.stdout
+    assert record.read_text() == ladder.RECORD.read_text()
+    assert (tmp_path / "out" / "sections.toml").is_file()
+    found = figures(result.stdout)
+    assert (found["sections_max"], found["sections_above_start"]) == (8, 0)
+
+    result = tresk(*command, "--write")
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    assert f"wrote {record}" in result.stdout
+    assert ladder.read_record(record, SHORT_NAMES, exact=True) == dict.fromkeys(SHORT_NAMES, 8)
+
+    result = tresk(*command)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    assert f"{record} holds the same count for every case" in result.stdout

@@ -550,3 +550,26 @@ def test_two_top_cells_fail(stack, layer_map, tmp_path):
     path = sketch.save(tmp_path / "two_tops.gds")
     with pytest.raises(LayoutError, match=re.escape(f"{path}: 2 top cells")):
         layout.read(path, stack, layer_map)
+
+
+# ------------------------------------------------------------------------------
+# Drawing a table
+# ------------------------------------------------------------------------------
+
+def test_draw_cases_writes_one_file_a_case(stack, layer_map, tmp_path):
+    table = tmp_path / "wires.toml"
+    table.write_text('[[family]]\nname = "straight"\nlayers = ["Metal3"]\nlengths = [3, 7]\n')
+    drawn = layout.draw_cases(table, tmp_path / "gds")
+    names = ["straight_metal3_3um", "straight_metal3_7um"]
+    assert [case.name for case in drawn.cases] == names
+    assert sorted(path.name for path in (tmp_path / "gds").iterdir()) == [
+        f"{name}.gds" for name in names]
+    for name in names:
+        assert layout.read(tmp_path / "gds" / f"{name}.gds", stack, layer_map).name == name
+    assert (drawn.layer_map, drawn.stack) == (layer_map.source, stack.source)
+
+
+def test_draw_cases_of_a_missing_table_writes_nothing(tmp_path):
+    with pytest.raises(LayoutError, match="case table missing"):
+        layout.draw_cases(tmp_path / "wires.toml", tmp_path / "gds")
+    assert not (tmp_path / "gds").exists()

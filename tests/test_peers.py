@@ -144,6 +144,17 @@ def test_worst_cap_error_is_picked(tmp_path, reverse):
     assert value == pytest.approx(10.0, rel=1e-9)
 
 
+def test_worst_of_no_cases_fails():
+    with pytest.raises(PeerError, match="no cases to take the worst kpex_r error of"):
+        peers.worst([], "kpex_r")
+
+
+def test_worst_of_an_unknown_error_fails(tmp_path):
+    row = peers.compare(tree(1.0), peer("wire", 1.1, ext_file(tmp_path)))
+    with pytest.raises(PeerError, match="no error 'c'; the errors are cap, r, kpex_cap, kpex_r"):
+        peers.worst([row], "c")
+
+
 def test_cap_error_is_against_magic(tmp_path):
     row = peers.compare(tree(0.9), peer("wire", 1.0, ext_file(tmp_path)))
     assert row.cap_error == pytest.approx(10.0, rel=1e-9)
@@ -409,6 +420,33 @@ def test_kpex_failure_is_a_miss_and_never_a_figure():
     assert peers.misses([row]) == ["wire: klayout-pex did not run"]
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_figures_are_the_worst_of_every_case(reverse):
+    rows = [peers.compare(tree(1.0, 10.0), PeerCase("low"), kpex_peer("low", 1.05, 10.1)),
+            peers.compare(tree(1.0, 10.0), PeerCase("high"), kpex_peer("high", 1.08, 10.15))]
+    if reverse:
+        rows.reverse()
+    found = peers.figures(rows)
+    assert sorted(found) == ["kpex_cap", "kpex_r"]
+    assert found["kpex_cap"] == (pytest.approx(peers.error_pct(1.0, 1.08), rel=1e-12), "high")
+    assert found["kpex_r"][1] == "high"
+    assert peers.figures(rows, kpex=False) == {}
+
+
+def test_figures_leave_out_a_peer_that_failed_on_one_case(tmp_path):
+    path = ext_file(tmp_path)
+    good = peers.compare(tree(1.0, 10.0), PeerCase("good", net=ExtNet(path, "snk0", 1.1,
+                                                                      ("drv",), "ngspice()"),
+                                                    resistance={"snk0": 10.1}),
+                         kpex_peer("good", 1.05, 10.1))
+    bad = peers.compare(tree(1.0, 10.0), PeerCase("bad", cap_failure=PeerError("crash"),
+                                                  resistance={"snk0": 10.2}),
+                        KpexCase("bad", failure=PeerError("kpex exit status 1")))
+    assert sorted(peers.figures([good])) == ["cap", "kpex_cap", "kpex_r", "r"]
+    assert sorted(peers.figures([good, bad])) == ["r"]
+    assert sorted(peers.figures([bad, good])) == ["r"]
+
+
 def test_kpex_without_a_sink_fails():
     row = peers.compare(tree(1.0), PeerCase("wire"),
                         KpexCase("wire", net=KpexNet("wire.spice", 1.0, {"snk9": 10.0})))
@@ -584,7 +622,7 @@ def test_kpex_on_a_straight_wire_meets_the_hand_figure(cases, tmp_path):
 # Per-case report
 # ------------------------------------------------------------------------------
 
-REPORT = cli.PEERS_REPORT
+REPORT = peers.REPORT
 
 
 def report_rows(text):

@@ -11,10 +11,12 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from tresk import characterise, extract, ladder, layout, playback, reduce
+from tresk import characterise, extract, jobs, ladder, layout, playback, reduce
 from tresk import kit as kit_module
+from tresk.driver import record_key
 from tresk.playback import Driver, PlaybackError, Range
 from tresk.stage import Edge
+from test_jobs import fake_kit
 from test_reduce import make_tree
 
 PS = 1e-12
@@ -179,6 +181,71 @@ def test_run_that_ends_early_fails(typical):
 
 
 # ------------------------------------------------------------------------------
+# Run records
+# ------------------------------------------------------------------------------
+
+def test_figures_of_a_record_read_back_in_node_order(tmp_path):
+    built = bench()
+    where = tmp_path / "r.json"
+    found = playback.read_figures([["near", 1e-11, 2e-11, 1.1e-11, 2.1e-11],
+                                   ["snk0", 3e-11, 4e-11, 3.1e-11, 4.1e-11]], built, where)
+    assert list(found) == ["near", "snk0"]
+    assert found["snk0"] == (Edge(3e-11, 4e-11), Edge(3.1e-11, 4.1e-11))
+
+
+@pytest.mark.parametrize("figures, message", [
+    ([["near", 1e-11, 2e-11, 1.1e-11, 2.1e-11]], "list of 2 nodes"),
+    ({"near": [1e-11]}, "list of 2 nodes"),
+    ([["snk0", 1e-11, 2e-11, 1.1e-11, 2.1e-11], ["near", 1e-11, 2e-11, 1.1e-11, 2.1e-11]],
+     "entry of near"),
+    ([["near", 1e-11, 2e-11, 1.1e-11], ["snk0", 1e-11, 2e-11, 1.1e-11, 2.1e-11]],
+     "entry of near"),
+    ([["near", 1e-11, 2e-11, 1.1e-11, 2.1e-11], ["snk0", 1e-11, "2e-11", 1.1e-11, 2.1e-11]],
+     "entry of snk0"),
+], ids=["short", "not a list", "nodes swapped", "figure missing", "text figure"])
+def test_garbled_record_figures_fail_with_the_path(tmp_path, figures, message):
+    where = tmp_path / "r.json"
+    with pytest.raises(jobs.JobError, match=message) as raised:
+        playback.read_figures(figures, bench(), where)
+    assert str(where) in str(raised.value)
+
+
+def playback_key(kit, typical, context=("playback", "rise", "fall")):
+    corner, found_thresholds = typical
+    setting = characterise.Setting(kit, corner, found_thresholds, Path("unused"))
+    deck = f'.lib "{kit.path("models")}" mos_tt\n.include "{kit.path("cell_netlist")}"\n.end\n'
+    return record_key(setting, deck, playback.measuring_code(), context)
+
+
+def test_playback_key_follows_the_measuring_code_and_not_the_stage_model(tmp_path, typical,
+                                                                         monkeypatch):
+    kit = fake_kit(tmp_path)
+    before = playback_key(kit, typical)
+    assert playback_key(kit, typical, ("playback", "fall", "rise")) != before
+    source = Path(playback.__file__).read_text()
+    measuring = jobs.section_text(Path(playback.__file__), "Measurement")
+    assert "def measure(" in measuring and "def modelled(" not in measuring
+    # stage model only
+    copy = tmp_path / "model" / "playback.py"
+    copy.parent.mkdir()
+    copy.write_text(source.replace("def modelled(", "def modelled_again("))
+    monkeypatch.setattr(playback, "__file__", str(copy))
+    assert playback_key(kit, typical) == before
+    # measurement
+    copy = tmp_path / "measuring" / "playback.py"
+    copy.parent.mkdir()
+    copy.write_text(source.replace(measuring, measuring.replace("vdd, 0.01,", "vdd, 0.02,")))
+    assert measuring.count("vdd, 0.01,") == 1
+    monkeypatch.setattr(playback, "__file__", str(copy))
+    assert playback_key(kit, typical) != before
+    monkeypatch.undo()
+    assert playback_key(kit, typical) == before
+    # the ladder run that reads the vectors
+    monkeypatch.setattr(playback.ladder, "simulate", make_tree)
+    assert playback_key(kit, typical) != before
+
+
+# ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
@@ -282,3 +349,20 @@ def test_inv_4_on_100um_of_metal2(setting, kit, stack, layer_map):
         for edge in (item.transistor, item.playback, item.model):
             assert edge.delay > 0 and edge.transition > 0
         assert item.model.delay == pytest.approx(item.playback.delay, abs=0.1 * PS)
+
+
+def test_recorded_point_is_read_and_not_run_again(setting, short_tree, tmp_path):
+    found, cell, arc = setting
+    recorded = dataclasses.replace(found, store=jobs.Store(tmp_path / "records"))
+    first = playback.run_point(recorded, cell, arc, "rise", SLEW, short_tree, DRIVER, WIDE,
+                               tmp_path / "first")
+    assert (recorded.store.made, recorded.store.reused) == (1, 0)
+    again = playback.run_point(recorded, cell, arc, "rise", SLEW, short_tree, DRIVER, WIDE,
+                               tmp_path / "again")
+    assert (recorded.store.made, recorded.store.reused) == (1, 1)
+    assert again == first and not (tmp_path / "again").exists()
+    # another driver is another run
+    other = dataclasses.replace(DRIVER, resistance=1600.0)
+    playback.run_point(recorded, cell, arc, "rise", SLEW, short_tree, other, WIDE,
+                       tmp_path / "other")
+    assert recorded.store.made == 2

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from tresk import kit as kit_module
-from tresk import stage
+from tresk import ladder, layout, stage
 from tresk.stage import StageError
 from test_reduce import approx, make_tree
 
@@ -65,6 +65,67 @@ def test_worst_of_nothing_fails():
 ], ids=["ascending", "descending", "at the bound", "just past"])
 def test_break_length_is_the_shortest_past_the_bound(points, expected):
     assert stage.break_length(points) == expected
+
+
+# ------------------------------------------------------------------------------
+# Bench results
+# ------------------------------------------------------------------------------
+
+def sink_row(case, model_ps, elmore_ps=100.0, source=100.0, slew=0.005 * 1e-9):
+    """A sink whose ladder delay, slew and wire delay are 100 ps."""
+    edge = stage.Edge(100 * PS, 100 * PS)
+    return stage.SinkResult(case, source, slew, "snk0", edge, stage.Edge(model_ps * PS, 100 * PS),
+                            100 * PS, elmore_ps * PS, 100 * PS)
+
+
+def bench_of(sinks, failed=()):
+    return stage.Bench("magic", "typ.lib", 1.2, len(sinks), 0.0, 1, list(failed), sinks, [], [])
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["inside first", "past first"])
+def test_bench_misses_a_point_just_past_the_bound(reverse):
+    rows = [sink_row("inside", 104.99), sink_row("past", 105.01)]
+    if reverse:
+        rows.reverse()
+    bench = bench_of(rows)
+    assert [row.case for row in bench.missed] == ["past"]
+    assert not bench.passed
+    assert bench_of([row for row in rows if row.case == "inside"]).passed
+
+
+def test_bench_with_a_point_that_did_not_run_fails():
+    failed = stage.FailedPoint("a", 100.0, 0.005, StageError("no crossing"))
+    assert not bench_of([sink_row("a", 100.0)], [failed]).passed
+
+
+def straight(layer, length, family="straight"):
+    return layout.Case(f"{family}_{layer.lower()}_{length:g}um", family, (layer,), length)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["short first", "long first"])
+def test_break_rows_take_the_shortest_length_past_the_bound(reverse):
+    cases = [straight("Metal2", 10), straight("Metal2", 100), straight("Metal2", 1000),
+             straight("Metal1", 100), straight("Metal2", 2000, "wide")]
+    rows = [sink_row(cases[0].name, 100, 100.0), sink_row(cases[1].name, 100, 105.01),
+            sink_row(cases[2].name, 100, 130.0), sink_row(cases[3].name, 100, 104.99),
+            sink_row(cases[4].name, 100, 300.0)]
+    if reverse:
+        cases.reverse()
+        rows.reverse()
+    sources = ladder.Sources([100.0], [0.005])
+    found = stage.break_rows(cases, rows, sources)
+    assert [(row.layer, row.elmore, row.two_moment) for row in found] == [
+        ("Metal1", None, None), ("Metal2", 100, None)]
+    assert (found[0].source, found[0].slew) == (100.0, 0.005)
+
+
+def test_stage_csv_holds_a_line_a_sink_point(tmp_path):
+    path = tmp_path / "stage.csv"
+    stage.write_csv(path, [sink_row("a", 101.0), sink_row("b", 99.0, source=2000.0)])
+    lines = path.read_text().splitlines()
+    assert lines[0] == stage.CSV_HEAD
+    assert lines[1:] == ["a,100,5,snk0,100,101,100,100,100,100,100",
+                         "b,2000,5,snk0,100,99,100,100,100,100,100"]
 
 
 # ------------------------------------------------------------------------------
@@ -122,11 +183,10 @@ def test_slow_ramp_delay_by_hand(setting, tmp_path):
 
 def test_near_end_is_settled_at_the_chosen_count(setting, tmp_path):
     kit, corner, thresholds = setting
-    from tresk import cli, ladder
     name = "straight_metal1_5000um"
     rule = ladder.load_rule()
     chosen = ladder.read_record(ladder.RECORD, [name])[name]
-    _, _, _, tree = cli._case_trees(cli.CASES, cli.CASE_GDS)
+    tree = ladder.case_set(layout.CASES, layout.CASE_GDS).tree
     found = {}
     for count in (chosen, 4 * chosen):
         (sink,), near = stage.run_point(kit, tree(name, count), 100.0, 5 * PS, corner.vdd,
@@ -173,92 +233,3 @@ def test_stage_command_with_a_garbled_record_fails(tmp_path):
     result = tresk("stage", "--record", str(record), "--out", str(tmp_path / "out"))
     assert result.returncode == 2
     assert "cases missing" in result.stderr
-
-
-def test_sections_command_matches_the_record(tmp_path):
-    result = tresk("sections", "--out", str(tmp_path))
-    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
-    found = figures(result.stdout)
-    assert found["sections_max"] >= 16
-    assert found["sections_above_start"] >= 1
-    assert found["sections_change_ratio"] < 1
-    assert "holds the same count for every case" in result.stdout
-    assert re.search(r"^straight_metal1_5000um +32 ", result.stdout, re.M)
-
-
-LONG_METAL1 = """[[family]]
-name    = "straight"
-layers  = ["Metal1"]
-width   = 0
-lengths = [2000, 5000]
-"""
-
-
-def long_metal1(folder, counts=(16, 32), rule_text=None):
-    """A case table of the two longest Metal1 wires and a record for it."""
-    cases = folder / "wires.toml"
-    cases.write_text(LONG_METAL1)
-    text = (ROOT / "tests" / "cases" / "sections.toml").read_text()
-    head = text[:text.index("[case]")]
-    if rule_text is not None:
-        changed = rule_text(head)
-        assert changed != head
-        head = changed
-    record = folder / "sections.toml"
-    record.write_text(head + f"[case]\nstraight_metal1_2000um = {counts[0]}\n"
-                             f"straight_metal1_5000um = {counts[1]}\n")
-    return cases, record
-
-
-def test_sections_command_on_two_cases(tmp_path):
-    cases, record = long_metal1(tmp_path)
-    result = tresk("sections", "--cases", str(cases), "--record", str(record),
-                   "--out", str(tmp_path / "out"))
-    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
-    assert re.search(r"^straight_metal1_2000um +16 +6 ", result.stdout, re.M)
-    assert re.search(r"^straight_metal1_5000um +32 +8 ", result.stdout, re.M)
-    assert "14 ngspice runs in" in result.stdout
-    assert "holds the same count for every case" in result.stdout
-
-
-def test_sections_command_finds_a_changed_record(tmp_path):
-    cases, record = long_metal1(tmp_path, counts=(16, 16))
-    result = tresk("sections", "--cases", str(cases), "--record", str(record),
-                   "--out", str(tmp_path / "out"))
-    assert result.returncode == 1
-    assert ("differs from this run on 1 cases, first straight_metal1_5000um "
-            "(16 recorded, 32 now)") in result.stdout
-
-
-def test_sections_command_finds_a_record_of_another_rule(tmp_path):
-    cases, record = long_metal1(tmp_path, rule_text=lambda head: head.replace(
-        "change_ps      = 0.05", "change_ps      = 0.04"))
-    result = tresk("sections", "--cases", str(cases), "--record", str(record),
-                   "--out", str(tmp_path / "out"))
-    assert result.returncode == 1
-    assert "was written under another rule" in result.stdout
-
-
-def test_sections_command_that_does_not_settle_writes_no_record(tmp_path):
-    cases, _ = long_metal1(tmp_path)
-    settings = tmp_path / "ladder.toml"
-    text = (ROOT / "tests" / "cases" / "ladder.toml").read_text()
-    settings.write_text(text.replace("doublings      = 5", "doublings      = 2"))
-    record = tmp_path / "new.toml"
-    result = tresk("sections", "--cases", str(cases), "--settings", str(settings),
-                   "--record", str(record), "--out", str(tmp_path / "out"), "--write")
-    assert result.returncode == 1
-    assert re.search(r"^straight_metal1_5000um +fails: straight_metal1_5000um: not settled "
-                     r"after 2 doublings; from 16 to 32 sections the near delay under 100 ohm "
-                     r"and 5 ps moves", result.stdout, re.M)
-    assert "the rule does not settle on 1 cases: straight_metal1_5000um" in result.stdout
-    assert not record.exists()
-
-
-def test_sections_command_with_a_rule_of_the_old_form_fails(tmp_path):
-    settings = tmp_path / "ladder.toml"
-    text = (ROOT / "tests" / "cases" / "ladder.toml").read_text()
-    settings.write_text(text.replace("change_ps      = 0.05", "source_ohm     = 1000"))
-    result = tresk("sections", "--settings", str(settings), "--out", str(tmp_path / "out"))
-    assert result.returncode == 2
-    assert "unknown keys ['source_ohm']" in result.stderr

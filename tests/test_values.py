@@ -147,9 +147,8 @@ def test_ratio_and_bad_reference():
 
 
 def test_report_of_the_committed_values_is_current(table):
-    from tresk import cli
     text = values.report(table, "tresk values --write")
-    assert cli.VALUES_REPORT.read_text() == text
+    assert values.REPORT.read_text() == text
     # Magic nominal against itself is 1 in every column, and a missing fit stays named
     assert "     - 1, " in text and "not given" in text
     assert "/opt/" not in text
@@ -162,3 +161,12 @@ def test_report_figures_of_metal2_at_1000_um(table):
     assert closed.product == pytest.approx(0.44 * 82.26, rel=2e-4)
     assert row.sets["magic"].capacitance == pytest.approx(
         1000 * (0.01818 * 0.2 + 2 * 0.034798), rel=1e-9)
+
+
+def test_kit_table_writes_the_report_only_when_asked(table, tmp_path):
+    path = tmp_path / "doc" / "wire_values.rst"
+    found = values.kit_table(path, "tresk values --write")
+    assert path.read_text() == values.report(table, "tresk values --write")
+    assert [row.layer for row in found.rows] == [row.layer for row in table.rows]
+    values.kit_table()
+    assert list(tmp_path.iterdir()) == [tmp_path / "doc"]

@@ -64,8 +64,8 @@ def nets_of(cases, setting, names, cap_scale=1.0):
         if cap_scale != 1.0:
             tree = copy.deepcopy(tree)
             tree.cap = [value * cap_scale for value in tree.cap]
-        sinks = {label: spef.Pin(f"{name}_{label}", "A", cli.WIRE_CELL) for label in tree.sinks}
-        nets.append(spef.Net(name, tree, spef.Pin(f"{name}_drv", "Y", cli.WIRE_CELL), sinks))
+        sinks = {label: spef.Pin(f"{name}_{label}", "A", sta.WIRE_CELL) for label in tree.sinks}
+        nets.append(spef.Net(name, tree, spef.Pin(f"{name}_drv", "Y", sta.WIRE_CELL), sinks))
     return nets
 
 
@@ -293,28 +293,42 @@ def read_totals(spef_path):
     return {name: (float(total), float(total)) for name, total in found}
 
 
-def test_failed_opensta_read_leaves_no_spef(tmp_path, monkeypatch):
-    out = tmp_path / "out"
-    out.mkdir()
-    for name in OUTPUTS:
-        (out / name).write_text("from an earlier run\n")
-    calls = []
-
+def refusing_read(calls):
+    """A report_wires that refuses the second SPEF it is given."""
     def report_wires(libraries, verilog, design, parasitics, nets):
         calls.append(parasitics)
         if len(calls) == 2:
             raise ToolError("sta exited with 1: Error: refused")
         return read_totals(parasitics), []
+    return report_wires
 
-    monkeypatch.setattr(sta, "report_wires", report_wires)
+
+def test_failed_opensta_read_leaves_out_as_it_was(tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    out.mkdir()
+    for name in OUTPUTS:
+        (out / name).write_text("from an earlier run\n")
+    calls = []
+    monkeypatch.setattr(sta, "report_wires", refusing_read(calls))
     status, text, errors = tresk("wires", "--out", out, "--sta")
 
     assert status == 2
     assert "tresk: sta exited with 1: Error: refused" in errors
-    assert "spef_c_error_pct" not in text
+    assert "spef_c_error_pct" not in text and "wrote" not in text
     assert len(calls) == 2
-    assert list(out.rglob("*.spef")) == []
-    assert list(out.iterdir()) == []
+    assert sorted(path.name for path in out.iterdir()) == OUTPUTS
+    for name in OUTPUTS:
+        assert (out / name).read_text() == "from an earlier run\n", name
+    assert not calls[0].parent.exists()
+
+
+def test_failed_opensta_read_makes_no_out(tmp_path, monkeypatch):
+    out = tmp_path / "new" / "out"
+    calls = []
+    monkeypatch.setattr(sta, "report_wires", refusing_read(calls))
+    status, _, _ = tresk("wires", "--out", out, "--sta")
+    assert status == 2 and len(calls) == 2
+    assert not (tmp_path / "new").exists()
 
 
 def test_spef_reaches_out_only_after_every_read(run, tmp_path, monkeypatch):
@@ -338,6 +352,13 @@ def test_spef_reaches_out_only_after_every_read(run, tmp_path, monkeypatch):
     assert (out / f"{DESIGN}.v").read_text() == (clean / f"{DESIGN}.v").read_text()
     assert figures(text)["spef_c_error_pct"] < BOUND
 
+    # The files are named where they are, once every read is done
+    lines = text.splitlines()
+    wrote = [index for index, line in enumerate(lines) if line.startswith("wrote ")]
+    assert wrote == [len(lines) - 1]
+    assert lines[-1] == f"wrote {out / DESIGN}.v and the rc, lumped, c_only SPEF beside it"
+    assert lines.index("spef_messages = 0") < wrote[0]
+
 
 def test_wires_without_sta_writes_spef_and_reads_none(tmp_path, monkeypatch):
     def report_wires(*arguments):
@@ -349,18 +370,60 @@ def test_wires_without_sta_writes_spef_and_reads_none(tmp_path, monkeypatch):
     assert status == 0, errors
     assert sorted(path.name for path in out.iterdir()) == OUTPUTS
     assert "spef_c_error_pct" not in text
+    assert f"wrote {out / DESIGN}.v and the rc, lumped, c_only SPEF beside it" in text
 
 
 # ------------------------------------------------------------------------------
-# Worst of a set
+# Worst read of a check
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("errors", [{"short": 0.001, "long": 0.3},
-                                    {"long": 0.3, "short": 0.001}], ids=["rising", "falling"])
-def test_worst_takes_the_greatest_in_either_order(errors):
-    assert cli.worst(errors) == ("long", 0.3)
+CHECK_NETS = ["straight_metal1_2um", "straight_metal2_100um"]
 
 
-def test_worst_of_nothing_fails():
-    with pytest.raises(ValueError):
-        cli.worst({})
+def scaled_read(monkeypatch, extracted, scale):
+    """A report_wires that reads each net's C as extracted times scale(variant,
+    library, net)."""
+    def report_wires(libraries, verilog, design, parasitics, nets):
+        variant = parasitics.stem[len(DESIGN) + 1:]
+        return {name: (extracted[name] * scale(variant, libraries[0].name, name),) * 2
+                for name in nets}, []
+    monkeypatch.setattr(sta, "report_wires", report_wires)
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+def test_check_takes_the_worst_read_in_either_order(kit, cases, setting, tmp_path, monkeypatch,
+                                                    where):
+    nets = nets_of(cases, setting, CHECK_NETS)
+    extracted = {net.name: net.tree.total_cap for net in nets}
+    libraries = [path.name for path in sta.check_libraries(kit)]
+    variant, library = (("rc", libraries[0]) if where == "first"
+                        else ("c_only", libraries[-1]))
+    net = CHECK_NETS[0] if where == "first" else CHECK_NETS[-1]
+
+    def scale(read_variant, read_library, name):
+        if (read_variant, read_library, name) == (variant, library, net):
+            return 1.02
+        return 1.001 if name == net else 0.9995
+    scaled_read(monkeypatch, extracted, scale)
+    check = sta.check_spef(kit, tmp_path, nets)
+
+    assert len(check.reads) == len(spef.VARIANTS) * len(libraries)
+    assert check.worst.where == f"{variant} SPEF with {library}, {net}"
+    assert check.worst.error == pytest.approx(2.0, rel=1e-9)
+    assert all(read.net == net for read in check.reads)
+
+
+def test_check_of_a_net_left_unread_fails(kit, cases, setting, tmp_path, monkeypatch):
+    nets = nets_of(cases, setting, CHECK_NETS)
+
+    def report_wires(libraries, verilog, design, parasitics, nets):
+        return {CHECK_NETS[0]: (1.0, 1.0)}, []
+    monkeypatch.setattr(sta, "report_wires", report_wires)
+    with pytest.raises(ToolError, match=f"no wire capacitance read for {CHECK_NETS[1]}"):
+        sta.check_spef(kit, tmp_path, nets)
+
+
+def test_check_without_a_tresk_liberty_fails(kit, tmp_path, monkeypatch):
+    monkeypatch.setattr(kit_module, "ROOT", tmp_path)
+    with pytest.raises(kit_module.KitError, match="no Tresk Liberty"):
+        sta.check_libraries(kit)

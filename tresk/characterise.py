@@ -1118,6 +1118,52 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], out: Path,
                         time.monotonic() - began, count)
 
 
+@dataclass
+class CornersRun:
+    results: list[CornerResult]
+    wall: float              # s
+
+    @property
+    def made(self) -> int:
+        return sum(result.made for result in self.results)
+
+    @property
+    def reused(self) -> int:
+        return sum(result.reused for result in self.results)
+
+    @property
+    def cpu(self) -> float:
+        return sum(result.cpu for result in self.results)
+
+    @property
+    def passed(self) -> bool:
+        return not any(result.failed or result.target is None for result in self.results)
+
+
+def characterise_corners(kit: Kit, corner_name: str, cells: list[str], out: Path, runs: Path,
+                         workers: int | None, done=None) -> CornersRun:
+    """Every corner that corner_name names (one, or all), in table order; done
+    is called with each corner's result as it finishes."""
+    began = time.monotonic()
+    results = []
+    for name in corner_names(corner_name, kit):
+        result = characterise_corner(kit, name, cells, out, runs, workers)
+        results.append(result)
+        if done is not None:
+            done(result)
+    return CornersRun(results, time.monotonic() - began)
+
+
+SPREAD_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def spread(libraries: list[Path], cell: str, pin: str, slew: float,
+           load: float) -> list[tuple[Path, list[float]]]:
+    """Each library's delay and transition tables of one arc at (slew ns, load pF)."""
+    return [(Path(path), [library_value(path, cell, pin, kind, slew, load)
+                          for kind in SPREAD_KINDS]) for path in libraries]
+
+
 def library_value(path: Path, cell: str, related: str, kind: str, slew: float,
                   load: float) -> float:
     """A table of a written library at (slew ns, load pF), read as OpenSTA reads

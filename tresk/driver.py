@@ -4,6 +4,10 @@
 
 from __future__ import annotations
 
+import dataclasses
+import functools
+import hashlib
+import inspect
 import math
 import tomllib
 from dataclasses import dataclass
@@ -14,6 +18,7 @@ from scipy.optimize import brentq
 from scipy.special import lambertw
 
 from . import jobs, ngspice, waveform
+from . import kit as kitmod
 from .characterise import (ArcSpec, CellSpec, CharacterisationError, Setting, arc_deck, arcs_of,
                            bilinear, geometric, library_value)
 from .kit import Thresholds
@@ -280,23 +285,8 @@ def ring_arcs(cell: CellSpec) -> list[ArcSpec]:
 
 
 # ------------------------------------------------------------------------------
-# Fit grid runs
+# Measurement
 # ------------------------------------------------------------------------------
-
-SLEWS = (0.005, 2.5, 8)         # ns, least, greatest and count of the fit slews
-LEAST_LOAD = 0.0001             # pF
-LOADS = 24
-
-
-def fit_grid(max_capacitance: float) -> tuple[list[float], list[float]]:
-    """Fit slews (ns) and loads (pF), both geometric, inside the cell's range."""
-    return geometric(*SLEWS), geometric(LEAST_LOAD, max_capacitance, LOADS)
-
-
-def between(values: list[float]) -> list[float]:
-    """Geometric middles of each interval of a grid."""
-    return [math.sqrt(low * high) for low, high in zip(values, values[1:])]
-
 
 def share_levels(thresholds: Thresholds, out_edge: str) -> tuple[float, float, float]:
     """Lower, threshold and upper crossing as shares of the output's swing."""
@@ -327,6 +317,90 @@ def measure_crossings(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: st
         found.append(tuple(waveform.crossing(time, output, volt, out_edge, after=start,
                                              name=f"out{index}") - t_in for volt in volts))
     return found
+
+
+# ------------------------------------------------------------------------------
+# Run records
+# ------------------------------------------------------------------------------
+
+# A fit run's record holds the crossing times of each load and a playback run's
+# the measured edges of each node, never a fitted figure, so a change to the
+# fitting code keeps every record. The key covers everything that made the
+# figures: the deck, the files it and .spiceinit read, the measuring code, the
+# measurement's settings and the ngspice build.
+
+def code_digest(sections: tuple[tuple[str, str], ...], functions: tuple = ()) -> str:
+    """Digest of the measuring code as this process loaded it: the ruled
+    sections (file, title), the functions, waveform.py, ngspice.py and the
+    Thresholds class."""
+    files = {str(path) for path, _ in sections}
+    files |= {inspect.getsourcefile(function) for function in functions}
+    files |= {waveform.__file__, ngspice.__file__, kitmod.__file__}
+    stamps = tuple(sorted(f"{path} {Path(path).stat().st_mtime_ns}" for path in files))
+    return _code_digest(tuple((str(path), title) for path, title in sections), functions,
+                        stamps)
+
+
+@functools.lru_cache(maxsize=16)
+def _code_digest(sections: tuple[tuple[str, str], ...], functions: tuple,
+                 stamps: tuple[str, ...]) -> str:
+    # stamps are the cache key only: a moved change time reads the code again
+    code = [jobs.section_text(Path(path), title) for path, title in sections]
+    code += [inspect.getsource(function) for function in functions]
+    code += [Path(module.__file__).read_text() for module in (waveform, ngspice)]
+    code.append(inspect.getsource(kitmod.Thresholds))
+    return hashlib.sha256("\n".join(code).encode()).hexdigest()
+
+
+def fit_code() -> str:
+    return code_digest(((__file__, "Measurement"),))
+
+
+def record_key(setting: Setting, deck: str, code: str, context: tuple) -> str:
+    kit = setting.kit
+    environment = {"PDK_ROOT": str(kit.root.parent), "PDK": kit.name}
+    files = jobs.included_files(deck, kit.path("models").parent)
+    files += jobs.spiceinit_files(kit.path("spiceinit"), environment)
+    thresholds = dataclasses.astuple(setting.thresholds)[:-1]
+    return jobs.run_key({
+        "deck": deck,
+        "files": jobs.files_part(files),
+        "code": code,
+        "context": repr((thresholds, setting.start_ns, setting.vdd) + context),
+        "ngspice": jobs.ngspice_version(),
+    })
+
+
+def read_crossings(figures, count: int, where: Path) -> list[tuple[float, float, float, float]]:
+    """Crossing times of a fit run's record: four numbers for each of count loads."""
+    if not isinstance(figures, list) or len(figures) != count:
+        raise jobs.JobError(f"{where}: record holds no list of {count} loads")
+    found = []
+    for entry in figures:
+        if not (isinstance(entry, list) and len(entry) == 4
+                and all(isinstance(value, (int, float)) for value in entry)):
+            raise jobs.JobError(f"{where}: a load of the record is not four crossing times")
+        found.append(tuple(float(value) for value in entry))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Fit grid runs
+# ------------------------------------------------------------------------------
+
+SLEWS = (0.005, 2.5, 8)         # ns, least, greatest and count of the fit slews
+LEAST_LOAD = 0.0001             # pF
+LOADS = 24
+
+
+def fit_grid(max_capacitance: float) -> tuple[list[float], list[float]]:
+    """Fit slews (ns) and loads (pF), both geometric, inside the cell's range."""
+    return geometric(*SLEWS), geometric(LEAST_LOAD, max_capacitance, LOADS)
+
+
+def between(values: list[float]) -> list[float]:
+    """Geometric middles of each interval of a grid."""
+    return [math.sqrt(low * high) for low, high in zip(values, values[1:])]
 
 
 def lumped(table: Table, levels: tuple[float, float, float], slew: float,
@@ -401,6 +475,13 @@ def fit_arc(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
     def one(slew, run_loads):
         folder = setting.folder / cell.name / f"driver_{arc.label}_{out_edge}_{slew * 1e3:.5g}ps"
         deck = arc_deck(setting, cell, arc, edge, slew, run_loads, stop(slew))
+        store = setting.store
+        if store is not None:
+            key = record_key(setting, deck, fit_code(),
+                             ("driver fit", arc, edge, len(run_loads), levels + (TAIL,)))
+            figures = store.read(key)
+            if figures is not None:
+                return read_crossings(figures, len(run_loads), store.path(key))
         with setting.slot():
             result = ngspice.run(setting.kit, deck, folder)
         try:
@@ -409,6 +490,8 @@ def fit_arc(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
         except waveform.WaveformError as error:
             raise DriverError(f"{result.log}: {error}") from None
         ngspice.clean(result)
+        if store is not None:
+            store.write(key, [list(times) for times in found], f"{cell.name}/{folder.name}")
         return found
 
     measured, checked = {}, {}

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 import hashlib
 import math
 import re
@@ -12,9 +13,10 @@ import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 from . import (characterise, driver, extract, jobs, kit as kitmod, ladder, layout, playback,
-               reduce)
+               pending, reduce, stage)
 from .characterise import ArcSpec, CellSpec, Setting
 from .stage import BOUND_PCT, BOUND_PS
 
@@ -23,7 +25,9 @@ HELDOUT = ROOT / "tests" / "cases" / "heldout.toml"
 CASES = ROOT / "tests" / "cases" / "wires.toml"
 CASE_GDS = ROOT / "tests" / "cases" / "wires"
 TABLES = ROOT / "lib" / "drivers"
+PENDING = ROOT / "signoff" / "pending"
 RESULTS = ROOT / "doc" / "results"
+RUNS = Path("build/runs")
 DECKS = [characterise.DECKS / "arc.sp", playback.TEMPLATE]
 EDGES = ("rise", "fall")
 
@@ -72,20 +76,42 @@ def load_heldout(path: Path = HELDOUT, known: list[str] | None = None) -> list[t
     return found
 
 
-def case_trees(names: list[str], kit: kitmod.Kit) -> dict[str, extract.Tree]:
+@dataclass(frozen=True)
+class Wires:
+    """Where the wire cases come from: cases file, GDS folder, section record
+    and value set (None is the kit's primary set)."""
+    cases: Path = CASES
+    gds: Path = CASE_GDS
+    record: Path = ladder.RECORD
+    values: str | None = None
+
+    def committed(self, kit: kitmod.Kit) -> bool:
+        """The project's own cases, sections and primary value set."""
+        primary = kitmod.wire_values(kit).name
+        return (kitmod.wire_values(kit, self.values).name == primary
+                and Path(self.cases).resolve() == CASES.resolve()
+                and Path(self.gds).resolve() == CASE_GDS.resolve()
+                and Path(self.record).resolve() == ladder.RECORD.resolve())
+
+
+WIRES = Wires()
+
+
+def case_trees(names: list[str], kit: kitmod.Kit,
+               wires: Wires = WIRES) -> dict[str, extract.Tree]:
     """Trees of the named wire cases at each case's recorded section count."""
     stack = layout.read_stack(kit.path("tech_lef"))
     layer_map = layout.read_layer_map(kit.path("layer_map"))
-    values = kitmod.wire_values(kit)
-    cases = layout.load_cases(CASES)
+    values = kitmod.wire_values(kit, wires.values)
+    cases = layout.load_cases(wires.cases)
     known = [case.name for case in cases]
     unknown = [name for name in names if name not in known]
     if unknown:
-        raise BenchError(f"no wire cases {unknown} in {CASES}")
+        raise BenchError(f"no wire cases {unknown} in {wires.cases}")
     chosen = [case for case in cases if case.name in names]
-    counts = ladder.read_record(ladder.RECORD, [case.name for case in chosen])
+    counts = ladder.read_record(wires.record, [case.name for case in chosen])
     return {case.name: tree for case, tree in
-            extract.extract_cases(chosen, CASE_GDS, stack, layer_map, values, counts)}
+            extract.extract_cases(chosen, wires.gds, stack, layer_map, values, counts)}
 
 
 # ------------------------------------------------------------------------------
@@ -111,10 +137,21 @@ class Played:
     def sinks(self) -> list[playback.Row]:
         return [row for row in self.rows if row.node != playback.NEAR]
 
+    def near(self) -> playback.Row:
+        found = [row for row in self.rows if row.node == playback.NEAR]
+        if len(found) != 1:
+            raise BenchError(f"{self.cell} {self.arc} {self.out_edge} {self.case} at "
+                             f"{self.slew:g} ns: {len(found)} near-end rows, not one")
+        return found[0]
+
     @property
     def ratio(self) -> float:
         """Worst error over the bound of any sink, of the playback and the model."""
-        return max(max(row.playback_ratio, row.model_ratio) for row in self.sinks())
+        return max(row_ratio(row) for row in self.sinks())
+
+
+def row_ratio(row: playback.Row) -> float:
+    return max(row.playback_ratio, row.model_ratio)
 
 
 def play_point(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str, slew: float,
@@ -154,6 +191,8 @@ class CornerBench:
     played: list[Played]
     fit_runs: int
     play_runs: int
+    made: int           # ngspice runs made
+    read: int           # runs read from their records
     cpu: float          # s of ngspice and other child CPU time
     wall: float         # s
 
@@ -162,12 +201,13 @@ def _child_cpu() -> float:
     return characterise._child_cpu()
 
 
-def bench_corner(kit: kitmod.Kit, corner_name: str, cells: list[str] | None, folder: Path,
+def bench_corner(kit: kitmod.Kit, corner_name: str, cells: list[str] | None, runs: Path,
                  workers: int | None, points: list[tuple[float, str]] | None = None,
-                 library: Path | None = None,
-                 level: float = driver.CHARGE_LEVEL) -> CornerBench:
+                 library: Path | None = None, level: float = driver.CHARGE_LEVEL,
+                 wires: Wires = WIRES) -> CornerBench:
     """Fit every ring arc and edge of the cells at one corner and play every
-    held-out point back."""
+    point back. Finished runs are recorded under runs/records and read back
+    instead of being made again; ngspice works under runs/drivers."""
     began, cpu_began = time.monotonic(), _child_cpu()
     if characterise.corner_names(corner_name, kit) != [corner_name]:
         raise BenchError(f"bench_corner takes one corner, not {corner_name!r}")
@@ -178,11 +218,12 @@ def bench_corner(kit: kitmod.Kit, corner_name: str, cells: list[str] | None, fol
     thresholds = kitmod.thresholds(kit, corner)
     specs = characterise.load_cells(kit, cells)
     count = jobs.workers(workers)
-    jobs.writable(Path(folder) / corner_name)
-    setting = Setting(kit, corner, thresholds, Path(folder) / corner_name, count,
+    store = jobs.Store(Path(runs) / "records")
+    folder = jobs.writable(Path(runs) / "drivers" / corner_name)
+    setting = Setting(kit, corner, thresholds, folder, count, store=store,
                       slots=threading.BoundedSemaphore(count))
     points = load_heldout(HELDOUT) if points is None else points
-    trees = case_trees(sorted({case for _, case in points}), kit)
+    trees = case_trees(sorted({case for _, case in points}), kit, wires)
 
     # fits, cells side by side under one pool of ngspice slots
     outcomes = jobs.run_all([lambda spec=spec: driver.fit_cells(setting, [spec], library)
@@ -203,7 +244,7 @@ def bench_corner(kit: kitmod.Kit, corner_name: str, cells: list[str] | None, fol
         for arc in driver.ring_arcs(spec):
             for out_edge in EDGES:
                 for slew, case in points:
-                    run = (Path(folder) / corner_name / spec.name
+                    run = (folder / spec.name
                            / f"play_{arc.label}_{out_edge}_{slew * 1e3:.5g}ps_{case}")
                     tasks.append(lambda spec=spec, arc=arc, out_edge=out_edge, slew=slew,
                                  case=case, limits=limits, run=run: play_point(
@@ -216,7 +257,7 @@ def bench_corner(kit: kitmod.Kit, corner_name: str, cells: list[str] | None, fol
             raise outcome
         played.append(outcome)
     return CornerBench(corner_name, fits, played, fit_runs,
-                       sum(1 for point in played if point.rows),
+                       sum(1 for point in played if point.rows), store.made, store.reused,
                        _child_cpu() - cpu_began, time.monotonic() - began)
 
 
@@ -231,13 +272,41 @@ def digest(path: Path) -> str:
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def digests(library: Path, tables: Path | None) -> dict[str, str]:
+def held_out(points: Path) -> bool:
+    return Path(points).resolve() == HELDOUT.resolve()
+
+
+def shown(path: Path) -> str:
+    """A path as the project names it, from its root where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def wire_digest(kit: kitmod.Kit, names: list[str], wires: Wires = WIRES) -> str:
+    """Digest of what the ladders of the named cases are made from: the case
+    table, the section record, each case's GDS, and the value set's name,
+    variant and file."""
+    values = kitmod.wire_values(kit, wires.values)
+    source, _, variant = values.source.partition(" (")
+    found = hashlib.sha256(f"{values.name} ({variant}".encode())
+    files = [Path(wires.cases), Path(wires.record), Path(source)]
+    files += [Path(wires.gds) / f"{name}.gds" for name in sorted(set(names))]
+    for path in files:
+        found.update(path.name.encode())
+        found.update(bytes.fromhex(digest(path)))
+    return found.hexdigest()
+
+
+def digests(library: Path, tables: Path | None, wires: str,
+            points: Path = HELDOUT) -> dict[str, str]:
     """What a corner's results were made from; with no tables file (every arc
-    left out) the tables' digest is that of no bytes."""
+    left out) the tables' digest is that of no bytes. The points file is named
+    heldout when it is the held-out set."""
     decks = hashlib.sha256(b"".join(Path(deck).read_bytes() for deck in DECKS)).hexdigest()
     return {"library": digest(library),
             "tables": digest(tables) if tables else hashlib.sha256(b"").hexdigest(),
-            "decks": decks, "heldout": digest(HELDOUT)}
+            "decks": decks, "heldout" if held_out(points) else "points": digest(points),
+            "wires": wires}
 
 
 # ------------------------------------------------------------------------------
@@ -251,11 +320,13 @@ class ArcResult:
     edge: str           # output edge
     inside: int         # points in range
     outside: int        # points out of range
-    ratio: float        # worst error over the bound in range
-    playback: tuple[float, float]   # worst delay and slew error of the playback, %
+    ratio: float        # worst error over the bound of a sink in range
+    playback: tuple[float, float]   # delay and slew error of the playback at that sink, %
     model: tuple[float, float]      # the same of the stage model, %
-    case: str           # case and slew of the worst point
+    case: str           # case, sink and slew of the worst ratio
+    node: str
     slew: float
+    near: float         # worst error over the bound at the near end in range, not bounded
     between: float      # worst lumped error over the bound between the fit grid
 
 
@@ -263,9 +334,19 @@ def _pct(value: float, reference: float) -> float:
     return 100.0 * (value - reference) / reference
 
 
-def _signed_worst(values: list[float]) -> float:
-    """The value of greatest size, the first among equals."""
-    return max(values, key=abs) if values else 0.0
+def worst_sink(points: list[Played]) -> tuple[Played, playback.Row]:
+    """The point and sink of greatest ratio, first in order among equals."""
+    pairs = [(point, row) for point in points for row in point.sinks()]
+    try:
+        return stage.worst(pairs, lambda pair: row_ratio(pair[1]))[0]
+    except stage.StageError:
+        raise BenchError(f"{len(points)} points hold no sink") from None
+
+
+def worst_near(points: list[Played]) -> float:
+    if not points:
+        raise BenchError("no points to take the near end's worst of")
+    return max(row_ratio(point.near()) for point in points)
 
 
 def arc_results(bench: CornerBench) -> list[ArcResult]:
@@ -275,18 +356,18 @@ def arc_results(bench: CornerBench) -> list[ArcResult]:
                 and point.arc == fit.arc.label and point.out_edge == fit.out_edge]
         inside = [point for point in mine if point.in_range]
         if not inside:
-            raise BenchError(f"{fit.cell} {fit.arc.label} {fit.out_edge}: no held-out point "
-                             f"lies inside the driver's range")
-        worst = max(inside, key=lambda point: point.ratio)
-        rows = [row for point in inside for row in point.sinks()]
+            raise BenchError(f"{fit.cell} {fit.arc.label} {fit.out_edge}: no point lies "
+                             f"inside the driver's range")
+        point, row = worst_sink(inside)
         found.append(ArcResult(
             fit.cell, fit.arc.label, fit.out_edge, len(inside), len(mine) - len(inside),
-            worst.ratio,
-            (_signed_worst([_pct(r.playback.delay, r.transistor.delay) for r in rows]),
-             _signed_worst([_pct(r.playback.transition, r.transistor.transition) for r in rows])),
-            (_signed_worst([_pct(r.model.delay, r.transistor.delay) for r in rows]),
-             _signed_worst([_pct(r.model.transition, r.transistor.transition) for r in rows])),
-            worst.case, worst.slew, fit.between.ratio if fit.between else float("nan")))
+            row_ratio(row),
+            (_pct(row.playback.delay, row.transistor.delay),
+             _pct(row.playback.transition, row.transistor.transition)),
+            (_pct(row.model.delay, row.transistor.delay),
+             _pct(row.model.transition, row.transistor.transition)),
+            point.case, row.node, point.slew, worst_near(inside),
+            fit.between.ratio if fit.between else float("nan")))
     return found
 
 
@@ -310,7 +391,7 @@ def case_results(bench: CornerBench) -> list[tuple[str, float, int, int, float, 
 
 
 HEADER_ARCS = ("cell", "arc", "edge", "in", "out", "ratio", "play_d%", "play_s%", "model_d%",
-               "model_s%", "between", "case", "slew_ns")
+               "model_s%", "near", "between", "case", "node", "slew_ns")
 HEADER_CASES = ("case", "slew_ns", "in", "out", "ratio", "worst_arc")
 
 
@@ -321,32 +402,44 @@ def _simple_table(header: tuple[str, ...], rows: list[tuple[str, ...]]) -> list[
     return [rule, line(header), rule] + [line(row) for row in rows] + [rule]
 
 
-def write_results(path: Path, bench: CornerBench, made_from: dict[str, str],
-                  command: str) -> None:
+def _title(number: int, text: str) -> list[str]:
+    title = f"{number}. {text}"
+    return [title, "-" * len(title), ""]
+
+
+def write_results(path: Path, bench: CornerBench, made_from: dict[str, str], command: str,
+                  points: Path = HELDOUT) -> None:
     """One short results table of a corner, with the digests it was made from."""
     arcs = arc_results(bench)
     cases = case_results(bench)
     outside = [p for p in bench.played if not p.in_range]
     title = f"Driver models at {bench.corner}"
+    worst = ("Worst held-out error of each" if held_out(points)
+             else f"Worst error on {Path(points).name} of each")
     lines = [f".. Written by `{command}`; do not edit.", "", title, "=" * len(title), "",
              f"Bound: {BOUND_PCT:g}% or {BOUND_PS:g} ps, whichever is larger, on every "
              f"sink's delay and slew, of the driver model played back in ngspice and of "
              f"the stage model, against the cell's transistor netlist on the same ladder. "
-             f"A ratio is the worst error over that bound; above 1 misses.", "",
+             f"A ratio is the worst error over that bound; above 1 misses. The near end "
+             f"(the driver pin) is reported in column near and is not bounded.", "",
+             f"Points: every slew and case of {shown(points)}, "
+             f"{len(set((p.slew, p.case) for p in bench.played))} in all.", "",
              f"Runs: {bench.fit_runs} fit runs and {bench.play_runs} playback runs, "
+             f"{bench.made} made and {bench.read} read from their records, "
              f"{bench.cpu:.0f} s of child CPU time, {bench.wall:.0f} s wall.", "",
              "Made from:", ""]
     lines += [f"- {name} sha256 {value}" for name, value in made_from.items()]
-    lines += ["", "1. Worst held-out error of each arc and output edge", "-" * 52, ""]
+    lines += [""] + _title(1, f"{worst} arc and output edge")
     lines += _simple_table(HEADER_ARCS, [(
         a.cell, a.arc, a.edge, str(a.inside), str(a.outside), f"{a.ratio:.3f}",
         f"{a.playback[0]:+.2f}", f"{a.playback[1]:+.2f}", f"{a.model[0]:+.2f}",
-        f"{a.model[1]:+.2f}", f"{a.between:.3f}", a.case, f"{a.slew:g}") for a in arcs])
-    lines += ["", "2. Worst held-out error of each case and slew", "-" * 45, ""]
+        f"{a.model[1]:+.2f}", f"{a.near:.3f}", f"{a.between:.3f}", a.case, a.node,
+        f"{a.slew:g}") for a in arcs])
+    lines += [""] + _title(2, f"{worst} case and slew")
     lines += _simple_table(HEADER_CASES, [(
         case, f"{slew:g}", str(inside), str(out), "-" if math.isnan(ratio) else f"{ratio:.3f}",
         where.replace(" ", ":") or "-") for case, slew, inside, out, ratio, where in cases])
-    lines += ["", "3. Points outside the driver's range", "-" * 36, ""]
+    lines += [""] + _title(3, "Points outside the driver's range")
     if outside:
         lines += ["Reported, gating nothing (design review DR-4).", ""]
         for p in outside:
@@ -366,17 +459,23 @@ class ReadResults:
     arcs: dict[tuple[str, str, str], float]     # worst ratio in range
     between: dict[tuple[str, str, str], float]  # worst lumped ratio between the grid
     cases: dict[tuple[str, float], float]
+    near: dict[tuple[str, str, str], float] = field(default_factory=dict)
+
+
+def _find_table(lines: list[str], start: int, header: tuple[str, ...]) -> int | None:
+    """Index of the top rule of the simple table with these columns, at or after start."""
+    for index in range(start, len(lines) - 2):
+        if (lines[index].startswith("==") and tuple(lines[index + 1].split()) == header
+                and lines[index + 2] == lines[index]):
+            return index
+    return None
 
 
 def _table_rows(lines: list[str], start: int, header: tuple[str, ...],
                 path: Path) -> tuple[list[list[str]], int]:
     """Rows of the simple table that begins at or after start."""
-    index = start
-    while index + 2 < len(lines) and not (lines[index].startswith("==")
-                                          and tuple(lines[index + 1].split()) == header
-                                          and lines[index + 2] == lines[index]):
-        index += 1
-    if index + 2 >= len(lines):
+    index = _find_table(lines, start, header)
+    if index is None:
         raise BenchError(f"{path}: table with columns {' '.join(header)} missing")
     rows, index = [], index + 3
     while index < len(lines) and not lines[index].startswith("="):
@@ -390,6 +489,13 @@ def _table_rows(lines: list[str], start: int, header: tuple[str, ...],
     return rows, index + 1
 
 
+def _figure(text: str) -> float:
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
+
+
 def read_results(path: Path) -> ReadResults:
     path = Path(path)
     if not path.is_file():
@@ -399,27 +505,29 @@ def read_results(path: Path) -> ReadResults:
     if title is None:
         raise BenchError(f"{path}: no title naming the corner")
     made_from = dict(re.findall(r"^- (\w+) sha256 ([0-9a-f]{64})$", "\n".join(lines), re.M))
-    if set(made_from) != {"library", "tables", "decks", "heldout"}:
+    if set(made_from) not in ({"library", "tables", "decks", "heldout", "wires"},
+                              {"library", "tables", "decks", "points", "wires"}):
         raise BenchError(f"{path}: digests of {sorted(made_from)}, not of the library, "
-                         f"tables, decks and held-out set")
-    arc_rows, after = _table_rows(lines, 0, HEADER_ARCS, path)
+                         f"tables, decks, points and wires")
+    header = HEADER_ARCS
+    arc_rows, after = _table_rows(lines, 0, header, path)
     case_rows, _ = _table_rows(lines, after, HEADER_CASES, path)
-    arcs, between, cases = {}, {}, {}
+    column = {name: header.index(name) for name in ("ratio", "between")}
+    arcs, between, near, cases = {}, {}, {}, {}
     try:
         for row in arc_rows:
             key = (row[0], row[1], row[2])
             if key in arcs:
                 raise BenchError(f"{path}: {key} is listed twice")
-            ratio, grid = float(row[5]), float(row[10])
-            if not (math.isfinite(ratio) and math.isfinite(grid)):
-                raise ValueError(f"{row[5]} or {row[10]}")
-            arcs[key], between[key] = ratio, grid
+            arcs[key] = _figure(row[column["ratio"]])
+            between[key] = _figure(row[column["between"]])
+            near[key] = _figure(row[header.index("near")])
         for row in case_rows:
             cases[(row[0], float(row[1]))] = float("nan") if row[4] == "-" else float(row[4])
     except ValueError as error:
         raise BenchError(f"{path}: a figure cannot be read ({error})") from None
     return ReadResults(title[len("Driver models at "):].strip(), made_from, arcs, between,
-                       cases)
+                       cases, near)
 
 
 # ------------------------------------------------------------------------------
@@ -447,15 +555,18 @@ class CornerJob:
     misses: list[str]           # arcs left out of the tables, with their figures
 
 
-def misses_of(arcs: list[ArcResult]) -> list[tuple[tuple[str, str, str], str]]:
-    """Arcs whose held-out error or between-grid error passes the bound."""
+def misses_of(arcs: list[ArcResult],
+              points: Path = HELDOUT) -> list[tuple[tuple[str, str, str], str]]:
+    """Arcs whose error on the points or between the grid passes the bound; the
+    near end never makes an arc miss."""
+    name = "held-out ratio" if held_out(points) else f"ratio on {Path(points).name}"
     found = []
     for a in arcs:
         reasons = []
         if a.ratio > 1:
-            reasons.append(f"held-out ratio {a.ratio:.3f} ({a.case} at {a.slew:g} ns; playback "
-                           f"{a.playback[0]:+.2f}% delay, {a.playback[1]:+.2f}% slew; model "
-                           f"{a.model[0]:+.2f}%, {a.model[1]:+.2f}%)")
+            reasons.append(f"{name} {a.ratio:.3f} ({a.case} {a.node} at {a.slew:g} ns; "
+                           f"playback {a.playback[0]:+.2f}% delay, {a.playback[1]:+.2f}% slew; "
+                           f"model {a.model[0]:+.2f}%, {a.model[1]:+.2f}%)")
         if not a.between <= 1:
             reasons.append(f"between-grid ratio {a.between:.3f}")
         if reasons:
@@ -463,34 +574,99 @@ def misses_of(arcs: list[ArcResult]) -> list[tuple[tuple[str, str, str], str]]:
     return found
 
 
+def command_line(kit: kitmod.Kit, corner: str, cells: list[str] | None, write: bool,
+                 points: Path = HELDOUT, level: float = driver.CHARGE_LEVEL,
+                 wires: Wires = WIRES) -> str:
+    """The tresk command of one corner, naming every option that is not the
+    default."""
+    words = ["tresk drivers", f"--corner {corner}"]
+    if cells is not None and sorted(cells) != sorted(characterise.load_cells(kit)):
+        words.append("--cells " + " ".join(cells))
+    if not held_out(points):
+        words.append(f"--points {shown(points)}")
+    if level != driver.CHARGE_LEVEL:
+        words.append(f"--level {level:g}")
+    for option, value, default in (("--cases", wires.cases, CASES),
+                                   ("--gds", wires.gds, CASE_GDS),
+                                   ("--record", wires.record, ladder.RECORD)):
+        if Path(value).resolve() != Path(default).resolve():
+            words.append(f"{option} {shown(value)}")
+    if wires.values is not None:
+        words.append(f"--values {wires.values}")
+    if write:
+        words.append("--write")
+    return " ".join(words)
+
+
 def corner_job(kit: kitmod.Kit, corner: str, cells: list[str] | None, out: Path,
-               write: bool, workers: int | None, command: str, points: Path = HELDOUT,
-               level: float = driver.CHARGE_LEVEL) -> CornerJob:
+               write: bool, workers: int | None, points: Path = HELDOUT,
+               level: float = driver.CHARGE_LEVEL, runs: Path = RUNS,
+               wires: Wires = WIRES) -> CornerJob:
     """Bench one corner; write its tables, leaving out every arc that misses,
     and its results table, into the project (write) or under out. Another
-    points file or level is a development run, never written."""
-    if write and (Path(points).resolve() != HELDOUT.resolve() or level != driver.CHARGE_LEVEL):
-        raise BenchError("only the held-out set at the fixed charge level is written")
+    points file, level or wire source is a development run, never written."""
+    if write and not (held_out(points) and level == driver.CHARGE_LEVEL
+                      and wires.committed(kit)):
+        raise BenchError("only the held-out set at the fixed charge level on the committed "
+                         "wire cases is written")
     if write and cells is not None and sorted(cells) != sorted(characterise.load_cells(kit)):
         raise BenchError("a corner's tables are written for every cell at once, not for "
                          f"{', '.join(cells)}")
-    bench = bench_corner(kit, corner, cells, out / "runs", workers,
-                         load_heldout(points, None), level=level)
+    command = command_line(kit, corner, cells, write, points, level, wires)
+    bench = bench_corner(kit, corner, cells, runs, workers, load_heldout(points, None),
+                         level=level, wires=wires)
     arcs = arc_results(bench)
-    missed = misses_of(arcs)
+    missed = misses_of(arcs, points)
     left = {key for key, _ in missed}
     kept = [fit for fit in bench.fits if (fit.cell, fit.arc.label, fit.out_edge) not in left]
-    tables = tables_path(corner, TABLES if write else out / "tables")
-    results = results_path(corner, RESULTS if write else out / "results")
+    tables = tables_path(corner, TABLES if write else Path(out) / "tables")
+    results = results_path(corner, RESULTS if write else Path(out) / "results")
     if kept:
         driver.write_tables(kept, tables, corner, command)
     elif tables.exists():
         tables.unlink()
     library = ROOT / "lib" / f"{characterise.library_name(corner)}.lib"
-    made_from = digests(library, tables if kept else None)
-    write_results(results, bench, made_from, command)
+    names = [case for _, case in load_heldout(points, None)]
+    made_from = digests(library, tables if kept else None, wire_digest(kit, names, wires),
+                        points)
+    write_results(results, bench, made_from, command, points)
     return CornerJob(bench, arcs, tables, results,
                      [f"{' '.join(key)}: {reason}" for key, reason in missed])
+
+
+@dataclass
+class CornersRun:
+    jobs: list[CornerJob]
+    cpu: float          # s of child CPU time over every corner
+    wall: float         # s
+
+    @property
+    def misses(self) -> list[str]:
+        return [f"{job.bench.corner} {miss}" for job in self.jobs for miss in job.misses]
+
+    @property
+    def made(self) -> int:
+        return sum(job.bench.made for job in self.jobs)
+
+    @property
+    def read(self) -> int:
+        return sum(job.bench.read for job in self.jobs)
+
+
+def run_corners(kit: kitmod.Kit, corner_name: str, cells: list[str] | None, out: Path,
+                write: bool, workers: int | None, points: Path = HELDOUT,
+                level: float = driver.CHARGE_LEVEL, runs: Path = RUNS, wires: Wires = WIRES,
+                done: Callable[[CornerJob], None] | None = None) -> CornersRun:
+    """Every corner that corner_name names (one, or all), in table order; done
+    is called with each corner's job as it finishes."""
+    began = time.monotonic()
+    found = []
+    for name in characterise.corner_names(corner_name, kit):
+        job = corner_job(kit, name, cells, out, write, workers, points, level, runs, wires)
+        found.append(job)
+        if done is not None:
+            done(job)
+    return CornersRun(found, sum(job.bench.cpu for job in found), time.monotonic() - began)
 
 
 SAMPLE_COLUMNS = ("cell", "arc", "edge", "slew_ns", "case", "node", "in_range",
@@ -498,11 +674,72 @@ SAMPLE_COLUMNS = ("cell", "arc", "edge", "slew_ns", "case", "node", "in_range",
                   "playback_slew_ps", "model_delay_ps", "model_slew_ps")
 
 
-def sample_job(kit: kitmod.Kit, out: Path, workers: int | None,
-               command: str) -> tuple[CornerBench, Path, Path]:
+@dataclass
+class Sample:
+    bench: CornerBench
+    tables: Path
+    figures: Path
+    ratio: float        # worst error over the bound of a sink in range, shipped edges
+    between: float      # worst lumped error over the bound between the fit grid, the same
+    edges: list[tuple[tuple[str, str, str], float, float, str]] = field(default_factory=list)
+    problems: list[str] = field(default_factory=list)
+
+    @property
+    def missed(self) -> bool:
+        return bool(self.problems)
+
+
+def sample_worst(bench: CornerBench,
+                 keys: set[tuple[str, str, str]] | None = None) -> tuple[float, float]:
+    """Worst ratio of a sink in range and worst between-grid ratio of a bench,
+    over the arcs and edges of keys (all when None)."""
+    def taken(cell, arc, edge):
+        return keys is None or (cell, arc, edge) in keys
+
+    inside = [row_ratio(row) for point in bench.played for row in point.sinks()
+              if row.in_range and taken(point.cell, point.arc, point.out_edge)]
+    fits = [fit for fit in bench.fits if taken(fit.cell, fit.arc.label, fit.out_edge)]
+    if not inside:
+        raise BenchError("no sink of the sample lies inside the driver's range")
+    if not fits or any(fit.between is None for fit in fits):
+        raise BenchError("the sample's fits hold no between-grid check")
+    return max(inside), max(fit.between.ratio for fit in fits)
+
+
+def sample_verdict(bench: CornerBench, shipped: set[tuple[str, str, str]],
+                   listed: dict[tuple[str, ...], str]) -> Sample:
+    """The sample gates the arcs and edges that the committed tables ship at its
+    corner, as the whole bench does; an edge left out of them must stand in the
+    pending list, and its figures are reported."""
+    keys = [(fit.cell, fit.arc.label, fit.out_edge) for fit in bench.fits]
+    gated = {key for key in keys if key in shipped}
+    if not gated:
+        raise BenchError(f"the sample gates nothing: no arc and edge of {SAMPLE_CELL} is "
+                         f"in the driver tables of {SAMPLE_CORNER}")
+    edges, problems = [], []
+    for key in keys:
+        ratio, between = sample_worst(bench, {key})
+        if key in gated:
+            state = "shipped"
+            if not (ratio <= 1 and between <= 1):
+                problems.append(f"{' '.join(key)} misses the bound (ratio {ratio:.3f}, "
+                                f"between-grid {between:.3f})")
+        elif key in listed:
+            state = "left out and listed"
+        else:
+            state = "neither shipped nor listed"
+            problems.append(f"{' '.join(key)} is neither in the driver tables of "
+                            f"{SAMPLE_CORNER} nor listed as left out")
+        edges.append((key, ratio, between, state))
+    ratio, between = sample_worst(bench, gated)
+    return Sample(bench, Path(), Path(), ratio, between, edges, problems)
+
+
+def sample_job(kit: kitmod.Kit, out: Path, workers: int | None, command: str,
+               runs: Path = RUNS) -> Sample:
     """Fit sg13g2_buf_8 at the sample corner and play the sample points back;
-    writes its tables and one line a sink into out."""
-    bench = bench_corner(kit, SAMPLE_CORNER, [SAMPLE_CELL], out / "runs", workers,
+    writes its tables and one line a node into out."""
+    bench = bench_corner(kit, SAMPLE_CORNER, [SAMPLE_CELL], runs, workers,
                          points=SAMPLE_POINTS)
     tables = tables_path(SAMPLE_CORNER, out)
     driver.write_tables(bench.fits, tables, SAMPLE_CORNER, command)
@@ -518,9 +755,12 @@ def sample_job(kit: kitmod.Kit, out: Path, workers: int | None,
         if not point.rows:
             raise BenchError(f"sample point {point.case} at {point.slew:g} ns was not played: "
                              f"{point.note}")
-    figures = out / "drivers_sample.csv"
+    figures = Path(out) / "drivers_sample.csv"
     figures.write_text("\n".join(rows) + "\n")
-    return bench, tables, figures
+    committed = tables_path(SAMPLE_CORNER)
+    shipped = set(driver.read_tables(committed)) if committed.exists() else set()
+    verdict = sample_verdict(bench, shipped, left_out(pending.read(PENDING), SAMPLE_CORNER))
+    return dataclasses.replace(verdict, tables=tables, figures=figures)
 
 
 # ------------------------------------------------------------------------------

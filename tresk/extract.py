@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import math
 from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
@@ -336,6 +337,17 @@ def extract_cases(cases: list[Case], folder, stack: Stack, layer_map, values: Va
         count = sections[case.name] if isinstance(sections, dict) else sections
         results.append((case, extract(geometry, stack, values, count)))
     return results
+
+
+def worst(errors: dict) -> tuple:
+    """The key of the greatest error, first in order among equals, and the error."""
+    if not errors:
+        raise ExtractionError("no errors to take the worst of")
+    unread = [name for name, error in errors.items() if math.isnan(error)]
+    if unread:
+        raise ExtractionError(f"error of {unread[0]} is not a number")
+    name = max(errors, key=errors.get)
+    return name, errors[name]
 
 
 def closed_form_errors(results: list[tuple[Case, Tree]], stack: Stack,

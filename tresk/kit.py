@@ -317,6 +317,69 @@ def cell_area(lef: Path, cell: str) -> float:
 
 
 # ------------------------------------------------------------------------------
+# Technology LEF layers
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class LefLayer:
+    """One LAYER block of a technology LEF, comments blanked."""
+    name: str
+    line: int          # of the LAYER statement
+    kind: str          # its TYPE, upper case
+    body: str
+
+
+# A LAYER statement that opens a block ends at the name, whereas the LAYER lines
+# inside VIA and VIARULE blocks end with a semicolon.
+_LAYER_OPENING = re.compile(r"^[^\S\n]*LAYER[^\S\n]+(\S+)[^\S\n]*$", re.M | re.I)
+
+
+def lef_text(path: Path) -> str:
+    """The text of a technology LEF with its comments blanked and its lines kept."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: technology LEF missing")
+    return re.sub(r"#[^\n]*", "", path.read_text())
+
+
+def _layer_type(path: Path, name: str, start: int, body: str) -> str:
+    """The TYPE of one LAYER block, which LEF requires once in every block."""
+    found = [(start + offset, line) for offset, line in enumerate(body.splitlines(), 1)
+             if re.match(r"\s*TYPE\b", line)]
+    if not found:
+        raise KitError(f"{path}:{start}: layer {name} has no TYPE")
+    if len(found) > 1:
+        raise KitError(f"{path}:{found[1][0]}: layer {name} has a second TYPE")
+    number, line = found[0]
+    kind = re.match(r"\s*TYPE\s+(\w+)\s*;", line)
+    if kind is None:
+        raise KitError(f"{path}:{number}: TYPE of layer {name} is garbled "
+                       f"({line.strip()!r}, expected 'TYPE kind ;')")
+    return kind.group(1).upper()
+
+
+def lef_layers(path: Path, text: str | None = None) -> list[LefLayer]:
+    """Every LAYER block of a technology LEF, in the order of the file, from its
+    text as lef_text gives it. A block must end in END and its name before the
+    next LAYER statement."""
+    path = Path(path)
+    text = lef_text(path) if text is None else text
+    openings = list(_LAYER_OPENING.finditer(text))
+    layers = []
+    for index, opening in enumerate(openings):
+        name = opening.group(1)
+        number = text.count("\n", 0, opening.start()) + 1
+        limit = openings[index + 1].start() if index + 1 < len(openings) else len(text)
+        closing = re.compile(rf"^[^\S\n]*END[^\S\n]+{re.escape(name)}[^\S\n]*$",
+                             re.M | re.I).search(text, opening.end(), limit)
+        if closing is None:
+            raise KitError(f"{path}:{number}: layer {name} has no END {name}")
+        body = text[opening.end() + 1:closing.start()]
+        layers.append(LefLayer(name, number, _layer_type(path, name, number, body), body))
+    return layers
+
+
+# ------------------------------------------------------------------------------
 # Wire values
 # ------------------------------------------------------------------------------
 
@@ -367,39 +430,31 @@ def _number(text: str, where: str) -> float:
 def lef_values(path: Path) -> ValueSet:
     """Values of the technology LEF, whose capacitances are in pF."""
     path = Path(path)
-    if not path.is_file():
-        raise KitError(f"{path}: technology LEF missing")
-    text = re.sub(r"#[^\n]*", "", path.read_text())
+    text = lef_text(path)
     units = re.search(r"^\s*UNITS\b(.*?)^\s*END\s+UNITS", text, re.M | re.S)
     if units and re.search(r"\b(CAPACITANCE|RESISTANCE)\b", units.group(1)):
         raise KitError(f"{path}: UNITS sets capacitance or resistance units, "
                        f"which are not read here")
 
     found, cuts = {}, {}
-    pattern = re.compile(r"^LAYER\s+(\S+)\s*\n(.*?)^\s*END\s+\1\s*$", re.M | re.S)
-    for match in pattern.finditer(text):
-        name, body = match.group(1), match.group(2)
-        where = f"{path}: {name}"
-        kind = re.search(r"^\s*TYPE\s+(\w+)\s*;", body, re.M)
-        if kind is None:
-            raise KitError(f"{where} has no TYPE line of the form 'TYPE kind ;'")
-        kind = kind.group(1).upper()
-        if kind == "ROUTING":
+    for layer in lef_layers(path, text):
+        where = f"{path}:{layer.line}: layer {layer.name}"
+        if layer.kind == "ROUTING":
             values = {}
             for quantity, pattern_text in (("sheet", r"RESISTANCE\s+RPERSQ"),
                                            ("area", r"CAPACITANCE\s+CPERSQDIST"),
                                            ("edge", r"EDGECAPACITANCE")):
-                value = re.search(rf"^\s*{pattern_text}\s+(\S+)\s*;", body, re.M)
+                value = re.search(rf"^\s*{pattern_text}\s+(\S+)\s*;", layer.body, re.M)
                 if value:
                     values[quantity] = _number(value.group(1), where)
             for quantity in ("area", "edge"):
                 if quantity in values:
                     values[quantity] *= 1000.0
-            found[name] = values
-        elif kind == "CUT":
-            value = re.search(r"^\s*RESISTANCE\s+(\S+)\s*;", body, re.M)
+            found[layer.name] = values
+        elif layer.kind == "CUT":
+            value = re.search(r"^\s*RESISTANCE\s+(\S+)\s*;", layer.body, re.M)
             if value:
-                cuts[name] = _number(value.group(1), where)
+                cuts[layer.name] = _number(value.group(1), where)
     return ValueSet("lef", str(path), found, cuts, LEF_KEYS)
 
 

@@ -6,20 +6,23 @@ from __future__ import annotations
 
 import string
 import threading
+import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import jobs, ngspice, reduce, waveform
+from . import extract, jobs, layout, ngspice, reduce, waveform
+from . import kit as kitmod
 from .extract import Tree
-from .kit import ROOT, Kit, Thresholds
+from .kit import ROOT, Kit, Thresholds, ValueSet
 
 PACKAGE = Path(__file__).resolve().parent
 TEMPLATE = PACKAGE / "decks" / "ladder.sp"
 SETTINGS = ROOT / "tests" / "cases" / "ladder.toml"
 RECORD = ROOT / "tests" / "cases" / "sections.toml"
+CORNER = "tt_25C_1p20V"
 
 
 class LadderError(RuntimeError):
@@ -127,6 +130,38 @@ def load_sources(path: Path = SETTINGS) -> Sources:
     if any(value <= 0 for value in sources.resistances + sources.slews):
         raise LadderError(f"{path}: source resistances and slews must be positive")
     return sources
+
+
+# ------------------------------------------------------------------------------
+# Case set
+# ------------------------------------------------------------------------------
+
+@dataclass
+class CaseSet:
+    """The cases of a table, read once from their GDS files and extracted at any
+    section count."""
+    kit: Kit
+    cases: list[layout.Case]
+    values: ValueSet
+    stack: layout.Stack
+    geometries: dict[str, layout.Geometry]
+
+    @property
+    def names(self) -> list[str]:
+        return [case.name for case in self.cases]
+
+    def tree(self, name: str, sections: int) -> Tree:
+        return extract.extract(self.geometries[name], self.stack, self.values, sections)
+
+
+def case_set(cases_file: Path, gds: Path, value_name: str | None = None) -> CaseSet:
+    kit = kitmod.load_kit()
+    stack, layer_map = layout.kit_layers(kit)
+    values = kitmod.wire_values(kit, value_name)
+    cases = layout.load_cases(cases_file)
+    geometries = {case.name: layout.read(Path(gds) / f"{case.name}.gds", stack, layer_map)
+                  for case in cases}
+    return CaseSet(kit, cases, values, stack, geometries)
 
 
 # ------------------------------------------------------------------------------
@@ -473,3 +508,108 @@ def read_record(path: Path, cases: list[str], exact: bool = False) -> dict[str, 
             raise LadderError(f"{path}: {name} = {value!r} is not a section count")
         counts[name] = value
     return counts
+
+
+def record_counts(path: Path) -> dict[str, int]:
+    """Every section count of a record; a garbled entry fails."""
+    table = _record(path).get("case")
+    if not isinstance(table, dict):
+        raise LadderError(f"{path}: no [case] table")
+    counts = {}
+    for name, value in table.items():
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise LadderError(f"{path}: {name} = {value!r} is not a section count")
+        counts[name] = value
+    return counts
+
+
+@dataclass
+class RecordCheck:
+    """A run's counts against a record."""
+    record: Path
+    missing: list[str]                      # cases of the run the record lacks
+    unknown: list[str]                      # cases of the record the run lacks
+    other_rule: bool
+    differ: list[tuple[str, int, int]]      # case, recorded, now
+
+    @property
+    def holds(self) -> bool:
+        return not (self.missing or self.unknown or self.other_rule or self.differ)
+
+
+def check_record(record: Path, rule: Rule, counts: dict[str, int]) -> RecordCheck:
+    recorded = record_counts(record)
+    return RecordCheck(Path(record),
+                       [name for name in counts if name not in recorded],
+                       sorted(set(recorded) - set(counts)),
+                       read_record_rule(record) != rule,
+                       [(name, recorded[name], counts[name]) for name in counts
+                        if name in recorded and recorded[name] != counts[name]])
+
+
+# ------------------------------------------------------------------------------
+# Section run
+# ------------------------------------------------------------------------------
+
+@dataclass
+class SectionRun:
+    rule: Rule
+    values: str                     # name of the wire value set
+    thresholds: str                 # file the thresholds came from
+    choice: Choice
+    counts: dict[str, int]
+    spread: dict[int, int]          # count, cases that chose it
+    least: Convergence | None       # closest to its limit at the chosen count
+    above_start: int
+    seconds: float
+    workers: int
+    written: Path | None            # this run's counts under out
+    record: Path
+    recorded: bool                  # the record was written afresh
+    check: RecordCheck | None
+
+    @property
+    def largest(self) -> int | None:
+        return max(self.spread) if self.spread else None
+
+    @property
+    def passed(self) -> bool:
+        if self.choice.failed:
+            return False
+        return self.recorded or (self.check is not None and self.check.holds)
+
+
+def run_sections(cases_file: Path, gds: Path, settings: Path, record: Path, out: Path,
+                 write: bool, workers: int | None = None,
+                 value_name: str | None = None) -> SectionRun:
+    """Choose the section count of every case. A settled run writes its counts
+    under out and, with write, into the record; otherwise it is held against
+    the record. A case that does not settle stops any writing."""
+    began = time.monotonic()
+    found = case_set(cases_file, gds, value_name)
+    rule = load_rule(settings)
+    corner = kitmod.corner(CORNER)
+    thresholds = kitmod.thresholds(found.kit, corner)
+    choice = choose(found.kit, found.names, found.tree, rule, corner.vdd, thresholds,
+                    Path(out) / "sections", workers)
+
+    counts = {convergence.case: convergence.chosen for convergence in choice.found}
+    spread = {count: list(counts.values()).count(count) for count in sorted(set(counts.values()))}
+    run = SectionRun(rule, found.values.name, thresholds.source, choice, counts, spread,
+                     least_settled(choice.found) if choice.found else None,
+                     sum(count > rule.start for count in counts.values()),
+                     time.monotonic() - began, jobs.workers(workers), None, Path(record),
+                     False, None)
+    if choice.failed:
+        return run
+
+    text = record_text(rule, choice.found)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    run.written = Path(out) / "sections.toml"
+    run.written.write_text(text)
+    if write:
+        Path(record).write_text(text)
+        run.recorded = True
+    else:
+        run.check = check_record(record, rule, counts)
+    return run

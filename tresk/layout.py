@@ -11,11 +11,15 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import kit as kitmod
+
 DBU = 0.001
 GRID = 0.005
 LIBNAME = "TRESK_DRAW"
 FAMILIES = ("straight", "wide", "stacked", "branch")
 FAMILY_KEYS = {"name", "layers", "width", "lengths", "sinks", "taps", "stub"}
+CASES = kitmod.ROOT / "tests" / "cases" / "wires.toml"
+CASE_GDS = kitmod.ROOT / "tests" / "cases" / "wires"
 
 
 class LayoutError(ValueError):
@@ -94,42 +98,21 @@ def _blocks(text: str, keyword: str) -> list[tuple[str, int, str]]:
             for match in pattern.finditer(text)]
 
 
-def _layer_type(path: Path, name: str, start: int, body: str) -> str:
-    """The TYPE of one LAYER block, which LEF requires once in every block."""
-    found = [(start + offset, line) for offset, line in enumerate(body.splitlines(), 1)
-             if re.match(r"\s*TYPE\b", line)]
-    if not found:
-        raise LayoutError(f"{path}:{start}: layer {name} has no TYPE")
-    if len(found) > 1:
-        raise LayoutError(f"{path}:{found[1][0]}: layer {name} has a second TYPE")
-    number, line = found[0]
-    kind = re.match(r"\s*TYPE\s+(\w+)\s*;", line)
-    if kind is None:
-        raise LayoutError(f"{path}:{number}: TYPE of layer {name} is garbled "
-                          f"({line.strip()!r}, expected 'TYPE kind ;')")
-    return kind.group(1).upper()
-
-
 def read_stack(path: Path) -> Stack:
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: technology LEF missing")
-    text = path.read_text()
-
-    # Every LAYER line must open a block that its END closes
-    blocks = _blocks(text, "LAYER")
-    opened = {start for _, start, _ in blocks}
-    for match in re.finditer(r"^LAYER\s+(\S+)", text, re.M):
-        number = text.count("\n", 0, match.start()) + 1
-        if number not in opened:
-            raise LayoutError(f"{path}:{number}: layer {match.group(1)} has no "
-                              f"END {match.group(1)}")
+    try:
+        text = kitmod.lef_text(path)
+        layers = kitmod.lef_layers(path, text)
+    except kitmod.KitError as error:
+        raise LayoutError(str(error)) from None
 
     routing, width, cuts, order = [], {}, {}, []
-    for name, start, body in blocks:
-        kind = _layer_type(path, name, start, body)
-        if kind == "ROUTING":
-            size = re.search(r"^\s*WIDTH\s+(\S+)\s*;", body, re.M)
+    for layer in layers:
+        name = layer.name
+        if layer.kind == "ROUTING":
+            size = re.search(r"^\s*WIDTH\s+(\S+)\s*;", layer.body, re.M)
             if size is None:
                 raise LayoutError(f"{path}: routing layer {name} has no WIDTH")
             try:
@@ -139,7 +122,7 @@ def read_stack(path: Path) -> Stack:
                                   f"number") from None
             routing.append(name)
             order.append(("routing", name))
-        elif kind == "CUT":
+        elif layer.kind == "CUT":
             order.append(("cut", name))
     for index, (kind, name) in enumerate(order):
         if kind != "cut" or index == 0 or index + 1 == len(order):
@@ -170,6 +153,11 @@ def read_stack(path: Path) -> Stack:
         if found and (found[0] not in vias or name == f"{found[0]}_XX"):
             vias[found[0]] = ViaShape(name, found[0], rects)
     return Stack(tuple(routing), width, cuts, vias, str(path))
+
+
+def kit_layers(kit: kitmod.Kit) -> tuple[Stack, LayerMap]:
+    """The routing stack of the kit's technology LEF and its GDS layer map."""
+    return read_stack(kit.path("tech_lef")), read_layer_map(kit.path("layer_map"))
 
 
 # ------------------------------------------------------------------------------
@@ -337,6 +325,27 @@ def write_gds(layout: db.Layout, path: Path) -> None:
     options.gds2_write_timestamps = False
     options.gds2_libname = LIBNAME
     layout.write(str(path), options)
+
+
+@dataclass
+class Drawn:
+    cases: list[Case]
+    table: Path
+    out: Path
+    layer_map: str      # file of the GDS layer numbers
+    stack: str          # file of the via shapes
+
+
+def draw_cases(cases_file: Path, out: Path) -> Drawn:
+    """Every case of a table drawn into its own GDS file under out."""
+    stack, layer_map = kit_layers(kitmod.load_kit())
+    cases = load_cases(cases_file)
+    drawn = [(case, draw(case, stack, layer_map)) for case in cases]
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for case, drawing in drawn:
+        write_gds(drawing, out / f"{case.name}.gds")
+    return Drawn(cases, Path(cases_file), out, layer_map.source, stack.source)
 
 
 # ------------------------------------------------------------------------------

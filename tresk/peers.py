@@ -12,12 +12,14 @@ import re
 import shutil
 import signal
 import subprocess
-from dataclasses import dataclass
+import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import jobs
+from . import extract, jobs, layout
+from . import kit as kitmod
 from .extract import Tree
 from .kit import ROOT, Kit, ValueSet
 
@@ -663,9 +665,16 @@ def _compare_kpex(row: Comparison, kpex: KpexCase) -> None:
         for sink, ours in row.our_resistance.items())
 
 
+QUANTITIES = ("cap", "r", "kpex_cap", "kpex_r")
+
+
 def worst(rows: list[Comparison], quantity: str) -> tuple[float, str] | None:
     """Largest error of 'cap', 'r', 'kpex_cap' or 'kpex_r' over the cases where the
-    peer ran, and its case."""
+    peer ran, and its case, or None where it ran on none."""
+    if quantity not in QUANTITIES:
+        raise PeerError(f"no error {quantity!r}; the errors are {', '.join(QUANTITIES)}")
+    if not rows:
+        raise PeerError(f"no cases to take the worst {quantity} error of")
     values = [(getattr(row, f"{quantity}_error"), row.name) for row in rows]
     values = [(value, name) for value, name in values if value is not None]
     return max(values) if values else None
@@ -699,6 +708,9 @@ def misses(rows: list[Comparison], kpex: bool = True) -> list[str]:
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
+
+REPORT = ROOT / "doc" / "results" / "peers.rst"
+
 
 def _report_figure(value: float | None, form: str) -> str:
     return "did not run" if value is None else format(value, form)
@@ -750,3 +762,102 @@ def report(rows: list[Comparison], command: str, described: list[str]) -> str:
                   f"     - {_report_figure(row.magic_cap, '.5g')}",
                   f"     - {_report_figure(row.cap_error, '.2e')}"]
     return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+@dataclass
+class KpexSetting:
+    version: str
+    tech: Path
+    differences: list[str]      # against the values of our extraction
+
+
+@dataclass
+class PeerBench:
+    style: str
+    rc_file: Path
+    out: Path
+    values: ValueSet
+    kpex: KpexSetting | None
+    rows: list[Comparison]
+    seconds: float
+    workers: int
+    figures: dict[str, tuple[float, str]] = field(default_factory=dict)   # quantity, worst
+    report: Path | None = None
+
+    @property
+    def cap_failed(self) -> list[Comparison]:
+        return [row for row in self.rows if row.cap_failure is not None]
+
+    @property
+    def r_failures(self) -> dict[str, list[str]]:
+        """Each reason Magic's resistance run failed, and the logs that show it."""
+        found: dict[str, list[str]] = {}
+        for row in self.rows:
+            if row.r_failure is not None:
+                found.setdefault(row.r_failure.reason, []).append(row.r_failure.where)
+        return found
+
+    @property
+    def kpex_failed(self) -> list[Comparison]:
+        return [row for row in self.rows if row.kpex_failure is not None]
+
+    @property
+    def misses(self) -> list[str]:
+        return misses(self.rows, self.kpex is not None)
+
+    @property
+    def passed(self) -> bool:
+        return not self.misses
+
+
+def figures(rows: list[Comparison], kpex: bool = True) -> dict[str, tuple[float, str]]:
+    """The worst error and its case of each quantity that every case has;
+    klayout-pex's only when kpex is set."""
+    wanted = [quantity for quantity in QUANTITIES if kpex or not quantity.startswith("kpex")]
+    return {quantity: worst(rows, quantity) for quantity in wanted
+            if all(getattr(row, f"{quantity}_error") is not None for row in rows)}
+
+
+def run_bench(cases_file: Path, gds: Path, out: Path, workers: int | None = None,
+              only: list[str] | None = None, kpex: Path | None = KPEX,
+              write: Path | None = None, value_name: str = "magic") -> PeerBench:
+    """Our extraction of every case, or of those named in only, against Magic's
+    and, unless kpex is None, klayout-pex's. A worst error is taken only where
+    the peer ran on every case."""
+    began = time.monotonic()
+    kit = kitmod.load_kit()
+    stack, layer_map = layout.kit_layers(kit)
+    cases = layout.load_cases(cases_file)
+    if only:
+        unknown = [name for name in only if name not in {case.name for case in cases}]
+        if unknown:
+            raise PeerError(f"no cases {', '.join(unknown)} in {cases_file}")
+        cases = [case for case in cases if case.name in only]
+    values = kitmod.wire_values(kit, value_name)
+    setting = None
+    if kpex is not None:
+        tech = kpex_tech_file(kpex)
+        setting = KpexSetting(kpex_version(kpex), tech,
+                              value_differences(kpex_values(tech), values))
+    results = extract.extract_cases(cases, gds, stack, layer_map, values)
+    magic, found = run_peers(kit, [(case.name, list(tree.sinks)) for case, tree in results],
+                             gds, out, workers, kpex)
+    rows = [compare(tree, peer, other)
+            for (_, tree), peer, other in zip(results, magic, found or [None] * len(magic))]
+    bench = PeerBench(magic_style(kit), kit.path("magic_rc"), Path(out), values, setting, rows,
+                      time.monotonic() - began, jobs.workers(workers))
+
+    bench.figures = figures(rows, setting is not None)
+    if write is not None:
+        described = [f"Extraction with the {values.name} values; Magic style {bench.style}; "
+                     f"klayout-pex {setting.version}, 2.5D engine in RC mode.",
+                     "Magic's resistance did not run (segmentation fault), so only its C is "
+                     "listed."] if setting is not None else []
+        Path(write).parent.mkdir(parents=True, exist_ok=True)
+        Path(write).write_text(report(rows, "tresk peers --write", described))
+        bench.report = Path(write)
+    return bench

@@ -10,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ladder, reduce, stage, waveform
+from . import jobs, ladder, reduce, stage, waveform
 from .characterise import ArcSpec, CellSpec, Setting, port_nodes
+from .driver import code_digest, record_key
 from .extract import Tree
 from .kit import Thresholds
 from .stage import Edge
@@ -191,6 +192,10 @@ def measure(found: dict[str, np.ndarray], bench: Bench, vdd: float,
     return figures
 
 
+# ------------------------------------------------------------------------------
+# Stage model
+# ------------------------------------------------------------------------------
+
 def modelled(model: reduce.Stage, node: int, driver: Driver, thresholds: Thresholds,
              edge: str) -> Edge:
     """Stage-model figures of a node from the input's threshold crossing; a
@@ -263,19 +268,56 @@ def rows_of(figures: dict[str, tuple[Edge, Edge]], model: reduce.Stage, tree: Tr
     return rows
 
 
+def measuring_code() -> str:
+    return code_digest(((__file__, "Measurement"),), (ladder.simulate,))
+
+
+def read_figures(figures, bench: Bench, where: Path) -> dict[str, tuple[Edge, Edge]]:
+    """Figures of a playback run's record: one entry a node of the bench, in
+    order, each the node's name and the cell's and driver model's delay and
+    transition."""
+    nodes = list(bench.nodes)
+    if not isinstance(figures, list) or len(figures) != len(nodes):
+        raise jobs.JobError(f"{where}: record holds no list of {len(nodes)} nodes")
+    found = {}
+    for node, entry in zip(nodes, figures):
+        if not (isinstance(entry, list) and len(entry) == 5 and entry[0] == node
+                and all(isinstance(value, (int, float)) for value in entry[1:])):
+            raise jobs.JobError(f"{where}: the record's entry of {node} is not its name and "
+                                f"four figures")
+        found[node] = (Edge(float(entry[1]), float(entry[2])),
+                       Edge(float(entry[3]), float(entry[4])))
+    return found
+
+
 def run_point(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: float,
               tree: Tree, driver: Driver, limits: Range, folder: Path) -> list[Row]:
-    """Near-end and sink rows of one cell, arc, input edge and slew (s) on a case."""
+    """Near-end and sink rows of one cell, arc, input edge and slew (s) on a case;
+    with a store in the setting, a run with a record is read and not made."""
     bench = deck(setting, cell, arc, edge, slew, tree, driver)
-    try:
-        found = ladder.simulate(setting.kit, ladder.Deck(bench.text, bench.vectors, bench.stop),
-                                folder)
-    except ladder.LadderError as error:
-        raise PlaybackError(f"{folder}: {error}") from None
-    try:
-        figures = measure(found, bench, setting.vdd, setting.thresholds)
-    except PlaybackError as error:
-        raise PlaybackError(f"{folder}: {error}") from None
+    store = setting.store
+    figures = None
+    if store is not None:
+        key = record_key(setting, bench.text, measuring_code(),
+                         ("playback", bench.edge, bench.out_edge, tuple(bench.nodes.items())))
+        found = store.read(key)
+        if found is not None:
+            figures = read_figures(found, bench, store.path(key))
+    if figures is None:
+        try:
+            found = ladder.simulate(setting.kit,
+                                    ladder.Deck(bench.text, bench.vectors, bench.stop), folder)
+        except ladder.LadderError as error:
+            raise PlaybackError(f"{folder}: {error}") from None
+        try:
+            figures = measure(found, bench, setting.vdd, setting.thresholds)
+        except PlaybackError as error:
+            raise PlaybackError(f"{folder}: {error}") from None
+        if store is not None:
+            store.write(key, [[node, cell_edge.delay, cell_edge.transition, model_edge.delay,
+                               model_edge.transition]
+                              for node, (cell_edge, model_edge) in figures.items()],
+                        f"{cell.name}/{Path(folder).name}")
     model = reduce.stage(tree, driver.resistance)
     return rows_of(figures, model, tree, driver, setting.thresholds, limits, cell.name,
                    arc.label, edge, bench.out_edge, slew)

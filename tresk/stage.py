@@ -4,10 +4,12 @@
 
 from __future__ import annotations
 
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ladder, reduce, waveform
+from . import jobs, ladder, reduce, waveform
+from . import kit as kitmod
 from .extract import Tree
 from .kit import Kit, Thresholds
 
@@ -159,3 +161,149 @@ def break_length(points: list[tuple[float, float]]) -> float | None:
     """Shortest length (um) whose ratio exceeds 1, from (length, ratio) pairs."""
     over = [length for length, value in points if value > 1]
     return min(over) if over else None
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+@dataclass
+class FailedPoint:
+    """A point that did not run."""
+    case: str
+    source: float       # ohm
+    slew: float         # ns
+    error: Exception
+
+
+@dataclass
+class BreakRow:
+    """Shortest straight length (um) of one layer at which each wire-alone metric
+    leaves the bound, None where none does."""
+    layer: str
+    source: float       # ohm
+    slew: float         # ns
+    elmore: float | None
+    two_moment: float | None
+
+
+@dataclass
+class Bench:
+    values: str
+    thresholds: str
+    vdd: float
+    runs: int
+    seconds: float
+    workers: int
+    failed: list[FailedPoint]
+    sinks: list[SinkResult]
+    nears: list[NearResult]
+    breaks: list[BreakRow]
+    csv: Path | None = None
+    worst: SinkResult | None = None
+    worst_ratio: float = 0.0
+    worst_near: NearResult | None = None
+    near_ratio: float = 0.0
+    against_pi: float = 0.0             # s, greatest stage model against pi model
+    delay_error_pct: float = 0.0
+    slew_error_pct: float = 0.0
+
+    @property
+    def missed(self) -> list[SinkResult]:
+        return [row for row in self.sinks if row.stage_ratio > 1]
+
+    @property
+    def passed(self) -> bool:
+        return not self.failed and not self.missed
+
+
+def error_pct(model: float, reference: float) -> float:
+    return 100 * abs(model / reference - 1)
+
+
+def break_rows(cases: list, sinks: list[SinkResult], sources: ladder.Sources) -> list[BreakRow]:
+    """Break lengths of each straight layer under every source and slew."""
+    lengths = {case.name: case.length for case in cases}
+    layers = sorted({case.layers[0] for case in cases if case.family == "straight"})
+    rows = []
+    for layer in layers:
+        members = {case.name for case in cases
+                   if case.family == "straight" and case.layers[0] == layer}
+        for resistance in sources.resistances:
+            for slew in sources.slews:
+                found = [row for row in sinks if row.case in members
+                         and row.source == resistance and row.slew == slew * 1e-9]
+                elmore, two_moment = (break_length([(lengths[row.case], getattr(row, key))
+                                                    for row in found])
+                                      for key in ("elmore_ratio", "two_moment_ratio"))
+                rows.append(BreakRow(layer, resistance, slew, elmore, two_moment))
+    return rows
+
+
+CSV_HEAD = ("case,source_ohm,slew_ps,sink,ladder_delay_ps,model_delay_ps,ladder_slew_ps,"
+            "model_slew_ps,wire_delay_ps,elmore_ps,d2m_ps")
+
+
+def write_csv(path: Path, sinks: list[SinkResult]) -> None:
+    lines = [CSV_HEAD]
+    for row in sinks:
+        lines.append(",".join([row.case, f"{row.source:g}", f"{row.slew * 1e12:g}", row.sink]
+                              + [f"{value * 1e12:.6g}" for value in
+                                 (row.ladder.delay, row.model.delay, row.ladder.transition,
+                                  row.model.transition, row.wire, row.elmore,
+                                  row.two_moment)]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_bench(cases_file: Path, gds: Path, settings: Path, record: Path, out: Path,
+              only: list[str] | None = None, workers: int | None = None,
+              value_name: str | None = None) -> Bench:
+    """Every case, or those named in only, at its recorded section count under
+    every source and slew of the settings, in ngspice and in the stage model."""
+    began = time.monotonic()
+    found = ladder.case_set(cases_file, gds, value_name)
+    cases = found.cases
+    if only:
+        unknown = [name for name in only if name not in found.names]
+        if unknown:
+            raise StageError(f"no cases {unknown} in {cases_file}")
+        cases = [case for case in cases if case.name in only]
+    counts = ladder.read_record(record, found.names)
+    sources = ladder.load_sources(settings)
+    corner = kitmod.corner(ladder.CORNER)
+    thresholds = kitmod.thresholds(found.kit, corner)
+    trees = {case.name: found.tree(case.name, counts[case.name]) for case in cases}
+
+    points = [(case.name, resistance, slew) for case in cases
+              for resistance in sources.resistances for slew in sources.slews]
+
+    def task(name, resistance, slew):
+        folder = Path(out) / name / f"r{resistance:g}_s{slew * 1e3:g}ps"
+        return run_point(found.kit, trees[name], resistance, slew * 1e-9, corner.vdd,
+                         thresholds, folder)
+
+    results = jobs.run_all([lambda point=point: task(*point) for point in points], workers)
+    bench = Bench(found.values.name, thresholds.source, corner.vdd, len(points), 0.0,
+                  jobs.workers(workers),
+                  [FailedPoint(*point, result) for point, result in zip(points, results)
+                   if isinstance(result, Exception)], [], [], [])
+    if bench.failed:
+        bench.seconds = time.monotonic() - began
+        return bench
+
+    bench.sinks = [row for sinks, _ in results for row in sinks]
+    bench.nears = [near for _, near in results]
+    bench.breaks = break_rows(cases, bench.sinks, sources)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    bench.csv = Path(out) / "stage.csv"
+    write_csv(bench.csv, bench.sinks)
+
+    bench.worst, bench.worst_ratio = worst(bench.sinks, lambda row: row.stage_ratio)
+    bench.worst_near, bench.near_ratio = worst(bench.nears, lambda near: near.pi_ratio)
+    _, bench.against_pi = worst(bench.nears, lambda near: abs(near.model.delay - near.pi.delay))
+    bench.delay_error_pct = max(error_pct(row.model.delay, row.ladder.delay)
+                                for row in bench.sinks)
+    bench.slew_error_pct = max(error_pct(row.model.transition, row.ladder.transition)
+                               for row in bench.sinks)
+    bench.seconds = time.monotonic() - began
+    return bench

@@ -15,6 +15,7 @@ from . import layout
 MAGIC_CORNERS = ("hrhc", "lrlc")
 REPORT_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1")
 REPORT_LENGTH = 1000.0   # um, the straight cases of the report
+REPORT = kitmod.ROOT / "doc" / "results" / "wire_values.rst"
 
 
 @dataclass(frozen=True)
@@ -163,3 +164,13 @@ def report(found: ValueTable, command: str) -> str:
 def write_report(found: ValueTable, path: Path, command: str) -> None:
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(report(found, command))
+
+
+def kit_table(write: Path | None = None, command: str = "tresk values --write") -> ValueTable:
+    """Every value set of the installed kit on every routing layer, and the
+    report written where write points."""
+    kit = kitmod.load_kit()
+    found = table(kit, layout.read_stack(kit.path("tech_lef")))
+    if write is not None:
+        write_report(found, write, command)
+    return found

@@ -6,13 +6,13 @@ sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8)
 at the nine corners of `signoff/sg13g2.limits.toml` (tt, ss and ff at -40, 25
 and 125 C) from the project's own ngspice runs into Liberty that OpenSTA and
 Yosys read, with side-state arcs, internal power and leakage. It also draws 64
-wire cases as GDS, extracts their R and C from the kit's technology values and
-writes them as SPEF that OpenSTA reads, and holds the Elmore, two-moment, pi and
-stage models of every case against its distributed RC ladder in ngspice. It fits
-a ramp-plus-resistance driver model to every ring arc and edge of the six cells
-at every corner and plays it back, with the stage model, on held-out wires
-against the cells' transistor netlists. The method, the figures and the open
-items are in `doc/datasheet.rst`.
+wire cases as GDS, extracts their R and C with the Magic nominal values of the
+kit's extraction technology, writes them as SPEF that OpenSTA reads, and holds
+the Elmore, two-moment, pi and stage models of every case against its
+distributed RC ladder in ngspice. It fits a ramp-plus-resistance driver model
+to every ring arc and edge of the six cells at every corner and plays it back,
+with the stage model, on held-out wires against the cells' transistor netlists.
+The method, the figures and the open items are in `doc/datasheet.rst`.
 
 ## Commands
 
@@ -41,14 +41,20 @@ in each library. The wire commands are listed in the following table.
 |-----------------------------|-------------------------------------------------------------------|
 | `tresk draw`                | draws the cases of `tests/cases/wires.toml` into `tests/cases/wires/` |
 | `tresk wires --sta`         | extracts every case, writes `tresk_wires.v` and the `rc`, `lumped` and `c_only` SPEF into `build/wires`, and reads them into OpenSTA |
-| `tresk wires --values magic` | the same with the Magic extraction technology's values          |
+| `--values lef\|magic\|hrhc\|lrlc` | the wire value set of every extracting command: `magic` (Magic nominal, the default of `tresk/kit.toml`), its corners `hrhc` and `lrlc`, or `lef`, the router's set |
 | `tresk values --write`      | prints every wire value set of the kit per layer (LEF, Magic nominal and corners, `setRC.tcl`, a closed form from the stack file) and writes `doc/results/wire_values.rst` |
 | `tresk peers --write`       | extracts every case with Magic and klayout-pex, compares both with the project's extraction and writes `doc/results/peers.rst` (`tresk magic`: Magic alone) |
-| `tresk sections`            | runs the ladder segment-count rule and compares it with `tests/cases/sections.toml` (`--write` renews that file) |
+| `tresk sections`            | runs the ladder segment-count rule and compares it with `tests/cases/sections.toml`, failing on a case the file lacks (`--write` renews that file) |
 | `tresk stage`               | drives every case's ladder and its reduced models with the ideal sources of `tests/cases/ladder.toml` and fails when the stage model misses its bound |
 | `tresk drivers --corner NAME --write` | fits the driver models of one corner (or `all`), plays them back on `tests/cases/heldout.toml`, writes `lib/drivers/NAME.toml` without the arcs that miss and `doc/results/drivers_NAME.rst`, and fails when an arc misses |
 | `tresk drivers --sample`    | the CI sample: sg13g2_buf_8 at `tt_25C_1p20V` on the 2 um and 5000 um wires at 5 ps and on the 10% branch sink |
 | `tresk drivers --points tests/cases/driver_dev.toml --level L` | a development run on wires outside the held-out set, written under `--out` only |
+
+`tresk drivers` keeps a record of each finished fit and playback run under
+`--runs` (default `build/runs`), so a stopped run, started again, makes only
+the runs it lacks. Its `--cases`, `--gds`, `--record` and `--values` choose the
+wire cases, their GDS folder, the section-count record and the wire value set,
+as they do for `tresk stage`.
 
 ## Tools
 
