@@ -443,7 +443,7 @@ def fit_key(kit, typical, deck=None, context=("driver fit", 3), code=None):
     setting = ch.Setting(kit, corner, thresholds, Path("unused"))
     deck = deck or (f'.lib "{kit.path("models")}" mos_tt\n'
                     f'.include "{kit.path("cell_netlist")}"\n.end\n')
-    return driver.record_key(setting, deck, code or driver.fit_code(), context)
+    return ch.run_record_key(setting, deck, code or driver.fit_code(), context)
 
 
 @pytest.mark.parametrize("changed", ["models/corner.lib", "models/mod.lib", "models/parm.lib",

@@ -13,7 +13,7 @@ from scipy.optimize import brentq
 
 from tresk import characterise, extract, jobs, ladder, layout, playback, reduce
 from tresk import kit as kit_module
-from tresk.driver import record_key
+from tresk.characterise import run_record_key
 from tresk.playback import Driver, PlaybackError, Range
 from tresk.stage import Edge
 from test_jobs import fake_kit
@@ -214,7 +214,7 @@ def playback_key(kit, typical, context=("playback", "rise", "fall")):
     corner, found_thresholds = typical
     setting = characterise.Setting(kit, corner, found_thresholds, Path("unused"))
     deck = f'.lib "{kit.path("models")}" mos_tt\n.include "{kit.path("cell_netlist")}"\n.end\n'
-    return record_key(setting, deck, playback.measuring_code(), context)
+    return run_record_key(setting, deck, playback.measuring_code(), context)
 
 
 def test_playback_key_follows_the_measuring_code_and_not_the_stage_model(tmp_path, typical,

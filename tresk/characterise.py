@@ -588,22 +588,28 @@ def _code_digest(sources: tuple[str, ...]) -> str:
     return hashlib.sha256("\n".join(code).encode()).hexdigest()
 
 
-def record_key(setting: Setting, deck: str, context: tuple) -> str:
+def run_record_key(setting: Setting, deck: str, code: str, context: tuple) -> str:
+    """Key of one run from its deck, every file it and .spiceinit read, the
+    digest of the code that measures it, its context and the ngspice build."""
     kit = setting.kit
     environment = {"PDK_ROOT": str(kit.root.parent), "PDK": kit.name}
     files = jobs.included_files(deck, kit.path("models").parent)
     files += jobs.spiceinit_files(kit.path("spiceinit"), environment)
-    sources = tuple(f"{path} {Path(path).stat().st_mtime_ns}"
-                    for path in (__file__, waveform.__file__, ngspice.__file__,
-                                 kitmod.__file__))
     thresholds = dataclasses.astuple(setting.thresholds)[:-1]
     return jobs.run_key({
         "deck": deck,
         "files": jobs.files_part(files),
-        "code": _code_digest(sources),
+        "code": code,
         "context": repr((thresholds, setting.start_ns, setting.vdd) + context),
         "ngspice": jobs.ngspice_version(),
     })
+
+
+def record_key(setting: Setting, deck: str, context: tuple) -> str:
+    sources = tuple(f"{path} {Path(path).stat().st_mtime_ns}"
+                    for path in (__file__, waveform.__file__, ngspice.__file__,
+                                 kitmod.__file__))
+    return run_record_key(setting, deck, _code_digest(sources), context)
 
 
 def _points(figures, count: int, where: Path) -> list[Point]:

@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import dataclasses
 import functools
 import hashlib
 import inspect
@@ -20,7 +19,7 @@ from scipy.special import lambertw
 from . import jobs, ngspice, waveform
 from . import kit as kitmod
 from .characterise import (ArcSpec, CellSpec, CharacterisationError, Setting, arc_deck, arcs_of,
-                           bilinear, geometric, library_value)
+                           bilinear, geometric, library_value, run_record_key)
 from .kit import Thresholds
 from .reduce import Pi
 
@@ -356,21 +355,6 @@ def fit_code() -> str:
     return code_digest(((__file__, "Measurement"),))
 
 
-def record_key(setting: Setting, deck: str, code: str, context: tuple) -> str:
-    kit = setting.kit
-    environment = {"PDK_ROOT": str(kit.root.parent), "PDK": kit.name}
-    files = jobs.included_files(deck, kit.path("models").parent)
-    files += jobs.spiceinit_files(kit.path("spiceinit"), environment)
-    thresholds = dataclasses.astuple(setting.thresholds)[:-1]
-    return jobs.run_key({
-        "deck": deck,
-        "files": jobs.files_part(files),
-        "code": code,
-        "context": repr((thresholds, setting.start_ns, setting.vdd) + context),
-        "ngspice": jobs.ngspice_version(),
-    })
-
-
 def read_crossings(figures, count: int, where: Path) -> list[tuple[float, float, float, float]]:
     """Crossing times of a fit run's record: four numbers for each of count loads."""
     if not isinstance(figures, list) or len(figures) != count:
@@ -477,7 +461,7 @@ def fit_arc(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
         deck = arc_deck(setting, cell, arc, edge, slew, run_loads, stop(slew))
         store = setting.store
         if store is not None:
-            key = record_key(setting, deck, fit_code(),
+            key = run_record_key(setting, deck, fit_code(),
                              ("driver fit", arc, edge, len(run_loads), levels + (TAIL,)))
             figures = store.read(key)
             if figures is not None:

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import jobs, ladder, reduce, stage, waveform
-from .characterise import ArcSpec, CellSpec, Setting, port_nodes
-from .driver import code_digest, record_key
+from .characterise import ArcSpec, CellSpec, Setting, port_nodes, run_record_key
+from .driver import code_digest
 from .extract import Tree
 from .kit import Thresholds
 from .stage import Edge
@@ -298,7 +298,7 @@ def run_point(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: f
     store = setting.store
     figures = None
     if store is not None:
-        key = record_key(setting, bench.text, measuring_code(),
+        key = run_record_key(setting, bench.text, measuring_code(),
                          ("playback", bench.edge, bench.out_edge, tuple(bench.nodes.items())))
         found = store.read(key)
         if found is not None:
