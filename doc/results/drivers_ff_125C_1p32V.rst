@@ -3,9 +3,11 @@
 Driver models at ff_125C_1p32V
 ==============================
 
-Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the driver model played back in ngspice and of the stage model, against the cell's transistor netlist on the same ladder. A ratio is the worst error over that bound; above 1 misses.
+Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the driver model played back in ngspice and of the stage model, against the cell's transistor netlist on the same ladder. A ratio is the worst error over that bound; above 1 misses. The near end (the driver pin) is reported in column near and is not bounded.
 
-Runs: 516 fit runs and 305 playback runs, 2469 s of child CPU time, 430 s wall.
+Points: every slew and case of tests/cases/heldout.toml, 13 in all.
+
+Runs: 516 fit runs and 309 playback runs, 825 made and 0 read from their records, 2252 s of child CPU time, 337 s wall.
 
 Made from:
 
@@ -13,38 +15,39 @@ Made from:
 - tables sha256 4f53b2eed0d41d3ae5474d554c8a3a1368d60cab7508bffedfd6ee1348fcba83
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008
+- wires sha256 c6c068ec78a9084a7b3a7743822957e5d7ff38c99d9a1f7ca056e92e3ce68890
 
 1. Worst held-out error of each arc and output edge
-----------------------------------------------------
+---------------------------------------------------
 
-==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  =======  ======================  =======
-cell            arc         edge  in  out  ratio  play_d%  play_s%  model_d%  model_s%  between  case                    slew_ns
-==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  =======  ======================  =======
-sg13g2_inv_4    A           rise  13  0    0.651  +3.22    -2.53    +3.25     -2.53     0.489    straight_metal2_2000um  1.604
-sg13g2_inv_4    A           fall  13  0    0.666  +3.33    +3.29    +3.32     -2.32     0.439    stacked_2000um          0.2717
-sg13g2_nand3_1  A_B1_C1     rise  11  2    0.621  -32.15   +2.32    -32.15    +2.32     0.473    stacked_2000um          0.2717
-sg13g2_nand3_1  A_B1_C1     fall  11  2    0.656  +3.26    +1.39    +3.28     +1.38     0.413    straight_metal1_2000um  0.005
-sg13g2_nand3_1  B_A1_C1     rise  11  2    0.611  +3.05    +2.35    +2.98     +2.35     0.447    stacked_2000um          0.2717
-sg13g2_nand3_1  B_A1_C1     fall  11  2    0.646  +3.21    +0.96    +3.23     +0.95     0.406    straight_metal1_2000um  0.005
-sg13g2_nand3_1  C_A1_B1     rise  11  2    0.602  +3.01    +2.33    +2.95     +2.33     0.437    stacked_2000um          0.2717
-sg13g2_nand3_1  C_A1_B1     fall  11  2    0.644  +3.20    +0.75    +3.22     +0.75     0.442    straight_metal1_2000um  0.005
-sg13g2_a21oi_1  A1_A21_B10  rise  12  1    0.841  +4.20    -1.11    +3.74     -1.88     0.465    straight_metal1_5000um  0.005
-sg13g2_a21oi_1  A1_A21_B10  fall  12  1    0.852  +4.26    +1.49    +3.79     -2.38     0.475    straight_metal1_5000um  0.005
-sg13g2_a21oi_1  A2_A11_B10  rise  12  1    0.830  +4.15    -1.05    +3.69     -1.81     0.428    straight_metal1_5000um  0.005
-sg13g2_a21oi_1  A2_A11_B10  fall  12  1    0.850  +4.25    -1.31    +3.76     -2.38     0.495    straight_metal1_5000um  0.005
-sg13g2_a21oi_1  B1_A10_A20  rise  12  1    0.712  +3.56    -1.32    +3.56     -2.52     0.483    straight_metal1_5000um  0.005
-sg13g2_a21oi_1  B1_A10_A20  fall  12  1    0.715  +3.56    +2.37    +3.43     -3.58     0.474    straight_metal1_5000um  0.005
-sg13g2_xnor2_1  A_B0        rise  12  1    0.827  +4.13    -1.02    +3.68     -1.79     0.449    straight_metal1_5000um  0.005
-sg13g2_xnor2_1  A_B0        fall  12  1    0.851  +4.25    -1.30    +3.76     -2.37     0.488    straight_metal1_5000um  0.005
-sg13g2_mux2_1   A0_A10_S0   rise  13  0    0.707  +2.77    -1.80    +2.58     -3.53     0.490    straight_metal1_5000um  0.005
-sg13g2_mux2_1   A0_A10_S0   fall  13  0    0.749  +2.99    -2.42    +2.84     -3.75     0.445    straight_metal5_5000um  0.005
-sg13g2_mux2_1   A1_A00_S1   rise  13  0    0.707  +2.78    -1.80    +2.59     -3.53     0.491    straight_metal1_5000um  0.005
-sg13g2_mux2_1   A1_A00_S1   fall  13  0    0.750  +2.99    -2.42    +2.84     -3.75     0.445    straight_metal5_5000um  0.005
-sg13g2_mux2_1   S_A00_A11   rise  13  0    0.708  +2.76    -1.80    +2.57     -3.54     0.484    straight_metal1_5000um  0.005
-sg13g2_mux2_1   S_A00_A11   fall  13  0    0.750  +2.94    -2.42    +2.81     -3.75     0.413    straight_metal5_5000um  0.005
-sg13g2_buf_8    A           rise  13  0    1.740  +3.00    +8.70    -2.28     +8.02     0.458    stacked_2000um          0.2717
-sg13g2_buf_8    A           fall  13  0    1.940  +3.13    +9.70    -1.44     +8.95     0.482    stacked_2000um          0.2717
-==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  =======  ======================  =======
+==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  ======  =======  ======================  ====  =======
+cell            arc         edge  in  out  ratio  play_d%  play_s%  model_d%  model_s%  near    between  case                    node  slew_ns
+==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  ======  =======  ======================  ====  =======
+sg13g2_inv_4    A           rise  13  0    0.607  +3.02    -1.61    +3.04     -1.87     10.488  0.489    straight_metal2_2000um  snk0  1.604
+sg13g2_inv_4    A           fall  13  0    0.640  +3.20    +0.93    +2.77     -0.51     9.850   0.439    stacked_2000um          snk0  0.2717
+sg13g2_nand3_1  A_B1_C1     rise  12  1    0.626  +3.13    -1.22    +3.07     -1.59     3.051   0.473    straight_metal1_2000um  snk0  0.005
+sg13g2_nand3_1  A_B1_C1     fall  12  1    0.800  +3.97    -0.78    +4.00     -0.97     1.207   0.413    straight_metal5_5000um  snk0  0.005
+sg13g2_nand3_1  B_A1_C1     rise  12  1    0.615  +3.08    -1.13    +3.05     -1.49     2.993   0.447    straight_metal1_2000um  snk0  0.005
+sg13g2_nand3_1  B_A1_C1     fall  12  1    0.795  +3.94    -0.78    +3.97     -0.97     1.197   0.406    straight_metal5_5000um  snk0  0.005
+sg13g2_nand3_1  C_A1_B1     rise  12  1    0.607  +3.04    -1.04    +3.03     -1.39     2.939   0.437    straight_metal1_2000um  snk0  0.005
+sg13g2_nand3_1  C_A1_B1     fall  12  1    0.793  +3.93    -0.78    +3.97     -0.97     1.195   0.442    straight_metal5_5000um  snk0  0.005
+sg13g2_a21oi_1  A1_A21_B10  rise  12  1    0.772  +3.81    -0.90    +3.86     -1.16     1.397   0.465    straight_metal5_5000um  snk0  0.005
+sg13g2_a21oi_1  A1_A21_B10  fall  12  1    0.887  +4.36    -1.21    +4.43     -1.58     1.723   0.475    straight_metal5_5000um  snk0  0.005
+sg13g2_a21oi_1  A2_A11_B10  rise  12  1    0.763  +3.76    -0.85    +3.81     -1.11     1.375   0.428    straight_metal5_5000um  snk0  0.005
+sg13g2_a21oi_1  A2_A11_B10  fall  12  1    0.884  +4.35    -1.21    +4.42     -1.58     1.715   0.495    straight_metal5_5000um  snk0  0.005
+sg13g2_a21oi_1  B1_A10_A20  rise  12  1    0.751  +3.76    -1.16    +3.61     -1.59     1.905   0.483    straight_metal5_5000um  snk0  0.005
+sg13g2_a21oi_1  B1_A10_A20  fall  12  1    0.762  +3.76    -2.16    +3.81     -2.64     3.649   0.474    straight_metal1_2000um  snk0  0.005
+sg13g2_xnor2_1  A_B0        rise  12  1    0.761  +3.75    -0.83    +3.80     -1.09     1.370   0.449    straight_metal5_5000um  snk0  0.005
+sg13g2_xnor2_1  A_B0        fall  12  1    0.883  +4.35    -1.20    +4.42     -1.57     1.714   0.488    straight_metal5_5000um  snk0  0.005
+sg13g2_mux2_1   A0_A10_S0   rise  13  0    0.659  +2.32    -1.72    +1.42     -3.30     5.777   0.490    straight_metal1_5000um  snk0  0.005
+sg13g2_mux2_1   A0_A10_S0   fall  13  0    0.809  +1.80    -2.04    +0.75     -4.05     5.915   0.445    straight_metal1_5000um  snk0  0.005
+sg13g2_mux2_1   A1_A00_S1   rise  13  0    0.659  +2.32    -1.72    +1.42     -3.30     5.779   0.491    straight_metal1_5000um  snk0  0.005
+sg13g2_mux2_1   A1_A00_S1   fall  13  0    0.811  +1.79    -2.05    +0.74     -4.05     5.915   0.445    straight_metal1_5000um  snk0  0.005
+sg13g2_mux2_1   S_A00_A11   rise  13  0    0.658  +2.32    -1.71    +1.42     -3.29     5.757   0.484    straight_metal1_5000um  snk0  0.005
+sg13g2_mux2_1   S_A00_A11   fall  13  0    0.813  +1.78    -2.06    +0.73     -4.06     5.911   0.413    straight_metal1_5000um  snk0  0.005
+sg13g2_buf_8    A           rise  13  0    1.280  +0.43    +6.40    -0.36     +4.75     5.161   0.458    stacked_2000um          snk0  0.2717
+sg13g2_buf_8    A           fall  13  0    1.523  +0.57    +7.61    -0.26     +5.79     4.573   0.482    stacked_2000um          snk0  0.2717
+==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  ======  =======  ======================  ====  =======
 
 2. Worst held-out error of each case and slew
 ---------------------------------------------
@@ -52,19 +55,19 @@ sg13g2_buf_8    A           fall  13  0    1.940  +3.13    +9.70    -1.44     +8
 ==========================  =======  ==  ===  =====  ==============================
 case                        slew_ns  in  out  ratio  worst_arc
 ==========================  =======  ==  ===  =====  ==============================
-straight_metal1_2um         0.005    24  0    0.091  sg13g2_mux2_1:A1_A00_S1:fall
-straight_metal1_1000um      0.005    24  0    1.558  sg13g2_buf_8:A:fall
-straight_metal1_2000um      0.005    24  0    1.637  sg13g2_buf_8:A:fall
-straight_metal1_5000um      0.005    18  6    0.852  sg13g2_a21oi_1:A1_A21_B10:fall
-straight_metal5_5000um      0.005    10  14   0.750  sg13g2_mux2_1:S_A00_A11:fall
-straight_metal2_100um       0.04601  24  0    0.471  sg13g2_nand3_1:B_A1_C1:rise
-stacked_200um               0.04601  24  0    0.399  sg13g2_nand3_1:A_B1_C1:rise
-wide_metal2_1000um          0.04601  24  0    0.311  sg13g2_inv_4:A:fall
-straight_metal3_500um       0.2717   24  0    0.298  sg13g2_a21oi_1:A1_A21_B10:fall
-stacked_2000um              0.2717   24  0    1.940  sg13g2_buf_8:A:fall
-branch_metal2_500um_2sinks  0.1118   24  0    0.386  sg13g2_inv_4:A:fall
-straight_metal2_20um        1.604    24  0    0.485  sg13g2_mux2_1:S_A00_A11:rise
-straight_metal2_2000um      1.604    24  0    1.201  sg13g2_buf_8:A:fall
+straight_metal1_2um         0.005    24  0    0.090  sg13g2_mux2_1:A1_A00_S1:fall
+straight_metal1_1000um      0.005    24  0    1.088  sg13g2_buf_8:A:fall
+straight_metal1_2000um      0.005    24  0    1.398  sg13g2_buf_8:A:fall
+straight_metal1_5000um      0.005    10  14   0.813  sg13g2_mux2_1:S_A00_A11:fall
+straight_metal5_5000um      0.005    24  0    0.904  sg13g2_buf_8:A:fall
+straight_metal2_100um       0.04601  24  0    0.468  sg13g2_nand3_1:C_A1_B1:rise
+stacked_200um               0.04601  24  0    0.448  sg13g2_a21oi_1:B1_A10_A20:fall
+wide_metal2_1000um          0.04601  24  0    0.266  sg13g2_inv_4:A:fall
+straight_metal3_500um       0.2717   24  0    0.340  sg13g2_buf_8:A:rise
+stacked_2000um              0.2717   24  0    1.523  sg13g2_buf_8:A:fall
+branch_metal2_500um_2sinks  0.1118   24  0    0.273  sg13g2_buf_8:A:fall
+straight_metal2_20um        1.604    24  0    0.486  sg13g2_mux2_1:S_A00_A11:rise
+straight_metal2_2000um      1.604    24  0    0.904  sg13g2_buf_8:A:fall
 ==========================  =======  ==  ===  =====  ==============================
 
 3. Points outside the driver's range
@@ -72,23 +75,17 @@ straight_metal2_2000um      1.604    24  0    1.201  sg13g2_buf_8:A:fall
 
 Reported, gating nothing (design review DR-4).
 
-- sg13g2_nand3_1 A_B1_C1 rise 0.005 ns straight_metal1_5000um, 343.9 fF: ratio 0.669
-- sg13g2_nand3_1 A_B1_C1 rise 0.005 ns straight_metal5_5000um, 444.1 fF: not played: (0.005 ns, 0.354974 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.34 pF)
-- sg13g2_nand3_1 A_B1_C1 fall 0.005 ns straight_metal1_5000um, 343.9 fF: ratio 0.994
-- sg13g2_nand3_1 A_B1_C1 fall 0.005 ns straight_metal5_5000um, 444.1 fF: not played: (0.005 ns, 0.406447 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.34 pF)
-- sg13g2_nand3_1 B_A1_C1 rise 0.005 ns straight_metal1_5000um, 343.9 fF: ratio 0.652
-- sg13g2_nand3_1 B_A1_C1 rise 0.005 ns straight_metal5_5000um, 444.1 fF: not played: (0.005 ns, 0.355115 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.34 pF)
-- sg13g2_nand3_1 B_A1_C1 fall 0.005 ns straight_metal1_5000um, 343.9 fF: ratio 0.989
-- sg13g2_nand3_1 B_A1_C1 fall 0.005 ns straight_metal5_5000um, 444.1 fF: not played: (0.005 ns, 0.406447 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.34 pF)
-- sg13g2_nand3_1 C_A1_B1 rise 0.005 ns straight_metal1_5000um, 343.9 fF: ratio 0.634
-- sg13g2_nand3_1 C_A1_B1 rise 0.005 ns straight_metal5_5000um, 444.1 fF: not played: (0.005 ns, 0.35524 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.34 pF)
-- sg13g2_nand3_1 C_A1_B1 fall 0.005 ns straight_metal1_5000um, 343.9 fF: ratio 0.988
-- sg13g2_nand3_1 C_A1_B1 fall 0.005 ns straight_metal5_5000um, 444.1 fF: not played: (0.005 ns, 0.406448 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.34 pF)
-- sg13g2_a21oi_1 A1_A21_B10 rise 0.005 ns straight_metal5_5000um, 444.1 fF: ratio 0.808
-- sg13g2_a21oi_1 A1_A21_B10 fall 0.005 ns straight_metal5_5000um, 444.1 fF: ratio 0.909
-- sg13g2_a21oi_1 A2_A11_B10 rise 0.005 ns straight_metal5_5000um, 444.1 fF: ratio 0.802
-- sg13g2_a21oi_1 A2_A11_B10 fall 0.005 ns straight_metal5_5000um, 444.1 fF: ratio 0.908
-- sg13g2_a21oi_1 B1_A10_A20 rise 0.005 ns straight_metal5_5000um, 444.1 fF: ratio 0.760
-- sg13g2_a21oi_1 B1_A10_A20 fall 0.005 ns straight_metal5_5000um, 444.1 fF: ratio 0.748
-- sg13g2_xnor2_1 A_B0 rise 0.005 ns straight_metal5_5000um, 444.1 fF: not played: (0.005 ns, 0.400313 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.4 pF)
-- sg13g2_xnor2_1 A_B0 fall 0.005 ns straight_metal5_5000um, 444.1 fF: ratio 0.907
+- sg13g2_nand3_1 A_B1_C1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.631
+- sg13g2_nand3_1 A_B1_C1 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.375357 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.34 pF)
+- sg13g2_nand3_1 B_A1_C1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.618
+- sg13g2_nand3_1 B_A1_C1 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.375356 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.34 pF)
+- sg13g2_nand3_1 C_A1_B1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.604
+- sg13g2_nand3_1 C_A1_B1 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.375357 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.34 pF)
+- sg13g2_a21oi_1 A1_A21_B10 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.841
+- sg13g2_a21oi_1 A1_A21_B10 fall 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.896
+- sg13g2_a21oi_1 A2_A11_B10 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.833
+- sg13g2_a21oi_1 A2_A11_B10 fall 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.894
+- sg13g2_a21oi_1 B1_A10_A20 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.746
+- sg13g2_a21oi_1 B1_A10_A20 fall 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.808
+- sg13g2_xnor2_1 A_B0 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.832
+- sg13g2_xnor2_1 A_B0 fall 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.894
