@@ -754,10 +754,12 @@ run of section 8.
      - Result
    * - ``closed_form_r``, ``closed_form_c``
      - 0.1%
-     - 2.2e-14% and 6.7e-14% over the 57 straight and wide cases
+     - 3.3e-14% and 6.7e-14% over the 57 straight and wide cases, with the
+       Magic nominal values
    * - ``spef_capacitance``
      - 0.1%
-     - 0.00135% over 64 nets, three variants and four Liberty files
+     - 0.0011% over 64 nets, three variants and twelve Liberty files (the
+       kit's three and the project's nine)
    * - ``spef_messages``
      - 0
      - 0
@@ -769,13 +771,13 @@ run of section 8.
      - 100%, over twice the bound
    * - fault ``pi_swap`` (near and far capacitances of the pi model exchanged)
      - ``tresk stage`` on ``straight_metal1_2000um`` must fail
-     - caught, the bench printing "stage model misses the bound"; delay 32.7%
-       and transition 78% low at 100 ohm and 5 ps (section 5.4)
+     - caught, the bench printing "stage model misses the bound" (section 5.4)
    * - fault ``buf8_rise_fall`` (sg13g2_buf_8's rising and falling driver
        tables exchanged)
      - ``tresk drivers --sample`` must fail
-     - caught, the sample printing "driver model misses the bound"; 3.84 and
-       3.37 times the bound on the 2 um wire at 5 ps (section 6.6)
+     - caught, the sample printing "driver model misses the bound"; 3.84 times
+       the bound on the shipped rising edge on the 2 um wire at 5 ps, in a
+       patched copy run apart from CI (section 6.6)
 
 ``tests/test_faults.py`` applies each patch of ``tests/faults/`` to a copy of
 the project and holds the figure it hits above twice its bound. The fault
@@ -1563,6 +1565,9 @@ capacitance is the load whose charge, at the time the near end of the pi model
 passes 75% of the swing, equals the pi model's, each driven by the table's
 driver at that load. The iteration starts at the total capacitance, clipped
 to the table, and must settle to 1e-4 within 30 steps, or the point fails.
+``test_iteration_starts_at_the_total_held_inside_the_table`` in
+``tests/test_driver.py`` holds that start, a total below the table's first load
+starting at that load.
 The ramp response of the pi model is computed in closed form from its two
 poles, and ``test_pi_response_against_a_matrix_exponential`` holds it to
 scipy's matrix exponential within 1e-6. A net whose effective capacitance
@@ -1628,20 +1633,31 @@ Every arc edge is played on the 13 points of ``tests/cases/heldout.toml`` at
 every corner: the fastest slew (5 ps) on the 2 um wire and on the long wires,
 middle slews between fit slews on wires of every family, the 10% branch sink of
 design review case R2-3, and the slowest held-out slew (1.604 ns) on a short and
-a long wire. The cell's transistor netlist and the driver model each drive a
-copy of the case's full ladder from the same input ramp in one ngspice deck,
-and the stage model of section 5.2 is computed with the driver's Rd. Every
-sink's delay and slew of the playback and of the stage model must lie within
-5% or 2 ps, whichever is larger, of the cell's. A point whose total load or
-sink slew lies past the cell's ``max_capacitance`` or ``max_transition`` is
-reported in section 3 of its corner's results and gates nothing (design review
-DR-4). An arc edge that misses at any point in range, or whose between-grid
-check exceeds 1, is left out of ``lib/drivers/CORNER.toml`` and listed in
-``signoff/pending`` as ``tresk:driver:CORNER/CELL/ARC/EDGE`` with its figure.
+a long wire. The ladders are those of section 4 with the Magic nominal values.
+The cell's transistor netlist and the driver model each drive a copy of the
+case's full ladder from the same input ramp in one ngspice deck, and the stage
+model of section 5.2 is computed with the driver's Rd. Every sink's delay and
+slew of the playback and of the stage model must lie within 5% or 2 ps,
+whichever is larger, of the cell's. A point whose total load or sink slew lies
+past the cell's ``max_capacitance`` or ``max_transition`` is reported in
+section 3 of its corner's results and gates nothing (design review DR-4). An
+arc edge that misses at any point in range, or whose between-grid check
+exceeds 1, is left out of ``lib/drivers/CORNER.toml`` and listed in
+``signoff/pending`` as ``tresk:driver:CORNER/CELL/ARC/EDGE`` with its ratio,
+the case, sink and slew of its worst point, and that point's delay and slew
+errors.
+
+The near end (the driver pin) is measured in the same runs and its worst ratio
+stands in the ``near`` column of the results. It is reported and not bounded,
+because the driver model is fitted to the sinks, and the SDF of the 61-stage
+rings will split each stage at the driver pin with this figure beside it. Its
+worst ratio at each corner lies between 7.8 and 11.1, sg13g2_inv_4 giving the
+largest at every corner (11.06 falling at ``tt_m40C_1p20V``), while every sink
+of that arc lies within the bound.
 
 The results of ``tresk drivers --corner all --write`` are in the following
 table, one row a corner, each from its file ``doc/results/drivers_CORNER.rst``.
-Of the 216 arc edges, 183 are within the bound and 33 are left out. The left
+Of the 216 arc edges, 190 are within the bound and 26 are left out. The left
 out arcs are named by their first pin.
 
 .. list-table::
@@ -1652,56 +1668,68 @@ out arcs are named by their first pin.
      - Worst ratio within
      - Left out (worst ratio)
    * - ``tt_25C_1p20V``
-     - 22
-     - 0.998
-     - buf_8 A fall 2.019; buf_8 A rise 1.326
+     - 20
+     - 0.954
+     - buf_8 A fall 1.589; mux2_1 A0, A1 fall 1.006; mux2_1 S fall 1.005
    * - ``tt_m40C_1p20V``
-     - 19
-     - 0.907
-     - buf_8 A fall 2.099; buf_8 A rise 1.414; mux2_1 A0 fall 1.054; mux2_1 A1 fall 1.054; mux2_1 S fall 1.055
+     - 18
+     - 0.837
+     - buf_8 A fall 1.668; buf_8 A rise 1.045; mux2_1 A0 fall 1.038; mux2_1 A1, S fall 1.037; a21oi_1 B1 fall 1.023
    * - ``tt_125C_1p20V``
-     - 22
-     - 0.916
-     - buf_8 A fall 1.809; buf_8 A rise 1.287
+     - 23
+     - 0.918
+     - buf_8 A fall 1.398
    * - ``ss_25C_1p08V``
      - 20
-     - 0.873
-     - buf_8 A fall 1.660; mux2_1 A0 fall 1.171; mux2_1 A1 fall 1.171; mux2_1 S fall 1.168
+     - 0.926
+     - buf_8 A fall 1.371; mux2_1 A0, A1 fall 1.009; mux2_1 S fall 1.007
    * - ``ss_m40C_1p08V``
      - 20
-     - 0.965
-     - buf_8 A fall 1.740; mux2_1 A0 fall 1.200; mux2_1 A1 fall 1.200; mux2_1 S fall 1.198
+     - 0.940
+     - buf_8 A fall 1.427; mux2_1 A0, A1 fall 1.044; mux2_1 S fall 1.043
    * - ``ss_125C_1p08V``
-     - 20
-     - 0.804
-     - buf_8 A fall 1.427; mux2_1 A0 fall 1.075; mux2_1 A1 fall 1.075; mux2_1 S fall 1.073
+     - 23
+     - 0.881
+     - buf_8 A fall 1.228
    * - ``ff_25C_1p32V``
-     - 19
-     - 0.883
-     - buf_8 A fall 2.043; buf_8 A rise 1.789; nand3_1 A fall 1.040; nand3_1 B fall 1.035; nand3_1 C fall 1.033
+     - 22
+     - 0.951
+     - buf_8 A fall 1.721; buf_8 A rise 1.366
    * - ``ff_m40C_1p32V``
-     - 19
-     - 0.990
-     - buf_8 A fall 2.100; buf_8 A rise 1.853; nand3_1 A fall 1.034; nand3_1 B fall 1.029; nand3_1 C fall 1.027
+     - 22
+     - 0.965
+     - buf_8 A fall 1.825; buf_8 A rise 1.459
    * - ``ff_125C_1p32V``
      - 22
-     - 0.852
-     - buf_8 A fall 1.940; buf_8 A rise 1.740
+     - 0.887
+     - buf_8 A fall 1.523; buf_8 A rise 1.280
 
-sg13g2_buf_8 is left out at every corner on its falling edge and at six on its
-rising one. At its worst points, on ``straight_metal1_2000um`` and
-``stacked_2000um``, its sink slew comes out 6.4 to 10.5% high in the playback
-and 5.1 to 9.8% in the stage model, while its delay lies within 3.6%. The
-misses of sg13g2_mux2_1 falling at four corners, and of sg13g2_nand3_1 falling
-at two ff corners, lie between 1.03 and 1.20 times the bound on the 5000 um
-wires at 5 ps. No arc edge is left out by the between-grid check.
+sg13g2_buf_8 is left out at every corner on its falling edge and at four on
+its rising one. At its worst points, on ``straight_metal1_2000um`` at tt,
+``straight_metal5_5000um`` at ss and ``stacked_2000um`` at ff, its sink slew
+comes out 5.2 to 9.1% high in the playback and 3.8 to 7.5% in the stage model,
+while its delay lies within 2.7%. The misses of sg13g2_mux2_1 falling at four
+corners, and of sg13g2_a21oi_1 B1 falling at ``tt_m40C_1p20V``, lie between
+1.005 and 1.044 times the bound on the 5000 um wires at 5 ps, with the stage
+model's slew 5.0 to 5.2% low. No arc edge is left out by the between-grid
+check, whose worst is 0.500.
 
-A first run of the whole bench, on the 8 slews without the split of section
-6.1, left out 43 arc edges. The 10 more than now were the misses at the
-slowest held-out slew, 1.604 ns, and those of the between-grid check alone,
-up to 2.06 times the bound in the last slew interval. The split was then added
-by the rule of section 2.4, and the figures of this section are of the second
-run; as with the charge level, the held-out set had been seen when it was.
+The same bench on the LEF values, committed before the change of the primary
+set, left out 33 arc edges. With the Magic nominal set the three-arc misses of
+sg13g2_nand3_1 falling at two ff corners and of sg13g2_mux2_1 falling at
+``ss_125C_1p08V`` are gone, sg13g2_buf_8 rising now ships at five corners
+instead of three, and its worst falling ratio went from 1.43 to 2.10 down to
+1.23 to 1.83. sg13g2_mux2_1 falling now misses at ``tt_25C_1p20V`` by 0.6%, and
+sg13g2_a21oi_1 B1 falling at ``tt_m40C_1p20V`` by 2.3%, where both were within
+the bound. The lighter Metal1 and Metal2 wires of the Magic set (section 4.3)
+move the worst points from the 2000 um stacked and Metal1 wires towards the
+5000 um Metal5 wire.
+
+A first run of the whole bench on the LEF values, on the 8 slews without the
+split of section 6.1, left out 43 arc edges, 10 of them by the slowest
+held-out slew and the between-grid check alone. The split was then added by
+the rule of section 2.4. As with the charge level, the held-out set had been
+seen when it was, and the rerun on the Magic values changed no rule.
 
 6.5 Errors against wire length
 ------------------------------
@@ -1709,10 +1737,10 @@ run; as with the charge level, the held-out set had been seen when it was.
 The following table gives, for each held-out point, the worst ratio over the
 24 arc edges and the nine corners, from section 2 of the nine results files,
 with the arc edges left out counted. The errors grow with the wire's
-resistance. Wires up to 500 um, and the wide and upper-layer wires, lie within
-0.52 of the bound at every slew. The points past the bound are the Metal1 and
-stacked wires of 1000 um and more at their held-out slews and the 2000 um
-Metal2 wire under the slowest held-out slew.
+resistance. Wires up to 500 um and the wide 1000 um wire lie within 0.51 of
+the bound at every slew. The points past the bound
+are the Metal1, Metal5 and stacked wires of 1000 um and more at their held-out
+slews and the 2000 um Metal2 wire under the slowest held-out slew.
 
 .. list-table::
    :header-rows: 1
@@ -1723,56 +1751,56 @@ Metal2 wire under the slowest held-out slew.
      - Median over corners
    * - ``straight_metal1_2um``
      - 0.005
-     - 0.155
-     - 0.092
+     - 0.149
+     - 0.093
    * - ``straight_metal2_20um``
      - 1.604
-     - 0.504
-     - 0.473
+     - 0.503
+     - 0.470
    * - ``straight_metal2_100um``
      - 0.04601
-     - 0.519
-     - 0.461
+     - 0.500
+     - 0.410
    * - ``stacked_200um``
      - 0.04601
-     - 0.464
-     - 0.379
+     - 0.499
+     - 0.434
    * - ``branch_metal2_500um_2sinks``
      - 0.1118
-     - 0.480
-     - 0.386
+     - 0.389
+     - 0.333
    * - ``straight_metal3_500um``
      - 0.2717
-     - 0.353
-     - 0.304
+     - 0.409
+     - 0.350
    * - ``straight_metal1_1000um``
      - 0.005
-     - 1.987
-     - 1.353
+     - 1.522
+     - 0.902
    * - ``wide_metal2_1000um``
      - 0.04601
-     - 0.349
-     - 0.305
+     - 0.289
+     - 0.243
    * - ``stacked_2000um``
      - 0.2717
-     - 2.100
-     - 1.940
+     - 1.825
+     - 1.493
    * - ``straight_metal1_2000um``
      - 0.005
-     - 1.907
-     - 1.661
+     - 1.668
+     - 1.398
    * - ``straight_metal2_2000um``
      - 1.604
-     - 1.585
-     - 1.100
+     - 1.228
+     - 0.721
    * - ``straight_metal1_5000um``
      - 0.005
-     - 1.200
-     - 1.034
+     - 1.038
+     - 0.951
    * - ``straight_metal5_5000um``
      - 0.005
-     - 1.141
-     - 0.998
+     - 1.427
+     - 1.151
 
 6.6 CI sample and fault
 -----------------------
@@ -1781,34 +1809,54 @@ Metal2 wire under the slowest held-out slew.
 ``tt_25C_1p20V`` (54 runs after the split of section 6.1) and plays both edges
 at 5 ps on ``straight_metal1_2um``, ``straight_metal1_5000um`` and
 ``straight_metal5_5000um``, and at 0.1118 ns on the two sinks of
-``branch_metal2_500um_2sinks``. Run alone on 2 cores it took 134 s of child
-CPU time and 73 s. Its worst ratio was 0.816 (falling,
-``straight_metal5_5000um``), so these points pass although the arc is left out
-of the ``tt_25C_1p20V`` tables on other held-out points.
-``tests/flow/test_built_drivers.py`` holds the sample's transistor delay and
-slew on the 2 um wire to the committed library's sg13g2_buf_8 tables at 5 ps
-within the bound (37.98 ps against 38.24 ps rising), a second run of the same
-arc in which a swapped edge would miss by 7.7 ps.
+``branch_metal2_500um_2sinks``. The sample gates the arc edges that the
+committed ``lib/drivers/tt_25C_1p20V.toml`` ships, as the whole bench does, and
+an edge left out of it must stand in ``signoff/pending``, where its figures
+are reported. A sample that ships no edge fails. With the Magic values the
+rising edge ships and gates, with a worst ratio of 0.900 on
+``straight_metal5_5000um``, and the falling edge, left out at
+``tt_25C_1p20V``, reaches 1.151 there. ``tests/flow/test_built_drivers.py``
+holds the sample's transistor delay and slew on the 2 um wire to the committed
+library's sg13g2_buf_8 tables at 5 ps within the bound (38.01 ps rising), a
+second run of the same arc in which a swapped edge would miss by 7.7 ps.
 
 The fault ``buf8_rise_fall`` (``tests/faults/buf8_rise_fall.patch``) files
 sg13g2_buf_8's rising table as its falling one and the reverse. Its
 ``[[fault]]`` entry runs the sample and expects "driver model misses the
 bound". In a patched copy the 2 um point at 5 ps gave 3.84 times the bound
-rising and 3.37 falling, and
+rising, the shipped edge, and 3.36 falling, and
 ``test_driver_fault_passes_clean_and_misses_by_twice_the_bound`` asserts more
 than twice the bound there. On ``straight_metal1_5000um`` the rising edge
-stayed within the bound (0.54), the blind band of design review DR-6.
+stayed within the bound (0.72), the blind band of design review DR-6.
 
-6.7 Budget
-----------
+6.7 Run records and budget
+--------------------------
 
-``tresk drivers --corner all --write`` made 5516 fit runs and 2659 playback
-runs in 27164 s of child CPU time and 4701 s on 6 workers (``--jobs 6``, cores
-2 to 7), 430 to 573 s a corner, with a CI run on the other two cores for part
-of it. On 2 cores a corner is about 25 minutes, estimated from the CPU time
-and not run. The first run without the split made 3240 fit runs in 18714 s of
-child CPU time. The two development runs of section 6.3 took 3080 and 3041 s
-of child CPU time.
+Each fit run and each playback run is recorded under ``build/runs/records``
+under a key of its deck, every file that the deck and ``.spiceinit`` read, the
+measuring code (the Measurement sections of ``tresk/driver.py`` and
+``tresk/playback.py``, the ladder run, ``waveform.py``, ``ngspice.py`` and the
+threshold class), its thresholds, supply and counts, and the ngspice version,
+as characterisation runs are (section 1.2). A record holds measured crossings
+and edges, never a fitted figure, so a change to the fitting code or the stage
+model keeps every record, while a changed deck, kit file or measuring module
+runs afresh. ``test_resumed_bench_makes_only_the_runs_without_records`` in
+``tests/test_drivers.py`` cuts three records of a small bench and requires
+three runs made on the next start.
+
+The bench of section 6.4 made 8197 runs (5516 fit and 2681 playback) at the
+nine corners. It was started three times with ``--jobs 7`` on 8 cores. The
+first start failed at ``tt_25C_1p20V`` because a unit test ran a bench into the
+same run folders at the same time (that test was mended), and the second was
+stopped on purpose during ``tt_m40C_1p20V``, with 1438 records written. The
+third start read those 1438 records, made none of the 955 runs of
+``tt_25C_1p20V`` again and only 492 of the 975 of ``tt_m40C_1p20V``, and then
+made the other seven corners: 6759 runs in 18824 s of child CPU time and
+2942 s, 337 to 398 s a corner. That is 2.8 s of child CPU time a run, so the
+nine corners are about 23000 s, and a corner about 20 minutes on 2 cores,
+estimated from the CPU time and not run. The development runs of section 6.3
+took 3080 and 3041 s of child CPU time on the LEF values and were not run
+again.
 
 
 7. Limits of this release
@@ -1837,12 +1885,12 @@ the rise plus fall sum is compared by ``signoff run``.
 
 The wire extraction models no coupling between wires and no temperature
 dependence of the metal, and a landing pad does not shorten the wire resistance
-under it (0.135 ohm/sq x 0.145 um / 0.16 um, about 0.12 ohm, on a Metal1 pad).
+under it (0.110 ohm/sq x 0.145 um / 0.16 um, about 0.10 ohm, on a Metal1 pad).
 The stage bench of section 5.3 drives the ladders with ideal ramps through
 fixed resistances and runs rising edges only; the cells drive them in the
 driver bench of section 6. The section count
 settles the near end and every sink to 0.1% or 0.05 ps, whichever is larger,
-so on the 1.8 to 2.7 ps near ends of the 5000 um wires under 100 ohm and 5 ps
+so on the 2.26 to 2.55 ps near ends of the 5000 um wires under 100 ohm and 5 ps
 the 0.05 ps floor still allows about 2% (section 5.1). Magic's resistance is not
 compared (section 4.6), and klayout-pex, whose values are the Magic nominal set,
 checks only the geometry handling of the extraction.
@@ -1850,8 +1898,10 @@ checks only the geometry handling of the extraction.
 One ramp through one resistance at one effective capacitance does not follow a
 cell whose output current is limited early and resistive late, so on long
 resistive wires the driver and stage models miss by up to twice the bound
-(section 6.4). Of the 216 arc edges, 33 are left out of the driver tables,
-sg13g2_buf_8 falling at every corner among them. The tail's resistance is
+(section 6.4). Of the 216 arc edges, 26 are left out of the driver tables,
+sg13g2_buf_8 falling at every corner among them. The near end of a played
+net is reported and not bounded, and lies up to 11 times the bound where the
+sink meets it. The tail's resistance is
 biased where the ramp still runs at the upper threshold (two-stage cells at
 light loads). The charge level and the slew split were each chosen after a
 held-out run had been seen (sections 6.3 and 6.4), and the loads are not split. The driver models
@@ -1863,43 +1913,41 @@ architecture that is not built yet stands in ``signoff/pending``.
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
-``.ci/run`` on a clean clone of commit d45b336, limited to 2 cores
-(``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF PASS`` (section 3)
-after 936 s of ``make test``. The step times are those that pytest,
-``tresk characterise``, ``tresk peers``, ``tresk sections``, ``tresk stage``,
-``tresk drivers`` and ``signoff run`` print. That commit's driver sample fitted
-sg13g2_buf_8 on the 8 first slews alone (30 runs); with the split of section
-6.1 the sample makes 54 fit runs, 134 s of child CPU time and 73 s on 2 cores
-when run alone. CI characterises only the two-cell sample at
-``tt_25C_1p20V``, with no run records from before; the nine corners took 14915
-ngspice runs and at least 21117 s of ngspice CPU time (section 1.2), and the
-whole driver bench the time of section 6.7.
+``.ci/run`` on a clean clone of commit c68c392, limited to 2 cores
+(``taskset -c 0,1``) with an empty HOME while other runs shared the
+machine. It ended ``SIGNOFF PASS`` (section 3) after 800 s of ``make test``.
+The step times are those that pytest, ``tresk characterise``, ``tresk peers``,
+``tresk sections``, ``tresk stage``, ``tresk drivers`` and ``signoff run``
+print. CI characterises only the two-cell sample at ``tt_25C_1p20V``, with no
+run records from before; the nine corners took 14915 ngspice runs and at least
+21117 s of ngspice CPU time (section 1.2), and the whole driver bench the time
+of section 6.7.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time (s)
-   * - unit tests (1077 passed, 1 expected failure: Magic's R), with the
+   * - unit tests (1208 passed, 1 expected failure: Magic's R), with the
        fault tests that run the stage bench, the leakage transient and the
        driver sample in patched copies
-     - 262
-   * - characterise the sample (417 runs, 478 s of ngspice CPU time, the two
+     - 272
+   * - characterise the sample (417 runs, 442 s of ngspice CPU time, the two
        cells side by side on 2 workers)
-     - 245
+     - 226
    * - ``tresk peers`` on the three-case sample (Magic and klayout-pex)
-     - 11
-   * - ``tresk sections`` (280 ngspice runs)
-     - 31
+     - 10
+   * - ``tresk sections`` (276 ngspice runs)
+     - 24
    * - ``tresk stage`` (256 ngspice runs)
-     - 27
-   * - ``tresk drivers --sample`` (30 fit and 8 playback runs, 87 s of child
+     - 22
+   * - ``tresk drivers --sample`` (54 fit and 8 playback runs, 121 s of child
        CPU time)
-     - 48
+     - 66
    * - flow tests (OpenSTA, Yosys, on the nine libraries and the sample, the
        peers sample against its committed rows, and the driver sample against
        the library)
-     - 6
+     - 4
    * - ``signoff run`` on the nine libraries, the sum of its check times, of
-       which faults 162, arcs 87, logic 42 and spec rows 25
-     - 321
+       which arcs 68, faults 66, logic 34 and spec rows 22
+     - 193

@@ -399,9 +399,11 @@ parts that are not built yet, so their rules stand in the open rows.
      - built for the parts that exist: characterisation and the driver bench
        run one corner a job, each run under a content key
      - ``test_resume_makes_only_the_missing_runs`` in ``tests/test_jobs.py``
-       and the driver bench's resume test in ``tests/test_drivers.py``. The
-       rings and the study are open rows ``tresk:part:rings`` and
-       ``tresk:part:study``.
+       and ``test_resumed_bench_makes_only_the_runs_without_records`` in
+       ``tests/test_drivers.py``. The driver bench at nine corners, stopped
+       once, made only the runs it lacked on its next start (datasheet,
+       section 6.7). The rings and the study are open rows
+       ``tresk:part:rings`` and ``tresk:part:study``.
    * - R4-5
      - A ring that gave 6 periods passed the rerun guard, and the OpenSTA
        estimate set the deck's stop time.
