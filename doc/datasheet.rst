@@ -1812,8 +1812,8 @@ at 5 ps on ``straight_metal1_2um``, ``straight_metal1_5000um`` and
 ``branch_metal2_500um_2sinks``. The sample gates the arc edges that the
 committed ``lib/drivers/tt_25C_1p20V.toml`` ships, as the whole bench does, and
 an edge left out of it must stand in ``signoff/pending``, where its figures
-are reported. A sample that ships no edge fails. With the Magic values the
-rising edge ships and gates, with a worst ratio of 0.900 on
+are reported. A sample that ships no edge fails. In the CI run of section 8
+the rising edge shipped and gated, with a worst ratio of 0.900 on
 ``straight_metal5_5000um``, and the falling edge, left out at
 ``tt_25C_1p20V``, reaches 1.151 there. ``tests/flow/test_built_drivers.py``
 holds the sample's transistor delay and slew on the 2 um wire to the committed
