@@ -66,6 +66,7 @@ run: setup
 	$(BIN)/tresk sections --out build/ladder
 	$(BIN)/tresk stage --out build/stage
 	$(BIN)/tresk drivers --corner $(CORNER) --out build/drivers
+	$(BIN)/tresk paths --corner $(CORNER) --out build/paths
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -82,5 +83,6 @@ test: setup
 	$(BIN)/tresk sections --out build/ladder
 	$(BIN)/tresk stage --out build/stage
 	$(BIN)/tresk drivers --sample --out build/drivers
+	$(BIN)/tresk paths --sample --out build/paths
 	$(BIN)/python -m pytest -q -p no:cacheprovider tests/flow
 	signoff run signoff/sg13g2.toml

@@ -530,12 +530,6 @@ def cell_nodes(sg13g2, cell, pin, state):
     return " ".join(nodes)
 
 
-def committed_pin(cell, pin):
-    top = liberty.read(COMMITTED)
-    group = top.find("cell", cell)[0].find("pin", pin)[0]
-    return {name: value for name, value in group.attributes}
-
-
 def ac_capacitance(sg13g2, typical, folder, cell, pin, state):
     corner, _ = typical
     increment = 0.01
@@ -562,10 +556,14 @@ def ac_capacitance(sg13g2, typical, folder, cell, pin, state):
     ("sg13g2_nand3_1", "B", {"A": 1, "C": 1}),
 ])
 def test_pin_capacitance_against_ac_runs(sg13g2, typical, tmp_path, cell, pin, state):
+    # charge over swing at one point; the library holds the receiver value instead
     ac_ff = ac_capacitance(sg13g2, typical, tmp_path / "ac", cell, pin, state)
-    attributes = committed_pin(cell, pin)
-    for name in ("rise_capacitance", "fall_capacitance"):
-        assert float(attributes[name]) * 1e3 == pytest.approx(ac_ff, rel=0.03), name
+    setting = setting_for(sg13g2, typical, tmp_path)
+    measured = ch.load_cells(sg13g2, [cell])[cell]
+    arc, = [a for a in ch.arcs_of(measured) if a.pin == pin and dict(a.state) == state]
+    for edge in ("rise", "fall"):
+        found, = ch.simulate(setting, measured, arc, edge, 0.1, [0.01], 10.0, f"point_{edge}")
+        assert found.capacitance * 1e3 == pytest.approx(ac_ff, rel=0.03), edge
 
 
 @pytest.mark.parametrize("state", [{"A0": 1, "A1": 0}, {"A0": 0, "A1": 1}])
@@ -575,13 +573,9 @@ def test_state_pin_capacitance_against_ac_runs(sg13g2, typical, tmp_path, state)
     setting = setting_for(sg13g2, typical, tmp_path)
     cell = ch.load_cells(sg13g2, ["sg13g2_mux2_1"])["sg13g2_mux2_1"]
     arc, = [a for a in ch.arcs_of(cell) if a.pin == "S" and dict(a.state) == state]
-    attributes = committed_pin("sg13g2_mux2_1", "S")
     for edge in ("rise", "fall"):
         found, = ch.simulate(setting, cell, arc, edge, 0.1, [0.01], 10.0, f"point_{edge}")
         assert found.capacitance * 1e3 == pytest.approx(ac_ff, rel=0.03), edge
-        # the committed range spans this state
-        low, high = numbers(attributes[f"{edge}_capacitance_range"], edge)
-        assert low * 0.999 <= found.capacitance <= high * 1.001, edge
 
 
 def test_pin_capacitance_at_the_fast_corner_against_ac(sg13g2, tmp_path):
@@ -682,18 +676,28 @@ def capacitance_cell(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_pin_capacitance_is_the_mean_and_its_range_the_extremes(order):
+def test_charge_over_swing_is_the_mean_and_its_range_the_extremes(order):
     # A rise: 1 2 2 3 3 4 4 15, mean 4.25; A fall: 2 2 2 2 6 2 2 2, mean 2.5
-    cell = ch.library_cell(capacitance_cell(order), 1.0)
-    pin = next(p for p in cell.pins if p.name == "A")
-    assert pin.rise_capacitance == pytest.approx(4.25, rel=1e-12)
-    assert pin.fall_capacitance == pytest.approx(2.5, rel=1e-12)
-    assert pin.capacitance == pytest.approx(3.375, rel=1e-12)
-    assert pin.rise_capacitance_range == (1.0, 15.0)
-    assert pin.fall_capacitance_range == (2.0, 6.0)
+    values = ch.charge_values(capacitance_cell(order))
+    assert values["A"]["rise"] == pytest.approx((4.25, 1.0, 15.0), rel=1e-12)
+    assert values["A"]["fall"] == pytest.approx((2.5, 2.0, 6.0), rel=1e-12)
     # B's one arc is flat at 7 and takes nothing from A's arcs
-    other = next(p for p in cell.pins if p.name == "B")
-    assert other.rise_capacitance == 7.0 and other.rise_capacitance_range == (7.0, 7.0)
+    assert values["B"]["rise"] == (7.0, 7.0, 7.0)
+
+
+def test_library_pins_carry_the_receiver_values():
+    from tresk.receiver import PinValue
+    receivers = {"A": {"rise": PinValue(4.0, 3.0, 5.0, 8), "fall": PinValue(2.0, 1.5, 2.5, 8)},
+                 "B": {"rise": PinValue(7.0, 7.0, 7.0, 1), "fall": PinValue(6.0, 6.0, 6.0, 1)}}
+    cell = ch.library_cell(capacitance_cell(1), 1.0, receivers)
+    pin = next(p for p in cell.pins if p.name == "A")
+    assert (pin.rise_capacitance, pin.fall_capacitance, pin.capacitance) == (4.0, 2.0, 3.0)
+    assert pin.rise_capacitance_range == (3.0, 5.0)
+    assert pin.fall_capacitance_range == (1.5, 2.5)
+    # a pin without both edges fails
+    one_edge = {**receivers, "B": {"rise": receivers["B"]["rise"]}}
+    with pytest.raises(ch.CharacterisationError, match="xnor/B: no receiver capacitance"):
+        ch.library_cell(capacitance_cell(1), 1.0, one_edge)
 
 
 @pytest.mark.parametrize("cell, pin, state", [
@@ -790,3 +794,46 @@ def test_corner_that_wrote_no_library_fails_the_run(kit, monkeypatch):
     monkeypatch.setattr(ch, "characterise_corner", made_up)
     assert not ch.characterise_corners(kit, "tt_25C_1p20V", [], Path("lib"), Path("runs"),
                                        1).passed
+
+
+# ------------------------------------------------------------------------------
+# Input edge
+# ------------------------------------------------------------------------------
+
+def test_straight_ramp_edge_is_the_thresholds_ramp(typical):
+    _, thresholds = typical
+    for edge in ("rise", "fall"):
+        points = ch.RAMP.edge(thresholds, 0.3, edge)
+        assert points[-1][0] == pytest.approx(thresholds.ramp(0.3, edge), rel=1e-12)
+
+
+def test_shaped_edge_by_hand(typical):
+    # 20% at time 1 and 80% at time 3.5 (interpolated), so 0.3 ns spans 2.5 units
+    _, thresholds = typical
+    shape = ch.Waveform(((0.0, 0.0), (1.0, 0.2), (2.0, 0.5), (4.0, 0.9), (6.0, 1.0)))
+    points = shape.edge(thresholds, 0.3, "rise")
+    assert [t for t, _ in points] == pytest.approx([0.0, 0.12, 0.24, 0.48, 0.72], rel=1e-12)
+    # a falling edge travels from 20% (1 - 0.8) to 80% of its swing the same way
+    assert shape.edge(thresholds, 0.3, "fall") == points
+
+
+def test_source_of_a_shaped_falling_edge(sg13g2, typical, tmp_path):
+    corner, thresholds = typical
+    shape = ch.Waveform(((0.0, 0.0), (1.0, 0.2), (2.0, 0.5), (4.0, 0.9), (6.0, 1.0)))
+    setting = ch.Setting(sg13g2, corner, thresholds, tmp_path, waveform=shape)
+    assert setting.source(0.3, "fall") == ("pwl(0 1.2 0.05n 1.2 0.17n 0.96 0.29n 0.6 "
+                                           "0.53n 0.12 0.77n 0)")
+    assert setting.input_time(0.3, "fall") == pytest.approx(0.72, rel=1e-12)
+
+
+@pytest.mark.parametrize("points", [
+    [[0.0, 0.1], [1.0, 1.0]], [[0.0, 0.0], [1.0, 0.9]], [[0.0, 0.0], [0.0, 0.5], [1.0, 1.0]],
+    [[0.0, 0.0], [1.0, 0.6], [2.0, 0.5], [3.0, 1.0]], [[0.0, 0.0]], [[0.0, "x"], [1.0, 1.0]],
+], ids=["start above 0", "end below 1", "time repeats", "share falls", "one point", "text"])
+def test_garbled_input_edge_fails(points):
+    with pytest.raises(ch.CharacterisationError):
+        ch.read_waveform({"waveform": {"points": points}})
+
+
+def test_cells_file_without_an_edge_is_a_straight_ramp():
+    assert ch.read_waveform({}) == ch.RAMP

@@ -235,16 +235,32 @@ A = ["none"]
 """
 
 
+# one receiver run a cell: sg13g2_inv_4 driving itself
+SMALL_FIT = """
+drivers = ["sg13g2_inv_4"]
+slews   = [0.05]
+loads   = [0.005]
+stop_ns = 8.0
+
+[sweep]
+first = 0.0005
+last  = 0.04
+count = 25
+"""
+
+
 @pytest.fixture(scope="module")
 def small(tmp_path_factory):
-    path = tmp_path_factory.mktemp("grid") / "cells.toml"
-    path.write_text(SMALL)
-    return path
+    folder = tmp_path_factory.mktemp("grid")
+    (folder / "cells.toml").write_text(SMALL)
+    (folder / "receivers.toml").write_text(SMALL_FIT)
+    return folder
 
 
 def corner_run(kit, small, name, folder, out):
     return ch.characterise_corner(kit, name, ["sg13g2_inv_4"], out, folder, 2,
-                                  settings_file=small)
+                                  settings_file=small / "cells.toml",
+                                  fit=small / "receivers.toml")
 
 
 def test_resume_makes_only_the_missing_runs(kit, small, tmp_path):

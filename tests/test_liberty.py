@@ -356,3 +356,11 @@ def test_committed_header_has_the_shipped_typ_thresholds(committed):
         text = committed.attribute(name)
         assert text is not None, name
         assert float(text) == six(value), name
+
+
+def test_signoff_runs_the_input_edge_of_the_tables():
+    import tomllib
+    from tresk import characterise
+    edge = characterise.read_waveform(characterise.load_settings())
+    config = tomllib.loads((LIB.parents[1] / "signoff" / "sg13g2.toml").read_text())
+    assert [tuple(point) for point in config["models"]["waveform"]] == list(edge.points)

@@ -34,8 +34,8 @@ def test_opensta_reads_the_committed_lib_without_a_message():
 
 
 @pytest.mark.parametrize("old, new", [
-    ('"0.00903785, 0.0100739, ', '"0.00903785, '),
-    ("0.0100739", "0.01x0739"),
+    ('"0.00963177, 0.0106261, ', '"0.00963177, '),
+    ("0.0106261", "0.01x6261"),
     ("\n}\n", "\n"),
 ], ids=["row short", "letter in value", "library not closed"])
 def test_opensta_reports_a_broken_copy(tmp_path, old, new):

@@ -279,6 +279,56 @@ def round_down(value: float, digits: int = 2) -> float:
 # Decks
 # ------------------------------------------------------------------------------
 
+# In decks of many cells side by side, the first Newton pass of the operating
+# point can meet a singular matrix (sg13g2_xnor2_1 with A and B high leaves a
+# node between two off transistors), so such decks start at gmin stepping.
+MANY_CELLS = "noopiter"
+
+
+@dataclass(frozen=True)
+class Waveform:
+    """Shape of an input edge as (time, share of the swing travelled) points,
+    from 0 to 1. Times are scaled so that the slew thresholds lie slew x derate
+    apart, so a Liberty slew means the same for every shape."""
+    points: tuple[tuple[float, float], ...]
+
+    def __post_init__(self):
+        times = [t for t, _ in self.points]
+        shares = [share for _, share in self.points]
+        if (len(self.points) < 2 or shares[0] != 0.0 or shares[-1] != 1.0
+                or any(b <= a for a, b in zip(times, times[1:]))
+                or any(b <= a for a, b in zip(shares, shares[1:]))):
+            raise CharacterisationError("an input waveform must rise from share 0 to 1 "
+                                        "with time and share both increasing")
+
+    def edge(self, thresholds: Thresholds, slew: float, edge: str) -> list[tuple[float, float]]:
+        """(ns from the start of the edge, share of the swing travelled)."""
+        times = np.array([t for t, _ in self.points])
+        shares = np.array([share for _, share in self.points])
+        lower, upper = thresholds.slew_levels(edge)
+        first, last = (lower, upper) if edge == "rise" else (1 - upper, 1 - lower)
+        span = float(np.interp(last, shares, times) - np.interp(first, shares, times))
+        scale = slew * thresholds.derate / span
+        return [((t - times[0]) * scale, float(share)) for t, share in zip(times, shares)]
+
+
+RAMP = Waveform(((0.0, 0.0), (1.0, 1.0)))
+
+
+def read_waveform(settings: dict) -> Waveform:
+    """The input edge of cells.toml, or a straight ramp where it names none."""
+    entry = settings.get("waveform")
+    if entry is None:
+        return RAMP
+    points = entry.get("points") if isinstance(entry, dict) else None
+    if (not isinstance(points, list)
+            or not all(isinstance(p, list) and len(p) == 2
+                       and all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                               for v in p) for p in points)):
+        raise CharacterisationError("waveform points must be [time, share] pairs of numbers")
+    return Waveform(tuple((float(t), float(share)) for t, share in points))
+
+
 @dataclass
 class Setting:
     kit: Kit
@@ -291,6 +341,7 @@ class Setting:
     options: str = "reltol=1e-5 trtol=1"
     store: jobs.Store | None = None
     slots: threading.Semaphore | None = None   # ngspice runs at once, over every cell
+    waveform: Waveform = RAMP
 
     @property
     def vdd(self) -> float:
@@ -298,6 +349,18 @@ class Setting:
 
     def slot(self):
         return self.slots if self.slots is not None else contextlib.nullcontext()
+
+    def input_time(self, slew: float, edge: str) -> float:
+        """ns from the start of an input edge to its end."""
+        return self.waveform.edge(self.thresholds, slew, edge)[-1][0]
+
+    def source(self, slew: float, edge: str) -> str:
+        """PWL of an input edge that starts at start_ns."""
+        low, high = (0.0, self.vdd) if edge == "rise" else (self.vdd, 0.0)
+        points = [f"0 {low:g}"] + [f"{self.start_ns + t:.9g}n {low + (high - low) * share:.9g}"
+                                   for t, share in self.waveform.edge(self.thresholds, slew,
+                                                                      edge)]
+        return f"pwl({' '.join(points)})"
 
 
 def _template(name: str) -> string.Template:
@@ -334,15 +397,12 @@ def arc_deck(setting: Setting, cell: CellSpec, arc: ArcSpec, edge: str, slew: fl
              loads: list[float], stop_ns: float, step_ps: float | None = None) -> str:
     """Deck of one arc, input edge and Liberty slew (ns) over loads (pF)."""
     vdd = setting.vdd
-    ramp = setting.thresholds.ramp(slew, edge)
-    start = setting.start_ns
-    low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    high = vdd if edge == "rise" else 0.0
     lines, vectors = [], []
     for index, load in enumerate(loads):
         nodes = " ".join(_port_nodes(cell, dict(arc.state), index, arc.pin))
         # the dc value serves the operating point after the transient
-        lines.append(f"vin{index} in{index} 0 dc {high} pwl(0 {low} {start:.9g}n {low} "
-                     f"{start + ramp:.9g}n {high})")
+        lines.append(f"vin{index} in{index} 0 dc {high} {setting.source(slew, edge)}")
         lines.append(f"vdd{index} vdd{index} 0 {vdd:g}")
         lines.append(f"xdut{index} {nodes} {cell.name}")
         lines.append(f"cload{index} out{index} 0 {load * 1e3:.9g}f")
@@ -715,8 +775,7 @@ def load_limit(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
     (load, transition) pairs converges in a few runs.
     """
     edge = arc.input_edge(out_edge)
-    ramp = setting.thresholds.ramp(slew, edge)
-    base = setting.start_ns + ramp
+    base = setting.start_ns + setting.input_time(slew, edge)
     stop = base + 20.0
     points = simulate(setting, cell, arc, edge, slew, list(probes), stop,
                       f"limit_{arc.label}_{out_edge}_0")
@@ -853,7 +912,7 @@ def characterise_cell(setting: Setting, cell: CellSpec, grid: dict) -> CellTable
                     missing = [load for load in loads if load not in row]
                     if not missing:
                         continue
-                    stop = setting.start_ns + setting.thresholds.ramp(slew, edge) + settle + 0.5
+                    stop = setting.start_ns + setting.input_time(slew, edge) + settle + 0.5
                     label = f"{arc.label}_{edge}_{slew * 1e3:.5g}ps_{len(row)}"
                     plan.append(((arc, edge, slew), missing, lambda arc=arc, edge=edge,
                                  slew=slew, stop=stop, label=label, missing=missing:
@@ -963,24 +1022,37 @@ def slowest(tables: list[ArcTables], pin: str) -> ArcTables:
 # Liberty cells
 # ------------------------------------------------------------------------------
 
-def library_cell(result: CellTables, area: float):
+def charge_values(result: CellTables) -> dict[str, dict[str, tuple[float, float, float]]]:
+    """Charge over swing of each input pin and edge over every side state of its
+    arcs and the whole grid: mean, least and greatest (pF)."""
+    values: dict[str, dict[str, tuple[float, float, float]]] = {}
+    for pin in result.cell.inputs:
+        for edge in ("rise", "fall"):
+            data = np.concatenate([t.capacitance[edge].ravel() for t in result.arcs
+                                   if t.arc.pin == pin])
+            values.setdefault(pin, {})[edge] = (float(data.mean()), float(data.min()),
+                                                float(data.max()))
+    return values
+
+
+def library_cell(result: CellTables, area: float, receivers: dict):
+    """A Liberty cell whose input pins carry the receiver capacitance of each pin
+    and edge (receiver.PinValue by pin and edge)."""
     from . import liberty
 
     cell = result.cell
     pins = []
     for pin in cell.inputs:
+        if pin not in receivers or sorted(receivers[pin]) != ["fall", "rise"]:
+            raise CharacterisationError(f"{cell.name}/{pin}: no receiver capacitance of "
+                                        f"both edges")
+        rise, fall = receivers[pin]["rise"], receivers[pin]["fall"]
         entry = liberty.Pin(pin, "input", max_transition=result.max_transition)
-        values = {}
-        for edge in ("rise", "fall"):
-            # every side state of the pin's arcs over the whole grid
-            data = np.concatenate([t.capacitance[edge].ravel() for t in result.arcs
-                                   if t.arc.pin == pin])
-            values[edge] = (float(data.mean()), float(data.min()), float(data.max()))
-        entry.rise_capacitance = values["rise"][0]
-        entry.fall_capacitance = values["fall"][0]
-        entry.capacitance = (values["rise"][0] + values["fall"][0]) / 2
-        entry.rise_capacitance_range = values["rise"][1:]
-        entry.fall_capacitance_range = values["fall"][1:]
+        entry.rise_capacitance = rise.mean
+        entry.fall_capacitance = fall.mean
+        entry.capacitance = (rise.mean + fall.mean) / 2
+        entry.rise_capacitance_range = (rise.least, rise.most)
+        entry.fall_capacitance_range = (fall.least, fall.most)
         pins.append(entry)
 
     def table(values):
@@ -1038,6 +1110,7 @@ class CornerResult:
     cpu: float               # s of ngspice CPU time
     wall: float              # s
     workers: int
+    pins: list[tuple] = field(default_factory=list)   # cell, receiver values, charge values
 
 
 def library_name(corner: str) -> str:
@@ -1061,7 +1134,7 @@ def corner_names(name: str, kit: Kit, limits: Path = kitmod.LIMITS) -> list[str]
 
 def characterise_corner(kit: Kit, corner_name: str, cells: list[str], out: Path,
                         runs: Path, workers: int | None, settings_file: Path = SETTINGS,
-                        limits: Path = kitmod.LIMITS) -> CornerResult:
+                        limits: Path = kitmod.LIMITS, fit: Path | None = None) -> CornerResult:
     """Every cell at one corner into one library; finished runs are recorded
     under runs/records and read back instead of being made again."""
     began = time.monotonic()
@@ -1078,34 +1151,44 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], out: Path,
     jobs.writable(out)
     count = jobs.workers(workers)
     setting = Setting(kit, corner, thresholds, Path(runs) / corner.name, count, store=store,
-                      slots=threading.BoundedSemaphore(count))
+                      slots=threading.BoundedSemaphore(count), waveform=read_waveform(settings))
 
     # the cells run side by side, and the slots keep count ngspice runs going
     cpu_began = _child_cpu()
 
+    from . import receiver
+    fit_set = receiver.load_fit(fit or receiver.FIT)
+    drivers = receiver.fit_drivers(kit, fit_set)
+
     def one(spec: CellSpec):
         cell_began = time.monotonic()
-        return characterise_cell(setting, spec, settings["grid"]), time.monotonic() - cell_began
+        tables = characterise_cell(setting, spec, settings["grid"])
+        samples = receiver.cell_samples(setting, spec, drivers, fit_set)
+        return tables, samples, time.monotonic() - cell_began
 
     outcomes = jobs.run_all([lambda spec=spec: one(spec) for spec in specs.values()],
                             len(specs))
-    built, failed, rows = [], [], []
+    built, failed, rows, receivers = [], [], [], []
     for name, outcome in zip(specs, outcomes):
         if isinstance(outcome, jobs.JobError):
             raise outcome
-        if isinstance(outcome, (CharacterisationError, kitmod.KitError, RuntimeError,
-                                ValueError)):
+        if isinstance(outcome, (CharacterisationError, receiver.ReceiverError,
+                                kitmod.KitError, RuntimeError, ValueError)):
             failed.append((name, str(outcome)))
             continue
         if isinstance(outcome, Exception):
             raise outcome
-        result, seconds = outcome
+        result, samples, seconds = outcome
         area = kitmod.cell_area(kit.path("cell_lef"), name)
-        built.append(library_cell(result, area))
+        pins = receiver.pin_values(samples).get(name, {})
+        built.append(library_cell(result, area, pins))
+        charges = charge_values(result)
         leaks = [value.total for value in result.leakage.values()]
         rows.append((name, len(result.arcs), f"{len(result.slews)}x{len(result.loads)}",
                      result.max_capacitance * 1e3, result.worst_between,
-                     f"{min(leaks):.4g}-{max(leaks):.4g}", result.runs, seconds))
+                     f"{min(leaks):.4g}-{max(leaks):.4g}",
+                     result.runs + len(drivers) * len(fit_set.slews), seconds))
+        receivers.append((name, pins, charges))
 
     from . import liberty
     name = library_name(corner.name)
@@ -1121,7 +1204,7 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], out: Path,
         target.write_text(liberty.write(library))
     return CornerResult(corner, thresholds, exact, target if built else None, rows, failed,
                         store.made, store.reused, _child_cpu() - cpu_began,
-                        time.monotonic() - began, count)
+                        time.monotonic() - began, count, receivers)
 
 
 @dataclass

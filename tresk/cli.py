@@ -10,7 +10,8 @@ import sys
 from pathlib import Path
 
 from . import (characterise, driver, drivers, extract, jobs, kit as kitmod, ladder, layout,
-               liberty, peers, playback, reduce, spef, sta, stage)
+               liberty, ngspice, paths, peers, playback, receiver, reduce, spef, sta,
+               stage)
 from . import values as value_sets
 
 SAMPLE_CELLS = ["sg13g2_inv_4", "sg13g2_nand3_1"]
@@ -39,6 +40,16 @@ def print_corner(result: characterise.CornerResult) -> None:
     print(f"{result.made} ngspice runs made and {result.reused} read from their records, "
           f"{result.cpu:.0f} s of ngspice CPU time, {result.wall:.0f} s on "
           f"{result.workers} workers")
+    if result.pins:
+        print(f"{'pin':<21} {'edge':<4} {'receiver fF':>11} {'least':>7} {'most':>7} "
+              f"{'charge over swing fF':>20}")
+    for cell, pins, charges in result.pins:
+        for pin, edges in pins.items():
+            for edge in ("rise", "fall"):
+                value = edges[edge]
+                print(f"{cell + '/' + pin:<21} {edge:<4} {value.mean * 1e3:>11.4f} "
+                      f"{value.least * 1e3:>7.4f} {value.most * 1e3:>7.4f} "
+                      f"{charges[pin][edge][0] * 1e3:>20.4f}")
     print(f"wrote {result.target}" if result.target else "wrote nothing: every cell failed")
 
 
@@ -57,6 +68,56 @@ def run_characterise(corner_name: str, cells: list[str], out: Path, runs: Path,
               f"{len(os.sched_getaffinity(0))} cores, ngspice share "
               f"{found.cpu / (found.wall * count):.2f}")
     return 0 if found.passed else 1
+
+
+def print_receivers(entry: receiver.Written) -> None:
+    found = entry.corner
+    ratios = receiver.charge_ratios(found.samples)
+    print(f"corner {found.corner}: {len(found.samples)} receiver samples, {found.made} runs "
+          f"made and {found.reused} read, {found.wall:.0f} s")
+    print(f"{'pin':<21} {'edge':<4} {'mean fF':>8} {'least':>7} {'most':>7} {'charge ratio':>13}")
+    for cell, pins in found.values.items():
+        for pin, edges in pins.items():
+            for edge in receiver.EDGES:
+                value = edges[edge]
+                low, high = ratios[(cell, pin, edge)]
+                print(f"{cell + '/' + pin:<21} {edge:<4} {value.mean * 1e3:>8.4f} "
+                      f"{value.least * 1e3:>7.4f} {value.most * 1e3:>7.4f} "
+                      f"{low:>6.3f}-{high:.3f}")
+    for path in entry.libraries:
+        print(f"wrote {path}")
+    print(f"wrote {entry.results}")
+
+
+def run_shape(runs: Path, workers: int | None, rounds: int, write: bool) -> int:
+    def show(entry: receiver.ShapeRound) -> None:
+        print(f"round: {entry.samples} edges, {entry.made} runs made, change "
+              f"{entry.change:.4f}")
+
+    found = receiver.fit_shape(kitmod.load_kit(), runs, workers, rounds, done=show)
+    shape = found[-1].shape
+    print(f"input edge after {len(found)} rounds ([time, share]):")
+    print(receiver.shape_text(shape))
+    if write:
+        receiver.write_shape(shape)
+        print(f"wrote {characterise.SETTINGS}")
+    return 0
+
+
+def run_receivers(corner_name: str, cells: list[str], out: Path, runs: Path,
+                  workers: int | None, write: bool) -> int:
+    command = f"tresk receivers --corner {corner_name}" + (" --write" if write else "")
+    if write and sorted(cells) != sorted(LIBRARY_CELLS):
+        raise receiver.ReceiverError("--write renews whole libraries, so it takes every cell")
+    written = receiver.run_corners(kitmod.load_kit(), corner_name, cells, out, runs, workers,
+                                   write, command, done=print_receivers)
+    for label, keep in (("over every pin", lambda key: True),
+                        ("at sg13g2_inv_4 A", lambda key: key[:2] == ("sg13g2_inv_4", "A"))):
+        worst = max(abs(ratio - 1) for entry in written
+                    for key, pair in receiver.charge_ratios(entry.corner.samples).items()
+                    if keep(key) for ratio in pair)
+        print(f"greatest charge ratio error {label} {100 * worst:.2f}%")
+    return 0
 
 
 def run_spread(libraries: list[Path], cell: str, pin: str, slew: float, load: float) -> int:
@@ -486,6 +547,50 @@ def run_driver_sample(out: Path, workers: int | None, runs: Path) -> int:
 
 
 # ------------------------------------------------------------------------------
+# Timed paths
+# ------------------------------------------------------------------------------
+
+def print_paths(job: paths.CornerJob) -> None:
+    bench = job.bench
+    print(f"corner {bench.corner}: {len(bench.points)} paths of {len(bench.chains)} chains, "
+          f"{bench.runs} ngspice runs ({bench.made} made, {bench.read} read), "
+          f"{bench.cpu:.0f} s of child CPU time, {bench.wall:.0f} s; library {bench.library}")
+    for label, rows in (("in range", [row for row in job.rows if row.in_range]),
+                        ("out of range", [row for row in job.rows if not row.in_range])):
+        if rows:
+            row = paths.worst(rows, key=lambda entry: abs(entry.worst.error))
+            print(f"worst end error {label} {row.worst.error:+.3f}% ({row.chain} input "
+                  f"{row.edge} at {row.worst.slew:g} ns, {row.worst.load:g} pF)")
+    for miss in job.misses:
+        print(f"misses the bound: {miss}")
+    for path in (job.results, job.figures, job.written):
+        if path is not None:
+            print(f"wrote {path}")
+
+
+def run_paths(corner_name: str, out: Path, write: bool, workers: int | None, cases: Path,
+              library_dir: Path, runs: Path) -> int:
+    found = paths.run_corners(kitmod.load_kit(), corner_name, out, write, workers, cases, runs,
+                              library_dir, done=print_paths)
+    if len(found.jobs) > 1:
+        print(f"all corners: {found.made} ngspice runs made, {found.read} read, "
+              f"{found.cpu:.0f} s of child CPU time, {found.wall:.0f} s")
+    if not found.passed:
+        print(f"{len(found.misses)} paths miss the bound of {paths.BOUND_PCT:g}%")
+        return 1
+    return 0
+
+
+def run_path_sample(out: Path, workers: int | None, runs: Path) -> int:
+    sample = paths.sample_job(kitmod.load_kit(), jobs.writable(out), workers,
+                              "tresk paths --sample", runs)
+    for line in sample.lines:
+        print(line)
+    print(f"wrote {sample.results} and {sample.figures}")
+    return 0 if sample.passed else 1
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
@@ -498,6 +603,19 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--out", type=Path, default=Path("build/lib"))
     run.add_argument("--runs", type=Path, default=Path("build/runs"))
     run.add_argument("--jobs", type=int, default=None)
+    pins = commands.add_parser("receivers", help="receiver capacitance of every input pin")
+    pins.add_argument("--corner", default=SAMPLE_CORNER)
+    pins.add_argument("--cells", nargs="+", default=LIBRARY_CELLS)
+    pins.add_argument("--out", type=Path, default=Path("build/receivers"))
+    pins.add_argument("--runs", type=Path, default=Path("build/runs"))
+    pins.add_argument("--jobs", type=int, default=None)
+    pins.add_argument("--write", action="store_true",
+                      help="renew the input pins of lib/ and write doc/results")
+    edge = commands.add_parser("shape", help="input edge of the tables from the fit set")
+    edge.add_argument("--runs", type=Path, default=Path("build/runs"))
+    edge.add_argument("--jobs", type=int, default=None)
+    edge.add_argument("--rounds", type=int, default=6)
+    edge.add_argument("--write", action="store_true", help="renew tresk/cells.toml")
     spread = commands.add_parser("spread", help="one arc's delay and slew in each library")
     spread.add_argument("libraries", type=Path, nargs="+")
     spread.add_argument("--cell", default="sg13g2_inv_4")
@@ -570,13 +688,26 @@ def main(argv: list[str] | None = None) -> int:
     fits.add_argument("--values", choices=kitmod.VALUE_SETS, default=None)
     fits.add_argument("--sample", action="store_true",
                       help=f"the CI sample: {drivers.SAMPLE_CELL} at {drivers.SAMPLE_CORNER}")
+    timed = commands.add_parser("paths", help="time zero-wire chains in OpenSTA and ngspice")
+    timed.add_argument("--corner", default="all")
+    timed.add_argument("--out", type=Path, default=Path("build/paths"))
+    timed.add_argument("--jobs", type=int, default=None)
+    timed.add_argument("--write", action="store_true",
+                       help="also write doc/results/paths_CORNER.rst")
+    timed.add_argument("--cases", type=Path, default=paths.CASES)
+    timed.add_argument("--lib", type=Path, default=paths.LIBRARIES,
+                       help="folder of the libraries to time with")
+    timed.add_argument("--runs", type=Path, default=paths.RUNS)
+    timed.add_argument("--sample", action="store_true",
+                       help=f"the CI sample at {paths.SAMPLE_CORNER}")
     args = parser.parse_args(argv)
 
     failures = (kitmod.KitError, liberty.LibertyError, layout.LayoutError,
                 extract.ExtractionError, spef.SpefError, sta.ToolError, peers.PeerError,
                 ladder.LadderError, reduce.ReductionError, stage.StageError,
                 characterise.CharacterisationError, driver.DriverError, drivers.BenchError,
-                playback.PlaybackError, jobs.JobError)
+                playback.PlaybackError, jobs.JobError, receiver.ReceiverError,
+                paths.PathError, ngspice.SimulationError)
     commands = {
         "draw": lambda: run_draw(args.cases, args.out),
         "wires": lambda: run_wires(args.cases, args.gds, args.out, args.values, args.sections,
@@ -590,6 +721,12 @@ def main(argv: list[str] | None = None) -> int:
         "peers": lambda: run_peers(args.cases, args.gds, args.out, args.jobs, args.only,
                                    args.kpex, args.write, args.values),
         "values": lambda: run_values(args.write),
+        "paths": lambda: (run_path_sample(args.out, args.jobs, args.runs) if args.sample
+                          else run_paths(args.corner, args.out, args.write, args.jobs,
+                                         args.cases, args.lib, args.runs)),
+        "shape": lambda: run_shape(args.runs, args.jobs, args.rounds, args.write),
+        "receivers": lambda: run_receivers(args.corner, args.cells, args.out, args.runs,
+                                           args.jobs, args.write),
         "spread": lambda: run_spread(args.libraries, args.cell, args.pin, args.slew, args.load),
         "drivers": lambda: (run_driver_sample(args.out, args.jobs, args.runs) if args.sample
                             else run_drivers(args.corner, args.cells, args.out, args.write,
@@ -610,7 +747,7 @@ def main(argv: list[str] | None = None) -> int:
         try:
             return run_characterise(args.corner, args.cells, args.out, args.runs, args.jobs)
         except (kitmod.KitError, liberty.LibertyError, jobs.JobError,
-                characterise.CharacterisationError) as error:
+                characterise.CharacterisationError, receiver.ReceiverError) as error:
             print(f"tresk: {error}", file=sys.stderr)
             return 2
     parser.error(f"unknown command {args.command}")

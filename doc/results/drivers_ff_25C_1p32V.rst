@@ -7,12 +7,12 @@ Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the d
 
 Points: every slew and case of tests/cases/heldout.toml, 13 in all.
 
-Runs: 556 fit runs and 312 playback runs, 868 made and 0 read from their records, 2384 s of child CPU time, 354 s wall.
+Runs: 560 fit runs and 312 playback runs, 0 made and 872 read from their records, 0 s of child CPU time, 76 s wall.
 
 Made from:
 
-- library sha256 d36c9a9b63fb268e7baa8fe1879c1bec3b824024ba6b093bf63ba2ef2d79f88e
-- tables sha256 fdf7b78288054407b9bc77fdf564014786bcab6d177ab2d9fd82a664d2ede008
+- library sha256 1b7c9560072a198d5c82d6060f5ed055e629971c76ca9e660a6159f01151a216
+- tables sha256 f99c2ec692bcdf98dc654ef898db7996d52d2860831d6e2052ea8de2635af6b1
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008
 - wires sha256 c6c068ec78a9084a7b3a7743822957e5d7ff38c99d9a1f7ca056e92e3ce68890
@@ -23,22 +23,22 @@ Made from:
 ==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  ======  =======  ======================  ====  =======
 cell            arc         edge  in  out  ratio  play_d%  play_s%  model_d%  model_s%  near    between  case                    node  slew_ns
 ==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  ======  =======  ======================  ====  =======
-sg13g2_inv_4    A           rise  13  0    0.617  +3.09    +0.56    +2.68     -0.76     10.133  0.440    stacked_2000um          snk0  0.2717
-sg13g2_inv_4    A           fall  13  0    0.698  +3.49    +1.64    +2.99     -0.03     9.083   0.472    stacked_2000um          snk0  0.2717
-sg13g2_nand3_1  A_B1_C1     rise  12  1    0.665  +3.32    -1.36    +3.27     -1.77     3.348   0.457    straight_metal1_2000um  snk0  0.005
-sg13g2_nand3_1  A_B1_C1     fall  12  1    0.901  +4.46    -1.09    +4.51     -1.35     1.417   0.466    straight_metal5_5000um  snk0  0.005
-sg13g2_nand3_1  B_A1_C1     rise  12  1    0.655  +3.28    -1.30    +3.25     -1.70     3.282   0.466    straight_metal1_2000um  snk0  0.005
-sg13g2_nand3_1  B_A1_C1     fall  12  1    0.895  +4.43    -1.09    +4.48     -1.35     1.406   0.495    straight_metal5_5000um  snk0  0.005
-sg13g2_nand3_1  C_A1_B1     rise  12  1    0.647  +3.23    -1.19    +3.23     -1.59     3.219   0.473    straight_metal1_2000um  snk0  0.005
-sg13g2_nand3_1  C_A1_B1     fall  12  1    0.894  +4.43    -1.09    +4.47     -1.34     1.402   0.455    straight_metal5_5000um  snk0  0.005
-sg13g2_a21oi_1  A1_A21_B10  rise  12  1    0.829  +4.09    -1.05    +4.14     -1.33     1.499   0.473    straight_metal5_5000um  snk0  0.005
-sg13g2_a21oi_1  A1_A21_B10  fall  13  0    0.951  +4.69    -1.58    +4.75     -2.07     3.728   0.462    straight_metal5_5000um  snk0  0.005
-sg13g2_a21oi_1  A2_A11_B10  rise  12  1    0.818  +4.04    -1.00    +4.09     -1.29     1.474   0.478    straight_metal5_5000um  snk0  0.005
-sg13g2_a21oi_1  A2_A11_B10  fall  13  0    0.948  +4.67    -1.58    +4.74     -2.07     3.714   0.498    straight_metal5_5000um  snk0  0.005
-sg13g2_a21oi_1  B1_A10_A20  rise  13  0    0.802  +4.01    -1.32    +3.87     -1.79     3.914   0.349    straight_metal5_5000um  snk0  0.005
-sg13g2_a21oi_1  B1_A10_A20  fall  13  0    0.838  +1.19    -1.77    -0.13     -4.19     7.869   0.454    straight_metal1_5000um  snk0  0.005
-sg13g2_xnor2_1  A_B0        rise  12  1    0.816  +4.03    -0.98    +4.08     -1.27     1.468   0.451    straight_metal5_5000um  snk0  0.005
-sg13g2_xnor2_1  A_B0        fall  13  0    0.946  +4.67    -1.57    +4.73     -2.06     3.711   0.416    straight_metal5_5000um  snk0  0.005
+sg13g2_inv_4    A           rise  13  0    0.590  +2.95    +0.62    +2.54     -0.70     10.140  0.454    stacked_2000um          snk0  0.2717
+sg13g2_inv_4    A           fall  13  0    0.656  +3.28    +1.52    +2.78     -0.15     9.081   0.493    stacked_2000um          snk0  0.2717
+sg13g2_nand3_1  A_B1_C1     rise  12  1    0.665  +3.32    -1.36    +3.27     -1.77     3.348   0.468    straight_metal1_2000um  snk0  0.005
+sg13g2_nand3_1  A_B1_C1     fall  12  1    0.901  +4.46    -1.09    +4.51     -1.34     1.417   0.499    straight_metal5_5000um  snk0  0.005
+sg13g2_nand3_1  B_A1_C1     rise  12  1    0.655  +3.27    -1.30    +3.25     -1.70     3.281   0.466    straight_metal1_2000um  snk0  0.005
+sg13g2_nand3_1  B_A1_C1     fall  12  1    0.895  +4.44    -1.09    +4.48     -1.34     1.406   0.452    straight_metal5_5000um  snk0  0.005
+sg13g2_nand3_1  C_A1_B1     rise  12  1    0.647  +3.23    -1.20    +3.23     -1.60     3.218   0.460    straight_metal1_2000um  snk0  0.005
+sg13g2_nand3_1  C_A1_B1     fall  12  1    0.894  +4.43    -1.09    +4.47     -1.35     1.402   0.456    straight_metal5_5000um  snk0  0.005
+sg13g2_a21oi_1  A1_A21_B10  rise  12  1    0.829  +4.09    -1.05    +4.14     -1.34     1.499   0.473    straight_metal5_5000um  snk0  0.005
+sg13g2_a21oi_1  A1_A21_B10  fall  12  1    0.951  +4.69    -1.58    +4.76     -2.07     2.026   0.463    straight_metal5_5000um  snk0  0.005
+sg13g2_a21oi_1  A2_A11_B10  rise  12  1    0.818  +4.04    -1.00    +4.09     -1.29     1.474   0.477    straight_metal5_5000um  snk0  0.005
+sg13g2_a21oi_1  A2_A11_B10  fall  12  1    0.948  +4.67    -1.58    +4.74     -2.07     2.016   0.495    straight_metal5_5000um  snk0  0.005
+sg13g2_a21oi_1  B1_A10_A20  rise  12  1    0.802  +4.01    -1.32    +3.87     -1.79     2.058   0.344    straight_metal5_5000um  snk0  0.005
+sg13g2_a21oi_1  B1_A10_A20  fall  12  1    0.788  +2.71    -2.60    +1.97     -3.94     4.412   0.448    straight_metal5_5000um  snk0  0.005
+sg13g2_xnor2_1  A_B0        rise  12  1    0.816  +4.03    -0.98    +4.08     -1.27     1.468   0.483    straight_metal5_5000um  snk0  0.005
+sg13g2_xnor2_1  A_B0        fall  12  1    0.947  +4.67    -1.57    +4.73     -2.06     2.014   0.413    straight_metal5_5000um  snk0  0.005
 sg13g2_mux2_1   A0_A10_S0   rise  13  0    0.699  +2.26    -1.76    +1.28     -3.49     6.271   0.500    straight_metal1_5000um  snk0  0.005
 sg13g2_mux2_1   A0_A10_S0   fall  13  0    0.840  +1.14    -1.77    -0.09     -4.20     6.143   0.376    straight_metal1_5000um  snk0  0.005
 sg13g2_mux2_1   A1_A00_S1   rise  13  0    0.699  +2.26    -1.76    +1.28     -3.49     6.273   0.443    straight_metal1_5000um  snk0  0.005
@@ -58,14 +58,14 @@ case                        slew_ns  in  out  ratio  worst_arc
 straight_metal1_2um         0.005    24  0    0.071  sg13g2_mux2_1:S_A00_A11:fall
 straight_metal1_1000um      0.005    24  0    1.360  sg13g2_buf_8:A:fall
 straight_metal1_2000um      0.005    24  0    1.483  sg13g2_buf_8:A:fall
-straight_metal1_5000um      0.005    15  9    0.890  sg13g2_a21oi_1:A1_A21_B10:fall
+straight_metal1_5000um      0.005    10  14   0.847  sg13g2_mux2_1:A1_A00_S1:fall
 straight_metal5_5000um      0.005    24  0    0.951  sg13g2_a21oi_1:A1_A21_B10:fall
-straight_metal2_100um       0.04601  24  0    0.486  sg13g2_nand3_1:C_A1_B1:rise
-stacked_200um               0.04601  24  0    0.454  sg13g2_a21oi_1:B1_A10_A20:fall
-wide_metal2_1000um          0.04601  24  0    0.283  sg13g2_inv_4:A:fall
+straight_metal2_100um       0.04601  24  0    0.463  sg13g2_nand3_1:C_A1_B1:rise
+stacked_200um               0.04601  24  0    0.450  sg13g2_a21oi_1:B1_A10_A20:fall
+wide_metal2_1000um          0.04601  24  0    0.289  sg13g2_inv_4:A:fall
 straight_metal3_500um       0.2717   24  0    0.375  sg13g2_buf_8:A:rise
 stacked_2000um              0.2717   24  0    1.721  sg13g2_buf_8:A:fall
-branch_metal2_500um_2sinks  0.1118   24  0    0.347  sg13g2_inv_4:A:fall
+branch_metal2_500um_2sinks  0.1118   24  0    0.323  sg13g2_buf_8:A:fall
 straight_metal2_20um        1.604    24  0    0.503  sg13g2_mux2_1:S_A00_A11:rise
 straight_metal2_2000um      1.604    24  0    1.105  sg13g2_buf_8:A:fall
 ==========================  =======  ==  ===  =====  ==============================
@@ -75,12 +75,17 @@ straight_metal2_2000um      1.604    24  0    1.105  sg13g2_buf_8:A:fall
 
 Reported, gating nothing (design review DR-4).
 
-- sg13g2_nand3_1 A_B1_C1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.672
+- sg13g2_nand3_1 A_B1_C1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.671
 - sg13g2_nand3_1 A_B1_C1 fall 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 1.042
-- sg13g2_nand3_1 B_A1_C1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.658
+- sg13g2_nand3_1 B_A1_C1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.660
 - sg13g2_nand3_1 B_A1_C1 fall 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 1.037
-- sg13g2_nand3_1 C_A1_B1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.646
+- sg13g2_nand3_1 C_A1_B1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.647
 - sg13g2_nand3_1 C_A1_B1 fall 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 1.036
 - sg13g2_a21oi_1 A1_A21_B10 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.889
+- sg13g2_a21oi_1 A1_A21_B10 fall 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.890
 - sg13g2_a21oi_1 A2_A11_B10 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.881
+- sg13g2_a21oi_1 A2_A11_B10 fall 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.888
+- sg13g2_a21oi_1 B1_A10_A20 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.770
+- sg13g2_a21oi_1 B1_A10_A20 fall 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.837
 - sg13g2_xnor2_1 A_B0 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.879
+- sg13g2_xnor2_1 A_B0 fall 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.888

@@ -7,12 +7,12 @@ Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the d
 
 Points: every slew and case of tests/cases/heldout.toml, 13 in all.
 
-Runs: 612 fit runs and 284 playback runs, 896 made and 0 read from their records, 2672 s of child CPU time, 398 s wall.
+Runs: 612 fit runs and 284 playback runs, 792 made and 104 read from their records, 3176 s of child CPU time, 651 s wall.
 
 Made from:
 
-- library sha256 ba9c1c7fde79672fee5c8898f47f41c4d4f84159e49c74276708aae09a8f7890
-- tables sha256 0aca040bebe1707322857f46a9381cb1ee1b6247b1083392721a11bb6075a6f4
+- library sha256 ccf0c93d3afb8ae6d761c982c804b62847d2ba7bf2950a6c09dfb0d26060d137
+- tables sha256 ce282c189a16a43acf571715f6e2365237dcf231189b98f5f24922cca5ae3623
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008
 - wires sha256 c6c068ec78a9084a7b3a7743822957e5d7ff38c99d9a1f7ca056e92e3ce68890
@@ -23,22 +23,22 @@ Made from:
 ==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  =====  =======  ======================  ====  =======
 cell            arc         edge  in  out  ratio  play_d%  play_s%  model_d%  model_s%  near   between  case                    node  slew_ns
 ==============  ==========  ====  ==  ===  =====  =======  =======  ========  ========  =====  =======  ======================  ====  =======
-sg13g2_inv_4    A           rise  13  0    0.750  +1.21    -1.39    -0.02     -3.75     7.846  0.489    straight_metal5_5000um  snk0  0.005
-sg13g2_inv_4    A           fall  13  0    0.940  +0.82    -2.81    -0.08     -4.70     6.803  0.469    straight_metal1_2000um  snk0  0.005
-sg13g2_nand3_1  A_B1_C1     rise  11  2    0.524  +2.60    -1.78    +2.62     -1.90     0.707  0.146    straight_metal1_2000um  snk0  0.005
-sg13g2_nand3_1  A_B1_C1     fall  11  2    0.313  +1.56    -1.44    +1.57     -1.47     0.344  0.202    straight_metal1_2000um  snk0  0.005
-sg13g2_nand3_1  B_A1_C1     rise  11  2    0.520  +2.58    -1.73    +2.60     -1.84     0.697  0.405    straight_metal1_2000um  snk0  0.005
-sg13g2_nand3_1  B_A1_C1     fall  11  2    0.310  +1.55    -1.44    +1.55     -1.47     0.340  0.482    straight_metal1_2000um  snk0  0.005
-sg13g2_nand3_1  C_A1_B1     rise  11  2    0.516  +2.56    -1.68    +2.58     -1.79     0.688  0.283    straight_metal1_2000um  snk0  0.005
-sg13g2_nand3_1  C_A1_B1     fall  11  2    0.309  +1.54    -1.44    +1.55     -1.47     0.339  0.458    straight_metal1_2000um  snk0  0.005
-sg13g2_a21oi_1  A1_A21_B10  rise  11  2    0.327  +1.63    -1.02    +1.64     -1.05     0.366  0.452    straight_metal1_2000um  snk0  0.005
-sg13g2_a21oi_1  A1_A21_B10  fall  11  2    0.423  +2.09    -2.05    +2.09     -2.11     0.503  0.203    straight_metal1_2000um  snk0  0.005
-sg13g2_a21oi_1  A2_A11_B10  rise  11  2    0.323  +1.61    -0.99    +1.61     -1.02     0.360  0.470    straight_metal1_2000um  snk0  0.005
-sg13g2_a21oi_1  A2_A11_B10  fall  11  2    0.423  +2.08    -2.05    +2.08     -2.12     0.503  0.473    straight_metal1_2000um  snk0  0.005
+sg13g2_inv_4    A           rise  13  0    0.746  +1.22    -1.38    -0.01     -3.73     7.855  0.487    straight_metal5_5000um  snk0  0.005
+sg13g2_inv_4    A           fall  13  0    0.941  +0.82    -2.81    -0.08     -4.70     6.803  0.473    straight_metal1_2000um  snk0  0.005
+sg13g2_nand3_1  A_B1_C1     rise  11  2    0.524  +2.60    -1.78    +2.62     -1.90     0.707  0.167    straight_metal1_2000um  snk0  0.005
+sg13g2_nand3_1  A_B1_C1     fall  11  2    0.313  +1.56    -1.44    +1.57     -1.47     0.344  0.207    straight_metal1_2000um  snk0  0.005
+sg13g2_nand3_1  B_A1_C1     rise  11  2    0.520  +2.58    -1.73    +2.60     -1.84     0.697  0.401    straight_metal1_2000um  snk0  0.005
+sg13g2_nand3_1  B_A1_C1     fall  11  2    0.310  +1.55    -1.44    +1.55     -1.47     0.340  0.488    straight_metal1_2000um  snk0  0.005
+sg13g2_nand3_1  C_A1_B1     rise  11  2    0.516  +2.57    -1.68    +2.58     -1.79     0.688  0.287    straight_metal1_2000um  snk0  0.005
+sg13g2_nand3_1  C_A1_B1     fall  11  2    0.309  +1.54    -1.44    +1.55     -1.47     0.339  0.441    straight_metal1_2000um  snk0  0.005
+sg13g2_a21oi_1  A1_A21_B10  rise  11  2    0.327  +1.63    -1.02    +1.64     -1.05     0.366  0.469    straight_metal1_2000um  snk0  0.005
+sg13g2_a21oi_1  A1_A21_B10  fall  11  2    0.423  +2.09    -2.05    +2.09     -2.12     0.503  0.209    straight_metal1_2000um  snk0  0.005
+sg13g2_a21oi_1  A2_A11_B10  rise  11  2    0.323  +1.61    -0.99    +1.61     -1.02     0.360  0.474    straight_metal1_2000um  snk0  0.005
+sg13g2_a21oi_1  A2_A11_B10  fall  11  2    0.423  +2.08    -2.05    +2.08     -2.12     0.504  0.474    straight_metal1_2000um  snk0  0.005
 sg13g2_a21oi_1  B1_A10_A20  rise  11  2    0.415  +2.07    -1.32    +2.07     -1.37     0.490  0.219    straight_metal1_2000um  snk0  0.005
-sg13g2_a21oi_1  B1_A10_A20  fall  11  2    0.794  +3.01    -3.77    +3.03     -3.97     1.106  0.494    straight_metal1_2000um  snk0  0.005
+sg13g2_a21oi_1  B1_A10_A20  fall  11  2    0.794  +3.01    -3.77    +3.03     -3.97     1.106  0.488    straight_metal1_2000um  snk0  0.005
 sg13g2_xnor2_1  A_B0        rise  11  2    0.322  +1.61    -0.98    +1.61     -1.01     0.359  0.466    straight_metal1_2000um  snk0  0.005
-sg13g2_xnor2_1  A_B0        fall  11  2    0.422  +2.06    -2.05    +2.06     -2.11     0.502  0.484    straight_metal1_2000um  snk0  0.005
+sg13g2_xnor2_1  A_B0        fall  11  2    0.422  +2.06    -2.05    +2.06     -2.11     0.502  0.470    straight_metal1_2000um  snk0  0.005
 sg13g2_mux2_1   A0_A10_S0   rise  12  1    0.654  +3.23    -2.56    +3.27     -2.83     1.088  0.474    straight_metal5_5000um  snk0  0.005
 sg13g2_mux2_1   A0_A10_S0   fall  12  1    1.044  +3.12    -4.77    +3.17     -5.22     1.687  0.458    straight_metal5_5000um  snk0  0.005
 sg13g2_mux2_1   A1_A00_S1   rise  12  1    0.654  +3.23    -2.56    +3.27     -2.83     1.089  0.469    straight_metal5_5000um  snk0  0.005
@@ -55,19 +55,19 @@ sg13g2_buf_8    A           fall  13  0    1.427  +2.62    +7.14    +0.79     +5
 ==========================  =======  ==  ===  =====  ============================
 case                        slew_ns  in  out  ratio  worst_arc
 ==========================  =======  ==  ===  =====  ============================
-straight_metal1_2um         0.005    24  0    0.129  sg13g2_nand3_1:C_A1_B1:fall
-straight_metal1_1000um      0.005    24  0    0.888  sg13g2_inv_4:A:fall
+straight_metal1_2um         0.005    24  0    0.123  sg13g2_xnor2_1:A_B0:rise
+straight_metal1_1000um      0.005    24  0    0.887  sg13g2_inv_4:A:fall
 straight_metal1_2000um      0.005    24  0    1.242  sg13g2_buf_8:A:fall
 straight_metal1_5000um      0.005    4   20   1.037  sg13g2_buf_8:A:fall
 straight_metal5_5000um      0.005    10  14   1.427  sg13g2_buf_8:A:fall
-straight_metal2_100um       0.04601  24  0    0.410  sg13g2_inv_4:A:rise
-stacked_200um               0.04601  24  0    0.499  sg13g2_inv_4:A:rise
+straight_metal2_100um       0.04601  24  0    0.421  sg13g2_inv_4:A:rise
+stacked_200um               0.04601  24  0    0.489  sg13g2_inv_4:A:rise
 wide_metal2_1000um          0.04601  24  0    0.229  sg13g2_buf_8:A:fall
 straight_metal3_500um       0.2717   24  0    0.346  sg13g2_buf_8:A:fall
 stacked_2000um              0.2717   24  0    1.022  sg13g2_buf_8:A:fall
 branch_metal2_500um_2sinks  0.1118   24  0    0.243  sg13g2_buf_8:A:fall
 straight_metal2_20um        1.604    24  0    0.470  sg13g2_mux2_1:S_A00_A11:fall
-straight_metal2_2000um      1.604    24  0    0.552  sg13g2_mux2_1:S_A00_A11:fall
+straight_metal2_2000um      1.604    24  0    0.567  sg13g2_inv_4:A:rise
 ==========================  =======  ==  ===  =====  ============================
 
 3. Points outside the driver's range
@@ -75,34 +75,34 @@ straight_metal2_2000um      1.604    24  0    0.552  sg13g2_mux2_1:S_A00_A11:fal
 
 Reported, gating nothing (design review DR-4).
 
-- sg13g2_nand3_1 A_B1_C1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.359271 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.19 pF)
-- sg13g2_nand3_1 A_B1_C1 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.255339 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.19 pF)
-- sg13g2_nand3_1 A_B1_C1 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.388291 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.19 pF)
-- sg13g2_nand3_1 A_B1_C1 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.26743 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.19 pF)
-- sg13g2_nand3_1 B_A1_C1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.359351 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.19 pF)
-- sg13g2_nand3_1 B_A1_C1 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.255372 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.19 pF)
-- sg13g2_nand3_1 B_A1_C1 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.388291 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.19 pF)
-- sg13g2_nand3_1 B_A1_C1 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.267431 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.19 pF)
-- sg13g2_nand3_1 C_A1_B1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.359424 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.19 pF)
-- sg13g2_nand3_1 C_A1_B1 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.255403 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.19 pF)
-- sg13g2_nand3_1 C_A1_B1 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.388292 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.19 pF)
-- sg13g2_nand3_1 C_A1_B1 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.267431 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.19 pF)
-- sg13g2_a21oi_1 A1_A21_B10 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.391943 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_a21oi_1 A1_A21_B10 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.268957 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_a21oi_1 A1_A21_B10 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.37032 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_a21oi_1 A1_A21_B10 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.259938 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_a21oi_1 A2_A11_B10 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.391984 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_a21oi_1 A2_A11_B10 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.268974 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_a21oi_1 A2_A11_B10 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.370319 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_a21oi_1 A2_A11_B10 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.259938 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_a21oi_1 B1_A10_A20 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.380887 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_a21oi_1 B1_A10_A20 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.26434 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_a21oi_1 B1_A10_A20 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.320024 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_a21oi_1 B1_A10_A20 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.239141 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_xnor2_1 A_B0 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.392017 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_xnor2_1 A_B0 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.268988 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_xnor2_1 A_B0 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.37043 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
-- sg13g2_xnor2_1 A_B0 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.259984 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.2 pF)
+- sg13g2_nand3_1 A_B1_C1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.359417 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.17 pF)
+- sg13g2_nand3_1 A_B1_C1 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.2554 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.17 pF)
+- sg13g2_nand3_1 A_B1_C1 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.388386 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.17 pF)
+- sg13g2_nand3_1 A_B1_C1 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.26747 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.17 pF)
+- sg13g2_nand3_1 B_A1_C1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.35952 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.17 pF)
+- sg13g2_nand3_1 B_A1_C1 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.255442 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.17 pF)
+- sg13g2_nand3_1 B_A1_C1 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.388386 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.17 pF)
+- sg13g2_nand3_1 B_A1_C1 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.26747 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.17 pF)
+- sg13g2_nand3_1 C_A1_B1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.359588 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.17 pF)
+- sg13g2_nand3_1 C_A1_B1 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.255471 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.17 pF)
+- sg13g2_nand3_1 C_A1_B1 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.388386 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.17 pF)
+- sg13g2_nand3_1 C_A1_B1 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.26747 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.17 pF)
+- sg13g2_a21oi_1 A1_A21_B10 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.392003 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_a21oi_1 A1_A21_B10 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.268982 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_a21oi_1 A1_A21_B10 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.370418 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_a21oi_1 A1_A21_B10 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.259978 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_a21oi_1 A2_A11_B10 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.392047 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_a21oi_1 A2_A11_B10 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.269 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_a21oi_1 A2_A11_B10 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.370414 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_a21oi_1 A2_A11_B10 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.259976 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_a21oi_1 B1_A10_A20 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.380953 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_a21oi_1 B1_A10_A20 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.264367 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_a21oi_1 B1_A10_A20 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.320143 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_a21oi_1 B1_A10_A20 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.23909 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_xnor2_1 A_B0 rise 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.392083 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_xnor2_1 A_B0 rise 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.269016 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_xnor2_1 A_B0 fall 0.005 ns straight_metal1_5000um, 423.9 fF: not played: (0.005 ns, 0.370541 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
+- sg13g2_xnor2_1 A_B0 fall 0.005 ns straight_metal5_5000um, 282.4 fF: not played: (0.005 ns, 0.260029 pF) lies outside the driver table (0.005 to 2.5 ns, 0.0001 to 0.18 pF)
 - sg13g2_mux2_1 A0_A10_S0 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.727
 - sg13g2_mux2_1 A0_A10_S0 fall 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 1.210
 - sg13g2_mux2_1 A1_A00_S1 rise 0.005 ns straight_metal1_5000um, 423.9 fF: ratio 0.727

@@ -12,6 +12,10 @@ the Elmore, two-moment, pi and stage models of every case against its
 distributed RC ladder in ngspice. It fits a ramp-plus-resistance driver model
 to every ring arc and edge of the six cells at every corner and plays it back,
 with the stage model, on held-out wires against the cells' transistor netlists.
+The tables take the mean edge of the cells' own outputs as their input waveform,
+each input pin carries the effective capacitance that a real receiver presents
+to its driver, and zero-wire chains of the cells are timed in OpenSTA against
+ngspice at every corner.
 The method, the figures and the open items are in `doc/datasheet.rst`.
 
 ## Commands
@@ -23,7 +27,7 @@ pytest, and one in `.venv-kpex` with klayout-pex, all from PyPI).
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
 | `make run`  | characterises the six cells at the nine corners into `build/lib`, extracts the wire cases into `build/wires`, runs the ladder benches into `build/ladder` and `build/stage`, runs the driver bench at every corner into `build/drivers`, and prints what was written |
-| `make test` | unit tests, the two-cell sample (sg13g2_inv_4 and sg13g2_nand3_1) at `tt_25C_1p20V`, the ladder benches, the driver sample (sg13g2_buf_8 at `tt_25C_1p20V`), OpenSTA and Yosys on every library and SPEF, then `signoff run` |
+| `make test` | unit tests, the two-cell sample (sg13g2_inv_4 and sg13g2_nand3_1) at `tt_25C_1p20V`, the ladder benches, the driver sample (sg13g2_buf_8 at `tt_25C_1p20V`), the timed-path sample, OpenSTA and Yosys on every library and SPEF, then `signoff run` |
 
 `make run CORNER=NAME` takes one corner of `signoff/sg13g2.limits.toml`. Each
 finished ngspice run's measured points are recorded in `build/runs/records`
@@ -35,7 +39,15 @@ libraries, and
 `.venv/bin/tresk characterise --corner tt_25C_1p20V --cells sg13g2_inv_4 sg13g2_nand3_1 --out lib/sample`
 the committed sample that sign-off compares with the one CI builds.
 `.venv/bin/tresk spread lib/*.lib` prints one arc's delay and slew, interpolated
-in each library. The wire commands are listed in the following table.
+in each library. The cell commands are listed in the following table.
+
+| command                     | does                                                              |
+|-----------------------------|-------------------------------------------------------------------|
+| `tresk characterise`        | characterises the cells of one corner (or `all`) into Liberty, with the receiver capacitance of every input pin |
+| `tresk shape --write`       | finds the input waveform of the tables from `tests/cases/receivers.toml` at `tt_25C_1p20V` and writes it into `tresk/cells.toml` |
+| `tresk receivers --corner NAME --write` | measures the receiver capacitance of every input pin over `tests/cases/receivers.toml`, renews the input pins of `lib/` and writes `doc/results/receivers_NAME.rst` |
+| `tresk paths --corner NAME --write` | times the chains of `tests/cases/paths.toml` in OpenSTA and ngspice, writes `doc/results/paths_NAME.rst`, and fails when a path misses 10% |
+| `tresk paths --sample`      | the CI sample of that bench at `tt_25C_1p20V`                     | The wire commands are listed in the following table.
 
 | command                     | does                                                              |
 |-----------------------------|-------------------------------------------------------------------|
