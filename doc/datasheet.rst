@@ -204,8 +204,9 @@ rule of sections 2.3 and 2.4. The following table gives, for each corner, the
 shipped file and the least and greatest ``max_capacitance`` over the six cells,
 from the run of section 1.2. The last two columns, the median error of delay
 and slew against the kit's tables and the arcs result, come from the
-``signoff run`` of section 3, which judged the libraries before the shaped
-input edge and the receiver capacitance. The kit ships cells at three of the
+``signoff run`` of section 3, on the libraries of this release. The arcs items
+that fail are the pin capacitance of sg13g2_inv_4 A and sg13g2_buf_8 A
+(section 3). The kit ships cells at three of the
 nine corners only; signoff compares no other corner with the kit.
 
 .. list-table::
@@ -219,48 +220,48 @@ nine corners only; signoff compares no other corner with the kit.
    * - ``tt_25C_1p20V``
      - typ 1.20 V 25 C, matches
      - 270 (a21oi_1, xnor2_1) to 4900 (buf_8)
-     - 3.62 over 11076 entries
-     - 280 of 280
+     - 2.69 over 9100 entries
+     - 269 of 271
    * - ``tt_m40C_1p20V``
      - typ 1.20 V 25 C, nearest
      - 280 (nand3_1, a21oi_1, xnor2_1) to 5200 (buf_8)
      - not compared: no shipped cells
-     - 280 of 280
+     - 270 of 272
    * - ``tt_125C_1p20V``
      - typ 1.20 V 25 C, nearest
      - 250 (nand3_1) to 4700 (buf_8)
      - not compared: no shipped cells
-     - 280 of 280
+     - 271 of 273
    * - ``ss_125C_1p08V``
      - slow 1.08 V 125 C, matches
      - 160 (nand3_1) to 3200 (buf_8)
-     - 3.74 over 9632 entries
-     - 280 of 280
+     - 2.06 over 6336 entries
+     - 281 of 283
    * - ``ss_m40C_1p08V``
      - slow 1.08 V 125 C, nearest
      - 170 (nand3_1) to 3400 (buf_8)
      - not compared: no shipped cells
-     - 280 of 280
+     - 282 of 284
    * - ``ss_25C_1p08V``
      - slow 1.08 V 125 C, nearest
      - 170 (a21oi_1, xnor2_1) to 3200 (buf_8)
      - not compared: no shipped cells
-     - 280 of 280
+     - 282 of 284
    * - ``ff_m40C_1p32V``
      - fast 1.32 V -40 C, matches
      - 400 (nand3_1) to 7700 (buf_8)
-     - 4.15 over 10384 entries
-     - 280 of 280
+     - 3.00 over 8840 entries
+     - 270 of 272
    * - ``ff_125C_1p32V``
      - fast 1.32 V -40 C, nearest
      - 320 (nand3_1) to 6800 (buf_8)
      - not compared: no shipped cells
-     - 280 of 280
+     - 272 of 272
    * - ``ff_25C_1p32V``
      - fast 1.32 V -40 C, nearest
      - 370 (nand3_1) to 7200 (buf_8)
      - not compared: no shipped cells
-     - 280 of 280
+     - 272 of 273
 
 The spread from the fast to the slow corners reads from one arc at one point.
 The following table gives sg13g2_inv_4 from A at an input slew of 0.1 ns into
@@ -868,10 +869,9 @@ sample maps onto sg13g2_inv_4 and sg13g2_nand3_1 through the same views.
 
 ``signoff run signoff/sg13g2.toml`` judges the nine committed libraries and the
 sample that CI builds again. The figures below are from its run in the
-clean-clone CI run of section 9, which judged the libraries of commit c68c392,
-characterised with a straight input ramp and with the charge over swing as pin
-capacitance. The present libraries were not judged by a whole sign-off run for
-this datasheet.
+clean-clone CI run of section 9 on commit f1b1556, which ended
+``SIGNOFF OPEN``: every check passed except 15 pin-capacitance items of arcs,
+which stand in ``signoff/pending`` with reasons that start with ``tool:``.
 
 .. list-table::
    :header-rows: 1
@@ -879,26 +879,30 @@ this datasheet.
    * - Check
      - Result
    * - arcs
-     - 2520 of 2520 items pass, 280 at each corner: delay and slew at a grid
-       point, between points and at bends, the slowest side state of each arc
-       without ``when``, and, within a factor of 1.35, pin capacitance, three
-       leakage states and each pin's rise plus fall energy
+     - 2469 of 2484 items pass: delay and slew at a grid point, between points
+       and at bends with the shaped input edge, the slowest side state of each
+       arc without ``when``, and, within a factor of 1.35, pin capacitance,
+       three leakage states and each pin's rise plus fall energy. The 15 that
+       fail are the pin capacitance of sg13g2_inv_4 A at seven corners and of
+       sg13g2_buf_8 A at eight, 1.35 to 1.41 times below signoff's charge over
+       swing (section 2.5)
    * - reference
-     - median error against the kit's tables 3.62% over 11076 entries at
-       ``tt_25C_1p20V``, 3.74% over 9632 at ``ss_125C_1p08V`` and 4.15% over
-       10384 at ``ff_m40C_1p32V`` (bound 25%, plain netlists); the other six
-       corners have no shipped cells and are not compared
+     - median error against the kit's tables 2.69% at ``tt_25C_1p20V``, 2.06%
+       at ``ss_125C_1p08V`` and 3.00% at ``ff_m40C_1p32V`` (bound 25%, plain
+       netlists), against 3.62%, 3.74% and 4.15% for the straight-ramp
+       libraries of commit c68c392; the other six corners have no shipped
+       cells and are not compared
    * - liberty, logic
      - 198 and 54 items pass, 22 and 6 at each corner
    * - rebuilt
      - the sample built by CI equals ``lib/sample/tresk_sg13g2_tt_25C_1p20V.lib``
 
 The median error of each cell against the kit's tables, taken from the
-``models/reference.CORNER.csv`` files that a local ``signoff run`` on the same
-libraries wrote (the median of \|own / kit - 1\| over the cell's delay and slew
+``models/reference.CORNER.csv`` files that the sign-off run of the CI run on
+f1b1556 wrote (the median of \|own / kit - 1\| over the cell's delay and slew
 entries), is listed in the following table with the entry counts. Over all
-cells this gives 3.618%, 3.738% and 4.145%, against the 3.6179%, 3.738% and
-4.1451% that signoff prints.
+cells this gives 2.695% over 9100 entries, 2.063% over 6336 and 2.997% over
+8840, as signoff prints.
 
 .. list-table::
    :header-rows: 1
@@ -908,29 +912,29 @@ cells this gives 3.618%, 3.738% and 4.145%, against the 3.6179%, 3.738% and
      - ``ss_125C_1p08V`` (%)
      - ``ff_m40C_1p32V`` (%)
    * - sg13g2_inv_4
-     - 8.81 (600)
-     - 6.89 (640)
-     - 8.19 (840)
+     - 5.07 (520)
+     - 3.98 (520)
+     - 5.00 (560)
    * - sg13g2_nand3_1
-     - 3.96 (1800)
-     - 3.97 (1176)
-     - 4.56 (1716)
+     - 2.64 (1728)
+     - 1.94 (840)
+     - 2.76 (1404)
    * - sg13g2_a21oi_1
-     - 4.52 (4080)
-     - 5.17 (3528)
-     - 5.05 (3240)
+     - 3.06 (3192)
+     - 2.15 (1680)
+     - 3.03 (3024)
    * - sg13g2_xnor2_1
-     - 2.46 (2184)
-     - 2.44 (1848)
-     - 2.64 (2688)
+     - 1.91 (1680)
+     - 1.72 (1344)
+     - 2.57 (2160)
    * - sg13g2_mux2_1
-     - 2.12 (2160)
-     - 2.01 (2160)
-     - 2.81 (1620)
+     - 1.89 (1728)
+     - 1.69 (1728)
+     - 2.49 (1440)
    * - sg13g2_buf_8
-     - 7.86 (252)
-     - 8.68 (280)
-     - 6.76 (280)
+     - 9.15 (252)
+     - 9.25 (224)
+     - 8.25 (252)
 
 signoff compares each pin's ``capacitance``, ``rise_capacitance`` and
 ``fall_capacitance`` with its own charge over swing in ngspice, within a factor
@@ -1734,9 +1738,11 @@ a corner, written by ``tresk drivers --corner all --write``. The arcs are those
 of the rings: one arc a pin, in the first side state that the cell lists, and
 sg13g2_xnor2_1 switching on A alone with B tied to 0, which gives 12 arcs and
 24 arc edges over the six cells. The bench drives its cells with straight
-ramps, not with the input edge of section 2.1. Its figures in this section
-come from the bench run committed with c68c392, on the libraries of that
-commit, whose ``max_capacitance`` set each cell's fit grid (section 6.1).
+ramps, not with the input edge of section 2.1. Its results (section 6.4) were
+renewed on the libraries of this release, whose ``max_capacitance`` sets each
+cell's fit grid (section 6.1), and the figures of the other subsections come
+from the bench runs on the libraries of commit c68c392 unless they say
+otherwise.
 
 6.1 Fit
 -------
@@ -2430,44 +2436,45 @@ stands in ``signoff/pending``.
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
-``.ci/run`` on a clean clone of commit c68c392, limited to 2 cores
+``.ci/run`` on a clean clone of commit f1b1556, limited to 2 cores
 (``taskset -c 0,1``) with an empty HOME while other runs shared the
-machine. It ended ``SIGNOFF PASS`` (section 3) after 800 s of ``make test``.
+machine. It ended ``SIGNOFF OPEN`` (section 3) and exit status 0 after 1024 s
+of ``make test``.
 The step times are those that pytest, ``tresk characterise``, ``tresk peers``,
 ``tresk sections``, ``tresk stage``, ``tresk drivers`` and ``signoff run``
 print. CI characterises only the two-cell sample at ``tt_25C_1p20V``, with no
 run records from before. The nine corners took 13437 ngspice runs and 21908 s
 of ngspice CPU time (section 1.2), and the whole driver bench the time of
-section 6.7. The run predates the shaped edge, the receiver capacitance and the
-timed paths, so the sample's characterisation now also makes the 24 receiver
-runs of its two cells (463 runs in all), and ``tresk paths --sample`` (23
-ngspice runs, section 7.4) has no row in the table.
+section 6.7. ``tresk paths --sample`` prints no time of its own, so it has no
+row in the table.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time (s)
-   * - unit tests (1208 passed, 1 expected failure: Magic's R), with the
-       fault tests that run the stage bench, the leakage transient and the
-       driver sample in patched copies
-     - 272
-   * - characterise the sample (417 runs, 442 s of ngspice CPU time, the two
-       cells side by side on 2 workers)
-     - 226
+   * - unit tests (1334 passed, 4 expected failures: Magic's R and the wider
+       charge check at the three ff corners), with the fault tests that run
+       the stage bench, the leakage transient and the driver sample in patched
+       copies
+     - 355
+   * - characterise the sample (463 runs with the 24 receiver runs of its two
+       cells, 594 s of ngspice CPU time, the two cells side by side on 2
+       workers)
+     - 303
    * - ``tresk peers`` on the three-case sample (Magic and klayout-pex)
      - 10
    * - ``tresk sections`` (276 ngspice runs)
-     - 24
+     - 23
    * - ``tresk stage`` (256 ngspice runs)
-     - 22
-   * - ``tresk drivers --sample`` (54 fit and 8 playback runs, 121 s of child
+     - 25
+   * - ``tresk drivers --sample`` (54 fit and 8 playback runs, 122 s of child
        CPU time)
-     - 66
+     - 67
    * - flow tests (OpenSTA, Yosys, on the nine libraries and the sample, the
        peers sample against its committed rows, and the driver sample against
        the library)
      - 4
    * - ``signoff run`` on the nine libraries, the sum of its check times, of
-       which arcs 68, faults 66, logic 34 and spec rows 22
-     - 193
+       which arcs 97, faults 73, logic 44 and spec rows 24
+     - 243
