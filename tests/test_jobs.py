@@ -236,24 +236,14 @@ A = ["none"]
 
 
 # one receiver run a cell: sg13g2_inv_4 driving itself
-SMALL_FIT = """
-drivers = ["sg13g2_inv_4"]
-slews   = [0.05]
-loads   = [0.005]
-stop_ns = 8.0
-
-[sweep]
-first = 0.0005
-last  = 0.04
-count = 25
-"""
+SMALL_FIT = Path(__file__).resolve().parent / "cases" / "receivers_small.toml"
 
 
 @pytest.fixture(scope="module")
 def small(tmp_path_factory):
     folder = tmp_path_factory.mktemp("grid")
     (folder / "cells.toml").write_text(SMALL)
-    (folder / "receivers.toml").write_text(SMALL_FIT)
+    (folder / "receivers.toml").write_text(SMALL_FIT.read_text())
     return folder
 
 

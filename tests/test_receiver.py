@@ -14,17 +14,7 @@ from tresk.receiver import PinValue, ReceiverError
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = sorted(kitmod.corners())
 
-SMALL_FIT = """
-drivers = ["sg13g2_inv_4"]
-slews   = [0.05]
-loads   = [0.005]
-stop_ns = 8.0
-
-[sweep]
-first = 0.0005
-last  = 0.04
-count = 25
-"""
+SMALL_FIT = (ROOT / "tests" / "cases" / "receivers_small.toml").read_text()
 
 
 @pytest.fixture

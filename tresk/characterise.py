@@ -1164,7 +1164,10 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], out: Path,
         cell_began = time.monotonic()
         tables = characterise_cell(setting, spec, settings["grid"])
         samples = receiver.cell_samples(setting, spec, drivers, fit_set)
-        return tables, samples, time.monotonic() - cell_began
+        # a pin without both edges leaves the cell out, as a failed run does
+        pins = receiver.pin_values(samples).get(spec.name, {})
+        library_cell(tables, 1.0, pins)
+        return tables, pins, time.monotonic() - cell_began
 
     outcomes = jobs.run_all([lambda spec=spec: one(spec) for spec in specs.values()],
                             len(specs))
@@ -1178,9 +1181,8 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], out: Path,
             continue
         if isinstance(outcome, Exception):
             raise outcome
-        result, samples, seconds = outcome
+        result, pins, seconds = outcome
         area = kitmod.cell_area(kit.path("cell_lef"), name)
-        pins = receiver.pin_values(samples).get(name, {})
         built.append(library_cell(result, area, pins))
         charges = charge_values(result)
         leaks = [value.total for value in result.leakage.values()]
