@@ -67,6 +67,7 @@ run: setup
 	$(BIN)/tresk stage --out build/stage
 	$(BIN)/tresk drivers --corner $(CORNER) --out build/drivers
 	$(BIN)/tresk paths --corner $(CORNER) --out build/paths
+	$(BIN)/tresk rings --corner $(CORNER) --out build/rings
 
 # ------------------------------------------------------------------------------
 # Tests

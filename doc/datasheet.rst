@@ -14,7 +14,10 @@ Nine libraries, ``lib/tresk_sg13g2_CORNER.lib``, hold the six kit cells of
 and arcs), each characterised at one corner of the locked corner table (section
 1.1) from the kit's plain SPICE netlists. Every table value comes from the
 project's own ngspice 45 runs, driven by the shaped input edge of section 2.1,
-and every input pin carries its receiver capacitance (section 2.5). The cells
+and every input pin carries its receiver capacitance (section 2.5). Timed in
+OpenSTA with these libraries and the gated delay calculator, the periods of
+five 11-stage ring oscillators on two routings lie within 10% of ngspice at
+every corner (section 8). The cells
 at ``tt_25C_1p20V`` (section ``mos_tt`` of ``cornerMOSlv.lib``, 1.20 V, 25 C)
 are listed in the following table, read from the committed library. The nine
 libraries were written by ``tresk characterise --corner all`` (section 1.2) and
@@ -869,7 +872,7 @@ sample maps onto sg13g2_inv_4 and sg13g2_nand3_1 through the same views.
 
 ``signoff run signoff/sg13g2.toml`` judges the nine committed libraries and the
 sample that CI builds again. The figures below are from its run in the
-clean-clone CI run of section 9 on commit f1b1556, which ended
+clean-clone CI run of section 10 on commit f1b1556, which ended
 ``SIGNOFF OPEN``: every check passed except 15 pin-capacitance items of arcs,
 which stand in ``signoff/pending`` with reasons that start with ``tool:``.
 
@@ -965,7 +968,7 @@ The wire cases of section 4 are judged by the project's own spec rows, which
 signoff runs once for each of the nine corners although the wire values are
 the same at every corner. The rows and the planted faults are listed in the
 following table, with the figures of the ``signoff run`` in the clean-clone CI
-run of section 9.
+run of section 10.
 
 .. list-table::
    :header-rows: 1
@@ -2039,7 +2042,7 @@ at 5 ps on ``straight_metal1_2um``, ``straight_metal1_5000um`` and
 ``branch_metal2_500um_2sinks``. The sample gates the arc edges that the
 committed ``lib/drivers/tt_25C_1p20V.toml`` ships, as the whole bench does, and
 an edge left out of it must stand in ``signoff/pending``, where its figures
-are reported. A sample that ships no edge fails. In the CI run of section 9
+are reported. A sample that ships no edge fails. In the CI run of section 10
 the rising edge shipped and gated, with a worst ratio of 0.900 on
 ``straight_metal5_5000um``, and the falling edge, left out at
 ``tt_25C_1p20V``, reaches 1.151 there. ``tests/flow/test_built_drivers.py``
@@ -2366,7 +2369,283 @@ capacitance tables as parsed and never used in delay calculation. This release
 did not test that.
 
 
-8. Limits of this release
+8. Rings
+========
+
+The ring bench closes five 11-stage ring oscillators of the six cells on wire
+ladders in ngspice and opens the same rings at stage 1 in OpenSTA 3.1.0. It is
+built from ``tresk/ring.py``, the cases of ``tests/cases/rings.toml``, the deck
+``tresk/decks/ring.sp`` and the script ``tresk/tcl/ring.tcl``, after
+"Tresk wire and driver models for IHP SG13G2: architecture", section 11
+(Rings). The OpenSTA period of every ring, routing and corner, timed with the
+project's Liberty, the ``rc`` SPEF of its nets and the gated delay calculator,
+must lie within 10% of the period of the closed ring in ngspice. The error is
+100 (OpenSTA - ngspice) / ngspice.
+
+8.1 Rings and routings
+----------------------
+
+The rings are listed in the following table. Each stage is given by its cell,
+its switching pin and the level of every other input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Stages
+     - Inverting stages
+   * - ``ring11_mix``
+     - inv_4 A, nand3_1 A (B=1 C=1), a21oi_1 A1 (A2=1 B1=0), xnor2_1 A (B=0),
+       mux2_1 A0 (A1=0 S=0), stages 1 to 4 again, buf_8 A, inv_4 A
+     - 9
+   * - ``ring11_sg13g2_inv_4``
+     - 11 x sg13g2_inv_4 A
+     - 11
+   * - ``ring11_sg13g2_nand3_1``
+     - 11 x sg13g2_nand3_1 A (B=1 C=1)
+     - 11
+   * - ``ring11_sg13g2_a21oi_1``
+     - 11 x sg13g2_a21oi_1 A1 (A2=1 B1=0)
+     - 11
+   * - ``ring11_sg13g2_xnor2_1``
+     - 11 x sg13g2_xnor2_1 A (B=0)
+     - 11
+
+Net k is the output of stage k and ends on the switching pin of stage k + 1,
+and net 11 returns to stage 1. Every ring has two routings. On the base
+routing the nets alternate between ``straight_metal1_5um`` and
+``straight_metal2_10um``, and the return net is ``straight_metal2_50um``. On
+the long routing every net is ``straight_metal2_500um``. The wires carry the
+Magic nominal values of section 4.3 at every corner, and each ladder has the
+section count of ``tests/cases/sections.toml``, which is 8 on these cases.
+
+``tresk/ring.py`` checks the rings file before any run. A ring fails on an even
+number of inverting stages, on a tied pin at its controlling value (one that
+stops the switching pin from changing the output), on a tied pin that is
+missing or listed twice, on a wire case that is not in the case set or has
+more than one sink, and on a routing whose length differs from the ring's
+(``tests/test_ring.py``).
+
+8.2 ngspice period
+------------------
+
+The deck holds the kit's transistor netlist of each stage, one instance a
+stage, and the ladder subcircuit of each net. The opened net, the input of
+stage 1, starts at 0 V through ``.ic`` without ``uic``, so that every other
+node starts from a solved operating point. The run sets ``num_threads=1``,
+and the raw file holds the opened net alone.
+
+The length of the measured run comes from ngspice alone. A first run assumes
+100 ps a stage and lasts four periods of that guess. If it gives fewer than
+three rising crossings, it is run again four times longer, up to four first
+runs, after which the ring fails as not oscillating. The 100 ps guess is a
+fixed setting of the rings file and is not taken from any model. The measured
+run lasts nine periods of the first run, with a maximum step of the stage delay
+(the period over 2N) divided by 40. ``waveform.ring_period`` discards two
+periods and averages the next five, which takes eight rising crossings at the
+output threshold. A run short of crossings is made once more with a stop time
+set from the periods it gave, and the ring fails if it falls short again. A
+ring whose single periods spread by more than 1% fails.
+
+The period is checked in two further ways. On every ring the mean period
+between falling crossings must agree with it within 0.1%, and in the run of
+section 8.4 it agreed within 0.0001% on every ring at every corner.
+``test_the_period_agrees_with_falling_crossings_and_summed_stages`` sums the
+cell and wire delays of a traced run of ``ring11_sg13g2_inv_4`` on the base
+routing at ``tt_25C_1p20V`` and holds the sum to the period within 0.1%. No
+figure from OpenSTA enters a deck or its digest (design review case R4-5).
+
+Each ring is recorded under a key of its first deck, the kit files, the
+measuring code and the ngspice version, so a stopped bench resumes from its
+records (``test_a_stopped_ring_bench_reads_its_records``). At the three shipped
+corners a second run saves every stage's input and output, and the results
+give each stage's delays and slews beside those of OpenSTA.
+
+8.3 OpenSTA loop
+----------------
+
+One Verilog module holds every ring, opened at the switching pin of stage 1. A
+start port drives stage 1, and a copy of stage 1 loads the return net and
+drives a stop port, so the return net keeps its real pin load. Tied pins are
+Verilog constants. One SPEF of the ``rc`` variant, written by
+``tresk/spef.py`` from the same trees as the ladders, carries every net under
+the netlist's own net and pin names.
+
+The script times a rising and a falling start through the input of the copy,
+and the period is the sum of the two loop delays. Both input slews start at
+50 ps and then take the slews that return to the copy, until both change by
+less than 0.1 ps, within 20 rounds. In the run of section 8.4 all 600 loops
+(every ring, calculator and Liberty file) settled in 2 rounds, as the OpenSTA
+logs of that run record. Any OpenSTA warning or error fails the run, and so does a
+missing or unreadable pin or edge or a loop that does not settle.
+
+Every ring is timed with ``dmp_ceff_elmore``, ``dmp_ceff_two_pole``,
+``arnoldi``, ``prima`` and ``ccs_ceff``, with the project's Liberty at every
+corner and with the kit's Liberty at ``tt_25C_1p20V``, ``ss_125C_1p08V`` and
+``ff_m40C_1p32V``. The gated calculator is the one of least worst error over
+the rings of both routings at ``tt_25C_1p20V`` with the project's Liberty,
+held fixed at every other corner. That is ``arnoldi`` (the ``tt_25C_1p20V``
+row of the table of section 8.4). ``tests/cases/rings.toml`` records the
+choice with the worst error of each calculator, and
+``test_the_gate_is_still_the_least_worst_calculator_at_the_choosing_corner``
+retimes ``tt_25C_1p20V`` with every calculator and checks it.
+
+8.4 Results
+-----------
+
+``tresk rings --corner all --jobs 6 --write --runs build/runs_fresh`` ran from
+empty records and wrote ``doc/results/rings_CORNER.rst`` and
+``doc/results/rings_CORNER.toml`` at every corner. Each table gives the
+ngspice periods, the error of every calculator with both Liberty files and, at
+the three shipped corners, the stage trace. The ``.toml`` file stores each
+period with its stop time, step and deck digest, and the digests of the
+library, cases, SPEF, deck template, script and ngspice build. With the
+gated calculator every ring lies within the bound at every corner. The worst
+error of each corner with the project's Liberty is listed in the following
+table, from those files, with the child CPU time and wall time of the corner.
+``prima`` and ``ccs_ceff`` gave the periods of ``dmp_ceff_elmore`` in every
+table and have no columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``arnoldi``, gated (%)
+     - ``dmp_ceff_elmore`` (%)
+     - ``dmp_ceff_two_pole`` (%)
+     - CPU / wall (s)
+   * - ``tt_25C_1p20V``
+     - -6.731
+     - -7.982
+     - -7.983
+     - 232 / 68
+   * - ``tt_m40C_1p20V``
+     - -7.707
+     - -9.038
+     - -9.039
+     - 148 / 46
+   * - ``tt_125C_1p20V``
+     - -5.877
+     - -7.101
+     - -7.102
+     - 139 / 38
+   * - ``ss_125C_1p08V``
+     - -7.549
+     - -8.897
+     - -8.898
+     - 215 / 59
+   * - ``ss_m40C_1p08V``
+     - -8.998
+     - -10.455
+     - -10.456
+     - 154 / 44
+   * - ``ss_25C_1p08V``
+     - -8.746
+     - -10.151
+     - -10.152
+     - 147 / 41
+   * - ``ff_m40C_1p32V``
+     - -5.522
+     - -6.973
+     - -7.999
+     - 212 / 55
+   * - ``ff_125C_1p32V``
+     - -3.947
+     - -5.925
+     - -6.931
+     - 137 / 39
+   * - ``ff_25C_1p32V``
+     - -5.058
+     - -6.894
+     - -8.130
+     - 124 / 34
+
+The worst ring with ``arnoldi`` is ``ring11_sg13g2_inv_4`` on the base
+routing, except at ``ff_125C_1p32V`` and ``ff_25C_1p32V``, where it is
+``ring11_sg13g2_nand3_1`` on the base routing. The other calculators are worst
+on ``ring11_sg13g2_inv_4`` at every corner. Without the gate,
+``dmp_ceff_elmore`` and ``dmp_ceff_two_pole`` would miss the bound at
+``ss_m40C_1p08V`` and ``ss_25C_1p08V``. The times of the three shipped corners
+include the trace run, and the ngspice CPU time of each ring is in the
+``cpu_s`` column of its table. The whole run took 1509 s of child CPU time and
+425 s of wall time on 6 workers. "Tresk wire and driver models for IHP SG13G2:
+architecture", section 14 (Budgets), gives this step 0.8 h of CPU time.
+
+8.5 CI and sign-off
+-------------------
+
+``tests/test_ring_results.py`` retimes every stored ring at every corner with
+the present Liberty and SPEF and fails past the bound. It also writes each deck
+again at its stored stop time and step and fails on a digest other than the
+stored one (design review case R2-4).
+
+``signoff run`` runs ``ring11_mix`` and ``ring11_sg13g2_inv_4`` on the base
+routing afresh in ngspice at all nine corners, as the spec rows
+``ring11_mix_period`` and ``ring11_sg13g2_inv_4_period`` of the bench
+``rings`` (``tresk rings --spec``, bound -10% to +10%). A local
+``signoff run signoff/sg13g2.toml --only spec`` passed all 6 of its items in
+54 s of wall time on 8 cores. Its worst figures were -3.85% for ``ring11_mix``
+at ``ss_125C_1p08V`` and -9.00% for ``ring11_sg13g2_inv_4`` at
+``ss_m40C_1p08V``.
+
+8.6 Findings
+------------
+
+``prima`` and ``ccs_ceff`` gave the same periods as ``dmp_ceff_elmore`` in
+every table. ``ccs_ceff`` falls back to ``dmp_ceff_elmore`` because no Liberty
+file holds current tables. Why ``prima`` does the same was not investigated.
+
+The calculators differ most on the long routing. At ``tt_25C_1p20V``
+``ring11_sg13g2_inv_4`` on the long routing is -5.799% with
+``dmp_ceff_elmore``, -6.553% with ``dmp_ceff_two_pole`` and -1.123% with
+``arnoldi``, while on the base routing they lie within 1.3 points of each
+other.
+
+The gated calculator leaves little margin at the ss corners, about one point
+at ``ss_m40C_1p08V``, and the ring that sets it is ``ring11_sg13g2_inv_4`` on
+the base routing. In the stage trace at ``tt_25C_1p20V`` (section 4 of
+``doc/results/rings_tt_25C_1p20V.rst``) an inner stage with a rising input
+takes 22.17 ps in ngspice against 20.02 ps in OpenSTA with ``arnoldi``, with
+output slews of 14.83 against 12.53 ps. A stage with a falling input takes
+21.91 against 21.16 ps. A probe outside the tests retimed the stored periods
+with a copy of the ``tt_25C_1p20V`` library in which the capacitances of
+sg13g2_inv_4 A were set to the pin's charge over swing (12.65 fF) in place of
+its receiver capacitance (9.296 fF). Its results are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring and calculator
+     - Committed library (%)
+     - Probe library (%)
+   * - ``ring11_sg13g2_inv_4`` base, ``arnoldi``
+     - -6.73
+     - +8.25
+   * - ``ring11_sg13g2_inv_4`` base, ``dmp_ceff_elmore``
+     - -7.98
+     - +6.69
+   * - ``ring11_sg13g2_inv_4`` long, ``arnoldi``
+     - -1.12
+     - +4.85
+   * - ``ring11_mix`` base, ``arnoldi``
+     - -3.71
+     - -1.53
+
+The lumped value of sg13g2_inv_4 A therefore decides the error of the inv_4
+ring, and the load that the ring presents lies between the two definitions.
+No value was adopted from the probe, because it would have been chosen on the
+bench's own rings.
+
+With the kit's Liberty, OpenSTA times most rings slow, and most of all
+``ring11_sg13g2_inv_4`` on the base routing, at +13.833%, +10.104% and
++20.216% with ``arnoldi`` at ``tt_25C_1p20V``, ``ss_125C_1p08V`` and
+``ff_m40C_1p32V``, and next ``ring11_sg13g2_xnor2_1`` on the base routing, at
++8.403 to +9.647%. These figures are reported and gate nothing, because the
+project cannot mend the kit's tables.
+
+
+9. Limits of this release
 =========================
 
 The libraries cover the nine corners of the locked table; six of them are
@@ -2428,11 +2707,26 @@ bound, and no single pin capacitance serves both that chain and the others
 (section 7.5). OpenSTA takes an output's slew as the largest over every arc
 from the related pin, including ``when`` arcs that the Verilog constants make
 false, so a side-state cell inside a path passes on the slew of its slowest
-state (section 7.5). Everything of the architecture that is not built yet
-stands in ``signoff/pending``.
+state (section 7.5).
 
-9. CI
-=====
+The rings are the five 11-stage rings of section 8. The gated calculator
+leaves little margin at the ss corners, and the error of
+``ring11_sg13g2_inv_4`` follows the lumped capacitance of sg13g2_inv_4 A, whose
+load in the ring lies between the receiver capacitance and the charge over
+swing (section 8.6). ``prima`` gives the periods of ``dmp_ceff_elmore`` for a
+reason that was not investigated, and ``ccs_ceff`` falls back to
+``dmp_ceff_elmore`` because no Liberty file holds current tables. The kit's
+Liberty times the inv_4 ring past the bound and gates nothing. The stage
+trace is made at the three shipped corners only, and the first run's stage
+guess of 100 ps is a fixed setting, not taken from any model.
+
+Everything of the architecture that is not built yet stands in
+``signoff/pending``. There ``tresk:part:rings`` now stands for the 61-stage
+rings and the SDF line of the rings alone, and ``tresk:case:review2-4`` has
+left the list with the retiming test of section 8.5.
+
+10. CI
+======
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of

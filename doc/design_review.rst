@@ -174,8 +174,7 @@ by its row in ``signoff/pending``, which names the rule the part must keep.
 A second reading of the plan raised five cases. The table below gives each, the
 result, and its row or test. R2-2 was built with the power tables, R2-3 was run
 once the stage model was built, R2-5 was built with the run records and R2-1 with
-the driver bench. R2-4 lies in a part that is not built yet, so its rule stands in
-its open row.
+the driver bench. R2-4 was built with the 11-stage rings.
 
 .. list-table::
    :header-rows: 1
@@ -224,9 +223,17 @@ its open row.
    * - R2-4
      - CI read committed 61-stage results that no longer match a changed
        library.
-     - not built yet
-     - Open row ``tresk:case:review2-4``. CI retimes every committed ring with
-       the present Liberty and SPEF and compares the ngspice deck digest.
+     - built for the 11-stage rings: ``tresk rings --corner all --write``
+       stores each ring's ngspice period, the stop time and step it was run
+       at and its deck digest in ``doc/results/rings_CORNER.toml``
+     - ``test_every_ring_retimed_with_the_present_liberty_and_spef_holds_the_bound``
+       in ``tests/test_ring_results.py`` builds the netlist and SPEF with the
+       present code, times every stored ring with the present library and the
+       gated calculator, and fails past the bound.
+       ``test_every_stored_ring_was_run_from_the_deck_the_code_writes`` writes
+       each deck again at its stored stop and step and fails on another
+       digest, and ``test_a_changed_deck_is_found`` shows that a doubled step
+       is found. The 61-stage rings stand in ``tresk:part:rings``.
    * - R2-5
      - Jobs keyed by deck content alone keep old figures after the measuring
        code changes.
@@ -350,8 +357,9 @@ near-end rule itself is covered by the tests in the last row.
 The plan changed before the rings were built: the Magic nominal set became the
 primary wire values, and the rings, the study and the budgets gained detail. A
 reading of those changes raised five cases, recorded here as R4-1 to R4-5. R4-2
-and R4-3 were built with the change of the primary set. The other three lie in
-parts that are not built yet, so their rules stand in the open rows.
+and R4-3 were built with the change of the primary set and R4-5 with the
+11-stage rings. R4-1 and part of R4-4 lie in parts that are not built yet, so
+their rules stand in the open rows.
 
 .. list-table::
    :header-rows: 1
@@ -402,11 +410,19 @@ parts that are not built yet, so their rules stand in the open rows.
        and ``test_resumed_bench_makes_only_the_runs_without_records`` in
        ``tests/test_drivers.py``. The driver bench at nine corners, stopped
        once, made only the runs it lacked on its next start (datasheet,
-       section 6.7). The rings and the study are open rows
-       ``tresk:part:rings`` and ``tresk:part:study``.
+       section 6.7). The 11-stage rings keep a record a ring under the key of
+       its first deck (``test_a_stopped_ring_bench_reads_its_records``). The
+       61-stage rings and the study are open rows ``tresk:part:rings`` and
+       ``tresk:part:study``.
    * - R4-5
      - A ring that gave 6 periods passed the rerun guard, and the OpenSTA
        estimate set the deck's stop time.
-     - not built yet
-     - Open row ``tresk:part:rings``, whose rule needs 8 rising crossings and
-       keeps the OpenSTA estimate out of the deck.
+     - built: the measured run lasts 9 periods of a short first ngspice run
+       of the same deck, the measurement needs 8 rising crossings, a run
+       short of them is made once more and then fails, and nothing from
+       OpenSTA enters a deck
+     - ``test_seven_crossings_ask_for_a_rerun``,
+       ``test_a_run_short_of_crossings_runs_once_more`` and
+       ``test_a_run_short_of_crossings_twice_fails`` in ``tests/test_ring.py``.
+       ``ring_deck`` takes no Liberty, and the stored deck digest of every
+       ring is checked in ``tests/test_ring_results.py``.

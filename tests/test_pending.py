@@ -18,8 +18,9 @@ FAULTS = ()
 BUILT_PARTS = ("wires", "extraction", "spef", "ladder", "reduce", "power", "jobs", "peers",
                "driver")
 BUILT_FAULTS = ("spef_pf", "long_wire_r", "pi_swap", "buf8_rise_fall")
-BUILT_CASES = ("review2-1", "review2-2", "review2-3", "review2-5", "review3-1", "review3-2",
-               "review3-3", "review3-4", "review3-5", "ladder_near_end", "signoff_corners")
+BUILT_CASES = ("review2-1", "review2-2", "review2-3", "review2-4", "review2-5", "review3-1",
+               "review3-2", "review3-3", "review3-4", "review3-5", "ladder_near_end",
+               "signoff_corners")
 
 
 def rows_of(text, tmp_path):

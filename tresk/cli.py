@@ -10,8 +10,8 @@ import sys
 from pathlib import Path
 
 from . import (characterise, driver, drivers, extract, jobs, kit as kitmod, ladder, layout,
-               liberty, ngspice, paths, peers, playback, receiver, reduce, spef, sta,
-               stage)
+               liberty, ngspice, paths, peers, playback, receiver, reduce, ring, spef,
+               sta, stage)
 from . import values as value_sets
 
 SAMPLE_CELLS = ["sg13g2_inv_4", "sg13g2_nand3_1"]
@@ -591,6 +591,61 @@ def run_path_sample(out: Path, workers: int | None, runs: Path) -> int:
 
 
 # ------------------------------------------------------------------------------
+# Rings
+# ------------------------------------------------------------------------------
+
+def print_rings(job: ring.CornerJob) -> None:
+    bench = job.bench
+    print(f"corner {bench.corner}: {len(bench.variants)} rings, {bench.made} ngspice rings "
+          f"made and {bench.read} read, {bench.cpu:.0f} s of child CPU time, "
+          f"{bench.wall:.0f} s")
+    calculators = [t.calculator for t in bench.timings if t.library == ring.PROJECT]
+    libraries = [ring.PROJECT] + ([ring.KIT] if bench.shipped else [])
+    print(f"{'ring':<28} {'ngspice ps':>11} {'cpu s':>6} "
+          + " ".join(f"{name[:13]:>13}" for name in calculators) + "  library")
+    for variant in bench.variants:
+        spice = bench.runs[variant.tag].spice
+        for library in libraries:
+            print(f"{variant.tag:<28} {spice.period * 1e12:>11.2f} {spice.cpu:>6.1f} "
+                  + " ".join(f"{bench.error(variant.tag, library, c):>+13.3f}"
+                             for c in calculators) + f"  {library}")
+    for library in libraries:
+        print(f"{'worst':<28} {'':>11} {'':>6} "
+              + " ".join(f"{ring.worst(bench.errors(library, c))[1]:>+13.3f}"
+                         for c in calculators) + f"  {library}")
+    if job.choice is not None:
+        print(f"least worst error at {bench.corner}: {job.choice}"
+              + (f" (configured gate {bench.gate})" if bench.gate else " (no gate configured)"))
+    for miss in job.misses:
+        print(f"misses the bound: {miss}")
+    print(f"wrote {job.results} and {job.stored}"
+          + (f", and {job.written}" if job.written else ""))
+
+
+def run_rings(corner_name: str, out: Path, write: bool, workers: int | None, cases: Path,
+              library_dir: Path, runs: Path) -> int:
+    found = ring.run_corners(kitmod.load_kit(), corner_name, out, write, workers, cases, runs,
+                             library_dir, done=print_rings)
+    if len(found.jobs) > 1:
+        print(f"all corners: {found.cpu:.0f} s of child CPU time, {found.wall:.0f} s")
+    if found.misses:
+        print(f"{len(found.misses)} rings miss the bound of {ring.BOUND_PCT:g}%")
+        return 1
+    return 0
+
+
+def run_ring_spec(out: Path, workers: int | None) -> int:
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        print("tresk: --spec runs under signoff, which sets SIGNOFF_CORNER", file=sys.stderr)
+        return 2
+    for name, value in ring.spec_figures(kitmod.load_kit(), corner, jobs.writable(out),
+                                         workers).items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Entry
 # ------------------------------------------------------------------------------
 
@@ -700,6 +755,18 @@ def main(argv: list[str] | None = None) -> int:
     timed.add_argument("--runs", type=Path, default=paths.RUNS)
     timed.add_argument("--sample", action="store_true",
                        help=f"the CI sample at {paths.SAMPLE_CORNER}")
+    loops = commands.add_parser("rings", help="ring periods in ngspice and OpenSTA")
+    loops.add_argument("--corner", default="all")
+    loops.add_argument("--out", type=Path, default=Path("build/rings"))
+    loops.add_argument("--jobs", type=int, default=None)
+    loops.add_argument("--write", action="store_true",
+                       help="also write doc/results/rings_CORNER.rst and .toml")
+    loops.add_argument("--cases", type=Path, default=ring.CASES)
+    loops.add_argument("--lib", type=Path, default=ring.LIBRARIES,
+                       help="folder of the libraries to time with")
+    loops.add_argument("--runs", type=Path, default=ring.RUNS)
+    loops.add_argument("--spec", action="store_true",
+                       help="the sign-off rings at $SIGNOFF_CORNER, as name = value")
     args = parser.parse_args(argv)
 
     failures = (kitmod.KitError, liberty.LibertyError, layout.LayoutError,
@@ -707,7 +774,7 @@ def main(argv: list[str] | None = None) -> int:
                 ladder.LadderError, reduce.ReductionError, stage.StageError,
                 characterise.CharacterisationError, driver.DriverError, drivers.BenchError,
                 playback.PlaybackError, jobs.JobError, receiver.ReceiverError,
-                paths.PathError, ngspice.SimulationError)
+                paths.PathError, ring.RingError, ngspice.SimulationError)
     commands = {
         "draw": lambda: run_draw(args.cases, args.out),
         "wires": lambda: run_wires(args.cases, args.gds, args.out, args.values, args.sections,
@@ -723,6 +790,9 @@ def main(argv: list[str] | None = None) -> int:
         "values": lambda: run_values(args.write),
         "paths": lambda: (run_path_sample(args.out, args.jobs, args.runs) if args.sample
                           else run_paths(args.corner, args.out, args.write, args.jobs,
+                                         args.cases, args.lib, args.runs)),
+        "rings": lambda: (run_ring_spec(args.out, args.jobs) if args.spec
+                          else run_rings(args.corner, args.out, args.write, args.jobs,
                                          args.cases, args.lib, args.runs)),
         "shape": lambda: run_shape(args.runs, args.jobs, args.rounds, args.write),
         "receivers": lambda: run_receivers(args.corner, args.cells, args.out, args.runs,

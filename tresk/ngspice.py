@@ -37,6 +37,7 @@ class Run:
     deck: Path
     raw: Path | None
     log: Path
+    cpu: float = 0.0        # s, user and system time of the ngspice process
 
 
 def run(kit: Kit, deck_text: str, folder: Path, raw_name: str | None = "out.raw") -> Run:
@@ -61,8 +62,11 @@ def run(kit: Kit, deck_text: str, folder: Path, raw_name: str | None = "out.raw"
     environment = dict(os.environ)
     environment.update(PDK=kit.name, PDK_ROOT=str(kit.root.parent), OMP_NUM_THREADS="1")
     with open(log, "w") as handle:
-        status = subprocess.run([executable, "-b", deck.name], cwd=folder, env=environment,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen([executable, "-b", deck.name], cwd=folder, env=environment,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time while other threads run theirs
+        _, code, usage = os.wait4(process.pid, 0)
+        process.returncode = status = os.waitstatus_to_exitcode(code)
     text = log.read_text(errors="replace")
     failure = _FAILURE.search(text)
     if status != 0:
@@ -72,7 +76,7 @@ def run(kit: Kit, deck_text: str, folder: Path, raw_name: str | None = "out.raw"
         raise SimulationError(f"{log}: {failure.group(0).strip()}")
     if raw is not None and not raw.is_file():
         raise SimulationError(f"{log}: no raw file written")
-    return Run(folder, deck, raw, log)
+    return Run(folder, deck, raw, log, usage.ru_utime + usage.ru_stime)
 
 
 def clean(result: Run) -> None:

@@ -588,15 +588,43 @@ _BLOCK = re.compile(r"^tresk path (\S+) (rise|fall)$")
 _MARK = {"rise": "^", "fall": "v"}
 
 
+def no_messages(lines: list[str], error: type[Exception] = PathError) -> None:
+    """Fail on any warning or error that OpenSTA printed."""
+    messages = [line for line in lines if re.match(r"^\s*(Warning|Error)\b", line)]
+    if messages:
+        raise error(f"OpenSTA: {messages[0]}" + (f" (and {len(messages) - 1} more)"
+                                                  if len(messages) > 1 else ""))
+
+
+def block_rows(block: list[str], where: str, error: type[Exception] = PathError
+               ) -> tuple[list[tuple[str, str, float, float]], float | None]:
+    """(pin, edge mark, slew, time) of every row of one full path report, and
+    its data arrival time; any other line fails."""
+    rows, arrival = [], None
+    for line in block:
+        if _HEAD.match(line) or _EXTERNAL.match(line):
+            continue
+        match = _ROW.match(line)
+        if match:
+            rows.append((match.group(5), match.group(4), float(match.group(1)),
+                         float(match.group(3))))
+            continue
+        if line.strip() == "No paths found.":
+            raise error(f"{where}: OpenSTA found no path")
+        match = _ARRIVAL.match(line)
+        if match and arrival is None:
+            arrival = float(match.group(1))
+            continue
+        raise error(f"{where}: cannot read {line.strip()[:80]!r}")
+    return rows, arrival
+
+
 def read_report(lines: list[str], copies: list[Copy], cells: dict[str, CellSpec]
                 ) -> dict[tuple[int, str], Timed]:
     """Arrival at every stage output and slew at the end of each copy and input
     edge from OpenSTA's full path reports. A warning, an error, a line that
     does not parse or a missing path fails."""
-    messages = [line for line in lines if re.match(r"^\s*(Warning|Error)\b", line)]
-    if messages:
-        raise PathError(f"OpenSTA: {messages[0]}" + (f" (and {len(messages) - 1} more)"
-                                                      if len(messages) > 1 else ""))
+    no_messages(lines)
     blocks: dict[tuple[str, str], list[str]] = {}
     current = None
     for line in lines:
@@ -623,22 +651,7 @@ def read_report(lines: list[str], copies: list[Copy], cells: dict[str, CellSpec]
             pins = [copy.input] + [f"{copy.instance(index)}/{cells[stage.cell].output}"
                                    for index, stage in enumerate(chain.stages)] + [copy.output]
             marks = [_MARK[edge]] + [_MARK[e] for e in stage_edges] + [_MARK[stage_edges[-1]]]
-            rows, arrival = [], None
-            for line in blocks[copy.input, edge]:
-                if _HEAD.match(line) or _EXTERNAL.match(line):
-                    continue
-                match = _ROW.match(line)
-                if match:
-                    rows.append((match.group(5), match.group(4), float(match.group(1)),
-                                 float(match.group(3))))
-                    continue
-                if line.strip() == "No paths found.":
-                    raise PathError(f"{where}: OpenSTA found no path")
-                match = _ARRIVAL.match(line)
-                if match and arrival is None:
-                    arrival = float(match.group(1))
-                    continue
-                raise PathError(f"{where}: cannot read {line.strip()[:80]!r}")
+            rows, arrival = block_rows(blocks[copy.input, edge], where)
             if [row[0] for row in rows] != pins:
                 missing = [pin for pin in pins if pin not in [row[0] for row in rows]]
                 raise PathError(f"{where}: no arrival at {', '.join(missing) or 'pins in order'}")

@@ -110,3 +110,87 @@ def settled(value: np.ndarray, target: float, swing: float, fraction: float,
     if not abs(final - target) <= fraction * swing:
         raise WaveformError(f"{name}: ends at {final:.6g} V, not within "
                             f"{fraction:.3g} of the swing from {target:.6g} V")
+
+
+# ------------------------------------------------------------------------------
+# Ring period
+# ------------------------------------------------------------------------------
+
+class ShortRun(WaveformError):
+    """Too few rising crossings to measure; the periods found set a rerun."""
+
+    def __init__(self, message: str, crossings: int, periods: tuple[float, ...], first: float):
+        super().__init__(message)
+        self.crossings = crossings
+        self.periods = periods
+        self.first = first
+
+
+class Period:
+    """Mean period between rising crossings over the averaged window, the
+    spread of its single periods, and the mean between falling crossings."""
+
+    def __init__(self, periods: tuple[float, ...], falling: tuple[float, ...], crossings: int):
+        self.periods = periods
+        self.falling_periods = falling
+        self.crossings = crossings
+
+    @property
+    def mean(self) -> float:
+        return float(np.mean(self.periods))
+
+    @property
+    def spread(self) -> float:
+        return (max(self.periods) - min(self.periods)) / self.mean
+
+    @property
+    def falling(self) -> float:
+        return float(np.mean(self.falling_periods))
+
+
+def all_crossings(time: np.ndarray, value: np.ndarray, level: float, edge: str) -> np.ndarray:
+    """Every time value passes level in the edge's sense."""
+    v = np.asarray(value, dtype=float) - level
+    if edge == "fall":
+        v = -v
+    hits = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return time[hits] - v[hits] / (v[hits + 1] - v[hits]) * (time[hits + 1] - time[hits])
+
+
+def ring_period(time: np.ndarray, value: np.ndarray, level: float, discard: int = 2,
+                average: int = 5, spread: float = 0.01, name: str = "ring") -> Period:
+    """Period of a ring from one node: discard periods are dropped and the next
+    average kept. Fewer rising crossings than that needs raise ShortRun, a
+    node that crosses fewer than twice does not oscillate, and single periods
+    spread past spread (a share of the mean) fail."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise WaveformError(f"{name}: time and value differ in shape or hold under two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise WaveformError(f"{name}: a sample is not finite")
+    if not np.all(np.diff(time) > 0):
+        raise WaveformError(f"{name}: time does not increase")
+    if discard < 0 or average < 1:
+        raise WaveformError(f"{name}: cannot discard {discard} and average {average} periods")
+    rising = all_crossings(time, value, level, "rise")
+    falling = all_crossings(time, value, level, "fall")
+    if rising.size < 2 or falling.size < 2:
+        raise WaveformError(f"{name}: does not oscillate ({rising.size} rising and "
+                            f"{falling.size} falling crossings of {level:.6g})")
+    needed = discard + average + 1
+    if rising.size < needed:
+        raise ShortRun(f"{name}: {rising.size} rising crossings of {level:.6g}, "
+                       f"{needed} needed", int(rising.size), tuple(np.diff(rising)),
+                       float(rising[0]))
+    periods = tuple(float(p) for p in np.diff(rising[discard:needed]))
+    later = falling[falling > rising[discard - 1]] if discard else falling
+    if later.size < average + 1:
+        raise WaveformError(f"{name}: {later.size} falling crossings in the window, "
+                            f"{average + 1} needed")
+    found = Period(periods, tuple(float(p) for p in np.diff(later[:average + 1])),
+                   int(rising.size))
+    if not found.spread <= spread:
+        raise WaveformError(f"{name}: single periods spread by {found.spread * 100:.4f}%, "
+                            f"more than {spread * 100:g}%")
+    return found

@@ -15,7 +15,10 @@ with the stage model, on held-out wires against the cells' transistor netlists.
 The tables take the mean edge of the cells' own outputs as their input waveform,
 each input pin carries the effective capacitance that a real receiver presents
 to its driver, and zero-wire chains of the cells are timed in OpenSTA against
-ngspice at every corner.
+ngspice at every corner. Five 11-stage ring oscillators, each on a routing of
+short hops and on one of 500 um wires, are timed at every corner by OpenSTA,
+opened at stage 1 with the project's SPEF, against the period of the closed
+ring in ngspice.
 The method, the figures and the open items are in `doc/datasheet.rst`.
 
 ## Commands
@@ -26,8 +29,8 @@ pytest, and one in `.venv-kpex` with klayout-pex, all from PyPI).
 
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
-| `make run`  | characterises the six cells at the nine corners into `build/lib`, extracts the wire cases into `build/wires`, runs the ladder benches into `build/ladder` and `build/stage`, runs the driver bench at every corner into `build/drivers`, and prints what was written |
-| `make test` | unit tests, the two-cell sample (sg13g2_inv_4 and sg13g2_nand3_1) at `tt_25C_1p20V`, the ladder benches, the driver sample (sg13g2_buf_8 at `tt_25C_1p20V`), the timed-path sample, OpenSTA and Yosys on every library and SPEF, then `signoff run` |
+| `make run`  | characterises the six cells at the nine corners into `build/lib`, extracts the wire cases into `build/wires`, runs the ladder benches into `build/ladder` and `build/stage`, runs the driver bench at every corner into `build/drivers`, the timed-path bench into `build/paths` and the 11-stage rings into `build/rings`, and prints what was written |
+| `make test` | unit tests, the two-cell sample (sg13g2_inv_4 and sg13g2_nand3_1) at `tt_25C_1p20V`, the ladder benches, the driver sample (sg13g2_buf_8 at `tt_25C_1p20V`), the timed-path sample, OpenSTA and Yosys on every library and SPEF, then `signoff run`, which also runs `ring11_mix` and `ring11_sg13g2_inv_4` afresh at every corner |
 
 `make run CORNER=NAME` takes one corner of `signoff/sg13g2.limits.toml`. Each
 finished ngspice run's measured points are recorded in `build/runs/records`
@@ -47,7 +50,11 @@ in each library. The cell commands are listed in the following table.
 | `tresk shape --write`       | finds the input waveform of the tables from `tests/cases/receivers.toml` at `tt_25C_1p20V` and writes it into `tresk/cells.toml` |
 | `tresk receivers --corner NAME --write` | measures the receiver capacitance of every input pin over `tests/cases/receivers.toml`, renews the input pins of `lib/` and writes `doc/results/receivers_NAME.rst` |
 | `tresk paths --corner NAME --write` | times the chains of `tests/cases/paths.toml` in OpenSTA and ngspice, writes `doc/results/paths_NAME.rst`, and fails when a path misses 10% |
-| `tresk paths --sample`      | the CI sample of that bench at `tt_25C_1p20V`                     | The wire commands are listed in the following table.
+| `tresk paths --sample`      | the CI sample of that bench at `tt_25C_1p20V`                     |
+| `tresk rings --corner NAME --write` | runs the rings of `tests/cases/rings.toml` on both routings in ngspice, times them opened in OpenSTA with every delay calculator, writes `doc/results/rings_NAME.rst` and `.toml`, and fails when a ring misses 10% with the gated calculator |
+| `tresk rings --spec`        | the sign-off rows: `ring11_mix` and `ring11_sg13g2_inv_4` on the base routing at `$SIGNOFF_CORNER`, printed as `name = value` |
+
+The wire commands are listed in the following table.
 
 | command                     | does                                                              |
 |-----------------------------|-------------------------------------------------------------------|
@@ -68,6 +75,11 @@ the runs it lacks. Its `--cases`, `--gds`, `--record` and `--values` choose the
 wire cases, their GDS folder, the section-count record and the wire value set,
 as they do for `tresk stage`.
 
+`tresk rings` records each ring's ngspice figures under `--runs` in the same
+way, keyed by the ring's first deck, so a stopped run makes only the rings it
+lacks. Its gated delay calculator is the `gate` of `tests/cases/rings.toml`,
+chosen once at `tt_25C_1p20V`; every ring must lie within 10% with it.
+
 ## Tools
 
 The tools below must be on the path. None is installed by `pip`, and no package
@@ -76,8 +88,8 @@ had to be replaced by a near one.
 | tool        | used for                                                         |
 |-------------|------------------------------------------------------------------|
 | Python 3.11 | the `tresk` package                                              |
-| ngspice 45  | every characterisation and ladder run                            |
-| OpenSTA     | reading every Liberty and SPEF written (`sta`)                   |
+| ngspice 45  | every characterisation, ladder and ring run                      |
+| OpenSTA     | reading every Liberty and SPEF written, timing paths and rings (`sta`) |
 | Yosys       | mapping a small design with every Liberty written                |
 | Magic       | the peer extraction of the wire cases                            |
 | KLayout     | klayout-pex's runs, which use the system's `klayout`             |
