@@ -966,9 +966,9 @@ it, so that test is the gate for a missing corner.
 
 The wire cases of section 4 are judged by the project's own spec rows, which
 signoff runs once for each of the nine corners although the wire values are
-the same at every corner. The rows and the planted faults are listed in the
-following table, with the figures of the ``signoff run`` in the clean-clone CI
-run of section 10.
+the same at every corner, and so are two of the rings of section 8. The rows
+and the planted faults are listed in the following table, with the figures of
+the ``signoff run`` in the clean-clone CI run of section 10.
 
 .. list-table::
    :header-rows: 1
@@ -987,6 +987,11 @@ run of section 10.
    * - ``spef_messages``
      - 0
      - 0
+   * - ``ring11_mix_period``, ``ring11_sg13g2_inv_4_period``
+     - -10% to +10%
+     - worst -3.85% (``ss_125C_1p08V``) and -9.00% (``ss_m40C_1p08V``), each
+       ring run afresh at the nine corners and timed with ``arnoldi``
+       (section 8.5)
    * - fault ``spef_pf`` (SPEF capacitance in pF under ``*C_UNIT 1 FF``)
      - caught by ``spef_capacitance``
      - 99.9%, over twice the bound
@@ -2730,45 +2735,44 @@ left the list with the retiming test of section 8.5.
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
-``.ci/run`` on a clean clone of commit f1b1556, limited to 2 cores
-(``taskset -c 0,1``) with an empty HOME while other runs shared the
-machine. It ended ``SIGNOFF OPEN`` (section 3) and exit status 0 after 1024 s
-of ``make test``.
-The step times are those that pytest, ``tresk characterise``, ``tresk peers``,
+``.ci/run`` on a clean clone of commit 30340aa, limited to 2 cores
+(``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF OPEN``
+(section 3) and exit status 0 after 1152 s of ``make test``.
+The step times are those that pytest, ``tresk characterise``,
 ``tresk sections``, ``tresk stage``, ``tresk drivers`` and ``signoff run``
 print. CI characterises only the two-cell sample at ``tt_25C_1p20V``, with no
 run records from before. The nine corners took 13437 ngspice runs and 21908 s
 of ngspice CPU time (section 1.2), and the whole driver bench the time of
-section 6.7. ``tresk paths --sample`` prints no time of its own, so it has no
-row in the table.
+section 6.7. ``tresk peers`` and ``tresk paths --sample`` print no time of
+their own, so they have no row in the table.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time (s)
-   * - unit tests (1334 passed, 4 expected failures: Magic's R and the wider
+   * - unit tests (1397 passed, 4 expected failures: Magic's R and the wider
        charge check at the three ff corners), with the fault tests that run
        the stage bench, the leakage transient and the driver sample in patched
-       copies
-     - 355
+       copies, and the ring tests that run three rings in ngspice and
+       retime every stored ring in OpenSTA
+     - 348
    * - characterise the sample (463 runs with the 24 receiver runs of its two
-       cells, 594 s of ngspice CPU time, the two cells side by side on 2
+       cells, 542 s of ngspice CPU time, the two cells side by side on 2
        workers)
-     - 303
-   * - ``tresk peers`` on the three-case sample (Magic and klayout-pex)
-     - 10
+     - 281
    * - ``tresk sections`` (276 ngspice runs)
-     - 23
+     - 26
    * - ``tresk stage`` (256 ngspice runs)
-     - 25
-   * - ``tresk drivers --sample`` (54 fit and 8 playback runs, 122 s of child
+     - 26
+   * - ``tresk drivers --sample`` (54 fit and 8 playback runs, 152 s of child
        CPU time)
-     - 67
+     - 82
    * - flow tests (OpenSTA, Yosys, on the nine libraries and the sample, the
        peers sample against its committed rows, and the driver sample against
        the library)
      - 4
    * - ``signoff run`` on the nine libraries, the sum of its check times, of
-       which arcs 97, faults 73, logic 44 and spec rows 24
-     - 243
+       which arcs 224, logic 164, spec rows 158 (with the two rings at nine
+       corners) and faults 84; the checks overlap in time
+     - 634
