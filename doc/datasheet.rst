@@ -14,14 +14,18 @@ Nine libraries, ``lib/tresk_sg13g2_CORNER.lib``, hold the six kit cells of
 and arcs), each characterised at one corner of the locked corner table (section
 1.1) from the kit's plain SPICE netlists. Every table value comes from the
 project's own ngspice 45 runs, driven by the shaped input edge of section 2.1,
-and every input pin carries its receiver capacitance (section 2.5). Timed in
+and every input pin carries the capacitance fitted to the two-stage arrivals of
+a fixed set of driver and receiver pairs (section 2.5). Timed in
 OpenSTA with these libraries and the gated delay calculator, the periods of
 five 11-stage ring oscillators on two routings lie within 10% of ngspice at
 every corner (section 8). The cells
 at ``tt_25C_1p20V`` (section ``mos_tt`` of ``cornerMOSlv.lib``, 1.20 V, 25 C)
-are listed in the following table, read from the committed library. The nine
-libraries were written by ``tresk characterise --corner all`` (section 1.2) and
-copied into ``lib/`` unchanged.
+are listed in the following table, read from the committed library. The
+tables of the nine libraries were written by ``tresk characterise --corner all``
+(section 1.2), and their input pins by ``tresk receivers --corner all --write``
+(section 2.5). ``tresk characterise --corner all --out build/lib-check``, run
+afterwards from the same records, wrote all nine files equal to the committed
+ones byte for byte.
 
 .. list-table::
    :header-rows: 1
@@ -70,70 +74,8 @@ copied into ``lib/`` unchanged.
      - 11 x 9
      - 4900
 
-The input pins at ``tt_25C_1p20V`` are listed in the following table. The
-receiver capacitance and its range are read from the committed library, and
-the charge over swing, which the library no longer carries, from the log of
-the run of section 1.2. Both are defined in section 2.5.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pin
-     - rise_capacitance and range (fF)
-     - fall_capacitance and range (fF)
-     - Charge over swing, rise / fall (fF)
-   * - sg13g2_inv_4 A
-     - 9.458 (8.771 to 9.857)
-     - 9.133 (8.623 to 9.499)
-     - 12.659 / 12.659
-   * - sg13g2_nand3_1 A
-     - 2.689 (2.575 to 2.741)
-     - 2.602 (2.430 to 2.686)
-     - 3.748 / 3.748
-   * - sg13g2_nand3_1 B
-     - 2.650 (2.562 to 2.726)
-     - 2.623 (2.489 to 2.699)
-     - 3.693 / 3.644
-   * - sg13g2_nand3_1 C
-     - 2.685 (2.601 to 2.761)
-     - 2.647 (2.568 to 2.700)
-     - 3.684 / 3.629
-   * - sg13g2_a21oi_1 A1
-     - 2.698 (2.616 to 2.747)
-     - 2.603 (2.479 to 2.674)
-     - 3.626 / 3.673
-   * - sg13g2_a21oi_1 A2
-     - 2.673 (2.591 to 2.755)
-     - 2.619 (2.533 to 2.679)
-     - 3.571 / 3.569
-   * - sg13g2_a21oi_1 B1
-     - 2.673 (2.489 to 2.762)
-     - 2.593 (2.452 to 2.662)
-     - 3.748 / 3.748
-   * - sg13g2_xnor2_1 A
-     - 4.861 (4.699 to 5.011)
-     - 4.794 (4.620 to 4.947)
-     - 5.803 / 5.783
-   * - sg13g2_xnor2_1 B
-     - 4.377 (3.952 to 4.783)
-     - 4.476 (4.043 to 4.835)
-     - 5.060 / 5.006
-   * - sg13g2_mux2_1 A0
-     - 2.387 (2.240 to 2.500)
-     - 2.389 (2.220 to 2.476)
-     - 3.523 / 3.523
-   * - sg13g2_mux2_1 A1
-     - 2.387 (2.240 to 2.501)
-     - 2.388 (2.220 to 2.476)
-     - 3.523 / 3.523
-   * - sg13g2_mux2_1 S
-     - 4.475 (4.281 to 4.643)
-     - 4.424 (4.243 to 4.564)
-     - 5.791 / 5.788
-   * - sg13g2_buf_8 A
-     - 7.180 (6.951 to 7.359)
-     - 6.946 (6.717 to 7.082)
-     - 9.688 / 9.688
+The input pins of every corner carry the fitted values of section 2.5, where
+those of ``tt_25C_1p20V`` are listed.
 
 The leakage of each cell at ``tt_25C_1p20V`` is listed in the following table,
 read from the committed library.
@@ -185,11 +127,13 @@ and ``test_garbled_state_list_fails`` in ``tests/test_characterise.py``).
 
 The CI sample, sg13g2_inv_4 and sg13g2_nand3_1, is also committed as its own
 library, ``lib/sample/tresk_sg13g2_tt_25C_1p20V.lib`` (section 3). It was
-written by
-``tresk characterise --corner tt_25C_1p20V --cells sg13g2_inv_4 sg13g2_nand3_1 --out lib/sample``,
-which made no run and read all 463 of its runs from the records of section
-1.2. The library of the same two cells in ``build/lib`` equals it byte for
-byte.
+renewed by ``tresk receivers --corner all --write`` with the six-cell
+library. ``tresk characterise --corner tt_25C_1p20V --cells sg13g2_inv_4
+sg13g2_nand3_1 --out build/lib``, run afterwards, made no run, read all of its
+runs from the records of section 1.2 and wrote a file equal to it byte for
+byte. The pin fit of those two cells needs the tables of the four other
+drivers of the fit set, which that command reads from
+``lib/tresk_sg13g2_tt_25C_1p20V.lib``.
 
 1.1 Corners
 -----------
@@ -207,10 +151,10 @@ rule of sections 2.3 and 2.4. The following table gives, for each corner, the
 shipped file and the least and greatest ``max_capacitance`` over the six cells,
 from the run of section 1.2. The last two columns, the median error of delay
 and slew against the kit's tables and the arcs result, come from the
-``signoff run`` of section 3, on the libraries of this release. The arcs items
-that fail are the pin capacitance of sg13g2_inv_4 A and sg13g2_buf_8 A
-(section 3). The kit ships cells at three of the
-nine corners only; signoff compares no other corner with the kit.
+``signoff run`` of section 3, on the libraries of this release. Every arcs
+item passes, the pin capacitance of every pin included. The kit ships cells at
+three of the nine corners only; signoff compares no other corner with the
+kit.
 
 .. list-table::
    :header-rows: 1
@@ -224,37 +168,37 @@ nine corners only; signoff compares no other corner with the kit.
      - typ 1.20 V 25 C, matches
      - 270 (a21oi_1, xnor2_1) to 4900 (buf_8)
      - 2.69 over 9100 entries
-     - 269 of 271
+     - 271 of 271
    * - ``tt_m40C_1p20V``
      - typ 1.20 V 25 C, nearest
      - 280 (nand3_1, a21oi_1, xnor2_1) to 5200 (buf_8)
      - not compared: no shipped cells
-     - 270 of 272
+     - 272 of 272
    * - ``tt_125C_1p20V``
      - typ 1.20 V 25 C, nearest
      - 250 (nand3_1) to 4700 (buf_8)
      - not compared: no shipped cells
-     - 271 of 273
+     - 273 of 273
    * - ``ss_125C_1p08V``
      - slow 1.08 V 125 C, matches
      - 160 (nand3_1) to 3200 (buf_8)
      - 2.06 over 6336 entries
-     - 281 of 283
+     - 283 of 283
    * - ``ss_m40C_1p08V``
      - slow 1.08 V 125 C, nearest
      - 170 (nand3_1) to 3400 (buf_8)
      - not compared: no shipped cells
-     - 282 of 284
+     - 284 of 284
    * - ``ss_25C_1p08V``
      - slow 1.08 V 125 C, nearest
      - 170 (a21oi_1, xnor2_1) to 3200 (buf_8)
      - not compared: no shipped cells
-     - 282 of 284
+     - 284 of 284
    * - ``ff_m40C_1p32V``
      - fast 1.32 V -40 C, matches
      - 400 (nand3_1) to 7700 (buf_8)
      - 3.00 over 8840 entries
-     - 270 of 272
+     - 272 of 272
    * - ``ff_125C_1p32V``
      - fast 1.32 V -40 C, nearest
      - 320 (nand3_1) to 6800 (buf_8)
@@ -264,7 +208,7 @@ nine corners only; signoff compares no other corner with the kit.
      - fast 1.32 V -40 C, nearest
      - 370 (nand3_1) to 7200 (buf_8)
      - not compared: no shipped cells
-     - 272 of 273
+     - 273 of 273
 
 The spread from the fast to the slow corners reads from one arc at one point.
 The following table gives sg13g2_inv_4 from A at an input slew of 0.1 ns into
@@ -336,14 +280,16 @@ rests on the project's own runs.
 1.2 Run records and budget
 --------------------------
 
-The nine libraries were written by
-``tresk characterise --corner all --out build/lib-all --jobs 8 --runs build/runs``
-on an 8-core machine with 8 workers, and copied into ``lib/``. The run found no
-record and made every run, and no cell was left out. Workers default to the
-cores, capped at one for each 2 GB of free memory. The following table gives
-each corner's runs and time as the run printed them in its log
-(``build/characterise_all.log``). The runs include the 72 receiver runs of
-each corner (section 2.5).
+The tables of the nine libraries were written by
+``tresk characterise --corner all --out build/lib-all --jobs 7 --runs build/runs``
+on an 8-core machine with 7 workers, with the receiver decks of section 2.5
+that save the receivers' outputs. The run found no record and made every run,
+no cell was left out, and the nine files it wrote, whose input pins still
+carried the threshold values of the earlier release, equalled the libraries
+of that release byte for byte. Workers default to the cores, capped at one for
+each 2 GB of free memory. The following table gives each corner's runs and
+time as the run printed them in its log. The runs include the 72 receiver runs
+of each corner.
 
 .. list-table::
    :header-rows: 1
@@ -354,44 +300,44 @@ each corner (section 2.5).
      - Wall time (s)
    * - ``tt_25C_1p20V``
      - 1505
-     - 2532
-     - 327
+     - 2919
+     - 464
    * - ``tt_m40C_1p20V``
      - 2399
-     - 3127
-     - 431
+     - 3374
+     - 536
    * - ``tt_125C_1p20V``
      - 1411
-     - 2534
-     - 333
+     - 2530
+     - 374
    * - ``ss_125C_1p08V``
      - 1102
-     - 1931
-     - 254
+     - 2072
+     - 306
    * - ``ss_m40C_1p08V``
      - 1243
-     - 2089
-     - 306
+     - 2108
+     - 312
    * - ``ss_25C_1p08V``
      - 1065
-     - 1845
-     - 269
+     - 1958
+     - 289
    * - ``ff_m40C_1p32V``
      - 1587
-     - 2640
-     - 343
+     - 2988
+     - 439
    * - ``ff_125C_1p32V``
      - 1463
-     - 2432
-     - 315
+     - 2609
+     - 382
    * - ``ff_25C_1p32V``
      - 1662
-     - 2779
-     - 362
+     - 2614
+     - 384
 
-That is 13437 runs, 21908 s (6.1 h) of ngspice CPU time and 2938 s of wall
-time, in which ngspice took 0.93 of the workers' time. At that share a corner
-takes 1845 to 3127 s of CPU time, about 17 to 28 minutes on 2 cores, which is
+That is 13437 runs, 23174 s (6.4 h) of ngspice CPU time and 3487 s of wall
+time, in which ngspice took 0.95 of the workers' time. At that share a corner
+takes 1958 to 3374 s of CPU time, about 17 to 30 minutes on 2 cores, which is
 an estimate and was not run. The run count is nearly four times the 3,600 that
 "Tresk wire and driver models for IHP SG13G2: architecture", section 14
 (Budgets) estimates, because the grid of every cell is refined and each load
@@ -546,11 +492,23 @@ straight-ramp library, for a bend of its delay near a 1.5 ns input slew.
 2.5 Pin capacitance
 -------------------
 
-Each input pin's ``rise_capacitance`` and ``fall_capacitance`` is its receiver
-capacitance, the lumped load that gives the pin's driver the same output
-threshold (50%) crossing as the real receiver. The edge is that of the
-receiver's input. The value is the mean over the fit set of
-``tests/cases/receivers.toml``, which is listed in the following table.
+NLDM carries one capacitance for each input pin and edge, and OpenSTA's
+calculators take a receiver as that constant. The value is therefore the one
+that gives the right arrival one stage further on. Each sample of the fit set
+``tests/cases/receivers.toml`` is one driver, input slew, receiver pin, side
+state and receiver load, run in ngspice with the real receiver. Its two-stage
+arrival runs from the driver's input threshold crossing to the receiver's
+output threshold crossing. The library's own tables predict it for a pin load C
+as the driver's delay at its input slew and C, plus the receiver's delay at the
+driver's slew there and at the receiver's own load, each read bilinearly as
+OpenSTA reads it. Each pin and edge of the library carries the single C that
+minimises the sum over the fit set of the squared relative differences between
+the two (``receiver.fit_pin``), as ``rise_capacitance`` and
+``fall_capacitance``, and ``capacitance`` is their mean. No capacitance range
+is written, because OpenSTA times a max path at the upper end of a range. The
+edge is that of the receiver's input. The fit set, which was fixed before any
+pin value was fitted and is not changed by the fit, is listed in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -567,76 +525,297 @@ receiver's input. The value is the mean over the fit set of
    * - Receiver states
      - every listed side state of the pin
    * - Lumped sweep
-     - 25 loads from 0.5 to 40 fF, geometric
+     - 25 loads from 0.5 to 40 fF, geometric, for the threshold value
 
-``capacitance`` is the mean of rise and fall, and ``rise_capacitance_range``
-and ``fall_capacitance_range`` hold the least and greatest value over the fit
-set. OpenSTA takes the upper end of the range in max analysis, so the range is
-part of what the timed-path bench of section 7 measures.
+The value is sought between the greatest least table load of the drivers
+(0.5 fF) and their least ``max_capacitance``. The sum is first taken at 2001
+loads spaced geometrically over that interval, and the least of them is then
+refined by a bounded scalar search between its two neighbours. A least on
+either end of the interval fails and names the pin and edge, so such a pin
+leaves its cell out of the library. A mean of the samples' own roots is not
+used, because where a strong driver meets a small receiver the arrival hardly
+moves with the pin. For sg13g2_buf_8 driving sg13g2_nand3_1 A at 0.05 ns into
+50 fF at ``tt_25C_1p20V`` the rising sample's own root is 4.07 fF against the
+fitted 2.80 fF, while its residual at the fitted value is -0.26%. Every sample
+of the nine corners has a root inside the interval.
 
 One ngspice run covers one driver, slew and receiving cell
 (``tresk/receiver.py``, deck ``tresk/decks/receiver.sp``). For both input
 edges, copies of the driver drive each real receiver pin, state and load behind
 a 0 V source that carries the pin current, and further copies of the same
-driver drive the 25 lumped loads. The driver's threshold time into the real
-receiver is matched on the sweep by a monotone cubic through its 25 points,
-which gives the lumped load. A cell takes 12 runs (six drivers at two slews)
-and a corner 72, and they are recorded like the arc runs, with the Measurement
-section of ``tresk/receiver.py`` in the key. Decks that hold many cells (the
-receiver and path decks) start the operating point at gmin stepping (``.option
-noopiter``, ``characterise.MANY_CELLS``). Without it, sg13g2_xnor2_1 with A and
-B high leaves a node between two off transistors, and the first Newton pass met
-a singular matrix.
+driver drive the 25 lumped loads. The raw file holds the driver outputs, the
+pin currents and the receivers' outputs. A cell takes 12 runs (six drivers at
+two slews) and a corner 72, and they are recorded like the arc runs, with the
+Measurement section of ``tresk/receiver.py`` in the key. The fit needs the
+tables of every driver, so ``tresk characterise`` fits the pins once the
+tables of all its cells are made, and takes the tables of a driver that is not
+among its cells from the corner's library in ``lib/``. A driver that fails
+leaves every cell out, because no pin can be fitted without it. Decks that
+hold many cells (the receiver and path decks) start the operating point at
+gmin stepping (``.option noopiter``, ``characterise.MANY_CELLS``). Without it,
+sg13g2_xnor2_1 with A and B high leaves a node between two off transistors,
+and the first Newton pass met a singular matrix.
 
-The receiver capacitance lies well below the charge over swing (section 1),
-because only the charge drawn up to the driver's threshold crossing delays the
-driver (the second method below), while the charge over swing also counts what
-the receiver draws after it. In the separating run of section 2.1, the third
-stage of the sg13g2_inv_4 chain, driven by a straight ramp, took 18.65 ps into
-the real fourth stage, 18.84 ps into a lumped 9.13 fF and 20.93 ps into 12.66
-fF, so the real receiver behaved as about 9.0 fF at the delay threshold,
-against a charge over swing of 12.66 fF.
+Two earlier definitions are reported beside the fitted value. The threshold
+value is the lumped load that gives the driver the same output threshold
+crossing as the real receiver, matched on the sweep by a monotone cubic
+through its 25 points and averaged over the fit set. It gets the driver's delay
+right but leaves out the charge that a large receiver draws after the driver's
+threshold, when its own output swings, and that charge lengthens the slew that
+sets the receiver's own delay. With it every zero-wire path and ring was fast,
+the worst path by 7.3 to 9.2% over the nine corners. The charge over swing
+counts the whole charge and is signoff's own definition. The three values of
+every pin at ``tt_25C_1p20V`` are listed in the following table, with the
+worst relative difference of the two-stage arrival from ngspice over the fit
+set at each value (``doc/results/receivers_tt_25C_1p20V.rst``).
 
-The measurement is checked by the tests of ``tests/test_receiver.py`` listed
-in the following table.
+.. list-table::
+   :header-rows: 1
+
+   * - Pin and edge
+     - Fitted (fF)
+     - Threshold value (fF)
+     - Charge over swing (fF)
+     - Worst arrival error: fitted / threshold / swing (%)
+   * - sg13g2_inv_4 A rise
+     - 10.903
+     - 9.458
+     - 12.659
+     - +5.24 / -7.35 / +9.73
+   * - sg13g2_inv_4 A fall
+     - 10.145
+     - 9.133
+     - 12.659
+     - +5.24 / -5.99 / +11.24
+   * - sg13g2_nand3_1 A rise
+     - 2.800
+     - 2.689
+     - 3.748
+     - +3.33 / -3.30 / +7.36
+   * - sg13g2_nand3_1 A fall
+     - 2.681
+     - 2.602
+     - 3.748
+     - +3.64 / -4.13 / +7.76
+   * - sg13g2_nand3_1 B rise
+     - 2.978
+     - 2.650
+     - 3.693
+     - +2.42 / -3.92 / +5.23
+   * - sg13g2_nand3_1 B fall
+     - 2.637
+     - 2.623
+     - 3.644
+     - -3.71 / -3.82 / +7.79
+   * - sg13g2_nand3_1 C rise
+     - 3.114
+     - 2.685
+     - 3.684
+     - +1.92 / -3.97 / +4.16
+   * - sg13g2_nand3_1 C fall
+     - 2.607
+     - 2.647
+     - 3.629
+     - -3.86 / +3.72 / +8.03
+   * - sg13g2_a21oi_1 A1 rise
+     - 2.844
+     - 2.698
+     - 3.626
+     - +3.66 / -3.93 / +7.09
+   * - sg13g2_a21oi_1 A1 fall
+     - 2.779
+     - 2.603
+     - 3.673
+     - -2.28 / -3.34 / +5.66
+   * - sg13g2_a21oi_1 A2 rise
+     - 3.133
+     - 2.673
+     - 3.571
+     - +2.55 / -5.05 / +4.34
+   * - sg13g2_a21oi_1 A2 fall
+     - 2.771
+     - 2.619
+     - 3.569
+     - -2.25 / -3.12 / +5.23
+   * - sg13g2_a21oi_1 B1 rise
+     - 3.061
+     - 2.673
+     - 3.748
+     - +4.25 / -5.85 / +7.10
+   * - sg13g2_a21oi_1 B1 fall
+     - 2.515
+     - 2.593
+     - 3.748
+     - -3.73 / +3.64 / +8.63
+   * - sg13g2_xnor2_1 A rise
+     - 5.535
+     - 4.861
+     - 5.803
+     - +3.15 / -5.00 / +3.93
+   * - sg13g2_xnor2_1 A fall
+     - 5.106
+     - 4.794
+     - 5.783
+     - +3.10 / -3.22 / +4.83
+   * - sg13g2_xnor2_1 B rise
+     - 4.938
+     - 4.377
+     - 5.060
+     - +3.84 / -5.87 / +4.25
+   * - sg13g2_xnor2_1 B fall
+     - 4.672
+     - 4.476
+     - 5.006
+     - +4.54 / -4.54 / +5.64
+   * - sg13g2_mux2_1 A0 rise
+     - 2.853
+     - 2.387
+     - 3.523
+     - +3.18 / -4.87 / +5.61
+   * - sg13g2_mux2_1 A0 fall
+     - 2.429
+     - 2.389
+     - 3.523
+     - +2.61 / -2.65 / +6.89
+   * - sg13g2_mux2_1 A1 rise
+     - 2.853
+     - 2.387
+     - 3.523
+     - +3.19 / -4.86 / +5.62
+   * - sg13g2_mux2_1 A1 fall
+     - 2.430
+     - 2.388
+     - 3.523
+     - +2.60 / -2.66 / +6.89
+   * - sg13g2_mux2_1 S rise
+     - 5.493
+     - 4.475
+     - 5.791
+     - +2.63 / -6.50 / +3.35
+   * - sg13g2_mux2_1 S fall
+     - 5.007
+     - 4.424
+     - 5.788
+     - +2.31 / -4.24 / +3.96
+   * - sg13g2_buf_8 A rise
+     - 8.768
+     - 7.180
+     - 9.688
+     - +4.26 / -8.36 / +7.04
+   * - sg13g2_buf_8 A fall
+     - 7.968
+     - 6.946
+     - 9.688
+     - +3.85 / -6.79 / +8.40
+
+Over the nine corners the worst error at the fitted value lies between 1.0
+and 5.5% on each pin and edge, against 2.3 to 9.0% at the threshold value and
+2.5 to 12.1% at the charge over swing, and the mean error at the fitted value
+lies within 0.41%. The fit minimises the sum of squares and not the worst
+case, so on 34 of the 234 pins and edges of the nine corners the threshold
+value has a worst error smaller by up to 0.7 points (sg13g2_nand3_1 and
+sg13g2_a21oi_1 pins mostly, whose threshold and fitted values lie within 8%
+of each other). The two pins that decide the inverter and buffer rings are
+listed at every corner in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sg13g2_inv_4 A, rise / fall (fF)
+     - sg13g2_buf_8 A, rise / fall (fF)
+   * - ``tt_25C_1p20V``
+     - 10.90 / 10.14 fitted, 9.46 / 9.13 threshold, 12.66 swing
+     - 8.77 / 7.97 fitted, 7.18 / 6.95 threshold, 9.69 swing
+   * - ``tt_m40C_1p20V``
+     - 10.88 / 10.11 fitted, 9.44 / 9.07 threshold, 12.71 swing
+     - 8.77 / 7.95 fitted, 7.19 / 6.92 threshold, 9.73 swing
+   * - ``tt_125C_1p20V``
+     - 11.06 / 10.40 fitted, 9.57 / 9.33 threshold, 12.65 swing
+     - 8.82 / 8.17 fitted, 7.24 / 7.07 threshold, 9.68 swing
+   * - ``ss_125C_1p08V``
+     - 10.19 / 9.46 fitted, 8.83 / 8.46 threshold, 11.89 swing
+     - 8.22 / 7.52 fitted, 6.72 / 6.45 threshold, 9.11 swing
+   * - ``ss_m40C_1p08V``
+     - 9.99 / 9.21 fitted, 8.72 / 8.24 threshold, 11.92 swing
+     - 8.23 / 7.36 fitted, 6.69 / 6.34 threshold, 9.13 swing
+   * - ``ss_25C_1p08V``
+     - 10.05 / 9.25 fitted, 8.73 / 8.28 threshold, 11.88 swing
+     - 8.21 / 7.36 fitted, 6.68 / 6.35 threshold, 9.10 swing
+   * - ``ff_m40C_1p32V``
+     - 11.72 / 11.10 fitted, 10.19 / 9.95 threshold, 13.48 swing
+     - 9.27 / 8.71 fitted, 7.71 / 7.53 threshold, 10.31 swing
+   * - ``ff_125C_1p32V``
+     - 11.80 / 11.34 fitted, 10.36 / 10.24 threshold, 13.37 swing
+     - 9.28 / 8.86 fitted, 7.80 / 7.71 threshold, 10.22 swing
+   * - ``ff_25C_1p32V``
+     - 11.74 / 11.13 fitted, 10.24 / 10.01 threshold, 13.41 swing
+     - 9.27 / 8.71 fitted, 7.72 / 7.57 threshold, 10.25 swing
+
+``tresk receivers --corner all --write`` characterised every corner from the
+records of section 1.2, read all its runs and made none, checked that every
+table of the characterised library equals the committed one (``same_tables``),
+and then renewed the input pins of ``lib/`` and ``lib/sample/`` and wrote
+``doc/results/receivers_CORNER.rst``. Each results file gives every pin and
+edge with the three values and the mean and worst arrival error at each, and
+every sample with its ngspice arrival, its residual at the fitted value and
+its own root.
+
+The measurement and the fit are checked by the tests of
+``tests/test_receiver.py`` listed in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Test
      - Check
+   * - ``test_fit_on_made_up_tables_against_a_hand_calculation``
+     - on tables whose corners all differ, where each prediction is linear in
+       C, the fit equals the closed-form least squares within 1e-7, and each
+       residual and root its own line
+   * - ``test_fit_just_past_or_inside_each_end``
+     - samples whose own value lies 1% past either end fail and name the pin;
+       5% inside they give that value
+   * - ``test_residual_in_both_orders_of_two_unequal_samples``
+     - the value and each residual are the same in both orders
+   * - ``test_receiver_output_vector_by_hand_and_missing``
+     - made-up straight edges give the driver delay and the two-stage arrival
+       by hand; a raw file without the receiver output fails
    * - ``test_plain_capacitor_receiver_by_hand``
-     - a 5 fF capacitor as the receiver measures 5 fF on both edges within
-       0.3%
+     - a 5 fF capacitor with an ideal inverter behind it measures 5 fF on
+       both edges within 0.3%, and its two-stage arrival equals the driver's
+       delay within 0.1%
+   * - ``test_opensta_two_stage_arrival_against_the_table_sum``
+     - second method: OpenSTA times sg13g2_nand3_1 into sg13g2_inv_4 A at
+       0.05 ns into 5 fF on the committed ``tt_25C_1p20V`` library, and its
+       arrival agrees with the project's table sum at the written value
+       within 0.5% on both edges
    * - ``test_inv_4_receiver_against_the_charge_to_the_threshold``
-     - second method: the pin charge up to the driver's threshold crossing
-       over the voltage step lies within 5% of the receiver value for
-       sg13g2_inv_4 A driven by sg13g2_inv_4
+     - second method of the threshold value: the pin charge up to the
+       driver's threshold crossing over the voltage step lies within 5% of it
+       for sg13g2_inv_4 A driven by sg13g2_inv_4
    * - ``test_libraries_hold_the_committed_receiver_values``
-     - every library holds the values of its corner's results file, which was
-       made from that library
+     - every library holds the fitted values of its corner's results file,
+       which was made from that library, and no range; every pin and every
+       sample of the fit set stands in it
+   * - ``test_same_tables_passes_a_pin_change_and_fails_a_table_change``
+     - a renewal fails on any changed table or library attribute
    * - ``test_charge_to_the_threshold_within_five_percent_everywhere``
-     - the second method within 5% on every pin, sample and corner, a listed
-       miss (strict expected failure) at the three ``ff`` corners
+     - the second method of the threshold value within 5% on every pin,
+       sample and corner, a listed miss (strict expected failure) at the
+       three ``ff`` corners
 
-``tresk receivers --corner all --write`` wrote the results of every corner,
-``doc/results/receivers_CORNER.rst``, with the mean, range and the least and
-greatest ratio of the second method of every pin and edge. It read all 72
-runs of each corner from the records of section 1.2 and made none. At
-``tt_25C_1p20V`` the ratio of the second method lies between 0.975 and 1.000
-for sg13g2_inv_4 A and between 0.957 and 1.001 over every pin. Its least
-value is 0.951 to 0.962 at the ``tt`` corners, 0.971 to 0.973 at ``ss`` and
-0.928 (``ff_125C_1p32V``) to 0.935 at ``ff``, which is why the wider check is a
-listed miss at the three ``ff`` corners. The greatest is 1.008, at
-``ss_m40C_1p08V``.
+Its least value of the charge ratio is 0.951 to 0.962 at the ``tt`` corners,
+0.971 to 0.973 at ``ss`` and 0.928 (``ff_125C_1p32V``) to 0.935 at ``ff``,
+which is why the wider check is a listed miss at the three ``ff`` corners.
 
-The charge over swing, which the library carried before, is still measured
-by every arc run and printed in the characterisation log beside the receiver
-value. It is the charge drawn from the input source over the whole run, less
-the source's static current, divided by the swing, for the input's own rise
-and fall in every side state of the pin's arcs, and the log gives its mean
-over states and grid. signoff compares the pin capacitance with its own charge
-over swing (section 3).
+The charge over swing is still measured by every arc run and printed in the
+characterisation log beside the fitted and threshold values. It is the charge
+drawn from the input source over the whole run, less the source's static
+current, divided by the swing, for the input's own rise and fall in every side
+state of the pin's arcs, and the log gives its mean over states and grid.
+signoff compares the pin capacitance with its own charge over swing
+(section 3).
 
 An input held high draws gate current, so the static current of each state is
 subtracted over its own part of the run, the state before the edge up to the
@@ -882,13 +1061,10 @@ which stand in ``signoff/pending`` with reasons that start with ``tool:``.
    * - Check
      - Result
    * - arcs
-     - 2469 of 2484 items pass: delay and slew at a grid point, between points
+     - 2484 of 2484 items pass: delay and slew at a grid point, between points
        and at bends with the shaped input edge, the slowest side state of each
        arc without ``when``, and, within a factor of 1.35, pin capacitance,
-       three leakage states and each pin's rise plus fall energy. The 15 that
-       fail are the pin capacitance of sg13g2_inv_4 A at seven corners and of
-       sg13g2_buf_8 A at eight, 1.35 to 1.41 times below signoff's charge over
-       swing (section 2.5)
+       three leakage states and each pin's rise plus fall energy
    * - reference
      - median error against the kit's tables 2.69% at ``tt_25C_1p20V``, 2.06%
        at ``ss_125C_1p08V`` and 3.00% at ``ff_m40C_1p32V`` (bound 25%, plain
@@ -941,11 +1117,14 @@ cells this gives 2.695% over 9100 entries, 2.063% over 6336 and 2.997% over
 
 signoff compares each pin's ``capacitance``, ``rise_capacitance`` and
 ``fall_capacitance`` with its own charge over swing in ngspice, within a factor
-of 1.35. The receiver capacitance of section 2.5 lies below the charge over
-swing, and on sg13g2_inv_4 A and sg13g2_buf_8 A by more than that factor, so
-those items fail on the present libraries. They stand in ``signoff/pending`` with
-reasons that begin with ``tool:``, because signoff's check measures the charge
-over swing and not the load that the pin presents to its driver.
+of 1.35. With the threshold values of the earlier release sg13g2_inv_4 A and
+sg13g2_buf_8 A lay 1.35 to 1.41 times below it and stood in
+``signoff/pending`` as ``tool:`` rows. The fitted values of section 2.5 lie
+within the factor at every pin and corner (sg13g2_inv_4 A at
+``tt_25C_1p20V``: 10.52 fF against 12.65 to 12.66 fF, sg13g2_buf_8 A 8.368 fF
+against 9.683 to 9.689 fF, as signoff printed them), so both rows have left
+the list. ``[models] differs`` is not used, so every pin of the library keeps
+the comparison (design review R5-3).
 
 The ``rebuilt`` check compares whole files, and CI characterises only the
 sample, sg13g2_inv_4 and sg13g2_nand3_1, so that check compares the sample with
@@ -2094,6 +2273,14 @@ minutes on 2 cores, estimated from the CPU time and not run. The development run
 took 3080 and 3041 s of child CPU time on the LEF values and were not run
 again.
 
+The pin fit of section 2.5 changed only the input pins of the libraries, which
+the driver bench does not read, but the results name the digest of the whole
+library, so the bench was run once more. ``tresk drivers --corner all --write
+--jobs 7``, from no record, made 8188 runs in 27124 s of child CPU time and
+4081 s of wall time. It wrote every ``lib/drivers/CORNER.toml`` equal to the
+committed one and every results file equal but for the library's digest and
+its line of runs, with the same 25 arc edges left out.
+
 
 7. Timed paths
 ==============
@@ -2185,12 +2372,24 @@ would disable every arc without ``when`` on a cell that has any, sg13g2_a21oi_1
 A1 and A2 among them. The error at each stage output before the end and the
 error of the end slew are reported and not bounded.
 
-An open output lies below the least load of every table (0.5 fF), so a chain
-whose extra receivers drive no load is marked out of range. It is reported and
-gates nothing, as a driver point past ``max_capacitance`` is (design review
-DR-4). This rule was made after ``fanout4`` had missed the bound, and
-``fanout4_loaded`` was added then, so that a fan-out of four inside the tables
-is gated.
+The range of a path is stated from the fit set of the pin values (section
+2.5). An extra copy of a stage, which loads a net of the path without being
+timed, enters the path through its pin capacitance alone, and the fit set
+holds pins whose receivers drive its least receiver load (5 fF) or more. A
+path whose extra copies drive less is out of range. It is reported, gates
+nothing, and stands in ``signoff/pending`` by chain, edge and corner with its
+worst error for as long as it misses the bound, as a driver arc left out of
+``lib/drivers`` does. That makes every path of ``fanout4`` (open outputs) and
+the 0.002 pF paths of ``fanout4_loaded`` out of range, and every other path in
+range. Every chain stands in the results with one row for its paths in range
+and one for those out of range. An earlier rule, that an open output lies
+below the least table load, was made after ``fanout4`` had missed the bound
+and is no longer used. The rule above was stated after that miss too, from
+the fit set, and after the bench on the present libraries had shown
+``fanout4`` past the bound at two corners, so it is no rule fixed before the
+runs. The timed receivers of the pair chains at 0.002 pF drive
+less than 5 fF as well. They are timed through their own tables and stay in
+range, which is a judgement of this release.
 
 The tests of the bench are listed in the following table.
 
@@ -2220,9 +2419,14 @@ The tests of the bench are listed in the following table.
      - the digests of library, cases, deck and script in each table are
        current (``tests/test_path_results.py``)
    * - ``test_missing_corner_table_fails``,
-       ``test_out_of_range_chain_gates_nothing_but_must_be_marked``
-     - a missing corner fails, and an out-of-range mark must match the cases
-       (``tests/test_path_results.py``)
+       ``test_out_of_range_chain_gates_nothing_but_must_be_listed_past_the_bound``,
+       ``test_a_mark_against_the_cases_fails_either_way``
+     - a missing corner fails, an out-of-range row past the bound must stand
+       in ``signoff/pending`` with its figure and one within it must not, and
+       a mark must match the rule (``tests/test_path_results.py``)
+   * - ``test_range_rule_from_the_fit_set_just_at_and_past_its_least_load``
+     - an extra copy driving exactly the fit set's least receiver load is in
+       range and one just below it out (``tests/test_paths.py``)
 
 The first five are in ``tests/test_paths.py``, with the reading of the cases,
 the bound at and past 10% and the results round trip.
@@ -2231,12 +2435,13 @@ the bound at and past 10% and the results round trip.
 -----------
 
 ``tresk paths --corner all --write`` wrote ``doc/results/paths_CORNER.rst``
-at every corner. Its last run read all 1746 ngspice runs from the records of
-two earlier runs of the bench, which had made them (about 190 a corner, 150 to
-220 s of child CPU time a corner on 3 workers), and took 13 s over the nine
-corners. No path in range misses the bound at any corner. The
-worst path in range of each corner, the worst ``fanout4`` path and the
-``issue`` chain are listed in the following table, from those files.
+at every corner on the libraries of this release. Its last run read all 1746
+ngspice runs from the records of an earlier run of the bench in the same
+session, which had made them (177 to 239 s of child CPU time a corner on 2 to
+7 workers), and took 2 to 3 s a corner. No path in range misses the bound at
+any corner. The worst path in range of each corner, the worst ``fanout4`` and
+``fanout4_loaded`` paths and the ``issue`` chain are listed in the following
+table, from those files.
 
 .. list-table::
    :header-rows: 1
@@ -2244,53 +2449,72 @@ worst path in range of each corner, the worst ``fanout4`` path and the
    * - Corner
      - Worst in range (%)
      - Path (input edge, slew, final load)
-     - ``fanout4`` worst (%)
+     - ``fanout4`` worst, out of range (%)
+     - ``fanout4_loaded`` worst in range (%)
      - ``issue`` falling / rising (%)
    * - ``tt_25C_1p20V``
-     - -8.081
-     - a21oi_1.buf_8.A (fall, 0.02 ns, 0.02 pF)
-     - -14.174
-     - -5.419 / -5.886
+     - +7.733
+     - inside_a21oi_1_B1 (rise, 0.8 ns, 0.1 pF)
+     - -9.585
+     - +4.232
+     - -2.438 / -2.003
    * - ``tt_m40C_1p20V``
-     - -8.416
-     - a21oi_1.buf_8.A (fall, 0.02 ns, 0.02 pF)
-     - -14.950
-     - -5.990 / -6.556
+     - +7.656
+     - inside_a21oi_1_B1 (rise, 0.8 ns, 0.1 pF)
+     - -9.926
+     - +4.451
+     - -2.659 / -2.328
    * - ``tt_125C_1p20V``
-     - -7.274
-     - a21oi_1.buf_8.A (fall, 0.02 ns, 0.02 pF)
-     - -12.549
-     - -4.284 / -4.768
+     - +7.421
+     - inside_a21oi_1_B1 (rise, 0.8 ns, 0.1 pF)
+     - -8.651
+     - +4.296
+     - -1.750 / -1.317
    * - ``ss_125C_1p08V``
-     - -8.285
-     - a21oi_1.buf_8.A (fall, 0.02 ns, 0.02 pF)
-     - -14.906
-     - -6.027 / -6.453
+     - +8.439
+     - inside_a21oi_1_B1 (rise, 0.8 ns, 0.1 pF)
+     - -9.803
+     - +5.255
+     - -2.344 / -2.295
    * - ``ss_m40C_1p08V``
-     - -9.188
-     - a21oi_1.buf_8.A (fall, 0.02 ns, 0.02 pF)
-     - -16.077
-     - -7.285 / -7.138
+     - +8.424
+     - inside_a21oi_1_B1 (rise, 0.02 ns, 0.1 pF)
+     - -11.107
+     - +5.016
+     - -3.392 / -3.211
    * - ``ss_25C_1p08V``
-     - -8.941
-     - a21oi_1.buf_8.A (fall, 0.02 ns, 0.02 pF)
-     - -16.040
-     - -7.047 / -7.171
+     - +8.638
+     - inside_a21oi_1_B1 (rise, 0.8 ns, 0.1 pF)
+     - -10.640
+     - +5.184
+     - -3.051 / -2.855
    * - ``ff_m40C_1p32V``
-     - -8.866
-     - fanout4_loaded (fall, 0.8 ns, 0.002 pF)
-     - -13.890
-     - -4.080 / -4.863
+     - +7.135
+     - inside_a21oi_1_B1 (rise, 0.15 ns, 0.1 pF)
+     - -9.931
+     - +3.482
+     - -1.765 / -1.529
    * - ``ff_125C_1p32V``
-     - -8.550
-     - nand3_1.inv_4.A (fall, 0.8 ns, 0.002 pF)
-     - -11.600
-     - -2.654 / -2.809
+     - +6.584
+     - inside_a21oi_1_B1 (rise, 0.15 ns, 0.1 pF)
+     - -9.609
+     - +3.675
+     - -1.536 / -0.943
    * - ``ff_25C_1p32V``
-     - -8.162
-     - fanout4_loaded (fall, 0.8 ns, 0.002 pF)
-     - -12.835
-     - -3.846 / -4.007
+     - +6.978
+     - inside_a21oi_1_B1 (rise, 0.15 ns, 0.1 pF)
+     - -9.804
+     - +3.552
+     - -1.766 / -1.272
+
+Every worst path in range is ``inside_a21oi_1_B1`` with a rising input, the
+chain whose output slew OpenSTA takes from the slowest state of sg13g2_a21oi_1
+B1 (section 7.5). ``fanout4`` misses the bound at ``ss_m40C_1p08V``
+(-11.107%) and ``ss_25C_1p08V`` (-10.640%), falling input at 0.02 ns and
+0.02 pF, and those two rows stand in ``signoff/pending``. With the threshold
+values of the earlier release the worst path in range was -7.274%
+(``tt_125C_1p20V``) to -9.188% (``ss_m40C_1p08V``), always on the fast side,
+and ``fanout4`` -11.6 to -16.1%.
 
 7.4 CI sample
 -------------
@@ -2303,10 +2527,12 @@ a path in range misses the bound.
 7.5 Findings at tt_25C_1p20V
 ----------------------------
 
-The bench was run at ``tt_25C_1p20V`` on three libraries, on the same 1138
+The bench was run at ``tt_25C_1p20V`` on four libraries, on the same 1138
 paths of the 65 chains without ``fanout4_loaded``, with ``fanout4`` counted in
-range. Rows (a) and (b) come from bench runs on those chains, and row (c) from
-the committed results of section 7.3 read without ``fanout4_loaded``. The
+range. Rows (a) and (b) come from bench runs on those chains, row (c) from the
+results of the earlier release and row (d) from the figures that ``tresk paths
+--corner all --write`` wrote with the committed results of section 7.3, each
+read without ``fanout4_loaded``. The
 results are listed in the following table, with the errors of each chain's two
 input edges.
 
@@ -2329,11 +2555,16 @@ input edges.
      - 6
      - -6.579 falling, -8.669 rising
      - -10.089 falling, -10.628 rising
-   * - (c) shaped-edge tables, receiver capacitance (committed)
+   * - (c) shaped-edge tables, threshold values with their ranges
      - -14.174 (``fanout4`` fall, 0.02 ns, 0.02 pF)
      - 5, all ``fanout4``
      - -5.419 falling, -5.886 rising
      - -4.776 falling, -4.921 rising
+   * - (d) shaped-edge tables, fitted values (committed)
+     - -9.585 (``fanout4`` fall, 0.02 ns, 0.02 pF)
+     - 0
+     - -2.438 falling, -2.003 rising
+     - -1.047 falling, -1.145 rising
 
 In (a) ``nand3_1.inv_4.A`` reached +12.18%, and in (b) ``inside_a21oi_1_B1``
 lay at +2.11% and -4.67%. The receiver capacitance took the slow paths of (a)
@@ -2354,13 +2585,15 @@ In ``fanout4`` the three receivers whose outputs carry no load switch fast, and
 their Miller charge holds the driver's output on a plateau between 60% and 70%
 of the swing. In the separating run of
 ``test_open_fan_out_miss_splits_into_slew_value_and_edge_shape``
-(``tests/test_paths.py``), at 0.02 ns, falling input and 0.02 pF, the first
-stage's real 20-80% time was 64.94 ps, against 45.17 ps
-from the table at 4 x 9.857 fF (the upper end of the range). The second stage
+(``tests/test_paths.py``), at 0.02 ns, falling input and 0.02 pF, on the
+library of (c), the first stage's real 20-80% time was 64.94 ps, against
+45.17 ps from the table at 4 x 9.857 fF (the upper end of the range). The second stage
 took 53.83 ps with the real edge, 45.21 ps with the library's edge at the real
 slew and 38.51 ps with the library's edge at the table's slew. Of the second
 stage's 15.3 ps miss, the slew value accounts for 6.7 ps and the edge shape for
-8.6 ps.
+8.6 ps. The test now reads ``rise_capacitance`` of the committed library
+(10.903 fF) and still finds the table's slew more than 20% short and each part
+over a third of the miss. Its figures on that library were not written down.
 
 In a bench run outside the tests on six chains at ``tt_25C_1p20V``, with
 sg13g2_inv_4 A set to one value, 9.5 fF gave ``fanout4`` -15.7%, 11.0 fF gave
@@ -2368,7 +2601,9 @@ sg13g2_inv_4 A set to one value, 9.5 fF gave ``fanout4`` -15.7%, 11.0 fF gave
 ``inv_4.inv_4.A`` +11.5%, and 15 fF +21%. A value near 11 fF would therefore
 bring these six chains within the bound, but it is no receiver capacitance of
 section 2.5 (9.1 to 9.9 fF for that pin), and it was not adopted, because it
-would have been chosen on the bench's own chains. A pull request to OpenSTA
+would have been chosen on the bench's own chains. The fit of section 2.5,
+which takes no chain of the bench, later gave 10.903 fF (rise) and 10.145 fF
+(fall) for that pin. A pull request to OpenSTA
 (The-OpenROAD-Project/OpenSTA, pull request 384) describes its CCS receiver
 capacitance tables as parsed and never used in delay calculation. This release
 did not test that.
@@ -2489,27 +2724,33 @@ Every ring is timed with ``dmp_ceff_elmore``, ``dmp_ceff_two_pole``,
 corner and with the kit's Liberty at ``tt_25C_1p20V``, ``ss_125C_1p08V`` and
 ``ff_m40C_1p32V``. The gated calculator is the one of least worst error over
 the rings of both routings at ``tt_25C_1p20V`` with the project's Liberty,
-held fixed at every other corner. That is ``arnoldi`` (the ``tt_25C_1p20V``
-row of the table of section 8.4). ``tests/cases/rings.toml`` records the
-choice with the worst error of each calculator, and
-``test_the_gate_is_still_the_least_worst_calculator_at_the_choosing_corner``
-retimes ``tt_25C_1p20V`` with every calculator and checks it.
+held fixed at every other corner. That is ``arnoldi``, chosen on the
+libraries of the earlier release, before the pins took their fitted values.
+``tests/cases/rings.toml`` records the choice with the worst error of each
+calculator then. It is not chosen again on the rings (design review R5-4), and
+``test_the_gate_stays_as_chosen_before_the_pin_fit`` holds it. On the present
+libraries ``arnoldi`` is still the calculator of least worst error at
+``tt_25C_1p20V``, as ``tresk rings`` prints.
 
 8.4 Results
 -----------
 
-``tresk rings --corner all --jobs 6 --write --runs build/runs_fresh`` ran from
-empty records and wrote ``doc/results/rings_CORNER.rst`` and
-``doc/results/rings_CORNER.toml`` at every corner. Each table gives the
-ngspice periods, the error of every calculator with both Liberty files and, at
-the three shipped corners, the stage trace. The ``.toml`` file stores each
-period with its stop time, step and deck digest, and the digests of the
-library, cases, SPEF, deck template, script and ngspice build. With the
-gated calculator every ring lies within the bound at every corner. The worst
-error of each corner with the project's Liberty is listed in the following
-table, from those files, with the child CPU time and wall time of the corner.
-``prima`` and ``ccs_ceff`` gave the periods of ``dmp_ceff_elmore`` in every
-table and have no columns.
+``tresk rings --corner all --write --jobs 7`` wrote
+``doc/results/rings_CORNER.rst`` and ``doc/results/rings_CORNER.toml`` at
+every corner on the libraries of this release. It made the ngspice runs of
+eight corners and read those of ``tt_25C_1p20V`` from the records of a run of
+the same bench earlier in the session (``tresk rings --corner tt_25C_1p20V``
+on 2 workers, whose ngspice periods equal those of the earlier release to the
+last digit written). Each table gives the ngspice periods, the error of every
+calculator with both Liberty files and, at the three shipped corners, the
+stage trace. The ``.toml`` file stores each period with its stop time, step and
+deck digest, and the digests of the library, cases, SPEF, deck template,
+script and ngspice build. With the gated calculator every ring lies within the
+bound at every corner. The worst error of each corner with the project's
+Liberty is listed in the following table, from those files, beside the gated
+worst of the earlier release, with the child CPU time and wall time of the
+corner's ngspice runs. ``prima`` and ``ccs_ceff`` gave the periods of
+``dmp_ceff_elmore`` in every table and have no columns.
 
 .. list-table::
    :header-rows: 1
@@ -2518,63 +2759,76 @@ table and have no columns.
      - ``arnoldi``, gated (%)
      - ``dmp_ceff_elmore`` (%)
      - ``dmp_ceff_two_pole`` (%)
+     - ``arnoldi``, earlier release (%)
      - CPU / wall (s)
    * - ``tt_25C_1p20V``
+     - -5.266
+     - -5.601
+     - -5.601
      - -6.731
-     - -7.982
-     - -7.983
-     - 232 / 68
+     - 208 / 123 (2 workers)
    * - ``tt_m40C_1p20V``
+     - -5.640
+     - -5.988
+     - -5.988
      - -7.707
-     - -9.038
-     - -9.039
-     - 148 / 46
+     - 140 / 35
    * - ``tt_125C_1p20V``
+     - -4.298
+     - -4.595
+     - -4.595
      - -5.877
-     - -7.101
-     - -7.102
-     - 139 / 38
+     - 155 / 36
    * - ``ss_125C_1p08V``
+     - -4.716
+     - -4.955
+     - -4.956
      - -7.549
-     - -8.897
-     - -8.898
-     - 215 / 59
+     - 253 / 68
    * - ``ss_m40C_1p08V``
+     - -5.089
+     - -5.515
+     - -5.517
      - -8.998
-     - -10.455
-     - -10.456
-     - 154 / 44
+     - 176 / 45
    * - ``ss_25C_1p08V``
+     - -5.035
+     - -5.306
+     - -5.306
      - -8.746
-     - -10.151
-     - -10.152
-     - 147 / 41
+     - 173 / 41
    * - ``ff_m40C_1p32V``
+     - -5.279
+     - -5.935
+     - -6.729
      - -5.522
-     - -6.973
-     - -7.999
-     - 212 / 55
+     - 278 / 73
    * - ``ff_125C_1p32V``
+     - -4.162
+     - -5.156
+     - -6.183
      - -3.947
-     - -5.925
-     - -6.931
-     - 137 / 39
+     - 154 / 43
    * - ``ff_25C_1p32V``
+     - -5.115
+     - -5.752
+     - -6.914
      - -5.058
-     - -6.894
-     - -8.130
-     - 124 / 34
+     - 167 / 51
 
-The worst ring with ``arnoldi`` is ``ring11_sg13g2_inv_4`` on the base
-routing, except at ``ff_125C_1p32V`` and ``ff_25C_1p32V``, where it is
-``ring11_sg13g2_nand3_1`` on the base routing. The other calculators are worst
-on ``ring11_sg13g2_inv_4`` at every corner. Without the gate,
-``dmp_ceff_elmore`` and ``dmp_ceff_two_pole`` would miss the bound at
-``ss_m40C_1p08V`` and ``ss_25C_1p08V``. The times of the three shipped corners
-include the trace run, and the ngspice CPU time of each ring is in the
-``cpu_s`` column of its table. The whole run took 1509 s of child CPU time and
-425 s of wall time on 6 workers. "Tresk wire and driver models for IHP SG13G2:
-architecture", section 14 (Budgets), gives this step 0.8 h of CPU time.
+The worst ring with ``arnoldi`` is now ``ring11_sg13g2_nand3_1`` on the base
+routing at every corner, and the worst gated error is -5.640%
+(``tt_m40C_1p20V``), against -8.998% (``ss_m40C_1p08V``, on
+``ring11_sg13g2_inv_4``) before. ``ring11_sg13g2_inv_4`` on the base routing
+went from -6.731% to -2.280% at ``tt_25C_1p20V``. Every calculator now holds
+every ring within the bound at every corner, the worst being
+``dmp_ceff_two_pole`` at -6.914% (``ff_25C_1p32V``). The times of the three
+shipped corners include the trace run, and the ngspice CPU time of each ring
+is in the ``cpu_s`` column of its table. The nine corners took 1497 s of child
+CPU time and 392 s of wall time on 7 workers with ``tt_25C_1p20V`` read from
+records, and 208 s of CPU time for that corner on its own.
+"Tresk wire and driver models for IHP SG13G2: architecture", section 14
+(Budgets), gives this step 0.8 h of CPU time.
 
 8.5 CI and sign-off
 -------------------
@@ -2601,46 +2855,53 @@ every table. ``ccs_ceff`` falls back to ``dmp_ceff_elmore`` because no Liberty
 file holds current tables. Why ``prima`` does the same was not investigated.
 
 The calculators differ most on the long routing. At ``tt_25C_1p20V``
-``ring11_sg13g2_inv_4`` on the long routing is -5.799% with
-``dmp_ceff_elmore``, -6.553% with ``dmp_ceff_two_pole`` and -1.123% with
-``arnoldi``, while on the base routing they lie within 1.3 points of each
+``ring11_sg13g2_inv_4`` on the long routing is -4.197% with
+``dmp_ceff_elmore``, -4.983% with ``dmp_ceff_two_pole`` and +0.591% with
+``arnoldi``, while on the base routing they lie within 1.4 points of each
 other.
 
-The gated calculator leaves little margin at the ss corners, about one point
-at ``ss_m40C_1p08V``, and the ring that sets it is ``ring11_sg13g2_inv_4`` on
-the base routing. In the stage trace at ``tt_25C_1p20V`` (section 4 of
-``doc/results/rings_tt_25C_1p20V.rst``) an inner stage with a rising input
-takes 22.17 ps in ngspice against 20.02 ps in OpenSTA with ``arnoldi``, with
-output slews of 14.83 against 12.53 ps. A stage with a falling input takes
-21.91 against 21.16 ps. A probe outside the tests retimed the stored periods
-with a copy of the ``tt_25C_1p20V`` library in which the capacitances of
-sg13g2_inv_4 A were set to the pin's charge over swing (12.65 fF) in place of
-its receiver capacitance (9.296 fF). Its results are listed in the following
-table.
+With the threshold values of the earlier release, the gated calculator left
+about one point of margin at ``ss_m40C_1p08V``, on ``ring11_sg13g2_inv_4``.
+An inner stage of that ring with a rising input took 22.17 ps in ngspice
+against 20.02 ps in OpenSTA, with output slews of 14.83 against 12.53 ps. A
+probe outside the tests then set sg13g2_inv_4 A to its charge over swing
+(12.65 fF) in place of the threshold value (9.296 fF), and retimed the stored
+periods. Its results are listed in the following table beside the committed
+libraries of both releases.
 
 .. list-table::
    :header-rows: 1
 
    * - Ring and calculator
-     - Committed library (%)
-     - Probe library (%)
+     - Threshold values (%)
+     - Probe, charge over swing (%)
+     - Fitted values, committed (%)
    * - ``ring11_sg13g2_inv_4`` base, ``arnoldi``
      - -6.73
      - +8.25
+     - -2.28
    * - ``ring11_sg13g2_inv_4`` base, ``dmp_ceff_elmore``
      - -7.98
      - +6.69
+     - -3.62
    * - ``ring11_sg13g2_inv_4`` long, ``arnoldi``
      - -1.12
      - +4.85
+     - +0.59
    * - ``ring11_mix`` base, ``arnoldi``
      - -3.71
      - -1.53
+     - -0.65
 
-The lumped value of sg13g2_inv_4 A therefore decides the error of the inv_4
-ring, and the load that the ring presents lies between the two definitions.
-No value was adopted from the probe, because it would have been chosen on the
-bench's own rings.
+The fitted values (10.90 and 10.15 fF on sg13g2_inv_4 A) lie between the two
+definitions, as the probe suggested, and were fitted on the pairs of the fit
+set without any ring. In the stage trace of ``doc/results/rings_tt_25C_1p20V.rst``
+that inner stage now takes 22.17 ps in ngspice against 20.91 ps in OpenSTA,
+with output slews of 14.83 against 13.17 ps. The ring that now sets the gated
+worst, ``ring11_sg13g2_nand3_1`` on the base routing, is fast on its falling
+inputs: an inner stage takes 52.92 ps in ngspice against 48.13 ps in OpenSTA,
+with output slews of 39.75 against 35.57 ps, while a rising input takes 65.75
+against 64.00 ps.
 
 With the kit's Liberty, OpenSTA times most rings slow, and most of all
 ``ring11_sg13g2_inv_4`` on the base routing, at +13.833%, +10.104% and
@@ -2701,24 +2962,28 @@ arcs only, in one side state a pin.
 
 Every table takes one input edge, the mean edge of section 2.1 at
 ``tt_25C_1p20V``, for every cell, slew, load and corner, so a stage whose real
-input differs from that mean is timed with another shape. The receiver
-capacitance and its range come from a fit set of six drivers, two slews and
-two loads (section 2.5), and a pin driven or loaded outside it may present
-another value. The second method of that section, the charge to the driver's
-threshold, lies down to 0.928 of the receiver value at the ``ff`` corners, so
-its wider check is a listed miss there. A fan-out whose extra receivers have
-open outputs is timed 11.6 to 16.1% fast in OpenSTA (section 7.3), beyond the
-bound, and no single pin capacitance serves both that chain and the others
-(section 7.5). OpenSTA takes an output's slew as the largest over every arc
+input differs from that mean is timed with another shape. Each pin
+capacitance is fitted over a fit set of six drivers, two slews and two
+receiver loads (section 2.5), and a pin driven or loaded outside it may present
+another value. The fit minimises the sum of squares over the fit set, and its
+worst two-stage error is up to 5.5% on a pin. A fit of one pin needs the tables
+of every driver of the fit set, so a driver that fails at a corner leaves
+every cell of that corner out. The second method of the threshold value, the
+charge to the driver's threshold, lies down to 0.928 of it at the ``ff``
+corners, so its wider check is a listed miss there. A fan-out whose extra
+receivers have open outputs lies out of range by the rule of section 7.2 and
+is timed 8.7 to 11.1% fast in OpenSTA (section 7.3), past the bound at
+``ss_m40C_1p08V`` and ``ss_25C_1p08V``, where it stands in
+``signoff/pending``. That rule was stated after the miss had been seen. OpenSTA takes an output's slew as the largest over every arc
 from the related pin, including ``when`` arcs that the Verilog constants make
 false, so a side-state cell inside a path passes on the slew of its slowest
 state (section 7.5).
 
-The rings are the five 11-stage rings of section 8. The gated calculator
-leaves little margin at the ss corners, and the error of
-``ring11_sg13g2_inv_4`` follows the lumped capacitance of sg13g2_inv_4 A, whose
-load in the ring lies between the receiver capacitance and the charge over
-swing (section 8.6). ``prima`` gives the periods of ``dmp_ceff_elmore`` for a
+The rings are the five 11-stage rings of section 8. With the fitted pin values
+every ring lies within 5.7% with the gated calculator, which was chosen on the
+earlier libraries and is not chosen again (section 8.3). The error of
+``ring11_sg13g2_inv_4`` follows the lumped capacitance of sg13g2_inv_4 A
+(section 8.6), and a renewal of the pin values moves every ring. ``prima`` gives the periods of ``dmp_ceff_elmore`` for a
 reason that was not investigated, and ``ccs_ceff`` falls back to
 ``dmp_ceff_elmore`` because no Liberty file holds current tables. The kit's
 Liberty times the inv_4 ring past the bound and gates nothing. The stage
@@ -2726,9 +2991,12 @@ trace is made at the three shipped corners only, and the first run's stage
 guess of 100 ps is a fixed setting, not taken from any model.
 
 Everything of the architecture that is not built yet stands in
-``signoff/pending``. There ``tresk:part:rings`` now stands for the 61-stage
-rings and the SDF line of the rings alone, and ``tresk:case:review2-4`` has
-left the list with the retiming test of section 8.5.
+``signoff/pending``. There ``tresk:part:rings`` stands for the 61-stage rings
+and the SDF line of the rings alone, and ``tresk:case:review5-5`` for the
+layering of the package, which the structure repair builds. The driver results
+of ``doc/results/drivers_CORNER.rst`` name the digest of the whole library,
+so a renewal of the pin values alone, which the driver bench does not read,
+makes the bench run again at every corner.
 
 10. CI
 ======

@@ -426,3 +426,76 @@ their rules stand in the open rows.
        ``test_a_run_short_of_crossings_twice_fails`` in ``tests/test_ring.py``.
        ``ring_deck`` takes no Liberty, and the stored deck digest of every
        ring is checked in ``tests/test_ring_results.py``.
+
+5. Review of the changes after the 11-stage rings
+==================================================
+
+The plan changed after the timed paths and the 11-stage rings: the pin
+capacitance became the value that gives the next stage's arrival, the choice
+of the gated ring calculator was restated, the study gained the ``rc`` SPEF
+under every calculator, the sign-off configuration gained a rule for pin
+values that differ from the command's, and the package gained a layering rule.
+A reading of those changes raised five cases, recorded here as R5-1 to R5-5.
+R5-1 to R5-4 were built with the two-stage pin fit. R5-5 belongs to the
+structure repair and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 40 18 35
+
+   * - Id
+     - Case
+     - Result
+     - Covered by
+   * - R5-1
+     - OpenSTA times max paths at the upper end of ``rise_capacitance_range``
+       and ``fall_capacitance_range``, so the rings and paths were timed at
+       the greatest value of the fit set (9.86 fF on sg13g2_inv_4 A at
+       ``tt_25C_1p20V``), not at the fitted one.
+     - built: the library writes ``rise_capacitance`` and
+       ``fall_capacitance`` and no ranges, and the spread over the fit set
+       stands in the receiver results as each sample's residual and root
+     - ``test_library_pins_carry_the_fitted_values_and_no_range`` in
+       ``tests/test_characterise.py`` and the writer round trip in
+       ``tests/test_liberty.py``. ``test_apply_drops_the_ranges_and_leaves_other_pins``
+       in ``tests/test_receiver.py`` renews a ranged pin, and
+       ``test_libraries_hold_the_committed_receiver_values`` holds every pin
+       of the nine committed libraries to its results row with no range.
+   * - R5-2
+     - A mean of per-sample two-stage roots is ill-posed where a strong driver
+       meets a small receiver, and at -2% such a sample has no root.
+     - built: one least-squares value for each pin and edge over the fit set,
+       between the drivers' least table load and their least
+       ``max_capacitance``, with each sample's residual and own root (or
+       none) in ``doc/results/receivers_CORNER.rst``
+     - ``test_fit_on_made_up_tables_against_a_hand_calculation``,
+       ``test_fit_just_past_or_inside_each_end``,
+       ``test_residual_in_both_orders_of_two_unequal_samples`` and
+       ``test_opensta_two_stage_arrival_against_the_table_sum`` in
+       ``tests/test_receiver.py``.
+   * - R5-3
+     - ``[models] differs = {capacitance}`` would take the 1.35 comparison
+       away from every pin, so a doubled pin that no ring or path switches
+       would pass.
+     - built: ``differs`` is not used, and a pin outside signoff's factor
+       keeps a ``tool:`` row of its own
+     - ``test_no_pin_comparison_is_taken_away_from_signoff`` and
+       ``test_capacitance_rows_name_pins_of_the_library`` in
+       ``tests/test_pending.py``. ``signoff run`` compares every pin at every
+       corner.
+   * - R5-4
+     - Choosing the gated calculator again on the tt rings at each library
+       renewal makes the tt ring error the least of five, never a held-out
+       figure.
+     - built: the gate chosen before the pin fit stands and the rings report
+       every calculator beside it
+     - ``test_the_gate_stays_as_chosen_before_the_pin_fit`` in
+       ``tests/test_ring_results.py``. The choice by the study's stage errors
+       waits for the study, open row ``tresk:part:study``.
+   * - R5-5
+     - The layering rule could not hold as written, because ``receiver`` needs
+       every driver's tables and ``characterise`` imports ``receiver``.
+     - not built yet: ``characterise`` still imports ``receiver`` inside
+       ``characterise_corner``
+     - The structure repair, which adds the library step above
+       ``receiver`` and a test of the import order.

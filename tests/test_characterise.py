@@ -501,14 +501,48 @@ def test_failed_run_leaves_the_cell_out(sg13g2, tmp_path, monkeypatch, capsys):
     model = ModelCell(lambda s, c: 0.01 + 0.3 * s + 2.0 * c, lambda s, c: 0.005 + 3.0 * c,
                       fail_pin="B")
     use_model(monkeypatch, model)
+
+    # with inv_4 as the fit set's only driver, inv_4 keeps its place
+    fit = tmp_path / "receivers.toml"
+    fit.write_text((CASES / "receivers_small.toml").read_text())
+    found = ch.characterise_corner(sg13g2, "tt_25C_1p20V", ["sg13g2_inv_4", "sg13g2_nand3_1"],
+                                   tmp_path / "small", tmp_path / "runs", 2, fit=fit)
+    assert [name for name, _ in found.failed] == ["sg13g2_nand3_1"]
+    top = liberty.parse(found.target.read_text())
+    assert [cell.args[0] for cell in top.find("cell")] == ["sg13g2_inv_4"]
+
+    # nand3_1 drives inv_4 A in the whole fit set, so inv_4 has no pin fit either
     status = cli.run_characterise("tt_25C_1p20V", ["sg13g2_inv_4", "sg13g2_nand3_1"],
                                   tmp_path / "lib", tmp_path / "runs", 2)
     assert status == 1
-    text = (tmp_path / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib").read_text()
-    top = liberty.parse(text)
-    assert [cell.args[0] for cell in top.find("cell")] == ["sg13g2_inv_4"]
+    assert not (tmp_path / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib").exists()
     printed = capsys.readouterr().out
+    assert re.search(r"sg13g2_inv_4\s+left out: no tables of the fit set's driver "
+                     r"sg13g2_nand3_1", printed)
     assert re.search(r"sg13g2_nand3_1\s+left out: .*model run .* failed", printed)
+
+
+def test_driver_tables_from_a_missing_or_garbled_library_leave_the_cells_out(
+        sg13g2, tmp_path, monkeypatch):
+    model = ModelCell(lambda s, c: 0.01 + 0.3 * s + 2.0 * c, lambda s, c: 0.005 + 3.0 * c)
+    use_model(monkeypatch, model)
+    # nand3_1 drives the fit set but is not characterised, so its tables are read
+    fit = tmp_path / "receivers.toml"
+    fit.write_text((CASES / "receivers_small.toml").read_text().replace(
+        '["sg13g2_inv_4"]', '["sg13g2_nand3_1"]'))
+    library = (ROOT / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib").read_text()
+    for name, text in (("missing", None),
+                       ("garbled", library.replace("cell (sg13g2_nand3_1)", "cell (x)"))):
+        folder = tmp_path / name
+        folder.mkdir()
+        if text is not None:
+            (folder / "tresk_sg13g2_tt_25C_1p20V.lib").write_text(text)
+        found = ch.characterise_corner(sg13g2, "tt_25C_1p20V", ["sg13g2_inv_4"],
+                                       folder / "lib", tmp_path / "runs", 1, fit=fit,
+                                       tables_from=folder)
+        assert found.target is None, name
+        (cell, reason), = found.failed
+        assert cell == "sg13g2_inv_4" and "driver tables of sg13g2_nand3_1" in reason, name
 
 
 # ------------------------------------------------------------------------------
@@ -685,18 +719,15 @@ def test_charge_over_swing_is_the_mean_and_its_range_the_extremes(order):
     assert values["B"]["rise"] == (7.0, 7.0, 7.0)
 
 
-def test_library_pins_carry_the_receiver_values():
-    from tresk.receiver import PinValue
-    receivers = {"A": {"rise": PinValue(4.0, 3.0, 5.0, 8), "fall": PinValue(2.0, 1.5, 2.5, 8)},
-                 "B": {"rise": PinValue(7.0, 7.0, 7.0, 1), "fall": PinValue(6.0, 6.0, 6.0, 1)}}
-    cell = ch.library_cell(capacitance_cell(1), 1.0, receivers)
+def test_library_pins_carry_the_fitted_values_and_no_range():
+    fitted = {"A": {"rise": 4.0, "fall": 2.0}, "B": {"rise": 7.0, "fall": 6.0}}
+    cell = ch.library_cell(capacitance_cell(1), 1.0, fitted)
     pin = next(p for p in cell.pins if p.name == "A")
     assert (pin.rise_capacitance, pin.fall_capacitance, pin.capacitance) == (4.0, 2.0, 3.0)
-    assert pin.rise_capacitance_range == (3.0, 5.0)
-    assert pin.fall_capacitance_range == (1.5, 2.5)
+    assert not hasattr(pin, "rise_capacitance_range")
     # a pin without both edges fails
-    one_edge = {**receivers, "B": {"rise": receivers["B"]["rise"]}}
-    with pytest.raises(ch.CharacterisationError, match="xnor/B: no receiver capacitance"):
+    one_edge = {**fitted, "B": {"rise": 7.0}}
+    with pytest.raises(ch.CharacterisationError, match="xnor/B: no pin capacitance"):
         ch.library_cell(capacitance_cell(1), 1.0, one_edge)
 
 

@@ -51,16 +51,14 @@ def small_library():
 
     inverter = Cell("tinv", 3.14159265, [
         Pin("A", "input", capacitance=0.00212345678, rise_capacitance=0.00223456789,
-            fall_capacitance=0.00201234567, rise_capacitance_range=(0.00220000011, 0.00226666677),
-            fall_capacitance_range=(0.00198888899, 0.00203333344), max_transition=1.98765432),
+            fall_capacitance=0.00201234567, max_transition=1.98765432),
         Pin("Y", "output", function="!A", max_capacitance=0.456789123,
             arcs=[Arc("A", "negative_unate", None, tables(inverter_slews, inverter_loads))]),
     ])
     nand = Cell("tnand2", 5.43210987, [
         Pin("A", "input", capacitance=0.00312345678, rise_capacitance=0.00323456789,
             fall_capacitance=0.00301234567, max_transition=2.12345678),
-        Pin("B", "input", capacitance=0.00412345678,
-            rise_capacitance_range=(0.0040111111, 0.00422222222)),
+        Pin("B", "input", capacitance=0.00412345678),
         Pin("Y", "output", function="!(A&B)", max_capacitance=0.321987654, arcs=[
             Arc("A", "negative_unate", "B", tables(nand_slews, nand_loads),
                 sdf_cond="(B == 1'b1)"),
@@ -130,9 +128,8 @@ def test_written_library_reads_back_to_six_digits():
                          "max_transition", "max_capacitance"):
                 value, text = getattr(pin, name), read_pin.attribute(name)
                 assert text is None if value is None else float(text) == six(value), name
-            for name in ("rise_capacitance_range", "fall_capacitance_range"):
-                value, text = getattr(pin, name), read_pin.attribute(name)
-                assert text is None if value is None else numbers(text, name) == sixes(value), name
+            assert read_pin.attribute("rise_capacitance_range") is None
+            assert read_pin.attribute("fall_capacitance_range") is None
 
             # Arcs and tables
             timings = read_pin.find("timing")

@@ -4,22 +4,29 @@
 
 # Every corner of the locked table has a results table made by `tresk paths
 # --corner NAME --write` from the library and cases committed now, every chain
-# and input edge of tests/cases/paths.toml stands in it, and no path's end
-# arrival lies beyond the bound.
+# and input edge of tests/cases/paths.toml stands in it, no path's end arrival
+# in range lies beyond the bound, and each chain and edge out of range past it
+# stands in signoff/pending with its figure.
 
 from pathlib import Path
 
 import pytest
 
-from tresk import characterise, paths
+from tresk import characterise, paths, pending
 from tresk import kit as kitmod
 
 CORNERS = sorted(kitmod.corners())
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 
 
 @pytest.fixture(scope="module")
-def chains(kit):
-    return paths.load_cases(characterise.load_cells(kit)).chains
+def cases(kit):
+    return paths.load_cases(characterise.load_cells(kit))
+
+
+@pytest.fixture(scope="module")
+def chains(cases):
+    return cases.chains
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -31,51 +38,74 @@ def test_results_are_made_from_the_committed_files(corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_every_chain_and_edge_is_within_the_bound(corner, chains):
+def test_every_chain_and_edge_is_within_the_bound_or_listed(corner, cases):
     found = paths.read_results(paths.results_path(corner))
-    assert paths.committed_problems(found, chains) == []
+    listed = paths.listed_paths(pending.read(PENDING), corner)
+    assert paths.committed_problems(found, cases.chains, cases.least, listed) == []
 
 
 # ------------------------------------------------------------------------------
 # The check itself
 # ------------------------------------------------------------------------------
 
-def read(errors, chains):
-    outside = {(chain.name, edge) for chain in chains for edge in paths.EDGES
-               if not chain.in_range}
-    return paths.ReadResults("tt_25C_1p20V", {}, dict(errors), {}, outside)
+def read(errors, outside=None):
+    return paths.ReadResults("tt_25C_1p20V", {}, dict(errors), {}, dict(outside or {}))
+
+
+def in_range_errors(chains):
+    return {(chain.name, edge): 1.0 for chain in chains for edge in paths.EDGES
+            if chain.name != "fanout4"}
+
+
+FANOUT4 = {("fanout4", edge): 1.0 for edge in paths.EDGES}
+LOADED = {("fanout4_loaded", edge): 1.0 for edge in paths.EDGES}
 
 
 @pytest.mark.parametrize("error, problem", [
     (10.0, None), (-10.0, None), (10.001, "misses the bound"), (-10.001, "misses the bound"),
 ], ids=["at the bound", "at the bound fast", "past it", "past it fast"])
-def test_committed_check_at_and_past_the_bound(chains, error, problem):
-    errors = {(chain.name, edge): 1.0 for chain in chains for edge in paths.EDGES}
+def test_committed_check_at_and_past_the_bound(cases, error, problem):
+    errors = in_range_errors(cases.chains)
     errors[("issue", "fall")] = error
-    found = paths.committed_problems(read(errors, chains), chains)
+    found = paths.committed_problems(read(errors, FANOUT4 | LOADED), cases.chains,
+                                     cases.least, {})
     if problem is None:
         assert found == []
     else:
         assert found == [f"issue fall {problem} ({error:+.3f}%)"]
 
 
-def test_missing_chain_and_stray_row_fail(chains):
-    errors = {(chain.name, edge): 1.0 for chain in chains for edge in paths.EDGES}
+def test_missing_chain_and_stray_row_fail(cases):
+    errors = in_range_errors(cases.chains)
     del errors[("fanout4_loaded", "rise")]
     errors[("nochain", "rise")] = 1.0
-    assert paths.committed_problems(read(errors, chains), chains) == [
-        "fanout4_loaded rise has no results", "nochain rise is no chain of the cases"]
+    assert paths.committed_problems(read(errors, FANOUT4 | LOADED), cases.chains,
+                                    cases.least, {}) == [
+        "fanout4_loaded rise has no results in range", "nochain rise is no chain of the cases"]
 
 
-def test_out_of_range_chain_gates_nothing_but_must_be_marked(chains):
-    errors = {(chain.name, edge): 1.0 for chain in chains for edge in paths.EDGES}
-    errors[("fanout4", "fall")] = -14.2
-    found = read(errors, chains)
-    assert paths.committed_problems(found, chains) == []
-    # a mark that differs from the cases fails either way
-    found.outside = {("fanout4", "rise"), ("issue", "fall")}
-    assert paths.committed_problems(found, chains) == [
-        "fanout4 fall is marked in range against the cases",
+@pytest.mark.parametrize("error, listed, problem", [
+    (-10.0, None, None), (-10.001, None, "and is not listed"),
+    (-10.001, "out of range: -10.001%", None),
+    (-10.0, "out of range: -10.000%", "listed but lies within the bound")],
+    ids=["at the bound", "past it", "past it and listed", "listed at the bound"])
+def test_out_of_range_chain_gates_nothing_but_must_be_listed_past_the_bound(
+        cases, error, listed, problem):
+    outside = FANOUT4 | LOADED | {("fanout4", "fall"): error}
+    names = {("fanout4", "fall"): listed} if listed else {}
+    found = paths.committed_problems(read(in_range_errors(cases.chains), outside),
+                                     cases.chains, cases.least, names)
+    if problem is None:
+        assert found == []
+    else:
+        assert len(found) == 1 and problem in found[0], found
+
+
+def test_a_mark_against_the_cases_fails_either_way(cases):
+    errors = in_range_errors(cases.chains) | {("fanout4", "rise"): 1.0}
+    outside = FANOUT4 | LOADED | {("issue", "fall"): 1.0}
+    assert paths.committed_problems(read(errors, outside), cases.chains, cases.least, {}) == [
+        "fanout4 rise is marked in range against the cases",
         "issue fall is marked out of range against the cases"]
 
 

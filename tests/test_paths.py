@@ -2,14 +2,15 @@
 # test_paths.py  Chains, reports, bound and results of the timed-path bench
 # ==============================================================================
 
+import dataclasses
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tresk import characterise, jobs, liberty, paths
+from tresk import characterise, jobs, liberty, paths, pending, receiver
 from tresk import kit as kitmod
-from tresk.paths import Bench, Chain, PathError, PathPoint, Stage
+from tresk.paths import EDGES, Bench, Chain, PathError, PathPoint, Stage
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib"
@@ -73,7 +74,7 @@ def test_near_and_far_pins_by_channel_hops_in_the_kit_netlist(cases, cells, kit)
     hops = paths.channel_hops(netlist, cells["sg13g2_nand3_1"])
     assert hops == {"A": (1, 1), "B": (1, 2), "C": (1, 3)}
     swapped = paths.Cases(cases.path, cases.slews, cases.loads, cases.stage_ns,
-                          {"sg13g2_mux2_1": ["S", "A0"]}, [], [])
+                          {"sg13g2_mux2_1": ["S", "A0"]}, [], [], cases.least)
     assert len(paths.receiver_problems(swapped, cells, netlist)) == 3
 
 
@@ -110,7 +111,7 @@ def point(sta_ns, spice_ns=0.625, chain="c", edge="rise", stage=None):
 def test_bound_just_at_and_past_ten_percent(sta_ns, missed):
     found = point(sta_ns)
     assert paths.misses_bound(found.error) is missed
-    bench = Bench(CORNER, LIBRARY, [], [found], 1, 1, 0, 0.0, 0.0)
+    bench = Bench(CORNER, LIBRARY, [], 0.005, [found], 1, 1, 0, 0.0, 0.0)
     assert bench.misses == ([found] if missed else [])
 
 
@@ -265,7 +266,7 @@ def bench():
     chains = [Chain("a.b.C", (), (0.02,), (0.002,)), Chain("issue", (), (0.06,), (0.05,))]
     points = [point(0.65, chain="a.b.C", stage=0.1), point(0.6, chain="a.b.C", edge="fall"),
               point(0.7, chain="issue", stage=0.2), point(0.64, chain="issue", edge="fall")]
-    return Bench(CORNER, LIBRARY, chains, points, 2, 1, 1, 3.0, 4.0), chains
+    return Bench(CORNER, LIBRARY, chains, 0.005, points, 2, 1, 1, 3.0, 4.0), chains
 
 
 def written(tmp_path):
@@ -285,14 +286,69 @@ def test_results_round_trip(tmp_path):
     text = path.read_text()
     assert text.startswith(".. Written by `probe`; do not edit.\n")
     assert "worst end error in range is +12.000% (issue, input rise" in text
-    assert paths.committed_problems(found, bench()[1]) == ["issue rise misses the bound (+12.000%)"]
+    assert paths.committed_problems(found, bench()[1], 0.005, {}) == [
+        "issue rise misses the bound (+12.000%)"]
+
+
+def test_paths_in_and_out_of_range_stand_in_rows_of_their_own(tmp_path):
+    # fan: an open extra copy at 0.002 pF, out of range; one loaded at 0.02 pF
+    stages = (Stage("sg13g2_inv_4", "A", (), 1), Stage("sg13g2_inv_4", "A", ()))
+    fan = Chain("fan", stages, (0.02,), (0.002, 0.02), loaded=True)
+    chains = [fan, Chain("issue", (), (0.06,), (0.05,))]
+    points = []
+    for load, error_ns in ((0.002, 0.70), (0.02, 0.66)):
+        for edge in EDGES:
+            found = dataclasses.replace(point(error_ns, chain="fan", edge=edge), load=load,
+                                        in_range=fan.in_range(load, 0.005))
+            points.append(found)
+    points += [point(0.63, chain="issue"), point(0.62, chain="issue", edge="fall")]
+    path = tmp_path / "paths.rst"
+    paths.write_results(path, Bench(CORNER, LIBRARY, chains, 0.005, points, 2, 0, 2, 1.0, 1.0),
+                        MADE_FROM, "probe")
+    found = paths.read_results(path)
+    assert found.errors[("fan", "rise")] == pytest.approx(5.6, abs=1e-3)
+    assert found.outside == {("fan", "rise"): pytest.approx(12.0, abs=1e-3),
+                             ("fan", "fall"): pytest.approx(12.0, abs=1e-3)}
+    assert "receivers that drive 5 fF or more" in path.read_text()
+
+    # out of range past the bound, listed with its figure or not
+    assert paths.committed_problems(found, chains, 0.005, {}) == [
+        "fan fall lies out of range past the bound (+12.000%) and is not listed",
+        "fan rise lies out of range past the bound (+12.000%) and is not listed"]
+    listed = {("fan", edge): "out of range: worst end error +12.000%" for edge in EDGES}
+    assert paths.committed_problems(found, chains, 0.005, listed) == []
+    listed[("fan", "rise")] = "out of range: worst end error +11.9%"
+    assert paths.committed_problems(found, chains, 0.005, listed) == [
+        "fan rise is listed without its figure +12.000%"]
+    # the same paths in range once the fit set's least load falls below 2 fF
+    assert paths.committed_problems(found, chains, 0.002, {}) == [
+        "fan fall is marked out of range against the cases",
+        "fan rise is marked out of range against the cases"]
+
+
+def test_listed_out_of_range_path_within_the_bound_fails():
+    stages = (Stage("sg13g2_inv_4", "A", (), 1), Stage("sg13g2_inv_4", "A", ()))
+    chains = [Chain("fan", stages, (0.02,), (0.002,))]
+    found = paths.ReadResults(CORNER, {}, {}, {}, {("fan", "rise"): -9.9, ("fan", "fall"): 10.0})
+    listed = {("fan", "rise"): "out of range: -9.900%", ("gone", "rise"): "x"}
+    assert paths.committed_problems(found, chains, 0.005, listed) == [
+        "fan rise is listed but lies within the bound (-9.900%)",
+        "gone rise is listed but has no results out of range"]
+
+
+def test_listed_paths_of_one_corner(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("tresk:path:ss_25C_1p08V/fanout4/fall  out of range: -10.640%\n"
+                    "tresk:path:ss_m40C_1p08V/fanout4/fall  out of range: -11.107%\n")
+    assert paths.listed_paths(pending.read(path), "ss_25C_1p08V") == {
+        ("fanout4", "fall"): "out of range: -10.640%"}
 
 
 def test_committed_check_names_a_missing_and_an_extra_chain(tmp_path):
     found = paths.read_results(written(tmp_path))
-    chains = [Chain("a.b.C", (), (), ()), Chain("other", (), (), ())]
-    assert paths.committed_problems(found, chains) == [
-        "other fall has no results", "other rise has no results",
+    chains = [Chain("a.b.C", (), (0.02,), (0.002,)), Chain("other", (), (0.02,), (0.002,))]
+    assert paths.committed_problems(found, chains, 0.005, {}) == [
+        "other fall has no results in range", "other rise has no results in range",
         "issue fall is no chain of the cases", "issue rise is no chain of the cases"]
 
 
@@ -300,11 +356,12 @@ def test_committed_check_names_a_missing_and_an_extra_chain(tmp_path):
     ("- tcl sha256 " + "d" * 64 + "\n", "", "digests of"),
     ("Timed paths at", "Paths at", "no title"),
     ("+12.000", "+12.0x0", "cannot be read"),
-    ("a.b.C  fall", "a.b.C  rise", "listed twice"),
+    ("a.b.C  fall", "a.b.C  rise", "listed twice in range"),
+    ("a.b.C  fall  1      in", "a.b.C  fall  1      up", "neither in nor out"),
     ("issue  fall  1 ", "issue  fall  x  1 ", "cannot read"),
     ("chain  edge  paths", "chain  edges  paths", "missing"),
-], ids=["digest missing", "title missing", "garbled figure", "row twice", "extra column",
-        "header"])
+], ids=["digest missing", "title missing", "garbled figure", "row twice", "range garbled",
+        "extra column", "header"])
 def test_garbled_results_fail(tmp_path, old, new, message):
     path = written(tmp_path)
     text = path.read_text()
@@ -332,11 +389,21 @@ def test_a_development_run_is_never_written(kit, tmp_path):
 # Range of a chain
 # ------------------------------------------------------------------------------
 
-def test_open_extra_copies_put_a_chain_out_of_range(cases):
-    assert not cases.chain("fanout4").in_range
-    assert cases.chain("fanout4_loaded").in_range
-    assert all(chain.in_range for chain in cases.chains
-               if chain.name not in ("fanout4",))
+def test_range_rule_from_the_fit_set_just_at_and_past_its_least_load(cases):
+    least = receiver.load_fit().loads[0]
+    assert cases.least == least == 0.005
+    open_copies, loaded = cases.chain("fanout4"), cases.chain("fanout4_loaded")
+    assert not any(open_copies.in_range(load, least) for load in (0.002, 0.02, 0.1))
+    assert loaded.in_range(least, least) and loaded.in_range(0.1, least)
+    assert not loaded.in_range(least * (1 - 1e-9), least)
+    # no other chain has an extra copy, so every path of theirs is in range
+    assert all(chain.in_range(load, least) for chain in cases.chains
+               if chain.name not in ("fanout4", "fanout4_loaded") for load in (0.0, 1.0))
+
+
+def test_cases_without_a_fit_set_fail(tmp_path, cells):
+    with pytest.raises(paths.PathError, match="fit set cannot be read"):
+        paths.load_cases(cells, fit=tmp_path / "none.toml")
 
 
 def test_loaded_that_is_not_a_truth_value_fails(tmp_path, cells):
@@ -407,9 +474,9 @@ def test_open_fan_out_miss_splits_into_slew_value_and_edge_shape(kit, typical, t
 
     library = paths.library_path("tt_25C_1p20V")
     pin = liberty.read(library).find("cell", "sg13g2_inv_4")[0].find("pin", "A")[0]
-    most = liberty.numbers(pin.attribute("rise_capacitance_range"), "range")[1]
+    value = float(pin.attribute("rise_capacitance"))
     table_slew = characterise.library_value(library, "sg13g2_inv_4", "A", "rise_transition",
-                                            0.02, 4 * most)
+                                            0.02, 4 * value)
     delays = []
     for label, value in (("real_slew", slew * 1e9), ("table_slew", table_slew)):
         stage = run(label, LIBRARY_EDGE.format(source=setting.source(value, "rise")))

@@ -74,6 +74,7 @@ def test_accuracy_rows_are_found(tmp_path, key):
     ("sg13g2:liberty:tt_25C_1p20V/opensta", "tool: a wrong complaint, seen as ..."),
     ("tresk:case:magic_r", "did not run: the peer's resistance extraction crashes"),
     ("tresk:driver:tt_25C_1p20V/sg13g2_inv_4/A/fall", "left out: held-out ratio 1.009"),
+    ("tresk:path:ss_25C_1p08V/fanout4/fall", "out of range: worst end error -10.640%"),
 ])
 def test_part_rows_pass(tmp_path, key, reason):
     assert pending.accuracy_rows(rows_of(f"{key}  {reason}\n", tmp_path)) == []
@@ -123,3 +124,28 @@ def test_built_parts_and_faults_are_not_listed():
         assert f"tresk:fault:{fault}" not in keys, fault
     for case in BUILT_CASES:
         assert f"tresk:case:{case}" not in keys, case
+
+
+# ------------------------------------------------------------------------------
+# Pin capacitance rows
+# ------------------------------------------------------------------------------
+
+def test_no_pin_comparison_is_taken_away_from_signoff():
+    # a library-wide `differs` would drop the 1.35 check from every pin
+    config = kitmod.tomllib.loads(CONFIG.read_text())
+    assert "differs" not in config.get("models", {})
+
+
+def test_capacitance_rows_name_pins_of_the_library():
+    limits = kitmod.tomllib.loads(kitmod.LIMITS.read_text())
+    library = liberty.read(ROOT / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib")
+    inputs = {(cell.args[0], pin.args[0]) for cell in library.find("cell")
+              for pin in cell.find("pin") if pin.attribute("direction") == "input"}
+    for row in pending.read(PENDING):
+        name, check, *item = row.parts
+        if check != "arcs" or "/capacitance/" not in row.key:
+            continue
+        cell, corner, kind, pin = item[0].split("/")
+        assert (name, corner, kind) == ("sg13g2", "*", "capacitance"), row.key
+        assert cell in limits["library"]["cells"] and (cell, pin) in inputs, row.key
+        assert row.reason.startswith("tool:"), row.key

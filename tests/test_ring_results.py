@@ -44,15 +44,11 @@ def test_every_ring_retimed_with_the_present_liberty_and_spef_holds_the_bound(
     assert misses == {}
 
 
-def test_the_gate_is_still_the_least_worst_calculator_at_the_choosing_corner(
-        kit, rings, tmp_path):
-    stored = ring.read_stored(ring.stored_path(ring.CHOOSING_CORNER))
-    library = ring.library_path(ring.CHOOSING_CORNER)
-    errors = {}
-    for calculator in rings.sta.calculators:
-        timed = ring.Stored(stored.corner, calculator, stored.made_from, stored.rings)
-        errors[calculator] = ring.retime(kit, timed, rings, library, tmp_path / calculator)
-    assert ring.choose_gate(errors, rings.sta.calculators) == rings.sta.gate
+def test_the_gate_stays_as_chosen_before_the_pin_fit(rings):
+    # The choice was made once on the 11-stage rings, before the pin values of
+    # the two-stage fit, and is not made again on the rings (design review
+    # R5-4); the rings report every calculator beside it.
+    assert rings.sta.gate == "arnoldi"
 
 
 def test_a_changed_deck_is_found(kit, rings):

@@ -27,6 +27,7 @@ from .kit import Corner, Kit, Thresholds
 
 PACKAGE = Path(__file__).resolve().parent
 SETTINGS = PACKAGE / "cells.toml"
+LIBRARIES = PACKAGE.parent / "lib"
 DECKS = PACKAGE / "decks"
 
 SUPPLIES = ("VDD", "VSS")
@@ -1035,25 +1036,21 @@ def charge_values(result: CellTables) -> dict[str, dict[str, tuple[float, float,
     return values
 
 
-def library_cell(result: CellTables, area: float, receivers: dict):
-    """A Liberty cell whose input pins carry the receiver capacitance of each pin
-    and edge (receiver.PinValue by pin and edge)."""
+def library_cell(result: CellTables, area: float, capacitance: dict[str, dict[str, float]]):
+    """A Liberty cell whose input pins carry the given capacitance (pF) of each
+    pin and input edge."""
     from . import liberty
 
     cell = result.cell
     pins = []
     for pin in cell.inputs:
-        if pin not in receivers or sorted(receivers[pin]) != ["fall", "rise"]:
-            raise CharacterisationError(f"{cell.name}/{pin}: no receiver capacitance of "
-                                        f"both edges")
-        rise, fall = receivers[pin]["rise"], receivers[pin]["fall"]
-        entry = liberty.Pin(pin, "input", max_transition=result.max_transition)
-        entry.rise_capacitance = rise.mean
-        entry.fall_capacitance = fall.mean
-        entry.capacitance = (rise.mean + fall.mean) / 2
-        entry.rise_capacitance_range = (rise.least, rise.most)
-        entry.fall_capacitance_range = (fall.least, fall.most)
-        pins.append(entry)
+        if pin not in capacitance or sorted(capacitance[pin]) != ["fall", "rise"]:
+            raise CharacterisationError(f"{cell.name}/{pin}: no pin capacitance of both "
+                                        f"edges")
+        rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
+        pins.append(liberty.Pin(pin, "input", capacitance=(rise + fall) / 2,
+                                rise_capacitance=rise, fall_capacitance=fall,
+                                max_transition=result.max_transition))
 
     def table(values):
         return liberty.Table(result.slews, result.loads, np.asarray(values).tolist())
@@ -1098,6 +1095,14 @@ def library_cell(result: CellTables, area: float, receivers: dict):
 # ------------------------------------------------------------------------------
 
 @dataclass
+class CellPins:
+    cell: str
+    fits: dict        # receiver.PinFit by pin and edge, the library's values
+    thresholds: dict  # receiver.PinValue by pin and edge, at the driver's threshold
+    charges: dict     # charge over swing by pin and edge (mean, least, greatest; pF)
+
+
+@dataclass
 class CornerResult:
     corner: Corner
     thresholds: Thresholds
@@ -1110,7 +1115,8 @@ class CornerResult:
     cpu: float               # s of ngspice CPU time
     wall: float              # s
     workers: int
-    pins: list[tuple] = field(default_factory=list)   # cell, receiver values, charge values
+    pins: list[CellPins] = field(default_factory=list)
+    tables: dict = field(default_factory=dict)        # receiver.Tables of the pin fits
 
 
 def library_name(corner: str) -> str:
@@ -1134,9 +1140,12 @@ def corner_names(name: str, kit: Kit, limits: Path = kitmod.LIMITS) -> list[str]
 
 def characterise_corner(kit: Kit, corner_name: str, cells: list[str], out: Path,
                         runs: Path, workers: int | None, settings_file: Path = SETTINGS,
-                        limits: Path = kitmod.LIMITS, fit: Path | None = None) -> CornerResult:
+                        limits: Path = kitmod.LIMITS, fit: Path | None = None,
+                        tables_from: Path = LIBRARIES) -> CornerResult:
     """Every cell at one corner into one library; finished runs are recorded
-    under runs/records and read back instead of being made again."""
+    under runs/records and read back instead of being made again. Drivers of
+    the pin fit that are not among the cells take their tables from the
+    corner's library in tables_from."""
     began = time.monotonic()
     if corner_names(corner_name, kit, limits) != [corner_name]:
         raise kitmod.KitError(f"characterise_corner takes one corner, not {corner_name!r}")
@@ -1164,14 +1173,11 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], out: Path,
         cell_began = time.monotonic()
         tables = characterise_cell(setting, spec, settings["grid"])
         samples = receiver.cell_samples(setting, spec, drivers, fit_set)
-        # a pin without both edges leaves the cell out, as a failed run does
-        pins = receiver.pin_values(samples).get(spec.name, {})
-        library_cell(tables, 1.0, pins)
-        return tables, pins, time.monotonic() - cell_began
+        return tables, samples, time.monotonic() - cell_began
 
     outcomes = jobs.run_all([lambda spec=spec: one(spec) for spec in specs.values()],
                             len(specs))
-    built, failed, rows, receivers = [], [], [], []
+    measured, failed = {}, []
     for name, outcome in zip(specs, outcomes):
         if isinstance(outcome, jobs.JobError):
             raise outcome
@@ -1181,16 +1187,43 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], out: Path,
             continue
         if isinstance(outcome, Exception):
             raise outcome
-        result, pins, seconds = outcome
-        area = kitmod.cell_area(kit.path("cell_lef"), name)
-        built.append(library_cell(result, area, pins))
+        measured[name] = outcome
+
+    # The pin fit needs every driver's tables. A driver that is not
+    # characterised here is read from the corner's library in tables_from, and
+    # one that failed here leaves the fits without it.
+    tables = receiver.tables_of_cells([entry[0] for entry in measured.values()])
+    others = [spec for name, spec in drivers.items() if name not in specs]
+    library_problem = None
+    if others:
+        source = Path(tables_from) / f"{library_name(corner.name)}.lib"
+        try:
+            tables.update(receiver.tables_of_library(source, others))
+        except (receiver.ReceiverError, OSError, ValueError) as error:
+            library_problem = f"driver tables of {', '.join(s.name for s in others)}: {error}"
+
+    built, rows, pins = [], [], []
+    for name, (result, samples, seconds) in measured.items():
+        try:
+            if library_problem:
+                raise receiver.ReceiverError(library_problem)
+            fits = receiver.fit_pins(samples, tables).get(name, {})
+            values = {pin: {edge: fit.value for edge, fit in edges.items()}
+                      for pin, edges in fits.items()}
+            area = kitmod.cell_area(kit.path("cell_lef"), name)
+            cell = library_cell(result, area, values)
+        except (CharacterisationError, receiver.ReceiverError) as error:
+            failed.append((name, str(error)))
+            continue
+        built.append(cell)
         charges = charge_values(result)
         leaks = [value.total for value in result.leakage.values()]
         rows.append((name, len(result.arcs), f"{len(result.slews)}x{len(result.loads)}",
                      result.max_capacitance * 1e3, result.worst_between,
                      f"{min(leaks):.4g}-{max(leaks):.4g}",
                      result.runs + len(drivers) * len(fit_set.slews), seconds))
-        receivers.append((name, pins, charges))
+        pins.append(CellPins(name, fits, receiver.pin_values(samples).get(name, {}), charges))
+    failed.sort(key=lambda entry: list(specs).index(entry[0]))
 
     from . import liberty
     name = library_name(corner.name)
@@ -1206,7 +1239,7 @@ def characterise_corner(kit: Kit, corner_name: str, cells: list[str], out: Path,
         target.write_text(liberty.write(library))
     return CornerResult(corner, thresholds, exact, target if built else None, rows, failed,
                         store.made, store.reused, _child_cpu() - cpu_began,
-                        time.monotonic() - began, count, receivers)
+                        time.monotonic() - began, count, pins, tables)
 
 
 @dataclass

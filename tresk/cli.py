@@ -41,15 +41,17 @@ def print_corner(result: characterise.CornerResult) -> None:
           f"{result.cpu:.0f} s of ngspice CPU time, {result.wall:.0f} s on "
           f"{result.workers} workers")
     if result.pins:
-        print(f"{'pin':<21} {'edge':<4} {'receiver fF':>11} {'least':>7} {'most':>7} "
-              f"{'charge over swing fF':>20}")
-    for cell, pins, charges in result.pins:
-        for pin, edges in pins.items():
+        print(f"{'pin':<21} {'edge':<4} {'fitted fF':>9} {'threshold fF':>12} "
+              f"{'charge over swing fF':>20} {'rms residual %':>14}")
+    for entry in result.pins:
+        for pin, edges in entry.fits.items():
             for edge in ("rise", "fall"):
-                value = edges[edge]
-                print(f"{cell + '/' + pin:<21} {edge:<4} {value.mean * 1e3:>11.4f} "
-                      f"{value.least * 1e3:>7.4f} {value.most * 1e3:>7.4f} "
-                      f"{charges[pin][edge][0] * 1e3:>20.4f}")
+                fit = edges[edge]
+                rms = 100 * (sum(point.residual ** 2 for point in fit.points)
+                             / len(fit.points)) ** 0.5
+                print(f"{entry.cell + '/' + pin:<21} {edge:<4} {fit.value * 1e3:>9.4f} "
+                      f"{entry.thresholds[pin][edge].mean * 1e3:>12.4f} "
+                      f"{entry.charges[pin][edge][0] * 1e3:>20.4f} {rms:>14.3f}")
     print(f"wrote {result.target}" if result.target else "wrote nothing: every cell failed")
 
 
@@ -71,19 +73,18 @@ def run_characterise(corner_name: str, cells: list[str], out: Path, runs: Path,
 
 
 def print_receivers(entry: receiver.Written) -> None:
-    found = entry.corner
-    ratios = receiver.charge_ratios(found.samples)
-    print(f"corner {found.corner}: {len(found.samples)} receiver samples, {found.made} runs "
-          f"made and {found.reused} read, {found.wall:.0f} s")
-    print(f"{'pin':<21} {'edge':<4} {'mean fF':>8} {'least':>7} {'most':>7} {'charge ratio':>13}")
-    for cell, pins in found.values.items():
-        for pin, edges in pins.items():
-            for edge in receiver.EDGES:
-                value = edges[edge]
-                low, high = ratios[(cell, pin, edge)]
-                print(f"{cell + '/' + pin:<21} {edge:<4} {value.mean * 1e3:>8.4f} "
-                      f"{value.least * 1e3:>7.4f} {value.most * 1e3:>7.4f} "
-                      f"{low:>6.3f}-{high:.3f}")
+    result = entry.result
+    count = sum(len(fit.points) for cell in result.pins for edges in cell.fits.values()
+                for fit in edges.values())
+    print(f"corner {result.corner.name}: {count} receiver samples, {result.made} runs "
+          f"made and {result.reused} read, {result.wall:.0f} s")
+    print(f"{'pin':<21} {'edge':<4} {'fitted fF':>9} {'threshold':>9} {'swing':>8} "
+          f"{'worst fitted %':>14} {'worst threshold %':>17} {'worst swing %':>13}")
+    for row in receiver.pin_rows(result):
+        print(f"{row.cell + '/' + row.pin:<21} {row.edge:<4} {row.fitted * 1e3:>9.4f} "
+              f"{row.threshold * 1e3:>9.4f} {row.swing * 1e3:>8.4f} "
+              f"{100 * row.errors[0][1]:>+14.3f} {100 * row.errors[1][1]:>+17.3f} "
+              f"{100 * row.errors[2][1]:>+13.3f}")
     for path in entry.libraries:
         print(f"wrote {path}")
     print(f"wrote {entry.results}")
@@ -104,18 +105,16 @@ def run_shape(runs: Path, workers: int | None, rounds: int, write: bool) -> int:
     return 0
 
 
-def run_receivers(corner_name: str, cells: list[str], out: Path, runs: Path,
-                  workers: int | None, write: bool) -> int:
+def run_receivers(corner_name: str, out: Path, runs: Path, workers: int | None,
+                  write: bool) -> int:
     command = f"tresk receivers --corner {corner_name}" + (" --write" if write else "")
-    if write and sorted(cells) != sorted(LIBRARY_CELLS):
-        raise receiver.ReceiverError("--write renews whole libraries, so it takes every cell")
-    written = receiver.run_corners(kitmod.load_kit(), corner_name, cells, out, runs, workers,
+    written = receiver.run_corners(kitmod.load_kit(), corner_name, out, runs, workers,
                                    write, command, done=print_receivers)
-    for label, keep in (("over every pin", lambda key: True),
-                        ("at sg13g2_inv_4 A", lambda key: key[:2] == ("sg13g2_inv_4", "A"))):
-        worst = max(abs(ratio - 1) for entry in written
-                    for key, pair in receiver.charge_ratios(entry.corner.samples).items()
-                    if keep(key) for ratio in pair)
+    rows = [row for entry in written for row in receiver.pin_rows(entry.result)]
+    for label, chosen in (("over every pin", rows),
+                          ("at sg13g2_inv_4 A", [row for row in rows
+                                                 if (row.cell, row.pin) == ("sg13g2_inv_4", "A")])):
+        worst = max(abs(ratio - 1) for row in chosen for ratio in row.charge)
         print(f"greatest charge ratio error {label} {100 * worst:.2f}%")
     return 0
 
@@ -658,9 +657,8 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--out", type=Path, default=Path("build/lib"))
     run.add_argument("--runs", type=Path, default=Path("build/runs"))
     run.add_argument("--jobs", type=int, default=None)
-    pins = commands.add_parser("receivers", help="receiver capacitance of every input pin")
+    pins = commands.add_parser("receivers", help="fitted capacitance of every input pin")
     pins.add_argument("--corner", default=SAMPLE_CORNER)
-    pins.add_argument("--cells", nargs="+", default=LIBRARY_CELLS)
     pins.add_argument("--out", type=Path, default=Path("build/receivers"))
     pins.add_argument("--runs", type=Path, default=Path("build/runs"))
     pins.add_argument("--jobs", type=int, default=None)
@@ -795,8 +793,8 @@ def main(argv: list[str] | None = None) -> int:
                           else run_rings(args.corner, args.out, args.write, args.jobs,
                                          args.cases, args.lib, args.runs)),
         "shape": lambda: run_shape(args.runs, args.jobs, args.rounds, args.write),
-        "receivers": lambda: run_receivers(args.corner, args.cells, args.out, args.runs,
-                                           args.jobs, args.write),
+        "receivers": lambda: run_receivers(args.corner, args.out, args.runs, args.jobs,
+                                           args.write),
         "spread": lambda: run_spread(args.libraries, args.cell, args.pin, args.slew, args.load),
         "drivers": lambda: (run_driver_sample(args.out, args.jobs, args.runs) if args.sample
                             else run_drivers(args.corner, args.cells, args.out, args.write,

@@ -224,8 +224,6 @@ class Pin:
     capacitance: float | None = None
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
-    rise_capacitance_range: tuple[float, float] | None = None
-    fall_capacitance_range: tuple[float, float] | None = None
     max_transition: float | None = None
     max_capacitance: float | None = None
     arcs: list[Arc] = field(default_factory=list)
@@ -332,10 +330,6 @@ def write(library: Library) -> str:
                 value = getattr(pin, attribute)
                 if value is not None:
                     put(f"      {attribute} : {number(value)};")
-            for attribute in ("rise_capacitance_range", "fall_capacitance_range"):
-                value = getattr(pin, attribute)
-                if value is not None:
-                    put(f"      {attribute} ({number(value[0])}, {number(value[1])});")
             for arc in pin.arcs:
                 put("      timing () {")
                 put(f'        related_pin : "{arc.related_pin}";')

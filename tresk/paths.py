@@ -16,7 +16,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import characterise, driver, drivers, jobs, kit as kitmod, ngspice, sta, waveform
+from . import (characterise, driver, drivers, jobs, kit as kitmod, ngspice, receiver, sta,
+               waveform)
 from .characterise import CellSpec, Setting, State
 
 ROOT = kitmod.ROOT
@@ -61,12 +62,13 @@ class Chain:
     loads: tuple[float, ...]    # pF
     loaded: bool = False        # each extra copy drives the final load, else it is open
 
-    @property
-    def in_range(self) -> bool:
-        """Every cell drives a load inside its tables. An open extra copy drives
-        less than the least load of any table, so its chain is reported and
-        gates nothing."""
-        return self.loaded or not any(stage.extra for stage in self.stages)
+    def in_range(self, load: float, least: float) -> bool:
+        """An extra copy enters the path through its pin capacitance alone, and
+        the fit set holds pins whose receivers drive least (pF) or more. An
+        extra copy drives the final load of a loaded chain, else nothing."""
+        if not any(stage.extra for stage in self.stages):
+            return True
+        return self.loaded and load >= least
 
 
 @dataclass
@@ -78,6 +80,7 @@ class Cases:
     receivers: dict[str, list[str]]     # near pin, then far pin
     chains: list[Chain]
     sample: list[str]
+    least: float        # pF, the fit set's least receiver load
 
     def chain(self, name: str) -> Chain:
         for chain in self.chains:
@@ -150,8 +153,10 @@ def _positive_list(data: dict, key: str, where: str) -> tuple[float, ...]:
     return tuple(float(v) for v in values)
 
 
-def load_cases(cells: dict[str, CellSpec], path: Path = CASES) -> Cases:
-    """Grid chains of every driver and receiver pin, then the named chains."""
+def load_cases(cells: dict[str, CellSpec], path: Path = CASES,
+               fit: Path = receiver.FIT) -> Cases:
+    """Grid chains of every driver and receiver pin, then the named chains, with
+    the least receiver load of the pin fit set."""
     path = Path(path)
     if not path.is_file():
         raise PathError(f"{path}: path cases missing")
@@ -177,12 +182,12 @@ def load_cases(cells: dict[str, CellSpec], path: Path = CASES) -> Cases:
     chains = []
     for name in drivers:
         first = stage_of(str(name), cells, where)
-        for receiver, pins in receivers.items():
+        for receiving_cell, pins in receivers.items():
             if not (isinstance(pins, list) and 1 <= len(pins) <= 2 and len(set(pins)) == len(pins)):
-                raise PathError(f"{path}: receiver {receiver} lists no near and far pin")
+                raise PathError(f"{path}: receiver {receiving_cell} lists no near and far pin")
             for pin in pins:
-                last = stage_of(f"{receiver} {pin}", cells, where)
-                chains.append(Chain(f"{short(first.cell)}.{short(receiver)}.{pin}",
+                last = stage_of(f"{receiving_cell} {pin}", cells, where)
+                chains.append(Chain(f"{short(first.cell)}.{short(receiving_cell)}.{pin}",
                                     (first, last), slews, loads))
 
     # named chains
@@ -222,8 +227,12 @@ def load_cases(cells: dict[str, CellSpec], path: Path = CASES) -> Cases:
         raise PathError(f"{path}: sample names unknown chains {unknown}")
     if SAMPLE_CHAIN not in sample:
         raise PathError(f"{path}: the sample lacks chain {SAMPLE_CHAIN}")
+    try:
+        least = receiver.load_fit(fit).loads[0]
+    except receiver.ReceiverError as error:
+        raise PathError(str(error)) from None
     return Cases(path, slews, loads, float(stage_ns),
-                 {str(k): list(v) for k, v in receivers.items()}, chains, list(sample))
+                 {str(k): list(v) for k, v in receivers.items()}, chains, list(sample), least)
 
 
 # ------------------------------------------------------------------------------
@@ -749,6 +758,7 @@ class Bench:
     corner: str
     library: Path
     chains: list[Chain]
+    least: float        # pF, the fit set's least receiver load
     points: list[PathPoint]
     runs: int           # ngspice runs of the bench
     made: int           # made now
@@ -774,11 +784,12 @@ def same_thresholds(library: Path, thresholds: kitmod.Thresholds) -> None:
 
 
 def bench_corner(kit: kitmod.Kit, corner_name: str, chains: list[Chain], runs: Path,
-                 workers: int | None, library: Path, stage_ns: float,
+                 workers: int | None, library: Path, stage_ns: float, least: float,
                  label: str = "bench") -> Bench:
-    """Every chain at one corner in ngspice and in OpenSTA with library. ngspice
-    works under runs/paths/CORNER/ngspice, finished runs are recorded under
-    runs/records, and OpenSTA works in runs/paths/CORNER/opensta/LABEL."""
+    """Every chain at one corner in ngspice and in OpenSTA with library; least
+    (pF) is the fit set's least receiver load. ngspice works under
+    runs/paths/CORNER/ngspice, finished runs are recorded under runs/records,
+    and OpenSTA works in runs/paths/CORNER/opensta/LABEL."""
     began, cpu_began = time.monotonic(), characterise._child_cpu()
     if characterise.corner_names(corner_name, kit) != [corner_name]:
         raise PathError(f"bench_corner takes one corner, not {corner_name!r}")
@@ -821,8 +832,9 @@ def bench_corner(kit: kitmod.Kit, corner_name: str, chains: list[Chain], runs: P
             spice = runs_of[copy.load, edge]
             model = timed[copy.index, edge]
             points.append(PathPoint(chain.name, edge, copy.slew, copy.load, spice.arrivals,
-                                    model.arrivals, spice.slew, model.slew, chain.in_range))
-    return Bench(corner_name, library, list(chains), points, len(plan), store.made,
+                                    model.arrivals, spice.slew, model.slew,
+                                    chain.in_range(copy.load, least)))
+    return Bench(corner_name, library, list(chains), least, points, len(plan), store.made,
                  store.reused, characterise._child_cpu() - cpu_began,
                  time.monotonic() - began)
 
@@ -865,17 +877,23 @@ class ChainRow:
 
 
 def chain_rows(bench: Bench) -> list[ChainRow]:
+    """A row for the paths in range of each chain and edge, and one for those
+    out of range, where there are any."""
     found = []
     for chain in bench.chains:
         for edge in EDGES:
-            mine = [p for p in bench.points if p.chain == chain.name and p.edge == edge]
-            if not mine:
+            every = [p for p in bench.points if p.chain == chain.name and p.edge == edge]
+            if not every:
                 raise PathError(f"{chain.name} {edge}: no paths")
-            stages = [p.stage_error for p in mine if p.stage_error is not None]
-            found.append(ChainRow(chain.name, edge, len(mine), worst(mine),
-                                  max(stages, key=abs) if stages else None,
-                                  max((p.slew_error for p in mine), key=abs),
-                                  chain.in_range))
+            for in_range in (True, False):
+                mine = [p for p in every if p.in_range == in_range]
+                if not mine:
+                    continue
+                stages = [p.stage_error for p in mine if p.stage_error is not None]
+                found.append(ChainRow(chain.name, edge, len(mine), worst(mine),
+                                      max(stages, key=abs) if stages else None,
+                                      max((p.slew_error for p in mine), key=abs),
+                                      in_range))
     return found
 
 
@@ -919,9 +937,11 @@ def write_results(path: Path, bench: Bench, made_from: dict[str, str], command: 
              f"below and no wire, lies within {BOUND_PCT:g}% of the same chain run in "
              f"ngspice from the kit's transistor netlists with the same input edge, the "
              f"input waveform of the library's tables. An error is 100 (OpenSTA - ngspice) / ngspice, and a path beyond "
-             f"{BOUND_PCT:g}% misses. A chain whose extra copies drive no load runs them "
-             f"below the least load of every table, so it is marked out of range, "
-             f"reported and gates nothing. The worst error at a stage output before the end "
+             f"{BOUND_PCT:g}% misses. An extra copy of a stage enters a path through its pin "
+             f"capacitance alone, which the fit set of the pin values holds for "
+             f"receivers that drive {bench.least * 1e3:g} fF or more, so a path whose "
+             f"extra copies drive less is out of range, reported and gating nothing. The "
+             f"worst error at a stage output before the end "
              f"(stage%) and the error of the end slew (out_slew%) are reported and not "
              f"bounded.", "",
              f"Paths: {len(bench.points)} (chain, input slew, final load and input edge) "
@@ -932,8 +952,8 @@ def write_results(path: Path, bench: Bench, made_from: dict[str, str], command: 
              "Made from:", ""]
     lines += [f"- {name} sha256 {value}" for name, value in made_from.items()]
     lines += [""] + _title(1, "Worst end error of each chain and input edge")
-    lines += ["Each row holds the worst end error over the chain's slews and loads, "
-              "where it lies and the two arrivals there.", ""]
+    lines += ["Each row holds the worst end error over the chain's slews and loads in "
+              "range, or out of range, where it lies and the two arrivals there.", ""]
     lines += _simple_table(HEADER, [(
         row.chain, row.edge, str(row.count), "in" if row.in_range else "out",
         f"{row.worst.error:+.3f}",
@@ -976,9 +996,9 @@ def write_figures(path: Path, bench: Bench) -> None:
 class ReadResults:
     corner: str
     made_from: dict[str, str]
-    errors: dict[tuple[str, str], float]            # worst end error by chain and edge, %
+    errors: dict[tuple[str, str], float]            # worst end error in range, %
     stages: dict[tuple[str, str], float | None] = field(default_factory=dict)
-    outside: set[tuple[str, str]] = field(default_factory=set)   # marked out of range
+    outside: dict[tuple[str, str], float] = field(default_factory=dict)  # out of range, %
 
 
 def read_results(path: Path) -> ReadResults:
@@ -998,31 +1018,31 @@ def read_results(path: Path) -> ReadResults:
                   and lines[index + 2] == lines[index]), None)
     if start is None:
         raise PathError(f"{path}: table with columns {' '.join(HEADER)} missing")
-    errors, stages, outside = {}, {}, set()
+    errors, stages, outside = {}, {}, {}
     index = start + 3
     while index < len(lines) and not lines[index].startswith("="):
         cells = lines[index].split()
         if len(cells) != len(HEADER):
             raise PathError(f"{path}:{index + 1}: cannot read '{lines[index][:60]}'")
         key = (cells[0], cells[1])
-        if key in errors:
-            raise PathError(f"{path}: {' '.join(key)} is listed twice")
         marked = cells[HEADER.index("range")]
         if marked not in ("in", "out"):
             raise PathError(f"{path}:{index + 1}: range {marked!r} is neither in nor out")
-        if marked == "out":
-            outside.add(key)
+        table = errors if marked == "in" else outside
+        if key in table:
+            raise PathError(f"{path}: {' '.join(key)} is listed twice {marked} range")
         try:
-            errors[key] = drivers._figure(cells[HEADER.index("end%")])
-            stage = cells[HEADER.index("stage%")]
-            stages[key] = None if stage == "-" else drivers._figure(stage)
+            table[key] = drivers._figure(cells[HEADER.index("end%")])
+            if marked == "in":
+                stage = cells[HEADER.index("stage%")]
+                stages[key] = None if stage == "-" else drivers._figure(stage)
         except ValueError as error:
             raise PathError(f"{path}:{index + 1}: a figure cannot be read ({error})") from None
         index += 1
     if index >= len(lines):
         raise PathError(f"{path}: table with columns {' '.join(HEADER)} is not closed")
     if not errors:
-        raise PathError(f"{path}: the table holds no rows")
+        raise PathError(f"{path}: the table holds no rows in range")
     return ReadResults(title[len(TITLE):].strip(), made_from, errors, stages, outside)
 
 
@@ -1079,7 +1099,8 @@ def corner_job(kit: kitmod.Kit, corner: str, out: Path, write: bool, workers: in
     found = load_cases(cells, cases)
     library = library_path(corner, library_dir)
     command = command_line(corner, write, cases, library_dir)
-    bench = bench_corner(kit, corner, found.chains, runs, workers, library, found.stage_ns)
+    bench = bench_corner(kit, corner, found.chains, runs, workers, library, found.stage_ns,
+                         found.least)
     made_from = digests(library, cases)
     results = results_path(corner, out)
     write_results(results, bench, made_from, command)
@@ -1166,6 +1187,7 @@ def sample_job(kit: kitmod.Kit, out: Path, workers: int | None, command: str,
     library = Path(library) if library else library_path(SAMPLE_CORNER)
     chains = [cases.chain(name) for name in cases.sample]
     bench = bench_corner(kit, SAMPLE_CORNER, chains, runs, workers, library, cases.stage_ns,
+                         cases.least,
                          "sample")
     results = Path(out) / f"paths_sample_{SAMPLE_CORNER}.rst"
     write_results(results, bench, digests(library), command)
@@ -1178,19 +1200,49 @@ def sample_job(kit: kitmod.Kit, out: Path, workers: int | None, command: str,
 # Committed results
 # ------------------------------------------------------------------------------
 
-def committed_problems(found: ReadResults, chains: list[Chain]) -> list[str]:
-    """A chain and edge without results or with results but no chain, and an
-    end error past the bound."""
-    expected = {(chain.name, edge) for chain in chains for edge in EDGES}
-    outside = {(chain.name, edge) for chain in chains for edge in EDGES if not chain.in_range}
-    problems = [f"{' '.join(key)} has no results" for key in sorted(expected - set(found.errors))]
-    problems += [f"{' '.join(key)} is no chain of the cases"
-                 for key in sorted(set(found.errors) - expected)]
-    problems += [f"{' '.join(key)} is marked {'in' if key in outside else 'out of'} range "
-                 f"against the cases" for key in sorted((found.outside ^ outside) & expected)]
+def listed_paths(rows: list, corner: str) -> dict[tuple[str, str], str]:
+    """Chains and edges of a corner that the pending list names as out of range
+    past the bound."""
+    prefix = f"tresk:path:{corner}/"
+    return {tuple(row.key[len(prefix):].split("/")): row.reason for row in rows
+            if row.key.startswith(prefix)}
+
+
+def committed_problems(found: ReadResults, chains: list[Chain], least: float,
+                       listed: dict[tuple[str, str], str]) -> list[str]:
+    """A chain and edge without its rows in and out of range, or with rows but
+    no chain; an end error in range past the bound; and one out of range past
+    it that the pending list does not name with its figure, or one named
+    there that lies within it."""
+    inside = {(chain.name, edge) for chain in chains for edge in EDGES
+              if any(chain.in_range(load, least) for load in chain.loads)}
+    outside = {(chain.name, edge) for chain in chains for edge in EDGES
+               if not all(chain.in_range(load, least) for load in chain.loads)}
+    known = {(chain.name, edge) for chain in chains for edge in EDGES}
+    problems = []
+    for marked, expected, table in (("in", inside, found.errors),
+                                    ("out of", outside, found.outside)):
+        problems += [f"{' '.join(key)} has no results {marked} range"
+                     for key in sorted(expected - set(table))]
+        problems += [f"{' '.join(key)} is no chain of the cases"
+                     for key in sorted(set(table) - known)]
+        problems += [f"{' '.join(key)} is marked {marked} range against the cases"
+                     for key in sorted((set(table) & known) - expected)]
     problems += [f"{' '.join(key)} misses the bound ({found.errors[key]:+.3f}%)"
-                 for key in sorted(set(found.errors) & expected - outside)
+                 for key in sorted(set(found.errors) & inside)
                  if misses_bound(found.errors[key])]
+    for key in sorted(set(found.outside) & outside):
+        error, reason = found.outside[key], listed.get(key)
+        if misses_bound(error) and reason is None:
+            problems.append(f"{' '.join(key)} lies out of range past the bound "
+                            f"({error:+.3f}%) and is not listed")
+        elif misses_bound(error) and f"{error:+.3f}%" not in reason:
+            problems.append(f"{' '.join(key)} is listed without its figure {error:+.3f}%")
+        elif not misses_bound(error) and reason is not None:
+            problems.append(f"{' '.join(key)} is listed but lies within the bound "
+                            f"({error:+.3f}%)")
+    problems += [f"{' '.join(key)} is listed but has no results out of range"
+                 for key in sorted(set(listed) - set(found.outside))]
     return problems
 
 

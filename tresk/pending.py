@@ -15,8 +15,9 @@ class PendingError(ValueError):
 
 # Checks that judge accuracy; none of them may stand on the list.
 ACCURACY_CHECKS = ("arcs", "reference")
-# a driver row names an arc left out of the driver tables, with its error
-PROJECT_KINDS = ("part", "fault", "case", "corner", "driver")
+# a driver row names an arc left out of the driver tables, and a path row a
+# chain out of range past the bound, each with its error
+PROJECT_KINDS = ("part", "fault", "case", "corner", "driver", "path")
 
 _ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# receiver.py  Effective input capacitance of a receiving pin
+# receiver.py  Input pin capacitance from two-stage arrivals
 # ==============================================================================
 
 import math
@@ -12,9 +12,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 from scipy.interpolate import PchipInterpolator
 
-from . import characterise, jobs, ngspice, waveform
+from . import characterise, jobs, liberty, ngspice, waveform
 from . import kit as kitmod
 from .characterise import ArcSpec, CellSpec, Setting
 
@@ -144,7 +145,7 @@ def receiver_deck(setting: Setting, driver: CellSpec, receiver: CellSpec, slew: 
                                 out_node, supply))
         lines.append(f"xrcv{index} {nodes} {receiver.name}")
         lines.append(f"c{out_node} {out_node} 0 {copy.load * 1e3:.9g}f")
-        vectors.append(f"i(vs{copy.node})")
+        vectors += [f"i(vs{copy.node})", f"v({out_node})"]
 
     kit = setting.kit
     text = string.Template(DECK.read_text()).substitute(
@@ -181,8 +182,9 @@ def _nodes(cell: CellSpec, levels: dict[str, int], pin: str, pin_node: str,
 
 # A run's record holds, for each copy, the driver output's threshold time from
 # the input's threshold, and for a real receiver the charge into its pin up to
-# that time and the shape of the driver's edge. The capacitances are worked
-# out from them afterwards.
+# that time, the receiver output's threshold time from the same input crossing
+# and the shape of the driver's edge. The capacitances are worked out from
+# them afterwards.
 
 # Shares of the swing at which a driver's edge is timed, in units of its own
 # time between the slew thresholds from the first of them
@@ -230,6 +232,16 @@ def measure(raw: ngspice.Raw, setting: Setting, driver_arc: ArcSpec,
             delivered = waveform.charge(time, current, float(time[0]), crossed)
             step = level - (0.0 if out_edge == "rise" else vdd)
             entry.append(delivered / step * 1e12)
+
+            # two-stage arrival at the receiver's output
+            last_edge = copy.arc.output_edge(out_edge)
+            output = raw[f"v(q{copy.node})"]
+            arrived = waveform.crossing(time, output, thresholds.output(last_edge) * vdd,
+                                        last_edge, after=start, name=f"q{copy.node}")
+            waveform.settled(output, vdd if last_edge == "rise" else 0.0, vdd, 0.1,
+                             name=f"{raw.path} q{copy.node}")
+            entry.append((arrived - inputs[copy.edge]) * 1e9)
+
             entry += edge_shape(time, value, out_edge, vdd, thresholds, start,
                                 f"{raw.path} {copy.node}")
         figures.append(entry)
@@ -268,10 +280,12 @@ class Sample:
     state: str           # arc label
     edge: str            # receiver's input edge
     driver: str
+    driver_arc: str      # label of the driving arc
     slew: float          # ns at the driver's input
     load: float          # pF on the receiver's output
     capacitance: float   # pF, same driver threshold time as the real receiver
     charge: float        # pF, pin charge up to that time over the voltage step
+    arrival: float       # ns, driver input to receiver output, threshold to threshold
     shape: tuple[float, ...] = ()   # the driver's edge at SHARES
 
 
@@ -289,8 +303,9 @@ def samples_of(figures: list[list[float]], found: list[Copy], receiver: CellSpec
             capacitance = equivalent(list(loads), list(delays), entry[0],
                                      f"{where} {copy.node}")
             result.append(Sample(receiver.name, copy.arc.pin, copy.arc.label,
-                                 darc.output_edge(edge), driver.name, slew, copy.load,
-                                 capacitance, entry[1], tuple(entry[2:])))
+                                 darc.output_edge(edge), driver.name, darc.label, slew,
+                                 copy.load,
+                                 capacitance, entry[1], entry[2], tuple(entry[3:])))
     return result
 
 
@@ -298,7 +313,7 @@ def _figures(record, found: list[Copy], where: Path) -> list[list[float]]:
     if not isinstance(record, list) or len(record) != len(found):
         raise jobs.JobError(f"{where}: record holds no list of {len(found)} copies")
     for copy, entry in zip(found, record):
-        size = 1 if copy.arc is None else 2 + len(SHARES)
+        size = 1 if copy.arc is None else 3 + len(SHARES)
         if not isinstance(entry, list) or len(entry) != size:
             raise jobs.JobError(f"{where}: a copy of the record lacks or adds a figure")
     return record
@@ -332,7 +347,7 @@ def simulate(setting: Setting, driver: CellSpec, receiver: CellSpec, slew: float
 
 
 # ------------------------------------------------------------------------------
-# Pin values
+# Threshold values
 # ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -344,7 +359,8 @@ class PinValue:
 
 
 def pin_values(samples: list[Sample]) -> dict[str, dict[str, dict[str, PinValue]]]:
-    """Mean and range over the fit set, by cell, pin and input edge."""
+    """Mean and range of the threshold value over the fit set, by cell, pin and
+    input edge."""
     grouped: dict[tuple[str, str, str], list[float]] = {}
     for sample in samples:
         grouped.setdefault((sample.cell, sample.pin, sample.edge), []).append(
@@ -389,6 +405,252 @@ def cell_samples(setting: Setting, receiver: CellSpec, drivers: dict[str, CellSp
 
 def fit_drivers(kit: kitmod.Kit, fit: FitSet) -> dict[str, CellSpec]:
     return characterise.load_cells(kit, list(fit.drivers))
+
+
+# ------------------------------------------------------------------------------
+# Library tables
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class ArcTable:
+    """Delay and transition of one arc at one side state, as the library holds
+    them: index_1 input slew (ns), index_2 load (pF), values by output edge."""
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    delay: dict[str, np.ndarray]
+    transition: dict[str, np.ndarray]
+    sense: str
+    max_capacitance: float   # pF, of the cell's output
+
+    def output_edge(self, input_edge: str) -> str:
+        if self.sense == "positive_unate":
+            return input_edge
+        if self.sense == "negative_unate":
+            return "fall" if input_edge == "rise" else "rise"
+        raise ReceiverError(f"arc of sense {self.sense} has no single output edge")
+
+
+Tables = dict[tuple[str, str], ArcTable]    # by cell and arc label
+
+
+def lookup(table: ArcTable, kind: str, edge: str, slew, load) -> np.ndarray:
+    """Bilinear value of a table at (slew, load), either of them an array, with
+    straight extrapolation past the last interval as OpenSTA reads it."""
+    slews = np.asarray(table.slews, dtype=float)
+    loads = np.asarray(table.loads, dtype=float)
+    values = np.asarray(getattr(table, kind)[edge], dtype=float)
+    slew, load = np.broadcast_arrays(np.asarray(slew, dtype=float),
+                                     np.asarray(load, dtype=float))
+    i = np.clip(np.searchsorted(slews, slew, side="right") - 1, 0, slews.size - 2)
+    j = np.clip(np.searchsorted(loads, load, side="right") - 1, 0, loads.size - 2)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    w = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * ((1 - w) * values[i, j] + w * values[i, j + 1])
+            + u * ((1 - w) * values[i + 1, j] + w * values[i + 1, j + 1]))
+
+
+def _written(values) -> np.ndarray:
+    # the library's values are those its text holds, six significant digits
+    return np.vectorize(lambda value: float(liberty.number(float(value))))(
+        np.asarray(values, dtype=float))
+
+
+def tables_of_cells(results: list) -> Tables:
+    """Tables of characterised cells (characterise.CellTables), each arc at its
+    own side state, rounded as the library writes them."""
+    found: Tables = {}
+    for result in results:
+        slews = tuple(_written(result.slews).tolist())
+        loads = tuple(_written(result.loads).tolist())
+        for arc in result.arcs:
+            found[(result.cell.name, arc.arc.label)] = ArcTable(
+                slews, loads, {edge: _written(arc.delay[edge]) for edge in EDGES},
+                {edge: _written(arc.transition[edge]) for edge in EDGES}, arc.arc.sense,
+                float(liberty.number(result.max_capacitance)))
+    return found
+
+
+def tables_of_library(path: Path, cells: list[CellSpec]) -> Tables:
+    """Tables of the named cells as a written library holds them: a pin of one
+    side state has its arc without a when, a pin of several the arc of each."""
+    top = liberty.read(path)
+    found: Tables = {}
+    for cell in cells:
+        groups = top.find("cell", cell.name)
+        if len(groups) != 1:
+            raise ReceiverError(f"{path}: {len(groups)} cells named {cell.name}")
+        output = groups[0].find("pin", cell.output)
+        if len(output) != 1:
+            raise ReceiverError(f"{path}: {cell.name} has no single pin {cell.output}")
+        limit = output[0].attribute("max_capacitance")
+        counts = {pin: len(states) for pin, states in cell.states}
+        for arc in characterise.arcs_of(cell):
+            when = arc.when if counts[arc.pin] > 1 else None
+            timings = [timing for timing in output[0].find("timing")
+                       if timing.attribute("related_pin") == arc.pin
+                       and timing.attribute("when") == when]
+            where = f"{path}: {cell.name} {arc.label}"
+            if len(timings) != 1 or limit is None:
+                raise ReceiverError(f"{where}: no single timing group and max_capacitance")
+            tables = {}
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                groups = timings[0].find(kind)
+                if len(groups) != 1:
+                    raise ReceiverError(f"{where}: no single {kind} table")
+                slews = liberty.numbers(groups[0].attribute("index_1") or "", where)
+                loads = liberty.numbers(groups[0].attribute("index_2") or "", where)
+                values = liberty.numbers(groups[0].attribute("values") or "", where)
+                if len(values) != len(slews) * len(loads) or len(slews) < 2 or len(loads) < 2:
+                    raise ReceiverError(f"{where}: {kind} holds {len(values)} values for "
+                                        f"{len(slews)} x {len(loads)} indices")
+                tables[kind] = (tuple(slews), tuple(loads),
+                                np.reshape(values, (len(slews), len(loads))))
+            if len({(entry[0], entry[1]) for entry in tables.values()}) != 1:
+                raise ReceiverError(f"{where}: tables of one arc on different indices")
+            slews, loads, _ = tables["cell_rise"]
+            found[(cell.name, arc.label)] = ArcTable(
+                slews, loads, {"rise": tables["cell_rise"][2], "fall": tables["cell_fall"][2]},
+                {"rise": tables["rise_transition"][2], "fall": tables["fall_transition"][2]},
+                timings[0].attribute("timing_sense") or "", float(limit))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Two-stage fit
+# ------------------------------------------------------------------------------
+
+# A sample's two-stage arrival, from the driver's input threshold crossing to
+# the receiver's output threshold crossing, is predicted from the tables for a
+# pin load C as the driver's delay at its input slew and C, plus the receiver's
+# delay at the driver's slew there and at the receiver's own load. Each pin and
+# edge takes the one C that minimises the sum of squared relative differences
+# over the fit set.
+
+SCAN = 2001    # geometric points of the scan between the interval's ends
+
+
+def predicted(sample: Sample, tables: Tables, capacitance) -> np.ndarray:
+    """Two-stage arrival (ns) of a sample for pin loads (pF)."""
+    driving = tables.get((sample.driver, sample.driver_arc))
+    receiving = tables.get((sample.cell, sample.state))
+    for name, found in ((f"{sample.driver} {sample.driver_arc}", driving),
+                        (f"{sample.cell} {sample.state}", receiving)):
+        if found is None:
+            raise ReceiverError(f"no tables of {name}")
+    delay = lookup(driving, "delay", sample.edge, sample.slew, capacitance)
+    slew = lookup(driving, "transition", sample.edge, sample.slew, capacitance)
+    return delay + lookup(receiving, "delay", receiving.output_edge(sample.edge), slew,
+                          sample.load)
+
+
+def residuals(samples: list[Sample], tables: Tables, capacitance) -> np.ndarray:
+    """Relative difference of the predicted arrival from ngspice's, one row a
+    sample, for pin loads (pF)."""
+    return np.array([(predicted(sample, tables, capacitance) - sample.arrival)
+                     / sample.arrival for sample in samples])
+
+
+@dataclass(frozen=True)
+class Point:
+    sample: Sample
+    residual: float          # at the fitted value
+    root: float | None       # pF, the sample's own value, where one exists
+
+
+@dataclass(frozen=True)
+class PinFit:
+    cell: str
+    pin: str
+    edge: str                # the pin's input edge
+    value: float             # pF
+    bounds: tuple[float, float]
+    points: tuple[Point, ...]
+
+    def errors(self, tables: Tables, capacitance: float) -> tuple[float, float]:
+        """Mean and worst (greatest in size) relative arrival difference over the
+        fit set at a pin load."""
+        found = residuals([point.sample for point in self.points], tables, capacitance)
+        return float(np.mean(found)), float(found[np.argmax(np.abs(found))])
+
+
+def interval(samples: list[Sample], tables: Tables) -> tuple[float, float]:
+    """From the greatest least table load to the least max_capacitance of the
+    drivers of the samples."""
+    missing = sorted({sample.driver for sample in samples
+                      if (sample.driver, sample.driver_arc) not in tables})
+    if not samples or missing:
+        raise ReceiverError(f"no tables of the fit set's driver {', '.join(missing)}")
+    drivers = [tables[sample.driver, sample.driver_arc] for sample in samples]
+    return (max(entry.loads[0] for entry in drivers),
+            min(entry.max_capacitance for entry in drivers))
+
+
+def own_root(grid: np.ndarray, row: np.ndarray, sample: Sample, tables: Tables,
+             value: float) -> float | None:
+    """The pin load at which the sample's prediction meets ngspice, the one
+    nearest the fitted value where there are several; None where there is none."""
+    signs = np.sign(row)
+    brackets = [index for index in range(grid.size - 1)
+                if signs[index] == 0 or signs[index] * signs[index + 1] < 0]
+    if signs[-1] == 0:
+        brackets.append(grid.size - 1)
+    roots = []
+    for index in brackets:
+        if signs[index] == 0:
+            roots.append(float(grid[index]))
+            continue
+        roots.append(float(optimize.brentq(
+            lambda c: float(residuals([sample], tables, c)[0]), grid[index], grid[index + 1],
+            xtol=1e-15, rtol=1e-12)))
+    return min(roots, key=lambda root: (abs(root - value), root)) if roots else None
+
+
+def fit_pin(samples: list[Sample], tables: Tables) -> PinFit:
+    """Least-squares pin load of one pin and edge over its samples."""
+    keys = {(sample.cell, sample.pin, sample.edge) for sample in samples}
+    if len(keys) != 1:
+        raise ReceiverError("a fit takes the samples of one pin and edge")
+    cell, pin, edge = keys.pop()
+    name = f"{cell}/{pin} {edge}"
+    if any(not (math.isfinite(s.arrival) and s.arrival > 0) for s in samples):
+        raise ReceiverError(f"{name}: a sample has no positive two-stage arrival")
+    low, high = interval(samples, tables)
+    if not 0 < low < high:
+        raise ReceiverError(f"{name}: empty interval {low * 1e3:.4g} to {high * 1e3:.4g} fF")
+    grid = np.geomspace(low, high, SCAN)
+    rows = residuals(samples, tables, grid)
+    total = np.sum(rows ** 2, axis=0)
+    best = int(np.argmin(total))
+    if best in (0, grid.size - 1):
+        end = "least table load" if best == 0 else "max_capacitance"
+        raise ReceiverError(f"{name}: the fit lands on the {end} of its interval "
+                            f"({low * 1e3:.4g} to {high * 1e3:.4g} fF)")
+
+    def objective(capacitance: float) -> float:
+        return float(np.sum(residuals(samples, tables, capacitance) ** 2))
+
+    found = optimize.minimize_scalar(objective, bounds=(grid[best - 1], grid[best + 1]),
+                                     method="bounded", options={"xatol": 1e-12})
+    value = float(found.x) if found.fun <= total[best] else float(grid[best])
+    at = residuals(samples, tables, value)
+    points = tuple(Point(sample, float(residual), own_root(grid, row, sample, tables, value))
+                   for sample, residual, row in zip(samples, at, rows))
+    return PinFit(cell, pin, edge, value, (low, high), points)
+
+
+def fit_pins(samples: list[Sample], tables: Tables) -> dict[str, dict[str, dict[str, PinFit]]]:
+    """The fit of every pin and edge, by cell, pin and edge; a pin needs both."""
+    grouped: dict[tuple[str, str, str], list[Sample]] = {}
+    for sample in samples:
+        grouped.setdefault((sample.cell, sample.pin, sample.edge), []).append(sample)
+    fits: dict[str, dict[str, dict[str, PinFit]]] = {}
+    for (cell, pin, edge), found in grouped.items():
+        fits.setdefault(cell, {}).setdefault(pin, {})[edge] = fit_pin(found, tables)
+    for cell, pins in fits.items():
+        for pin, edges in pins.items():
+            if sorted(edges) != sorted(EDGES):
+                raise ReceiverError(f"{cell}/{pin}: samples of one input edge only")
+    return fits
 
 
 # ------------------------------------------------------------------------------
@@ -479,30 +741,25 @@ def write_shape(shape: characterise.Waveform, settings: Path = characterise.SETT
 # Liberty pins
 # ------------------------------------------------------------------------------
 
-_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance",
-               "rise_capacitance_range", "fall_capacitance_range")
+_ATTRIBUTES = ("capacitance", "rise_capacitance", "fall_capacitance")
+_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 
 
-def pin_lines(value: dict[str, PinValue], indent: str = "      ") -> dict[str, str]:
-    """The capacitance lines of one input pin, by attribute."""
-    from .liberty import number
+def pin_lines(value: dict[str, float], indent: str = "      ") -> dict[str, str]:
+    """The capacitance lines of one input pin (pF by input edge), by attribute."""
     rise, fall = value["rise"], value["fall"]
     return {
-        "capacitance": f"{indent}capacitance : {number((rise.mean + fall.mean) / 2)};",
-        "rise_capacitance": f"{indent}rise_capacitance : {number(rise.mean)};",
-        "fall_capacitance": f"{indent}fall_capacitance : {number(fall.mean)};",
-        "rise_capacitance_range":
-            f"{indent}rise_capacitance_range ({number(rise.least)}, {number(rise.most)});",
-        "fall_capacitance_range":
-            f"{indent}fall_capacitance_range ({number(fall.least)}, {number(fall.most)});",
+        "capacitance": f"{indent}capacitance : {liberty.number((rise + fall) / 2)};",
+        "rise_capacitance": f"{indent}rise_capacitance : {liberty.number(rise)};",
+        "fall_capacitance": f"{indent}fall_capacitance : {liberty.number(fall)};",
     }
 
 
-def apply(text: str, values: dict[str, dict[str, dict[str, PinValue]]],
+def apply(text: str, values: dict[str, dict[str, dict[str, float]]],
           where: str = "library") -> str:
     """A library's text with the capacitance attributes of each input pin named
-    in values replaced; every named pin must be found once, holding each of
-    those attributes once."""
+    in values replaced and its capacitance ranges dropped; every named pin must
+    be found once, holding each of those attributes once."""
     kept: list[str] = []
     seen: dict[tuple[str, str], list[str]] = {}
     cell = pin = None
@@ -517,12 +774,14 @@ def apply(text: str, values: dict[str, dict[str, dict[str, PinValue]]],
                 raise ReceiverError(f"{where}: pin {cell}/{pin} stands twice")
             seen[(cell, pin)] = []
         attribute = re.fullmatch(r"      (\w+) ?[:(].*", line)
-        if (pin is not None and attribute and attribute.group(1) in _ATTRIBUTES
-                and pin in values.get(cell, {})):
+        if pin is not None and attribute and pin in values.get(cell, {}):
             name = attribute.group(1)
-            seen[(cell, pin)].append(name)
-            line = pin_lines(values[cell][pin])[name]
-        elif line == "    }":
+            if name in _RANGES:
+                continue
+            if name in _ATTRIBUTES:
+                seen[(cell, pin)].append(name)
+                line = pin_lines(values[cell][pin])[name]
+        if line == "    }":
             pin = None
         kept.append(line)
 
@@ -541,41 +800,44 @@ def apply(text: str, values: dict[str, dict[str, dict[str, PinValue]]],
     return "\n".join(kept) + ("\n" if text.endswith("\n") else "")
 
 
-# ------------------------------------------------------------------------------
-# Corners
-# ------------------------------------------------------------------------------
-
-@dataclass
-class CornerReceivers:
-    corner: str
-    samples: list[Sample]
-    values: dict[str, dict[str, dict[str, PinValue]]]
-    made: int
-    reused: int
-    wall: float
-
-
-def measure_corner(kit: kitmod.Kit, corner_name: str, cells: list[str] | None, runs: Path,
-                   workers: int | None, fit_path: Path = FIT) -> CornerReceivers:
-    began = clock.monotonic()
-    corner = kitmod.corners(kit_name=kit.name)[corner_name]
-    fit = load_fit(fit_path)
-    store = jobs.Store(Path(runs) / "records")
-    count = jobs.workers(workers)
-    setting = Setting(kit, corner, kitmod.thresholds(kit, corner), Path(runs) / corner.name,
-                      count, store=store, slots=threading.BoundedSemaphore(count),
-                      waveform=characterise.read_waveform(characterise.load_settings()))
-    receivers = characterise.load_cells(kit, cells)
-    drivers = fit_drivers(kit, fit)
-    samples = []
-    for receiver in receivers.values():
-        samples += cell_samples(setting, receiver, drivers, fit)
-    return CornerReceivers(corner.name, samples, pin_values(samples), store.made,
-                           store.reused, clock.monotonic() - began)
+def _groups(text: str, cells: set[str]) -> tuple[list[str], dict[str, list[str]]]:
+    """The top-level attribute lines of a library, and each group that belongs
+    to one of the cells (the cell and its templates), with the capacitance
+    attributes of the input pins left out."""
+    top, groups, current = [], {}, None
+    for line in text.splitlines():
+        match = re.fullmatch(r"  (\w+) \((\w+)\) \{", line)
+        if match and current is None:
+            kind, name = match.groups()
+            owner = name.split("_", 1)[1] if kind.endswith("template") else name
+            current = f"{kind} {name}" if owner in cells else ""
+            if current:
+                groups[current] = []
+            continue
+        if current is not None:
+            if line == "  }":
+                current = None
+            elif current:
+                attribute = re.fullmatch(r"      (\w+) ?[:(].*", line)
+                if not (attribute and attribute.group(1) in _ATTRIBUTES + _RANGES):
+                    groups[current].append(line)
+            continue
+        top.append(line)
+    return top, groups
 
 
-def corner_names(kit: kitmod.Kit, name: str) -> list[str]:
-    return characterise.corner_names(name, kit)
+def same_tables(committed: str, fresh: str, where: str) -> None:
+    """Fail unless every cell of the committed library, and the library's own
+    lines, stand in the fresh one as they are, but for the pin capacitance."""
+    cells = set(re.findall(r"^  cell \((\w+)\) \{$", committed, re.M))
+    top, groups = _groups(committed, cells)
+    fresh_top, fresh_groups = _groups(fresh, cells)
+    differ = sorted(name for name in groups if groups[name] != fresh_groups.get(name))
+    if top != fresh_top:
+        differ.insert(0, "the library's own attributes")
+    if differ:
+        raise ReceiverError(f"{where}: the characterised tables differ from the committed "
+                            f"ones in {', '.join(differ)}")
 
 
 # ------------------------------------------------------------------------------
@@ -583,7 +845,7 @@ def corner_names(kit: kitmod.Kit, name: str) -> list[str]:
 # ------------------------------------------------------------------------------
 
 RESULTS = ROOT / "doc" / "results"
-LIBRARIES = ROOT / "lib"
+LIBRARIES = characterise.LIBRARIES
 SAMPLE = LIBRARIES / "sample"
 
 
@@ -604,7 +866,7 @@ def made_from(library: Path, fit_path: Path = FIT) -> dict[str, str]:
 
 
 def charge_ratios(samples: list[Sample]) -> dict[tuple[str, str, str], tuple[float, float]]:
-    """Least and greatest charge-to-threshold value over the receiver value, by
+    """Least and greatest charge-to-threshold value over the threshold value, by
     cell, pin and edge."""
     found: dict[tuple[str, str, str], list[float]] = {}
     for sample in samples:
@@ -613,37 +875,98 @@ def charge_ratios(samples: list[Sample]) -> dict[tuple[str, str, str], tuple[flo
     return {key: (min(values), max(values)) for key, values in found.items()}
 
 
-def results_text(found: CornerReceivers, sources: dict[str, str], command: str) -> str:
-    ratios = charge_ratios(found.samples)
-    title = f"Receiver capacitance at {found.corner}"
-    lines = [f".. Written by `{command}`; do not edit.", "", title, "=" * len(title), "",
-             "Each input pin's capacitance is the lumped load that gives its driver the "
-             "same output threshold time as the real receiver, over the drivers, slews "
-             "and loads of tests/cases/receivers.toml and every listed side state. The "
-             "Liberty value is the mean and the range the least and greatest. The charge "
-             "ratio is the pin charge up to the driver's threshold over the voltage step, "
-             "divided by the receiver value (bound 5%).", "",
-             f"Runs: {found.made} made and {found.reused} read from their records, "
-             f"{found.wall:.0f} s wall.", "", "Made from:", ""]
-    lines += [f"- {name} sha256 {value}" for name, value in sources.items()]
-    lines += ["", "1. Receiver capacitance of each input pin and edge",
-              "-" * 50, ""]
-    header = ("cell", "pin", "edge", "count", "mean_fF", "least_fF", "most_fF",
-              "charge_lo", "charge_hi")
+PIN_HEADER = ("cell", "pin", "edge", "count", "fit_fF", "threshold_fF", "swing_fF",
+              "fit_mean%", "fit_worst%", "thr_mean%", "thr_worst%", "swing_mean%",
+              "swing_worst%", "charge_lo", "charge_hi")
+SAMPLE_HEADER = ("cell", "pin", "state", "edge", "driver", "slew_ns", "load_pF",
+                 "ngspice_ps", "residual%", "root_fF")
+
+
+@dataclass(frozen=True)
+class PinRow:
+    cell: str
+    pin: str
+    edge: str
+    count: int
+    fitted: float       # pF
+    threshold: float    # pF, mean over the fit set
+    swing: float        # pF, charge over swing, mean over the arc runs
+    errors: tuple[tuple[float, float], ...]    # mean and worst, each definition
+    charge: tuple[float, float]                # charge-to-threshold ratio range
+
+
+def pin_rows(result: "characterise.CornerResult") -> list[PinRow]:
+    """Every pin and edge of a corner with its three values and the two-stage
+    error of each over the fit set."""
     rows = []
-    for cell, pins in found.values.items():
-        for pin, edges in pins.items():
+    for entry in result.pins:
+        for pin, edges in entry.fits.items():
             for edge in EDGES:
-                value = edges[edge]
-                low, high = ratios[(cell, pin, edge)]
-                rows.append((cell, pin, edge, str(value.count), f"{value.mean * 1e3:.4f}",
-                             f"{value.least * 1e3:.4f}", f"{value.most * 1e3:.4f}",
-                             f"{low:.4f}", f"{high:.4f}"))
+                fit = edges[edge]
+                samples = [point.sample for point in fit.points]
+                threshold = entry.thresholds[pin][edge].mean
+                swing = entry.charges[pin][edge][0]
+                errors = tuple(fit.errors(result.tables, value)
+                               for value in (fit.value, threshold, swing))
+                rows.append(PinRow(entry.cell, pin, edge, len(samples), fit.value,
+                                   threshold, swing, errors,
+                                   charge_ratios(samples)[(entry.cell, pin, edge)]))
+    return rows
+
+
+def _table(header: tuple[str, ...], rows: list[tuple[str, ...]]) -> list[str]:
     widths = [max(len(header[i]), *(len(row[i]) for row in rows)) for i in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
-    lines += [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
+    lines = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
     lines += ["  ".join(c.ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows]
-    lines += [rule, ""]
+    return lines + [rule, ""]
+
+
+def results_text(result: "characterise.CornerResult", sources: dict[str, str],
+                 command: str) -> str:
+    title = f"Receiver capacitance at {result.corner.name}"
+    lines = [f".. Written by `{command}`; do not edit.", "", title, "=" * len(title), "",
+             "Each input pin's rise_capacitance and fall_capacitance is the one load, "
+             "between the drivers' least table load and their least max_capacitance, "
+             "that minimises the sum of squared relative differences between the "
+             "library's two-stage arrival and ngspice's over the fit set of "
+             "tests/cases/receivers.toml. The arrival runs from the driver's input "
+             "threshold crossing to the receiver's output threshold crossing, and the "
+             "tables predict it as the driver's delay at its slew and the pin load plus "
+             "the receiver's delay at the driver's slew there and its own load. The "
+             "threshold value is the mean lumped load that gives the driver the same "
+             "output threshold time as the real receiver, and the swing value the mean "
+             "charge over swing of the pin's arc runs. Each error is the mean and the "
+             "worst relative arrival difference over the fit set at that value. The "
+             "charge ratio is the pin charge up to the driver's threshold over the "
+             "voltage step, divided by the threshold value.", "",
+             f"Runs: {result.made} made and {result.reused} read from their records, "
+             f"{result.wall:.0f} s wall.", "", "Made from:", ""]
+    lines += [f"- {name} sha256 {value}" for name, value in sources.items()]
+    lines += ["", "1. Pin values", "-" * 13, ""]
+    rows = []
+    for row in pin_rows(result):
+        figures = [f"{value * 1e3:.4f}" for value in (row.fitted, row.threshold, row.swing)]
+        figures += [f"{100 * value:+.3f}" for pair in row.errors for value in pair]
+        figures += [f"{value:.4f}" for value in row.charge]
+        rows.append((row.cell, row.pin, row.edge, str(row.count), *figures))
+    lines += _table(PIN_HEADER, rows)
+    lines += ["2. Samples", "-" * 10, "",
+              "Each sample's residual at the fitted value, and its own root, the pin load "
+              "at which the tables meet its ngspice arrival (none where there is none "
+              "between the interval's ends).", ""]
+    rows = []
+    for entry in result.pins:
+        for pin, edges in entry.fits.items():
+            for edge in EDGES:
+                for point in edges[edge].points:
+                    sample = point.sample
+                    rows.append((sample.cell, sample.pin, sample.state, sample.edge,
+                                 sample.driver, f"{sample.slew:g}", f"{sample.load:g}",
+                                 f"{sample.arrival * 1e3:.3f}",
+                                 f"{100 * point.residual:+.3f}",
+                                 "none" if point.root is None else f"{point.root * 1e3:.4f}"))
+    lines += _table(SAMPLE_HEADER, rows)
     return "\n".join(lines)
 
 
@@ -651,7 +974,21 @@ def results_text(found: CornerReceivers, sources: dict[str, str], command: str) 
 class ReadReceivers:
     corner: str
     made_from: dict[str, str]
-    values: dict[tuple[str, str, str], tuple[float, float, float, float, float]]
+    values: dict[tuple[str, str, str], tuple[float, ...]]   # PIN_HEADER from fit_fF on
+    samples: list[tuple[str, ...]]                          # SAMPLE_HEADER rows
+
+
+def _rows(path: Path, lines: list[str], rules: list[int], header: tuple[str, ...],
+          what: str) -> list[list[str]]:
+    if lines[rules[0] + 1].split() != list(header):
+        raise ReceiverError(f"{path}: {what} has not the columns {' '.join(header)}")
+    rows = [line.split() for line in lines[rules[1] + 1:rules[2]]]
+    if not rows:
+        raise ReceiverError(f"{path}: {what} holds no row")
+    for row in rows:
+        if len(row) != len(header):
+            raise ReceiverError(f"{path}: cannot read row {' '.join(row)!r} of {what}")
+    return rows
 
 
 def read_results(path: Path) -> ReadReceivers:
@@ -670,21 +1007,28 @@ def read_results(path: Path) -> ReadReceivers:
     if sorted(sources) != ["deck", "fit", "library"]:
         raise ReceiverError(f"{path}: the digests of library, fit and deck are not all given")
     rules = [index for index, line in enumerate(lines) if re.fullmatch(r"=+( +=+)+", line)]
-    if len(rules) != 3:
-        raise ReceiverError(f"{path}: table 1 is not whole")
+    if len(rules) != 6:
+        raise ReceiverError(f"{path}: tables 1 and 2 are not whole")
     values = {}
-    for line in lines[rules[1] + 1:rules[2]]:
-        cells = line.split()
-        if len(cells) != 9 or cells[2] not in EDGES:
-            raise ReceiverError(f"{path}: cannot read row {line!r}")
+    for row in _rows(path, lines, rules[:3], PIN_HEADER, "table 1"):
+        if row[2] not in EDGES:
+            raise ReceiverError(f"{path}: cannot read row {' '.join(row)!r} of table 1")
         try:
-            figures = tuple(float(text) for text in cells[4:])
+            values[tuple(row[:3])] = tuple(float(text) for text in row[4:])
         except ValueError:
-            raise ReceiverError(f"{path}: cannot read row {line!r}") from None
-        values[tuple(cells[:3])] = figures
-    if not values:
-        raise ReceiverError(f"{path}: table 1 holds no row")
-    return ReadReceivers(title.removeprefix("Receiver capacitance at ").strip(), sources, values)
+            raise ReceiverError(f"{path}: cannot read row {' '.join(row)!r} of table 1") \
+                from None
+    samples = _rows(path, lines, rules[3:], SAMPLE_HEADER, "table 2")
+    for row in samples:
+        try:
+            [float(text) for text in row[5:9]]
+            if row[9] != "none":
+                float(row[9])
+        except ValueError:
+            raise ReceiverError(f"{path}: cannot read row {' '.join(row)!r} of table 2") \
+                from None
+    return ReadReceivers(title.removeprefix("Receiver capacitance at ").strip(), sources,
+                         values, [tuple(row) for row in samples])
 
 
 # ------------------------------------------------------------------------------
@@ -693,40 +1037,52 @@ def read_results(path: Path) -> ReadReceivers:
 
 @dataclass
 class Written:
-    corner: CornerReceivers
+    result: "characterise.CornerResult"
     libraries: list[Path]
     results: Path
 
 
-def run_corners(kit: kitmod.Kit, corner_name: str, cells: list[str] | None, out: Path,
-                runs: Path, workers: int | None, write: bool, command: str,
-                fit_path: Path = FIT, done=None) -> list[Written]:
-    """Measure every corner that corner_name names; with write, the input pins of
-    the committed libraries (and of the sample at its corner) take the values
-    and doc/results the table, else both go under out."""
+def run_corners(kit: kitmod.Kit, corner_name: str, out: Path, runs: Path,
+                workers: int | None, write: bool, command: str, fit_path: Path = FIT,
+                done=None) -> list[Written]:
+    """Characterise every corner that corner_name names from the run records
+    and fit its pins; with write, the input pins of the committed libraries
+    (and of the sample at its corner) take the values and doc/results the
+    table, else both go under out. The characterised tables must equal the
+    committed ones."""
     written = []
-    for name in corner_names(kit, corner_name):
-        found = measure_corner(kit, name, cells, runs, workers, fit_path)
+    cells = list(characterise.load_settings()["cell"])
+    for name in characterise.corner_names(corner_name, kit):
+        result = characterise.characterise_corner(
+            kit, name, cells, jobs.writable(Path(out) / "characterised"), runs, workers,
+            fit=fit_path)
+        if result.failed or result.target is None:
+            reasons = "; ".join(f"{cell}: {reason}" for cell, reason in result.failed)
+            raise ReceiverError(f"{name}: cells left out, so no library is renewed ({reasons})")
+        fresh = result.target.read_text()
+        values = {entry.cell: {pin: {edge: fit.value for edge, fit in edges.items()}
+                               for pin, edges in entry.fits.items()} for entry in result.pins}
         targets = [library_path(name)]
         sample = library_path(name, SAMPLE)
         if sample.is_file():
             targets.append(sample)
         paths = []
         for target in targets:
-            text = target.read_text() if target.is_file() else None
-            if text is None:
+            if not target.is_file():
                 raise ReceiverError(f"{target}: library missing")
+            text = target.read_text()
+            same_tables(text, fresh, str(target))
             present = set(re.findall(r"^  cell \((\w+)\) \{$", text, re.M))
-            values = {cell: pins for cell, pins in found.values.items() if cell in present}
-            updated = apply(text, values, str(target))
+            updated = apply(text, {cell: pins for cell, pins in values.items()
+                                   if cell in present}, str(target))
             destination = target if write else jobs.writable(Path(out)) / (
                 target.name if target.parent == LIBRARIES else f"sample_{target.name}")
             destination.write_text(updated)
             paths.append(destination)
         results = results_path(name) if write else jobs.writable(Path(out)) / \
             results_path(name).name
-        results.write_text(results_text(found, made_from(paths[0], fit_path), command))
-        entry = Written(found, paths, results)
+        results.write_text(results_text(result, made_from(paths[0], fit_path), command))
+        entry = Written(result, paths, results)
         written.append(entry)
         if done is not None:
             done(entry)

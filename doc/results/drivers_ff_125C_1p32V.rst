@@ -7,11 +7,11 @@ Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the d
 
 Points: every slew and case of tests/cases/heldout.toml, 13 in all.
 
-Runs: 520 fit runs and 309 playback runs, 725 made and 104 read from their records, 2064 s of child CPU time, 428 s wall.
+Runs: 520 fit runs and 309 playback runs, 829 made and 0 read from their records, 2729 s of child CPU time, 406 s wall.
 
 Made from:
 
-- library sha256 19d24bd27a993edce09baf981b4e6b53c3703a3467a9623d4fd9af2742598708
+- library sha256 8c5518723df6a48fd91720cc806226a6f0a6e880bd9f5dd250099b6dff4285dc
 - tables sha256 bd6e32bb3b7a7fde25ad6644298bfefbf148aa594c935ccd378f6c87d9fcaaf7
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008

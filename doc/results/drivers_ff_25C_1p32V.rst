@@ -7,11 +7,11 @@ Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the d
 
 Points: every slew and case of tests/cases/heldout.toml, 13 in all.
 
-Runs: 560 fit runs and 312 playback runs, 0 made and 872 read from their records, 0 s of child CPU time, 76 s wall.
+Runs: 560 fit runs and 312 playback runs, 872 made and 0 read from their records, 3019 s of child CPU time, 451 s wall.
 
 Made from:
 
-- library sha256 1b7c9560072a198d5c82d6060f5ed055e629971c76ca9e660a6159f01151a216
+- library sha256 9a38f26e7c349f1902b0408a033b6597953806ac1981ca3f3efadb44f3b870c8
 - tables sha256 f99c2ec692bcdf98dc654ef898db7996d52d2860831d6e2052ea8de2635af6b1
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008

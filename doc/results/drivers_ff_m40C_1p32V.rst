@@ -7,11 +7,11 @@ Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the d
 
 Points: every slew and case of tests/cases/heldout.toml, 13 in all.
 
-Runs: 564 fit runs and 312 playback runs, 772 made and 104 read from their records, 2575 s of child CPU time, 529 s wall.
+Runs: 564 fit runs and 312 playback runs, 876 made and 0 read from their records, 2702 s of child CPU time, 401 s wall.
 
 Made from:
 
-- library sha256 e7ece93c9c9040f022c1df046683c7d67b941ab0151d01df76340d83c012a39e
+- library sha256 5e344bf5e5faca791b05d1839a25ca9af488a2f72768e5cc902d9e50c856bc9f
 - tables sha256 eacc6bc3d57501bb0a588d128a17d6c9f205be3398029169cb6bb5b2ffb8ff11
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008

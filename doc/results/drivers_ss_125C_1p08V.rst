@@ -7,11 +7,11 @@ Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the d
 
 Points: every slew and case of tests/cases/heldout.toml, 13 in all.
 
-Runs: 688 fit runs and 278 playback runs, 862 made and 104 read from their records, 2940 s of child CPU time, 608 s wall.
+Runs: 688 fit runs and 278 playback runs, 966 made and 0 read from their records, 3088 s of child CPU time, 458 s wall.
 
 Made from:
 
-- library sha256 2a3067e6a9aeddb9265142c9d26c4d1f025b02ac7a2bcac853749eeeda7b8b98
+- library sha256 de6dd110f78af36b48273e18f85380c741c3c2d10b6e00eb2c979b0083217ce6
 - tables sha256 6ca91092b552dc39a75299e2cc7e1592fadd1b1c531f309eed2e34947ef85e2c
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008

@@ -7,11 +7,11 @@ Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the d
 
 Points: every slew and case of tests/cases/heldout.toml, 13 in all.
 
-Runs: 668 fit runs and 284 playback runs, 848 made and 104 read from their records, 3026 s of child CPU time, 618 s wall.
+Runs: 668 fit runs and 284 playback runs, 952 made and 0 read from their records, 3399 s of child CPU time, 502 s wall.
 
 Made from:
 
-- library sha256 55a84ed7147dac748366c1226c3b5e417c43abb8484868c2919f96c26e47a2dc
+- library sha256 e6a2a718bb2ad13401e62d0fb3592271d0f0516bc553d83c637f45ad95786433
 - tables sha256 18f2d84e03753aa63eecfe930e7f16087cc56fab94137f6cb3300f2f814be244
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008

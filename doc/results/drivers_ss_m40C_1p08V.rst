@@ -7,11 +7,11 @@ Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the d
 
 Points: every slew and case of tests/cases/heldout.toml, 13 in all.
 
-Runs: 612 fit runs and 284 playback runs, 792 made and 104 read from their records, 3176 s of child CPU time, 651 s wall.
+Runs: 612 fit runs and 284 playback runs, 896 made and 0 read from their records, 3325 s of child CPU time, 491 s wall.
 
 Made from:
 
-- library sha256 ccf0c93d3afb8ae6d761c982c804b62847d2ba7bf2950a6c09dfb0d26060d137
+- library sha256 3c28c64310e7487cc98ea58c0433a8fc17d15f4ca0d26d92aff2e97ee4379ce9
 - tables sha256 ce282c189a16a43acf571715f6e2365237dcf231189b98f5f24922cca5ae3623
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008

@@ -7,11 +7,11 @@ Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the d
 
 Points: every slew and case of tests/cases/heldout.toml, 13 in all.
 
-Runs: 584 fit runs and 292 playback runs, 772 made and 104 read from their records, 2868 s of child CPU time, 676 s wall.
+Runs: 584 fit runs and 292 playback runs, 876 made and 0 read from their records, 2590 s of child CPU time, 384 s wall.
 
 Made from:
 
-- library sha256 bfb06eba22d67e9caf1180cc90890690895470d595b10a60fb9f49502943fc3e
+- library sha256 95f5af30d63c39ccf02067da91743b63a28ed1be21737e2ee9cefd547d1c4887
 - tables sha256 4d2ba453847fe0943fb9f96ccfd33c4128e1de61d96625550a8fa74ae5409eb1
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008

@@ -7,11 +7,11 @@ Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the d
 
 Points: every slew and case of tests/cases/heldout.toml, 13 in all.
 
-Runs: 648 fit runs and 298 playback runs, 842 made and 104 read from their records, 3027 s of child CPU time, 716 s wall.
+Runs: 648 fit runs and 298 playback runs, 946 made and 0 read from their records, 3165 s of child CPU time, 522 s wall.
 
 Made from:
 
-- library sha256 8f2611996638ca6c4f8defe3adc63b3a04bd6b0dd0328ac4a3e6f0c6342fcc5b
+- library sha256 4b4e1e85027a72288385f002dac989d717a47c33202e7036a13a354763965197
 - tables sha256 cbaf091e7ed4bca02a8e4c246c729c061612cca0190ceae20b2774d6af7ffcb8
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008

@@ -7,11 +7,11 @@ Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the d
 
 Points: every slew and case of tests/cases/heldout.toml, 13 in all.
 
-Runs: 676 fit runs and 299 playback runs, 871 made and 104 read from their records, 3631 s of child CPU time, 750 s wall.
+Runs: 676 fit runs and 299 playback runs, 975 made and 0 read from their records, 3106 s of child CPU time, 466 s wall.
 
 Made from:
 
-- library sha256 cd1e69968dacb60d88c09523b7d1f24200c55d1fce7d7ab670d67e190667f43a
+- library sha256 3840d63c24b9b8ce902109e5506d6e1ae4b0b54e702f44b767ebe5600804d839
 - tables sha256 bad205053fd55bd8f49556a07e0c2fc2ada374ff1847d31de9c680a4692664f5
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008

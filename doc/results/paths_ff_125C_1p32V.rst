@@ -3,177 +3,179 @@
 Timed paths at ff_125C_1p32V
 ============================
 
-Bound: the end arrival of every path in OpenSTA, with the library named below and no wire, lies within 10% of the same chain run in ngspice from the kit's transistor netlists with the same input edge, the input waveform of the library's tables. An error is 100 (OpenSTA - ngspice) / ngspice, and a path beyond 10% misses. A chain whose extra copies drive no load runs them below the least load of every table, so it is marked out of range, reported and gates nothing. The worst error at a stage output before the end (stage%) and the error of the end slew (out_slew%) are reported and not bounded.
+Bound: the end arrival of every path in OpenSTA, with the library named below and no wire, lies within 10% of the same chain run in ngspice from the kit's transistor netlists with the same input edge, the input waveform of the library's tables. An error is 100 (OpenSTA - ngspice) / ngspice, and a path beyond 10% misses. An extra copy of a stage enters a path through its pin capacitance alone, which the fit set of the pin values holds for receivers that drive 5 fF or more, so a path whose extra copies drive less is out of range, reported and gating nothing. The worst error at a stage output before the end (stage%) and the error of the end slew (out_slew%) are reported and not bounded.
 
 Paths: 1156 (chain, input slew, final load and input edge) of 66 chains, from lib/tresk_sg13g2_ff_125C_1p32V.lib.
 
-Runs: 194 ngspice runs, 0 made and 194 read from their records, and one OpenSTA run, 0 s of child CPU time, 1 s wall.
+Runs: 194 ngspice runs, 0 made and 194 read from their records, and one OpenSTA run, 0 s of child CPU time, 2 s wall.
 
 Made from:
 
-- library sha256 19d24bd27a993edce09baf981b4e6b53c3703a3467a9623d4fd9af2742598708
-- cases sha256 255fded4792c9d654f707c1979333df397d8c706377c7a965edd28b4e3ec22bd
+- library sha256 8c5518723df6a48fd91720cc806226a6f0a6e880bd9f5dd250099b6dff4285dc
+- cases sha256 15298daa69327737b48082c6cafa4716fe7d09bc42db21d4256315b4fd8ee5d4
 - deck sha256 8b5cb52cf87f3a3cf07048153bd962f9f634c76d2df9c1ce994fb805c66ab7b3
 - tcl sha256 12541f3f5a1b1b2deb3ff7ab86e645cf402b1946a463c9f89e5d9149f4805b74
 
 1. Worst end error of each chain and input edge
 -----------------------------------------------
 
-Each row holds the worst end error over the chain's slews and loads, where it lies and the two arrivals there.
+Each row holds the worst end error over the chain's slews and loads in range, or out of range, where it lies and the two arrivals there.
 
-==================  ====  =====  =====  =======  =======  =======  ==========  ==========  =======  =========
-chain               edge  paths  range  end%     slew_ns  load_pf  ngspice_ps  opensta_ps  stage%   out_slew%
-==================  ====  =====  =====  =======  =======  =======  ==========  ==========  =======  =========
-inv_4.inv_4.A       rise  9      in     -5.179   0.8      0.002    87.85       83.30       +4.887   -22.310
-inv_4.inv_4.A       fall  9      in     -6.412   0.8      0.002    81.09       75.89       +5.478   -24.622
-inv_4.nand3_1.A     rise  9      in     +3.693   0.8      0.02     120.96      125.43      -2.323   +4.679
-inv_4.nand3_1.A     fall  9      in     +2.239   0.15     0.002    63.28       64.70       -1.897   +3.193
-inv_4.nand3_1.C     rise  9      in     +3.386   0.8      0.02     127.17      131.48      -1.771   +5.249
-inv_4.nand3_1.C     fall  9      in     +1.428   0.15     0.002    75.42       76.50       -3.360   +2.461
-inv_4.a21oi_1.B1    rise  9      in     +3.076   0.8      0.02     140.26      144.57      -1.742   +75.982
-inv_4.a21oi_1.B1    fall  9      in     -2.402   0.8      0.002    64.15       62.60       -3.347   +36.619
-inv_4.a21oi_1.A2    rise  9      in     +2.130   0.15     0.002    69.41       70.89       -1.863   +4.572
-inv_4.a21oi_1.A2    fall  9      in     +1.703   0.15     0.002    63.64       64.72       -3.326   +3.637
-inv_4.xnor2_1.B     rise  9      in     +5.247   0.15     0.002    66.79       70.29       +5.480   +5.614
-inv_4.xnor2_1.B     fall  9      in     +1.844   0.15     0.002    62.57       63.72       +2.561   +36.852
-inv_4.xnor2_1.A     rise  9      in     +2.583   0.15     0.002    73.61       75.51       +2.793   +5.299
-inv_4.xnor2_1.A     fall  9      in     +1.770   0.15     0.002    70.27       71.52       +2.571   +4.191
-inv_4.mux2_1.A0     rise  9      in     +1.969   0.15     0.002    94.32       96.17       +1.339   +1.070
-inv_4.mux2_1.A0     fall  9      in     +1.667   0.15     0.002    86.08       87.51       -1.470   +13.328
-inv_4.mux2_1.S      rise  9      in     +1.428   0.15     0.002    106.96      108.49      +3.251   +1.204
-inv_4.mux2_1.S      fall  9      in     +1.010   0.15     0.002    93.32       94.27       +3.279   +0.913
-inv_4.buf_8.A       rise  9      in     +1.806   0.15     0.002    73.64       74.97       -2.002   +2.521
-inv_4.buf_8.A       fall  9      in     -2.771   0.8      0.02     116.52      113.29      -2.454   -2.765
-nand3_1.inv_4.A     rise  9      in     -5.162   0.8      0.002    279.06      264.66      +7.771   -42.992
-nand3_1.inv_4.A     fall  9      in     -8.550   0.8      0.002    149.88      137.07      +6.228   -38.725
-nand3_1.nand3_1.A   rise  9      in     -3.145   0.02     0.02     120.08      116.30      +4.388   -13.558
-nand3_1.nand3_1.A   fall  9      in     +3.821   0.8      0.02     206.91      214.82      -2.969   +1.944
-nand3_1.nand3_1.C   rise  9      in     -3.501   0.02     0.02     125.71      121.31      +2.506   -10.633
-nand3_1.nand3_1.C   fall  9      in     +1.230   0.8      0.02     212.22      214.83      +4.356   +1.358
-nand3_1.a21oi_1.B1  rise  9      in     -2.727   0.02     0.02     138.75      134.97      +2.527   +35.877
-nand3_1.a21oi_1.B1  fall  9      in     -5.583   0.8      0.002    89.62       84.62       -5.273   +22.551
-nand3_1.a21oi_1.A2  rise  9      in     -1.185   0.02     0.02     174.55      172.48      +4.856   -4.363
-nand3_1.a21oi_1.A2  fall  9      in     +2.081   0.8      0.02     180.22      183.97      +4.323   +3.088
-nand3_1.xnor2_1.B   rise  9      in     +4.644   0.8      0.02     336.92      352.56      +10.193  -4.960
-nand3_1.xnor2_1.B   fall  9      in     -2.215   0.8      0.002    124.33      121.58      +3.624   +29.923
-nand3_1.xnor2_1.A   rise  9      in     +0.949   0.8      0.1      659.47      665.73      +4.349   -4.586
-nand3_1.xnor2_1.A   fall  9      in     +1.384   0.8      0.02     206.74      209.60      +3.964   +3.688
-nand3_1.mux2_1.A0   rise  9      in     -2.623   0.02     0.02     173.23      168.69      +3.071   -3.563
-nand3_1.mux2_1.A0   fall  9      in     -1.891   0.02     0.002    88.70       87.02       -2.896   +15.779
-nand3_1.mux2_1.S    rise  9      in     -2.258   0.02     0.02     192.84      188.49      +5.115   -4.022
-nand3_1.mux2_1.S    fall  9      in     -3.072   0.8      0.002    166.17      161.06      +4.746   -1.311
-nand3_1.buf_8.A     rise  9      in     -4.593   0.02     0.1      165.41      157.81      +3.138   -14.659
-nand3_1.buf_8.A     fall  9      in     -5.038   0.8      0.02     180.39      171.30      +3.056   -8.856
-a21oi_1.inv_4.A     rise  9      in     -5.387   0.8      0.002    239.21      226.32      +6.657   -38.759
-a21oi_1.inv_4.A     fall  9      in     -6.946   0.8      0.002    189.80      176.62      +6.613   -40.478
-a21oi_1.nand3_1.A   rise  9      in     +5.003   0.8      0.1      393.96      413.67      +2.919   -9.820
-a21oi_1.nand3_1.A   fall  9      in     -2.991   0.02     0.002    89.35       86.68       -1.734   -4.715
-a21oi_1.nand3_1.C   rise  9      in     +4.662   0.8      0.1      400.10      418.75      +1.435   +9.442
-a21oi_1.nand3_1.C   fall  9      in     -1.475   0.8      0.002    156.60      154.29      +4.191   -2.543
-a21oi_1.a21oi_1.B1  rise  9      in     +4.277   0.8      0.02     250.00      260.69      +1.496   +44.075
-a21oi_1.a21oi_1.B1  fall  9      in     -4.573   0.8      0.002    125.13      119.41      -3.064   +12.293
-a21oi_1.a21oi_1.A2  rise  9      in     +2.505   0.8      0.02     282.34      289.41      +3.389   +5.398
-a21oi_1.a21oi_1.A2  fall  9      in     -1.739   0.02     0.002    89.52       87.96       +4.197   -4.270
-a21oi_1.xnor2_1.B   rise  9      in     +6.586   0.8      0.02     302.31      322.22      +8.028   +6.182
-a21oi_1.xnor2_1.B   fall  9      in     -2.300   0.8      0.002    161.28      157.57      +3.271   +15.473
-a21oi_1.xnor2_1.A   rise  9      in     +2.294   0.8      0.02     307.81      314.87      +3.564   +4.907
-a21oi_1.xnor2_1.A   fall  9      in     -2.020   0.02     0.002    104.60      102.48      +3.676   -4.876
-a21oi_1.mux2_1.A0   rise  9      in     -1.717   0.02     0.02     163.84      161.03      +1.916   +4.837
-a21oi_1.mux2_1.A0   fall  9      in     -3.067   0.02     0.002    112.87      109.41      +2.710   +11.995
-a21oi_1.mux2_1.S    rise  9      in     -1.639   0.02     0.02     179.14      176.21      +4.111   -2.060
-a21oi_1.mux2_1.S    fall  9      in     -3.485   0.8      0.002    204.29      197.17      +4.280   -3.952
-a21oi_1.buf_8.A     rise  9      in     -3.829   0.02     0.02     122.65      117.96      +2.672   -10.157
-a21oi_1.buf_8.A     fall  9      in     -5.652   0.02     0.02     128.72      121.44      +2.611   -14.774
-xnor2_1.inv_4.A     rise  9      in     -5.196   0.8      0.002    207.29      196.52      +5.843   -35.757
-xnor2_1.inv_4.A     fall  9      in     -6.409   0.8      0.002    210.18      196.71      +5.729   -38.219
-xnor2_1.nand3_1.A   rise  9      in     +3.308   0.8      0.1      373.43      385.79      +2.361   -10.035
-xnor2_1.nand3_1.A   fall  9      in     -2.448   0.02     0.002    98.02       95.62       -1.156   -3.939
-xnor2_1.nand3_1.C   rise  9      in     +2.997   0.8      0.1      379.55      390.93      -1.172   -6.747
-xnor2_1.nand3_1.C   fall  9      in     -0.967   0.02     0.002    108.24      107.20      +2.781   -2.418
-xnor2_1.a21oi_1.B1  rise  9      in     +3.024   0.8      0.02     228.04      234.94      -1.205   +44.000
-xnor2_1.a21oi_1.B1  fall  9      in     -3.357   0.02     0.02     116.32      112.41      -2.124   +17.066
-xnor2_1.a21oi_1.A2  rise  9      in     +1.780   0.8      0.02     259.62      264.24      +2.721   +3.041
-xnor2_1.a21oi_1.A2  fall  9      in     -1.664   0.02     0.002    97.96       96.33       +2.791   -3.415
-xnor2_1.xnor2_1.B   rise  9      in     +4.939   0.8      0.02     278.23      291.97      +6.633   +3.648
-xnor2_1.xnor2_1.B   fall  9      in     -1.885   0.02     0.002    102.56      100.63      -2.180   +11.173
-xnor2_1.xnor2_1.A   rise  9      in     +1.310   0.8      0.02     282.14      285.84      +2.616   +2.961
-xnor2_1.xnor2_1.A   fall  9      in     -1.897   0.02     0.002    112.79      110.65      +2.255   -4.612
-xnor2_1.mux2_1.A0   rise  9      in     -1.852   0.02     0.02     169.09      165.96      +1.498   -2.299
-xnor2_1.mux2_1.A0   fall  9      in     -2.647   0.02     0.002    121.97      118.74      +1.713   +14.816
-xnor2_1.mux2_1.S    rise  9      in     -1.809   0.02     0.02     184.31      180.98      +3.108   -1.893
-xnor2_1.mux2_1.S    fall  9      in     -3.029   0.02     0.002    137.52      133.35      +2.605   -3.199
-xnor2_1.buf_8.A     rise  9      in     -3.932   0.02     0.02     127.75      122.73      +2.133   -10.153
-xnor2_1.buf_8.A     fall  9      in     -5.225   0.02     0.02     137.80      130.60      +1.692   -13.782
-mux2_1.inv_4.A      rise  9      in     -1.237   0.15     0.002    136.16      134.48      +3.230   -29.193
-mux2_1.inv_4.A      fall  9      in     +1.241   0.8      0.1      297.46      301.15      +3.139   -26.639
-mux2_1.nand3_1.A    rise  9      in     +1.036   0.8      0.02     300.47      303.58      -0.735   +3.342
-mux2_1.nand3_1.A    fall  9      in     +1.154   0.8      0.02     258.65      261.64      +1.459   -3.648
-mux2_1.nand3_1.C    rise  9      in     +0.569   0.02     0.002    120.17      120.85      +1.866   +2.072
-mux2_1.nand3_1.C    fall  9      in     +1.077   0.8      0.02     264.03      266.87      +0.563   +3.714
-mux2_1.a21oi_1.B1   rise  9      in     +1.066   0.8      0.02     226.55      228.97      +1.214   +28.101
-mux2_1.a21oi_1.B1   fall  9      in     +1.204   0.8      0.02     277.25      280.58      +0.611   +60.089
-mux2_1.a21oi_1.A2   rise  9      in     +0.670   0.8      0.02     274.50      276.34      +1.854   +3.619
-mux2_1.a21oi_1.A2   fall  9      in     +0.816   0.02     0.002    121.89      122.88      +1.677   +3.181
-mux2_1.xnor2_1.B    rise  9      in     +0.578   0.8      0.02     278.89      280.50      +1.471   +30.806
-mux2_1.xnor2_1.B    fall  9      in     +2.685   0.02     0.002    123.09      126.40      +3.445   +4.202
-mux2_1.xnor2_1.A    rise  9      in     +0.415   0.8      0.02     287.04      288.23      +1.536   +2.848
-mux2_1.xnor2_1.A    fall  9      in     +0.503   0.02     0.002    130.95      131.60      +1.358   +3.437
-mux2_1.mux2_1.A0    rise  9      in     +0.673   0.8      0.002    233.68      235.25      +1.132   +11.391
-mux2_1.mux2_1.A0    fall  9      in     +0.609   0.8      0.002    267.48      269.11      +0.941   -1.290
-mux2_1.mux2_1.S     rise  9      in     -0.687   0.15     0.02     217.25      215.75      +1.927   -1.167
-mux2_1.mux2_1.S     fall  9      in     -0.524   0.15     0.02     240.03      238.77      +1.815   +0.584
-mux2_1.buf_8.A      rise  9      in     -2.600   0.02     0.02     133.08      129.62      +1.062   -7.194
-mux2_1.buf_8.A      fall  9      in     -1.657   0.15     0.02     178.81      175.85      +0.726   -3.806
-buf_8.inv_4.A       rise  9      in     -1.255   0.15     0.002    83.84       82.79       +0.708   -10.460
-buf_8.inv_4.A       fall  9      in     -1.106   0.15     0.002    85.48       84.53       -0.665   -8.083
-buf_8.nand3_1.A     rise  9      in     -0.836   0.02     0.002    76.75       76.11       -1.054   +1.294
-buf_8.nand3_1.A     fall  9      in     +0.733   0.8      0.02     190.19      191.59      -0.940   +3.591
-buf_8.nand3_1.C     rise  9      in     -0.518   0.15     0.002    120.32      119.70      -0.828   +0.834
-buf_8.nand3_1.C     fall  9      in     +0.693   0.8      0.02     195.67      197.02      -1.006   +4.344
-buf_8.a21oi_1.B1    rise  9      in     -1.073   0.02     0.02     87.28       86.35       -0.976   +36.032
-buf_8.a21oi_1.B1    fall  9      in     +0.673   0.8      0.02     209.92      211.33      -1.002   +73.387
-buf_8.a21oi_1.A2    rise  9      in     -0.678   0.15     0.002    108.04      107.31      -0.791   +1.220
-buf_8.a21oi_1.A2    fall  9      in     -0.313   0.15     0.002    114.50      114.14      -0.849   +2.052
-buf_8.xnor2_1.B     rise  9      in     -0.654   0.15     0.002    104.60      103.92      -0.838   +36.249
-buf_8.xnor2_1.B     fall  9      in     +0.811   0.8      0.02     244.45      246.43      +0.681   +2.916
-buf_8.xnor2_1.A     rise  9      in     -0.640   0.15     0.002    111.40      110.68      -0.728   +1.596
-buf_8.xnor2_1.A     fall  9      in     +0.284   0.8      0.02     249.24      249.95      -0.741   +2.059
-buf_8.mux2_1.A0     rise  9      in     -0.963   0.02     0.002    98.50       97.55       -0.864   +11.018
-buf_8.mux2_1.A0     fall  9      in     -0.995   0.02     0.02     155.36      153.81      -0.888   -0.823
-buf_8.mux2_1.S      rise  9      in     -0.731   0.15     0.02     176.54      175.25      -0.640   +0.784
-buf_8.mux2_1.S      fall  9      in     -0.641   0.15     0.02     191.43      190.20      -0.670   +0.513
-buf_8.buf_8.A       rise  9      in     -1.312   0.02     0.02     81.63       80.56       -0.692   -2.156
-buf_8.buf_8.A       fall  9      in     -0.577   0.02     0.02     86.38       85.88       -0.756   +2.749
-issue               rise  1      in     -2.809   0.06     0.05     159.28      154.81      +5.110   -11.525
-issue               fall  1      in     -2.654   0.06     0.05     279.15      271.75      +2.686   -15.465
-inv_4_x11           rise  1      in     -1.487   0.06     0.05     202.07      199.06      +4.230   -3.847
-inv_4_x11           fall  1      in     -1.421   0.06     0.05     203.74      200.85      +4.538   -2.656
-fanout4             rise  9      out    -10.582  0.8      0.02     194.99      174.35      +5.960   -43.772
-fanout4             fall  9      out    -11.600  0.8      0.02     192.22      169.92      +5.476   -45.205
-fanout4_loaded      rise  9      in     -6.535   0.8      0.002    159.97      149.52      +7.576   -40.029
-fanout4_loaded      fall  9      in     -7.668   0.8      0.002    158.07      145.95      +7.473   -41.479
-inside_a21oi_1_B1   rise  9      in     +5.156   0.8      0.1      192.81      202.76      +8.081   -18.677
-inside_a21oi_1_B1   fall  9      in     +3.403   0.8      0.1      161.01      166.49      +6.901   -19.954
-inside_mux2_1_S     rise  9      in     +1.305   0.15     0.1      202.25      204.89      +3.427   -25.575
-inside_mux2_1_S     fall  9      in     -1.260   0.02     0.002    115.92      114.46      +3.340   -30.804
-==================  ====  =====  =====  =======  =======  =======  ==========  ==========  =======  =========
+==================  ====  =====  =====  ======  =======  =======  ==========  ==========  =======  =========
+chain               edge  paths  range  end%    slew_ns  load_pf  ngspice_ps  opensta_ps  stage%   out_slew%
+==================  ====  =====  =====  ======  =======  =======  ==========  ==========  =======  =========
+inv_4.inv_4.A       rise  9      in     -4.379  0.8      0.002    87.85       84.01       +5.824   -22.068
+inv_4.inv_4.A       fall  9      in     -4.436  0.8      0.002    81.09       77.50       +7.638   -24.056
+inv_4.nand3_1.A     rise  9      in     +3.580  0.8      0.02     120.96      125.29      -2.581   +4.635
+inv_4.nand3_1.A     fall  9      in     +2.275  0.15     0.002    63.28       64.72       -1.779   +3.201
+inv_4.nand3_1.C     rise  9      in     +3.315  0.8      0.02     127.17      131.39      -1.943   +5.219
+inv_4.nand3_1.C     fall  9      in     +1.432  0.15     0.002    75.42       76.50       -3.346   +2.463
+inv_4.a21oi_1.B1    rise  9      in     +2.734  0.8      0.02     140.26      144.09      -2.664   +75.987
+inv_4.a21oi_1.B1    fall  9      in     +3.020  0.8      0.02     107.47      110.72      +2.915   +36.989
+inv_4.a21oi_1.A2    rise  9      in     +1.864  0.15     0.002    69.41       70.70       -2.571   +4.492
+inv_4.a21oi_1.A2    fall  9      in     +1.745  0.15     0.002    63.64       64.75       -3.196   +3.649
+inv_4.xnor2_1.B     rise  9      in     +4.068  0.15     0.002    66.79       69.51       +3.323   +5.280
+inv_4.xnor2_1.B     fall  9      in     +1.478  0.15     0.002    62.57       63.49       -2.783   +36.848
+inv_4.xnor2_1.A     rise  9      in     +2.336  0.15     0.002    73.61       75.33       +2.298   +5.222
+inv_4.xnor2_1.A     fall  9      in     +2.261  0.15     0.002    70.27       71.86       +3.676   +4.352
+inv_4.mux2_1.A0     rise  9      in     +1.987  0.15     0.002    94.32       96.19       +1.391   +1.073
+inv_4.mux2_1.A0     fall  9      in     +2.204  0.15     0.002    86.08       87.97       +2.798   +13.432
+inv_4.mux2_1.S      rise  9      in     +1.697  0.15     0.002    106.96      108.77      +4.036   +1.241
+inv_4.mux2_1.S      fall  9      in     +1.787  0.15     0.002    93.32       94.99       +5.346   +0.933
+inv_4.buf_8.A       rise  9      in     +3.567  0.15     0.002    73.64       76.27       +4.927   +3.036
+inv_4.buf_8.A       fall  9      in     +3.229  0.15     0.002    71.33       73.63       +6.432   -2.515
+nand3_1.inv_4.A     rise  9      in     -4.374  0.8      0.002    279.06      266.86      +9.337   -42.657
+nand3_1.inv_4.A     fall  9      in     -5.958  0.8      0.002    149.88      140.95      +9.121   -38.159
+nand3_1.nand3_1.A   rise  9      in     -3.367  0.02     0.02     120.08      116.03      +3.983   -13.739
+nand3_1.nand3_1.A   fall  9      in     +3.891  0.8      0.02     206.91      214.96      -2.721   +1.952
+nand3_1.nand3_1.C   rise  9      in     -3.641  0.02     0.02     125.71      121.14      +2.244   -10.728
+nand3_1.nand3_1.C   fall  9      in     +1.237  0.8      0.02     212.22      214.85      +4.369   +1.359
+nand3_1.a21oi_1.B1  rise  9      in     -3.394  0.02     0.02     138.75      134.04      -2.003   +35.808
+nand3_1.a21oi_1.B1  fall  9      in     +4.836  0.8      0.1      286.13      299.97      +5.429   +23.251
+nand3_1.a21oi_1.A2  rise  9      in     -1.782  0.02     0.002    99.76       97.98       +3.779   -4.542
+nand3_1.a21oi_1.A2  fall  9      in     +2.156  0.8      0.02     180.22      184.10      +4.441   +3.096
+nand3_1.xnor2_1.B   rise  9      in     +3.083  0.8      0.02     336.92      347.31      +6.428   -5.923
+nand3_1.xnor2_1.B   fall  9      in     -3.146  0.8      0.002    124.33      120.42      -4.904   +29.915
+nand3_1.xnor2_1.A   rise  9      in     -1.224  0.02     0.02     191.38      189.04      +3.539   -4.745
+nand3_1.xnor2_1.A   fall  9      in     +2.164  0.8      0.02     206.74      211.21      +5.233   +3.773
+nand3_1.mux2_1.A0   rise  9      in     -2.588  0.02     0.02     173.23      168.75      +3.172   -3.555
+nand3_1.mux2_1.A0   fall  9      in     +1.880  0.15     0.002    112.99      115.12      +4.972   +16.066
+nand3_1.mux2_1.S    rise  9      in     -1.759  0.02     0.02     192.84      189.45      +6.452   -3.955
+nand3_1.mux2_1.S    fall  9      in     -1.028  0.8      0.002    166.17      164.46      +7.480   -1.311
+nand3_1.buf_8.A     rise  9      in     -1.454  0.02     0.1      165.41      163.01      +8.985   -13.136
+nand3_1.buf_8.A     fall  9      in     +1.783  0.15     0.002    116.32      118.39      +9.726   -7.634
+a21oi_1.inv_4.A     rise  9      in     -4.638  0.8      0.002    239.21      228.11      +7.998   -38.480
+a21oi_1.inv_4.A     fall  9      in     -4.768  0.8      0.002    189.80      180.75      +9.712   -39.814
+a21oi_1.nand3_1.A   rise  9      in     +4.887  0.8      0.1      393.96      413.22      +2.592   -9.958
+a21oi_1.nand3_1.A   fall  9      in     -2.918  0.02     0.002    89.35       86.74       -1.584   -4.694
+a21oi_1.nand3_1.C   rise  9      in     +4.587  0.8      0.1      400.10      418.45      -1.561   +9.395
+a21oi_1.nand3_1.C   fall  9      in     -1.464  0.8      0.002    156.60      154.31      +4.205   -2.540
+a21oi_1.a21oi_1.B1  rise  9      in     +3.702  0.8      0.02     250.00      259.25      -2.220   +43.739
+a21oi_1.a21oi_1.B1  fall  9      in     -2.929  0.02     0.02     106.41      103.30      +4.678   +13.278
+a21oi_1.a21oi_1.A2  rise  9      in     +2.127  0.8      0.02     282.34      288.34      +2.499   +5.155
+a21oi_1.a21oi_1.A2  fall  9      in     -1.660  0.02     0.002    89.52       88.03       +4.329   -4.244
+a21oi_1.xnor2_1.B   rise  9      in     +5.170  0.8      0.02     302.31      317.94      +4.930   +5.777
+a21oi_1.xnor2_1.B   fall  9      in     -3.050  0.8      0.002    161.28      156.36      -3.140   +15.484
+a21oi_1.xnor2_1.A   rise  9      in     +1.986  0.8      0.02     307.81      313.92      +2.874   +4.734
+a21oi_1.xnor2_1.A   fall  9      in     -1.230  0.02     0.02     169.40      167.31      +5.074   -4.602
+a21oi_1.mux2_1.A0   rise  9      in     -1.691  0.02     0.02     163.84      161.07      +1.998   +4.845
+a21oi_1.mux2_1.A0   fall  9      in     -1.948  0.02     0.002    112.87      110.67      +4.982   +12.260
+a21oi_1.mux2_1.S    rise  9      in     -1.263  0.02     0.02     179.14      176.88      +5.224   -2.014
+a21oi_1.mux2_1.S    fall  9      in     -1.637  0.8      0.02     248.06      244.00      +7.244   -3.702
+a21oi_1.buf_8.A     rise  9      in     -0.970  0.02     0.1      145.05      143.64      +7.644   -8.932
+a21oi_1.buf_8.A     fall  9      in     -1.144  0.02     0.1      152.09      150.35      +9.818   -12.705
+xnor2_1.inv_4.A     rise  9      in     -4.455  0.8      0.002    207.29      198.06      +7.076   -35.494
+xnor2_1.inv_4.A     fall  9      in     -4.698  0.8      0.002    210.18      200.31      +8.568   -37.551
+xnor2_1.nand3_1.A   rise  9      in     +3.200  0.8      0.1      373.43      385.38      -2.103   -10.183
+xnor2_1.nand3_1.A   fall  9      in     -2.382  0.02     0.002    98.02       95.68       -1.063   -3.919
+xnor2_1.nand3_1.C   rise  9      in     +2.928  0.8      0.1      379.55      390.67      -1.340   -6.823
+xnor2_1.nand3_1.C   fall  9      in     -0.960  0.02     0.002    108.24      107.20      +2.793   -2.415
+xnor2_1.a21oi_1.B1  rise  9      in     -2.503  0.02     0.002    75.57       73.68       -2.110   +43.649
+xnor2_1.a21oi_1.B1  fall  9      in     +3.043  0.8      0.1      354.80      365.60      +3.233   +17.743
+xnor2_1.a21oi_1.A2  rise  9      in     +1.410  0.8      0.02     259.62      263.28      -1.958   +2.849
+xnor2_1.a21oi_1.A2  fall  9      in     -1.592  0.02     0.002    97.96       96.40       +2.905   -3.391
+xnor2_1.xnor2_1.B   rise  9      in     +3.631  0.8      0.02     278.23      288.33      +3.921   +3.407
+xnor2_1.xnor2_1.B   fall  9      in     -2.469  0.02     0.002    102.56      100.03      -2.882   +11.200
+xnor2_1.xnor2_1.A   rise  9      in     -1.205  0.02     0.002    107.50      106.21      -2.197   +2.922
+xnor2_1.xnor2_1.A   fall  9      in     -1.103  0.02     0.02     178.24      176.27      +3.476   -4.346
+xnor2_1.mux2_1.A0   rise  9      in     -1.826  0.02     0.02     169.09      166.00      +1.569   -2.295
+xnor2_1.mux2_1.A0   fall  9      in     -1.623  0.02     0.02     164.53      161.86      +3.658   +15.099
+xnor2_1.mux2_1.S    rise  9      in     -1.450  0.02     0.02     184.31      181.64      +4.084   -1.847
+xnor2_1.mux2_1.S    fall  9      in     -1.618  0.02     0.002    137.52      135.29      +5.183   -3.010
+xnor2_1.buf_8.A     rise  9      in     -1.146  0.02     0.1      150.15      148.43      +6.706   -8.912
+xnor2_1.buf_8.A     fall  9      in     -1.404  0.02     0.1      161.27      159.01      +8.233   -11.934
+mux2_1.inv_4.A      rise  9      in     +1.890  0.8      0.1      267.21      272.26      +4.812   -27.782
+mux2_1.inv_4.A      fall  9      in     +1.592  0.8      0.1      297.46      302.20      +3.859   -26.276
+mux2_1.nand3_1.A    rise  9      in     +1.056  0.8      0.02     300.47      303.64      -0.699   +3.351
+mux2_1.nand3_1.A    fall  9      in     +1.080  0.8      0.02     258.65      261.45      +1.289   -3.734
+mux2_1.nand3_1.C    rise  9      in     +0.573  0.02     0.002    120.17      120.85      +1.872   +2.074
+mux2_1.nand3_1.C    fall  9      in     +1.029  0.8      0.02     264.03      266.74      -0.479   +3.670
+mux2_1.a21oi_1.B1   rise  9      in     +1.510  0.8      0.02     226.55      229.97      +2.064   +28.741
+mux2_1.a21oi_1.B1   fall  9      in     +0.963  0.8      0.02     277.25      279.92      -0.809   +59.911
+mux2_1.a21oi_1.A2   rise  9      in     +0.695  0.8      0.02     274.50      276.41      +1.915   +3.630
+mux2_1.a21oi_1.A2   fall  9      in     +0.474  0.02     0.002    121.89      122.47      +1.212   +3.106
+mux2_1.xnor2_1.B    rise  9      in     -0.458  0.15     0.002    143.35      142.69      +1.072   +30.810
+mux2_1.xnor2_1.B    fall  9      in     +1.634  0.02     0.002    123.09      125.10      +2.119   +3.845
+mux2_1.xnor2_1.A    rise  9      in     +0.645  0.8      0.02     287.04      288.89      +2.115   +2.972
+mux2_1.xnor2_1.A    fall  9      in     +0.356  0.8      0.02     326.92      328.09      +1.053   +3.379
+mux2_1.mux2_1.A0    rise  9      in     +1.151  0.8      0.002    233.68      236.37      +2.134   +11.490
+mux2_1.mux2_1.A0    fall  9      in     +0.626  0.8      0.002    267.48      269.16      +0.982   -1.286
+mux2_1.mux2_1.S     rise  9      in     +0.255  0.8      0.002    247.65      248.29      +3.138   -1.081
+mux2_1.mux2_1.S     fall  9      in     -0.325  0.15     0.02     240.03      239.25      +2.299   +0.590
+mux2_1.buf_8.A      rise  9      in     +0.781  0.8      0.002    234.16      235.99      +4.473   -6.050
+mux2_1.buf_8.A      fall  9      in     +0.551  0.02     0.002    137.47      138.23      +3.199   -3.085
+buf_8.inv_4.A       rise  9      in     -0.956  0.15     0.002    83.84       83.04       +1.193   -10.222
+buf_8.inv_4.A       fall  9      in     +1.108  0.8      0.1      199.61      201.82      +0.696   -7.989
+buf_8.nand3_1.A     rise  9      in     -0.828  0.02     0.002    76.75       76.12       -1.045   +1.296
+buf_8.nand3_1.A     fall  9      in     +0.721  0.8      0.02     190.19      191.56      -0.964   +3.581
+buf_8.nand3_1.C     rise  9      in     -0.517  0.15     0.002    120.32      119.70      -0.826   +0.834
+buf_8.nand3_1.C     fall  9      in     +0.685  0.8      0.02     195.67      197.01      -1.023   +4.340
+buf_8.a21oi_1.B1    rise  9      in     -0.945  0.02     0.02     87.28       86.46       -0.838   +36.133
+buf_8.a21oi_1.B1    fall  9      in     +0.631  0.8      0.02     209.92      211.24      -1.087   +73.392
+buf_8.a21oi_1.A2    rise  9      in     -0.671  0.15     0.002    108.04      107.32      -0.781   +1.220
+buf_8.a21oi_1.A2    fall  9      in     -0.361  0.15     0.002    114.50      114.09      -0.915   +2.040
+buf_8.xnor2_1.B     rise  9      in     -0.731  0.02     0.002    72.32       71.79       -0.927   +36.245
+buf_8.xnor2_1.B     fall  9      in     +0.694  0.8      0.02     244.45      246.14      -0.706   +2.866
+buf_8.xnor2_1.A     rise  9      in     -0.545  0.15     0.002    111.40      110.79      -0.598   +1.611
+buf_8.xnor2_1.A     fall  9      in     -0.281  0.15     0.002    115.66      115.34      -0.806   +2.052
+buf_8.mux2_1.A0     rise  9      in     -0.851  0.02     0.02     140.70      139.50      -0.702   +11.028
+buf_8.mux2_1.A0     fall  9      in     -0.993  0.02     0.02     155.36      153.81      -0.883   -0.823
+buf_8.mux2_1.S      rise  9      in     -0.607  0.15     0.02     176.54      175.47      +0.726   +0.784
+buf_8.mux2_1.S      fall  9      in     -0.596  0.15     0.02     191.43      190.28      -0.567   +0.513
+buf_8.buf_8.A       rise  9      in     -0.655  0.02     0.02     81.63       81.09       +1.218   -2.030
+buf_8.buf_8.A       fall  9      in     +0.504  0.8      0.002    174.18      175.06      +0.830   +2.848
+issue               rise  1      in     -0.943  0.06     0.05     159.28      157.78      +7.075   -10.826
+issue               fall  1      in     -1.536  0.06     0.05     279.15      274.87      +3.968   -14.924
+inv_4_x11           rise  1      in     +0.200  0.06     0.05     202.07      202.47      +5.776   -3.682
+inv_4_x11           fall  1      in     +0.294  0.06     0.05     203.74      204.34      +6.716   -2.642
+fanout4             rise  9      out    -9.586  0.8      0.02     194.99      176.30      +7.499   -43.459
+fanout4             fall  9      out    -9.609  0.8      0.02     192.22      173.75      +8.791   -44.565
+fanout4_loaded      rise  6      in     +3.675  0.15     0.1      141.02      146.20      +9.138   -16.682
+fanout4_loaded      rise  3      out    -5.378  0.8      0.002    159.97      151.37      +7.430   -39.695
+fanout4_loaded      fall  6      in     +3.154  0.15     0.1      142.38      146.87      +10.852  -19.327
+fanout4_loaded      fall  3      out    -5.362  0.8      0.002    158.07      149.59      +8.682   -40.795
+inside_a21oi_1_B1   rise  9      in     +6.584  0.15     0.1      155.92      166.18      +10.014  -17.038
+inside_a21oi_1_B1   fall  9      in     +4.386  0.8      0.1      161.01      168.08      +8.451   -19.252
+inside_mux2_1_S     rise  9      in     +1.870  0.15     0.1      202.25      206.03      +4.136   -24.986
+inside_mux2_1_S     fall  9      in     +1.662  0.15     0.02     146.56      149.00      +5.346   -29.368
+==================  ====  =====  =====  ======  =======  =======  ==========  ==========  =======  =========
 
 2. Worst paths
 --------------
 
-The worst end error in range is -8.550% (nand3_1.inv_4.A, input fall, 0.8 ns, 0.002 pF), and 0 of 1138 paths in range miss the bound; 18 paths lie out of range, the worst at -11.600%. The ten worst paths are listed in the following table.
+The worst end error in range is +6.584% (inside_a21oi_1_B1, input rise, 0.15 ns, 0.1 pF), and 0 of 1132 paths in range miss the bound; 24 paths lie out of range, the worst at -9.609%. The ten worst paths are listed in the following table.
 
-===============  ====  =====  =======  =======  ==========  ==========  =======
-chain            edge  range  slew_ns  load_pf  ngspice_ps  opensta_ps  end%
-===============  ====  =====  =======  =======  ==========  ==========  =======
-fanout4          fall  out    0.8      0.02     192.22      169.92      -11.600
-fanout4          rise  out    0.8      0.02     194.99      174.35      -10.582
-fanout4          fall  out    0.02     0.02     69.99       63.11       -9.829
-fanout4          fall  out    0.8      0.002    161.07      145.95      -9.386
-nand3_1.inv_4.A  fall  in     0.8      0.002    149.88      137.07      -8.550
-fanout4          rise  out    0.8      0.002    162.96      149.52      -8.250
-fanout4          fall  out    0.02     0.1      111.17      102.49      -7.807
-fanout4          rise  out    0.02     0.02     65.44       60.37       -7.738
-fanout4_loaded   fall  in     0.8      0.002    158.07      145.95      -7.668
-fanout4          fall  out    0.15     0.02     109.09      100.90      -7.507
-===============  ====  =====  =======  =======  ==========  ==========  =======
+=================  ====  =====  =======  =======  ==========  ==========  ======
+chain              edge  range  slew_ns  load_pf  ngspice_ps  opensta_ps  end%
+=================  ====  =====  =======  =======  ==========  ==========  ======
+fanout4            fall  out    0.8      0.02     192.22      173.75      -9.609
+fanout4            rise  out    0.8      0.02     194.99      176.30      -9.586
+fanout4            fall  out    0.02     0.02     69.99       64.62       -7.667
+fanout4            fall  out    0.8      0.002    161.07      149.59      -7.123
+fanout4            rise  out    0.8      0.002    162.96      151.37      -7.114
+fanout4            rise  out    0.02     0.02     65.44       61.01       -6.768
+inside_a21oi_1_B1  rise  in     0.15     0.1      155.92      166.18      +6.584
+inside_a21oi_1_B1  rise  in     0.8      0.1      192.81      205.11      +6.379
+inside_a21oi_1_B1  rise  in     0.15     0.02     111.10      118.12      +6.317
+fanout4            fall  out    0.02     0.1      111.17      104.25      -6.226
+=================  ====  =====  =======  =======  ==========  ==========  ======

@@ -7,12 +7,12 @@ Bound: the period of every ring, opened at stage 1 and timed by OpenSTA with the
 
 Rings: 10 (ring and routing), with lib/tresk_sg13g2_tt_125C_1p20V.lib.
 
-Runs: 10 ngspice rings made and 0 read from their records, whose runs took 138 s of ngspice CPU time as recorded, and 5 OpenSTA runs. This command took 139 s of child CPU time and 38 s wall.
+Runs: 10 ngspice rings made and 0 read from their records, whose runs took 154 s of ngspice CPU time as recorded, and 5 OpenSTA runs. This command took 155 s of child CPU time and 36 s wall.
 
 Made from:
 
-- library sha256 bfb06eba22d67e9caf1180cc90890690895470d595b10a60fb9f49502943fc3e
-- cases sha256 b05d1c32b67fb7523eb4c1b337c66fc64b79ea04d88700f987425d2ac0345fdd
+- library sha256 95f5af30d63c39ccf02067da91743b63a28ed1be21737e2ee9cefd547d1c4887
+- cases sha256 bb11ee8204e0744b55dd81e2b7b9f0755841f1061b9debd5b09f81040a388548
 - spef sha256 962aaf78b7cd4d5b83008acdd4a2cc9df67ed7de60ba357aa8f398fefdcfad23
 - deck sha256 614486f436e13c49381f5a8d5374f0467a81ead6ec01b3b126d800239a3aa46c
 - tcl sha256 931f4c98d8a0ce775abbd40a4a2b8c40cb8f132f921e83c4405afa207d282aec
@@ -26,16 +26,16 @@ Each period is the mean of 5 periods between rising crossings at the opened net 
 ==========================  ==========  =======  ========  ========  ======  =====
 ring                        ngspice_ps  spread%  falling%  first_ps  reruns  cpu_s
 ==========================  ==========  =======  ========  ========  ======  =====
-ring11_mix_base             1531.245    0.0001   -0.0000   1531.30   0       11.2
-ring11_mix_long             5394.077    0.0002   +0.0000   5394.23   0       17.0
-ring11_sg13g2_inv_4_base    506.944     0.0002   +0.0000   507.04    0       6.4
-ring11_sg13g2_inv_4_long    1561.900    0.0000   -0.0000   1561.97   0       4.3
-ring11_sg13g2_nand3_1_base  1413.410    0.0000   +0.0000   1413.50   0       11.9
-ring11_sg13g2_nand3_1_long  7525.987    0.0000   +0.0000   7526.11   0       16.7
-ring11_sg13g2_a21oi_1_base  1653.177    0.0000   -0.0000   1653.25   0       12.5
-ring11_sg13g2_a21oi_1_long  8127.925    0.0000   +0.0000   8127.99   0       14.5
-ring11_sg13g2_xnor2_1_base  2269.972    0.0000   +0.0000   2269.96   0       18.6
-ring11_sg13g2_xnor2_1_long  8479.196    0.0000   -0.0000   8479.23   0       25.3
+ring11_mix_base             1531.245    0.0001   -0.0000   1531.30   0       14.9
+ring11_mix_long             5394.077    0.0002   +0.0000   5394.23   0       17.8
+ring11_sg13g2_inv_4_base    506.944     0.0002   +0.0000   507.04    0       6.8
+ring11_sg13g2_inv_4_long    1561.900    0.0000   -0.0000   1561.97   0       5.2
+ring11_sg13g2_nand3_1_base  1413.410    0.0000   +0.0000   1413.50   0       18.0
+ring11_sg13g2_nand3_1_long  7525.987    0.0000   +0.0000   7526.11   0       18.8
+ring11_sg13g2_a21oi_1_base  1653.177    0.0000   -0.0000   1653.25   0       12.2
+ring11_sg13g2_a21oi_1_long  8127.925    0.0000   +0.0000   8127.99   0       19.0
+ring11_sg13g2_xnor2_1_base  2269.972    0.0000   +0.0000   2269.96   0       17.4
+ring11_sg13g2_xnor2_1_long  8479.196    0.0000   -0.0000   8479.23   0       23.6
 ==========================  ==========  =======  ========  ========  ======  =====
 
 2. OpenSTA with lib/tresk_sg13g2_tt_125C_1p20V.lib
@@ -46,15 +46,15 @@ Each calculator's period error in percent, with the OpenSTA period of the gated 
 ==========================  ==========  ===============  =================  =======  ======  ========
 ring                        arnoldi_ps  dmp_ceff_elmore  dmp_ceff_two_pole  arnoldi  prima   ccs_ceff
 ==========================  ==========  ===============  =================  =======  ======  ========
-ring11_mix_base             1476.498    -3.896           -3.896             -3.575   -3.896  -3.896
-ring11_mix_long             5262.876    -3.135           -3.196             -2.432   -3.135  -3.135
-ring11_sg13g2_inv_4_base    477.149     -7.101           -7.102             -5.877   -7.101  -7.101
-ring11_sg13g2_inv_4_long    1532.281    -5.339           -5.917             -1.896   -5.339  -5.339
-ring11_sg13g2_nand3_1_base  1341.704    -5.360           -5.360             -5.073   -5.360  -5.360
-ring11_sg13g2_nand3_1_long  7388.540    -2.337           -2.347             -1.826   -2.337  -2.337
-ring11_sg13g2_a21oi_1_base  1599.688    -3.437           -3.437             -3.236   -3.437  -3.437
-ring11_sg13g2_a21oi_1_long  7923.310    -2.981           -2.987             -2.517   -2.981  -2.981
-ring11_sg13g2_xnor2_1_base  2235.373    -1.769           -1.769             -1.524   -1.769  -1.769
-ring11_sg13g2_xnor2_1_long  8345.301    -2.053           -2.059             -1.579   -2.053  -2.053
-worst                                   -7.101           -7.102             -5.877   -7.101  -7.101
+ring11_mix_base             1517.734    -1.220           -1.221             -0.882   -1.220  -1.220
+ring11_mix_long             5303.008    -2.401           -2.463             -1.688   -2.401  -2.401
+ring11_sg13g2_inv_4_base    496.119     -3.430           -3.431             -2.135   -3.430  -3.430
+ring11_sg13g2_inv_4_long    1554.955    -3.989           -4.587             -0.445   -3.989  -3.989
+ring11_sg13g2_nand3_1_base  1352.656    -4.595           -4.595             -4.298   -4.595  -4.595
+ring11_sg13g2_nand3_1_long  7400.624    -2.175           -2.185             -1.666   -2.175  -2.175
+ring11_sg13g2_a21oi_1_base  1619.749    -2.228           -2.228             -2.022   -2.228  -2.228
+ring11_sg13g2_a21oi_1_long  7943.635    -2.730           -2.736             -2.267   -2.730  -2.730
+ring11_sg13g2_xnor2_1_base  2287.271    +0.508           +0.508             +0.762   +0.508  +0.508
+ring11_sg13g2_xnor2_1_long  8400.084    -1.404           -1.410             -0.933   -1.404  -1.404
+worst                                   -4.595           -4.595             -4.298   -4.595  -4.595
 ==========================  ==========  ===============  =================  =======  ======  ========

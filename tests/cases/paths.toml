@@ -62,9 +62,12 @@ slews  = [0.06]
 loads  = [0.05]
 
 # Three more copies of the second stage hang on the first stage's output with
-# their own outputs open, and the chain runs at the bench grid. An open output
-# lies below the least load of every table, so this chain is out of range: it
-# is reported and gates nothing.
+# their own outputs open, and the chain runs at the bench grid. An extra copy
+# enters the path through its pin capacitance alone, and the fit set of the
+# pin values (tests/cases/receivers.toml) holds pins whose receivers drive its
+# least receiver load (5 fF) or more. A path whose extra copies drive less is
+# out of range: it is reported, gates nothing, and stands in signoff/pending
+# with its error while it misses the bound.
 [[chain]]
 name   = "fanout4"
 stages = ["sg13g2_inv_4 A", "sg13g2_inv_4 A"]

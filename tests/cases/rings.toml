@@ -38,9 +38,10 @@ agree_pct       = 0.1
 #
 # The gate is the calculator of least worst error over the 11-stage rings of
 # both routings at tt_25C_1p20V with the project's Liberty, chosen once and
-# held at every other corner. `tresk rings --corner tt_25C_1p20V` on the
-# libraries of commit 7f9d3f1 gave these worst errors (ring11_sg13g2_inv_4 on
-# the base routing in each case):
+# held at every other corner. It was chosen before the pins took their fitted
+# values and is not chosen again on the rings. `tresk rings --corner
+# tt_25C_1p20V` on the libraries of commit 7f9d3f1 gave these worst errors
+# (ring11_sg13g2_inv_4 on the base routing in each case):
 #
 #   dmp_ceff_elmore    -7.982%
 #   dmp_ceff_two_pole  -7.983%

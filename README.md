@@ -13,9 +13,10 @@ distributed RC ladder in ngspice. It fits a ramp-plus-resistance driver model
 to every ring arc and edge of the six cells at every corner and plays it back,
 with the stage model, on held-out wires against the cells' transistor netlists.
 The tables take the mean edge of the cells' own outputs as their input waveform,
-each input pin carries the effective capacitance that a real receiver presents
-to its driver, and zero-wire chains of the cells are timed in OpenSTA against
-ngspice at every corner. Five 11-stage ring oscillators, each on a routing of
+each input pin carries the one capacitance per edge that best gives the
+two-stage arrival (driver input to receiver output) of a fixed fit set of real
+driver and receiver pairs, and zero-wire chains of the cells are timed in
+OpenSTA against ngspice at every corner. Five 11-stage ring oscillators, each on a routing of
 short hops and on one of 500 um wires, are timed at every corner by OpenSTA,
 opened at stage 1 with the project's SPEF, against the period of the closed
 ring in ngspice.
@@ -46,9 +47,9 @@ in each library. The cell commands are listed in the following table.
 
 | command                     | does                                                              |
 |-----------------------------|-------------------------------------------------------------------|
-| `tresk characterise`        | characterises the cells of one corner (or `all`) into Liberty, with the receiver capacitance of every input pin |
+| `tresk characterise`        | characterises the cells of one corner (or `all`) into Liberty, each input pin's capacitance fitted over the two-stage arrivals of `tests/cases/receivers.toml`; a driver of that fit set that is not among `--cells` takes its tables from the corner's library in `lib/` |
 | `tresk shape --write`       | finds the input waveform of the tables from `tests/cases/receivers.toml` at `tt_25C_1p20V` and writes it into `tresk/cells.toml` |
-| `tresk receivers --corner NAME --write` | measures the receiver capacitance of every input pin over `tests/cases/receivers.toml`, renews the input pins of `lib/` and writes `doc/results/receivers_NAME.rst` |
+| `tresk receivers --corner NAME --write` | characterises the corner (`all` for every corner) from its run records, fits every input pin, renews the input pins of `lib/` and `lib/sample/`, failing where a table differs from the committed one, and writes `doc/results/receivers_NAME.rst` |
 | `tresk paths --corner NAME --write` | times the chains of `tests/cases/paths.toml` in OpenSTA and ngspice, writes `doc/results/paths_NAME.rst`, and fails when a path misses 10% |
 | `tresk paths --sample`      | the CI sample of that bench at `tt_25C_1p20V`                     |
 | `tresk rings --corner NAME --write` | runs the rings of `tests/cases/rings.toml` on both routings in ngspice, times them opened in OpenSTA with every delay calculator, writes `doc/results/rings_NAME.rst` and `.toml`, and fails when a ring misses 10% with the gated calculator |
