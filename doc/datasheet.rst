@@ -1051,9 +1051,8 @@ sample maps onto sg13g2_inv_4 and sg13g2_nand3_1 through the same views.
 
 ``signoff run signoff/sg13g2.toml`` judges the nine committed libraries and the
 sample that CI builds again. The figures below are from its run in the
-clean-clone CI run of section 10 on commit f1b1556, which ended
-``SIGNOFF OPEN``: every check passed except 15 pin-capacitance items of arcs,
-which stand in ``signoff/pending`` with reasons that start with ``tool:``.
+clean-clone CI run of section 10 on commit c97e6d7, which ended
+``SIGNOFF PASS``: every check passed, and ``goals`` had nothing to judge.
 
 .. list-table::
    :header-rows: 1
@@ -1081,7 +1080,8 @@ The median error of each cell against the kit's tables, taken from the
 f1b1556 wrote (the median of \|own / kit - 1\| over the cell's delay and slew
 entries), is listed in the following table with the entry counts. Over all
 cells this gives 2.695% over 9100 entries, 2.063% over 6336 and 2.997% over
-8840, as signoff prints.
+8840, as signoff prints. The tables have not changed since, and the CI run on
+c97e6d7 printed the same three medians.
 
 .. list-table::
    :header-rows: 1
@@ -1168,7 +1168,7 @@ the ``signoff run`` in the clean-clone CI run of section 10.
      - 0
    * - ``ring11_mix_period``, ``ring11_sg13g2_inv_4_period``
      - -10% to +10%
-     - worst -3.85% (``ss_125C_1p08V``) and -9.00% (``ss_m40C_1p08V``), each
+     - worst -1.20% (``ff_125C_1p32V``) and -3.97% (``ss_m40C_1p08V``), each
        ring run afresh at the nine corners and timed with ``arnoldi``
        (section 8.5)
    * - fault ``spef_pf`` (SPEF capacitance in pF under ``*C_UNIT 1 FF``)
@@ -2841,11 +2841,11 @@ stored one (design review case R2-4).
 ``signoff run`` runs ``ring11_mix`` and ``ring11_sg13g2_inv_4`` on the base
 routing afresh in ngspice at all nine corners, as the spec rows
 ``ring11_mix_period`` and ``ring11_sg13g2_inv_4_period`` of the bench
-``rings`` (``tresk rings --spec``, bound -10% to +10%). A local
-``signoff run signoff/sg13g2.toml --only spec`` passed all 6 of its items in
-54 s of wall time on 8 cores. Its worst figures were -3.85% for ``ring11_mix``
-at ``ss_125C_1p08V`` and -9.00% for ``ring11_sg13g2_inv_4`` at
-``ss_m40C_1p08V``.
+``rings`` (``tresk rings --spec``, bound -10% to +10%). In the clean-clone CI
+run of section 10 they passed with worst figures of -1.20% for ``ring11_mix``
+at ``ff_125C_1p32V`` and -3.97% for ``ring11_sg13g2_inv_4`` at
+``ss_m40C_1p08V``, equal to the committed ``arnoldi`` figures of those rings
+to the last digit written (-3.970% against -8.998% before the pin fit).
 
 8.6 Findings
 ------------
@@ -3003,44 +3003,44 @@ makes the bench run again at every corner.
 
 ``.ci/run`` installs the packages, runs ``make test`` and prints
 ``signoff/pending``. The times in the following table are from one run of
-``.ci/run`` on a clean clone of commit 30340aa, limited to 2 cores
-(``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF OPEN``
-(section 3) and exit status 0 after 1152 s of ``make test``.
-The step times are those that pytest, ``tresk characterise``,
-``tresk sections``, ``tresk stage``, ``tresk drivers`` and ``signoff run``
-print. CI characterises only the two-cell sample at ``tt_25C_1p20V``, with no
-run records from before. The nine corners took 13437 ngspice runs and 21908 s
-of ngspice CPU time (section 1.2), and the whole driver bench the time of
-section 6.7. ``tresk peers`` and ``tresk paths --sample`` print no time of
-their own, so they have no row in the table.
+``.ci/run`` on a clean clone of commit c97e6d7, limited to 2 cores
+(``taskset -c 0,1``) with an empty HOME. It ended ``SIGNOFF PASS``
+(section 3) and exit status 0 after 1190 s of ``make test``, and the whole of
+``.ci/run`` took 19 min 54 s. The step times are those that pytest,
+``tresk characterise``, ``tresk sections``, ``tresk stage``, ``tresk drivers``
+and ``signoff run`` print. CI characterises only the two-cell sample at
+``tt_25C_1p20V``, with no run records from before. The nine corners took 13437
+ngspice runs and 23174 s of ngspice CPU time (section 1.2), and the whole
+driver bench the time of section 6.7. ``tresk peers`` and ``tresk paths
+--sample`` print no time of their own, so they have no row in the table.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time (s)
-   * - unit tests (1397 passed, 4 expected failures: Magic's R and the wider
+   * - unit tests (1427 passed, 4 expected failures: Magic's R and the wider
        charge check at the three ff corners), with the fault tests that run
        the stage bench, the leakage transient and the driver sample in patched
-       copies, and the ring tests that run three rings in ngspice and
-       retime every stored ring in OpenSTA
-     - 348
+       copies, the ring tests that run three rings in ngspice and retime every
+       stored ring in OpenSTA, and the OpenSTA second method of the pin fit
+     - 395
    * - characterise the sample (463 runs with the 24 receiver runs of its two
-       cells, 542 s of ngspice CPU time, the two cells side by side on 2
-       workers)
-     - 281
+       cells, 611 s of ngspice CPU time, the two cells side by side on 2
+       workers, and the pin fit)
+     - 315
    * - ``tresk sections`` (276 ngspice runs)
-     - 26
+     - 25
    * - ``tresk stage`` (256 ngspice runs)
-     - 26
-   * - ``tresk drivers --sample`` (54 fit and 8 playback runs, 152 s of child
+     - 21
+   * - ``tresk drivers --sample`` (54 fit and 8 playback runs, 140 s of child
        CPU time)
-     - 82
+     - 75
    * - flow tests (OpenSTA, Yosys, on the nine libraries and the sample, the
        peers sample against its committed rows, and the driver sample against
        the library)
-     - 4
+     - 5
    * - ``signoff run`` on the nine libraries, the sum of its check times, of
-       which arcs 224, logic 164, spec rows 158 (with the two rings at nine
-       corners) and faults 84; the checks overlap in time
-     - 634
+       which arcs 206, logic 161, spec rows 160 (with the two rings at nine
+       corners) and faults 74; the checks overlap in time
+     - 606
