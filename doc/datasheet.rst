@@ -536,8 +536,9 @@ leaves its cell out of the library. A mean of the samples' own roots is not
 used, because where a strong driver meets a small receiver the arrival hardly
 moves with the pin. For sg13g2_buf_8 driving sg13g2_nand3_1 A at 0.05 ns into
 50 fF at ``tt_25C_1p20V`` the rising sample's own root is 4.07 fF against the
-fitted 2.80 fF, while its residual at the fitted value is -0.26%. Every sample
-of the nine corners has a root inside the interval.
+fitted 2.80 fF, while its residual at the fitted value is -0.26%
+(``doc/results/receivers_tt_25C_1p20V.rst``). Every sample of the nine
+corners' results files has a root inside the interval.
 
 One ngspice run covers one driver, slew and receiving cell
 (``tresk/receiver.py``, deck ``tresk/decks/receiver.sp``). For both input
@@ -1122,7 +1123,8 @@ sg13g2_buf_8 A lay 1.35 to 1.41 times below it and stood in
 ``signoff/pending`` as ``tool:`` rows. The fitted values of section 2.5 lie
 within the factor at every pin and corner (sg13g2_inv_4 A at
 ``tt_25C_1p20V``: 10.52 fF against 12.65 to 12.66 fF, sg13g2_buf_8 A 8.368 fF
-against 9.683 to 9.689 fF, as signoff printed them), so both rows have left
+against 9.683 to 9.689 fF, as the ``signoff run`` of the CI run on c97e6d7
+printed them), so both rows have left
 the list. ``[models] differs`` is not used, so every pin of the library keeps
 the comparison (design review R5-3).
 
