@@ -434,6 +434,14 @@ class Point:
     window: tuple[float, float, float]   # ns: input ramp start, output threshold, run end
 
 
+def run_ends(raw: ngspice.Raw, stop_ns: float) -> None:
+    """Fail unless the run reached its stop time."""
+    end = float(raw.time[-1])
+    if abs(end - stop_ns * 1e-9) > 1e-3 * stop_ns * 1e-9:
+        raise waveform.WaveformError(f"{raw.path}: run ends at {end:.6g} s, "
+                                     f"not at {stop_ns:.6g} ns")
+
+
 def measure(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: str,
             count: int, stop_ns: float, statics: dict[int, float]) -> list[Point]:
     """Points of one run; statics holds each input source's current (A) at the
@@ -442,9 +450,7 @@ def measure(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: str,
     vdd = setting.vdd
     out_edge = arc.output_edge(edge)
     time = raw.time
-    if abs(time[-1] - stop_ns * 1e-9) > 1e-3 * stop_ns * 1e-9:
-        raise waveform.WaveformError(f"{raw.path}: run ends at {time[-1]:.6g} s, "
-                                     f"not at {stop_ns:.6g} ns")
+    run_ends(raw, stop_ns)
     start = setting.start_ns * 1e-9
     lower, upper = thresholds.slew_levels(out_edge)
     points = []
@@ -636,14 +642,24 @@ def read_leakage(text: str, states: list[State], vdd: float,
 # A finished run's measured figures are recorded under the key of everything
 # that made them, and a run whose record exists is not made again (jobs.Store).
 
-_MEASURING = ("Measurement", "Leakage")
+def code_digest(sections: tuple[tuple[str, str], ...], functions: tuple = ()) -> str:
+    """Digest of the measuring code as this process loaded it: the ruled
+    sections (file, title), the functions, waveform.py, ngspice.py and the
+    Thresholds class."""
+    files = {str(path) for path, _ in sections}
+    files |= {inspect.getsourcefile(function) for function in functions}
+    files |= {waveform.__file__, ngspice.__file__, kitmod.__file__}
+    stamps = tuple(sorted(f"{path} {Path(path).stat().st_mtime_ns}" for path in files))
+    return _code_digest(tuple((str(path), title) for path, title in sections), functions,
+                        stamps)
 
 
-@functools.lru_cache(maxsize=8)
-def _code_digest(sources: tuple[str, ...]) -> str:
-    """The measuring code as this process loaded it: read once for each set of
-    source files, whose paths and change times are the cache key."""
-    code = [jobs.section_text(Path(__file__), title) for title in _MEASURING]
+@functools.lru_cache(maxsize=16)
+def _code_digest(sections: tuple[tuple[str, str], ...], functions: tuple,
+                 stamps: tuple[str, ...]) -> str:
+    # stamps are the cache key only: a moved change time reads the code again
+    code = [jobs.section_text(Path(path), title) for path, title in sections]
+    code += [inspect.getsource(function) for function in functions]
     code += [Path(module.__file__).read_text() for module in (waveform, ngspice)]
     code.append(inspect.getsource(kitmod.Thresholds))
     return hashlib.sha256("\n".join(code).encode()).hexdigest()
@@ -667,10 +683,8 @@ def run_record_key(setting: Setting, deck: str, code: str, context: tuple) -> st
 
 
 def record_key(setting: Setting, deck: str, context: tuple) -> str:
-    sources = tuple(f"{path} {Path(path).stat().st_mtime_ns}"
-                    for path in (__file__, waveform.__file__, ngspice.__file__,
-                                 kitmod.__file__))
-    return run_record_key(setting, deck, _code_digest(sources), context)
+    return run_record_key(setting, deck, code_digest(((__file__, "Measurement"),
+                                                      (__file__, "Leakage"))), context)
 
 
 def _points(figures, count: int, where: Path) -> list[Point]:

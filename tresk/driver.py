@@ -4,9 +4,6 @@
 
 from __future__ import annotations
 
-import functools
-import hashlib
-import inspect
 import math
 import tomllib
 from dataclasses import dataclass
@@ -19,7 +16,7 @@ from scipy.special import lambertw
 from . import jobs, ngspice, waveform
 from . import kit as kitmod
 from .characterise import (ArcSpec, CellSpec, CharacterisationError, Setting, arc_deck, arcs_of,
-                           bilinear, geometric, library_value, run_record_key)
+                           bilinear, code_digest, geometric, library_value, run_record_key)
 from .kit import Thresholds
 from .reduce import Pi
 
@@ -327,29 +324,6 @@ def measure_crossings(raw: ngspice.Raw, setting: Setting, arc: ArcSpec, edge: st
 # fitting code keeps every record. The key covers everything that made the
 # figures: the deck, the files it and .spiceinit read, the measuring code, the
 # measurement's settings and the ngspice build.
-
-def code_digest(sections: tuple[tuple[str, str], ...], functions: tuple = ()) -> str:
-    """Digest of the measuring code as this process loaded it: the ruled
-    sections (file, title), the functions, waveform.py, ngspice.py and the
-    Thresholds class."""
-    files = {str(path) for path, _ in sections}
-    files |= {inspect.getsourcefile(function) for function in functions}
-    files |= {waveform.__file__, ngspice.__file__, kitmod.__file__}
-    stamps = tuple(sorted(f"{path} {Path(path).stat().st_mtime_ns}" for path in files))
-    return _code_digest(tuple((str(path), title) for path, title in sections), functions,
-                        stamps)
-
-
-@functools.lru_cache(maxsize=16)
-def _code_digest(sections: tuple[tuple[str, str], ...], functions: tuple,
-                 stamps: tuple[str, ...]) -> str:
-    # stamps are the cache key only: a moved change time reads the code again
-    code = [jobs.section_text(Path(path), title) for path, title in sections]
-    code += [inspect.getsource(function) for function in functions]
-    code += [Path(module.__file__).read_text() for module in (waveform, ngspice)]
-    code.append(inspect.getsource(kitmod.Thresholds))
-    return hashlib.sha256("\n".join(code).encode()).hexdigest()
-
 
 def fit_code() -> str:
     return code_digest(((__file__, "Measurement"),))

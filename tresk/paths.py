@@ -410,8 +410,7 @@ def measure(raw: ngspice.Raw, setting: Setting, chain: Chain, edges: dict[str, l
     thresholds = setting.thresholds
     vdd = setting.vdd
     time = raw.time
-    if abs(time[-1] - stop_ns * 1e-9) > 1e-3 * stop_ns * 1e-9:
-        raise waveform.WaveformError(f"run ends at {time[-1]:.6g} s, not at {stop_ns:.6g} ns")
+    characterise.run_ends(raw, stop_ns)
     start = setting.start_ns * 1e-9
 
     def edge_at(name: str, edge: str, level: float) -> float:
@@ -446,7 +445,7 @@ def measure(raw: ngspice.Raw, setting: Setting, chain: Chain, edges: dict[str, l
 # ------------------------------------------------------------------------------
 
 def measure_code() -> str:
-    return driver.code_digest(((__file__, "Measurement"),))
+    return characterise.code_digest(((__file__, "Measurement"),), (characterise.run_ends,))
 
 
 def _measured(figures, count: int, stages: int, where: Path) -> list[Measured]:

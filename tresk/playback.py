@@ -11,8 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import jobs, ladder, reduce, stage, waveform
-from .characterise import ArcSpec, CellSpec, Setting, port_nodes, run_record_key
-from .driver import code_digest
+from .characterise import ArcSpec, CellSpec, Setting, code_digest, port_nodes, run_record_key
 from .extract import Tree
 from .kit import Thresholds
 from .stage import Edge

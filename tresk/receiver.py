@@ -211,9 +211,7 @@ def measure(raw: ngspice.Raw, setting: Setting, driver_arc: ArcSpec,
     thresholds = setting.thresholds
     vdd = setting.vdd
     time = raw.time
-    if abs(time[-1] - stop_ns * 1e-9) > 1e-3 * stop_ns * 1e-9:
-        raise waveform.WaveformError(f"{raw.path}: run ends at {time[-1]:.6g} s, "
-                                     f"not at {stop_ns:.6g} ns")
+    characterise.run_ends(raw, stop_ns)
     start = setting.start_ns * 1e-9
     inputs = {edge: waveform.crossing(time, raw[f"v(in{edge[0]})"],
                                       thresholds.input(edge) * vdd, edge, name=f"in{edge[0]}")
@@ -249,8 +247,7 @@ def measure(raw: ngspice.Raw, setting: Setting, driver_arc: ArcSpec,
 
 
 def code() -> str:
-    from . import driver
-    return driver.code_digest(((__file__, "Measurement"),))
+    return characterise.code_digest(((__file__, "Measurement"),), (characterise.run_ends,))
 
 
 # ------------------------------------------------------------------------------
