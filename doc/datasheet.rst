@@ -2994,8 +2994,9 @@ guess of 100 ps is a fixed setting, not taken from any model.
 
 Everything of the architecture that is not built yet stands in
 ``signoff/pending``. There ``tresk:part:rings`` stands for the 61-stage rings
-and the SDF line of the rings alone, and ``tresk:case:review5-5`` for the
-layering of the package, which the structure repair builds. The driver results
+and the SDF line of the rings alone, and ``tresk:case:layers-ladder`` for the
+one import of the package that runs against its layers (``ladder`` imports
+``reduce``). The driver results
 of ``doc/results/drivers_CORNER.rst`` name the digest of the whole library,
 so a renewal of the pin values alone, which the driver bench does not read,
 makes the bench run again at every corner.

@@ -436,8 +436,8 @@ of the gated ring calculator was restated, the study gained the ``rc`` SPEF
 under every calculator, the sign-off configuration gained a rule for pin
 values that differ from the command's, and the package gained a layering rule.
 A reading of those changes raised five cases, recorded here as R5-1 to R5-5.
-R5-1 to R5-4 were built with the two-stage pin fit. R5-5 belongs to the
-structure repair and is not built yet.
+R5-1 to R5-4 were built with the two-stage pin fit, and R5-5 with the
+structure repair, which leaves one import against the order open.
 
 .. list-table::
    :header-rows: 1
@@ -495,7 +495,12 @@ structure repair and is not built yet.
    * - R5-5
      - The layering rule could not hold as written, because ``receiver`` needs
        every driver's tables and ``characterise`` imports ``receiver``.
-     - not built yet: ``characterise`` still imports ``receiver`` inside
-       ``characterise_corner``
-     - The structure repair, which adds the library step above
-       ``receiver`` and a test of the import order.
+     - built: ``tresk/library.py`` joins the tables and the receiver values
+       above ``receiver``, and no import is deferred. ``ladder`` still
+       imports ``reduce``, which the order places after it, because the
+       ladder's ramp decks take their stop time and step from the stage
+       model; that import is a listed miss and a pending row.
+     - ``test_imports_follow_the_layers``,
+       ``test_listed_misses_are_the_only_ones`` and
+       ``test_an_import_against_the_order_fails`` in
+       ``tests/test_layers.py``.

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from tresk import kit as kit_module
-from tresk import layout
+from tresk import layout, liberty
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -55,4 +55,4 @@ def layer_map(kit):
 def typical(kit):
     """The first corner and the thresholds of its shipped Liberty header."""
     corner = kit_module.corners()["tt_25C_1p20V"]
-    return corner, kit_module.thresholds(kit, corner)
+    return corner, liberty.thresholds(kit, corner)

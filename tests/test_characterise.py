@@ -12,7 +12,8 @@ import pytest
 
 from tresk import characterise as ch
 from tresk import kit as kitmod
-from tresk import liberty, ngspice
+from tresk import library as library_step
+from tresk import liberty, ngspice, sta
 from tresk.liberty import numbers
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -39,20 +40,20 @@ def test_evaluate_nand3_truth_table():
         for b in (0, 1):
             for c in (0, 1):
                 expected = 0 if a and b and c else 1
-                assert ch.evaluate("!(A&B&C)", dict(A=a, B=b, C=c)) == expected
+                assert sta.evaluate("!(A&B&C)", dict(A=a, B=b, C=c)) == expected
 
 
 def test_evaluate_precedence_and_operators():
-    assert ch.evaluate("A|B&C", dict(A=0, B=1, C=0)) == 0
-    assert ch.evaluate("A^B", dict(A=1, B=1)) == 0
-    assert ch.evaluate("A*B+C", dict(A=1, B=1, C=0)) == 1
-    assert ch.evaluate("!1", {}) == 0
+    assert sta.evaluate("A|B&C", dict(A=0, B=1, C=0)) == 0
+    assert sta.evaluate("A^B", dict(A=1, B=1)) == 0
+    assert sta.evaluate("A*B+C", dict(A=1, B=1, C=0)) == 1
+    assert sta.evaluate("!1", {}) == 0
 
 
 @pytest.mark.parametrize("function", ["!(A&B", "A&&B", "A&Z", "A B", "A & # B", ""])
 def test_evaluate_garbled_fails(function):
-    with pytest.raises(ch.CharacterisationError):
-        ch.evaluate(function, dict(A=1, B=0))
+    with pytest.raises(sta.LogicError):
+        sta.evaluate(function, dict(A=1, B=0))
 
 
 def spec(name, function, inputs, output="Y"):
@@ -505,15 +506,16 @@ def test_failed_run_leaves_the_cell_out(sg13g2, tmp_path, monkeypatch, capsys):
     # with inv_4 as the fit set's only driver, inv_4 keeps its place
     fit = tmp_path / "receivers.toml"
     fit.write_text((CASES / "receivers_small.toml").read_text())
-    found = ch.characterise_corner(sg13g2, "tt_25C_1p20V", ["sg13g2_inv_4", "sg13g2_nand3_1"],
+    found = library_step.characterise_corner(sg13g2, "tt_25C_1p20V", ["sg13g2_inv_4", "sg13g2_nand3_1"],
                                    tmp_path / "small", tmp_path / "runs", 2, fit=fit)
     assert [name for name, _ in found.failed] == ["sg13g2_nand3_1"]
     top = liberty.parse(found.target.read_text())
     assert [cell.args[0] for cell in top.find("cell")] == ["sg13g2_inv_4"]
 
     # nand3_1 drives inv_4 A in the whole fit set, so inv_4 has no pin fit either
-    status = cli.run_characterise("tt_25C_1p20V", ["sg13g2_inv_4", "sg13g2_nand3_1"],
-                                  tmp_path / "lib", tmp_path / "runs", 2)
+    status = cli.main(["characterise", "--corner", "tt_25C_1p20V", "--cells", "sg13g2_inv_4",
+                       "sg13g2_nand3_1", "--out", str(tmp_path / "lib"), "--runs",
+                       str(tmp_path / "runs"), "--jobs", "2"])
     assert status == 1
     assert not (tmp_path / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib").exists()
     printed = capsys.readouterr().out
@@ -537,7 +539,7 @@ def test_driver_tables_from_a_missing_or_garbled_library_leave_the_cells_out(
         folder.mkdir()
         if text is not None:
             (folder / "tresk_sg13g2_tt_25C_1p20V.lib").write_text(text)
-        found = ch.characterise_corner(sg13g2, "tt_25C_1p20V", ["sg13g2_inv_4"],
+        found = library_step.characterise_corner(sg13g2, "tt_25C_1p20V", ["sg13g2_inv_4"],
                                        folder / "lib", tmp_path / "runs", 1, fit=fit,
                                        tables_from=folder)
         assert found.target is None, name
@@ -616,7 +618,7 @@ def test_pin_capacitance_at_the_fast_corner_against_ac(sg13g2, tmp_path):
     """sg13g2_a21oi_1 A1 draws the most gate current at ff_m40C_1p32V; a 10 ns
     run holds the pin at each level for most of its length."""
     corner = kitmod.corners()["ff_m40C_1p32V"]
-    fast = (corner, kitmod.thresholds(sg13g2, corner))
+    fast = (corner, liberty.thresholds(sg13g2, corner))
     state = {"A2": 1, "B1": 0}
     ac_ff = ac_capacitance(sg13g2, fast, tmp_path / "ac", "sg13g2_a21oi_1", "A1", state)
     setting = ch.Setting(sg13g2, corner, fast[1], tmp_path, workers=1)
@@ -712,7 +714,7 @@ def capacitance_cell(order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_charge_over_swing_is_the_mean_and_its_range_the_extremes(order):
     # A rise: 1 2 2 3 3 4 4 15, mean 4.25; A fall: 2 2 2 2 6 2 2 2, mean 2.5
-    values = ch.charge_values(capacitance_cell(order))
+    values = library_step.charge_values(capacitance_cell(order))
     assert values["A"]["rise"] == pytest.approx((4.25, 1.0, 15.0), rel=1e-12)
     assert values["A"]["fall"] == pytest.approx((2.5, 2.0, 6.0), rel=1e-12)
     # B's one arc is flat at 7 and takes nothing from A's arcs
@@ -721,14 +723,14 @@ def test_charge_over_swing_is_the_mean_and_its_range_the_extremes(order):
 
 def test_library_pins_carry_the_fitted_values_and_no_range():
     fitted = {"A": {"rise": 4.0, "fall": 2.0}, "B": {"rise": 7.0, "fall": 6.0}}
-    cell = ch.library_cell(capacitance_cell(1), 1.0, fitted)
+    cell = library_step.library_cell(capacitance_cell(1), 1.0, fitted)
     pin = next(p for p in cell.pins if p.name == "A")
     assert (pin.rise_capacitance, pin.fall_capacitance, pin.capacitance) == (4.0, 2.0, 3.0)
     assert not hasattr(pin, "rise_capacitance_range")
     # a pin without both edges fails
     one_edge = {**fitted, "B": {"rise": 7.0}}
-    with pytest.raises(ch.CharacterisationError, match="xnor/B: no pin capacitance"):
-        ch.library_cell(capacitance_cell(1), 1.0, one_edge)
+    with pytest.raises(library_step.LibraryError, match="xnor/B: no pin capacitance"):
+        library_step.library_cell(capacitance_cell(1), 1.0, one_edge)
 
 
 @pytest.mark.parametrize("cell, pin, state", [
@@ -806,11 +808,11 @@ def test_corners_run_in_table_order_and_fail_with_any_corner(kit, monkeypatch, f
     def made_up(kit, name, cells, out, runs, workers):
         seen.append(name)
         failed = [("sg13g2_inv_4", "run failed")] if name == failing else []
-        return ch.CornerResult(kitmod.corners()[name], None, True, Path(f"{name}.lib"), [],
+        return library_step.CornerResult(kitmod.corners()[name], None, True, Path(f"{name}.lib"), [],
                                failed, 3, 2, 1.5, 1.0, 2)
 
-    monkeypatch.setattr(ch, "characterise_corner", made_up)
-    found = ch.characterise_corners(kit, "all", ["sg13g2_inv_4"], Path("lib"), Path("runs"), 2,
+    monkeypatch.setattr(library_step, "characterise_corner", made_up)
+    found = library_step.characterise_corners(kit, "all", ["sg13g2_inv_4"], Path("lib"), Path("runs"), 2,
                                     done=lambda result: done.append(result.corner.name))
     assert seen == done == list(kitmod.corners())
     assert (found.made, found.reused, found.cpu) == (27, 18, 13.5)
@@ -819,11 +821,11 @@ def test_corners_run_in_table_order_and_fail_with_any_corner(kit, monkeypatch, f
 
 def test_corner_that_wrote_no_library_fails_the_run(kit, monkeypatch):
     def made_up(kit, name, cells, out, runs, workers):
-        return ch.CornerResult(kitmod.corners()[name], None, True, None, [], [], 0, 0, 0.0,
+        return library_step.CornerResult(kitmod.corners()[name], None, True, None, [], [], 0, 0, 0.0,
                                0.0, 1)
 
-    monkeypatch.setattr(ch, "characterise_corner", made_up)
-    assert not ch.characterise_corners(kit, "tt_25C_1p20V", [], Path("lib"), Path("runs"),
+    monkeypatch.setattr(library_step, "characterise_corner", made_up)
+    assert not library_step.characterise_corners(kit, "tt_25C_1p20V", [], Path("lib"), Path("runs"),
                                        1).passed
 
 

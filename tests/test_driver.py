@@ -21,6 +21,42 @@ LEVELS = (0.2, 0.5, 0.8)
 
 
 # ------------------------------------------------------------------------------
+# Bound
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("reference, model, over", [
+    (100 * PS, 105.01 * PS, True),
+    (100 * PS, 104.99 * PS, False),
+    (100 * PS, 94.99 * PS, True),
+    (10 * PS, 12.01 * PS, True),
+    (10 * PS, 11.99 * PS, False),
+    (10 * PS, 7.99 * PS, True),
+], ids=["5% over", "5% under", "5% low", "2 ps over", "2 ps under", "2 ps low"])
+def test_bound_is_five_percent_or_two_ps(reference, model, over):
+    assert (driver.ratio(model, reference) > 1) == over
+
+
+def test_bound_switches_at_forty_ps():
+    assert driver.allowed(40 * PS) == pytest.approx(2 * PS, rel=1e-12)
+    assert driver.allowed(39 * PS) == pytest.approx(2 * PS, rel=1e-12)
+    assert driver.allowed(41 * PS) == pytest.approx(2.05 * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("values, expected", [([0.2, 0.9, 0.5], 1), ([0.9, 0.2, 0.5], 0),
+                                              ([0.5, 0.5], 0)],
+                         ids=["middle", "first", "tie takes the first"])
+def test_worst_takes_the_greatest(values, expected):
+    rows = list(enumerate(values))
+    row, value = driver.worst(rows, lambda row: row[1])
+    assert row[0] == expected and value == max(values)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(driver.DriverError):
+        driver.worst([], lambda row: row)
+
+
+# ------------------------------------------------------------------------------
 # Ramp through R into C
 # ------------------------------------------------------------------------------
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from tresk import characterise, driver, drivers, pending
+from tresk import characterise, driver, drivers
 from tresk import kit as kitmod
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,7 +46,7 @@ def test_every_arc_and_edge_is_within_the_bound_or_left_out_and_listed(corner, k
     found = drivers.read_results(drivers.results_path(corner))
     tables = drivers.tables_path(corner)
     shipped = set(driver.read_tables(tables)) if tables.exists() else set()
-    listed = drivers.left_out(pending.read(PENDING), corner)
+    listed = drivers.left_out(drivers.read_pending(PENDING), corner)
     assert drivers.committed_problems(found, ring_keys(kit), shipped, listed) == []
 
 
@@ -98,7 +98,7 @@ def test_left_out_rows_of_one_corner(tmp_path):
     path = tmp_path / "pending"
     path.write_text("tresk:driver:tt_25C_1p20V/sg13g2_inv_4/A/fall  left out: ratio 1.2\n"
                     "tresk:driver:ff_25C_1p32V/sg13g2_inv_4/A/fall  left out: ratio 1.3\n")
-    assert drivers.left_out(pending.read(path), "tt_25C_1p20V") == {
+    assert drivers.left_out(drivers.read_pending(path), "tt_25C_1p20V") == {
         ("sg13g2_inv_4", "A", "fall"): "left out: ratio 1.2"}
 
 

@@ -15,7 +15,7 @@ from tresk import kit as kitmod
 from tresk.characterise import ArcSpec
 from tresk.driver import ArcFit, Between, Table
 from tresk.drivers import BenchError, CornerBench, Played
-from tresk.stage import Edge
+from tresk.driver import Edge
 
 PS = 1e-12
 

@@ -46,10 +46,10 @@ LEAKAGE = {
 LEAKAGE_SCRIPT = """
 import sys
 from pathlib import Path
-from tresk import characterise as ch, kit as km
+from tresk import characterise as ch, kit as km, liberty
 kit = km.load_kit()
 corner = km.corners()["tt_25C_1p20V"]
-setting = ch.Setting(kit, corner, km.thresholds(kit, corner), Path("out"))
+setting = ch.Setting(kit, corner, liberty.thresholds(kit, corner), Path("out"))
 cell = ch.load_cells(kit, [sys.argv[1]])[sys.argv[1]]
 for state, value in ch.leakage(setting, cell).items():
     print(ch.when_of(state), repr(value.total))
@@ -99,7 +99,7 @@ def clean(tmp_path_factory):
 def stage_run(folder, case):
     """Stage bench on one case; exit status, output and the worst error over the
     bound at each source resistance."""
-    from tresk.stage import allowed
+    from tresk.driver import allowed
     result = python(folder, "-m", "tresk", "stage", "--only", case, "--out", "out")
     table = folder / "out" / "stage.csv"
     assert table.is_file(), result.stdout[-2000:] + result.stderr
@@ -118,7 +118,7 @@ def stage_run(folder, case):
 def driver_run(folder):
     """Driver sample; exit status, output and the worst error over the bound of
     the playback and the stage model at each in-range case and slew."""
-    from tresk.stage import allowed
+    from tresk.driver import allowed
     result = python(folder, "-m", "tresk", "drivers", "--sample", "--out", "out")
     table = folder / "out" / "drivers_sample.csv"
     assert table.is_file(), result.stdout[-2000:] + result.stderr

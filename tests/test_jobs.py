@@ -2,6 +2,7 @@
 # test_jobs.py  Worker cap, run keys and the record of finished runs
 # ==============================================================================
 
+import io
 import json
 import os
 import shutil
@@ -12,6 +13,7 @@ import pytest
 from tresk import characterise as ch
 from tresk import jobs
 from tresk import kit as kitmod
+from tresk import library as library_step
 from tresk import waveform
 
 KEY = "ab" + "0" * 62
@@ -212,6 +214,62 @@ def test_folder_that_cannot_be_written_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------------------
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def test_progress_counts_planned_read_and_made_runs_on_a_terminal(tmp_path):
+    stream = Terminal()
+    store = jobs.Store(tmp_path / "records")
+    store.write(KEY, [1.0], "made before")
+    with jobs.progress("bench", stream) as shown:
+        jobs.plan(3)
+        assert store.read(KEY) == [1.0]
+        other = "cd" + "0" * 62
+        assert store.read(other) is None
+        store.write(other, [2.0], "made now")
+        assert (shown.planned, shown.started, shown.done, shown.total) == (3, 2, 2, 3)
+    assert "bench" in stream.getvalue() and "2/3" in stream.getvalue()
+    # outside the block nothing is counted
+    jobs.plan(5)
+    assert shown.planned == 3
+
+
+def test_progress_plan_rises_with_runs_that_were_not_planned(tmp_path):
+    store = jobs.Store(tmp_path / "records")
+    with jobs.progress("bench", Terminal()) as shown:
+        jobs.plan(1)
+        for index in range(3):
+            key = f"{index:02d}" + "0" * 62
+            store.read(key)
+            store.write(key, [float(index)], "run")
+        assert (shown.total, shown.done) == (3, 3)
+
+
+def test_progress_prints_nothing_off_a_terminal(tmp_path):
+    stream = io.StringIO()
+    store = jobs.Store(tmp_path / "records")
+    with jobs.progress("bench", stream) as shown:
+        jobs.plan(2)
+        store.read(KEY)
+        store.write(KEY, [1.0], "run")
+    assert stream.getvalue() == ""
+    assert (shown.planned, shown.done) == (2, 1)
+
+
+def test_a_failed_run_counts_as_started_and_not_done(tmp_path):
+    store = jobs.Store(tmp_path / "records")
+    with jobs.progress("bench", io.StringIO()) as shown:
+        jobs.plan(1)
+        store.read(KEY)
+    assert (shown.started, shown.done, shown.total) == (1, 0, 1)
+
+
+# ------------------------------------------------------------------------------
 # Corners with records, on a small grid
 # ------------------------------------------------------------------------------
 
@@ -248,7 +306,7 @@ def small(tmp_path_factory):
 
 
 def corner_run(kit, small, name, folder, out):
-    return ch.characterise_corner(kit, name, ["sg13g2_inv_4"], out, folder, 2,
+    return library_step.characterise_corner(kit, name, ["sg13g2_inv_4"], out, folder, 2,
                                   settings_file=small / "cells.toml",
                                   fit=small / "receivers.toml")
 
@@ -307,7 +365,7 @@ def test_missing_model_section_fails_and_writes_nothing(tmp_path):
     limits.write_text('kind = "models"\nkit = "nokit"\n[[corner]]\nname = "ss_125C_1p08V"\n'
                       'process = "ss"\nvdd = 1.08\ntemp = 125\n')
     with pytest.raises(kitmod.KitError, match="no section mos_ss for process ss in kit nokit"):
-        ch.characterise_corner(kit, "ss_125C_1p08V", ["sg13g2_inv_4"], tmp_path / "lib",
+        library_step.characterise_corner(kit, "ss_125C_1p08V", ["sg13g2_inv_4"], tmp_path / "lib",
                                tmp_path / "runs", 1, limits=limits)
     assert not (tmp_path / "lib").exists() and not (tmp_path / "runs").exists()
 

@@ -11,8 +11,8 @@ from tresk import kit as kitmod
 from tresk import layout
 from tresk.kit import (LIMITS, THRESHOLD_NAMES, Corner, Kit, KitError, Shipped, cell_area,
                        corner, corners, load_kit, model_section, nearest_shipped,
-                       shipped_corner, shipped_liberty, shipped_match, subckt_ports,
-                       thresholds, thresholds_from)
+                       shipped_corner, shipped_liberty, shipped_match, subckt_ports)
+from tresk.liberty import thresholds, thresholds_from
 
 PERCENT_NAMES = THRESHOLD_NAMES[:-1]
 DERATE = "slew_derate_from_library"

@@ -14,7 +14,7 @@ import numpy as np
 import pytest
 
 from tresk import kit as kit_module
-from tresk import ladder, layout, reduce
+from tresk import ladder, layout, liberty, reduce
 from tresk.ladder import LadderError
 from test_reduce import approx, make_tree
 
@@ -117,7 +117,7 @@ def kit():
 def test_ramp_delays_of_a_lumped_rc_match_its_two_poles(kit, tmp_path):
     tree = lumped()
     source = ladder.RuleSource(1000.0, 20 * PS)
-    thresholds = kit_module.thresholds(kit, kit_module.corner("tt_25C_1p20V"))
+    thresholds = liberty.thresholds(kit, kit_module.corner("tt_25C_1p20V"))
     delays = ladder.ramp_delays(kit, tree, source, VDD, thresholds, tmp_path / "run")
     assert list(delays) == ["near", "snk0"]
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from tresk.kit import Corner, load_kit, shipped_liberty, thresholds
+from tresk.kit import Corner, load_kit, shipped_liberty
+from tresk.liberty import thresholds
 from tresk.sta import _group_text
 from tresk.liberty import (POWER_ORDER, TABLE_ORDER, Arc, Cell, Library, LibertyError, Pin,
                            Power, Table, numbers, parse, read, write)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from tresk import characterise, paths, pending
+from tresk import characterise, drivers, paths
 from tresk import kit as kitmod
 
 CORNERS = sorted(kitmod.corners())
@@ -40,7 +40,7 @@ def test_results_are_made_from_the_committed_files(corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_chain_and_edge_is_within_the_bound_or_listed(corner, cases):
     found = paths.read_results(paths.results_path(corner))
-    listed = paths.listed_paths(pending.read(PENDING), corner)
+    listed = paths.listed_paths(drivers.read_pending(PENDING), corner)
     assert paths.committed_problems(found, cases.chains, cases.least, listed) == []
 
 

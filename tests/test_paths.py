@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tresk import characterise, jobs, liberty, paths, pending, receiver
+from tresk import characterise, drivers, jobs, liberty, paths, receiver
 from tresk import kit as kitmod
 from tresk.paths import EDGES, Bench, Chain, PathError, PathPoint, Stage
 
@@ -340,7 +340,7 @@ def test_listed_paths_of_one_corner(tmp_path):
     path = tmp_path / "pending"
     path.write_text("tresk:path:ss_25C_1p08V/fanout4/fall  out of range: -10.640%\n"
                     "tresk:path:ss_m40C_1p08V/fanout4/fall  out of range: -11.107%\n")
-    assert paths.listed_paths(pending.read(path), "ss_25C_1p08V") == {
+    assert paths.listed_paths(drivers.read_pending(path), "ss_25C_1p08V") == {
         ("fanout4", "fall"): "out of range: -10.640%"}
 
 

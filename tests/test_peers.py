@@ -8,6 +8,7 @@ import platform
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -657,3 +658,25 @@ def test_committed_report_holds_every_case_within_its_bounds(cases):
         assert "did not run" not in row[2:8], row[0]
         assert float(row[4]) <= peers.R_BOUND_PCT, row[0]
         assert float(row[7]) <= peers.C_BOUND_PCT, row[0]
+
+
+def test_command_prints_the_bench_time_and_workers(monkeypatch, capsys):
+    values = kitmod.wire_values(kitmod.load_kit(), "magic")
+    bench = peers.PeerBench("ihp-sg13g2", Path("rc"), Path("out"), values, None, [], 12.34, 3)
+    monkeypatch.setattr(peers, "run_bench", lambda *args: bench)
+    monkeypatch.setattr(peers.PeerBench, "misses", property(lambda self: []))
+    assert cli.main(["magic"]) == 0
+    assert "0 cases in 12.3 s wall time on 3 workers" in capsys.readouterr().out.splitlines()
+
+
+def test_bench_time_runs_from_start_to_end(monkeypatch, tmp_path):
+    clock = iter([100.0, 103.5])
+    monkeypatch.setattr(peers.time, "monotonic", lambda: next(clock))
+    monkeypatch.setattr(peers, "run_peers", lambda *args: ([], None))
+    table = tmp_path / "wires.toml"
+    table.write_text('[[family]]\nname = "straight"\nlayers = ["Metal2"]\nwidth = 0\n'
+                     'lengths = [100]\n')
+    monkeypatch.setattr(peers.extract, "extract_cases", lambda *args: [])
+    monkeypatch.setattr(peers, "figures", lambda *args: {})
+    bench = peers.run_bench(table, tmp_path, tmp_path / "out", 1, None, None)
+    assert bench.seconds == pytest.approx(3.5)

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from tresk import kit as kitmod
-from tresk import liberty, pending
+from tresk import drivers, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
@@ -20,13 +20,13 @@ BUILT_PARTS = ("wires", "extraction", "spef", "ladder", "reduce", "power", "jobs
 BUILT_FAULTS = ("spef_pf", "long_wire_r", "pi_swap", "buf8_rise_fall")
 BUILT_CASES = ("review2-1", "review2-2", "review2-3", "review2-4", "review2-5", "review3-1",
                "review3-2", "review3-3", "review3-4", "review3-5", "ladder_near_end",
-               "signoff_corners")
+               "signoff_corners", "review5-5")
 
 
 def rows_of(text, tmp_path):
     path = tmp_path / "pending"
     path.write_text(text)
-    return pending.read(path)
+    return drivers.read_pending(path)
 
 
 # ------------------------------------------------------------------------------
@@ -34,14 +34,14 @@ def rows_of(text, tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_missing_list_fails(tmp_path):
-    with pytest.raises(pending.PendingError):
-        pending.read(tmp_path / "pending")
+    with pytest.raises(drivers.PendingError):
+        drivers.read_pending(tmp_path / "pending")
 
 
 @pytest.mark.parametrize("text", ["sg13g2:liberty:x/present\n", "nocolon  reason\n",
                                   "sg13g2::x  reason\n"])
 def test_garbled_row_fails(tmp_path, text):
-    with pytest.raises(pending.PendingError):
+    with pytest.raises(drivers.PendingError):
         rows_of(text, tmp_path)
 
 
@@ -63,7 +63,7 @@ def test_garbled_row_fails(tmp_path, text):
 ])
 def test_accuracy_rows_are_found(tmp_path, key):
     rows = rows_of(f"{key}  some reason\n", tmp_path)
-    assert pending.accuracy_rows(rows) == rows
+    assert drivers.accuracy_rows(rows) == rows
 
 
 @pytest.mark.parametrize("key, reason", [
@@ -77,7 +77,7 @@ def test_accuracy_rows_are_found(tmp_path, key):
     ("tresk:path:ss_25C_1p08V/fanout4/fall", "out of range: worst end error -10.640%"),
 ])
 def test_part_rows_pass(tmp_path, key, reason):
-    assert pending.accuracy_rows(rows_of(f"{key}  {reason}\n", tmp_path)) == []
+    assert drivers.accuracy_rows(rows_of(f"{key}  {reason}\n", tmp_path)) == []
 
 
 # ------------------------------------------------------------------------------
@@ -85,11 +85,11 @@ def test_part_rows_pass(tmp_path, key, reason):
 # ------------------------------------------------------------------------------
 
 def test_no_accuracy_check_stands_on_the_list():
-    assert pending.accuracy_rows(pending.read(PENDING)) == []
+    assert drivers.accuracy_rows(drivers.read_pending(PENDING)) == []
 
 
 def test_every_missing_cell_and_corner_is_listed():
-    keys = {row.key for row in pending.read(PENDING)}
+    keys = {row.key for row in drivers.read_pending(PENDING)}
     limits = kitmod.tomllib.loads(kitmod.LIMITS.read_text())
     entries = {entry["name"]: entry["lib"] for entry in
                kitmod.tomllib.loads(CONFIG.read_text()).get("corner", [])}
@@ -109,7 +109,7 @@ def test_every_missing_cell_and_corner_is_listed():
 
 
 def test_every_part_and_fault_not_built_is_listed():
-    keys = {row.key for row in pending.read(PENDING)}
+    keys = {row.key for row in drivers.read_pending(PENDING)}
     for part in PARTS:
         assert f"tresk:part:{part}" in keys, part
     for fault in FAULTS:
@@ -117,7 +117,7 @@ def test_every_part_and_fault_not_built_is_listed():
 
 
 def test_built_parts_and_faults_are_not_listed():
-    keys = {row.key for row in pending.read(PENDING)}
+    keys = {row.key for row in drivers.read_pending(PENDING)}
     for part in BUILT_PARTS:
         assert f"tresk:part:{part}" not in keys, part
     for fault in BUILT_FAULTS:
@@ -141,7 +141,7 @@ def test_capacitance_rows_name_pins_of_the_library():
     library = liberty.read(ROOT / "lib" / "tresk_sg13g2_tt_25C_1p20V.lib")
     inputs = {(cell.args[0], pin.args[0]) for cell in library.find("cell")
               for pin in cell.find("pin") if pin.attribute("direction") == "input"}
-    for row in pending.read(PENDING):
+    for row in drivers.read_pending(PENDING):
         name, check, *item = row.parts
         if check != "arcs" or "/capacitance/" not in row.key:
             continue

@@ -11,11 +11,11 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from tresk import characterise, extract, jobs, ladder, layout, playback, reduce
+from tresk import characterise, extract, jobs, ladder, layout, liberty, playback, reduce
 from tresk import kit as kit_module
 from tresk.characterise import run_record_key
 from tresk.playback import Driver, PlaybackError, Range
-from tresk.stage import Edge
+from tresk.driver import Edge
 from test_jobs import fake_kit
 from test_reduce import make_tree
 
@@ -257,7 +257,7 @@ def setting(tmp_path_factory):
     corner = kit_module.corner("tt_25C_1p20V")
     cell = characterise.load_cells(kit, [CELL])[CELL]
     (arc,) = characterise.arcs_of(cell)
-    return (characterise.Setting(kit, corner, kit_module.thresholds(kit, corner),
+    return (characterise.Setting(kit, corner, liberty.thresholds(kit, corner),
                                  tmp_path_factory.mktemp("playback")), cell, arc)
 
 

@@ -12,6 +12,7 @@ import pytest
 
 from tresk import characterise, jobs, liberty, ngspice, paths, receiver
 from tresk import kit as kitmod
+from tresk import library as library_step
 from tresk.receiver import PinValue, ReceiverError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -558,11 +559,11 @@ def made_up_corner():
     samples = [dataclasses.replace(s, capacitance=0.004 + 0.001 * i, charge=0.0041 + 0.001 * i)
                for i, s in enumerate(samples)]
     fits = receiver.fit_pins(samples, tables)
-    pins = characterise.CellPins("rcv", fits["rcv"], receiver.pin_values(samples)["rcv"],
+    pins = library_step.CellPins("rcv", fits["rcv"], receiver.pin_values(samples)["rcv"],
                                  {"A": {"rise": (0.006, 0.005, 0.007),
                                         "fall": (0.0065, 0.006, 0.007)}})
     corner = kitmod.corners()["tt_25C_1p20V"]
-    return characterise.CornerResult(corner, None, True, None, [], [], 12, 3, 0.0, 41.0, 1,
+    return library_step.CornerResult(corner, None, True, None, [], [], 12, 3, 0.0, 41.0, 1,
                                      [pins], tables)
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tresk import characterise, jobs, ngspice, ring, waveform
+from tresk import characterise, jobs, liberty, ngspice, ring, waveform
 from tresk import kit as kitmod
 from tresk.ring import Ring, RingError, RingStage, Variant
 
@@ -277,7 +277,7 @@ def test_a_run_short_of_crossings_twice_fails(monkeypatch, rings):
 def setting(tmp_path_factory):
     kit = kitmod.load_kit()
     corner = kitmod.corners(kit_name=kit.name)[CORNER]
-    return characterise.Setting(kit, corner, kitmod.thresholds(kit, corner),
+    return characterise.Setting(kit, corner, liberty.thresholds(kit, corner),
                                 tmp_path_factory.mktemp("rings"), 1)
 
 

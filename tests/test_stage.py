@@ -12,49 +12,13 @@ from pathlib import Path
 import pytest
 
 from tresk import kit as kit_module
-from tresk import ladder, layout, stage
+from tresk import ladder, layout, liberty, stage
 from tresk.stage import StageError
 from test_reduce import approx, make_tree
 
 ROOT = Path(__file__).resolve().parents[1]
 PS = 1e-12
 CORNER = "tt_25C_1p20V"
-
-
-# ------------------------------------------------------------------------------
-# Bound
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("reference, model, over", [
-    (100 * PS, 105.01 * PS, True),
-    (100 * PS, 104.99 * PS, False),
-    (100 * PS, 94.99 * PS, True),
-    (10 * PS, 12.01 * PS, True),
-    (10 * PS, 11.99 * PS, False),
-    (10 * PS, 7.99 * PS, True),
-], ids=["5% over", "5% under", "5% low", "2 ps over", "2 ps under", "2 ps low"])
-def test_bound_is_five_percent_or_two_ps(reference, model, over):
-    assert (stage.ratio(model, reference) > 1) == over
-
-
-def test_bound_switches_at_forty_ps():
-    assert stage.allowed(40 * PS) == approx(2 * PS, rel=1e-12)
-    assert stage.allowed(39 * PS) == approx(2 * PS, rel=1e-12)
-    assert stage.allowed(41 * PS) == approx(2.05 * PS, rel=1e-12)
-
-
-@pytest.mark.parametrize("values, expected", [([0.2, 0.9, 0.5], 1), ([0.9, 0.2, 0.5], 0),
-                                              ([0.5, 0.5], 0)],
-                         ids=["middle", "first", "tie takes the first"])
-def test_worst_takes_the_greatest(values, expected):
-    rows = list(enumerate(values))
-    row, value = stage.worst(rows, lambda row: row[1])
-    assert row[0] == expected and value == max(values)
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(StageError):
-        stage.worst([], lambda row: row)
 
 
 @pytest.mark.parametrize("points, expected", [
@@ -138,7 +102,7 @@ def setting():
         pytest.fail("ngspice is not on PATH")
     kit = kit_module.load_kit()
     corner = kit_module.corner(CORNER)
-    return kit, corner, kit_module.thresholds(kit, corner)
+    return kit, corner, liberty.thresholds(kit, corner)
 
 
 @pytest.fixture(scope="module")

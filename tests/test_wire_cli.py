@@ -11,7 +11,7 @@ import shutil
 import klayout.db as db
 import pytest
 
-from tresk import cli, extract, kit as kit_module, layout, spef, sta
+from tresk import cli, extract, kit as kit_module, ladder, layout, spef, sta
 from tresk.sta import ToolError
 
 BOUND = 0.1
@@ -64,8 +64,8 @@ def nets_of(cases, setting, names, cap_scale=1.0):
         if cap_scale != 1.0:
             tree = copy.deepcopy(tree)
             tree.cap = [value * cap_scale for value in tree.cap]
-        sinks = {label: spef.Pin(f"{name}_{label}", "A", sta.WIRE_CELL) for label in tree.sinks}
-        nets.append(spef.Net(name, tree, spef.Pin(f"{name}_drv", "Y", sta.WIRE_CELL), sinks))
+        sinks = {label: spef.Pin(f"{name}_{label}", "A", ladder.WIRE_CELL) for label in tree.sinks}
+        nets.append(spef.Net(name, tree, spef.Pin(f"{name}_drv", "Y", ladder.WIRE_CELL), sinks))
     return nets
 
 
@@ -395,7 +395,7 @@ def test_check_takes_the_worst_read_in_either_order(kit, cases, setting, tmp_pat
                                                     where):
     nets = nets_of(cases, setting, CHECK_NETS)
     extracted = {net.name: net.tree.total_cap for net in nets}
-    libraries = [path.name for path in sta.check_libraries(kit)]
+    libraries = [path.name for path in ladder.check_libraries(kit)]
     variant, library = (("rc", libraries[0]) if where == "first"
                         else ("c_only", libraries[-1]))
     net = CHECK_NETS[0] if where == "first" else CHECK_NETS[-1]
@@ -405,7 +405,7 @@ def test_check_takes_the_worst_read_in_either_order(kit, cases, setting, tmp_pat
             return 1.02
         return 1.001 if name == net else 0.9995
     scaled_read(monkeypatch, extracted, scale)
-    check = sta.check_spef(kit, tmp_path, nets)
+    check = ladder.check_spef(kit, tmp_path, nets)
 
     assert len(check.reads) == len(spef.VARIANTS) * len(libraries)
     assert check.worst.where == f"{variant} SPEF with {library}, {net}"
@@ -420,10 +420,10 @@ def test_check_of_a_net_left_unread_fails(kit, cases, setting, tmp_path, monkeyp
         return {CHECK_NETS[0]: (1.0, 1.0)}, []
     monkeypatch.setattr(sta, "report_wires", report_wires)
     with pytest.raises(ToolError, match=f"no wire capacitance read for {CHECK_NETS[1]}"):
-        sta.check_spef(kit, tmp_path, nets)
+        ladder.check_spef(kit, tmp_path, nets)
 
 
 def test_check_without_a_tresk_liberty_fails(kit, tmp_path, monkeypatch):
     monkeypatch.setattr(kit_module, "ROOT", tmp_path)
     with pytest.raises(kit_module.KitError, match="no Tresk Liberty"):
-        sta.check_libraries(kit)
+        ladder.check_libraries(kit)

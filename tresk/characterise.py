@@ -15,7 +15,6 @@ import re
 import resource
 import string
 import threading
-import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,6 +23,7 @@ import numpy as np
 
 from . import jobs, kit as kitmod, ngspice, waveform
 from .kit import Corner, Kit, Thresholds
+from .sta import evaluate, logic_tokens
 
 PACKAGE = Path(__file__).resolve().parent
 SETTINGS = PACKAGE / "cells.toml"
@@ -35,83 +35,6 @@ SUPPLIES = ("VDD", "VSS")
 
 class CharacterisationError(RuntimeError):
     pass
-
-
-# ------------------------------------------------------------------------------
-# Logic
-# ------------------------------------------------------------------------------
-
-_LOGIC_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&*|+^()]))")
-
-
-def _logic_tokens(expression: str) -> list[str]:
-    tokens, position = [], 0
-    expression = expression.rstrip()
-    while position < len(expression):
-        match = _LOGIC_TOKEN.match(expression, position)
-        if match is None or match.end() == position:
-            raise CharacterisationError(f"cannot read function {expression!r} at {position}")
-        tokens.append(match.group(1) or match.group(2) or match.group(3))
-        position = match.end()
-    return tokens
-
-
-def evaluate(expression: str, values: dict[str, int]) -> int:
-    """Evaluate a Liberty function; | + lowest, then ^, then & *, then !."""
-    tokens = _logic_tokens(expression)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def either():
-        value = exclusive()
-        while peek() in ("|", "+"):
-            take()
-            value = value | exclusive()
-        return value
-
-    def exclusive():
-        value = both()
-        while peek() == "^":
-            take()
-            value = value ^ both()
-        return value
-
-    def both():
-        value = unary()
-        while peek() in ("&", "*"):
-            take()
-            value = value & unary()
-        return value
-
-    def unary():
-        token = take() if peek() is not None else None
-        if token == "!":
-            return 1 - unary()
-        if token == "(":
-            value = either()
-            if peek() != ")":
-                raise CharacterisationError(f"unbalanced parentheses in {expression!r}")
-            take()
-            return value
-        if token in ("0", "1"):
-            return int(token)
-        if token is None or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", token):
-            raise CharacterisationError(f"unexpected {token!r} in {expression!r}")
-        if token not in values:
-            raise CharacterisationError(f"function {expression!r} names unknown pin {token}")
-        return int(values[token])
-
-    result = either()
-    if position != len(tokens):
-        raise CharacterisationError(f"text left over in function {expression!r}")
-    return result
 
 
 # ------------------------------------------------------------------------------
@@ -182,7 +105,7 @@ def load_cells(kit: Kit, names: list[str] | None = None,
             raise CharacterisationError(f"{name}: output {output} is not a port of the netlist")
         inputs = tuple(p for p in ports if p != output and p not in SUPPLIES)
         cell = CellSpec(name, output, entry["function"], ports, inputs)
-        for pin in _logic_tokens(cell.function):
+        for pin in logic_tokens(cell.function):
             if re.fullmatch(r"[A-Za-z_]\w*", pin) and pin not in inputs:
                 raise CharacterisationError(f"{name}: function names {pin}, not an input port")
         if "states" not in entry:
@@ -905,6 +828,7 @@ def characterise_cell(setting: Setting, cell: CellSpec, grid: dict) -> CellTable
         (lambda arc=arc, out_edge=out_edge: load_limit(setting, cell, arc, out_edge,
                                                        slew_max, slew_max))
         for arc in arcs for out_edge in ("rise", "fall")]
+    jobs.plan(len(limit_tasks))
     limits = jobs.run_all(limit_tasks, setting.workers)
     for outcome in limits:
         if isinstance(outcome, Exception):
@@ -932,6 +856,7 @@ def characterise_cell(setting: Setting, cell: CellSpec, grid: dict) -> CellTable
                     plan.append(((arc, edge, slew), missing, lambda arc=arc, edge=edge,
                                  slew=slew, stop=stop, label=label, missing=missing:
                                  simulate(setting, cell, arc, edge, slew, missing, stop, label)))
+        jobs.plan(len(plan))
         outcomes = jobs.run_all([task for *_, task in plan], setting.workers)
         runs += len(plan)
         for (key, missing, _), outcome in zip(plan, outcomes):
@@ -1034,104 +959,8 @@ def slowest(tables: list[ArcTables], pin: str) -> ArcTables:
 
 
 # ------------------------------------------------------------------------------
-# Liberty cells
-# ------------------------------------------------------------------------------
-
-def charge_values(result: CellTables) -> dict[str, dict[str, tuple[float, float, float]]]:
-    """Charge over swing of each input pin and edge over every side state of its
-    arcs and the whole grid: mean, least and greatest (pF)."""
-    values: dict[str, dict[str, tuple[float, float, float]]] = {}
-    for pin in result.cell.inputs:
-        for edge in ("rise", "fall"):
-            data = np.concatenate([t.capacitance[edge].ravel() for t in result.arcs
-                                   if t.arc.pin == pin])
-            values.setdefault(pin, {})[edge] = (float(data.mean()), float(data.min()),
-                                                float(data.max()))
-    return values
-
-
-def library_cell(result: CellTables, area: float, capacitance: dict[str, dict[str, float]]):
-    """A Liberty cell whose input pins carry the given capacitance (pF) of each
-    pin and input edge."""
-    from . import liberty
-
-    cell = result.cell
-    pins = []
-    for pin in cell.inputs:
-        if pin not in capacitance or sorted(capacitance[pin]) != ["fall", "rise"]:
-            raise CharacterisationError(f"{cell.name}/{pin}: no pin capacitance of both "
-                                        f"edges")
-        rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
-        pins.append(liberty.Pin(pin, "input", capacitance=(rise + fall) / 2,
-                                rise_capacitance=rise, fall_capacitance=fall,
-                                max_transition=result.max_transition))
-
-    def table(values):
-        return liberty.Table(result.slews, result.loads, np.asarray(values).tolist())
-
-    output = liberty.Pin(cell.output, "output", function=cell.function,
-                         max_capacitance=result.max_capacitance)
-    for pin in cell.inputs:
-        chosen = [t for t in result.arcs if t.arc.pin == pin]
-        groups = [(slowest(result.arcs, pin), None)]
-        if len(chosen) > 1:
-            groups += [(t, t.arc) for t in chosen]
-        for tables, state in groups:
-            output.arcs.append(liberty.Arc(
-                pin, tables.arc.sense, state.when if state else None, {
-                    "cell_rise": table(tables.delay["rise"]),
-                    "rise_transition": table(tables.transition["rise"]),
-                    "cell_fall": table(tables.delay["fall"]),
-                    "fall_transition": table(tables.transition["fall"]),
-                }, sdf_cond=state.sdf_cond if state else None))
-
-        # internal energy of each state, and their mean where no state is known
-        powers = [(None, {edge: np.mean([t.power[edge] for t in chosen], axis=0)
-                          for edge in ("rise", "fall")})]
-        if len(chosen) > 1:
-            powers += [(t.arc.when, t.power) for t in chosen]
-        for when, power in powers:
-            output.power.append(liberty.Power(pin, when, {
-                "rise_power": table(power["rise"]),
-                "fall_power": table(power["fall"]),
-            }))
-    pins.append(output)
-
-    leakage = [(when_of(state), value.total) for state, value in result.leakage.items()]
-    if not leakage:
-        raise CharacterisationError(f"{cell.name}: no leakage state")
-    mean = sum(value for _, value in leakage) / len(leakage)
-    return liberty.Cell(cell.name, area, pins, leakage, mean)
-
-
-# ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
-
-@dataclass
-class CellPins:
-    cell: str
-    fits: dict        # receiver.PinFit by pin and edge, the library's values
-    thresholds: dict  # receiver.PinValue by pin and edge, at the driver's threshold
-    charges: dict     # charge over swing by pin and edge (mean, least, greatest; pF)
-
-
-@dataclass
-class CornerResult:
-    corner: Corner
-    thresholds: Thresholds
-    exact: bool              # the shipped Liberty is at the corner's supply and temperature
-    target: Path | None      # library written, None when every cell failed
-    rows: list[tuple]        # cell, arcs, grid, max_cap fF, between, leakage pW, runs, s
-    failed: list[tuple[str, str]]
-    made: int                # ngspice runs made
-    reused: int              # runs whose record was read
-    cpu: float               # s of ngspice CPU time
-    wall: float              # s
-    workers: int
-    pins: list[CellPins] = field(default_factory=list)
-    tables: dict = field(default_factory=dict)        # receiver.Tables of the pin fits
-
 
 def library_name(corner: str) -> str:
     return f"tresk_sg13g2_{corner}"
@@ -1150,146 +979,6 @@ def corner_names(name: str, kit: Kit, limits: Path = kitmod.LIMITS) -> list[str]
     if name not in table:
         raise kitmod.KitError(f"no corner {name!r}; the corners are {', '.join(table)} or all")
     return [name]
-
-
-def characterise_corner(kit: Kit, corner_name: str, cells: list[str], out: Path,
-                        runs: Path, workers: int | None, settings_file: Path = SETTINGS,
-                        limits: Path = kitmod.LIMITS, fit: Path | None = None,
-                        tables_from: Path = LIBRARIES) -> CornerResult:
-    """Every cell at one corner into one library; finished runs are recorded
-    under runs/records and read back instead of being made again. Drivers of
-    the pin fit that are not among the cells take their tables from the
-    corner's library in tables_from."""
-    began = time.monotonic()
-    if corner_names(corner_name, kit, limits) != [corner_name]:
-        raise kitmod.KitError(f"characterise_corner takes one corner, not {corner_name!r}")
-    corner = kitmod.corners(limits, kit_name=kit.name)[corner_name]
-    kitmod.model_section(kit, corner.process)
-    exact = kitmod.shipped_match(kit, corner)[1]
-    thresholds = kitmod.thresholds(kit, corner)
-    settings = load_settings(settings_file)
-    specs = load_cells(kit, cells, settings_file)
-    store = jobs.Store(Path(runs) / "records")
-    jobs.writable(Path(runs) / corner.name)
-    jobs.writable(out)
-    count = jobs.workers(workers)
-    setting = Setting(kit, corner, thresholds, Path(runs) / corner.name, count, store=store,
-                      slots=threading.BoundedSemaphore(count), waveform=read_waveform(settings))
-
-    # the cells run side by side, and the slots keep count ngspice runs going
-    cpu_began = _child_cpu()
-
-    from . import receiver
-    fit_set = receiver.load_fit(fit or receiver.FIT)
-    drivers = receiver.fit_drivers(kit, fit_set)
-
-    def one(spec: CellSpec):
-        cell_began = time.monotonic()
-        tables = characterise_cell(setting, spec, settings["grid"])
-        samples = receiver.cell_samples(setting, spec, drivers, fit_set)
-        return tables, samples, time.monotonic() - cell_began
-
-    outcomes = jobs.run_all([lambda spec=spec: one(spec) for spec in specs.values()],
-                            len(specs))
-    measured, failed = {}, []
-    for name, outcome in zip(specs, outcomes):
-        if isinstance(outcome, jobs.JobError):
-            raise outcome
-        if isinstance(outcome, (CharacterisationError, receiver.ReceiverError,
-                                kitmod.KitError, RuntimeError, ValueError)):
-            failed.append((name, str(outcome)))
-            continue
-        if isinstance(outcome, Exception):
-            raise outcome
-        measured[name] = outcome
-
-    # The pin fit needs every driver's tables. A driver that is not
-    # characterised here is read from the corner's library in tables_from, and
-    # one that failed here leaves the fits without it.
-    tables = receiver.tables_of_cells([entry[0] for entry in measured.values()])
-    others = [spec for name, spec in drivers.items() if name not in specs]
-    library_problem = None
-    if others:
-        source = Path(tables_from) / f"{library_name(corner.name)}.lib"
-        try:
-            tables.update(receiver.tables_of_library(source, others))
-        except (receiver.ReceiverError, OSError, ValueError) as error:
-            library_problem = f"driver tables of {', '.join(s.name for s in others)}: {error}"
-
-    built, rows, pins = [], [], []
-    for name, (result, samples, seconds) in measured.items():
-        try:
-            if library_problem:
-                raise receiver.ReceiverError(library_problem)
-            fits = receiver.fit_pins(samples, tables).get(name, {})
-            values = {pin: {edge: fit.value for edge, fit in edges.items()}
-                      for pin, edges in fits.items()}
-            area = kitmod.cell_area(kit.path("cell_lef"), name)
-            cell = library_cell(result, area, values)
-        except (CharacterisationError, receiver.ReceiverError) as error:
-            failed.append((name, str(error)))
-            continue
-        built.append(cell)
-        charges = charge_values(result)
-        leaks = [value.total for value in result.leakage.values()]
-        rows.append((name, len(result.arcs), f"{len(result.slews)}x{len(result.loads)}",
-                     result.max_capacitance * 1e3, result.worst_between,
-                     f"{min(leaks):.4g}-{max(leaks):.4g}",
-                     result.runs + len(drivers) * len(fit_set.slews), seconds))
-        pins.append(CellPins(name, fits, receiver.pin_values(samples).get(name, {}), charges))
-    failed.sort(key=lambda entry: list(specs).index(entry[0]))
-
-    from . import liberty
-    name = library_name(corner.name)
-    source = Path(thresholds.source).name
-    library = liberty.Library(
-        name=name, voltage=corner.vdd, temperature=corner.temp, process=1.0,
-        header=thresholds.header(), cells=built,
-        comment=f"tresk characterisation at {corner.name} from ngspice runs; "
-                f"thresholds of {source}"
-                + ("" if exact else ", the nearest shipped corner of the process"))
-    target = Path(out) / f"{name}.lib"
-    if built:
-        target.write_text(liberty.write(library))
-    return CornerResult(corner, thresholds, exact, target if built else None, rows, failed,
-                        store.made, store.reused, _child_cpu() - cpu_began,
-                        time.monotonic() - began, count, pins, tables)
-
-
-@dataclass
-class CornersRun:
-    results: list[CornerResult]
-    wall: float              # s
-
-    @property
-    def made(self) -> int:
-        return sum(result.made for result in self.results)
-
-    @property
-    def reused(self) -> int:
-        return sum(result.reused for result in self.results)
-
-    @property
-    def cpu(self) -> float:
-        return sum(result.cpu for result in self.results)
-
-    @property
-    def passed(self) -> bool:
-        return not any(result.failed or result.target is None for result in self.results)
-
-
-def characterise_corners(kit: Kit, corner_name: str, cells: list[str], out: Path, runs: Path,
-                         workers: int | None, done=None) -> CornersRun:
-    """Every corner that corner_name names (one, or all), in table order; done
-    is called with each corner's result as it finishes."""
-    began = time.monotonic()
-    results = []
-    for name in corner_names(corner_name, kit):
-        result = characterise_corner(kit, name, cells, out, runs, workers)
-        results.append(result)
-        if done is not None:
-            done(result)
-    return CornersRun(results, time.monotonic() - began)
 
 
 SPREAD_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -1329,3 +1018,27 @@ def library_value(path: Path, cell: str, related: str, kind: str, slew: float,
         raise CharacterisationError(f"{where}: ({slew} ns, {load} pF) lies outside the table")
     rows = np.reshape(values, (len(slews), len(loads)))
     return bilinear(slews, loads, rows, slew, load)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def _spread_arguments(parser) -> None:
+    parser.add_argument("libraries", type=Path, nargs="+")
+    parser.add_argument("--cell", default="sg13g2_inv_4")
+    parser.add_argument("--pin", default="A")
+    parser.add_argument("--slew", type=float, default=0.1, help="ns")
+    parser.add_argument("--load", type=float, default=0.01, help="pF")
+
+
+def _spread(args) -> int:
+    print(f"{args.cell} from {args.pin} at {args.slew:g} ns and {args.load * 1e3:g} fF, "
+          f"interpolated in each library (ps)")
+    print(f"{'library':<34} " + " ".join(f"{kind:>15}" for kind in SPREAD_KINDS))
+    for path, values in spread(args.libraries, args.cell, args.pin, args.slew, args.load):
+        print(f"{path.stem:<34} " + " ".join(f"{value * 1e3:>15.2f}" for value in values))
+    return 0
+
+
+SPREAD = jobs.Command("one arc's delay and slew in each library", _spread_arguments, _spread)

@@ -14,7 +14,6 @@ from scipy.optimize import brentq
 from scipy.special import lambertw
 
 from . import jobs, ngspice, waveform
-from . import kit as kitmod
 from .characterise import (ArcSpec, CellSpec, CharacterisationError, Setting, arc_deck, arcs_of,
                            bilinear, code_digest, geometric, library_value, run_record_key)
 from .kit import Thresholds
@@ -23,6 +22,39 @@ from .reduce import Pi
 
 class DriverError(RuntimeError):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Bound
+# ------------------------------------------------------------------------------
+
+# Bound of the specification (Verification, Bounds): stage and driver model
+BOUND_PCT = 5.0
+BOUND_PS = 2.0
+
+
+def allowed(reference: float) -> float:
+    """Allowed error (s) about a reference figure (s)."""
+    return max(BOUND_PCT / 100 * abs(reference), BOUND_PS * 1e-12)
+
+
+def ratio(model: float, reference: float) -> float:
+    """Error over the allowed error; above 1 misses the bound."""
+    return abs(model - reference) / allowed(reference)
+
+
+def worst(rows: list, key) -> tuple:
+    """The row of greatest key, first in order among equals, and its key."""
+    if not rows:
+        raise DriverError("no rows to take the worst of")
+    best = max(range(len(rows)), key=lambda index: (key(rows[index]), -index))
+    return rows[best], key(rows[best])
+
+
+@dataclass
+class Edge:
+    delay: float        # s, from the input's threshold point
+    transition: float   # s, Liberty transition
 
 
 # ------------------------------------------------------------------------------
@@ -384,11 +416,6 @@ class Between:
     points: int
 
 
-def _bound_ratio(model: float, reference: float) -> float:
-    from .stage import ratio
-    return ratio(model, reference)
-
-
 # A slew interval whose middle lies past half the bound is split in thirds, so
 # that the held-out slews, which lie at the middles of the first grid, stay
 # between fit slews; at most this many rounds
@@ -457,6 +484,7 @@ def fit_arc(setting: Setting, cell: CellSpec, arc: ArcSpec, out_edge: str,
     def run(fit_slews, check_slews):
         runs = [(slew, interleaved) for slew in fit_slews] + [(slew, middles)
                                                               for slew in check_slews]
+        jobs.plan(len(runs))
         outcomes = jobs.run_all([lambda slew=slew, run_loads=run_loads: one(slew, run_loads)
                                  for slew, run_loads in runs], setting.workers)
         for outcome in outcomes:
@@ -520,7 +548,7 @@ def between_check(table: Table, levels: tuple[float, float, float], thresholds: 
                 ("delay", delay, times[1]),
                 ("slew", thresholds.liberty_slew(span),
                  thresholds.liberty_slew(times[2] - times[0]))):
-            value = _bound_ratio(model, reference)
+            value = ratio(model, reference)
             if found is None or value > found.ratio:
                 found = Between(value, slew, load, figure, len(checks))
     return found

@@ -15,10 +15,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import (characterise, driver, extract, jobs, kit as kitmod, ladder, layout, playback,
-               pending, reduce, stage)
+from . import (characterise, driver, extract, jobs, kit as kitmod, ladder, layout, liberty,
+               playback, reduce)
 from .characterise import ArcSpec, CellSpec, Setting
-from .stage import BOUND_PCT, BOUND_PS
+from .driver import BOUND_PCT, BOUND_PS
 
 ROOT = kitmod.ROOT
 HELDOUT = ROOT / "tests" / "cases" / "heldout.toml"
@@ -215,7 +215,7 @@ def bench_corner(kit: kitmod.Kit, corner_name: str, cells: list[str] | None, run
     library = Path(library) if library else ROOT / "lib" / f"{characterise.library_name(corner_name)}.lib"
     if not library.is_file():
         raise BenchError(f"{library}: library of {corner_name} missing")
-    thresholds = kitmod.thresholds(kit, corner)
+    thresholds = liberty.thresholds(kit, corner)
     specs = characterise.load_cells(kit, cells)
     count = jobs.workers(workers)
     store = jobs.Store(Path(runs) / "records")
@@ -252,6 +252,7 @@ def bench_corner(kit: kitmod.Kit, corner_name: str, cells: list[str] | None, run
                                      tables[(spec.name, arc.label, out_edge)], limits, run,
                                      level))
     played = []
+    jobs.plan(len(tasks))
     for outcome in jobs.run_all(tasks, count):
         if isinstance(outcome, Exception):
             raise outcome
@@ -338,8 +339,8 @@ def worst_sink(points: list[Played]) -> tuple[Played, playback.Row]:
     """The point and sink of greatest ratio, first in order among equals."""
     pairs = [(point, row) for point in points for row in point.sinks()]
     try:
-        return stage.worst(pairs, lambda pair: row_ratio(pair[1]))[0]
-    except stage.StageError:
+        return driver.worst(pairs, lambda pair: row_ratio(pair[1]))[0]
+    except driver.DriverError:
         raise BenchError(f"{len(points)} points hold no sink") from None
 
 
@@ -759,7 +760,7 @@ def sample_job(kit: kitmod.Kit, out: Path, workers: int | None, command: str,
     figures.write_text("\n".join(rows) + "\n")
     committed = tables_path(SAMPLE_CORNER)
     shipped = set(driver.read_tables(committed)) if committed.exists() else set()
-    verdict = sample_verdict(bench, shipped, left_out(pending.read(PENDING), SAMPLE_CORNER))
+    verdict = sample_verdict(bench, shipped, left_out(read_pending(PENDING), SAMPLE_CORNER))
     return dataclasses.replace(verdict, tables=tables, figures=figures)
 
 
@@ -803,3 +804,168 @@ def committed_problems(found: ReadResults, expected: set[tuple[str, str, str]],
     problems += [f"{' '.join(key)} is listed as left out but is no ring arc and edge"
                  for key in sorted(set(listed) - expected)]
     return problems
+
+
+# ------------------------------------------------------------------------------
+# Pending list
+# ------------------------------------------------------------------------------
+
+class PendingError(ValueError):
+    pass
+
+
+# Checks that judge accuracy; none of them may stand on the list.
+ACCURACY_CHECKS = ("arcs", "reference")
+# a driver row names an arc left out of the driver tables, and a path row a
+# chain out of range past the bound, each with its error
+PROJECT_KINDS = ("part", "fault", "case", "corner", "driver", "path")
+
+_PENDING_ROW = re.compile(r"^(?P<key>\S+)\s+(?P<reason>\S.*)$")
+
+
+@dataclass(frozen=True)
+class PendingRow:
+    key: str
+    reason: str
+    line: int
+
+    @property
+    def parts(self) -> list[str]:
+        return self.key.split(":")
+
+
+def pending_row(text: str, where: str, number: int) -> PendingRow:
+    match = _PENDING_ROW.match(text)
+    if match is None:
+        raise PendingError(f"{where}:{number}: a row needs a key and a reason")
+    key = match.group("key")
+    if key.count(":") < 1 or any(not piece for piece in key.split(":")):
+        raise PendingError(f"{where}:{number}: key {key!r} is not NAME:CHECK[:ITEM]")
+    return PendingRow(key, match.group("reason").strip(), number)
+
+
+def read_pending(path: Path) -> list[PendingRow]:
+    """Rows of the pending list; blank lines and comments are skipped."""
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path}: pending list missing")
+    lines = enumerate(path.read_text().splitlines(), 1)
+    return [pending_row(text, str(path), number) for number, text in lines
+            if text.strip() and not text.lstrip().startswith("#")]
+
+
+def accuracy_rows(rows: list[PendingRow], project: str = "tresk") -> list[PendingRow]:
+    """Rows that would let an accuracy check stand open."""
+    found = []
+    for row in rows:
+        name, check, *_ = row.parts
+        if name == project:
+            if check not in PROJECT_KINDS or len(row.parts) != 3:
+                found.append(row)
+        elif row.reason.startswith("tool:"):
+            continue
+        elif check in ACCURACY_CHECKS or not row.key.endswith("/present"):
+            found.append(row)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def print_arcs(arcs: list[ArcResult]) -> None:
+    print(f"{'cell':<16} {'arc':<11} {'edge':<4} {'in':>3} {'out':>3} {'ratio':>6} "
+          f"{'play d%':>8} {'play s%':>8} {'model d%':>8} {'model s%':>8} {'near':>6} "
+          f"{'between':>7}  worst at")
+    for a in arcs:
+        print(f"{a.cell:<16} {a.arc:<11} {a.edge:<4} {a.inside:>3} {a.outside:>3} "
+              f"{a.ratio:>6.3f} {a.playback[0]:>+8.2f} {a.playback[1]:>+8.2f} "
+              f"{a.model[0]:>+8.2f} {a.model[1]:>+8.2f} {a.near:>6.3f} {a.between:>7.3f}  "
+              f"{a.case} {a.node} {a.slew:g} ns")
+
+
+def print_corner(job: CornerJob) -> None:
+    bench = job.bench
+    print(f"corner {bench.corner}: {bench.fit_runs} fit runs, {bench.play_runs} playback "
+          f"runs, {bench.made} runs made, {bench.read} read from their records, "
+          f"{bench.cpu:.0f} s child CPU, {bench.wall:.0f} s wall")
+    print_arcs(job.arcs)
+    for miss in job.misses:
+        print(f"left out: {bench.corner} {miss}")
+    print(f"wrote {job.tables if job.tables.exists() else 'no tables'} and {job.results}")
+
+
+def _run_corners(args) -> int:
+    found = run_corners(kitmod.load_kit(), args.corner, args.cells, args.out, args.write,
+                        args.jobs, args.points, args.level, args.runs,
+                        Wires(args.cases, args.gds, args.record, args.values), done=print_corner)
+    if len(found.jobs) > 1:
+        print(f"all corners: {found.made} runs made, {found.read} read from their records, "
+              f"{found.cpu:.0f} s child CPU, {found.wall:.0f} s wall")
+    if found.misses:
+        print(f"{MISSES}: {len(found.misses)} arcs and edges left out")
+        return 1
+    return 0
+
+
+def _run_sample(args) -> int:
+    sample = sample_job(kitmod.load_kit(), args.out, args.jobs, "tresk drivers --sample",
+                        args.runs)
+    bench = sample.bench
+    print(f"sample: {SAMPLE_CELL} at {SAMPLE_CORNER}, {bench.fit_runs} fit runs, "
+          f"{bench.play_runs} playback runs, {bench.made} runs made, {bench.read} read from "
+          f"their records, {bench.cpu:.0f} s child CPU, {bench.wall:.0f} s wall")
+    print(f"{'edge':<4} {'slew':>6} {'case':<28} {'sink':<5} {'in':<3} {'delay ps':>9} "
+          f"{'play':>9} {'model':>9} {'slew ps':>9} {'play':>9} {'model':>9} {'ratio':>6}")
+    for point in bench.played:
+        for row in point.sinks():
+            print(f"{point.out_edge:<4} {point.slew:>6g} {point.case:<28} {row.node:<5} "
+                  f"{'yes' if row.in_range else 'no':<3} {row.transistor.delay * 1e12:>9.2f} "
+                  f"{row.playback.delay * 1e12:>9.2f} {row.model.delay * 1e12:>9.2f} "
+                  f"{row.transistor.transition * 1e12:>9.2f} "
+                  f"{row.playback.transition * 1e12:>9.2f} {row.model.transition * 1e12:>9.2f} "
+                  f"{row_ratio(row):>6.3f}")
+    for fit in bench.fits:
+        print(f"{fit.cell} {fit.arc.label} {fit.out_edge}: between-grid ratio "
+              f"{fit.between.ratio:.3f} ({fit.between.figure} at {fit.between.slew:.4g} ns, "
+              f"{fit.between.load * 1e3:.4g} fF)")
+    for key, ratio, between, state in sample.edges:
+        print(f"{' '.join(key)}: ratio {ratio:.3f}, between-grid {between:.3f}, {state}")
+    print(f"worst ratio in range of the shipped edges {sample.ratio:.3f}; wrote "
+          f"{sample.tables} and {sample.figures}")
+    for problem in sample.problems:
+        print(f"fails: {problem}")
+    if sample.missed:
+        print(MISSES)
+        return 1
+    return 0
+
+
+def _arguments(parser) -> None:
+    parser.add_argument("--corner", default="all")
+    parser.add_argument("--cells", nargs="+", default=list(characterise.load_settings()["cell"]))
+    parser.add_argument("--out", type=Path, default=Path("build/drivers"))
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--write", action="store_true",
+                        help="write lib/drivers and doc/results instead of under --out")
+    parser.add_argument("--points", type=Path, default=HELDOUT,
+                        help="wire cases and slews to play back (default the held-out set)")
+    parser.add_argument("--level", type=float, default=driver.CHARGE_LEVEL,
+                        help="share of the swing at which the effective capacitance matches "
+                             "charge")
+    parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--cases", type=Path, default=layout.CASES)
+    parser.add_argument("--gds", type=Path, default=layout.CASE_GDS)
+    parser.add_argument("--record", type=Path, default=ladder.RECORD)
+    parser.add_argument("--values", choices=kitmod.VALUE_SETS, default=None)
+    parser.add_argument("--sample", action="store_true",
+                        help=f"the CI sample: {SAMPLE_CELL} at {SAMPLE_CORNER}")
+
+
+def _drivers(args) -> int:
+    with jobs.progress("drivers"):
+        return _run_sample(args) if args.sample else _run_corners(args)
+
+
+DRIVERS = jobs.Command("fit driver models and play them back on the held-out wires",
+                       _arguments, _drivers)

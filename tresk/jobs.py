@@ -11,17 +11,28 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from functools import lru_cache
 from pathlib import Path
-from typing import Callable, Iterable, TypeVar
+from typing import Callable, Iterable, NamedTuple, TypeVar
+
+from tqdm import tqdm
 
 T = TypeVar("T")
 
 
 class JobError(RuntimeError):
     pass
+
+
+class Command(NamedTuple):
+    """One subcommand of tresk: its help line, its arguments and its entry."""
+    help: str
+    arguments: Callable      # fills an argparse parser
+    run: Callable            # takes the parsed arguments, returns the exit status
 
 
 # ------------------------------------------------------------------------------
@@ -83,6 +94,88 @@ def writable(folder: Path) -> Path:
         raise JobError(f"{folder}: job folder cannot be written ({error.strerror or error})") \
             from None
     return folder
+
+
+# ------------------------------------------------------------------------------
+# Progress
+# ------------------------------------------------------------------------------
+
+# A bench plans its runs as it queues them, and every record read or written
+# counts one run done. A run that starts without being planned raises the plan,
+# so the count never passes it.
+
+class Progress:
+    """Runs done of the runs planned, as a tqdm bar on a terminal stream."""
+
+    def __init__(self, label: str, stream=None):
+        stream = sys.stderr if stream is None else stream
+        self.label = label
+        self.planned = 0
+        self.started = 0
+        self.done = 0
+        self._lock = threading.Lock()
+        self._bar = tqdm(total=0, desc=label, unit="run", file=stream, leave=False,
+                         dynamic_ncols=True) if stream.isatty() else None
+
+    def plan(self, count: int) -> None:
+        with self._lock:
+            self.planned += count
+            self._show()
+
+    def start(self) -> None:
+        with self._lock:
+            self.started += 1
+            self._show()
+
+    def finish(self) -> None:
+        with self._lock:
+            self.done += 1
+            self._show()
+
+    @property
+    def total(self) -> int:
+        return max(self.planned, self.started, self.done)
+
+    def _show(self) -> None:
+        if self._bar is not None:
+            self._bar.total = self.total
+            self._bar.n = self.done
+            self._bar.refresh()
+
+    def close(self) -> None:
+        if self._bar is not None:
+            self._bar.close()
+
+
+_progress: list[Progress] = []
+
+
+@contextmanager
+def progress(label: str, stream=None):
+    """Show the runs of the block on stream (standard error) while it is a terminal."""
+    shown = Progress(label, stream)
+    _progress.append(shown)
+    try:
+        yield shown
+    finally:
+        _progress.remove(shown)
+        shown.close()
+
+
+def plan(count: int) -> None:
+    """Add count runs to the plan of the progress shown, if any."""
+    for shown in _progress:
+        shown.plan(count)
+
+
+def _started() -> None:
+    for shown in _progress:
+        shown.start()
+
+
+def _finished() -> None:
+    for shown in _progress:
+        shown.finish()
 
 
 # ------------------------------------------------------------------------------
@@ -243,6 +336,7 @@ class Store:
 
     def read(self, key: str) -> dict | None:
         path = self.path(key)
+        _started()
         if not path.exists():
             return None
         try:
@@ -254,6 +348,7 @@ class Store:
         _finite(record["figures"], path)
         with self._lock:
             self.reused += 1
+        _finished()
         return record["figures"]
 
     def write(self, key: str, figures, label: str) -> None:
@@ -266,6 +361,7 @@ class Store:
         os.replace(scratch, path)
         with self._lock:
             self.made += 1
+        _finished()
 
 
 def _finite(value, path: Path) -> None:

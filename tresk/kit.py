@@ -9,10 +9,8 @@ import re
 import tomllib
 from collections import defaultdict
 from dataclasses import dataclass, field
-from functools import lru_cache
 from pathlib import Path
 
-from . import liberty
 
 PACKAGE = Path(__file__).resolve().parent
 ROOT = PACKAGE.parent
@@ -171,37 +169,6 @@ class Thresholds:
         }
 
 
-def thresholds_from(path: Path) -> Thresholds:
-    path = Path(path)
-    top = liberty.read(path)
-    found = {}
-    for name in THRESHOLD_NAMES:
-        text = top.attribute(name)
-        if text is None:
-            raise KitError(f"{path}: header has no {name}")
-        try:
-            value = float(text)
-        except (TypeError, ValueError):
-            raise KitError(f"{path}: {name} is {text!r}, not a number") from None
-        found[name] = value
-    for name, value in found.items():
-        if name == "slew_derate_from_library":
-            if not 0 < value <= 1:
-                raise KitError(f"{path}: {name} = {value} lies outside (0, 1]")
-        elif not 0 < value < 100:
-            raise KitError(f"{path}: {name} = {value} lies outside (0, 100)")
-    for edge in ("rise", "fall"):
-        if found[f"slew_lower_threshold_pct_{edge}"] >= found[f"slew_upper_threshold_pct_{edge}"]:
-            raise KitError(f"{path}: slew thresholds of the {edge} edge are not ordered")
-    pct = {name: value / 100 for name, value in found.items()}
-    return Thresholds(
-        pct["input_threshold_pct_rise"], pct["input_threshold_pct_fall"],
-        pct["output_threshold_pct_rise"], pct["output_threshold_pct_fall"],
-        pct["slew_lower_threshold_pct_rise"], pct["slew_lower_threshold_pct_fall"],
-        pct["slew_upper_threshold_pct_rise"], pct["slew_upper_threshold_pct_fall"],
-        found["slew_derate_from_library"], str(path))
-
-
 @dataclass(frozen=True)
 class Shipped:
     path: Path
@@ -274,16 +241,6 @@ def model_section(kit: Kit, process: str) -> str:
         raise KitError(f"{models}: no section {section} for process {process} "
                        f"in kit {kit.name}")
     return section
-
-
-@lru_cache(maxsize=None)
-def _cached_thresholds(path: str, stamp: float) -> Thresholds:
-    return thresholds_from(Path(path))
-
-
-def thresholds(kit: Kit, corner: Corner) -> Thresholds:
-    path = shipped_liberty(kit, corner)
-    return _cached_thresholds(str(path), path.stat().st_mtime)
 
 
 # ------------------------------------------------------------------------------

@@ -4,7 +4,9 @@
 
 from __future__ import annotations
 
+import shutil
 import string
+import tempfile
 import threading
 import time
 import tomllib
@@ -13,7 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extract, jobs, layout, ngspice, reduce, waveform
+from . import extract, jobs, layout, liberty, ngspice, reduce, spef, sta, waveform
+from . import values as value_sets
 from . import kit as kitmod
 from .extract import Tree
 from .kit import ROOT, Kit, Thresholds, ValueSet
@@ -589,7 +592,7 @@ def run_sections(cases_file: Path, gds: Path, settings: Path, record: Path, out:
     found = case_set(cases_file, gds, value_name)
     rule = load_rule(settings)
     corner = kitmod.corner(CORNER)
-    thresholds = kitmod.thresholds(found.kit, corner)
+    thresholds = liberty.thresholds(found.kit, corner)
     choice = choose(found.kit, found.names, found.tree, rule, corner.vdd, thresholds,
                     Path(out) / "sections", workers)
 
@@ -613,3 +616,311 @@ def run_sections(cases_file: Path, gds: Path, settings: Path, record: Path, out:
     else:
         run.check = check_record(record, rule, counts)
     return run
+
+
+# ------------------------------------------------------------------------------
+# SPEF read check
+# ------------------------------------------------------------------------------
+
+WIRE_DESIGN = "tresk_wires"
+WIRE_CELL = "sg13g2_inv_4"
+
+
+@dataclass
+class SpefRead:
+    """The net of greatest C error when one SPEF is read with one Liberty."""
+    variant: str
+    library: Path
+    net: str
+    error: float        # %, of the read C against the extracted
+    low: float          # fF read
+    high: float         # fF read
+    extracted: float    # fF
+
+    @property
+    def where(self) -> str:
+        return f"{self.variant} SPEF with {self.library.name}, {self.net}"
+
+
+@dataclass
+class SpefCheck:
+    reads: list[SpefRead]
+    messages: list[str]     # OpenSTA's warnings and errors, each with its SPEF and Liberty
+    worst: SpefRead
+
+
+def wire_nets(results) -> list[spef.Net]:
+    """Each extracted case as a net from a driver cell to one cell a sink."""
+    nets = []
+    for case, tree in results:
+        driver = spef.Pin(f"{case.name}_drv", "Y", WIRE_CELL)
+        sinks = {label: spef.Pin(f"{case.name}_{label}", "A", WIRE_CELL) for label in tree.sinks}
+        nets.append(spef.Net(case.name, tree, driver, sinks))
+    return nets
+
+
+def check_libraries(kit: kitmod.Kit) -> list[Path]:
+    """Each shipped Liberty of the corner table, then each committed Tresk Liberty."""
+    shipped = {kitmod.shipped_liberty(kit, corner)
+               for corner in kitmod.corners(kit_name=kit.name).values()}
+    own = sorted((kitmod.ROOT / "lib").glob("*.lib"))
+    if not own:
+        raise kitmod.KitError(f"{kitmod.ROOT / 'lib'}: no Tresk Liberty to read the SPEF with")
+    return sorted(shipped) + own
+
+
+def check_spef(kit: kitmod.Kit, folder: Path, nets: list[spef.Net]) -> SpefCheck:
+    """Read every SPEF variant of the nets in folder into OpenSTA with every
+    library, and compare each net's wire C with the extraction."""
+    extracted = {net.name: net.tree.total_cap for net in nets}
+    libraries = check_libraries(kit)
+    reads, messages = [], []
+    for variant in spef.VARIANTS:
+        for library in libraries:
+            caps, found = sta.report_wires([library], Path(folder) / f"{WIRE_DESIGN}.v", WIRE_DESIGN,
+                                       Path(folder) / f"{WIRE_DESIGN}_{variant}.spef",
+                                       list(extracted))
+            messages += [f"{variant} {library.name}: {line}" for line in found]
+            unread = [name for name in extracted if name not in caps]
+            if unread:
+                raise sta.ToolError(f"no wire capacitance read for {', '.join(unread)} from "
+                                f"the {variant} SPEF with {library.name}")
+            errors = {name: max(100 * abs(read / extracted[name] - 1) for read in caps[name])
+                      for name in extracted}
+            name, error = extract.worst(errors)
+            reads.append(SpefRead(variant, library, name, error, *caps[name], extracted[name]))
+    errors = {index: read.error for index, read in enumerate(reads)}
+    return SpefCheck(reads, messages, reads[extract.worst(errors)[0]])
+
+
+# ------------------------------------------------------------------------------
+# Wire cases
+# ------------------------------------------------------------------------------
+
+@dataclass
+class WireRun:
+    values: kitmod.ValueSet
+    described: str                  # where the section counts came from
+    table: value_sets.ValueTable
+    layers: list[str]               # routing layers of the cases
+    cuts: list[str]                 # cut layers of the cases
+    results: list                   # case, tree
+    closed: dict[str, tuple]        # case, its row of extract.closed_form_errors
+    worst_r: tuple[str, float]      # case, % against the closed form
+    worst_c: tuple[str, float]
+    files: list[Path]               # where the netlist and SPEF are
+    check: SpefCheck | None
+
+    @property
+    def netlist(self) -> Path:
+        return self.files[0]
+
+
+def wire_texts(nets: list[spef.Net]) -> dict[str, str]:
+    texts = {f"{WIRE_DESIGN}.v": sta.wire_netlist(WIRE_DESIGN, nets)}
+    texts.update({f"{WIRE_DESIGN}_{variant}.spef": spef.write(WIRE_DESIGN, nets, variant)
+                  for variant in spef.VARIANTS})
+    return texts
+
+
+def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None = None,
+              sections: int | None = None, read_back: bool = False,
+              record: Path = RECORD) -> WireRun:
+    """Extract every case, at the recorded section counts unless sections is
+    given, and write its Verilog netlist and SPEF into out. With read_back the
+    files reach out only after OpenSTA has read every SPEF, and out is left as
+    it was when a read fails."""
+    kit = kitmod.load_kit()
+    stack, layer_map = layout.kit_layers(kit)
+    cases = layout.load_cases(cases_file)
+    chosen = kitmod.wire_values(kit, value_name)
+    table = value_sets.table(kit, stack)
+    if sections is None:
+        counts = read_record(record, [case.name for case in cases])
+        described = f"the section counts of {record}"
+    else:
+        counts = sections
+        described = f"{sections} sections a segment"
+    results = extract.extract_cases(cases, gds, stack, layer_map, chosen, counts)
+    closed = {row[0]: row for row in extract.closed_form_errors(results, stack, chosen)}
+    nets = wire_nets(results)
+    texts = wire_texts(nets)
+
+    layers = sorted({layer for case in cases for layer in case.layers}, key=stack.routing.index)
+    cuts = sorted({tree.layer[node] for _, tree in results for node in range(tree.size)
+                   if tree.kind[node] == "via"}, key=list(stack.cuts).index)
+    out = Path(out)
+    run = WireRun(chosen, described, table, layers, cuts, results, closed,
+                  extract.worst({name: row[3] for name, row in closed.items()}),
+                  extract.worst({name: row[4] for name, row in closed.items()}),
+                  [out / name for name in texts], None)
+
+    if not read_back:
+        out.mkdir(parents=True, exist_ok=True)
+        for name, text in texts.items():
+            (out / name).write_text(text)
+        return run
+
+    # The files wait in a scratch folder outside out until OpenSTA has read
+    # every one, so that a failed read leaves out untouched.
+    scratch = Path(tempfile.mkdtemp(prefix=f"{WIRE_DESIGN}_"))
+    try:
+        for name, text in texts.items():
+            (scratch / name).write_text(text)
+        run.check = check_spef(kit, scratch, nets)
+        out.mkdir(parents=True, exist_ok=True)
+        for name in texts:
+            shutil.move(scratch / name, out / name)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    return run
+
+
+# ------------------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------------------
+
+def _print_extraction(run: WireRun) -> None:
+    print(f"extraction with the {run.values.name} values, {run.described}")
+    print(f"{'case':<28} {'nodes':>5} {'C fF':>10} {'C scale':>8} {'R to each sink, ohm':<28} "
+          f"{'R closed %':>10} {'C closed %':>10}")
+    for case, tree in run.results:
+        resistances = "/".join(f"{tree.path_resistance(node):.5g}" for node in tree.sinks.values())
+        row = run.closed.get(case.name)
+        errors = f"{row[3]:>10.2e} {row[4]:>10.2e}" if row else f"{'':>10} {'':>10}"
+        scale = min(tree.scale.values())
+        print(f"{case.name:<28} {tree.size:>5} {tree.total_cap:>10.5g} {scale:>8.4f} "
+              f"{resistances:<28} {errors}")
+    if run.check is None:
+        print(_wrote_wires(run))
+    print()
+    for quantity, figure, (name, error) in (("R", "closed_r_error_pct", run.worst_r),
+                                            ("C", "closed_c_error_pct", run.worst_c)):
+        print(f"worst {quantity} against the closed form: {name}")
+        print(f"{figure} = {error:.6g}")
+
+
+def _wrote_wires(run: WireRun) -> str:
+    return f"wrote {run.netlist} and the {', '.join(spef.VARIANTS)} SPEF beside it"
+
+
+def _print_spef_check(check: SpefCheck) -> None:
+    for read in check.reads:
+        print(f"OpenSTA {read.variant:<7} {read.library.name:<36} worst {read.error:.3g}% on "
+              f"{read.net} ({read.low:.6g} to {read.high:.6g} fF read, {read.extracted:.6g} "
+              f"extracted)")
+    for line in check.messages:
+        print(line)
+    print(f"worst SPEF capacitance error: {check.worst.where}")
+    print(f"spef_c_error_pct = {check.worst.error:.6g}")
+    print(f"spef_messages = {len(check.messages)}")
+
+
+def _wires_arguments(parser) -> None:
+    parser.add_argument("--cases", type=Path, default=layout.CASES)
+    parser.add_argument("--gds", type=Path, default=layout.CASE_GDS)
+    parser.add_argument("--out", type=Path, default=Path("build/wires"))
+    parser.add_argument("--values", choices=kitmod.VALUE_SETS, default=None,
+                        help="wire value set (default the kit's primary set, magic)")
+    parser.add_argument("--sections", type=int, default=None,
+                        help="sections a segment (default: each case's count in the record)")
+    parser.add_argument("--record", type=Path, default=RECORD)
+    parser.add_argument("--sta", action="store_true",
+                        help="read every SPEF into OpenSTA with every shipped and Tresk Liberty")
+
+
+def _wires(args) -> int:
+    run = run_wires(args.cases, args.gds, args.out, args.values, args.sections, args.sta,
+                    args.record)
+    value_sets.print_table(run.table, run.layers, run.cuts)
+    _print_extraction(run)
+    if run.check is not None:
+        print()
+        _print_spef_check(run.check)
+    print(_wrote_wires(run))
+    return 0
+
+
+def _source(source: RuleSource) -> str:
+    return f"{source.resistance:g} ohm {source.slew * 1e12:g} ps"
+
+
+def _print_record_check(check: RecordCheck, settings: Path) -> None:
+    if check.missing:
+        print(f"{check.record} holds no count for {len(check.missing)} cases of this run: "
+              f"{', '.join(check.missing)}; run with --write to record them")
+    if check.unknown:
+        print(f"{check.record} holds {len(check.unknown)} cases that this run lacks, first "
+              f"{check.unknown[0]}; run with --write to record this run alone")
+    if check.other_rule:
+        print(f"{check.record} was written under another rule than {settings}")
+    if check.differ:
+        name, recorded, now = check.differ[0]
+        print(f"{check.record} differs from this run on {len(check.differ)} cases, first "
+              f"{name} ({recorded} recorded, {now} now)")
+    if check.holds:
+        print(f"{check.record} holds the same count for every case")
+
+
+def bench_arguments(parser, out: str) -> None:
+    """Arguments shared by the benches on the wire cases and their ladders."""
+    parser.add_argument("--cases", type=Path, default=layout.CASES)
+    parser.add_argument("--gds", type=Path, default=layout.CASE_GDS)
+    parser.add_argument("--settings", type=Path, default=SETTINGS)
+    parser.add_argument("--record", type=Path, default=RECORD)
+    parser.add_argument("--out", type=Path, default=Path(out))
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--values", choices=kitmod.VALUE_SETS, default=None,
+                        help="wire value set (default the kit's primary set, magic)")
+
+
+def _sections_arguments(parser) -> None:
+    bench_arguments(parser, "build/ladder")
+    parser.add_argument("--write", action="store_true", help="write the record afresh")
+
+
+def _sections(args) -> int:
+    run = run_sections(args.cases, args.gds, args.settings, args.record, args.out, args.write,
+                       args.jobs, args.values)
+    rule = run.rule
+    print(f"segment-count rule: doubling from {rule.start} sections, at most "
+          f"{rule.doublings} times, until the 50% delay of the near end and of every sink "
+          f"changes by under the larger of {rule.change_pct:g}% and {rule.change_ps:g} ps under "
+          f"{' and '.join(_source(source) for source in rule.sources)}; {run.values} values, "
+          f"thresholds of {Path(run.thresholds).name}")
+    print(f"{'case':<28} {'N':>4} {'runs':>4}  {'greatest change on doubling N':<30} "
+          f"{'delay ps':>11} {'change ps':>10} {'change %':>9} {'ratio':>6}  "
+          f"ratio at each doubling")
+    for found in run.choice.found:
+        change = found.doublings[-1].worst
+        print(f"{found.case:<28} {found.chosen:>4} {found.runs:>4}  "
+              f"{change.node + ' ' + _source(change.source):<30} {change.before * 1e12:>11.6f} "
+              f"{abs(change.after - change.before) * 1e12:>10.6f} {change.pct:>9.4f} "
+              f"{change.ratio:>6.3f}  "
+              + " ".join(f"{step.worst.ratio:.3g}" for step in found.doublings))
+    for name, message in run.choice.failed:
+        print(f"{name:<28} fails: {message}")
+    print()
+
+    if run.least is not None:
+        least = run.least
+        print("counts: " + ", ".join(f"{count} on {cases} cases"
+                                     for count, cases in run.spread.items()))
+        print(f"greatest change at the chosen counts: {least.case}, from "
+              f"{least.chosen} sections {least.doublings[-1].worst.describe()}")
+        print(f"sections_max = {run.largest}")
+        print(f"sections_above_start = {run.above_start}")
+        print(f"sections_change_ratio = {least.doublings[-1].worst.ratio:.6g}")
+    print(f"{run.choice.runs} ngspice runs in {run.seconds:.1f} s on {run.workers} workers")
+    if run.choice.failed:
+        print(f"the rule does not settle on {len(run.choice.failed)} cases: "
+              f"{', '.join(name for name, _ in run.choice.failed)}; no record is written")
+    elif run.recorded:
+        print(f"wrote {run.record}")
+    else:
+        _print_record_check(run.check, args.settings)
+    return 0 if run.passed else 1
+
+
+WIRES = jobs.Command("extract the wire cases and write SPEF", _wires_arguments, _wires)
+SECTIONS = jobs.Command("choose the ladder section count", _sections_arguments, _sections)

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import jobs
 from . import kit as kitmod
 
 DBU = 0.001
@@ -563,3 +564,22 @@ def _check_labels(path: Path, labels: list[Label], pins: list[Rect],
             left, bottom, right, top = (value * dbu for value in pin.box)
             raise LayoutError(f"{path}: pin shape on {pin.layer} from ({left:g}, {bottom:g}) "
                               f"to ({right:g}, {top:g}) has no label")
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def _draw_arguments(parser) -> None:
+    parser.add_argument("--cases", type=Path, default=CASES)
+    parser.add_argument("--out", type=Path, default=CASE_GDS)
+
+
+def _draw(args) -> int:
+    drawn = draw_cases(args.cases, args.out)
+    print(f"wrote {len(drawn.cases)} cases into {drawn.out} from {drawn.table}, on the layers "
+          f"of {drawn.layer_map} and the vias of {drawn.stack}")
+    return 0
+
+
+DRAW = jobs.Command("draw the wire cases as GDS", _draw_arguments, _draw)

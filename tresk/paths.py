@@ -16,8 +16,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import (characterise, driver, drivers, jobs, kit as kitmod, ngspice, receiver, sta,
-               waveform)
+from . import (characterise, drivers, jobs, kit as kitmod, liberty, ngspice, receiver,
+               sta, waveform)
 from .characterise import CellSpec, Setting, State
 
 ROOT = kitmod.ROOT
@@ -132,8 +132,8 @@ def output_edges(chain: Chain, cells: dict[str, CellSpec], edge: str) -> list[st
     for stage in chain.stages:
         cell = cells[stage.cell]
         levels = dict(stage.state)
-        low = characterise.evaluate(cell.function, {**levels, stage.pin: 0})
-        high = characterise.evaluate(cell.function, {**levels, stage.pin: 1})
+        low = sta.evaluate(cell.function, {**levels, stage.pin: 0})
+        high = sta.evaluate(cell.function, {**levels, stage.pin: 1})
         if low == high:
             raise PathError(f"{chain.name}: {cell.name} pin {stage.pin} does not switch "
                             f"the output at {levels}")
@@ -777,7 +777,7 @@ class Bench:
 
 def same_thresholds(library: Path, thresholds: kitmod.Thresholds) -> None:
     """The library under test must time at the trip points that ngspice measures at."""
-    found = kitmod.thresholds_from(library)
+    found = liberty.thresholds_from(library)
     if found.header() != thresholds.header():
         raise PathError(f"{library}: thresholds differ from those of {thresholds.source}")
 
@@ -799,7 +799,7 @@ def bench_corner(kit: kitmod.Kit, corner_name: str, chains: list[Chain], runs: P
         raise PathError(f"{library}: library of {corner_name} missing")
     corner = kitmod.corners(kit_name=kit.name)[corner_name]
     kitmod.model_section(kit, corner.process)
-    thresholds = kitmod.thresholds(kit, corner)
+    thresholds = liberty.thresholds(kit, corner)
     same_thresholds(library, thresholds)
     cells = characterise.load_cells(kit)
     count = jobs.workers(workers)
@@ -810,6 +810,7 @@ def bench_corner(kit: kitmod.Kit, corner_name: str, chains: list[Chain], runs: P
 
     # ngspice, one run a chain and slew
     plan = [(chain, slew) for chain in chains for slew in chain.slews]
+    jobs.plan(len(plan))
     outcomes = jobs.run_all([lambda chain=chain, slew=slew: run_chain(
         setting, chain, cells, slew, stage_ns) for chain, slew in plan], count)
     for outcome in outcomes:
@@ -1250,3 +1251,72 @@ def digest_problems(found: ReadResults, library: Path, cases: Path = CASES) -> l
     want = digests(library, cases)
     return [f"{found.corner}: the results were made from another {name}"
             for name in want if found.made_from.get(name) != want[name]]
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def print_corner(job: CornerJob) -> None:
+    bench = job.bench
+    print(f"corner {bench.corner}: {len(bench.points)} paths of {len(bench.chains)} chains, "
+          f"{bench.runs} ngspice runs ({bench.made} made, {bench.read} read), "
+          f"{bench.cpu:.0f} s of child CPU time, {bench.wall:.0f} s; library {bench.library}")
+    for label, rows in (("in range", [row for row in job.rows if row.in_range]),
+                        ("out of range", [row for row in job.rows if not row.in_range])):
+        if rows:
+            row = worst(rows, key=lambda entry: abs(entry.worst.error))
+            print(f"worst end error {label} {row.worst.error:+.3f}% ({row.chain} input "
+                  f"{row.edge} at {row.worst.slew:g} ns, {row.worst.load:g} pF)")
+    for miss in job.misses:
+        print(f"misses the bound: {miss}")
+    for path in (job.results, job.figures, job.written):
+        if path is not None:
+            print(f"wrote {path}")
+
+
+def _run_corners(args) -> int:
+    found = run_corners(kitmod.load_kit(), args.corner, args.out, args.write, args.jobs,
+                        args.cases, args.runs, args.lib, done=print_corner)
+    if len(found.jobs) > 1:
+        print(f"all corners: {found.made} ngspice runs made, {found.read} read, "
+              f"{found.cpu:.0f} s of child CPU time, {found.wall:.0f} s")
+    if not found.passed:
+        print(f"{len(found.misses)} paths miss the bound of {BOUND_PCT:g}%")
+        return 1
+    return 0
+
+
+def _run_sample(args) -> int:
+    sample = sample_job(kitmod.load_kit(), jobs.writable(args.out), args.jobs,
+                        "tresk paths --sample", args.runs)
+    for line in sample.lines:
+        print(line)
+    print(f"wrote {sample.results} and {sample.figures}")
+    return 0 if sample.passed else 1
+
+
+def bench_arguments(parser, out: str, cases: Path, written: str) -> None:
+    """Arguments of the benches that time the cells in OpenSTA and ngspice."""
+    parser.add_argument("--corner", default="all")
+    parser.add_argument("--out", type=Path, default=Path(out))
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--write", action="store_true", help=f"also write {written}")
+    parser.add_argument("--cases", type=Path, default=cases)
+    parser.add_argument("--lib", type=Path, default=LIBRARIES,
+                        help="folder of the libraries to time with")
+    parser.add_argument("--runs", type=Path, default=RUNS)
+
+
+def _arguments(parser) -> None:
+    bench_arguments(parser, "build/paths", CASES, "doc/results/paths_CORNER.rst")
+    parser.add_argument("--sample", action="store_true",
+                        help=f"the CI sample at {SAMPLE_CORNER}")
+
+
+def _paths(args) -> int:
+    with jobs.progress("paths"):
+        return _run_sample(args) if args.sample else _run_corners(args)
+
+
+PATHS = jobs.Command("time zero-wire chains in OpenSTA and ngspice", _arguments, _paths)

@@ -861,3 +861,129 @@ def run_bench(cases_file: Path, gds: Path, out: Path, workers: int | None = None
         Path(write).write_text(report(rows, "tresk peers --write", described))
         bench.report = Path(write)
     return bench
+
+
+# ------------------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------------------
+
+def _plain(text: str) -> str:
+    # signoff reads every "name = number" line as a figure, so a peer's own text
+    # is printed without that pattern.
+    return text.replace(" = ", "=")
+
+
+def _figure(value: float | None, form: str) -> str:
+    return "did not run" if value is None else format(value, form)
+
+
+def print_bench(bench: PeerBench) -> int:
+    rows, setting = bench.rows, bench.kpex
+
+    # Header
+    print(f"Magic style {bench.style} with {bench.rc_file}, runs in {bench.out}")
+    print(f"values {bench.values.name}: {bench.values.source}")
+    if setting is not None:
+        print(f"klayout-pex {setting.version}, 2.5D engine in RC mode, values of "
+              f"{setting.tech}, "
+              + ("equal to the Magic nominal set" if not setting.differences else
+                 f"unlike the Magic nominal set in {'; '.join(setting.differences)}"))
+        print(f"R in ohm from drv to the sink of the largest klayout-pex R error, C in fF, "
+              f"% columns are errors against the peer, bounds {R_BOUND_PCT:g}% on R "
+              f"and {C_BOUND_PCT:g}% on C")
+    print()
+
+    # Table
+    head = (f"{'case':<28} {'sink':<5} {'R ours':>9} {'C ours':>9} {'C magic':>11} "
+            f"{'C magic %':>11} {'R magic %':>11}")
+    if setting is not None:
+        head += f" {'R kpex':>9} {'R kpex %':>9} {'C kpex':>9} {'C kpex %':>9}"
+    print(head)
+    for row in rows:
+        sink = row.kpex_r_sink or next(iter(row.our_resistance))
+        line = (f"{row.name:<28} {sink:<5} {row.our_resistance[sink]:>9.5g} "
+                f"{row.our_cap:>9.5g} {_figure(row.magic_cap, '.5g'):>11} "
+                f"{'' if row.cap_error is None else format(row.cap_error, '.2e'):>11} "
+                f"{_figure(row.r_error, '.2e'):>11}")
+        if setting is not None and row.kpex_failure is not None:
+            line += f"  did not run: {_plain(str(row.kpex_failure))}"
+        elif setting is not None:
+            line += (f" {row.kpex_resistance[sink]:>9.5g} {row.kpex_r_error:>9.2e} "
+                     f"{row.kpex_cap:>9.5g} {row.kpex_cap_error:>9.2e}")
+        print(line)
+    print()
+
+    # Runs that failed
+    for row in bench.cap_failed:
+        print(f"{row.name}: capacitance did not run, {_plain(str(row.cap_failure))}")
+    reasons = bench.r_failures
+    for reason, logs in reasons.items():
+        print(f"resistance did not run on {len(logs)} of {len(rows)} cases: {_plain(reason)} "
+              f"(first log {logs[0]})")
+    if bench.kpex_failed:
+        print(f"klayout-pex did not run on {len(bench.kpex_failed)} of {len(rows)} cases")
+
+    # Figures
+    unrun = {"cap": f"capacitance run failed on {len(bench.cap_failed)}",
+             "r": f"resistance run did not run on "
+                  f"{sum(len(logs) for logs in reasons.values())}"}
+    for quantity, label, figure in (("cap", "C", "c_error_pct"), ("r", "R", "r_error_pct")):
+        if quantity in bench.figures:
+            value, name = bench.figures[quantity]
+            print(f"worst Magic {label} error {value:.3g}% on {name}")
+            print(f"{figure} = {value:.6g}")
+        else:
+            print(f"no {label} figure, because Magic's {unrun[quantity]} of {len(rows)} cases")
+    if setting is not None and bench.kpex_failed:
+        print("no klayout-pex figure, because klayout-pex did not run on every case")
+    for label, quantity, figure in (("R", "kpex_r", "kpex_r_error_pct"),
+                                    ("C", "kpex_cap", "kpex_c_error_pct")):
+        if quantity in bench.figures:
+            value, name = bench.figures[quantity]
+            print(f"worst klayout-pex {label} error {value:.3g}% on {name}")
+            print(f"{figure} = {value:.6g}")
+    print(f"{len(rows)} cases in {bench.seconds:.1f} s wall time on {bench.workers} workers")
+
+    if bench.report is not None:
+        print(f"wrote {bench.report}")
+    for reason in bench.misses:
+        print(f"fails: {_plain(reason)}")
+    return 0 if bench.passed else 1
+
+
+def _arguments(parser, out: str) -> None:
+    parser.add_argument("--cases", type=Path, default=layout.CASES)
+    parser.add_argument("--gds", type=Path, default=layout.CASE_GDS)
+    parser.add_argument("--out", type=Path, default=Path(out))
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--only", nargs="+", default=None, metavar="CASE")
+    parser.add_argument("--values", choices=kitmod.VALUE_SETS, default="magic",
+                        help="wire value set of the project's extraction (default magic, "
+                             "the set of the Magic extraction technology)")
+
+
+def _magic_arguments(parser) -> None:
+    _arguments(parser, "build/magic")
+
+
+def _peers_arguments(parser) -> None:
+    _arguments(parser, "build/peers")
+    parser.add_argument("--kpex", type=Path, default=KPEX, help="kpex executable")
+    parser.add_argument("--write", type=Path, nargs="?", const=REPORT, default=None,
+                        help="also write the per-case report (default doc/results/peers.rst)")
+
+
+def _magic(args) -> int:
+    return print_bench(run_bench(args.cases, args.gds, args.out, args.jobs, args.only, None,
+                                 None, args.values))
+
+
+def _peers(args) -> int:
+    return print_bench(run_bench(args.cases, args.gds, args.out, args.jobs, args.only,
+                                 args.kpex, args.write, args.values))
+
+
+MAGIC = jobs.Command("extract the wire cases with Magic alone and compare", _magic_arguments,
+                     _magic)
+PEERS = jobs.Command("extract the wire cases with Magic and klayout-pex and compare",
+                     _peers_arguments, _peers)

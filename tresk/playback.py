@@ -10,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import jobs, ladder, reduce, stage, waveform
+from . import driver, jobs, ladder, reduce, waveform
 from .characterise import ArcSpec, CellSpec, Setting, code_digest, port_nodes, run_record_key
+from .driver import Edge
 from .extract import Tree
 from .kit import Thresholds
-from .stage import Edge
 
 TEMPLATE = Path(__file__).resolve().parent / "decks" / "playback.sp"
 NEAR = ladder.NEAR
@@ -231,19 +231,19 @@ class Row:
 
     @property
     def playback_delay(self) -> float:
-        return stage.ratio(self.playback.delay, self.transistor.delay)
+        return driver.ratio(self.playback.delay, self.transistor.delay)
 
     @property
     def playback_slew(self) -> float:
-        return stage.ratio(self.playback.transition, self.transistor.transition)
+        return driver.ratio(self.playback.transition, self.transistor.transition)
 
     @property
     def model_delay(self) -> float:
-        return stage.ratio(self.model.delay, self.transistor.delay)
+        return driver.ratio(self.model.delay, self.transistor.delay)
 
     @property
     def model_slew(self) -> float:
-        return stage.ratio(self.model.transition, self.transistor.transition)
+        return driver.ratio(self.model.transition, self.transistor.transition)
 
     @property
     def playback_ratio(self) -> float:
@@ -328,6 +328,6 @@ def worst(rows: list[Row], key) -> tuple[Row, float]:
     if not inside:
         raise PlaybackError(f"none of {len(rows)} rows lies inside the driver's range")
     try:
-        return stage.worst(inside, key)
-    except stage.StageError as error:
+        return driver.worst(inside, key)
+    except driver.DriverError as error:
         raise PlaybackError(str(error)) from None

@@ -6,7 +6,6 @@ import math
 import re
 import string
 import threading
-import time as clock
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -391,6 +390,7 @@ def cell_samples(setting: Setting, receiver: CellSpec, drivers: dict[str, CellSp
     """Every driver and slew of the fit set into every pin and state of one cell."""
     tasks = [lambda driver=driver, slew=slew: simulate(setting, driver, receiver, slew, fit)
              for driver in drivers.values() for slew in fit.slews]
+    jobs.plan(len(tasks))
     outcomes = jobs.run_all(tasks, len(tasks))
     samples = []
     for outcome in outcomes:
@@ -696,7 +696,7 @@ def fit_shape(kit: kitmod.Kit, runs: Path, workers: int | None, rounds: int = 6,
     found = []
     for _ in range(rounds):
         made = store.made
-        setting = Setting(kit, corner, kitmod.thresholds(kit, corner),
+        setting = Setting(kit, corner, liberty.thresholds(kit, corner),
                           Path(runs) / corner.name, count, store=store,
                           slots=threading.BoundedSemaphore(count), waveform=current)
         samples = []
@@ -1032,55 +1032,26 @@ def read_results(path: Path) -> ReadReceivers:
 # Command
 # ------------------------------------------------------------------------------
 
-@dataclass
-class Written:
-    result: "characterise.CornerResult"
-    libraries: list[Path]
-    results: Path
+def _shape_arguments(parser) -> None:
+    parser.add_argument("--runs", type=Path, default=Path("build/runs"))
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--rounds", type=int, default=6)
+    parser.add_argument("--write", action="store_true", help="renew tresk/cells.toml")
 
 
-def run_corners(kit: kitmod.Kit, corner_name: str, out: Path, runs: Path,
-                workers: int | None, write: bool, command: str, fit_path: Path = FIT,
-                done=None) -> list[Written]:
-    """Characterise every corner that corner_name names from the run records
-    and fit its pins; with write, the input pins of the committed libraries
-    (and of the sample at its corner) take the values and doc/results the
-    table, else both go under out. The characterised tables must equal the
-    committed ones."""
-    written = []
-    cells = list(characterise.load_settings()["cell"])
-    for name in characterise.corner_names(corner_name, kit):
-        result = characterise.characterise_corner(
-            kit, name, cells, jobs.writable(Path(out) / "characterised"), runs, workers,
-            fit=fit_path)
-        if result.failed or result.target is None:
-            reasons = "; ".join(f"{cell}: {reason}" for cell, reason in result.failed)
-            raise ReceiverError(f"{name}: cells left out, so no library is renewed ({reasons})")
-        fresh = result.target.read_text()
-        values = {entry.cell: {pin: {edge: fit.value for edge, fit in edges.items()}
-                               for pin, edges in entry.fits.items()} for entry in result.pins}
-        targets = [library_path(name)]
-        sample = library_path(name, SAMPLE)
-        if sample.is_file():
-            targets.append(sample)
-        paths = []
-        for target in targets:
-            if not target.is_file():
-                raise ReceiverError(f"{target}: library missing")
-            text = target.read_text()
-            same_tables(text, fresh, str(target))
-            present = set(re.findall(r"^  cell \((\w+)\) \{$", text, re.M))
-            updated = apply(text, {cell: pins for cell, pins in values.items()
-                                   if cell in present}, str(target))
-            destination = target if write else jobs.writable(Path(out)) / (
-                target.name if target.parent == LIBRARIES else f"sample_{target.name}")
-            destination.write_text(updated)
-            paths.append(destination)
-        results = results_path(name) if write else jobs.writable(Path(out)) / \
-            results_path(name).name
-        results.write_text(results_text(result, made_from(paths[0], fit_path), command))
-        entry = Written(result, paths, results)
-        written.append(entry)
-        if done is not None:
-            done(entry)
-    return written
+def _shape(args) -> int:
+    def show(entry: ShapeRound) -> None:
+        print(f"round: {entry.samples} edges, {entry.made} runs made, change "
+              f"{entry.change:.4f}")
+
+    found = fit_shape(kitmod.load_kit(), args.runs, args.jobs, args.rounds, done=show)
+    shape = found[-1].shape
+    print(f"input edge after {len(found)} rounds ([time, share]):")
+    print(shape_text(shape))
+    if args.write:
+        write_shape(shape)
+        print(f"wrote {characterise.SETTINGS}")
+    return 0
+
+
+SHAPE = jobs.Command("input edge of the tables from the fit set", _shape_arguments, _shape)

@@ -8,6 +8,7 @@ import hashlib
 import os
 import re
 import string
+import sys
 import time
 import tomllib
 from dataclasses import dataclass
@@ -17,7 +18,7 @@ from typing import Callable
 import numpy as np
 
 from . import (characterise, driver, drivers, extract, jobs, kit as kitmod, ladder, layout,
-               ngspice, paths, spef, sta, waveform)
+               liberty, ngspice, paths, spef, sta, waveform)
 from .characterise import CellSpec, Setting
 
 ROOT = kitmod.ROOT
@@ -152,8 +153,8 @@ def parse_stage(text: str, cells: dict[str, CellSpec], where: str) -> RingStage:
     wanted = set(cell.inputs) - {pin}
     if set(levels) != wanted:
         raise RingError(f"{where}: {text!r} must tie exactly {', '.join(sorted(wanted)) or 'no pin'}")
-    low = characterise.evaluate(cell.function, {**levels, pin: 0})
-    high = characterise.evaluate(cell.function, {**levels, pin: 1})
+    low = sta.evaluate(cell.function, {**levels, pin: 0})
+    high = sta.evaluate(cell.function, {**levels, pin: 1})
     if low == high:
         raise RingError(f"{where}: {text!r} ties a pin at its controlling value, so {pin} "
                         f"cannot switch {cell.output}")
@@ -911,7 +912,7 @@ def bench_corner(kit: kitmod.Kit, corner_name: str, chosen: list[Variant], param
         raise RingError(f"{library}: library of {corner_name} missing")
     corner = kitmod.corners(kit_name=kit.name)[corner_name]
     kitmod.model_section(kit, corner.process)
-    thresholds = kitmod.thresholds(kit, corner)
+    thresholds = liberty.thresholds(kit, corner)
     same_thresholds(library, thresholds)
     traced = traced_corner(kit, corner)
     shipped = kitmod.shipped_liberty(kit, corner) if traced and kit_liberty else None
@@ -923,6 +924,7 @@ def bench_corner(kit: kitmod.Kit, corner_name: str, chosen: list[Variant], param
     trees = wire_trees(kit, chosen)
 
     # ngspice, one ring a worker
+    jobs.plan(len(chosen))
     outcomes = jobs.run_all([lambda variant=variant: run_ring(
         setting, variant, cells, trees, params.run, traced) for variant in chosen], count)
     for outcome in outcomes:
@@ -1309,7 +1311,7 @@ def deck_problems(kit: kitmod.Kit, stored: Stored, params: Rings) -> list[str]:
     step, has a digest other than the stored one."""
     cells = characterise.load_cells(kit)
     corner = kitmod.corners(kit_name=kit.name)[stored.corner]
-    thresholds = kitmod.thresholds(kit, corner)
+    thresholds = liberty.thresholds(kit, corner)
     setting = Setting(kit, corner, thresholds, Path("unused"))
     chosen = [variant for variant in variants(params.rings) if variant.tag in stored.rings]
     trees = wire_trees(kit, chosen)
@@ -1337,3 +1339,72 @@ def retime(kit: kitmod.Kit, stored: Stored, params: Rings, library: Path, folder
     return {variant.tag: error_pct(loops[variant.tag].period * 1e-9,
                                    stored.rings[variant.tag]["period"])
             for variant in chosen}
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def print_corner(job: CornerJob) -> None:
+    bench = job.bench
+    print(f"corner {bench.corner}: {len(bench.variants)} rings, {bench.made} ngspice rings "
+          f"made and {bench.read} read, {bench.cpu:.0f} s of child CPU time, "
+          f"{bench.wall:.0f} s")
+    calculators = [t.calculator for t in bench.timings if t.library == PROJECT]
+    libraries = [PROJECT] + ([KIT] if bench.shipped else [])
+    print(f"{'ring':<28} {'ngspice ps':>11} {'cpu s':>6} "
+          + " ".join(f"{name[:13]:>13}" for name in calculators) + "  library")
+    for variant in bench.variants:
+        spice = bench.runs[variant.tag].spice
+        for library in libraries:
+            print(f"{variant.tag:<28} {spice.period * 1e12:>11.2f} {spice.cpu:>6.1f} "
+                  + " ".join(f"{bench.error(variant.tag, library, c):>+13.3f}"
+                             for c in calculators) + f"  {library}")
+    for library in libraries:
+        print(f"{'worst':<28} {'':>11} {'':>6} "
+              + " ".join(f"{worst(bench.errors(library, c))[1]:>+13.3f}"
+                         for c in calculators) + f"  {library}")
+    if job.choice is not None:
+        print(f"least worst error at {bench.corner}: {job.choice}"
+              + (f" (configured gate {bench.gate})" if bench.gate else " (no gate configured)"))
+    for miss in job.misses:
+        print(f"misses the bound: {miss}")
+    print(f"wrote {job.results} and {job.stored}"
+          + (f", and {job.written}" if job.written else ""))
+
+
+def _run_corners(args) -> int:
+    found = run_corners(kitmod.load_kit(), args.corner, args.out, args.write, args.jobs,
+                        args.cases, args.runs, args.lib, done=print_corner)
+    if len(found.jobs) > 1:
+        print(f"all corners: {found.cpu:.0f} s of child CPU time, {found.wall:.0f} s")
+    if found.misses:
+        print(f"{len(found.misses)} rings miss the bound of {BOUND_PCT:g}%")
+        return 1
+    return 0
+
+
+def _run_spec(args) -> int:
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        print("tresk: --spec runs under signoff, which sets SIGNOFF_CORNER", file=sys.stderr)
+        return 2
+    for name, value in spec_figures(kitmod.load_kit(), corner, jobs.writable(args.out),
+                                    args.jobs).items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+def _arguments(parser) -> None:
+    paths.bench_arguments(parser, "build/rings", CASES,
+                          "doc/results/rings_CORNER.rst and .toml")
+    parser.add_argument("--spec", action="store_true",
+                        help="the sign-off rings at $SIGNOFF_CORNER, as name = value")
+
+
+def _rings(args) -> int:
+    with jobs.progress("rings"):
+        return _run_spec(args) if args.spec else _run_corners(args)
+
+
+RINGS = jobs.Command("ring periods in ngspice and OpenSTA", _arguments, _rings)

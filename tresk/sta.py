@@ -10,14 +10,9 @@ import os
 import re
 import shutil
 import subprocess
-import tempfile
-from dataclasses import dataclass
 from pathlib import Path
 
-from . import extract, ladder, layout, spef
-from . import kit as kitmod
 from . import liberty as liberty_format
-from . import values as value_sets
 
 TCL = Path(__file__).resolve().parent / "tcl"
 MARKER = "tresk read_liberty done"
@@ -30,6 +25,87 @@ class ToolError(RuntimeError):
 
 class ProofError(ToolError):
     pass
+
+
+class LogicError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+_LOGIC_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&*|+^()]))")
+
+
+def logic_tokens(expression: str) -> list[str]:
+    tokens, position = [], 0
+    expression = expression.rstrip()
+    while position < len(expression):
+        match = _LOGIC_TOKEN.match(expression, position)
+        if match is None or match.end() == position:
+            raise LogicError(f"cannot read function {expression!r} at {position}")
+        tokens.append(match.group(1) or match.group(2) or match.group(3))
+        position = match.end()
+    return tokens
+
+
+def evaluate(expression: str, values: dict[str, int]) -> int:
+    """Evaluate a Liberty function; | + lowest, then ^, then & *, then !."""
+    tokens = logic_tokens(expression)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def either():
+        value = exclusive()
+        while peek() in ("|", "+"):
+            take()
+            value = value | exclusive()
+        return value
+
+    def exclusive():
+        value = both()
+        while peek() == "^":
+            take()
+            value = value ^ both()
+        return value
+
+    def both():
+        value = unary()
+        while peek() in ("&", "*"):
+            take()
+            value = value & unary()
+        return value
+
+    def unary():
+        token = take() if peek() is not None else None
+        if token == "!":
+            return 1 - unary()
+        if token == "(":
+            value = either()
+            if peek() != ")":
+                raise LogicError(f"unbalanced parentheses in {expression!r}")
+            take()
+            return value
+        if token in ("0", "1"):
+            return int(token)
+        if token is None or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", token):
+            raise LogicError(f"unexpected {token!r} in {expression!r}")
+        if token not in values:
+            raise LogicError(f"function {expression!r} names unknown pin {token}")
+        return int(values[token])
+
+    result = either()
+    if position != len(tokens):
+        raise LogicError(f"text left over in function {expression!r}")
+    return result
 
 
 def _tool(name: str) -> str:
@@ -119,7 +195,6 @@ TWO_INPUT_GATES = {(0, 0, 0, 1), (1, 1, 1, 0), (0, 1, 1, 1), (1, 0, 0, 0)}
 
 
 def _two_input_gate(function: str, first: str, second: str) -> bool:
-    from .characterise import evaluate
 
     table = tuple(evaluate(function, {first: a, second: b}) for a in (0, 1) for b in (0, 1))
     return table in TWO_INPUT_GATES
@@ -347,161 +422,3 @@ def report_wires(libraries, verilog, design: str, spef, nets: list[str]
     if missing:
         raise ToolError(f"no wire capacitance reported for {', '.join(missing)}")
     return caps, messages
-
-
-# ------------------------------------------------------------------------------
-# SPEF read check
-# ------------------------------------------------------------------------------
-
-WIRE_DESIGN = "tresk_wires"
-WIRE_CELL = "sg13g2_inv_4"
-
-
-@dataclass
-class SpefRead:
-    """The net of greatest C error when one SPEF is read with one Liberty."""
-    variant: str
-    library: Path
-    net: str
-    error: float        # %, of the read C against the extracted
-    low: float          # fF read
-    high: float         # fF read
-    extracted: float    # fF
-
-    @property
-    def where(self) -> str:
-        return f"{self.variant} SPEF with {self.library.name}, {self.net}"
-
-
-@dataclass
-class SpefCheck:
-    reads: list[SpefRead]
-    messages: list[str]     # OpenSTA's warnings and errors, each with its SPEF and Liberty
-    worst: SpefRead
-
-
-def wire_nets(results) -> list[spef.Net]:
-    """Each extracted case as a net from a driver cell to one cell a sink."""
-    nets = []
-    for case, tree in results:
-        driver = spef.Pin(f"{case.name}_drv", "Y", WIRE_CELL)
-        sinks = {label: spef.Pin(f"{case.name}_{label}", "A", WIRE_CELL) for label in tree.sinks}
-        nets.append(spef.Net(case.name, tree, driver, sinks))
-    return nets
-
-
-def check_libraries(kit: kitmod.Kit) -> list[Path]:
-    """Each shipped Liberty of the corner table, then each committed Tresk Liberty."""
-    shipped = {kitmod.shipped_liberty(kit, corner)
-               for corner in kitmod.corners(kit_name=kit.name).values()}
-    own = sorted((kitmod.ROOT / "lib").glob("*.lib"))
-    if not own:
-        raise kitmod.KitError(f"{kitmod.ROOT / 'lib'}: no Tresk Liberty to read the SPEF with")
-    return sorted(shipped) + own
-
-
-def check_spef(kit: kitmod.Kit, folder: Path, nets: list[spef.Net]) -> SpefCheck:
-    """Read every SPEF variant of the nets in folder into OpenSTA with every
-    library, and compare each net's wire C with the extraction."""
-    extracted = {net.name: net.tree.total_cap for net in nets}
-    libraries = check_libraries(kit)
-    reads, messages = [], []
-    for variant in spef.VARIANTS:
-        for library in libraries:
-            caps, found = report_wires([library], Path(folder) / f"{WIRE_DESIGN}.v", WIRE_DESIGN,
-                                       Path(folder) / f"{WIRE_DESIGN}_{variant}.spef",
-                                       list(extracted))
-            messages += [f"{variant} {library.name}: {line}" for line in found]
-            unread = [name for name in extracted if name not in caps]
-            if unread:
-                raise ToolError(f"no wire capacitance read for {', '.join(unread)} from "
-                                f"the {variant} SPEF with {library.name}")
-            errors = {name: max(100 * abs(read / extracted[name] - 1) for read in caps[name])
-                      for name in extracted}
-            name, error = extract.worst(errors)
-            reads.append(SpefRead(variant, library, name, error, *caps[name], extracted[name]))
-    errors = {index: read.error for index, read in enumerate(reads)}
-    return SpefCheck(reads, messages, reads[extract.worst(errors)[0]])
-
-
-# ------------------------------------------------------------------------------
-# Wire cases
-# ------------------------------------------------------------------------------
-
-@dataclass
-class WireRun:
-    values: kitmod.ValueSet
-    described: str                  # where the section counts came from
-    table: value_sets.ValueTable
-    layers: list[str]               # routing layers of the cases
-    cuts: list[str]                 # cut layers of the cases
-    results: list                   # case, tree
-    closed: dict[str, tuple]        # case, its row of extract.closed_form_errors
-    worst_r: tuple[str, float]      # case, % against the closed form
-    worst_c: tuple[str, float]
-    files: list[Path]               # where the netlist and SPEF are
-    check: SpefCheck | None
-
-    @property
-    def netlist(self) -> Path:
-        return self.files[0]
-
-
-def wire_texts(nets: list[spef.Net]) -> dict[str, str]:
-    texts = {f"{WIRE_DESIGN}.v": wire_netlist(WIRE_DESIGN, nets)}
-    texts.update({f"{WIRE_DESIGN}_{variant}.spef": spef.write(WIRE_DESIGN, nets, variant)
-                  for variant in spef.VARIANTS})
-    return texts
-
-
-def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None = None,
-              sections: int | None = None, read_back: bool = False,
-              record: Path = ladder.RECORD) -> WireRun:
-    """Extract every case, at the recorded section counts unless sections is
-    given, and write its Verilog netlist and SPEF into out. With read_back the
-    files reach out only after OpenSTA has read every SPEF, and out is left as
-    it was when a read fails."""
-    kit = kitmod.load_kit()
-    stack, layer_map = layout.kit_layers(kit)
-    cases = layout.load_cases(cases_file)
-    chosen = kitmod.wire_values(kit, value_name)
-    table = value_sets.table(kit, stack)
-    if sections is None:
-        counts = ladder.read_record(record, [case.name for case in cases])
-        described = f"the section counts of {record}"
-    else:
-        counts = sections
-        described = f"{sections} sections a segment"
-    results = extract.extract_cases(cases, gds, stack, layer_map, chosen, counts)
-    closed = {row[0]: row for row in extract.closed_form_errors(results, stack, chosen)}
-    nets = wire_nets(results)
-    texts = wire_texts(nets)
-
-    layers = sorted({layer for case in cases for layer in case.layers}, key=stack.routing.index)
-    cuts = sorted({tree.layer[node] for _, tree in results for node in range(tree.size)
-                   if tree.kind[node] == "via"}, key=list(stack.cuts).index)
-    out = Path(out)
-    run = WireRun(chosen, described, table, layers, cuts, results, closed,
-                  extract.worst({name: row[3] for name, row in closed.items()}),
-                  extract.worst({name: row[4] for name, row in closed.items()}),
-                  [out / name for name in texts], None)
-
-    if not read_back:
-        out.mkdir(parents=True, exist_ok=True)
-        for name, text in texts.items():
-            (out / name).write_text(text)
-        return run
-
-    # The files wait in a scratch folder outside out until OpenSTA has read
-    # every one, so that a failed read leaves out untouched.
-    scratch = Path(tempfile.mkdtemp(prefix=f"{WIRE_DESIGN}_"))
-    try:
-        for name, text in texts.items():
-            (scratch / name).write_text(text)
-        run.check = check_spef(kit, scratch, nets)
-        out.mkdir(parents=True, exist_ok=True)
-        for name in texts:
-            shutil.move(scratch / name, out / name)
-    finally:
-        shutil.rmtree(scratch, ignore_errors=True)
-    return run

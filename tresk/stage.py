@@ -8,14 +8,11 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import jobs, ladder, reduce, waveform
+from . import jobs, ladder, liberty, reduce, waveform
 from . import kit as kitmod
+from .driver import BOUND_PCT, BOUND_PS, Edge, ratio, worst
 from .extract import Tree
 from .kit import Kit, Thresholds
-
-# Bound of the specification (Verification, Bounds): stage and driver model
-BOUND_PCT = 5.0
-BOUND_PS = 2.0
 
 START = ladder.START
 
@@ -25,36 +22,8 @@ class StageError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Bound
-# ------------------------------------------------------------------------------
-
-def allowed(reference: float) -> float:
-    """Allowed error (s) about a reference figure (s)."""
-    return max(BOUND_PCT / 100 * abs(reference), BOUND_PS * 1e-12)
-
-
-def ratio(model: float, reference: float) -> float:
-    """Error over the allowed error; above 1 misses the bound."""
-    return abs(model - reference) / allowed(reference)
-
-
-def worst(rows: list, key) -> tuple:
-    """The row of greatest key, first in order among equals, and its key."""
-    if not rows:
-        raise StageError("no rows to take the worst of")
-    best = max(range(len(rows)), key=lambda index: (key(rows[index]), -index))
-    return rows[best], key(rows[best])
-
-
-# ------------------------------------------------------------------------------
 # One run
 # ------------------------------------------------------------------------------
-
-@dataclass
-class Edge:
-    delay: float        # s, from the input's threshold point
-    transition: float   # s, Liberty transition
-
 
 @dataclass
 class SinkResult:
@@ -271,7 +240,7 @@ def run_bench(cases_file: Path, gds: Path, settings: Path, record: Path, out: Pa
     counts = ladder.read_record(record, found.names)
     sources = ladder.load_sources(settings)
     corner = kitmod.corner(ladder.CORNER)
-    thresholds = kitmod.thresholds(found.kit, corner)
+    thresholds = liberty.thresholds(found.kit, corner)
     trees = {case.name: found.tree(case.name, counts[case.name]) for case in cases}
 
     points = [(case.name, resistance, slew) for case in cases
@@ -307,3 +276,96 @@ def run_bench(cases_file: Path, gds: Path, settings: Path, record: Path, out: Pa
                                for row in bench.sinks)
     bench.seconds = time.monotonic() - began
     return bench
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def _ps(value: float) -> str:
+    return f"{value * 1e12:>9.3f}"
+
+
+def _pct(model: float, reference: float) -> str:
+    return f"{100 * (model / reference - 1):>+8.2f}"
+
+
+def _length(value: float | None) -> str:
+    return f"{'none' if value is None else f'{value:g}':>8}"
+
+
+def _stage_arguments(parser) -> None:
+    ladder.bench_arguments(parser, "build/stage")
+    parser.add_argument("--only", nargs="+", default=None, metavar="CASE")
+
+
+def _stage(args) -> int:
+    bench = run_bench(args.cases, args.gds, args.settings, args.record, args.out, args.only,
+                      args.jobs, args.values)
+    for point in bench.failed:
+        print(f"{point.case} {point.source:g} ohm {point.slew:g} ns: did not run, {point.error}")
+    if bench.failed:
+        print(f"stage bench failed: {len(bench.failed)} of {bench.runs} runs did not run")
+        return 1
+
+    print(f"stage model against the ladder: ideal rising ramp through a resistance, "
+          f"{bench.values} values, thresholds of {Path(bench.thresholds).name}, "
+          f"{bench.vdd:g} V")
+    print(f"bound {BOUND_PCT:g}% or {BOUND_PS:g} ps, whichever is larger; "
+          f"wire delay is near end to sink in the ladder")
+    print(f"{'case':<28} {'ohm':>5} {'slew':>5} {'sink':<5} {'delay ps':>9} {'model':>9} "
+          f"{'err %':>8} {'slew ps':>9} {'model':>9} {'err %':>8} {'wire ps':>9} "
+          f"{'Elmore':>8} {'D2M':>8}")
+    for row in bench.sinks:
+        print(f"{row.case:<28} {row.source:>5g} {row.slew * 1e12:>5g} {row.sink:<5} "
+              f"{_ps(row.ladder.delay)} {_ps(row.model.delay)} "
+              f"{_pct(row.model.delay, row.ladder.delay)} {_ps(row.ladder.transition)} "
+              f"{_ps(row.model.transition)} {_pct(row.model.transition, row.ladder.transition)} "
+              f"{_ps(row.wire)} {_pct(row.elmore, row.wire) if row.wire > 0 else '':>8} "
+              f"{_pct(row.two_moment, row.wire) if row.wire > 0 else '':>8}")
+    print()
+
+    print("near end: pi model in ngspice against the ladder, and the computed stage model "
+          "against the pi model in ngspice")
+    print(f"{'case':<28} {'ohm':>5} {'slew':>5} {'delay ps':>9} {'pi':>9} {'err %':>8} "
+          f"{'slew ps':>9} {'pi':>9} {'err %':>8} {'model-pi ps':>11}")
+    for near in bench.nears:
+        print(f"{near.case:<28} {near.source:>5g} {near.slew * 1e12:>5g} "
+              f"{_ps(near.ladder.delay)} {_ps(near.pi.delay)} "
+              f"{_pct(near.pi.delay, near.ladder.delay)} {_ps(near.ladder.transition)} "
+              f"{_ps(near.pi.transition)} {_pct(near.pi.transition, near.ladder.transition)} "
+              f"{abs(near.model.delay - near.pi.delay) * 1e12:>11.4f}")
+    print()
+
+    if bench.breaks:
+        print("shortest straight length (um) at which each wire-alone metric leaves the bound")
+        print(f"{'layer':<10} {'ohm':>5} {'slew':>5} {'Elmore':>8} {'D2M':>8}")
+        for found in bench.breaks:
+            print(f"{found.layer:<10} {found.source:>5g} {found.slew * 1e3:>5g} "
+                  f"{_length(found.elmore)} {_length(found.two_moment)}")
+        print()
+
+    row, near = bench.worst, bench.worst_near
+    print(f"worst stage-model point: {row.case} {row.sink}, {row.source:g} ohm, "
+          f"{row.slew * 1e12:g} ps (delay {100 * (row.model.delay / row.ladder.delay - 1):+.2f}%, "
+          f"slew {100 * (row.model.transition / row.ladder.transition - 1):+.2f}%)")
+    print(f"worst pi near end: {near.case}, {near.source:g} ohm, {near.slew * 1e12:g} ps")
+    print(f"stage_ratio = {bench.worst_ratio:.6g}")
+    print(f"stage_delay_error_pct = {bench.delay_error_pct:.6g}")
+    print(f"stage_slew_error_pct = {bench.slew_error_pct:.6g}")
+    print(f"pi_near_ratio = {bench.near_ratio:.6g}")
+    print(f"stage_against_pi_ps = {bench.against_pi * 1e12:.6g}")
+    print(f"wrote {bench.csv}")
+    print(f"{bench.runs} ngspice runs in {bench.seconds:.1f} s on {bench.workers} workers")
+    missed = bench.missed
+    if missed:
+        print(f"stage model misses the bound on {len(missed)} of {len(bench.sinks)} sink points: "
+              + ", ".join(f"{row.case} {row.sink} {row.source:g} ohm {row.slew * 1e12:g} ps"
+                          for row in missed))
+    else:
+        print(f"stage model within the bound on all {len(bench.sinks)} sink points")
+    return 0 if bench.passed else 1
+
+
+STAGE = jobs.Command("reduced models of every case against its ladder", _stage_arguments,
+                     _stage)

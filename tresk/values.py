@@ -8,6 +8,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import jobs
 from . import kit as kitmod
 from . import layout
 
@@ -174,3 +175,48 @@ def kit_table(write: Path | None = None, command: str = "tresk values --write") 
     if write is not None:
         write_report(found, write, command)
     return found
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def _cell(number: float | None, width: int = 12) -> str:
+    return f"{'not given':>{width}}" if number is None else f"{number:>{width}.4g}"
+
+
+def print_table(found: ValueTable, layers: list[str], cuts: list[str]) -> None:
+    for name, source in found.sources.items():
+        print(f"values {name}: {source}")
+    print()
+    names = list(found.sources)
+    for title, attribute, unit in (("R", "resistance", "ohm/um"), ("C", "capacitance", "aF/um")):
+        print(f"{title} of a least-width line ({unit})")
+        print(f"{'layer':<10} {'width um':>8} {'H um':>6} {'er':>5} "
+              + " ".join(f"{name:>12}" for name in names))
+        for row in found.rows:
+            if row.layer not in layers:
+                continue
+            print(f"{row.layer:<10} {row.width:>8.3g} {row.height:>6.3g} {row.permittivity:>5.3g} "
+                  + " ".join(_cell(getattr(row.sets[name], attribute)) for name in names))
+        print()
+    print(f"{'cut':<10} " + " ".join(f"{name:>12}" for name in names[:-1]) + "   (ohm a cut)")
+    for cut in cuts:
+        print(f"{cut:<10} " + " ".join(_cell(found.cuts[cut][name]) for name in names[:-1]))
+    print()
+
+
+def _values_arguments(parser) -> None:
+    parser.add_argument("--write", type=Path, nargs="?", const=REPORT, default=None,
+                        help="also write the per-layer report (default doc/results/wire_values.rst)")
+
+
+def _values(args) -> int:
+    found = kit_table(args.write)
+    print_table(found, [row.layer for row in found.rows], list(found.cuts))
+    if args.write is not None:
+        print(f"wrote {args.write}")
+    return 0
+
+
+VALUES = jobs.Command("every wire value set of the kit, per layer", _values_arguments, _values)

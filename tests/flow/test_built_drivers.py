@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from tresk import characterise, drivers
-from tresk.stage import allowed
+from tresk.driver import allowed
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILT = ROOT / "build" / "drivers" / "drivers_sample.csv"

@@ -25,7 +25,7 @@ The method, the figures and the open items are in `doc/datasheet.rst`.
 ## Commands
 
 Both commands set up everything they need on a fresh machine (a virtual
-environment in `.venv` with NumPy, SciPy, matplotlib, the `klayout` module and
+environment in `.venv` with NumPy, SciPy, matplotlib, the `klayout` module, tqdm and
 pytest, and one in `.venv-kpex` with klayout-pex, all from PyPI).
 
 | command     | does                                                                                   |
@@ -43,7 +43,10 @@ libraries, and
 `.venv/bin/tresk characterise --corner tt_25C_1p20V --cells sg13g2_inv_4 sg13g2_nand3_1 --out lib/sample`
 the committed sample that sign-off compares with the one CI builds.
 `.venv/bin/tresk spread lib/*.lib` prints one arc's delay and slew, interpolated
-in each library. The cell commands are listed in the following table.
+in each library. While standard error is a terminal, `tresk characterise`,
+`receivers`, `drivers`, `paths` and `rings` show the ngspice runs done of the
+runs planned and the time left there; a log receives nothing extra. The cell
+commands are listed in the following table.
 
 | command                     | does                                                              |
 |-----------------------------|-------------------------------------------------------------------|
