@@ -10,7 +10,6 @@ import math
 import re
 import threading
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -51,12 +50,7 @@ class BenchError(RuntimeError):
 def load_heldout(path: Path = HELDOUT, known: list[str] | None = None) -> list[tuple[float, str]]:
     """(slew ns, case) of every held-out point, in file order."""
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: held-out set missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: {error}") from None
+    data = jobs.read_toml(path, BenchError, "held-out set")
     found = []
     for entry in data.get("point", []):
         slew, cases = entry.get("slew"), entry.get("cases")
@@ -448,8 +442,7 @@ def write_results(path: Path, bench: CornerBench, made_from: dict[str, str], com
                          f"{p.load * 1e3:.4g} fF: {figure}")
     else:
         lines.append("None.")
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    jobs.write_lines(path, lines)
 
 
 @dataclass
@@ -634,23 +627,10 @@ def corner_job(kit: kitmod.Kit, corner: str, cells: list[str] | None, out: Path,
                      [f"{' '.join(key)}: {reason}" for key, reason in missed])
 
 
-@dataclass
-class CornersRun:
-    jobs: list[CornerJob]
-    cpu: float          # s of child CPU time over every corner
-    wall: float         # s
-
+class CornersRun(jobs.CornersRun):
     @property
     def misses(self) -> list[str]:
         return [f"{job.bench.corner} {miss}" for job in self.jobs for miss in job.misses]
-
-    @property
-    def made(self) -> int:
-        return sum(job.bench.made for job in self.jobs)
-
-    @property
-    def read(self) -> int:
-        return sum(job.bench.read for job in self.jobs)
 
 
 def run_corners(kit: kitmod.Kit, corner_name: str, cells: list[str] | None, out: Path,
@@ -659,14 +639,8 @@ def run_corners(kit: kitmod.Kit, corner_name: str, cells: list[str] | None, out:
                 done: Callable[[CornerJob], None] | None = None) -> CornersRun:
     """Every corner that corner_name names (one, or all), in table order; done
     is called with each corner's job as it finishes."""
-    began = time.monotonic()
-    found = []
-    for name in characterise.corner_names(corner_name, kit):
-        job = corner_job(kit, name, cells, out, write, workers, points, level, runs, wires)
-        found.append(job)
-        if done is not None:
-            done(job)
-    return CornersRun(found, sum(job.bench.cpu for job in found), time.monotonic() - began)
+    return jobs.each_corner(characterise.corner_names(corner_name, kit), lambda name: corner_job(
+        kit, name, cells, out, write, workers, points, level, runs, wires), done, CornersRun)
 
 
 SAMPLE_COLUMNS = ("cell", "arc", "edge", "slew_ns", "case", "node", "in_range",

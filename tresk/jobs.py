@@ -1,5 +1,5 @@
 # ==============================================================================
-# jobs.py  Worker pool and the record of finished ngspice runs
+# jobs.py  Worker pool, run records and corner runs of a bench
 # ==============================================================================
 
 from __future__ import annotations
@@ -12,7 +12,10 @@ import re
 import shutil
 import subprocess
 import threading
+import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 from typing import Callable, Iterable, TypeVar
@@ -287,3 +290,66 @@ def _finite(value, path: Path) -> None:
             _finite(item, path)
         return
     raise JobError(f"{path}: record holds {type(value).__name__}, not a figure")
+
+
+# ------------------------------------------------------------------------------
+# Corner runs
+# ------------------------------------------------------------------------------
+
+@dataclass
+class CornersRun:
+    """The corner jobs of one start of a bench command, each holding its bench."""
+    jobs: list
+    cpu: float          # s of child CPU time over every corner
+    wall: float         # s
+
+    @property
+    def misses(self) -> list[str]:
+        return [miss for job in self.jobs for miss in job.misses]
+
+    @property
+    def passed(self) -> bool:
+        return not self.misses
+
+    @property
+    def made(self) -> int:
+        return sum(job.bench.made for job in self.jobs)
+
+    @property
+    def read(self) -> int:
+        return sum(job.bench.read for job in self.jobs)
+
+
+def each_corner(names: list[str], job: Callable[[str], T],
+                done: Callable[[T], None] | None = None,
+                kind: type[CornersRun] = CornersRun) -> CornersRun:
+    """The job of every named corner in order, as a run of kind; done is
+    called with each job as it finishes."""
+    began = time.monotonic()
+    found = []
+    for name in names:
+        found.append(job(name))
+        if done is not None:
+            done(found[-1])
+    return kind(found, sum(item.bench.cpu for item in found), time.monotonic() - began)
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+def read_toml(path: Path, error: type[Exception], missing: str) -> dict:
+    """A TOML file that must exist; missing names what it is when it does not."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: {missing} missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as problem:
+        raise error(f"{path}: {problem}") from None
+
+
+def write_lines(path: Path, lines: list[str]) -> None:
+    """Lines into a file, its folder made first."""
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -7,11 +7,9 @@ from __future__ import annotations
 import hashlib
 import heapq
 import math
-import os
 import re
 import string
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -158,12 +156,7 @@ def load_cases(cells: dict[str, CellSpec], path: Path = CASES,
     """Grid chains of every driver and receiver pin, then the named chains, with
     the least receiver load of the pin fit set."""
     path = Path(path)
-    if not path.is_file():
-        raise PathError(f"{path}: path cases missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise PathError(f"{path}: {error}") from None
+    data = jobs.read_toml(path, PathError, "path cases")
     where = str(path)
     slews = _positive_list(data, "slews", where)
     loads = _positive_list(data, "loads", where)
@@ -239,7 +232,7 @@ def load_cases(cells: dict[str, CellSpec], path: Path = CASES,
 # Channel-connected distance
 # ------------------------------------------------------------------------------
 
-Device = tuple[str, str, str, str]      # name, drain, gate, source
+Device = tuple[str, str, str]      # drain, gate, source
 
 
 def devices(netlist: Path, cell: str) -> list[Device]:
@@ -256,7 +249,7 @@ def devices(netlist: Path, cell: str) -> list[Device]:
             continue
         if len(words) < 6 or not re.search(r"[np]mos", words[5], re.I):
             raise PathError(f"{netlist}: {cell} line {line.strip()[:40]!r} is no transistor")
-        found.append((words[0], words[1], words[2], words[3]))
+        found.append((words[1], words[2], words[3]))
     if not found:
         raise PathError(f"{netlist}: {cell} holds no transistor")
     return found
@@ -275,7 +268,7 @@ def channel_hops(netlist: Path, cell: CellSpec) -> dict[str, tuple[int, ...]]:
         reached, net = heapq.heappop(queue)
         if reached > distance.get(net, math.inf):
             continue
-        for index, (_, drain, gate, source) in enumerate(parts):
+        for index, (drain, gate, source) in enumerate(parts):
             if net not in (drain, source):
                 continue
             hop = reached + 1
@@ -286,7 +279,7 @@ def channel_hops(netlist: Path, cell: CellSpec) -> dict[str, tuple[int, ...]]:
                     heapq.heappush(queue, (hop, onward))
     found = {}
     for pin in cell.inputs:
-        gated = [index for index, device in enumerate(parts) if device[2] == pin]
+        gated = [index for index, device in enumerate(parts) if device[1] == pin]
         if not gated or any(index not in hops for index in gated):
             raise PathError(f"{netlist}: {cell.name} pin {pin} gates no transistor "
                             f"reached from {cell.output}")
@@ -578,53 +571,10 @@ def verilog(copies: list[Copy], cells: dict[str, CellSpec], design: str = DESIGN
                 body.append(f"  {following.cell} {copy.instance(index)}_x{j} "
                             f"({_connections(cells[following.cell], following, net, open_net)});")
             previous = net
-    lines = [f"module {design} ({', '.join(ports)});"]
-    lines += [f"  input {copy.input};" for copy in copies]
-    lines += [f"  output {copy.output};" for copy in copies]
-    lines += [f"  wire {name};" for name in wires]
-    lines += body + ["endmodule", ""]
-    return "\n".join(lines)
+    return sta.module_text(design, ports, ports[0::2], ports[1::2], wires, body)
 
 
-_NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
-_ROW = re.compile(rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{_NUMBER}\s+([\^v])\s+(\S+)\s+\(([^)]*)\)\s*$")
-_EXTERNAL = re.compile(rf"^\s*{_NUMBER}\s+{_NUMBER}\s+[\^v]\s+input external delay\s*$")
-_ARRIVAL = re.compile(rf"^\s*{_NUMBER}\s+data arrival time\s*$")
-_HEAD = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type):\s|^\s*Slew\s+Delay\s+Time"
-                   r"\s+Description\s*$|^-+$|^\(Path is unconstrained\)$")
 _BLOCK = re.compile(r"^tresk path (\S+) (rise|fall)$")
-_MARK = {"rise": "^", "fall": "v"}
-
-
-def no_messages(lines: list[str], error: type[Exception] = PathError) -> None:
-    """Fail on any warning or error that OpenSTA printed."""
-    messages = [line for line in lines if re.match(r"^\s*(Warning|Error)\b", line)]
-    if messages:
-        raise error(f"OpenSTA: {messages[0]}" + (f" (and {len(messages) - 1} more)"
-                                                  if len(messages) > 1 else ""))
-
-
-def block_rows(block: list[str], where: str, error: type[Exception] = PathError
-               ) -> tuple[list[tuple[str, str, float, float]], float | None]:
-    """(pin, edge mark, slew, time) of every row of one full path report, and
-    its data arrival time; any other line fails."""
-    rows, arrival = [], None
-    for line in block:
-        if _HEAD.match(line) or _EXTERNAL.match(line):
-            continue
-        match = _ROW.match(line)
-        if match:
-            rows.append((match.group(5), match.group(4), float(match.group(1)),
-                         float(match.group(3))))
-            continue
-        if line.strip() == "No paths found.":
-            raise error(f"{where}: OpenSTA found no path")
-        match = _ARRIVAL.match(line)
-        if match and arrival is None:
-            arrival = float(match.group(1))
-            continue
-        raise error(f"{where}: cannot read {line.strip()[:80]!r}")
-    return rows, arrival
 
 
 def read_report(lines: list[str], copies: list[Copy], cells: dict[str, CellSpec]
@@ -632,44 +582,18 @@ def read_report(lines: list[str], copies: list[Copy], cells: dict[str, CellSpec]
     """Arrival at every stage output and slew at the end of each copy and input
     edge from OpenSTA's full path reports. A warning, an error, a line that
     does not parse or a missing path fails."""
-    no_messages(lines)
-    blocks: dict[tuple[str, str], list[str]] = {}
-    current = None
-    for line in lines:
-        match = _BLOCK.match(line)
-        if match:
-            current = (match.group(1), match.group(2))
-            if current in blocks:
-                raise PathError(f"OpenSTA: path {' '.join(current)} reported twice")
-            blocks[current] = []
-        elif current is None:
-            raise PathError(f"OpenSTA: cannot read {line[:80]!r} before the first path")
-        else:
-            blocks[current].append(line)
-
+    blocks, _ = sta.report_blocks(lines, _BLOCK, PathError)
     found = {}
     for copy in copies:
         chain = copy.chain
         for edge in EDGES:
             where = f"OpenSTA path {copy.input} {edge} ({chain.name} at {copy.slew:g} ns, " \
                     f"{copy.load:g} pF)"
-            if (copy.input, edge) not in blocks:
-                raise PathError(f"{where}: not reported")
             stage_edges = output_edges(chain, cells, edge)
             pins = [copy.input] + [f"{copy.instance(index)}/{cells[stage.cell].output}"
                                    for index, stage in enumerate(chain.stages)] + [copy.output]
-            marks = [_MARK[edge]] + [_MARK[e] for e in stage_edges] + [_MARK[stage_edges[-1]]]
-            rows, arrival = block_rows(blocks[copy.input, edge], where)
-            if [row[0] for row in rows] != pins:
-                missing = [pin for pin in pins if pin not in [row[0] for row in rows]]
-                raise PathError(f"{where}: no arrival at {', '.join(missing) or 'pins in order'}")
-            if [row[1] for row in rows] != marks:
-                raise PathError(f"{where}: edges {' '.join(row[1] for row in rows)} are not "
-                                f"those of the logic, {' '.join(marks)}")
-            if arrival is None or arrival != rows[-1][3]:
-                raise PathError(f"{where}: no data arrival time at its output")
-            if not all(math.isfinite(row[2]) and math.isfinite(row[3]) for row in rows):
-                raise PathError(f"{where}: a figure is not finite")
+            marks = [sta.MARKS[e] for e in [edge, *stage_edges, stage_edges[-1]]]
+            rows = sta.path_rows(blocks, (copy.input, edge), where, pins, marks, PathError)
             found[copy.index, edge] = Timed(tuple(row[3] for row in rows[1:-1]), rows[-1][2])
     extra = sorted(set(blocks) - {(copy.input, edge) for copy in copies for edge in EDGES})
     if extra:
@@ -680,7 +604,7 @@ def read_report(lines: list[str], copies: list[Copy], cells: dict[str, CellSpec]
 def run_sta(library: Path, copies: list[Copy], cells: dict[str, CellSpec], folder: Path
             ) -> dict[tuple[int, str], Timed]:
     """Time every copy in one OpenSTA run; the netlist, ports and log stay in folder."""
-    folder = jobs.writable(folder)
+    folder = jobs.writable(folder).resolve()
     netlist = folder / f"{DESIGN}.v"
     netlist.write_text(verilog(copies, cells))
     ports = folder / "ports.txt"
@@ -689,14 +613,12 @@ def run_sta(library: Path, copies: list[Copy], cells: dict[str, CellSpec], folde
     nets = folder / "nets.txt"
     nets.write_text("".join(f"{net} {copy.load:.9g}\n" for copy in copies if copy.chain.loaded
                             for net in extra_nets(copy)))
-    environment = dict(os.environ, TRESK_LIBERTY_FILES=str(Path(library).resolve()),
-                       TRESK_VERILOG=str(netlist), TRESK_DESIGN=DESIGN,
-                       TRESK_PORTS=str(ports), TRESK_NETS=str(nets))
     try:
-        lines = sta._sta_script(SCRIPT.name, environment, MARKER)
+        lines = sta.time_design(SCRIPT, folder, MARKER, [library], TRESK_VERILOG=str(netlist),
+                                TRESK_DESIGN=DESIGN, TRESK_PORTS=str(ports),
+                                TRESK_NETS=str(nets))
     except sta.ToolError as error:
         raise PathError(f"OpenSTA on {library}: {error}") from None
-    (folder / "sta.log").write_text("\n".join(lines) + "\n")
     return read_report(lines, copies, cells)
 
 
@@ -775,11 +697,41 @@ class Bench:
         return [point for point in self.points if not point.in_range]
 
 
-def same_thresholds(library: Path, thresholds: kitmod.Thresholds) -> None:
+def same_thresholds(library: Path, thresholds: kitmod.Thresholds,
+                    error: type[Exception] = PathError) -> None:
     """The library under test must time at the trip points that ngspice measures at."""
     found = kitmod.thresholds_from(library)
     if found.header() != thresholds.header():
-        raise PathError(f"{library}: thresholds differ from those of {thresholds.source}")
+        raise error(f"{library}: thresholds differ from those of {thresholds.source}")
+
+
+def bench_setting(kit: kitmod.Kit, corner_name: str, library: Path, runs: Path, bench: str,
+                  workers: int | None, error: type[Exception] = PathError, **options
+                  ) -> Setting:
+    """The ngspice setting of a bench at one corner, whose library must time at
+    the thresholds of its runs. ngspice works under runs/BENCH/CORNER/ngspice
+    and finished runs are recorded under runs/records."""
+    if characterise.corner_names(corner_name, kit) != [corner_name]:
+        raise error(f"bench_corner takes one corner, not {corner_name!r}")
+    library = Path(library)
+    if not library.is_file():
+        raise error(f"{library}: library of {corner_name} missing")
+    corner = kitmod.corners(kit_name=kit.name)[corner_name]
+    kitmod.model_section(kit, corner.process)
+    thresholds = kitmod.thresholds(kit, corner)
+    same_thresholds(library, thresholds, error)
+    folder = jobs.writable(Path(runs) / bench / corner_name)
+    return Setting(kit, corner, thresholds, folder / "ngspice", jobs.workers(workers),
+                   store=jobs.Store(Path(runs) / "records"), **options)
+
+
+def first_failure(outcomes: list, error: type[Exception] = PathError) -> None:
+    """Raise the first failed task of a pool, a record or kit error as error."""
+    for outcome in outcomes:
+        if isinstance(outcome, (jobs.JobError, kitmod.KitError)):
+            raise error(str(outcome))
+        if isinstance(outcome, Exception):
+            raise outcome
 
 
 def bench_corner(kit: kitmod.Kit, corner_name: str, chains: list[Chain], runs: Path,
@@ -790,38 +742,22 @@ def bench_corner(kit: kitmod.Kit, corner_name: str, chains: list[Chain], runs: P
     runs/paths/CORNER/ngspice, finished runs are recorded under runs/records,
     and OpenSTA works in runs/paths/CORNER/opensta/LABEL."""
     began, cpu_began = time.monotonic(), characterise._child_cpu()
-    if characterise.corner_names(corner_name, kit) != [corner_name]:
-        raise PathError(f"bench_corner takes one corner, not {corner_name!r}")
     if not chains:
         raise PathError("no chains to time")
-    library = Path(library)
-    if not library.is_file():
-        raise PathError(f"{library}: library of {corner_name} missing")
-    corner = kitmod.corners(kit_name=kit.name)[corner_name]
-    kitmod.model_section(kit, corner.process)
-    thresholds = kitmod.thresholds(kit, corner)
-    same_thresholds(library, thresholds)
+    setting = bench_setting(kit, corner_name, library, runs, "paths", workers,
+                            waveform=characterise.read_waveform(characterise.load_settings()))
     cells = characterise.load_cells(kit)
-    count = jobs.workers(workers)
-    store = jobs.Store(Path(runs) / "records")
-    folder = jobs.writable(Path(runs) / "paths" / corner_name)
-    setting = Setting(kit, corner, thresholds, folder / "ngspice", count, store=store,
-                      waveform=characterise.read_waveform(characterise.load_settings()))
 
     # ngspice, one run a chain and slew
     plan = [(chain, slew) for chain in chains for slew in chain.slews]
     outcomes = jobs.run_all([lambda chain=chain, slew=slew: run_chain(
-        setting, chain, cells, slew, stage_ns) for chain, slew in plan], count)
-    for outcome in outcomes:
-        if isinstance(outcome, (jobs.JobError, kitmod.KitError)):
-            raise PathError(str(outcome))
-        if isinstance(outcome, Exception):
-            raise outcome
+        setting, chain, cells, slew, stage_ns) for chain, slew in plan], setting.workers)
+    first_failure(outcomes)
     measured = dict(zip(plan, outcomes))
 
     # OpenSTA, one run over every copy
     copies = sta_copies(chains)
-    timed = run_sta(library, copies, cells, folder / "opensta" / label)
+    timed = run_sta(library, copies, cells, setting.folder.parent / "opensta" / label)
 
     points = []
     for copy in copies:
@@ -833,8 +769,8 @@ def bench_corner(kit: kitmod.Kit, corner_name: str, chains: list[Chain], runs: P
             points.append(PathPoint(chain.name, edge, copy.slew, copy.load, spice.arrivals,
                                     model.arrivals, spice.slew, model.slew,
                                     chain.in_range(copy.load, least)))
-    return Bench(corner_name, library, list(chains), least, points, len(plan), store.made,
-                 store.reused, characterise._child_cpu() - cpu_began,
+    return Bench(corner_name, Path(library), list(chains), least, points, len(plan),
+                 setting.store.made, setting.store.reused, characterise._child_cpu() - cpu_began,
                  time.monotonic() - began)
 
 
@@ -852,7 +788,7 @@ def digest(path: Path) -> str:
 def digests(library: Path, cases: Path = CASES) -> dict[str, str]:
     """What a corner's results were made from."""
     return {"library": digest(library), "cases": digest(cases), "deck": digest(DECK),
-            "tcl": digest(SCRIPT)}
+            "tcl": sta.script_digest(SCRIPT)}
 
 
 def shown(path: Path) -> str:
@@ -925,6 +861,10 @@ def _signed(value: float | None) -> str:
     return "-" if value is None else f"{value:+.3f}"
 
 
+def made_from_lines(made_from: dict[str, str]) -> list[str]:
+    return ["Made from:", ""] + [f"- {name} sha256 {value}" for name, value in made_from.items()]
+
+
 def write_results(path: Path, bench: Bench, made_from: dict[str, str], command: str) -> None:
     """One short results table of a corner, with the digests it was made from."""
     rows = chain_rows(bench)
@@ -945,11 +885,11 @@ def write_results(path: Path, bench: Bench, made_from: dict[str, str], command: 
              f"bounded.", "",
              f"Paths: {len(bench.points)} (chain, input slew, final load and input edge) "
              f"of {len(bench.chains)} chains, from {shown(bench.library)}.", "",
-             f"Runs: {bench.runs} ngspice runs, {bench.made} made and {bench.read} read "
-             f"from their records, and one OpenSTA run, {bench.cpu:.0f} s of child CPU "
-             f"time, {bench.wall:.0f} s wall.", "",
-             "Made from:", ""]
-    lines += [f"- {name} sha256 {value}" for name, value in made_from.items()]
+             f"Runs: {bench.runs} ngspice runs and one OpenSTA run. The start of the "
+             f"command that wrote this file made {bench.made} of the ngspice runs and read "
+             f"{bench.read} from the records of earlier starts and commands, in "
+             f"{bench.cpu:.0f} s of child CPU time and {bench.wall:.0f} s wall.", ""]
+    lines += made_from_lines(made_from)
     lines += [""] + _title(1, "Worst end error of each chain and input edge")
     lines += ["Each row holds the worst end error over the chain's slews and loads in "
               "range, or out of range, where it lies and the two arrivals there.", ""]
@@ -973,8 +913,7 @@ def write_results(path: Path, bench: Bench, made_from: dict[str, str], command: 
         f"{p.spice[-1] * 1e3:.2f}",
         f"{p.sta[-1] * 1e3:.2f}", f"{p.error:+.3f}")
         for p in (bench.points[index] for index in ranked[:10])])
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    jobs.write_lines(path, lines)
 
 
 def write_figures(path: Path, bench: Bench) -> None:
@@ -987,8 +926,7 @@ def write_figures(path: Path, bench: Bench) -> None:
             f"{p.spice_slew:.6g}", f"{p.sta_slew:.6g}", f"{p.slew_error:.4f}",
             " ".join(f"{value:.6g}" for value in p.spice),
             " ".join(f"{value:.6g}" for value in p.sta)]))
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(rows) + "\n")
+    jobs.write_lines(path, rows)
 
 
 @dataclass
@@ -1058,9 +996,12 @@ def library_path(corner: str, library_dir: Path = LIBRARIES) -> Path:
 
 
 def command_line(corner: str, write: bool, cases: Path = CASES,
-                 library_dir: Path = LIBRARIES) -> str:
-    words = ["tresk paths", f"--corner {corner}"]
-    if Path(cases).resolve() != CASES.resolve():
+                 library_dir: Path = LIBRARIES, command: str = "tresk paths",
+                 committed: Path = CASES) -> str:
+    """The bench command that writes a corner's results; committed is its own
+    cases file, which goes unnamed."""
+    words = [command, f"--corner {corner}"]
+    if Path(cases).resolve() != Path(committed).resolve():
         words.append(f"--cases {shown(cases)}")
     if Path(library_dir).resolve() != LIBRARIES.resolve():
         words.append(f"--lib {shown(library_dir)}")
@@ -1112,43 +1053,14 @@ def corner_job(kit: kitmod.Kit, corner: str, out: Path, write: bool, workers: in
     return CornerJob(bench, chain_rows(bench), results, figures, written, miss_lines(bench))
 
 
-@dataclass
-class CornersRun:
-    jobs: list[CornerJob]
-    cpu: float          # s of child CPU time over every corner
-    wall: float         # s
-
-    @property
-    def misses(self) -> list[str]:
-        return [miss for job in self.jobs for miss in job.misses]
-
-    @property
-    def passed(self) -> bool:
-        return not self.misses
-
-    @property
-    def made(self) -> int:
-        return sum(job.bench.made for job in self.jobs)
-
-    @property
-    def read(self) -> int:
-        return sum(job.bench.read for job in self.jobs)
-
-
 def run_corners(kit: kitmod.Kit, corner_name: str, out: Path, write: bool,
                 workers: int | None, cases: Path = CASES, runs: Path = RUNS,
                 library_dir: Path = LIBRARIES,
-                done: Callable[[CornerJob], None] | None = None) -> CornersRun:
+                done: Callable[[CornerJob], None] | None = None) -> jobs.CornersRun:
     """Every corner that corner_name names (one, or all), in table order; done
     is called with each corner's job as it finishes."""
-    began = time.monotonic()
-    found = []
-    for name in characterise.corner_names(corner_name, kit):
-        job = corner_job(kit, name, out, write, workers, cases, runs, library_dir)
-        found.append(job)
-        if done is not None:
-            done(job)
-    return CornersRun(found, sum(job.bench.cpu for job in found), time.monotonic() - began)
+    return jobs.each_corner(characterise.corner_names(corner_name, kit), lambda name: corner_job(
+        kit, name, out, write, workers, cases, runs, library_dir), done)
 
 
 @dataclass

@@ -5,11 +5,9 @@
 from __future__ import annotations
 
 import hashlib
-import os
 import re
 import string
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -19,20 +17,16 @@ import numpy as np
 from . import (characterise, driver, drivers, extract, jobs, kit as kitmod, ladder, layout,
                ngspice, paths, spef, sta, waveform)
 from .characterise import CellSpec, Setting
+from .paths import EDGES, LIBRARIES, RESULTS, RUNS, other
 
-ROOT = kitmod.ROOT
-CASES = ROOT / "tests" / "cases" / "rings.toml"
-RESULTS = ROOT / "doc" / "results"
-LIBRARIES = ROOT / "lib"
-RUNS = Path("build/runs")
+ROUTINGS = ("base", "long")
+PROJECT = "tresk"
+KIT = "kit"
+CASES = kitmod.ROOT / "tests" / "cases" / "rings.toml"
 DECK = characterise.DECKS / "ring.sp"
 SCRIPT = sta.TCL / "ring.tcl"
 DESIGN = "tresk_rings"
 MARKER = "tresk report_rings done"
-ROUTINGS = ("base", "long")
-EDGES = ("rise", "fall")
-PROJECT = "tresk"
-KIT = "kit"
 
 # Bound of the specification (Verification, Bounds): ring period
 BOUND_PCT = 10.0
@@ -72,10 +66,10 @@ class Ring:
     routings: tuple[tuple[str, tuple[str, ...]], ...]   # routing, wire case of each net
 
     def cases(self, routing: str) -> tuple[str, ...]:
-        for name, cases in self.routings:
-            if name == routing:
-                return cases
-        raise RingError(f"{self.name} has no {routing} routing")
+        try:
+            return dict(self.routings)[routing]
+        except KeyError:
+            raise RingError(f"{self.name} has no {routing} routing") from None
 
 
 @dataclass(frozen=True)
@@ -130,10 +124,6 @@ class Variant:
         return self.ring.cases(self.routing)
 
 
-def other(edge: str) -> str:
-    return "fall" if edge == "rise" else "rise"
-
-
 def parse_stage(text: str, cells: dict[str, CellSpec], where: str) -> RingStage:
     """A stage from "CELL PIN SIDE=LEVEL ...", every other input named once."""
     words = text.split()
@@ -175,10 +165,7 @@ def load_rings(cells: dict[str, CellSpec], path: Path = CASES,
                wire_cases: Path = drivers.CASES) -> Rings:
     """The rings file, every ring checked before any run."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RingError(f"{path}: {error}") from None
+    data = jobs.read_toml(path, RingError, "rings file")
     where = str(path)
     run_table, sta_table = data.get("run"), data.get("sta")
     if not isinstance(run_table, dict) or not isinstance(sta_table, dict):
@@ -285,21 +272,9 @@ def ring_deck(setting: Setting, variant: Variant, cells: dict[str, CellSpec],
                for case in dict.fromkeys(variant.cases)]
     lines = []
     for number, (stage, case) in enumerate(zip(ring.stages, variant.cases), 1):
-        cell = cells[stage.cell]
-        levels = dict(stage.levels)
-        nodes = []
-        for port in cell.ports:
-            if port == "VDD":
-                nodes.append("vdd")
-            elif port == "VSS":
-                nodes.append("vss")
-            elif port == cell.output:
-                nodes.append(output_node(number))
-            elif port == stage.pin:
-                nodes.append(input_node(number, count))
-            else:
-                nodes.append("vdd" if levels[port] else "vss")
-        lines.append(f"x{number} {' '.join(nodes)} {cell.name}")
+        nodes = paths.instance_nodes(cells[stage.cell], stage, input_node(number, count),
+                                     output_node(number))
+        lines.append(f"x{number} {' '.join(nodes)} {stage.cell}")
         lines.append(f"xw{number} {output_node(number)} {input_node(number + 1, count)} "
                      f"{ladder_name(case)}")
     if every_node:
@@ -587,24 +562,10 @@ def run_ring(setting: Setting, variant: Variant, cells: dict[str, CellSpec],
 # OpenSTA loop
 # ------------------------------------------------------------------------------
 
-def instance(variant: Variant, stage: int) -> str:
-    return f"{variant.tag}_s{stage}"
-
-
-def copy_instance(variant: Variant) -> str:
-    return f"{variant.tag}_copy"
-
-
-def net_name(variant: Variant, stage: int) -> str:
-    return f"{variant.tag}_n{stage}"
-
-
-def start_port(variant: Variant) -> str:
-    return f"{variant.tag}_start"
-
-
-def stop_port(variant: Variant) -> str:
-    return f"{variant.tag}_stop"
+def loop_name(variant: Variant, part: str) -> str:
+    """Netlist name of a part of an opened ring: instance s1 to sN and the
+    copy, net n1 to nN, and the start and stop ports."""
+    return f"{variant.tag}_{part}"
 
 
 def verilog(chosen: list[Variant], cells: dict[str, CellSpec], design: str = DESIGN) -> str:
@@ -613,23 +574,19 @@ def verilog(chosen: list[Variant], cells: dict[str, CellSpec], design: str = DES
     ports, wires, body = [], [], []
     for variant in chosen:
         stages = variant.ring.stages
-        ports += [start_port(variant), stop_port(variant)]
-        previous = start_port(variant)
+        start, stop = loop_name(variant, "start"), loop_name(variant, "stop")
+        ports += [start, stop]
+        previous = start
         for number, stage in enumerate(stages, 1):
-            net = net_name(variant, number)
+            net = loop_name(variant, f"n{number}")
             wires.append(net)
-            body.append(f"  {stage.cell} {instance(variant, number)} "
+            body.append(f"  {stage.cell} {loop_name(variant, f's{number}')} "
                         f"({paths._connections(cells[stage.cell], stage, previous, net)});")
             previous = net
         first = stages[0]
-        body.append(f"  {first.cell} {copy_instance(variant)} "
-                    f"({paths._connections(cells[first.cell], first, previous, stop_port(variant))});")
-    lines = [f"module {design} ({', '.join(ports)});"]
-    lines += [f"  input {start_port(variant)};" for variant in chosen]
-    lines += [f"  output {stop_port(variant)};" for variant in chosen]
-    lines += [f"  wire {name};" for name in wires]
-    lines += body + ["endmodule", ""]
-    return "\n".join(lines)
+        body.append(f"  {first.cell} {loop_name(variant, 'copy')} "
+                    f"({paths._connections(cells[first.cell], first, previous, stop)});")
+    return sta.module_text(design, ports, ports[0::2], ports[1::2], wires, body)
 
 
 def spef_nets(chosen: list[Variant], cells: dict[str, CellSpec],
@@ -644,12 +601,12 @@ def spef_nets(chosen: list[Variant], cells: dict[str, CellSpec],
                 raise RingError(f"{variant.tag} net {number}: case {case} has sinks "
                                 f"{list(tree.sinks)}, not snk0 alone")
             if number < len(stages):
-                following, name = stages[number], instance(variant, number + 1)
+                following, name = stages[number], loop_name(variant, f"s{number + 1}")
             else:
-                following, name = stages[0], copy_instance(variant)
-            nets.append(spef.Net(net_name(variant, number), tree,
-                                 spef.Pin(instance(variant, number), cells[stage.cell].output,
-                                          stage.cell),
+                following, name = stages[0], loop_name(variant, "copy")
+            nets.append(spef.Net(loop_name(variant, f"n{number}"), tree,
+                                 spef.Pin(loop_name(variant, f"s{number}"),
+                                          cells[stage.cell].output, stage.cell),
                                  {"snk0": spef.Pin(name, following.pin, following.cell)}))
     return nets
 
@@ -681,23 +638,20 @@ class Loop:
 
 _ROUNDS = re.compile(r"^tresk ring (\S+) rounds (\d+) settled ([01])$")
 _BLOCK = re.compile(r"^tresk ring (\S+) (rise|fall)$")
-_MARK = {"rise": "^", "fall": "v"}
 
 
 def expected_pins(variant: Variant, cells: dict[str, CellSpec], start: str
                   ) -> list[tuple[str, str]]:
     """Pin and edge of every row of a loop report from the start port."""
-    rows = [(start_port(variant), start)]
+    stages = variant.ring.stages
+    names = [loop_name(variant, f"s{number}") for number in range(1, len(stages) + 1)]
+    rows = [(loop_name(variant, "start"), start)]
     edge = start
-    for number, stage in enumerate(variant.ring.stages, 1):
-        rows.append((f"{instance(variant, number)}/{stage.pin}", edge))
+    for name, stage in zip(names + [loop_name(variant, "copy")], stages + stages[:1]):
+        rows.append((f"{name}/{stage.pin}", edge))
         edge = stage.output_edge(edge)
-        rows.append((f"{instance(variant, number)}/{cells[stage.cell].output}", edge))
-    first = variant.ring.stages[0]
-    rows.append((f"{copy_instance(variant)}/{first.pin}", edge))
-    edge = first.output_edge(edge)
-    rows.append((f"{copy_instance(variant)}/{cells[first.cell].output}", edge))
-    rows.append((stop_port(variant), edge))
+        rows.append((f"{name}/{cells[stage.cell].output}", edge))
+    rows.append((loop_name(variant, "stop"), edge))
     return rows
 
 
@@ -705,29 +659,13 @@ def read_loops(lines: list[str], chosen: list[Variant], cells: dict[str, CellSpe
                rounds: int) -> dict[str, Loop]:
     """Every ring's loop from OpenSTA's report. A warning, an error, a line that
     does not parse, a missing pin or edge, or an unsettled slew loop fails."""
-    paths.no_messages(lines, RingError)
-    blocks: dict[tuple[str, str], list[str]] = {}
+    blocks, notes = sta.report_blocks(lines, _BLOCK, RingError, _ROUNDS)
     settled: dict[str, int] = {}
-    current = None
-    for line in lines:
-        match = _ROUNDS.match(line)
-        if match:
-            if match.group(3) != "1":
-                raise RingError(f"OpenSTA: {match.group(1)} input slews did not settle in "
-                                f"{rounds} rounds")
-            settled[match.group(1)] = int(match.group(2))
-            current = None
-            continue
-        match = _BLOCK.match(line)
-        if match:
-            current = (match.group(1), match.group(2))
-            if current in blocks:
-                raise RingError(f"OpenSTA: {' '.join(current)} reported twice")
-            blocks[current] = []
-        elif current is None:
-            raise RingError(f"OpenSTA: cannot read {line[:80]!r}")
-        else:
-            blocks[current].append(line)
+    for match in notes:
+        if match.group(3) != "1":
+            raise RingError(f"OpenSTA: {match.group(1)} input slews did not settle in "
+                            f"{rounds} rounds")
+        settled[match.group(1)] = int(match.group(2))
 
     found = {}
     for variant in chosen:
@@ -736,25 +674,13 @@ def read_loops(lines: list[str], chosen: list[Variant], cells: dict[str, CellSpe
             raise RingError(f"OpenSTA: {tag} has no slew loop")
         rows_of = {}
         for start in EDGES:
-            where = f"OpenSTA {tag} {start} start"
-            if (tag, start) not in blocks:
-                raise RingError(f"{where}: not reported")
-            found_rows, arrival = paths.block_rows(blocks[tag, start], where, RingError)
-            rows = [PinTime(pin, "rise" if mark == "^" else "fall", slew, moment)
-                    for pin, mark, slew, moment in found_rows]
             wanted = expected_pins(variant, cells, start)
-            if [row.pin for row in rows] != [pin for pin, _ in wanted]:
-                missing = [pin for pin, _ in wanted if pin not in [row.pin for row in rows]]
-                raise RingError(f"{where}: no arrival at "
-                                f"{', '.join(missing) or 'the pins in order'}")
-            if [row.edge for row in rows] != [edge for _, edge in wanted]:
-                raise RingError(f"{where}: edges are not those of the logic")
-            if arrival is None or arrival != rows[-1].time:
-                raise RingError(f"{where}: no data arrival time at its stop port")
-            if not all(np.isfinite(row.slew) and np.isfinite(row.time) for row in rows):
-                raise RingError(f"{where}: a figure is not finite")
-            rows_of[start] = rows
-        copy = f"{copy_instance(variant)}/{variant.ring.stages[0].pin}"
+            rows = sta.path_rows(blocks, (tag, start), f"OpenSTA {tag} {start} start",
+                                 [pin for pin, _ in wanted],
+                                 [sta.MARKS[edge] for _, edge in wanted], RingError)
+            rows_of[start] = [PinTime(pin, "rise" if mark == "^" else "fall", slew, moment)
+                              for pin, mark, slew, moment in rows]
+        copy = f"{loop_name(variant, 'copy')}/{variant.ring.stages[0].pin}"
         found[tag] = Loop(settled[tag], rows_of, copy)
     extra = sorted(set(settled) - {variant.tag for variant in chosen})
     if extra:
@@ -773,27 +699,24 @@ def write_design(folder: Path, chosen: list[Variant], cells: dict[str, CellSpec]
     return netlist, parasitics
 
 
-def run_sta(libraries: list[Path], chosen: list[Variant], cells: dict[str, CellSpec],
-            netlist: Path, parasitics: Path, calculator: str, settings: StaSettings,
-            folder: Path) -> dict[str, Loop]:
+def run_sta(library: Path, chosen: list[Variant], cells: dict[str, CellSpec], netlist: Path,
+            parasitics: Path, calculator: str, settings: StaSettings, folder: Path
+            ) -> dict[str, Loop]:
     """Time every ring with one calculator; the list and log stay in folder."""
-    folder = jobs.writable(folder)
+    folder = jobs.writable(folder).resolve()
     listing = folder / "rings.txt"
     listing.write_text("".join(
-        f"{variant.tag} {start_port(variant)} {copy_instance(variant)}/"
-        f"{variant.ring.stages[0].pin} {stop_port(variant)}\n" for variant in chosen))
-    environment = dict(os.environ,
-                       TRESK_LIBERTY_FILES="\n".join(str(Path(p).resolve()) for p in libraries),
-                       TRESK_VERILOG=str(Path(netlist).resolve()), TRESK_DESIGN=DESIGN,
-                       TRESK_SPEF=str(Path(parasitics).resolve()), TRESK_CALCULATOR=calculator,
-                       TRESK_RINGS=str(listing), TRESK_START_SLEW=f"{settings.start_slew_ns:g}",
-                       TRESK_SETTLE=f"{settings.settle_ps * 1e-3:g}",
-                       TRESK_ROUNDS=str(settings.rounds))
+        f"{variant.tag} {loop_name(variant, 'start')} {loop_name(variant, 'copy')}/"
+        f"{variant.ring.stages[0].pin} {loop_name(variant, 'stop')}\n" for variant in chosen))
     try:
-        lines = sta._sta_script(SCRIPT.name, environment, MARKER)
+        lines = sta.time_design(
+            SCRIPT, folder, MARKER, [library], TRESK_VERILOG=str(Path(netlist).resolve()),
+            TRESK_DESIGN=DESIGN, TRESK_SPEF=str(Path(parasitics).resolve()),
+            TRESK_CALCULATOR=calculator, TRESK_RINGS=str(listing),
+            TRESK_START_SLEW=f"{settings.start_slew_ns:g}",
+            TRESK_SETTLE=f"{settings.settle_ps * 1e-3:g}", TRESK_ROUNDS=str(settings.rounds))
     except sta.ToolError as error:
-        raise RingError(f"OpenSTA with {calculator} on {libraries[0]}: {error}") from None
-    (folder / "sta.log").write_text("\n".join(lines) + "\n")
+        raise RingError(f"OpenSTA with {calculator} on {library}: {error}") from None
     return read_loops(lines, chosen, cells, settings.rounds)
 
 
@@ -876,13 +799,6 @@ class RingBench:
                 if misses_bound(error)]
 
 
-def same_thresholds(library: Path, thresholds: kitmod.Thresholds) -> None:
-    try:
-        paths.same_thresholds(library, thresholds)
-    except paths.PathError as error:
-        raise RingError(str(error)) from None
-
-
 def traced_corner(kit: kitmod.Kit, corner: kitmod.Corner) -> bool:
     """Stage traces and the kit's Liberty belong to corners it ships."""
     return kitmod.shipped_match(kit, corner)[1]
@@ -895,59 +811,44 @@ def wire_trees(kit: kitmod.Kit, chosen: list[Variant]) -> dict[str, extract.Tree
 
 def bench_corner(kit: kitmod.Kit, corner_name: str, chosen: list[Variant], params: Rings,
                  runs: Path, workers: int | None, library: Path, label: str = "bench",
-                 calculators: tuple[str, ...] | None = None, kit_liberty: bool = True
-                 ) -> RingBench:
+                 calculators: tuple[str, ...] | None = None, kit_liberty: bool = True,
+                 trace: bool = True) -> RingBench:
     """Every ring at one corner in ngspice and in OpenSTA with each calculator,
-    the project's library and, where the kit ships one, the kit's. ngspice
-    works under runs/rings/CORNER/ngspice, finished runs are recorded under
-    runs/records, and OpenSTA works in runs/rings/CORNER/LABEL."""
+    the project's library and, where the kit ships one, the kit's. Stage
+    traces are made where the kit ships the corner, unless trace is false.
+    ngspice works under runs/rings/CORNER/ngspice, finished runs are recorded
+    under runs/records, and OpenSTA works in runs/rings/CORNER/LABEL."""
     began, cpu_began = time.monotonic(), characterise._child_cpu()
-    if characterise.corner_names(corner_name, kit) != [corner_name]:
-        raise RingError(f"bench_corner takes one corner, not {corner_name!r}")
     if not chosen:
         raise RingError("no rings to time")
-    library = Path(library)
-    if not library.is_file():
-        raise RingError(f"{library}: library of {corner_name} missing")
-    corner = kitmod.corners(kit_name=kit.name)[corner_name]
-    kitmod.model_section(kit, corner.process)
-    thresholds = kitmod.thresholds(kit, corner)
-    same_thresholds(library, thresholds)
-    traced = traced_corner(kit, corner)
-    shipped = kitmod.shipped_liberty(kit, corner) if traced and kit_liberty else None
+    setting = paths.bench_setting(kit, corner_name, library, runs, "rings", workers, RingError)
+    shipped_corner = traced_corner(kit, setting.corner)
+    shipped = (kitmod.shipped_liberty(kit, setting.corner) if shipped_corner and kit_liberty
+               else None)
     cells = characterise.load_cells(kit)
-    count = jobs.workers(workers)
-    store = jobs.Store(Path(runs) / "records")
-    folder = jobs.writable(Path(runs) / "rings" / corner_name)
-    setting = Setting(kit, corner, thresholds, folder / "ngspice", count, store=store)
     trees = wire_trees(kit, chosen)
 
     # ngspice, one ring a worker
     outcomes = jobs.run_all([lambda variant=variant: run_ring(
-        setting, variant, cells, trees, params.run, traced) for variant in chosen], count)
-    for outcome in outcomes:
-        if isinstance(outcome, (jobs.JobError, kitmod.KitError)):
-            raise RingError(str(outcome))
-        if isinstance(outcome, Exception):
-            raise outcome
+        setting, variant, cells, trees, params.run, shipped_corner and trace)
+        for variant in chosen], setting.workers)
+    paths.first_failure(outcomes, RingError)
     found = {variant.tag: outcome for variant, outcome in zip(chosen, outcomes)}
 
     # OpenSTA, one run a library and calculator
-    work = folder / label
+    work = setting.folder.parent / label
     netlist, parasitics = write_design(work, chosen, cells, trees)
-    libraries = [(PROJECT, library)] + ([(KIT, shipped)] if shipped is not None else [])
+    libraries = [(PROJECT, Path(library))] + ([(KIT, shipped)] if shipped is not None else [])
     calculators = calculators or params.sta.calculators
     plan = [(name, path, calculator) for name, path in libraries for calculator in calculators]
     outcomes = jobs.run_all([lambda name=name, path=path, calculator=calculator: run_sta(
-        [path], chosen, cells, netlist, parasitics, calculator, params.sta,
-        work / f"{name}_{calculator}") for name, path, calculator in plan], count)
-    for outcome in outcomes:
-        if isinstance(outcome, Exception):
-            raise outcome
+        path, chosen, cells, netlist, parasitics, calculator, params.sta,
+        work / f"{name}_{calculator}") for name, path, calculator in plan], setting.workers)
+    paths.first_failure(outcomes, RingError)
     timings = [Timing(name, calculator, loops)
                for (name, _, calculator), loops in zip(plan, outcomes)]
-    return RingBench(corner_name, library, shipped, list(chosen), found, timings,
-                     params.sta.gate, parasitics, store.made, store.reused,
+    return RingBench(corner_name, Path(library), shipped, list(chosen), found, timings,
+                     params.sta.gate, parasitics, setting.store.made, setting.store.reused,
                      characterise._child_cpu() - cpu_began, time.monotonic() - began)
 
 
@@ -1017,12 +918,13 @@ def write_results(path: Path, bench: RingBench, made_from: dict[str, str], comma
                 "No calculator is gated yet, so no ring is held to the bound."), "",
              f"Rings: {len(bench.variants)} (ring and routing), with {shown(bench.library)}"
              + (f" and the kit's {bench.shipped.name}" if bench.shipped else "") + ".", "",
-             f"Runs: {bench.made} ngspice rings made and {bench.read} read from their "
-             f"records, whose runs took {bench.ngspice_cpu:.0f} s of ngspice CPU time as "
-             f"recorded, and {len(bench.timings)} OpenSTA runs. This command took "
-             f"{bench.cpu:.0f} s of child CPU time and {bench.wall:.0f} s wall.", "",
-             "Made from:", ""]
-    lines += [f"- {name} sha256 {value}" for name, value in made_from.items()]
+             f"Runs: {len(bench.runs)} ngspice rings, whose runs took "
+             f"{bench.ngspice_cpu:.0f} s of ngspice CPU time as their records hold it, and "
+             f"{len(bench.timings)} OpenSTA runs. The start of the command that wrote this "
+             f"file made {bench.made} of the rings and read {bench.read} from the records "
+             f"of earlier starts and commands, in {bench.cpu:.0f} s of child CPU time and "
+             f"{bench.wall:.0f} s wall.", ""]
+    lines += paths.made_from_lines(made_from)
 
     lines += [""] + _title(1, "ngspice periods")
     lines += ["Each period is the mean of 5 periods between rising crossings at the "
@@ -1069,8 +971,7 @@ def write_results(path: Path, bench: RingBench, made_from: dict[str, str], comma
         rows = [row for variant in bench.variants
                 for row in stage_rows(bench, variant, shown_gate)]
         lines += _simple_table(STAGE_HEADER, rows)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    jobs.write_lines(path, lines)
 
 
 # ------------------------------------------------------------------------------
@@ -1100,8 +1001,7 @@ def write_stored(path: Path, bench: RingBench, made_from: dict[str, str], comman
                   f"cpu     = {round(spice.cpu, 2)!r}", f'deck    = "{spice.deck}"']
         if gate is not None:
             lines.append(f"gate    = {round(gate, 4)!r}")
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    jobs.write_lines(path, lines)
 
 
 @dataclass
@@ -1117,10 +1017,7 @@ MADE_FROM = ("library", "cases", "spef", "deck", "tcl", "ngspice_build")
 
 def read_stored(path: Path) -> Stored:
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RingError(f"{path}: {error}") from None
+    data = jobs.read_toml(path, RingError, "stored ring periods")
     corner, gate = data.get("corner"), data.get("gate")
     if not (isinstance(corner, str) and corner and isinstance(gate, str)):
         raise RingError(f"{path}: no corner or gate")
@@ -1166,7 +1063,7 @@ def ngspice_name() -> str:
 
 def digests(library: Path, parasitics: Path, cases: Path = CASES) -> dict[str, str]:
     return {"library": digest(library), "cases": digest(cases), "spef": digest(parasitics),
-            "deck": digest(DECK), "tcl": digest(SCRIPT),
+            "deck": digest(DECK), "tcl": sta.script_digest(SCRIPT),
             "ngspice_build": hashlib.sha256(jobs.ngspice_version().encode()).hexdigest()}
 
 
@@ -1176,14 +1073,7 @@ def digests(library: Path, parasitics: Path, cases: Path = CASES) -> dict[str, s
 
 def command_line(corner: str, write: bool, cases: Path = CASES,
                  library_dir: Path = LIBRARIES) -> str:
-    words = ["tresk rings", f"--corner {corner}"]
-    if Path(cases).resolve() != CASES.resolve():
-        words.append(f"--cases {shown(cases)}")
-    if Path(library_dir).resolve() != LIBRARIES.resolve():
-        words.append(f"--lib {shown(library_dir)}")
-    if write:
-        words.append("--write")
-    return " ".join(words)
+    return paths.command_line(corner, write, cases, library_dir, "tresk rings", CASES)
 
 
 @dataclass
@@ -1238,29 +1128,12 @@ def corner_job(kit: kitmod.Kit, corner: str, out: Path, write: bool, workers: in
     return CornerJob(bench, results, stored, written, choice)
 
 
-@dataclass
-class CornersRun:
-    jobs: list[CornerJob]
-    cpu: float
-    wall: float
-
-    @property
-    def misses(self) -> list[str]:
-        return [miss for job in self.jobs for miss in job.misses]
-
-
 def run_corners(kit: kitmod.Kit, corner_name: str, out: Path, write: bool,
                 workers: int | None, cases: Path = CASES, runs: Path = RUNS,
                 library_dir: Path = LIBRARIES,
-                done: Callable[[CornerJob], None] | None = None) -> CornersRun:
-    began = time.monotonic()
-    found = []
-    for name in characterise.corner_names(corner_name, kit):
-        job = corner_job(kit, name, out, write, workers, cases, runs, library_dir)
-        found.append(job)
-        if done is not None:
-            done(job)
-    return CornersRun(found, sum(job.bench.cpu for job in found), time.monotonic() - began)
+                done: Callable[[CornerJob], None] | None = None) -> jobs.CornersRun:
+    return jobs.each_corner(characterise.corner_names(corner_name, kit), lambda name: corner_job(
+        kit, name, out, write, workers, cases, runs, library_dir), done)
 
 
 # ------------------------------------------------------------------------------
@@ -1278,7 +1151,7 @@ def spec_figures(kit: kitmod.Kit, corner: str, out: Path, workers: int | None,
     chosen = [Variant(params.ring(name), SPEC_ROUTING) for name in SPEC_RINGS]
     bench = bench_corner(kit, corner, chosen, params, Path(out) / "runs", workers,
                          library_path(corner, library_dir), "spec", (params.sta.gate,),
-                         kit_liberty=False)
+                         kit_liberty=False, trace=False)
     return {f"{variant.ring.name}_error_pct": bench.error(variant.tag, PROJECT, params.sta.gate)
             for variant in chosen}
 
@@ -1332,7 +1205,7 @@ def retime(kit: kitmod.Kit, stored: Stored, params: Rings, library: Path, folder
     chosen = [variant for variant in variants(params.rings) if variant.tag in stored.rings]
     trees = wire_trees(kit, chosen)
     netlist, parasitics = write_design(folder, chosen, cells, trees)
-    loops = run_sta([library], chosen, cells, netlist, parasitics, stored.gate, params.sta,
+    loops = run_sta(library, chosen, cells, netlist, parasitics, stored.gate, params.sta,
                     Path(folder) / stored.gate)
     return {variant.tag: error_pct(loops[variant.tag].period * 1e-9,
                                    stored.rings[variant.tag]["period"])

@@ -5,7 +5,9 @@
 from __future__ import annotations
 
 import copy
+import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -64,26 +66,158 @@ def read_liberty(paths) -> list[str]:
     """Read Liberty files into OpenSTA and return every warning and error line."""
     if isinstance(paths, (str, Path)):
         paths = [paths]
-    files = [_existing(path) for path in paths]
-    if not files:
-        raise ToolError("no Liberty file to read")
-
-    environment = dict(os.environ, TRESK_LIBERTY_FILES="\n".join(str(path) for path in files))
 
     # A clean read prints nothing but the marker, so every other line is a finding
-    return _sta_script("read_liberty.tcl", environment, MARKER)
+    return _sta_script("read_liberty.tcl", _liberty_environment(paths), MARKER)
 
 
-def _sta_script(script: str, environment: dict, marker: str) -> list[str]:
-    """Run one of the package's OpenSTA scripts; return its lines before the marker."""
+def _liberty_environment(libraries, **variables: str) -> dict:
+    """The environment of a script: Liberty files one a line, then its own variables."""
+    files = [_existing(path) for path in libraries]
+    if not files:
+        raise ToolError("no Liberty file to read")
+    return dict(os.environ, TRESK_LIBERTY_FILES="\n".join(str(path) for path in files),
+                **variables)
+
+
+def _sta_script(script: str, environment: dict, marker: str, log: Path | None = None
+                ) -> list[str]:
+    """Run one of the package's OpenSTA scripts; return its lines before the
+    marker. With log, the whole output is kept there and a failure names it."""
     command = [_tool("sta"), "-no_init", "-no_splash", "-exit", str(TCL / script)]
     status, output = _run(command, environment)
     lines = [line.rstrip() for line in output.splitlines() if line.strip()]
+    where = "sta"
+    if log is not None:
+        log.write_text(output)
+        where = f"{log}: sta"
     if status != 0:
-        raise ToolError(f"sta exited with {status}: {lines[-1] if lines else 'no output'}")
+        raise ToolError(f"{where} exited with {status}: {lines[-1] if lines else 'no output'}")
     if not lines or lines[-1] != marker:
-        raise ToolError(f"sta stopped before the end of {script}")
+        raise ToolError(f"{where} stopped before the end of {script}")
     return lines[:-1]
+
+
+# ------------------------------------------------------------------------------
+# Timing of a design
+# ------------------------------------------------------------------------------
+
+DESIGN_SCRIPT = TCL / "read_design.tcl"
+MARKS = {"rise": "^", "fall": "v"}
+
+_NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+_ROW = re.compile(rf"^\s*{_NUMBER}\s+{_NUMBER}\s+{_NUMBER}\s+([\^v])\s+(\S+)\s+\(([^)]*)\)\s*$")
+_EXTERNAL = re.compile(rf"^\s*{_NUMBER}\s+{_NUMBER}\s+[\^v]\s+input external delay\s*$")
+_ARRIVAL = re.compile(rf"^\s*{_NUMBER}\s+data arrival time\s*$")
+_HEAD = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type):\s|^\s*Slew\s+Delay\s+Time"
+                   r"\s+Description\s*$|^-+$|^\(Path is unconstrained\)$")
+
+
+def module_text(design: str, ports: list[str], inputs: list[str], outputs: list[str],
+                wires: list[str], body: list[str]) -> str:
+    """Verilog of one flat module from its ports, wires and instance lines."""
+    lines = [f"module {design} ({', '.join(ports)});"]
+    lines += [f"  input {port};" for port in inputs]
+    lines += [f"  output {port};" for port in outputs]
+    lines += [f"  wire {name};" for name in wires]
+    return "\n".join(lines + body + ["endmodule", ""])
+
+
+def script_digest(script: Path) -> str:
+    """Digest of a timing script and of the design reading that it sources."""
+    digest = hashlib.sha256()
+    for path in (script, DESIGN_SCRIPT):
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()
+
+
+def time_design(script: Path, folder: Path, marker: str, libraries: list[Path],
+                **variables: str) -> list[str]:
+    """Run a timing script of the package on a design whose files lie in
+    folder; its whole output stays there in sta.log."""
+    environment = _liberty_environment(libraries, **variables)
+    return _sta_script(Path(script).name, environment, marker, Path(folder) / "sta.log")
+
+
+def no_messages(lines: list[str], error: type[Exception] = ToolError) -> None:
+    """Fail on any warning or error that OpenSTA printed."""
+    messages = [line for line in lines if re.match(r"^\s*(Warning|Error)\b", line)]
+    if messages:
+        raise error(f"OpenSTA: {messages[0]}" + (f" (and {len(messages) - 1} more)"
+                                                  if len(messages) > 1 else ""))
+
+
+def report_blocks(lines: list[str], header: re.Pattern, error: type[Exception] = ToolError,
+                  between: re.Pattern | None = None
+                  ) -> tuple[dict[tuple[str, str], list[str]], list[re.Match]]:
+    """The lines of each report under a header line whose two groups name it,
+    and the matches of between, a line that stands outside every report. A
+    warning, an error or a line outside a report fails."""
+    no_messages(lines, error)
+    blocks: dict[tuple[str, str], list[str]] = {}
+    notes, current = [], None
+    for line in lines:
+        match = between.match(line) if between is not None else None
+        if match:
+            notes.append(match)
+            current = None
+            continue
+        match = header.match(line)
+        if match:
+            current = (match.group(1), match.group(2))
+            if current in blocks:
+                raise error(f"OpenSTA: {' '.join(current)} reported twice")
+            blocks[current] = []
+        elif current is None:
+            raise error(f"OpenSTA: cannot read {line[:80]!r} outside a report")
+        else:
+            blocks[current].append(line)
+    return blocks, notes
+
+
+def block_rows(block: list[str], where: str, error: type[Exception] = ToolError
+               ) -> tuple[list[tuple[str, str, float, float]], float | None]:
+    """(pin, edge mark, slew, time) of every row of one full path report, and
+    its data arrival time; any other line fails."""
+    rows, arrival = [], None
+    for line in block:
+        if _HEAD.match(line) or _EXTERNAL.match(line):
+            continue
+        match = _ROW.match(line)
+        if match:
+            rows.append((match.group(5), match.group(4), float(match.group(1)),
+                         float(match.group(3))))
+            continue
+        if line.strip() == "No paths found.":
+            raise error(f"{where}: OpenSTA found no path")
+        match = _ARRIVAL.match(line)
+        if match and arrival is None:
+            arrival = float(match.group(1))
+            continue
+        raise error(f"{where}: cannot read {line.strip()[:80]!r}")
+    return rows, arrival
+
+
+def path_rows(blocks: dict[tuple[str, str], list[str]], key: tuple[str, str], where: str,
+              pins: list[str], marks: list[str], error: type[Exception] = ToolError
+              ) -> list[tuple[str, str, float, float]]:
+    """The rows of one report, which must pass the pins in order with the
+    edge marks of the logic and arrive at the last."""
+    if key not in blocks:
+        raise error(f"{where}: not reported")
+    rows, arrival = block_rows(blocks[key], where, error)
+    found = [row[0] for row in rows]
+    if found != pins:
+        missing = [pin for pin in pins if pin not in found]
+        raise error(f"{where}: no arrival at {', '.join(missing) or 'the pins in order'}")
+    if [row[1] for row in rows] != marks:
+        raise error(f"{where}: edges {' '.join(row[1] for row in rows)} are not those of "
+                    f"the logic, {' '.join(marks)}")
+    if arrival is None or arrival != rows[-1][3]:
+        raise error(f"{where}: no data arrival time at {pins[-1]}")
+    if not all(math.isfinite(row[2]) and math.isfinite(row[3]) for row in rows):
+        raise error(f"{where}: a figure is not finite")
+    return rows
 
 
 # ------------------------------------------------------------------------------
@@ -303,27 +437,18 @@ def wire_netlist(design: str, nets) -> str:
                         f".Y({net.name}_out{index}));")
     inputs = [port for port in ports if port.endswith("_in")]
     outputs = [port for port in ports if not port.endswith("_in")]
-    lines = [f"module {design} ({', '.join(ports)});",
-             *[f"  input {port};" for port in inputs],
-             *[f"  output {port};" for port in outputs],
-             *[f"  wire {net.name};" for net in nets],
-             *body, "endmodule", ""]
-    return "\n".join(lines)
+    return module_text(design, ports, inputs, outputs, [net.name for net in nets], body)
 
 
 def report_wires(libraries, verilog, design: str, spef, nets: list[str]
                  ) -> tuple[dict[str, tuple[float, float]], list[str]]:
     """Least and greatest wire capacitance (fF) that OpenSTA reads from a SPEF for
     each net, and every warning or error it prints."""
-    files = [_existing(path) for path in libraries]
-    if not files:
-        raise ToolError("no Liberty file to read")
     if not nets:
         raise ToolError("no nets to report")
-    environment = dict(os.environ,
-                       TRESK_LIBERTY_FILES="\n".join(str(path) for path in files),
-                       TRESK_VERILOG=str(_existing(verilog)), TRESK_DESIGN=design,
-                       TRESK_SPEF=str(_existing(spef)), TRESK_NETS="\n".join(nets))
+    environment = _liberty_environment(
+        libraries, TRESK_VERILOG=str(_existing(verilog)), TRESK_DESIGN=design,
+        TRESK_SPEF=str(_existing(spef)), TRESK_NETS="\n".join(nets))
     lines = _sta_script("report_wires.tcl", environment, WIRES_MARKER)
 
     caps, messages, current = {}, [], None

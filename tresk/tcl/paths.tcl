@@ -2,14 +2,8 @@
 # paths.tcl  Time every chain copy of the path bench
 # ==============================================================================
 
-# Inputs come in TRESK_* variables because sta takes no script arguments
-foreach path [split $::env(TRESK_LIBERTY_FILES) "\n"] {
-  if {$path ne ""} {
-    read_liberty $path
-  }
-}
-read_verilog $::env(TRESK_VERILOG)
-link_design $::env(TRESK_DESIGN)
+# Libraries and netlist
+source [file join [file dirname [info script]] read_design.tcl]
 
 # Side pins are Verilog constants. Under constants OpenSTA 3.1.0 disables each
 # `when` arc whose condition is false and the arc without a `when` beside a

@@ -2,14 +2,8 @@
 # report_wires.tcl  Read a SPEF into OpenSTA and report each net's wire C
 # ==============================================================================
 
-# Inputs come in TRESK_* variables because sta takes no script arguments
-foreach path [split $::env(TRESK_LIBERTY_FILES) "\n"] {
-  if {$path ne ""} {
-    read_liberty $path
-  }
-}
-read_verilog $::env(TRESK_VERILOG)
-link_design $::env(TRESK_DESIGN)
+# Libraries and netlist
+source [file join [file dirname [info script]] read_design.tcl]
 read_spef $::env(TRESK_SPEF)
 
 # Wire capacitance in fF with six digits, so that a 0.15 fF net is not rounded away

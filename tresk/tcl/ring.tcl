@@ -2,14 +2,8 @@
 # ring.tcl  Time every opened ring with one delay calculator
 # ==============================================================================
 
-# Inputs come in TRESK_* variables because sta takes no script arguments
-foreach path [split $::env(TRESK_LIBERTY_FILES) "\n"] {
-  if {$path ne ""} {
-    read_liberty $path
-  }
-}
-read_verilog $::env(TRESK_VERILOG)
-link_design $::env(TRESK_DESIGN)
+# Libraries and netlist
+source [file join [file dirname [info script]] read_design.tcl]
 read_spef $::env(TRESK_SPEF)
 set_delay_calculator $::env(TRESK_CALCULATOR)
 
