@@ -78,6 +78,17 @@ def test_near_and_far_pins_by_channel_hops_in_the_kit_netlist(cases, cells, kit)
     assert len(paths.receiver_problems(swapped, cells, netlist)) == 3
 
 
+def test_transistors_are_read_as_drain_gate_and_source(kit, tmp_path):
+    netlist = kit.path("cell_netlist")
+    assert paths.devices(netlist, "sg13g2_inv_1") == [("Y", "A", "VSS"), ("Y", "A", "VDD")]
+    garbled = tmp_path / "cells.spice"
+    garbled.write_text(".subckt probe A Y VDD VSS\nXN1 Y A VSS\n.ends\n")
+    with pytest.raises(PathError, match="is no transistor"):
+        paths.devices(garbled, "probe")
+    with pytest.raises(PathError, match="no subcircuit nocell"):
+        paths.devices(netlist, "nocell")
+
+
 @pytest.mark.parametrize("old, new, message", [
     ('"sg13g2_nand3_1 A B=1 C=1"', '"sg13g2_nand3_1 A B=0 C=1"', "no side state"),
     ('"B1", "A2"', '"B1", "B2"', "no switching pin"),
@@ -249,6 +260,38 @@ def test_a_node_that_has_not_settled_by_the_stop_fails_with_its_log(kit, typical
         paths.run_chain(setting, chain, cells, 0.02, 0.05)
 
 
+def test_a_failed_opensta_run_names_its_log_which_is_kept(cells, tmp_path):
+    library = tmp_path / "garbled.lib"
+    library.write_text("library (garbled) {\n")
+    log = tmp_path / "sta" / "sta.log"
+    with pytest.raises(PathError) as failure:
+        paths.run_sta(library, paths.sta_copies([one_stage()]), cells, tmp_path / "sta")
+    message = str(failure.value)
+    assert message.startswith(f"OpenSTA on {library}: {log}: sta exited with 1: ")
+    assert log.is_file() and message.split(": ", 4)[-1] in log.read_text()
+
+
+@pytest.mark.parametrize("entry, message", [
+    ([[0.1, 0.2], 0.05], None),
+    ([[0.1, 0.2, 0.3], 0.05], "not 2 arrivals"),
+    ([[0.1], 0.05], "not 2 arrivals"),
+    ([[0.1, 0.2], "0.05"], "not 2 arrivals"),
+    ([[0.1, "0.2"], 0.05], "not 2 arrivals"),
+    ([[0.1, 0.2]], "not 2 arrivals"),
+], ids=["whole", "one arrival too many", "one too few", "slew as text", "arrival as text",
+        "no slew"])
+def test_a_record_of_other_arrivals_or_no_slew_is_refused(tmp_path, entry, message):
+    where = tmp_path / "record.json"
+    if message is None:
+        found = paths._measured([entry, entry], 2, 2, where)
+        assert found == [paths.Measured((0.1, 0.2), 0.05)] * 2
+        return
+    with pytest.raises(jobs.JobError, match=message):
+        paths._measured([[[0.1, 0.2], 0.05], entry], 2, 2, where)
+    with pytest.raises(jobs.JobError, match="no list of 2 copies"):
+        paths._measured([entry], 2, 2, where)
+
+
 def test_a_library_of_other_thresholds_is_refused(kit, typical, tmp_path):
     text = LIBRARY.read_text().replace("input_threshold_pct_rise : 50",
                                        "input_threshold_pct_rise : 40", 1)
@@ -288,6 +331,16 @@ def test_results_round_trip(tmp_path):
     assert "worst end error in range is +12.000% (issue, input rise" in text
     assert paths.committed_problems(found, bench()[1], 0.005, {}) == [
         "issue rise misses the bound (+12.000%)"]
+
+
+def test_the_runs_line_counts_the_runs_of_the_start_that_wrote_it(tmp_path):
+    path = tmp_path / "paths.rst"
+    made = dataclasses.replace(bench()[0], runs=5, made=2, read=3)
+    paths.write_results(path, made, MADE_FROM, "probe")
+    runs = [line for line in path.read_text().splitlines() if line.startswith("Runs:")]
+    assert runs == ["Runs: 5 ngspice runs and one OpenSTA run. The start of the command that "
+                    "wrote this file made 2 of the ngspice runs and read 3 from the records of "
+                    "earlier starts and commands, in 3 s of child CPU time and 4 s wall."]
 
 
 def test_paths_in_and_out_of_range_stand_in_rows_of_their_own(tmp_path):

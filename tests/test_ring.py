@@ -2,7 +2,10 @@
 # test_ring.py  Ring definitions, period measurement, loop reports and bound
 # ==============================================================================
 
+import dataclasses
+import inspect
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -269,6 +272,12 @@ def test_a_run_short_of_crossings_twice_fails(monkeypatch, rings):
         ring.measured_run(Setting(), three_inverters(), {}, {}, rings.run, 1e-9, Path("unused"))
 
 
+@pytest.mark.xfail(strict=True, reason="measured_run lies in the ruled section 'ngspice "
+                   "period', whose text keys every ring record, so its last line stays")
+def test_the_measured_run_ends_in_no_unreachable_line():
+    assert "unreachable" not in inspect.getsource(ring.measured_run)
+
+
 # ------------------------------------------------------------------------------
 # ngspice rings
 # ------------------------------------------------------------------------------
@@ -357,6 +366,43 @@ def test_a_loop_report_with_a_warning_a_missing_pin_or_no_settling_fails(cells):
         ring.read_loops(lines[:6] + ["   garbled row"] + lines[6:], [variant], cells, 20)
     with pytest.raises(RingError, match="has no slew loop"):
         ring.read_loops([], [variant], cells, 20)
+
+
+@pytest.fixture(scope="module")
+def opened(cells, tmp_path_factory):
+    """Netlist and SPEF of the three-inverter ring."""
+    variant = three_inverters()
+    trees = ring.wire_trees(kitmod.load_kit(), [variant])
+    return variant, *ring.write_design(tmp_path_factory.mktemp("opened"), [variant], cells,
+                                       trees)
+
+
+def test_the_slew_loop_runs_until_the_returning_slews_settle(cells, rings, opened, tmp_path):
+    variant, netlist, parasitics = opened
+    library = ROOT / "lib" / f"tresk_sg13g2_{CORNER}.lib"
+    settings = rings.sta
+    loop = ring.run_sta(library, [variant], cells, netlist, parasitics, "arnoldi", settings,
+                        tmp_path)[variant.tag]
+    assert 2 <= loop.rounds < settings.rounds
+
+    # each start's slew is the one that returns to the copy from the other start
+    copy = [next(row for row in loop.rows[start] if row.pin == loop.copy) for start in ring.EDGES]
+    begun = [loop.rows[start][0] for start in ring.EDGES]
+    assert begun[0].slew != settings.start_slew_ns
+    assert abs(copy[0].slew - begun[1].slew) < settings.settle_ps * 1e-3
+    assert abs(copy[1].slew - begun[0].slew) < settings.settle_ps * 1e-3
+
+
+def test_a_failed_opensta_loop_names_its_library_and_kept_log(cells, rings, opened, tmp_path):
+    variant, netlist, parasitics = opened
+    library = tmp_path / "garbled.lib"
+    library.write_text("library (garbled) {\n")
+    log = tmp_path / "sta" / "sta.log"
+    with pytest.raises(RingError, match=re.escape(f"OpenSTA with arnoldi on {library}: "
+                                                  f"{log}: sta exited with 1")):
+        ring.run_sta(library, [variant], cells, netlist, parasitics, "arnoldi", rings.sta,
+                     tmp_path / "sta")
+    assert "syntax error" in log.read_text()
 
 
 def test_netlist_and_spef_name_the_ring_pins(cells, rings):
@@ -463,3 +509,82 @@ def test_a_stopped_ring_bench_reads_its_records(setting, cells, rings, tmp_path)
     record.write_text(record.read_text().replace('"period"', '"periods"'))
     with pytest.raises(jobs.JobError, match="lacks its period"):
         ring.run_ring(mine, three, cells, trees, rings.run)
+
+
+# ------------------------------------------------------------------------------
+# Sign-off rows, corner runs and results
+# ------------------------------------------------------------------------------
+
+def made_up_period(period=1e-9):
+    return ring.SpicePeriod(period, 1e-4, period, 9, period, 9 * period, 1e-12, 0, 3.0,
+                            "d" * 64)
+
+
+def made_up_loop(variant, rise_ns, fall_ns):
+    copy = f"{ring.loop_name(variant, 'copy')}/A"
+    return ring.Loop(2, {"rise": [ring.PinTime(copy, "fall", 0.02, rise_ns)],
+                         "fall": [ring.PinTime(copy, "rise", 0.02, fall_ns)]}, copy)
+
+
+@pytest.fixture
+def spice_runs(monkeypatch):
+    """ngspice rings of 1 ns and OpenSTA loops of 1.05 ns; each trace flag asked for."""
+    traces = []
+
+    def run_ring(setting, variant, cells, trees, params, trace=False):
+        traces.append(trace)
+        return ring.RingRun(variant, made_up_period(), None)
+
+    def run_sta(library, chosen, cells, netlist, parasitics, calculator, settings, folder):
+        return {variant.tag: made_up_loop(variant, 0.5, 0.55) for variant in chosen}
+
+    monkeypatch.setattr(ring, "run_ring", run_ring)
+    monkeypatch.setattr(ring, "run_sta", run_sta)
+    return traces
+
+
+def test_the_sign_off_rows_make_no_stage_trace(kit, rings, spice_runs, tmp_path):
+    assert ring.traced_corner(kit, kitmod.corners()[CORNER])
+    figures = ring.spec_figures(kit, CORNER, tmp_path, 1)
+    assert figures == {f"{name}_error_pct": pytest.approx(5.0) for name in ring.SPEC_RINGS}
+    assert spice_runs == [False] * len(ring.SPEC_RINGS)
+
+    # the bench itself traces at the same corner
+    chosen = [Variant(rings.ring(name), ring.SPEC_ROUTING) for name in ring.SPEC_RINGS]
+    ring.bench_corner(kit, CORNER, chosen, rings, tmp_path / "bench", 1,
+                      ring.library_path(CORNER), calculators=("arnoldi",), kit_liberty=False)
+    assert spice_runs[len(chosen):] == [True] * len(chosen)
+
+
+def test_the_wall_time_of_every_corner_is_the_time_they_took(kit, tmp_path, monkeypatch):
+    clock = iter([1000.0, 1007.5])
+    monkeypatch.setattr(time, "monotonic", lambda: next(clock))
+    bench = dataclasses.make_dataclass("Bench", ["corner", "cpu", "made", "read"])
+
+    def corner_job(kit, corner, out, write, workers, cases, runs, library_dir):
+        return ring.CornerJob(bench(corner, 2.0, 1, 0), tmp_path, tmp_path, None, None)
+
+    monkeypatch.setattr(ring, "corner_job", corner_job)
+    seen = []
+    found = ring.run_corners(kit, "all", tmp_path, False, 1, done=seen.append)
+    assert found.wall == 7.5
+    assert found.cpu == 2.0 * len(kitmod.corners())
+    assert (found.made, found.read) == (len(kitmod.corners()), 0)
+    assert seen == found.jobs and [job.bench.corner for job in seen] == list(kitmod.corners())
+
+
+def test_the_runs_line_counts_the_runs_of_the_start_that_wrote_it(tmp_path):
+    variants = [three_inverters(), dataclasses.replace(three_inverters(), routing="long")]
+    bench = ring.RingBench(
+        CORNER, ROOT / "lib" / f"tresk_sg13g2_{CORNER}.lib", None, variants,
+        {variant.tag: ring.RingRun(variant, made_up_period(), None) for variant in variants},
+        [ring.Timing(ring.PROJECT, "arnoldi",
+                     {variant.tag: made_up_loop(variant, 0.5, 0.55) for variant in variants})],
+        "arnoldi", tmp_path / "rings.spef", 1, 1, 12.0, 30.0)
+    path = tmp_path / "rings.rst"
+    ring.write_results(path, bench, {"library": "a" * 64}, "probe")
+    runs = [line for line in path.read_text().splitlines() if line.startswith("Runs:")]
+    assert runs == ["Runs: 2 ngspice rings, whose runs took 6 s of ngspice CPU time as their "
+                    "records hold it, and 1 OpenSTA runs. The start of the command that wrote "
+                    "this file made 1 of the rings and read 1 from the records of earlier "
+                    "starts and commands, in 12 s of child CPU time and 30 s wall."]

@@ -7,6 +7,8 @@ import copy
 import io
 import re
 import shutil
+import tempfile
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -303,7 +305,16 @@ def refusing_read(calls):
     return report_wires
 
 
-def test_failed_opensta_read_leaves_out_as_it_was(tmp_path, monkeypatch):
+@pytest.fixture
+def scratch(tmp_path, monkeypatch):
+    """The scratch folders of a read, under the test's own folder."""
+    folder = tmp_path / "scratch"
+    folder.mkdir()
+    monkeypatch.setattr(tempfile, "tempdir", str(folder))
+    return folder
+
+
+def test_failed_opensta_read_leaves_out_as_it_was(tmp_path, monkeypatch, scratch):
     out = tmp_path / "out"
     out.mkdir()
     for name in OUTPUTS:
@@ -319,10 +330,30 @@ def test_failed_opensta_read_leaves_out_as_it_was(tmp_path, monkeypatch):
     assert sorted(path.name for path in out.iterdir()) == OUTPUTS
     for name in OUTPUTS:
         assert (out / name).read_text() == "from an earlier run\n", name
-    assert not calls[0].parent.exists()
+
+    # The files that OpenSTA read stay where the message names them
+    kept = calls[1].parent
+    assert kept.parent == scratch.resolve()
+    assert f"(the files read are kept in {kept})" in errors
+    assert sorted(path.name for path in kept.iterdir()) == OUTPUTS
 
 
-def test_failed_opensta_read_makes_no_out(tmp_path, monkeypatch):
+def test_opensta_messages_name_the_files_in_out(tmp_path, monkeypatch, scratch):
+    def report_wires(libraries, verilog, design, parasitics, nets):
+        return read_totals(parasitics), [f"Warning: {parasitics} line 1, made-up warning."]
+
+    monkeypatch.setattr(sta, "report_wires", report_wires)
+    out = tmp_path / "out"
+    status, text, errors = tresk("wires", "--out", out, "--sta")
+
+    assert status == 0, errors
+    named = re.findall(r"Warning: (\S+) line 1", text)
+    assert len(named) == len(spef.VARIANTS) * len(sta.check_libraries(kit_module.load_kit()))
+    assert all(Path(name).parent == out.resolve() and Path(name).is_file() for name in named)
+    assert list(scratch.iterdir()) == []
+
+
+def test_failed_opensta_read_makes_no_out(tmp_path, monkeypatch, scratch):
     out = tmp_path / "new" / "out"
     calls = []
     monkeypatch.setattr(sta, "report_wires", refusing_read(calls))

@@ -618,15 +618,24 @@ def run_wires(cases_file: Path, gds: Path, out: Path, value_name: str | None = N
         return run
 
     # The files wait in a scratch folder outside out until OpenSTA has read
-    # every one, so that a failed read leaves out untouched.
-    scratch = Path(tempfile.mkdtemp(prefix=f"{WIRE_DESIGN}_"))
+    # every one, so that a failed read leaves out untouched. After a failed
+    # read the folder is kept and named, as OpenSTA's message names its files.
+    scratch = Path(tempfile.mkdtemp(prefix=f"{WIRE_DESIGN}_")).resolve()
     try:
         for name, text in texts.items():
             (scratch / name).write_text(text)
-        run.check = check_spef(kit, scratch, nets)
-        out.mkdir(parents=True, exist_ok=True)
-        for name in texts:
-            shutil.move(scratch / name, out / name)
-    finally:
+        check = check_spef(kit, scratch, nets)
+    except ToolError as error:
+        raise ToolError(f"{error} (the files read are kept in {scratch})") from None
+    except BaseException:
         shutil.rmtree(scratch, ignore_errors=True)
+        raise
+    out.mkdir(parents=True, exist_ok=True)
+    for name in texts:
+        shutil.move(scratch / name, out / name)
+    scratch.rmdir()
+
+    # The messages name the files where they now lie
+    check.messages = [line.replace(str(scratch), str(out.resolve())) for line in check.messages]
+    run.check = check
     return run
