@@ -2,6 +2,7 @@
 # test_tools.py  OpenSTA reads and Yosys maps the committed library
 # ==============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
@@ -67,6 +68,60 @@ def test_a_script_that_stops_early_is_not_a_clean_read(tmp_path, monkeypatch, sc
 
     with pytest.raises(ToolError, match=message):
         read_liberty([LIB])
+
+
+# ------------------------------------------------------------------------------
+# Timing reports
+# ------------------------------------------------------------------------------
+
+HEADER = re.compile(r"^report (\S+) (rise|fall)$")
+BETWEEN = re.compile(r"^note (\S+)$")
+BLOCK = ["       Slew       Delay        Time   Description",
+         "   0.050000    0.000000    0.000000 ^ a (in)",
+         "   0.040000    0.060000    0.060000 v b (out)",
+         "                           0.060000   data arrival time"]
+
+
+def test_report_blocks_split_under_their_headers():
+    lines = ["note x", "report a rise", *BLOCK, "note y", "report a fall", *BLOCK]
+    blocks, notes = sta.report_blocks(lines, HEADER, between=BETWEEN)
+    assert blocks == {("a", "rise"): BLOCK, ("a", "fall"): BLOCK}
+    assert [note.group(1) for note in notes] == ["x", "y"]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["report a rise", *BLOCK, "report a rise"], "a rise reported twice"),
+    ([BLOCK[1], "report a rise"], "outside a report"),
+    (["note x", BLOCK[1]], "outside a report"),
+    (["report a rise", "Warning: made up", "Error: made up"], "Warning: made up .and 1 more"),
+], ids=["twice", "before a header", "after a note", "warning"])
+def test_report_blocks_with_a_stray_line_fail(lines, message):
+    with pytest.raises(ToolError, match=message):
+        sta.report_blocks(lines, HEADER, between=BETWEEN)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (None, None, None),
+    ("v b (out)", "^ b (out)", "edges \\^ \\^ are not those of the logic, \\^ v"),
+    ("b (out)", "c (out)", "no arrival at b"),
+    ("0.060000   data arrival time", "0.070000   data arrival time", "no data arrival time at b"),
+    ("   0.040000    0.060000", "   4e999    0.060000", "a figure is not finite"),
+    ("   0.040000 ", "   0.04x000 ", "cannot read"),
+], ids=["whole", "edge", "pin", "arrival", "infinite", "garbled"])
+def test_path_rows_follow_the_pins_and_edges(old, new, message):
+    block = [line.replace(old, new) for line in BLOCK] if old else BLOCK
+    blocks = {("a", "rise"): block}
+    if message is None:
+        rows = sta.path_rows(blocks, ("a", "rise"), "a", ["a", "b"], ["^", "v"])
+        assert rows == [("a", "^", 0.05, 0.0), ("b", "v", 0.04, 0.06)]
+        return
+    with pytest.raises(ToolError, match=message):
+        sta.path_rows(blocks, ("a", "rise"), "a", ["a", "b"], ["^", "v"])
+
+
+def test_path_rows_of_a_report_not_made_fail():
+    with pytest.raises(ToolError, match="a fall: not reported"):
+        sta.path_rows({("a", "rise"): BLOCK}, ("a", "fall"), "a fall", ["a", "b"], ["v", "^"])
 
 
 # ------------------------------------------------------------------------------
