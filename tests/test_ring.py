@@ -272,8 +272,6 @@ def test_a_run_short_of_crossings_twice_fails(monkeypatch, rings):
         ring.measured_run(Setting(), three_inverters(), {}, {}, rings.run, 1e-9, Path("unused"))
 
 
-@pytest.mark.xfail(strict=True, reason="measured_run lies in the ruled section 'ngspice "
-                   "period', whose text keys every ring record, so its last line stays")
 def test_the_measured_run_ends_in_no_unreachable_line():
     assert "unreachable" not in inspect.getsource(ring.measured_run)
 

@@ -373,24 +373,21 @@ def measured_run(setting: Setting, variant: Variant, cells: dict[str, CellSpec],
     as the periods it gave ask for, and fails if it falls short again."""
     count = len(variant.ring.stages)
     step = first / (2 * count) / params.steps_per_stage
-    stop = params.periods * first
     level = setting.thresholds.output("rise") * setting.vdd
     cpu = 0.0
-    for attempt in range(2):
+
+    def attempt(number: int, stop: float):
+        nonlocal cpu
         text = ring_deck(setting, variant, cells, trees, stop, step, every_node)
-        raw, result = _run(setting, text, folder / f"run{attempt}")
+        raw, result = _run(setting, text, folder / f"run{number}")
         cpu += result.cpu
         _stop_problem(raw, stop, result.log)
         try:
             found = waveform.ring_period(raw.time, raw[f"v({OPENED})"], level, params.discard,
                                          params.average, params.spread_pct / 100,
                                          name=f"{result.log} {variant.tag}")
-        except waveform.ShortRun as short:
-            if attempt:
-                raise RingError(f"{short} after a rerun") from None
-            needed = params.discard + params.average + 1
-            stop = short.first + (needed - 0.5) * float(np.mean(short.periods))
-            continue
+        except waveform.ShortRun:
+            raise
         except (waveform.WaveformError, ngspice.RawError) as error:
             raise RingError(str(error)) from None
         if not abs(found.falling - found.mean) <= params.agree_pct / 100 * found.mean:
@@ -398,8 +395,17 @@ def measured_run(setting: Setting, variant: Variant, cells: dict[str, CellSpec],
                             f"rising crossings and {found.falling:.6g} s between falling "
                             f"ones differ by more than {params.agree_pct:g}%")
         ngspice.clean(result)
-        return found, raw, stop, step, attempt, cpu, deck_digest(text)
-    raise AssertionError("unreachable")
+        return found, raw, stop, step, number, cpu, deck_digest(text)
+
+    try:
+        return attempt(0, params.periods * first)
+    except waveform.ShortRun as short:
+        needed = params.discard + params.average + 1
+        stop = short.first + (needed - 0.5) * float(np.mean(short.periods))
+    try:
+        return attempt(1, stop)
+    except waveform.ShortRun as short:
+        raise RingError(f"{short} after a rerun") from None
 
 
 # ------------------------------------------------------------------------------
