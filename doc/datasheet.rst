@@ -1570,7 +1570,9 @@ each of the nine committed Tresk Liberty files, 36 OpenSTA runs in all.
 net's wire capacitance, which is compared with the extracted total for all 64
 nets (design review DR-8). The files are first written to a scratch folder and
 reach ``--out`` only after OpenSTA has read every one, so a failed read leaves
-``--out`` as it was. The command's last line, "wrote ...", names the files in
+``--out`` as it was. A failed read keeps the scratch folder and names it in
+the error, and after a clean read OpenSTA's messages name the files where they
+lie in ``--out``. The command's last line, "wrote ...", names the files in
 ``--out``.
 
 In the run of ``tresk wires --sta`` the worst error was 0.0011%

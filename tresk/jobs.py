@@ -118,7 +118,7 @@ class Progress:
         self.done = 0
         self._lock = threading.Lock()
         self._bar = tqdm(total=0, desc=label, unit="run", file=stream, leave=False,
-                         dynamic_ncols=True) if stream.isatty() else None
+                         dynamic_ncols=True, mininterval=0.1) if stream.isatty() else None
 
     def plan(self, count: int) -> None:
         with self._lock:
@@ -140,13 +140,16 @@ class Progress:
         return max(self.planned, self.started, self.done)
 
     def _show(self) -> None:
+        # update() redraws at most every tenth of a second
+        if self._bar is not None:
+            self._bar.total = self.total
+            self._bar.update(self.done - self._bar.n)
+
+    def close(self) -> None:
         if self._bar is not None:
             self._bar.total = self.total
             self._bar.n = self.done
             self._bar.refresh()
-
-    def close(self) -> None:
-        if self._bar is not None:
             self._bar.close()
 
 
