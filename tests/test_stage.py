@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from tresk import kit as kit_module
-from tresk import ladder, layout, stage
+from tresk import ladder, layout, reduce, stage
 from tresk.stage import StageError
 from test_reduce import approx, make_tree
 
@@ -119,6 +119,39 @@ def test_break_rows_take_the_shortest_length_past_the_bound(reverse):
     assert (found[0].source, found[0].slew) == (100.0, 0.005)
 
 
+def test_break_rows_match_a_slew_that_differs_in_the_last_bits():
+    case = straight("Metal2", 100)
+    slew = 0.1 + 0.2                    # 0.30000000000000004 ns
+    row = sink_row(case.name, 100, 105.01, slew=0.3e-9)
+    assert row.slew != slew * 1e-9
+    (found,) = stage.break_rows([case], [row], ladder.Sources([100.0], [slew]))
+    assert (found.slew, found.elmore) == (slew, 100)
+
+
+@pytest.mark.parametrize("scale, index", [(1 + 0.99e-6, 1), (1 - 0.99e-6, 1),
+                                          (1 + 1.01e-6, None), (1 - 1.01e-6, None)],
+                         ids=["just above", "just below", "past above", "past below"])
+def test_slew_is_matched_within_a_part_in_a_million(scale, index):
+    slews = [0.005, 0.05, 2.5]
+    if index is None:
+        with pytest.raises(StageError, match="matches 0 slews of the settings"):
+            stage.slew_index(0.05e-9 * scale, slews)
+    else:
+        assert stage.slew_index(0.05e-9 * scale, slews) == index
+
+
+def test_slew_that_matches_two_settings_slews_fails():
+    with pytest.raises(StageError, match="matches 2 slews"):
+        stage.slew_index(0.05e-9, [0.05, 0.05 * (1 + 1e-7)])
+
+
+def test_break_rows_of_a_slew_not_in_the_settings_fail():
+    case = straight("Metal2", 100)
+    rows = [sink_row(case.name, 100, 105.01), sink_row(case.name, 100, 105.01, slew=0.04e-9)]
+    with pytest.raises(StageError, match="slew 40 ps matches 0 slews"):
+        stage.break_rows([case], rows, ladder.Sources([100.0], [0.005]))
+
+
 def test_stage_csv_holds_a_line_a_sink_point(tmp_path):
     path = tmp_path / "stage.csv"
     stage.write_csv(path, [sink_row("a", 101.0), sink_row("b", 99.0, source=2000.0)])
@@ -195,6 +228,59 @@ def test_near_end_is_settled_at_the_chosen_count(setting, tmp_path):
     for node in (0, 1):
         coarse, fine = found[chosen][node], found[4 * chosen][node]
         assert abs(coarse - fine) < rule.allowed(coarse)
+
+
+# ------------------------------------------------------------------------------
+# Failed points and code errors
+# ------------------------------------------------------------------------------
+
+BENCH_CASE = "straight_metal1_2000um"
+
+
+def bench_with(monkeypatch, tmp_path, error):
+    """The bench on one case with every point raising error."""
+    def raising(*arguments):
+        raise error
+
+    monkeypatch.setattr(stage, "run_point", raising)
+    return stage.run_bench(layout.CASES, layout.CASE_GDS, ladder.SETTINGS, ladder.RECORD,
+                           tmp_path / "out", [BENCH_CASE], 1)
+
+
+@pytest.mark.parametrize("error", [StageError("near: no crossing"),
+                                   ladder.LadderError("ladder run failed"),
+                                   reduce.ReductionError("stage response never passes 0.5")],
+                         ids=["measurement", "ngspice", "model"])
+def test_a_point_that_fails_its_run_is_a_failed_point(monkeypatch, tmp_path, error):
+    bench = bench_with(monkeypatch, tmp_path, error)
+    sources = ladder.load_sources()
+    assert len(bench.failed) == bench.runs == len(sources.resistances) * len(sources.slews)
+    assert all(point.error is error for point in bench.failed)
+    assert not bench.passed
+
+
+@pytest.mark.parametrize("error, name", [(TypeError("unsupported operand"), "TypeError"),
+                                         (KeyError("v(snk0)"), "KeyError"),
+                                         (OSError(28, "No space left on device"), "OSError")],
+                         ids=["type", "key", "disk"])
+def test_a_code_error_fails_the_bench_and_names_its_cause(monkeypatch, tmp_path, error, name):
+    with pytest.raises(StageError, match=f"^{BENCH_CASE} .* ns: code error {name}: ") as raised:
+        bench_with(monkeypatch, tmp_path, error)
+    assert raised.value.__cause__ is error
+
+
+def test_a_code_error_fails_the_stage_command(monkeypatch, tmp_path, capsys):
+    from tresk import cli
+
+    def raising(*arguments):
+        raise KeyError("v(snk0)")
+
+    monkeypatch.setattr(stage, "run_point", raising)
+    status = cli.main(["stage", "--only", BENCH_CASE, "--out", str(tmp_path)])
+    found = capsys.readouterr()
+    assert status == 2
+    assert "code error KeyError: 'v(snk0)'" in found.err
+    assert "did not run" not in found.out
 
 
 # ------------------------------------------------------------------------------

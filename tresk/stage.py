@@ -221,18 +221,36 @@ def error_pct(model: float, reference: float) -> float:
     return 100 * abs(model / reference - 1)
 
 
+# The rows carry each slew in seconds, scaled from the settings' nanoseconds, so
+# a row is matched to its settings slew within a relative tolerance and never
+# by float equality.
+SLEW_MATCH = 1e-6
+
+
+def slew_index(slew: float, slews: list[float]) -> int:
+    """Index of the settings slew (ns) that a row's slew (s) stands for."""
+    found = [index for index, value in enumerate(slews)
+             if abs(slew - value * 1e-9) <= SLEW_MATCH * value * 1e-9]
+    if len(found) != 1:
+        raise StageError(f"slew {slew * 1e12:.6g} ps matches {len(found)} slews of the "
+                         f"settings ({', '.join(f'{value:g}' for value in slews)} ns), "
+                         f"not one")
+    return found[0]
+
+
 def break_rows(cases: list, sinks: list[SinkResult], sources: ladder.Sources) -> list[BreakRow]:
     """Break lengths of each straight layer under every source and slew."""
     lengths = {case.name: case.length for case in cases}
     layers = sorted({case.layers[0] for case in cases if case.family == "straight"})
+    indices = [slew_index(row.slew, sources.slews) for row in sinks]
     rows = []
     for layer in layers:
         members = {case.name for case in cases
                    if case.family == "straight" and case.layers[0] == layer}
         for resistance in sources.resistances:
-            for slew in sources.slews:
-                found = [row for row in sinks if row.case in members
-                         and row.source == resistance and row.slew == slew * 1e-9]
+            for index, slew in enumerate(sources.slews):
+                found = [row for row, at in zip(sinks, indices) if row.case in members
+                         and row.source == resistance and at == index]
                 elmore, two_moment = (break_length([(lengths[row.case], getattr(row, key))
                                                     for row in found])
                                       for key in ("elmore_ratio", "two_moment_ratio"))
@@ -253,6 +271,23 @@ def write_csv(path: Path, sinks: list[SinkResult]) -> None:
                                   row.model.transition, row.wire, row.elmore,
                                   row.two_moment)]))
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# A point fails when its run or its measurement does; any other exception is a
+# fault of the code and stops the bench rather than standing as a failed point.
+POINT_FAILURES = (StageError, ladder.LadderError, reduce.ReductionError)
+
+
+def failed_points(points: list[tuple[str, float, float]], results: list) -> list[FailedPoint]:
+    """The points whose run or measurement failed; a code error fails the bench."""
+    failed = []
+    for (name, resistance, slew), result in zip(points, results):
+        if isinstance(result, POINT_FAILURES):
+            failed.append(FailedPoint(name, resistance, slew, result))
+        elif isinstance(result, Exception):
+            raise StageError(f"{name} {resistance:g} ohm {slew:g} ns: code error "
+                             f"{type(result).__name__}: {result}") from result
+    return failed
 
 
 def run_bench(cases_file: Path, gds: Path, settings: Path, record: Path, out: Path,
@@ -284,9 +319,7 @@ def run_bench(cases_file: Path, gds: Path, settings: Path, record: Path, out: Pa
 
     results = jobs.run_all([lambda point=point: task(*point) for point in points], workers)
     bench = Bench(found.values.name, thresholds.source, corner.vdd, len(points), 0.0,
-                  jobs.workers(workers),
-                  [FailedPoint(*point, result) for point, result in zip(points, results)
-                   if isinstance(result, Exception)], [], [], [])
+                  jobs.workers(workers), failed_points(points, results), [], [], [])
     if bench.failed:
         bench.seconds = time.monotonic() - began
         return bench
