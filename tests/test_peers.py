@@ -144,6 +144,22 @@ def test_worst_cap_error_is_picked(tmp_path, reverse):
     assert value == pytest.approx(10.0, rel=1e-9)
 
 
+def compared(name, error):
+    return peers.Comparison(name, 1.0, {"snk0": 1.0}, cap_error=error)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["a first", "b first"])
+@pytest.mark.parametrize("errors, expected", [((5.0, 5.0), (5.0, "b")),
+                                              ((5.0 + 1e-9, 5.0), (5.0 + 1e-9, "a")),
+                                              ((5.0, 5.0 + 1e-9), (5.0 + 1e-9, "b"))],
+                         ids=["tie", "a larger", "b larger"])
+def test_worst_of_equal_errors_is_the_greatest_name(errors, expected, reverse):
+    rows = [compared("a", errors[0]), compared("b", errors[1])]
+    if reverse:
+        rows.reverse()
+    assert peers.worst(rows, "cap") == expected
+
+
 def test_worst_of_no_cases_fails():
     with pytest.raises(PeerError, match="no cases to take the worst kpex_r error of"):
         peers.worst([], "kpex_r")

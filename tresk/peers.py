@@ -677,6 +677,7 @@ def worst(rows: list[Comparison], quantity: str) -> tuple[float, str] | None:
         raise PeerError(f"no cases to take the worst {quantity} error of")
     values = [(getattr(row, f"{quantity}_error"), row.name) for row in rows]
     values = [(value, name) for value, name in values if value is not None]
+    # equal errors go to the greatest case name, so the pick does not hang on row order
     return max(values) if values else None
 
 
