@@ -63,6 +63,15 @@ def test_delay_just_outside_the_sweep_fails(delay):
         receiver.equivalent(LOADS, delays, delay)
 
 
+@pytest.mark.parametrize("delay, shown", [(0.0095, "9.5"), (0.2, "200")],
+                         ids=["below", "above"])
+def test_delay_outside_the_sweep_is_named_in_ps(delay, shown):
+    delays = [delay_of(value) for value in LOADS]
+    message = f"sweep: delay {shown} ps lies outside the sweep (11 to 104.4 ps)"
+    with pytest.raises(ReceiverError, match=f"^{re.escape(message)}$"):
+        receiver.equivalent(LOADS, delays, delay)
+
+
 def test_sweep_that_does_not_rise_fails():
     delays = [delay_of(value) for value in LOADS]
     delays[5], delays[6] = delays[6], delays[5]
