@@ -243,6 +243,27 @@ def test_settled_judges_the_last_sample():
     settled(np.array([0.0, 0.6, 1.2]), 1.2, 1.2, 0.01)
 
 
+# Each trace leaves the band of 0.01 of 1.2 V about 1.2 V at every sample but
+# its last one.
+UNSETTLED = {
+    "ringing": [0.0, 0.9, 1.5, 0.95, 1.35, 1.05, 1.25, 1.1, 1.205],
+    "still moving": [0.0, 0.6, 0.9, 1.05, 1.13, 1.17, 1.195],
+}
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="settled judges the last sample only, so a trace "
+                   "that rings or still moves and is inside the band at its last sample "
+                   "passes; the fix changes waveform.py, whose text is in the run key, "
+                   "so it re-keys every run record and waits for a rerun of every bench")
+@pytest.mark.parametrize("trace", list(UNSETTLED))
+def test_settled_refuses_a_trace_inside_the_band_at_its_last_sample_only(trace):
+    values = np.array(UNSETTLED[trace])
+    assert np.all(np.abs(values[:-1] - 1.2) > 0.012) and abs(values[-1] - 1.2) <= 0.012
+    with pytest.raises(WaveformError):
+        settled(values, 1.2, 1.2, 0.01)
+
+
 def test_settled_fails_on_a_missing_last_sample():
     with pytest.raises(WaveformError):
         settled(np.array([0.0, 1.2, np.nan]), 1.2, 1.2, 0.01)
