@@ -314,6 +314,30 @@ def test_missing_results_fail(tmp_path):
         drivers.read_results(tmp_path / "none.rst")
 
 
+def kit_with_lef(kit, path):
+    return dataclasses.replace(kit, settings={**kit.settings, "tech_lef": str(path)})
+
+
+def test_wire_digest_follows_the_technology_lef(kit, tmp_path):
+    names = ["straight_metal2_100um"]
+    lef = kit.path("tech_lef")
+    copy = tmp_path / lef.name
+    copy.write_bytes(lef.read_bytes())
+    assert drivers.wire_digest(kit_with_lef(kit, copy), names) == drivers.wire_digest(kit, names)
+
+    text = lef.read_text()
+    width = re.search(r"^\s*WIDTH\s+(\S+)\s*;", text, re.M)
+    assert width is not None
+    copy.write_text(text[:width.start(1)] + f"{float(width.group(1)) + 0.001:g}"
+                    + text[width.end(1):])
+    assert drivers.wire_digest(kit_with_lef(kit, copy), names) != drivers.wire_digest(kit, names)
+
+
+def test_wire_digest_without_the_technology_lef_fails(kit, tmp_path):
+    with pytest.raises(kitmod.KitError, match="kit file missing"):
+        drivers.wire_digest(kit_with_lef(kit, tmp_path / "none.lef"), ["straight_metal2_100um"])
+
+
 def test_digest_of_a_missing_file_fails(tmp_path):
     with pytest.raises(BenchError, match="missing"):
         drivers.digest(tmp_path / "none.lib")
@@ -423,21 +447,29 @@ def test_run_corners_lists_each_miss_with_its_corner(kit, tmp_path, monkeypatch)
     assert miss.startswith("ff_25C_1p32V sg13g2_inv_4 A rise: held-out ratio 1.200 (long snk0")
 
 
+def test_trees_on_another_value_set_than_the_record_fail(kit):
+    from tresk.ladder import LadderError
+    with pytest.raises(LadderError, match="not on the magic hrhc values"):
+        drivers.case_trees(["straight_metal2_100um"], kit, drivers.Wires(values="hrhc"))
+    assert set(drivers.case_trees(["straight_metal2_100um"], kit)) == {"straight_metal2_100um"}
+
+
 def test_wire_sources_reach_their_readers(kit, tmp_path, monkeypatch):
     seen = {}
 
     def recorder(name, result):
-        def read(*args):
-            seen[name] = args
-            return result(*args)
+        def read(*args, **options):
+            seen[name] = args + tuple(options.items())
+            return result(*args, **options)
         return read
 
+    value_set = types.SimpleNamespace(name="magic hrhc")
     monkeypatch.setattr(drivers.kitmod, "wire_values",
-                        recorder("values", lambda kit, name: "value set"))
+                        recorder("values", lambda kit, name: value_set))
     monkeypatch.setattr(drivers.layout, "load_cases", recorder(
         "cases", lambda path: [types.SimpleNamespace(name="a"), types.SimpleNamespace(name="b")]))
     monkeypatch.setattr(drivers.ladder, "read_record",
-                        recorder("record", lambda path, names: {"b": 3}))
+                        recorder("record", lambda path, names, values: {"b": 3}))
     monkeypatch.setattr(drivers.extract, "extract_cases", recorder(
         "gds", lambda chosen, gds, stack, layer_map, values, counts:
         [(case, f"tree {case.name}") for case in chosen]))
@@ -445,8 +477,8 @@ def test_wire_sources_reach_their_readers(kit, tmp_path, monkeypatch):
     assert drivers.case_trees(["b"], kit, wires) == {"b": "tree b"}
     assert seen["values"][1] == "hrhc"
     assert seen["cases"] == (tmp_path / "w.toml",)
-    assert seen["record"][0] == tmp_path / "s.toml" and seen["record"][1] == ["b"]
-    assert seen["gds"][1] == tmp_path / "gds" and seen["gds"][4] == "value set"
+    assert seen["record"] == (tmp_path / "s.toml", ["b"], ("values", "magic hrhc"))
+    assert seen["gds"][1] == tmp_path / "gds" and seen["gds"][4] is value_set
     with pytest.raises(BenchError, match=f"no wire cases \\['c'\\] in {tmp_path / 'w.toml'}"):
         drivers.case_trees(["c"], kit, wires)
 

@@ -315,7 +315,15 @@ def test_stage_command_of_an_unknown_case_fails(tmp_path):
 
 def test_stage_command_with_a_garbled_record_fails(tmp_path):
     record = tmp_path / "sections.toml"
-    record.write_text("[case]\nstraight_metal1_2um = 8\n")
+    record.write_text('values = "magic"\n[case]\nstraight_metal1_2um = 8\n')
     result = tresk("stage", "--record", str(record), "--out", str(tmp_path / "out"))
     assert result.returncode == 2
     assert "cases missing" in result.stderr
+
+
+def test_stage_command_on_another_value_set_than_the_record_fails(tmp_path):
+    result = tresk("stage", "--values", "lef", "--only", "straight_metal1_2000um",
+                   "--out", str(tmp_path))
+    assert result.returncode == 2
+    assert "counts chosen on the magic wire values, not on the lef values" in result.stderr
+    assert not any(tmp_path.iterdir())

@@ -109,7 +109,8 @@ def case_trees(names: list[str], kit: kitmod.Kit,
     if unknown:
         raise BenchError(f"no wire cases {unknown} in {wires.cases}")
     chosen = [case for case in cases if case.name in names]
-    counts = ladder.read_record(wires.record, [case.name for case in chosen])
+    counts = ladder.read_record(wires.record, [case.name for case in chosen],
+                                values=values.name)
     return {case.name: tree for case, tree in
             extract.extract_cases(chosen, wires.gds, stack, layer_map, values, counts)}
 
@@ -284,12 +285,12 @@ def shown(path: Path) -> str:
 
 def wire_digest(kit: kitmod.Kit, names: list[str], wires: Wires = WIRES) -> str:
     """Digest of what the ladders of the named cases are made from: the case
-    table, the section record, each case's GDS, and the value set's name,
-    variant and file."""
+    table, the section record, the technology LEF (widths and vias), each
+    case's GDS, and the value set's name, variant and file."""
     values = kitmod.wire_values(kit, wires.values)
     source, _, variant = values.source.partition(" (")
     found = hashlib.sha256(f"{values.name} ({variant}".encode())
-    files = [Path(wires.cases), Path(wires.record), Path(source)]
+    files = [Path(wires.cases), Path(wires.record), Path(kit.path("tech_lef")), Path(source)]
     files += [Path(wires.gds) / f"{name}.gds" for name in sorted(set(names))]
     for path in files:
         found.update(path.name.encode())

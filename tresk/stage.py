@@ -303,7 +303,7 @@ def run_bench(cases_file: Path, gds: Path, settings: Path, record: Path, out: Pa
         if unknown:
             raise StageError(f"no cases {unknown} in {cases_file}")
         cases = [case for case in cases if case.name in only]
-    counts = ladder.read_record(record, found.names)
+    counts = ladder.read_record(record, found.names, values=found.values.name)
     sources = ladder.load_sources(settings)
     corner = kitmod.corner(ladder.CORNER)
     thresholds = kitmod.thresholds(found.kit, corner)
