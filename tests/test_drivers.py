@@ -356,7 +356,8 @@ def test_a_development_run_is_never_written(kit, tmp_path):
                dict(wires=drivers.Wires(record=tmp_path / "sections.toml"))]
     for options in refused:
         with pytest.raises(BenchError, match="only the held-out set"):
-            drivers.corner_job(kit, "tt_25C_1p20V", None, tmp_path, True, 1, **options)
+            drivers.corner_job(kit, "tt_25C_1p20V", None, tmp_path, True, 1,
+                               runs=tmp_path / "runs", **options)
 
 
 def test_the_primary_set_by_name_is_the_committed_wire_source(kit, tmp_path):
@@ -368,7 +369,8 @@ def test_the_primary_set_by_name_is_the_committed_wire_source(kit, tmp_path):
 
 def test_a_run_of_some_cells_is_never_written(kit, tmp_path):
     with pytest.raises(BenchError, match="every cell at once"):
-        drivers.corner_job(kit, "tt_25C_1p20V", ["sg13g2_inv_4"], tmp_path, True, 1)
+        drivers.corner_job(kit, "tt_25C_1p20V", ["sg13g2_inv_4"], tmp_path, True, 1,
+                           runs=tmp_path / "runs")
 
 
 def test_development_cases_are_not_held_out():
@@ -394,7 +396,8 @@ def stub_bench(monkeypatch):
 @pytest.mark.parametrize("points", [drivers.HELDOUT, DEV], ids=["held-out", "development"])
 def test_results_name_the_command_and_points_that_were_run(kit, tmp_path, stub_bench,
                                                            points):
-    job = drivers.corner_job(kit, "tt_25C_1p20V", None, tmp_path, False, 1, points)
+    job = drivers.corner_job(kit, "tt_25C_1p20V", None, tmp_path, False, 1, points,
+                             runs=tmp_path / "runs")
     assert stub_bench[0][1] == drivers.load_heldout(points)
     text = job.results.read_text()
     found = drivers.read_results(job.results)
@@ -428,12 +431,14 @@ def test_command_names_every_option_that_is_not_the_default(kit, tmp_path):
 def test_run_corners_takes_every_corner_in_table_order(kit, tmp_path, stub_bench):
     seen = []
     found = drivers.run_corners(kit, "all", None, tmp_path, False, 1, DEV,
+                                runs=tmp_path / "runs",
                                 done=lambda job: seen.append(job.bench.corner))
     assert seen == [job.bench.corner for job in found.jobs] == list(kitmod.corners())
     assert [corner for corner, _, _ in stub_bench] == seen
     assert (found.made, found.read) == (12 * 9, 4 * 9)
     assert found.misses == []
-    one = drivers.run_corners(kit, "tt_25C_1p20V", None, tmp_path, False, 1)
+    one = drivers.run_corners(kit, "tt_25C_1p20V", None, tmp_path, False, 1,
+                              runs=tmp_path / "runs")
     assert [job.bench.corner for job in one.jobs] == ["tt_25C_1p20V"]
 
 
@@ -442,7 +447,8 @@ def test_run_corners_lists_each_miss_with_its_corner(kit, tmp_path, monkeypatch)
         return dataclasses.replace(bench([played("long", 106.0)]), corner=corner)
 
     monkeypatch.setattr(drivers, "bench_corner", made_up)
-    found = drivers.run_corners(kit, "ff_25C_1p32V", None, tmp_path, False, 1)
+    found = drivers.run_corners(kit, "ff_25C_1p32V", None, tmp_path, False, 1,
+                                runs=tmp_path / "runs")
     miss, = found.misses
     assert miss.startswith("ff_25C_1p32V sg13g2_inv_4 A rise: held-out ratio 1.200 (long snk0")
 

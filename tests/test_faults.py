@@ -119,7 +119,8 @@ def driver_run(folder):
     """Driver sample; exit status, output and the worst error over the bound of
     the playback and the stage model at each in-range case and slew."""
     from tresk.stage import allowed
-    result = python(folder, "-m", "tresk", "drivers", "--sample", "--out", "out")
+    result = python(folder, "-m", "tresk", "drivers", "--sample", "--out", "out",
+                    "--runs", "runs")
     table = folder / "out" / "drivers_sample.csv"
     assert table.is_file(), result.stdout[-2000:] + result.stderr
     worst = {}
