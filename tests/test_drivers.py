@@ -314,6 +314,30 @@ def test_missing_results_fail(tmp_path):
         drivers.read_results(tmp_path / "none.rst")
 
 
+def kit_with_lef(kit, path):
+    return dataclasses.replace(kit, settings={**kit.settings, "tech_lef": str(path)})
+
+
+def test_wire_digest_follows_the_technology_lef(kit, tmp_path):
+    names = ["straight_metal2_100um"]
+    lef = kit.path("tech_lef")
+    copy = tmp_path / lef.name
+    copy.write_bytes(lef.read_bytes())
+    assert drivers.wire_digest(kit_with_lef(kit, copy), names) == drivers.wire_digest(kit, names)
+
+    text = lef.read_text()
+    width = re.search(r"^\s*WIDTH\s+(\S+)\s*;", text, re.M)
+    assert width is not None
+    copy.write_text(text[:width.start(1)] + f"{float(width.group(1)) + 0.001:g}"
+                    + text[width.end(1):])
+    assert drivers.wire_digest(kit_with_lef(kit, copy), names) != drivers.wire_digest(kit, names)
+
+
+def test_wire_digest_without_the_technology_lef_fails(kit, tmp_path):
+    with pytest.raises(kitmod.KitError, match="kit file missing"):
+        drivers.wire_digest(kit_with_lef(kit, tmp_path / "none.lef"), ["straight_metal2_100um"])
+
+
 def test_digest_of_a_missing_file_fails(tmp_path):
     with pytest.raises(BenchError, match="missing"):
         drivers.digest(tmp_path / "none.lib")
@@ -332,7 +356,8 @@ def test_a_development_run_is_never_written(kit, tmp_path):
                dict(wires=drivers.Wires(record=tmp_path / "sections.toml"))]
     for options in refused:
         with pytest.raises(BenchError, match="only the held-out set"):
-            drivers.corner_job(kit, "tt_25C_1p20V", None, tmp_path, True, 1, **options)
+            drivers.corner_job(kit, "tt_25C_1p20V", None, tmp_path, True, 1,
+                               runs=tmp_path / "runs", **options)
 
 
 def test_the_primary_set_by_name_is_the_committed_wire_source(kit, tmp_path):
@@ -344,7 +369,8 @@ def test_the_primary_set_by_name_is_the_committed_wire_source(kit, tmp_path):
 
 def test_a_run_of_some_cells_is_never_written(kit, tmp_path):
     with pytest.raises(BenchError, match="every cell at once"):
-        drivers.corner_job(kit, "tt_25C_1p20V", ["sg13g2_inv_4"], tmp_path, True, 1)
+        drivers.corner_job(kit, "tt_25C_1p20V", ["sg13g2_inv_4"], tmp_path, True, 1,
+                           runs=tmp_path / "runs")
 
 
 def test_development_cases_are_not_held_out():
@@ -370,7 +396,8 @@ def stub_bench(monkeypatch):
 @pytest.mark.parametrize("points", [drivers.HELDOUT, DEV], ids=["held-out", "development"])
 def test_results_name_the_command_and_points_that_were_run(kit, tmp_path, stub_bench,
                                                            points):
-    job = drivers.corner_job(kit, "tt_25C_1p20V", None, tmp_path, False, 1, points)
+    job = drivers.corner_job(kit, "tt_25C_1p20V", None, tmp_path, False, 1, points,
+                             runs=tmp_path / "runs")
     assert stub_bench[0][1] == drivers.load_heldout(points)
     text = job.results.read_text()
     found = drivers.read_results(job.results)
@@ -404,12 +431,14 @@ def test_command_names_every_option_that_is_not_the_default(kit, tmp_path):
 def test_run_corners_takes_every_corner_in_table_order(kit, tmp_path, stub_bench):
     seen = []
     found = drivers.run_corners(kit, "all", None, tmp_path, False, 1, DEV,
+                                runs=tmp_path / "runs",
                                 done=lambda job: seen.append(job.bench.corner))
     assert seen == [job.bench.corner for job in found.jobs] == list(kitmod.corners())
     assert [corner for corner, _, _ in stub_bench] == seen
     assert (found.made, found.read) == (12 * 9, 4 * 9)
     assert found.misses == []
-    one = drivers.run_corners(kit, "tt_25C_1p20V", None, tmp_path, False, 1)
+    one = drivers.run_corners(kit, "tt_25C_1p20V", None, tmp_path, False, 1,
+                              runs=tmp_path / "runs")
     assert [job.bench.corner for job in one.jobs] == ["tt_25C_1p20V"]
 
 
@@ -418,26 +447,35 @@ def test_run_corners_lists_each_miss_with_its_corner(kit, tmp_path, monkeypatch)
         return dataclasses.replace(bench([played("long", 106.0)]), corner=corner)
 
     monkeypatch.setattr(drivers, "bench_corner", made_up)
-    found = drivers.run_corners(kit, "ff_25C_1p32V", None, tmp_path, False, 1)
+    found = drivers.run_corners(kit, "ff_25C_1p32V", None, tmp_path, False, 1,
+                                runs=tmp_path / "runs")
     miss, = found.misses
     assert miss.startswith("ff_25C_1p32V sg13g2_inv_4 A rise: held-out ratio 1.200 (long snk0")
+
+
+def test_trees_on_another_value_set_than_the_record_fail(kit):
+    from tresk.ladder import LadderError
+    with pytest.raises(LadderError, match="not on the magic hrhc values"):
+        drivers.case_trees(["straight_metal2_100um"], kit, drivers.Wires(values="hrhc"))
+    assert set(drivers.case_trees(["straight_metal2_100um"], kit)) == {"straight_metal2_100um"}
 
 
 def test_wire_sources_reach_their_readers(kit, tmp_path, monkeypatch):
     seen = {}
 
     def recorder(name, result):
-        def read(*args):
-            seen[name] = args
-            return result(*args)
+        def read(*args, **options):
+            seen[name] = args + tuple(options.items())
+            return result(*args, **options)
         return read
 
+    value_set = types.SimpleNamespace(name="magic hrhc")
     monkeypatch.setattr(drivers.kitmod, "wire_values",
-                        recorder("values", lambda kit, name: "value set"))
+                        recorder("values", lambda kit, name: value_set))
     monkeypatch.setattr(drivers.layout, "load_cases", recorder(
         "cases", lambda path: [types.SimpleNamespace(name="a"), types.SimpleNamespace(name="b")]))
     monkeypatch.setattr(drivers.ladder, "read_record",
-                        recorder("record", lambda path, names: {"b": 3}))
+                        recorder("record", lambda path, names, values: {"b": 3}))
     monkeypatch.setattr(drivers.extract, "extract_cases", recorder(
         "gds", lambda chosen, gds, stack, layer_map, values, counts:
         [(case, f"tree {case.name}") for case in chosen]))
@@ -445,8 +483,8 @@ def test_wire_sources_reach_their_readers(kit, tmp_path, monkeypatch):
     assert drivers.case_trees(["b"], kit, wires) == {"b": "tree b"}
     assert seen["values"][1] == "hrhc"
     assert seen["cases"] == (tmp_path / "w.toml",)
-    assert seen["record"][0] == tmp_path / "s.toml" and seen["record"][1] == ["b"]
-    assert seen["gds"][1] == tmp_path / "gds" and seen["gds"][4] == "value set"
+    assert seen["record"] == (tmp_path / "s.toml", ["b"], ("values", "magic hrhc"))
+    assert seen["gds"][1] == tmp_path / "gds" and seen["gds"][4] is value_set
     with pytest.raises(BenchError, match=f"no wire cases \\['c'\\] in {tmp_path / 'w.toml'}"):
         drivers.case_trees(["c"], kit, wires)
 

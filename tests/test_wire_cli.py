@@ -458,3 +458,15 @@ def test_check_without_a_tresk_liberty_fails(kit, tmp_path, monkeypatch):
     monkeypatch.setattr(kit_module, "ROOT", tmp_path)
     with pytest.raises(kit_module.KitError, match="no Tresk Liberty"):
         ladder.check_libraries(kit)
+
+
+def test_wires_on_another_value_set_than_the_record_fail(tmp_path):
+    status, output, errors = tresk("wires", "--values", "lef", "--out", tmp_path / "lef")
+    assert status == 2
+    assert "counts chosen on the magic wire values, not on the lef values asked for" in errors
+    assert not (tmp_path / "lef").exists()
+    # a count given outright needs no record
+    status, output, errors = tresk("wires", "--values", "lef", "--sections", 2,
+                                   "--out", tmp_path / "given")
+    assert status == 0, errors
+    assert "extraction with the lef values, 2 sections a segment" in output
