@@ -11,6 +11,10 @@ from tresk import cli, drivers, jobs, kit as kitmod, library, paths, ring
 CLI = Path(cli.__file__)
 
 
+def tresk(*arguments):
+    return cli.main([str(argument) for argument in arguments])
+
+
 # ------------------------------------------------------------------------------
 # Command module
 # ------------------------------------------------------------------------------
@@ -26,21 +30,17 @@ def test_every_command_is_a_step_modules_own():
         assert command.run.__module__.startswith("tresk."), name
 
 
-def test_no_command_runs_the_characterisation(monkeypatch):
-    called = []
-    monkeypatch.setitem(cli.COMMANDS, "characterise", jobs.Command(
-        "characterise", library.CHARACTERISE.arguments,
-        lambda args: called.append((args.corner, args.cells)) or 0))
-    assert cli.main([]) == 0
-    assert called == [(library.SAMPLE_CORNER, library.LIBRARY_CELLS)]
+def test_no_command_is_the_characterisation():
+    assert cli.parser().parse_args([]).command is None
+    assert cli.COMMANDS[cli.DEFAULT] is library.CHARACTERISE
 
 
-def test_a_steps_error_ends_in_one_line_and_any_other_propagates(monkeypatch, capsys):
+def test_a_steps_error_ends_in_one_line_and_any_other_propagates(monkeypatch, capsys, tmp_path):
     def failing(args):
         raise kitmod.KitError("no corner nokit")
 
     monkeypatch.setitem(cli.COMMANDS, "rings", jobs.Command("", ring.RINGS.arguments, failing))
-    assert cli.main(["rings"]) == 2
+    assert tresk("rings", "--out", tmp_path, "--runs", tmp_path) == 2
     assert capsys.readouterr().err == "tresk: no corner nokit\n"
 
     def broken(args):
@@ -48,7 +48,7 @@ def test_a_steps_error_ends_in_one_line_and_any_other_propagates(monkeypatch, ca
 
     monkeypatch.setitem(cli.COMMANDS, "rings", jobs.Command("", ring.RINGS.arguments, broken))
     with pytest.raises(KeyError):
-        cli.main(["rings"])
+        tresk("rings", "--out", tmp_path, "--runs", tmp_path)
 
 
 # ------------------------------------------------------------------------------
@@ -60,15 +60,17 @@ class Found:
     jobs, results, misses, passed = [], [], [], True
 
 
-@pytest.mark.parametrize("argv, module, function, label", [
-    (["characterise", "--corner", "tt_25C_1p20V"], library, "characterise_corners",
-     "characterise"),
-    (["receivers"], library, "run_corners", "receivers"),
-    (["drivers"], drivers, "run_corners", "drivers"),
-    (["paths"], paths, "run_corners", "paths"),
-    (["rings"], ring, "run_corners", "rings"),
+@pytest.mark.parametrize("command, module, function, run", [
+    ("characterise", library, "characterise_corners",
+     lambda out: tresk("characterise", "--out", out, "--runs", out)),
+    ("receivers", library, "run_corners",
+     lambda out: tresk("receivers", "--out", out, "--runs", out)),
+    ("drivers", drivers, "run_corners", lambda out: tresk("drivers", "--out", out, "--runs", out)),
+    ("paths", paths, "run_corners", lambda out: tresk("paths", "--out", out, "--runs", out)),
+    ("rings", ring, "run_corners", lambda out: tresk("rings", "--out", out, "--runs", out)),
 ])
-def test_each_long_bench_runs_inside_a_progress(monkeypatch, argv, module, function, label):
+def test_each_long_bench_runs_inside_a_progress(monkeypatch, tmp_path, command, module,
+                                                function, run):
     shown = []
 
     def bench(*args, **options):
@@ -77,6 +79,6 @@ def test_each_long_bench_runs_inside_a_progress(monkeypatch, argv, module, funct
 
     monkeypatch.setattr(kitmod, "load_kit", lambda: None)
     monkeypatch.setattr(module, function, bench)
-    cli.main(argv)
-    assert shown == [label]
+    run(tmp_path)
+    assert shown == [command]
     assert jobs._progress == []

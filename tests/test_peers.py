@@ -676,12 +676,12 @@ def test_committed_report_holds_every_case_within_its_bounds(cases):
         assert float(row[7]) <= peers.C_BOUND_PCT, row[0]
 
 
-def test_command_prints_the_bench_time_and_workers(monkeypatch, capsys):
+def test_command_prints_the_bench_time_and_workers(monkeypatch, capsys, tmp_path):
     values = kitmod.wire_values(kitmod.load_kit(), "magic")
     bench = peers.PeerBench("ihp-sg13g2", Path("rc"), Path("out"), values, None, [], 12.34, 3)
     monkeypatch.setattr(peers, "run_bench", lambda *args: bench)
     monkeypatch.setattr(peers.PeerBench, "misses", property(lambda self: []))
-    assert cli.main(["magic"]) == 0
+    assert cli.main(["magic", "--out", str(tmp_path)]) == 0
     assert "0 cases in 12.3 s wall time on 3 workers" in capsys.readouterr().out.splitlines()
 
 

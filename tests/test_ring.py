@@ -564,7 +564,8 @@ def test_the_wall_time_of_every_corner_is_the_time_they_took(kit, tmp_path, monk
 
     monkeypatch.setattr(ring, "corner_job", corner_job)
     seen = []
-    found = ring.run_corners(kit, "all", tmp_path, False, 1, done=seen.append)
+    found = ring.run_corners(kit, "all", tmp_path, False, 1, runs=tmp_path / "runs",
+                             done=seen.append)
     assert found.wall == 7.5
     assert found.cpu == 2.0 * len(kitmod.corners())
     assert (found.made, found.read) == (len(kitmod.corners()), 0)
