@@ -601,3 +601,12 @@ def test_sample_that_gates_nothing_fails():
     with pytest.raises(BenchError, match="the sample gates nothing"):
         drivers.sample_verdict(sample_bench(101.0, 101.0), set(),
                                {RISE_KEY: "x", FALL_KEY: "y"})
+
+
+def test_runs_line_says_what_the_start_that_wrote_it_made_and_read(tmp_path):
+    lines = written(tmp_path).read_text().splitlines()
+    runs = [line for line in lines if line.startswith("Runs:")]
+    assert " ".join(runs) == (
+        "Runs: 15 fit runs and 4 playback runs. The start of the command that wrote this "
+        "file made 12 of them and read 4 from the records of earlier starts and commands, "
+        "in 10 s of child CPU time and 2 s wall.")

@@ -582,7 +582,9 @@ def test_results_text_reads_back_every_figure(tmp_path):
     path = tmp_path / "receivers.rst"
     path.write_text(receiver.results_text(result, sources, "tresk receivers"))
     text = path.read_text()
-    assert "Runs: 12 made and 3 read from their records, 41 s wall." in text
+    assert ("Runs: 15 ngspice runs. The start of the command that wrote this file made 12 of "
+            "them and read 3 from the records of earlier starts and commands, in 41 s "
+            "wall.") in " ".join(text.split())
     found = receiver.read_results(path)
     assert (found.corner, found.made_from) == ("tt_25C_1p20V", sources)
     rows = receiver.pin_rows(result)

@@ -420,9 +420,10 @@ def write_results(path: Path, bench: CornerBench, made_from: dict[str, str], com
              f"(the driver pin) is reported in column near and is not bounded.", "",
              f"Points: every slew and case of {shown(points)}, "
              f"{len(set((p.slew, p.case) for p in bench.played))} in all.", "",
-             f"Runs: {bench.fit_runs} fit runs and {bench.play_runs} playback runs, "
-             f"{bench.made} made and {bench.read} read from their records, "
-             f"{bench.cpu:.0f} s of child CPU time, {bench.wall:.0f} s wall.", "",
+             f"Runs: {bench.fit_runs} fit runs and {bench.play_runs} playback runs. The "
+             f"start of the command that wrote this file made {bench.made} of them and read "
+             f"{bench.read} from the records of earlier starts and commands, in "
+             f"{bench.cpu:.0f} s of child CPU time and {bench.wall:.0f} s wall.", "",
              "Made from:", ""]
     lines += [f"- {name} sha256 {value}" for name, value in made_from.items()]
     lines += [""] + _title(1, f"{worst} arc and output edge")

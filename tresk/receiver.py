@@ -937,8 +937,10 @@ def results_text(result: "characterise.CornerResult", sources: dict[str, str],
              "worst relative arrival difference over the fit set at that value. The "
              "charge ratio is the pin charge up to the driver's threshold over the "
              "voltage step, divided by the threshold value.", "",
-             f"Runs: {result.made} made and {result.reused} read from their records, "
-             f"{result.wall:.0f} s wall.", "", "Made from:", ""]
+             f"Runs: {result.made + result.reused} ngspice runs. The start of the command "
+             f"that wrote this file made {result.made} of them and read {result.reused} "
+             f"from the records of earlier starts and commands, in {result.wall:.0f} s "
+             f"wall.", "", "Made from:", ""]
     lines += [f"- {name} sha256 {value}" for name, value in sources.items()]
     lines += ["", "1. Pin values", "-" * 13, ""]
     rows = []
