@@ -7,14 +7,14 @@ Bound: the end arrival of every path in OpenSTA, with the library named below an
 
 Paths: 1156 (chain, input slew, final load and input edge) of 66 chains, from lib/tresk_sg13g2_ss_125C_1p08V.lib.
 
-Runs: 194 ngspice runs, 0 made and 194 read from their records, and one OpenSTA run, 0 s of child CPU time, 2 s wall.
+Runs: 194 ngspice runs and one OpenSTA run. The start of the command that wrote this file made 0 of the ngspice runs and read 194 from the records of earlier starts and commands, in 1 s of child CPU time and 2 s wall.
 
 Made from:
 
 - library sha256 de6dd110f78af36b48273e18f85380c741c3c2d10b6e00eb2c979b0083217ce6
 - cases sha256 15298daa69327737b48082c6cafa4716fe7d09bc42db21d4256315b4fd8ee5d4
 - deck sha256 8b5cb52cf87f3a3cf07048153bd962f9f634c76d2df9c1ce994fb805c66ab7b3
-- tcl sha256 12541f3f5a1b1b2deb3ff7ab86e645cf402b1946a463c9f89e5d9149f4805b74
+- tcl sha256 f2901f17f522ca65dfad4fbcd10a617ae55b83648689af18a87028f0e5dfb240
 
 1. Worst end error of each chain and input edge
 -----------------------------------------------
