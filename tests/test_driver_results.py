@@ -51,10 +51,6 @@ def test_results_are_made_from_the_committed_files(corner):
         assert found[name] == want[name], stale(corner, name)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the wires digest now holds the technology LEF and the section "
-                   "record names its value set, so the committed results name the wires "
-                   "of before until `tresk drivers --corner NAME --write` renews them")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_results_are_made_from_the_committed_wires(corner):
     found, want = made_from(corner)

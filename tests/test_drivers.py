@@ -253,7 +253,7 @@ def test_results_round_trip(tmp_path):
     assert found.cases[("long", 0.005)] == pytest.approx(1.4, rel=1e-3)
     assert math.isnan(found.cases[("huge", 0.005)])
     text = path.read_text()
-    assert "12 made and 4 read from their records" in text
+    assert "made 12 of them and read 4 from the records" in text
     assert "1. Worst held-out error of each arc and output edge\n" in text
 
 

@@ -7,7 +7,7 @@ Bound: 5% or 2 ps, whichever is larger, on every sink's delay and slew, of the d
 
 Points: every slew and case of tests/cases/heldout.toml, 13 in all.
 
-Runs: 584 fit runs and 292 playback runs, 876 made and 0 read from their records, 2590 s of child CPU time, 384 s wall.
+Runs: 584 fit runs and 292 playback runs. The start of the command that wrote this file made 0 of them and read 876 from the records of earlier starts and commands, in 0 s of child CPU time and 92 s wall.
 
 Made from:
 
@@ -15,7 +15,7 @@ Made from:
 - tables sha256 4d2ba453847fe0943fb9f96ccfd33c4128e1de61d96625550a8fa74ae5409eb1
 - decks sha256 cb6c7e1e8ceabc003186273808602123a5f2629543a4b9adf387da6e2f271689
 - heldout sha256 b4be5783a7e633569df1d8b75cc9b512a03892d440c05d38ad9b89993f96d008
-- wires sha256 c6c068ec78a9084a7b3a7743822957e5d7ff38c99d9a1f7ca056e92e3ce68890
+- wires sha256 f208c341ffbe81cd68d5d3d7e06a3457702af3f1b5fbcb6940dbde8c6c446410
 
 1. Worst held-out error of each arc and output edge
 ---------------------------------------------------

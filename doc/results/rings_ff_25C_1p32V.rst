@@ -7,7 +7,7 @@ Bound: the period of every ring, opened at stage 1 and timed by OpenSTA with the
 
 Rings: 10 (ring and routing), with lib/tresk_sg13g2_ff_25C_1p32V.lib.
 
-Runs: 10 ngspice rings made and 0 read from their records, whose runs took 166 s of ngspice CPU time as recorded, and 5 OpenSTA runs. This command took 167 s of child CPU time and 51 s wall.
+Runs: 10 ngspice rings, whose runs took 167 s of ngspice CPU time as their records hold it, and 5 OpenSTA runs. The start of the command that wrote this file made 0 of the rings and read 10 from the records of earlier starts and commands, in 1 s of child CPU time and 1 s wall.
 
 Made from:
 
@@ -15,7 +15,7 @@ Made from:
 - cases sha256 bb11ee8204e0744b55dd81e2b7b9f0755841f1061b9debd5b09f81040a388548
 - spef sha256 962aaf78b7cd4d5b83008acdd4a2cc9df67ed7de60ba357aa8f398fefdcfad23
 - deck sha256 614486f436e13c49381f5a8d5374f0467a81ead6ec01b3b126d800239a3aa46c
-- tcl sha256 931f4c98d8a0ce775abbd40a4a2b8c40cb8f132f921e83c4405afa207d282aec
+- tcl sha256 0e282cb4646ccba9c945cf1be45089805f43eaeca67e00a28ccde7fd10750dca
 - ngspice_build sha256 325b50a307b22fab6c0eb76c59860549c54e143eb73b5bbebbe5470b4c692450
 
 1. ngspice periods
@@ -26,16 +26,16 @@ Each period is the mean of 5 periods between rising crossings at the opened net 
 ==========================  ==========  =======  ========  ========  ======  =====
 ring                        ngspice_ps  spread%  falling%  first_ps  reruns  cpu_s
 ==========================  ==========  =======  ========  ========  ======  =====
-ring11_mix_base             1015.300    0.0000   +0.0000   1015.40   0       16.7
-ring11_mix_long             3538.288    0.0000   -0.0000   3538.18   0       15.3
-ring11_sg13g2_inv_4_base    341.067     0.0002   +0.0000   341.12    0       10.2
-ring11_sg13g2_inv_4_long    1066.572    0.0001   -0.0000   1066.72   0       4.4
-ring11_sg13g2_nand3_1_base  935.431     0.0001   +0.0000   935.62    0       16.0
-ring11_sg13g2_nand3_1_long  4957.655    0.0000   +0.0000   4958.13   0       17.8
-ring11_sg13g2_a21oi_1_base  1088.129    0.0001   +0.0000   1088.31   0       12.6
-ring11_sg13g2_a21oi_1_long  5298.280    0.0001   +0.0000   5298.74   0       15.5
-ring11_sg13g2_xnor2_1_base  1488.397    0.0000   +0.0000   1488.51   0       19.3
-ring11_sg13g2_xnor2_1_long  5479.711    0.0000   +0.0000   5480.17   0       37.8
+ring11_mix_base             1015.300    0.0000   +0.0000   1015.40   0       15.1
+ring11_mix_long             3538.288    0.0000   -0.0000   3538.18   0       21.2
+ring11_sg13g2_inv_4_base    341.067     0.0002   +0.0000   341.12    0       7.7
+ring11_sg13g2_inv_4_long    1066.572    0.0001   -0.0000   1066.72   0       6.8
+ring11_sg13g2_nand3_1_base  935.431     0.0001   +0.0000   935.62    0       16.1
+ring11_sg13g2_nand3_1_long  4957.655    0.0000   +0.0000   4958.13   0       19.3
+ring11_sg13g2_a21oi_1_base  1088.129    0.0001   +0.0000   1088.31   0       12.8
+ring11_sg13g2_a21oi_1_long  5298.280    0.0001   +0.0000   5298.74   0       19.4
+ring11_sg13g2_xnor2_1_base  1488.397    0.0000   +0.0000   1488.51   0       23.4
+ring11_sg13g2_xnor2_1_long  5479.711    0.0000   +0.0000   5480.17   0       25.6
 ==========================  ==========  =======  ========  ========  ======  =====
 
 2. OpenSTA with lib/tresk_sg13g2_ff_25C_1p32V.lib

@@ -7,7 +7,7 @@ Bound: the period of every ring, opened at stage 1 and timed by OpenSTA with the
 
 Rings: 10 (ring and routing), with lib/tresk_sg13g2_ff_m40C_1p32V.lib and the kit's sg13g2_stdcell_fast_1p32V_m40C.lib.
 
-Runs: 10 ngspice rings made and 0 read from their records, whose runs took 276 s of ngspice CPU time as recorded, and 10 OpenSTA runs. This command took 278 s of child CPU time and 73 s wall.
+Runs: 10 ngspice rings, whose runs took 282 s of ngspice CPU time as their records hold it, and 10 OpenSTA runs. The start of the command that wrote this file made 0 of the rings and read 10 from the records of earlier starts and commands, in 2 s of child CPU time and 2 s wall.
 
 Made from:
 
@@ -15,7 +15,7 @@ Made from:
 - cases sha256 bb11ee8204e0744b55dd81e2b7b9f0755841f1061b9debd5b09f81040a388548
 - spef sha256 962aaf78b7cd4d5b83008acdd4a2cc9df67ed7de60ba357aa8f398fefdcfad23
 - deck sha256 614486f436e13c49381f5a8d5374f0467a81ead6ec01b3b126d800239a3aa46c
-- tcl sha256 931f4c98d8a0ce775abbd40a4a2b8c40cb8f132f921e83c4405afa207d282aec
+- tcl sha256 0e282cb4646ccba9c945cf1be45089805f43eaeca67e00a28ccde7fd10750dca
 - ngspice_build sha256 325b50a307b22fab6c0eb76c59860549c54e143eb73b5bbebbe5470b4c692450
 
 1. ngspice periods
@@ -26,16 +26,16 @@ Each period is the mean of 5 periods between rising crossings at the opened net 
 ==========================  ==========  =======  ========  ========  ======  =====
 ring                        ngspice_ps  spread%  falling%  first_ps  reruns  cpu_s
 ==========================  ==========  =======  ========  ========  ======  =====
-ring11_mix_base             983.141     0.0007   -0.0001   983.24    0       29.1
-ring11_mix_long             3439.173    0.0000   -0.0000   3439.07   0       28.6
-ring11_sg13g2_inv_4_base    330.339     0.0001   -0.0000   330.37    0       11.1
-ring11_sg13g2_inv_4_long    1037.863    0.0001   +0.0000   1037.99   0       11.0
-ring11_sg13g2_nand3_1_base  906.011     0.0001   +0.0000   906.20    0       25.5
-ring11_sg13g2_nand3_1_long  4802.149    0.0000   -0.0000   4802.63   0       26.6
-ring11_sg13g2_a21oi_1_base  1050.101    0.0001   -0.0000   1050.28   0       24.0
-ring11_sg13g2_a21oi_1_long  5147.602    0.0001   +0.0000   5148.10   0       31.2
-ring11_sg13g2_xnor2_1_base  1441.315    0.0001   +0.0000   1441.44   0       41.1
-ring11_sg13g2_xnor2_1_long  5342.646    0.0001   -0.0000   5343.18   0       47.8
+ring11_mix_base             983.141     0.0007   -0.0001   983.24    0       32.7
+ring11_mix_long             3439.173    0.0000   -0.0000   3439.07   0       23.1
+ring11_sg13g2_inv_4_base    330.339     0.0001   -0.0000   330.37    0       13.4
+ring11_sg13g2_inv_4_long    1037.863    0.0001   +0.0000   1037.99   0       10.7
+ring11_sg13g2_nand3_1_base  906.011     0.0001   +0.0000   906.20    0       29.4
+ring11_sg13g2_nand3_1_long  4802.149    0.0000   -0.0000   4802.63   0       31.1
+ring11_sg13g2_a21oi_1_base  1050.101    0.0001   -0.0000   1050.28   0       25.1
+ring11_sg13g2_a21oi_1_long  5147.602    0.0001   +0.0000   5148.10   0       28.2
+ring11_sg13g2_xnor2_1_base  1441.315    0.0001   +0.0000   1441.44   0       43.9
+ring11_sg13g2_xnor2_1_long  5342.646    0.0001   -0.0000   5343.18   0       44.0
 ==========================  ==========  =======  ========  ========  ======  =====
 
 2. OpenSTA with lib/tresk_sg13g2_ff_m40C_1p32V.lib

@@ -7,7 +7,7 @@ Bound: the period of every ring, opened at stage 1 and timed by OpenSTA with the
 
 Rings: 10 (ring and routing), with lib/tresk_sg13g2_ss_125C_1p08V.lib and the kit's sg13g2_stdcell_slow_1p08V_125C.lib.
 
-Runs: 10 ngspice rings made and 0 read from their records, whose runs took 251 s of ngspice CPU time as recorded, and 10 OpenSTA runs. This command took 253 s of child CPU time and 68 s wall.
+Runs: 10 ngspice rings, whose runs took 238 s of ngspice CPU time as their records hold it, and 10 OpenSTA runs. The start of the command that wrote this file made 0 of the rings and read 10 from the records of earlier starts and commands, in 1 s of child CPU time and 1 s wall.
 
 Made from:
 
@@ -15,7 +15,7 @@ Made from:
 - cases sha256 bb11ee8204e0744b55dd81e2b7b9f0755841f1061b9debd5b09f81040a388548
 - spef sha256 962aaf78b7cd4d5b83008acdd4a2cc9df67ed7de60ba357aa8f398fefdcfad23
 - deck sha256 614486f436e13c49381f5a8d5374f0467a81ead6ec01b3b126d800239a3aa46c
-- tcl sha256 931f4c98d8a0ce775abbd40a4a2b8c40cb8f132f921e83c4405afa207d282aec
+- tcl sha256 0e282cb4646ccba9c945cf1be45089805f43eaeca67e00a28ccde7fd10750dca
 - ngspice_build sha256 325b50a307b22fab6c0eb76c59860549c54e143eb73b5bbebbe5470b4c692450
 
 1. ngspice periods
@@ -26,16 +26,16 @@ Each period is the mean of 5 periods between rising crossings at the opened net 
 ==========================  ==========  =======  ========  ========  ======  =====
 ring                        ngspice_ps  spread%  falling%  first_ps  reruns  cpu_s
 ==========================  ==========  =======  ========  ========  ======  =====
-ring11_mix_base             2360.244    0.0000   -0.0000   2360.23   0       21.5
-ring11_mix_long             8574.748    0.0002   -0.0001   8574.75   0       27.1
-ring11_sg13g2_inv_4_base    768.229     0.0002   +0.0000   768.38    0       11.6
-ring11_sg13g2_inv_4_long    2369.782    0.0000   +0.0000   2369.77   0       9.1
-ring11_sg13g2_nand3_1_base  2212.895    0.0000   -0.0000   2212.89   0       27.4
-ring11_sg13g2_nand3_1_long  11888.876   0.0000   -0.0000   11888.66  0       23.2
-ring11_sg13g2_a21oi_1_base  2551.693    0.0000   -0.0000   2551.66   0       24.4
-ring11_sg13g2_a21oi_1_long  12992.241   0.0000   -0.0000   12991.93  0       24.8
-ring11_sg13g2_xnor2_1_base  3511.544    0.0000   -0.0000   3511.40   0       37.3
-ring11_sg13g2_xnor2_1_long  13679.605   0.0001   -0.0000   13679.21  0       45.0
+ring11_mix_base             2360.244    0.0000   -0.0000   2360.23   0       20.9
+ring11_mix_long             8574.748    0.0002   -0.0001   8574.75   0       24.0
+ring11_sg13g2_inv_4_base    768.229     0.0002   +0.0000   768.38    0       11.0
+ring11_sg13g2_inv_4_long    2369.782    0.0000   +0.0000   2369.77   0       6.6
+ring11_sg13g2_nand3_1_base  2212.895    0.0000   -0.0000   2212.89   0       20.7
+ring11_sg13g2_nand3_1_long  11888.876   0.0000   -0.0000   11888.66  0       27.3
+ring11_sg13g2_a21oi_1_base  2551.693    0.0000   -0.0000   2551.66   0       23.0
+ring11_sg13g2_a21oi_1_long  12992.241   0.0000   -0.0000   12991.93  0       25.4
+ring11_sg13g2_xnor2_1_base  3511.544    0.0000   -0.0000   3511.40   0       33.2
+ring11_sg13g2_xnor2_1_long  13679.605   0.0001   -0.0000   13679.21  0       46.0
 ==========================  ==========  =======  ========  ========  ======  =====
 
 2. OpenSTA with lib/tresk_sg13g2_ss_125C_1p08V.lib

@@ -7,7 +7,7 @@ Bound: the period of every ring, opened at stage 1 and timed by OpenSTA with the
 
 Rings: 10 (ring and routing), with lib/tresk_sg13g2_ss_m40C_1p08V.lib.
 
-Runs: 10 ngspice rings made and 0 read from their records, whose runs took 175 s of ngspice CPU time as recorded, and 5 OpenSTA runs. This command took 176 s of child CPU time and 45 s wall.
+Runs: 10 ngspice rings, whose runs took 144 s of ngspice CPU time as their records hold it, and 5 OpenSTA runs. The start of the command that wrote this file made 0 of the rings and read 10 from the records of earlier starts and commands, in 1 s of child CPU time and 0 s wall.
 
 Made from:
 
@@ -15,7 +15,7 @@ Made from:
 - cases sha256 bb11ee8204e0744b55dd81e2b7b9f0755841f1061b9debd5b09f81040a388548
 - spef sha256 962aaf78b7cd4d5b83008acdd4a2cc9df67ed7de60ba357aa8f398fefdcfad23
 - deck sha256 614486f436e13c49381f5a8d5374f0467a81ead6ec01b3b126d800239a3aa46c
-- tcl sha256 931f4c98d8a0ce775abbd40a4a2b8c40cb8f132f921e83c4405afa207d282aec
+- tcl sha256 0e282cb4646ccba9c945cf1be45089805f43eaeca67e00a28ccde7fd10750dca
 - ngspice_build sha256 325b50a307b22fab6c0eb76c59860549c54e143eb73b5bbebbe5470b4c692450
 
 1. ngspice periods
@@ -26,16 +26,16 @@ Each period is the mean of 5 periods between rising crossings at the opened net 
 ==========================  ==========  =======  ========  ========  ======  =====
 ring                        ngspice_ps  spread%  falling%  first_ps  reruns  cpu_s
 ==========================  ==========  =======  ========  ========  ======  =====
-ring11_mix_base             2379.564    0.0000   +0.0000   2379.55   0       16.0
-ring11_mix_long             8883.312    0.0001   -0.0000   8883.31   0       20.1
-ring11_sg13g2_inv_4_base    776.879     0.0002   -0.0000   777.06    0       5.8
-ring11_sg13g2_inv_4_long    2398.628    0.0000   +0.0000   2398.62   0       6.2
-ring11_sg13g2_nand3_1_base  2250.061    0.0000   -0.0000   2250.06   0       12.6
-ring11_sg13g2_nand3_1_long  12141.099   0.0000   +0.0000   12140.87  0       21.8
-ring11_sg13g2_a21oi_1_base  2535.191    0.0000   -0.0000   2535.15   0       19.0
-ring11_sg13g2_a21oi_1_long  13422.234   0.0001   +0.0000   13421.82  0       22.1
+ring11_mix_base             2379.564    0.0000   +0.0000   2379.55   0       12.2
+ring11_mix_long             8883.312    0.0001   -0.0000   8883.31   0       17.9
+ring11_sg13g2_inv_4_base    776.879     0.0002   -0.0000   777.06    0       4.9
+ring11_sg13g2_inv_4_long    2398.628    0.0000   +0.0000   2398.62   0       4.1
+ring11_sg13g2_nand3_1_base  2250.061    0.0000   -0.0000   2250.06   0       11.1
+ring11_sg13g2_nand3_1_long  12141.099   0.0000   +0.0000   12140.87  0       17.2
+ring11_sg13g2_a21oi_1_base  2535.191    0.0000   -0.0000   2535.15   0       11.0
+ring11_sg13g2_a21oi_1_long  13422.234   0.0001   +0.0000   13421.82  0       16.0
 ring11_sg13g2_xnor2_1_base  3486.666    0.0000   -0.0000   3486.49   0       20.2
-ring11_sg13g2_xnor2_1_long  14165.494   0.0001   -0.0000   14164.90  0       31.7
+ring11_sg13g2_xnor2_1_long  14165.494   0.0001   -0.0000   14164.90  0       30.1
 ==========================  ==========  =======  ========  ========  ======  =====
 
 2. OpenSTA with lib/tresk_sg13g2_ss_m40C_1p08V.lib

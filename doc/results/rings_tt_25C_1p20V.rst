@@ -7,7 +7,7 @@ Bound: the period of every ring, opened at stage 1 and timed by OpenSTA with the
 
 Rings: 10 (ring and routing), with lib/tresk_sg13g2_tt_25C_1p20V.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
 
-Runs: 0 ngspice rings made and 10 read from their records, whose runs took 207 s of ngspice CPU time as recorded, and 10 OpenSTA runs. This command took 2 s of child CPU time and 1 s wall.
+Runs: 10 ngspice rings, whose runs took 268 s of ngspice CPU time as their records hold it, and 10 OpenSTA runs. The start of the command that wrote this file made 0 of the rings and read 10 from the records of earlier starts and commands, in 2 s of child CPU time and 2 s wall.
 
 Made from:
 
@@ -15,7 +15,7 @@ Made from:
 - cases sha256 bb11ee8204e0744b55dd81e2b7b9f0755841f1061b9debd5b09f81040a388548
 - spef sha256 962aaf78b7cd4d5b83008acdd4a2cc9df67ed7de60ba357aa8f398fefdcfad23
 - deck sha256 614486f436e13c49381f5a8d5374f0467a81ead6ec01b3b126d800239a3aa46c
-- tcl sha256 931f4c98d8a0ce775abbd40a4a2b8c40cb8f132f921e83c4405afa207d282aec
+- tcl sha256 0e282cb4646ccba9c945cf1be45089805f43eaeca67e00a28ccde7fd10750dca
 - ngspice_build sha256 325b50a307b22fab6c0eb76c59860549c54e143eb73b5bbebbe5470b4c692450
 
 1. ngspice periods
@@ -26,16 +26,16 @@ Each period is the mean of 5 periods between rising crossings at the opened net 
 ==========================  ==========  =======  ========  ========  ======  =====
 ring                        ngspice_ps  spread%  falling%  first_ps  reruns  cpu_s
 ==========================  ==========  =======  ========  ========  ======  =====
-ring11_mix_base             1482.258    0.0006   +0.0001   1482.31   0       19.5
-ring11_mix_long             5288.875    0.0003   +0.0000   5288.98   0       25.9
-ring11_sg13g2_inv_4_base    492.935     0.0001   +0.0000   493.01    0       9.1
-ring11_sg13g2_inv_4_long    1527.325    0.0000   -0.0000   1527.38   0       6.7
-ring11_sg13g2_nand3_1_base  1357.077    0.0000   +0.0000   1357.17   0       20.9
-ring11_sg13g2_nand3_1_long  7261.839    0.0000   +0.0000   7261.98   0       22.3
-ring11_sg13g2_a21oi_1_base  1593.492    0.0000   -0.0000   1593.57   0       17.9
-ring11_sg13g2_a21oi_1_long  8012.667    0.0000   -0.0000   8012.74   0       21.3
-ring11_sg13g2_xnor2_1_base  2197.195    0.0000   -0.0000   2197.20   0       28.5
-ring11_sg13g2_xnor2_1_long  8381.921    0.0001   -0.0000   8381.97   0       35.3
+ring11_mix_base             1482.258    0.0006   +0.0001   1482.31   0       25.0
+ring11_mix_long             5288.875    0.0003   +0.0000   5288.98   0       33.3
+ring11_sg13g2_inv_4_base    492.935     0.0001   +0.0000   493.01    0       13.6
+ring11_sg13g2_inv_4_long    1527.325    0.0000   -0.0000   1527.38   0       7.7
+ring11_sg13g2_nand3_1_base  1357.077    0.0000   +0.0000   1357.17   0       26.0
+ring11_sg13g2_nand3_1_long  7261.839    0.0000   +0.0000   7261.98   0       28.7
+ring11_sg13g2_a21oi_1_base  1593.492    0.0000   -0.0000   1593.57   0       21.5
+ring11_sg13g2_a21oi_1_long  8012.667    0.0000   -0.0000   8012.74   0       24.8
+ring11_sg13g2_xnor2_1_base  2197.195    0.0000   -0.0000   2197.20   0       44.1
+ring11_sg13g2_xnor2_1_long  8381.921    0.0001   -0.0000   8381.97   0       43.2
 ==========================  ==========  =======  ========  ========  ======  =====
 
 2. OpenSTA with lib/tresk_sg13g2_tt_25C_1p20V.lib
