@@ -2285,6 +2285,13 @@ library, so the bench was run once more. ``tresk drivers --corner all --write
 committed one and every results file equal but for the library's digest and
 its line of runs, with the same 25 arc edges left out.
 
+The structure repair added the technology LEF to the wires digest and the
+wire value set to the section record, so the results named the wires of
+before. ``tresk drivers --corner all --write --jobs 2`` read all 8188 runs from
+their records, made none, and wrote every ``lib/drivers/CORNER.toml`` equal to
+the committed one and every results file equal but for the wires digest and
+its line of runs, in 746 s.
+
 
 7. Timed paths
 ==============
@@ -2439,7 +2446,14 @@ the bound at and past 10% and the results round trip.
 -----------
 
 ``tresk paths --corner all --write`` wrote ``doc/results/paths_CORNER.rst``
-at every corner on the libraries of this release. Its last run read all 1746
+at every corner on the libraries of this release. The structure repair moved the
+stop-time check of the measurement into the cell-table code, which changes the
+digest of the measuring code, so ``tresk paths --corner all`` made all 1746
+runs again in a copy of the tree (on 1 and then 3 workers, beside other runs).
+``tresk paths --corner all --write --jobs 2`` then read every run from those
+records and wrote every table equal to the one before, with a new line of runs
+and a new Tcl digest. The rest of this section describes the run before the
+repair. Its last run read all 1746
 ngspice runs from the records of an earlier run of the bench in the same
 session, which had made them (177 to 239 s of child CPU time a corner on 2 to
 7 workers), and took 2 to 3 s a corner. No path in range misses the bound at
@@ -2755,6 +2769,15 @@ Liberty is listed in the following table, from those files, beside the gated
 worst of the earlier release, with the child CPU time and wall time of the
 corner's ngspice runs. ``prima`` and ``ccs_ceff`` gave the periods of
 ``dmp_ceff_elmore`` in every table and have no columns.
+
+The structure repair changed the text of the measured run, which keys every
+ring record, so the rings were made once more. ``tresk rings --corner all
+--jobs 2`` in a copy of the tree made all 90 rings in 1791 s of child CPU time
+and 1089 s, beside other runs, and every ngspice period equals the one before
+to the last digit written. ``tresk rings --corner all --write`` then read them
+from their records and renewed the files, whose cpu column now holds the CPU
+time of those runs. The CPU and wall times in the table below are those of the
+run before the repair.
 
 .. list-table::
    :header-rows: 1
