@@ -343,6 +343,16 @@ an estimate and was not run. The run count is nearly four times the 3,600 that
 (Budgets) estimates, because the grid of every cell is refined and each load
 limit takes up to eight runs.
 
+The structure repair moved the check that a run reached its stop time into
+one function of the measuring code, which changes the digest that keys every
+characterisation and receiver run. ``tresk characterise --corner all --jobs
+6`` in a copy of the tree therefore made all 13437 runs again, in 27711 s of
+ngspice CPU time and 5833 s of wall time beside other runs, and wrote all nine
+libraries byte-equal to the committed ones. ``tresk receivers --corner all
+--write`` then read every run from those records, renewed ``lib/`` and
+``lib/sample/`` to the same bytes, and wrote the receiver results again with a
+new line of runs and no other change.
+
 2. Method
 =========
 

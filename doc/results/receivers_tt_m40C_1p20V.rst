@@ -5,7 +5,7 @@ Receiver capacitance at tt_m40C_1p20V
 
 Each input pin's rise_capacitance and fall_capacitance is the one load, between the drivers' least table load and their least max_capacitance, that minimises the sum of squared relative differences between the library's two-stage arrival and ngspice's over the fit set of tests/cases/receivers.toml. The arrival runs from the driver's input threshold crossing to the receiver's output threshold crossing, and the tables predict it as the driver's delay at its slew and the pin load plus the receiver's delay at the driver's slew there and its own load. The threshold value is the mean lumped load that gives the driver the same output threshold time as the real receiver, and the swing value the mean charge over swing of the pin's arc runs. Each error is the mean and the worst relative arrival difference over the fit set at that value. The charge ratio is the pin charge up to the driver's threshold over the voltage step, divided by the threshold value.
 
-Runs: 0 made and 2399 read from their records, 34 s wall.
+Runs: 2399 ngspice runs. The start of the command that wrote this file made 0 of them and read 2399 from the records of earlier starts and commands, in 37 s wall.
 
 Made from:
 
