@@ -1254,8 +1254,11 @@ the families of the following table.
 The reader fails, naming the file, on a second unconnected net, a missing
 ``drv`` label, a sink label off the metal or without a pin shape, a shape on a
 layer that is no metal, via, pin or text layer of the kit, a zero-width path, a
-path with extended ends, a metal shape that is not a rectangle and a cut that
-is not covered by metal on both sides.
+path narrower than its layer's ``WIDTH`` in the technology LEF, a path with
+extended ends, a metal shape that is not a rectangle and a cut that is not
+covered by metal on both sides. ``tresk draw`` refuses a case whose width lies
+below that minimum before it draws any case, naming the case, the width and
+the minimum.
 
 4.2 Extraction
 --------------

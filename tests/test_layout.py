@@ -573,3 +573,63 @@ def test_draw_cases_of_a_missing_table_writes_nothing(tmp_path):
     with pytest.raises(LayoutError, match="case table missing"):
         layout.draw_cases(tmp_path / "wires.toml", tmp_path / "gds")
     assert not (tmp_path / "gds").exists()
+
+
+# ------------------------------------------------------------------------------
+# Least width
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width, fails", [(0.195, True), (0.2, False), (0.205, False)],
+                         ids=["just below", "at the minimum", "just above"])
+def test_a_case_below_its_layers_minimum_width_fails_before_it_is_drawn(stack, layer_map,
+                                                                         width, fails):
+    assert stack.width["Metal2"] == 0.2
+    case = layout.Case("straight_metal2_100um", "straight", ("Metal2",), 100.0, width)
+    if fails:
+        with pytest.raises(LayoutError, match=re.escape(
+                "straight_metal2_100um: width 0.195 um on Metal2 is below its minimum "
+                "width of 0.2 um in ")):
+            layout.draw(case, stack, layer_map)
+    else:
+        layout.draw(case, stack, layer_map)
+
+
+def test_draw_of_a_table_with_a_narrow_case_writes_nothing(tmp_path, capsys):
+    from tresk import cli
+
+    table = tmp_path / "wires.toml"
+    table.write_text('[[family]]\nname = "straight"\nlayers = ["Metal2"]\nwidth = 0.01\n'
+                     'lengths = [100]\n')
+    status = cli.main(["draw", "--cases", str(table), "--out", str(tmp_path / "gds")])
+    assert status == 2
+    assert capsys.readouterr().err.startswith(
+        "tresk: straight_metal2_100um: width 0.01 um on Metal2 is below its minimum width of "
+        "0.2 um in ")
+    assert not (tmp_path / "gds").exists()
+
+
+@pytest.mark.parametrize("width, fails", [(159, True), (160, False)],
+                         ids=["one unit below", "at the minimum"])
+def test_a_path_below_its_layers_minimum_width_is_not_read(stack, layer_map, tmp_path, width,
+                                                            fails):
+    sketch = Sketch(layer_map)
+    wire_2um(sketch)
+    sketch.path("Metal1", [(0, 0), (1000, 0)], width)
+    path = sketch.save(tmp_path / "narrow.gds")
+    if fails:
+        with pytest.raises(LayoutError, match=re.escape(
+                f"{path}: path on Metal1 at (0, 0) is 0.159 um wide, below its minimum "
+                f"width of 0.16 um in ")):
+            layout.read(path, stack, layer_map)
+    else:
+        assert layout.read(path, stack, layer_map).area["Metal1"] == \
+            pytest.approx(0.32, rel=1e-12)
+
+
+def test_a_via_shape_matches_one_cut_alone(stack):
+    # each cut's layer set holds that cut and two routing layers, so no two cuts share one
+    sets = {cut: frozenset({cut, *pair}) for cut, pair in stack.cuts.items()}
+    assert len(set(sets.values())) == len(sets)
+    for cut, layers in sets.items():
+        assert layers & set(stack.cuts) == {cut}
+        assert layers - {cut} <= set(stack.routing)

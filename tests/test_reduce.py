@@ -60,6 +60,22 @@ def test_single_rc_two_moment_delay_is_ln2_rc():
     assert reduce.elmore(result, 1) == approx(LN2 * rc, rel=1e-12)
 
 
+def moments_at(m1: float, m2: float) -> reduce.Moments:
+    return reduce.Moments(0.0, np.array([0.0, m1]), np.array([0.0, m2]), 1.0, 1.0, 1.0)
+
+
+def test_two_moment_is_zero_only_where_both_moments_are():
+    assert reduce.two_moment(moments_at(0.0, 0.0), 1) == 0.0
+    assert reduce.two_moment(moments_at(0.0, 4e-24), 1) == 0.0
+    assert reduce.two_moment(moments_at(2e-12, 4e-24), 1) == approx(LN2 * 2e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("m2", [0.0, -1e-30], ids=["zero", "negative"])
+def test_two_moment_of_a_delay_without_a_second_moment_fails(m2):
+    with pytest.raises(reduce.ReductionError, match="second moment"):
+        reduce.two_moment(moments_at(1e-12, m2), 1)
+
+
 def test_source_resistance_sits_inside_the_network():
     tree = make_tree([3.0, 10.0], [-1, 0], [0.0, 1000.0], {"snk0": 1})
     result = reduce.moments(tree, 200.0)

@@ -13,6 +13,7 @@ import pytest
 
 from tresk import kit as kit_module
 from tresk import ladder, layout, liberty, reduce, stage
+from tresk.driver import Edge
 from tresk.stage import StageError
 from test_reduce import approx, make_tree
 
@@ -231,6 +232,50 @@ def test_a_code_error_fails_the_bench_and_names_its_cause(monkeypatch, tmp_path,
     with pytest.raises(StageError, match=f"^{BENCH_CASE} .* ns: code error {name}: ") as raised:
         bench_with(monkeypatch, tmp_path, error)
     assert raised.value.__cause__ is error
+
+
+def bench_of_points(monkeypatch, tmp_path, near_ps, clock=(100.0, 100.0)):
+    """The bench on one case, each point's near-end model less pi delay taken in
+    turn from near_ps."""
+    differences = iter(near_ps)
+    times = iter(clock)
+    monkeypatch.setattr(stage.time, "monotonic", lambda: next(times))
+
+    def point(kit, tree, source, slew, vdd, thresholds, folder):
+        ladder_edge = Edge(100 * PS, 50 * PS)
+        sink = stage.SinkResult(tree.name, source, slew, "snk0", ladder_edge,
+                                Edge(101 * PS, 50 * PS), 10 * PS, 11 * PS, 10 * PS)
+        model = Edge(100 * PS + next(differences) * PS, 50 * PS)
+        return [sink], stage.NearResult(tree.name, source, slew, ladder_edge,
+                                        Edge(100 * PS, 50 * PS), model)
+
+    monkeypatch.setattr(stage, "run_point", point)
+    return stage.run_bench(layout.CASES, layout.CASE_GDS, ladder.SETTINGS, ladder.RECORD,
+                           tmp_path / "out", [BENCH_CASE], 1)
+
+
+@pytest.mark.parametrize("order", ["negative first", "negative last"])
+def test_worst_near_end_difference_of_either_sign_is_its_size(monkeypatch, tmp_path, order):
+    sources = ladder.load_sources()
+    count = len(sources.resistances) * len(sources.slews)
+    near_ps = [-3.0] + [1.0] * (count - 1)
+    if order == "negative last":
+        near_ps.reverse()
+    bench = bench_of_points(monkeypatch, tmp_path, near_ps)
+    assert bench.against_pi == pytest.approx(3 * PS, rel=1e-9)
+
+
+def test_bench_time_runs_from_start_to_end(monkeypatch, tmp_path):
+    count = len(ladder.load_sources().resistances) * len(ladder.load_sources().slews)
+    bench = bench_of_points(monkeypatch, tmp_path, [0.5] * count, clock=(100.0, 107.25))
+    assert bench.seconds == pytest.approx(7.25)
+
+
+def test_time_of_a_bench_with_failed_points_runs_from_start_to_end(monkeypatch, tmp_path):
+    times = iter((50.0, 52.5))
+    monkeypatch.setattr(stage.time, "monotonic", lambda: next(times))
+    bench = bench_with(monkeypatch, tmp_path, StageError("near: no crossing"))
+    assert bench.failed and bench.seconds == pytest.approx(2.5)
 
 
 def test_a_code_error_fails_the_stage_command(monkeypatch, tmp_path, capsys):

@@ -175,6 +175,23 @@ def test_a_nand3_read_as_nor_fails_the_proof(tmp_path, mapped_with_nor):
         map_design(library, MAP_SMALL, "map_small", tmp_path / "map", models=models)
 
 
+@pytest.mark.parametrize("status, log, message", [
+    (1, "ERROR: Can't open input file `mapped.v' for reading\n", "yosys failed"),
+    (0, "proof did fail\n", "no proof result"),
+], ids=["yosys failed without a proof", "no failure status"])
+def test_a_proof_that_did_not_run_is_no_failed_proof(tmp_path, monkeypatch, status, log,
+                                                    message):
+    real = sta._yosys
+
+    def yosys(script, folder, name):
+        return (status, log) if name == "prove" else real(script, folder, name)
+
+    monkeypatch.setattr(sta, "_yosys", yosys)
+    with pytest.raises(ToolError, match=message) as raised:
+        map_design(LIB, MAP_SMALL, "map_small", tmp_path / "map")
+    assert not isinstance(raised.value, ProofError)
+
+
 def test_a_cell_outside_the_library_fails(tmp_path):
     design = tmp_path / "register.v"
     design.write_text("module register (input wire clock, input wire d, output reg q);\n"

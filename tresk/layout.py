@@ -291,6 +291,9 @@ def draw(case: Case, stack: Stack, layer_map: LayerMap) -> db.Layout:
     for layer in case.layers:
         if layer not in stack.width:
             raise LayoutError(f"{case.name}: {layer} is no routing layer of {stack.source}")
+        if case.width and _units(case.width) < _units(stack.width[layer]):
+            raise LayoutError(f"{case.name}: width {case.width:g} um on {layer} is below its "
+                              f"minimum width of {stack.width[layer]:g} um in {stack.source}")
     widths = [case.width or stack.width[layer] for layer in case.layers]
     drawing = _Drawing(case.name, layer_map)
     length = case.length
@@ -473,6 +476,11 @@ def read(path: Path, stack: Stack, layer_map: LayerMap) -> Geometry:
                     raise LayoutError(f"{where} {at} is a path; pins and cuts are boxes")
                 if wire.width <= 0:
                     raise LayoutError(f"{path}: zero-width path on {name} {at}")
+                least = stack.width.get(name)
+                if least is not None and wire.width * dbu < least - dbu / 2:
+                    raise LayoutError(f"{path}: path on {name} {at} is {wire.width * dbu:g} um "
+                                      f"wide, below its minimum width of {least:g} um in "
+                                      f"{stack.source}")
                 if wire.bgn_ext or wire.end_ext or wire.round:
                     raise LayoutError(f"{path}: path on {name} {at} has extended ends; "
                                       f"only flush ends are read")
