@@ -62,7 +62,7 @@ The wire commands are listed in the following table.
 
 | command                     | does                                                              |
 |-----------------------------|-------------------------------------------------------------------|
-| `tresk draw`                | draws the cases of `tests/cases/wires.toml` into `tests/cases/wires/` |
+| `tresk draw`                | draws the cases of `tests/cases/wires.toml` into `tests/cases/wires/`, and refuses a case narrower than its layer's least width in the technology LEF |
 | `tresk wires --sta`         | extracts every case, writes `tresk_wires.v` and the `rc`, `lumped` and `c_only` SPEF into `build/wires`, and reads them into OpenSTA |
 | `--values lef\|magic\|hrhc\|lrlc` | the wire value set of every extracting command: `magic` (Magic nominal, the default of `tresk/kit.toml`), its corners `hrhc` and `lrlc`, or `lef`, the router's set |
 | `tresk values --write`      | prints every wire value set of the kit per layer (LEF, Magic nominal and corners, `setRC.tcl`, a closed form from the stack file) and writes `doc/results/wire_values.rst` |
