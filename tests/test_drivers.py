@@ -86,7 +86,7 @@ def played(case, delay_ps, in_range=True, cell="sg13g2_inv_4", edge="rise", slew
 
 
 def bench(points, fits=None):
-    return CornerBench("tt_25C_1p20V", fits or [fit()], points, 15, len(points), 12, 4,
+    return CornerBench("tt_25C_1p20V", fits or [fit()], points, 15, len(points), 12, 6,
                        10.0, 2.0)
 
 
@@ -253,7 +253,7 @@ def test_results_round_trip(tmp_path):
     assert found.cases[("long", 0.005)] == pytest.approx(1.4, rel=1e-3)
     assert math.isnan(found.cases[("huge", 0.005)])
     text = path.read_text()
-    assert "made 12 of them and read 4 from the records" in text
+    assert "made 12 of them and read 6 from the records" in text
     assert "1. Worst held-out error of each arc and output edge\n" in text
 
 
@@ -435,7 +435,7 @@ def test_run_corners_takes_every_corner_in_table_order(kit, tmp_path, stub_bench
                                 done=lambda job: seen.append(job.bench.corner))
     assert seen == [job.bench.corner for job in found.jobs] == list(kitmod.corners())
     assert [corner for corner, _, _ in stub_bench] == seen
-    assert (found.made, found.read) == (12 * 9, 4 * 9)
+    assert (found.made, found.read) == (12 * 9, 6 * 9)
     assert found.misses == []
     one = drivers.run_corners(kit, "tt_25C_1p20V", None, tmp_path, False, 1,
                               runs=tmp_path / "runs")
@@ -608,5 +608,5 @@ def test_runs_line_says_what_the_start_that_wrote_it_made_and_read(tmp_path):
     runs = [line for line in lines if line.startswith("Runs:")]
     assert " ".join(runs) == (
         "Runs: 15 fit runs and 4 playback runs. The start of the command that wrote this "
-        "file made 12 of them and read 4 from the records of earlier starts and commands, "
+        "file made 12 of them and read 6 from the records of earlier starts and commands, "
         "in 10 s of child CPU time and 2 s wall.")

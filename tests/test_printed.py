@@ -6,14 +6,17 @@
 # so a field printed in the place of another is caught. The benches' own
 # measurement of a figure is tested beside its line.
 
+import dataclasses
 import hashlib
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from tresk import characterise, cli, jobs, ladder, layout, library, receiver, stage
+from tresk import (characterise, cli, drivers, jobs, ladder, layout, library, paths, peers,
+                   receiver, ring, stage)
 from tresk import kit as kitmod
+from test_ring import made_up_loop, made_up_period, three_inverters
 
 CORNER = "tt_25C_1p20V"
 
@@ -329,3 +332,331 @@ def test_stage_prints_how_many_runs_did_not_run(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(stage, "run_bench", lambda *args: bench)
     assert cli.main(["stage", "--out", str(tmp_path)]) == 1
     assert printed(capsys)[-1] == "stage bench failed: 2 of 7 runs did not run"
+
+
+# ------------------------------------------------------------------------------
+# magic and peers
+# ------------------------------------------------------------------------------
+
+def test_magic_prints_how_many_cases_each_peer_did_not_run_on(monkeypatch, capsys, tmp_path):
+    failure = peers.PeerError("no node", "log")
+    rows = [peers.Comparison(f"case{index}", 1.0, {"snk0": 10.0}) for index in range(5)]
+    rows[0].cap_failure = peers.PeerError("exit 139")
+    for row in rows[1:3]:
+        row.r_failure = failure
+    for row in rows[2:]:
+        row.kpex_failure = peers.PeerError("LVS failed")
+    values = kitmod.wire_values(kitmod.load_kit(), "magic")
+    bench = peers.PeerBench("ihp-sg13g2", Path("rc"), Path("out"), values, None, rows, 12.34, 4)
+    monkeypatch.setattr(peers, "run_bench", lambda *args: bench)
+    monkeypatch.setattr(peers.PeerBench, "misses", property(lambda self: []))
+    assert cli.main(["magic", "--out", str(tmp_path)]) == 0
+    assert printed(capsys)[-6:] == [
+        "case0: capacitance did not run, exit 139",
+        "resistance did not run on 2 of 5 cases: no node (first log log)",
+        "klayout-pex did not run on 3 of 5 cases",
+        "no C figure, because Magic's capacitance run failed on 1 of 5 cases",
+        "no R figure, because Magic's resistance run did not run on 2 of 5 cases",
+        "5 cases in 12.3 s wall time on 4 workers"]
+
+
+# ------------------------------------------------------------------------------
+# drivers
+# ------------------------------------------------------------------------------
+
+def driver_job(tmp_path, corner, made, read, cpu, wall, misses=()):
+    bench = drivers.CornerBench(corner, [], [], 15, 4, made, read, cpu, wall)
+    return drivers.CornerJob(bench, [], tmp_path / "none.lib", tmp_path / "results.rst",
+                             list(misses))
+
+
+def test_drivers_prints_each_corners_runs_and_times_and_their_sum(monkeypatch, capsys,
+                                                                   tmp_path):
+    found = [driver_job(tmp_path, CORNER, 12, 6, 10.4, 2.2),
+             driver_job(tmp_path, "ff_125C_1p32V", 8, 3, 20.6, 30.3, ["x: ratio 1.2"])]
+
+    def run_corners(*args, done=None):
+        for job in found:
+            done(job)
+        return drivers.CornersRun(found, 31.0, 45.0)
+
+    monkeypatch.setattr(drivers, "run_corners", run_corners)
+    assert cli.main(["drivers", "--out", str(tmp_path), "--runs", str(tmp_path)]) == 1
+    lines = printed(capsys)
+    assert lines[0] == (f"corner {CORNER}: 15 fit runs, 4 playback runs, 12 runs made, 6 read "
+                        f"from their records, 10 s child CPU, 2 s wall")
+    assert lines[-2:] == ["all corners: 20 runs made, 9 read from their records, 31 s child "
+                          "CPU, 45 s wall", f"{drivers.MISSES}: 1 arcs and edges left out"]
+
+
+def test_drivers_sample_prints_its_runs_and_times(monkeypatch, capsys, tmp_path):
+    bench = drivers.CornerBench(CORNER, [], [], 15, 4, 12, 6, 10.4, 2.2)
+    sample = drivers.Sample(bench, tmp_path / "tables.lib", tmp_path / "figures.csv", 0.5, 0.4)
+    monkeypatch.setattr(drivers, "sample_job", lambda *args: sample)
+    assert cli.main(["drivers", "--sample", "--out", str(tmp_path), "--runs", str(tmp_path)]) == 0
+    assert printed(capsys)[0] == (
+        f"sample: {drivers.SAMPLE_CELL} at {drivers.SAMPLE_CORNER}, 15 fit runs, 4 playback "
+        f"runs, 12 runs made, 6 read from their records, 10 s child CPU, 2 s wall")
+
+
+def test_driver_bench_counts_its_runs_and_times_them(kit, monkeypatch, tmp_path):
+    library = tmp_path / "a.lib"
+    library.write_text("library (a) {}\n")
+
+    def fit_cells(setting, specs, found):
+        setting.store.reused += 2
+        fits = [SimpleNamespace(cell=spec.name, arc=arc, out_edge=edge,
+                                table=SimpleNamespace(slews=[1] * 3))
+                for spec in specs for arc in drivers.driver.ring_arcs(spec)
+                for edge in drivers.EDGES]
+        return fits
+
+    played = iter([[1], [], [1], [1]] * 4)
+
+    def play_point(setting, spec, arc, edge, slew, tree, table, limits, run, level):
+        setting.store.made += 1
+        return SimpleNamespace(rows=next(played))
+
+    monkeypatch.setattr(drivers.driver, "fit_cells", fit_cells)
+    monkeypatch.setattr(drivers.driver, "max_capacitance", lambda found, name: 0.1)
+    monkeypatch.setattr(drivers, "case_trees", lambda names, kit, wires: dict.fromkeys(names))
+    monkeypatch.setattr(drivers, "play_point", play_point)
+    cpu = iter([5.0, 12.5])
+    monkeypatch.setattr(drivers, "_child_cpu", lambda: next(cpu))
+    clock(monkeypatch, drivers, 10.0, 14.25)
+    found = drivers.bench_corner(kit, CORNER, ["sg13g2_inv_4"], tmp_path / "runs", 1,
+                                 [(0.005, "one"), (0.01, "two")], library)
+    # one arc, two edges, 5 fit runs an edge; four points, three with rows
+    assert (found.fit_runs, found.play_runs, found.made, found.read) == (10, 3, 4, 2)
+    assert (found.cpu, found.wall) == (7.5, 4.25)
+
+
+# ------------------------------------------------------------------------------
+# paths
+# ------------------------------------------------------------------------------
+
+def path_job(tmp_path, corner, made, read, cpu, wall, misses=()):
+    bench = paths.Bench(corner, tmp_path / "a.lib", [None] * 2, 0.005, [None] * 6, 11, made,
+                        read, cpu, wall)
+    return paths.CornerJob(bench, [], tmp_path / "a.rst", tmp_path / "a.csv", None, list(misses))
+
+
+def test_paths_prints_each_corners_paths_runs_and_times_and_their_sum(monkeypatch, capsys,
+                                                                      tmp_path):
+    found = [path_job(tmp_path, CORNER, 5, 3, 7.4, 13.2),
+             path_job(tmp_path, "ff_125C_1p32V", 4, 1, 20.6, 30.3, ["one", "two"])]
+
+    def run_corners(*args, done=None):
+        for job in found:
+            done(job)
+        return jobs.CornersRun(found, 31.0, 45.0)
+
+    monkeypatch.setattr(paths, "run_corners", run_corners)
+    assert cli.main(["paths", "--out", str(tmp_path), "--runs", str(tmp_path)]) == 1
+    lines = printed(capsys)
+    assert lines[0] == (f"corner {CORNER}: 6 paths of 2 chains, 11 ngspice runs (5 made, 3 "
+                        f"read), 7 s of child CPU time, 13 s; library {tmp_path / 'a.lib'}")
+    assert lines[-2:] == ["all corners: 9 ngspice runs made, 4 read, 31 s of child CPU time, "
+                          "45 s", "2 paths miss the bound of 10%"]
+
+
+def test_paths_sample_prints_its_paths_and_runs(monkeypatch, capsys, tmp_path):
+    bench = path_job(tmp_path, CORNER, 5, 3, 7.4, 13.2).bench
+    sample = paths.Sample(bench, [], tmp_path / "a.rst", tmp_path / "a.csv", [])
+    monkeypatch.setattr(paths, "sample_job", lambda *args: sample)
+    assert cli.main(["paths", "--sample", "--out", str(tmp_path), "--runs", str(tmp_path)]) == 0
+    assert printed(capsys)[0] == f"paths sample at {CORNER}: 6 paths, 11 ngspice runs (5 made), passed"
+
+
+def test_path_bench_counts_its_runs_and_times_them(kit, monkeypatch, tmp_path):
+    store = SimpleNamespace(made=0, reused=0)
+    setting = SimpleNamespace(store=store, workers=1, folder=tmp_path / "ngspice")
+
+    def run_chain(found, chain, cells, slew, stage_ns):
+        store.made += 2
+        store.reused += 1
+        return []
+
+    monkeypatch.setattr(paths, "bench_setting", lambda *args, **options: setting)
+    monkeypatch.setattr(paths, "run_chain", run_chain)
+    monkeypatch.setattr(paths, "sta_copies", lambda chains: [])
+    monkeypatch.setattr(paths, "run_sta", lambda *args: {})
+    cpu = iter([5.0, 12.5])
+    monkeypatch.setattr(paths.characterise, "_child_cpu", lambda: next(cpu))
+    clock(monkeypatch, paths, 10.0, 14.25)
+    chains = [paths.Chain("one", (), (0.1, 0.2, 0.3), (0.002,)),
+              paths.Chain("two", (), (0.5,), (0.05,))]
+    found = paths.bench_corner(kit, CORNER, chains, tmp_path / "runs", 1, tmp_path / "a.lib",
+                               0.1, 0.005)
+    assert (found.runs, found.made, found.read) == (4, 8, 4)
+    assert (found.cpu, found.wall) == (7.5, 4.25)
+
+
+def test_path_results_are_made_from_the_digests_of_their_files(tmp_path):
+    library, cases = tmp_path / "a.lib", tmp_path / "paths.toml"
+    library.write_text("library (a) {}\n")
+    cases.write_text("[[chain]]\n")
+    tcl = hashlib.sha256(paths.SCRIPT.read_bytes() + paths.sta.DESIGN_SCRIPT.read_bytes())
+    assert paths.digests(library, cases) == {
+        "library": sha256(library), "cases": sha256(cases), "deck": sha256(paths.DECK),
+        "tcl": tcl.hexdigest()}
+
+
+@pytest.mark.parametrize("corner", sorted(kitmod.corners()))
+def test_committed_path_results_name_the_digests_of_the_committed_files(corner):
+    tcl = hashlib.sha256(paths.SCRIPT.read_bytes() + paths.sta.DESIGN_SCRIPT.read_bytes())
+    assert paths.read_results(paths.results_path(corner)).made_from == {
+        "library": sha256(paths.library_path(corner)), "cases": sha256(paths.CASES),
+        "deck": sha256(paths.DECK), "tcl": tcl.hexdigest()}
+
+
+# ------------------------------------------------------------------------------
+# rings
+# ------------------------------------------------------------------------------
+
+def ring_bench(tmp_path, corner, made, read, cpu, wall):
+    variants = [three_inverters(), dataclasses.replace(three_inverters(), routing="long")]
+    periods = [made_up_period(), dataclasses.replace(made_up_period(), cpu=4.5)]
+    return ring.RingBench(
+        corner, tmp_path / "a.lib", None, variants,
+        {variant.tag: ring.RingRun(variant, period, None)
+         for variant, period in zip(variants, periods)},
+        [ring.Timing(ring.PROJECT, "arnoldi",
+                     {variant.tag: made_up_loop(variant, 0.5, 0.55) for variant in variants})],
+        "arnoldi", tmp_path / "rings.spef", made, read, cpu, wall)
+
+
+def test_rings_prints_each_corners_rings_runs_and_times_and_their_sum(monkeypatch, capsys,
+                                                                      tmp_path):
+    found = [ring.CornerJob(ring_bench(tmp_path, CORNER, 1, 3, 12.2, 30.4), tmp_path / "a.rst",
+                            tmp_path / "a.toml", None, None),
+             ring.CornerJob(ring_bench(tmp_path, "ff_125C_1p32V", 0, 2, 18.8, 14.6),
+                            tmp_path / "b.rst", tmp_path / "b.toml", None, None)]
+
+    def run_corners(*args, done=None):
+        for job in found:
+            done(job)
+        return jobs.CornersRun(found, 31.0, 45.0)
+
+    monkeypatch.setattr(ring, "run_corners", run_corners)
+    monkeypatch.setattr(ring, "BOUND_PCT", 4.5)
+    assert cli.main(["rings", "--out", str(tmp_path), "--runs", str(tmp_path)]) == 1
+    lines = printed(capsys)
+    assert lines[0] == (f"corner {CORNER}: 2 rings, 1 ngspice rings made and 3 read, 12 s of "
+                        f"child CPU time, 30 s")
+    assert [line.split()[2] for line in lines[2:4]] == ["3.0", "4.5"]
+    assert lines[-2:] == ["all corners: 31 s of child CPU time, 45 s",
+                          "4 rings miss the bound of 4.5%"]
+
+
+def test_ring_cpu_time_is_that_of_the_first_and_the_measured_runs(monkeypatch, tmp_path):
+    found = SimpleNamespace(mean=1e-9, spread=1e-4, falling=1e-9, crossings=9)
+    monkeypatch.setattr(ring, "ring_deck", lambda *args, **options: "deck")
+    monkeypatch.setattr(ring.characterise, "run_record_key", lambda *args: "0" * 64)
+    monkeypatch.setattr(ring, "first_period", lambda *args: (1e-9, 1.25))
+    monkeypatch.setattr(ring, "measured_run", lambda *args: (
+        found, None, 9e-9, 1e-12, 1, 2.5, "d" * 64))
+    setting = SimpleNamespace(store=None, folder=tmp_path)
+    run = ring.run_ring(setting, three_inverters(), {}, {}, SimpleNamespace(
+        first_stage_ps=10.0, first_periods=2, steps_per_stage=20))
+    assert run.spice.cpu == 3.75
+
+
+def test_ring_bench_counts_its_runs_and_times_them(kit, monkeypatch, tmp_path):
+    store = SimpleNamespace(made=0, reused=0)
+    setting = SimpleNamespace(store=store, workers=1, folder=tmp_path / "ngspice",
+                              corner=kitmod.corners()[CORNER])
+
+    def run_ring(found, variant, cells, trees, params, trace=False):
+        store.made += 1
+        store.reused += 2
+        return ring.RingRun(variant, made_up_period(), None)
+
+    monkeypatch.setattr(ring.paths, "bench_setting", lambda *args, **options: setting)
+    monkeypatch.setattr(ring, "run_ring", run_ring)
+    monkeypatch.setattr(ring, "wire_trees", lambda kit, chosen: {})
+    monkeypatch.setattr(ring, "write_design", lambda *args: (tmp_path / "a.v", tmp_path / "a.spef"))
+    monkeypatch.setattr(ring, "run_sta", lambda *args: {})
+    cpu = iter([5.0, 12.5])
+    monkeypatch.setattr(ring.characterise, "_child_cpu", lambda: next(cpu))
+    clock(monkeypatch, ring, 10.0, 14.25)
+    params = SimpleNamespace(run=None, sta=SimpleNamespace(gate="arnoldi", calculators=("a",)))
+    chosen = [three_inverters()] * 3
+    found = ring.bench_corner(kit, CORNER, chosen, params, tmp_path / "runs", 1,
+                              tmp_path / "a.lib", kit_liberty=False)
+    assert (found.made, found.read) == (3, 6)
+    assert (found.cpu, found.wall) == (7.5, 4.25)
+
+
+def ring_digests(library, spef, cases):
+    tcl = hashlib.sha256(ring.SCRIPT.read_bytes() + ring.sta.DESIGN_SCRIPT.read_bytes())
+    build = hashlib.sha256(jobs.ngspice_version().encode())
+    return {"library": sha256(library), "cases": sha256(cases), "spef": sha256(spef),
+            "deck": sha256(ring.DECK), "tcl": tcl.hexdigest(), "ngspice_build": build.hexdigest()}
+
+
+def test_ring_results_are_made_from_the_digests_of_their_files(tmp_path):
+    library, spef, cases = tmp_path / "a.lib", tmp_path / "a.spef", tmp_path / "rings.toml"
+    for path in (library, spef, cases):
+        path.write_text(f"{path.name}\n")
+    assert ring.digests(library, spef, cases) == ring_digests(library, spef, cases)
+
+
+@pytest.mark.parametrize("corner", sorted(kitmod.corners()))
+def test_committed_ring_results_name_the_digests_of_the_committed_files(corner):
+    # the SPEF of a start lies under its own folder, and the ngspice build is
+    # that of the machine, so the committed files are held on the other four
+    want = ring_digests(ring.library_path(corner), ring.CASES, ring.CASES)
+    del want["spef"], want["ngspice_build"]
+    text = ring.results_path(corner).read_text()
+    stored = ring.read_stored(ring.stored_path(corner)).made_from
+    for name, value in want.items():
+        assert f"- {name} sha256 {value}" in text.splitlines(), name
+        assert stored[name] == value, name
+
+
+# ------------------------------------------------------------------------------
+# Made from, drivers
+# ------------------------------------------------------------------------------
+
+def decks_digest():
+    return hashlib.sha256(b"".join(path.read_bytes() for path in drivers.DECKS)).hexdigest()
+
+
+@pytest.mark.parametrize("tables, points, named", [
+    (True, None, "heldout"), (False, "other.toml", "points")], ids=["held-out", "other points"])
+def test_driver_results_are_made_from_the_digests_of_their_files(tmp_path, tables, points,
+                                                                 named):
+    library, table = tmp_path / "a.lib", tmp_path / "tables.lib"
+    library.write_text("library (a) {}\n")
+    table.write_text("library (tables) {}\n")
+    chosen = drivers.HELDOUT
+    if points is not None:
+        chosen = tmp_path / points
+        chosen.write_text("points = []\n")
+    found = drivers.digests(library, table if tables else None, "e" * 64, chosen)
+    assert found == {"library": sha256(library),
+                     "tables": sha256(table) if tables else hashlib.sha256(b"").hexdigest(),
+                     "decks": decks_digest(), named: sha256(chosen), "wires": "e" * 64}
+
+
+def test_wire_digest_by_hand(kit):
+    name = "straight_metal2_100um"
+    values = kitmod.wire_values(kit, None)
+    source, _, variant = values.source.partition(" (")
+    found = hashlib.sha256(f"{values.name} ({variant}".encode())
+    for path in (drivers.CASES, ladder.RECORD, kit.path("tech_lef"), Path(source),
+                 drivers.CASE_GDS / f"{name}.gds"):
+        found.update(Path(path).name.encode() + bytes.fromhex(sha256(path)))
+    assert drivers.wire_digest(kit, [name]) == found.hexdigest()
+
+
+@pytest.mark.parametrize("corner", sorted(kitmod.corners()))
+def test_committed_driver_results_name_the_digests_of_the_committed_files(corner):
+    tables = drivers.tables_path(corner)
+    found = drivers.read_results(drivers.results_path(corner)).made_from
+    del found["wires"]
+    assert found == {
+        "library": sha256(paths.library_path(corner)),
+        "tables": sha256(tables) if tables.exists() else hashlib.sha256(b"").hexdigest(),
+        "decks": decks_digest(), "heldout": sha256(drivers.HELDOUT)}

@@ -579,11 +579,11 @@ def test_the_runs_line_counts_the_runs_of_the_start_that_wrote_it(tmp_path):
         {variant.tag: ring.RingRun(variant, made_up_period(), None) for variant in variants},
         [ring.Timing(ring.PROJECT, "arnoldi",
                      {variant.tag: made_up_loop(variant, 0.5, 0.55) for variant in variants})],
-        "arnoldi", tmp_path / "rings.spef", 1, 1, 12.0, 30.0)
+        "arnoldi", tmp_path / "rings.spef", 3, 5, 12.0, 30.0)
     path = tmp_path / "rings.rst"
     ring.write_results(path, bench, {"library": "a" * 64}, "probe")
     runs = [line for line in path.read_text().splitlines() if line.startswith("Runs:")]
     assert runs == ["Runs: 2 ngspice rings, whose runs took 6 s of ngspice CPU time as their "
                     "records hold it, and 1 OpenSTA runs. The start of the command that wrote "
-                    "this file made 1 of the rings and read 1 from the records of earlier "
+                    "this file made 3 of the rings and read 5 from the records of earlier "
                     "starts and commands, in 12 s of child CPU time and 30 s wall."]
