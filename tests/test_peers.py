@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from tresk import cli, peers
+from tresk import cli, jobs, peers
 from tresk import kit as kitmod
 from tresk.extract import Tree
 from tresk.peers import ExtNet, KpexCase, KpexNet, PeerCase, PeerError
@@ -694,5 +694,6 @@ def test_bench_time_runs_from_start_to_end(monkeypatch, tmp_path):
                      'lengths = [100]\n')
     monkeypatch.setattr(peers.extract, "extract_cases", lambda *args: [])
     monkeypatch.setattr(peers, "figures", lambda *args: {})
-    bench = peers.run_bench(table, tmp_path, tmp_path / "out", 1, None, None)
+    bench = peers.run_bench(table, tmp_path, tmp_path / "out", 2, None, None)
     assert bench.seconds == pytest.approx(3.5)
+    assert bench.workers == jobs.workers(2)

@@ -16,6 +16,7 @@ import pytest
 from tresk import (characterise, cli, drivers, jobs, ladder, layout, library, paths, peers,
                    receiver, ring, stage)
 from tresk import kit as kitmod
+from test_drivers import bench as driver_bench, played
 from test_ring import made_up_loop, made_up_period, three_inverters
 
 CORNER = "tt_25C_1p20V"
@@ -283,13 +284,17 @@ def test_sections_time_runs_from_start_to_end(monkeypatch, tmp_path):
     values = SimpleNamespace(name="magic")
     monkeypatch.setattr(ladder, "case_set", lambda *args: SimpleNamespace(
         kit=None, names=[], tree=None, values=values))
-    monkeypatch.setattr(ladder, "load_rule", lambda path: None)
+    rule = ladder.Rule(8, 5, 1.0, 0.05, (ladder.RuleSource(100.0, 5e-12),))
+    monkeypatch.setattr(ladder, "load_rule", lambda path: rule)
     monkeypatch.setattr(ladder.liberty, "thresholds",
                         lambda kit, corner: SimpleNamespace(source="typ.lib"))
-    monkeypatch.setattr(ladder, "choose", lambda *args: ladder.Choice([], [("a", "x")], 9))
+    found = [convergence("one", 32, 6, 0.5), convergence("two", 8, 4, 0.3),
+             convergence("three", 32, 8, 0.7)]
+    monkeypatch.setattr(ladder, "choose", lambda *args: ladder.Choice(found, [("a", "x")], 9))
     run = ladder.run_sections(tmp_path, tmp_path, tmp_path, tmp_path / "record.toml",
                               tmp_path / "out", False, 3)
     assert (run.seconds, run.workers, run.choice.runs) == (8.25, jobs.workers(3), 9)
+    assert (run.spread, run.above_start, run.largest) == ({8: 1, 32: 2}, 2, 32)
 
 
 # ------------------------------------------------------------------------------
@@ -323,6 +328,18 @@ def test_stage_prints_the_runs_time_workers_and_sink_points(monkeypatch, capsys,
     monkeypatch.setattr(stage, "run_bench", lambda *args: stage_bench(tmp_path, missed))
     assert cli.main(["stage", "--out", str(tmp_path)]) == int(missed)
     assert printed(capsys)[-2:] == ["23 ngspice runs in 7.4 s on 4 workers", last]
+
+
+def test_stage_bench_counts_its_runs_and_workers(monkeypatch, tmp_path):
+    def raising(*arguments):
+        raise stage.StageError("near: no crossing")
+
+    monkeypatch.setattr(stage, "run_point", raising)
+    bench = stage.run_bench(layout.CASES, layout.CASE_GDS, ladder.SETTINGS, ladder.RECORD,
+                            tmp_path / "out", ["straight_metal1_2000um"], 2)
+    sources = ladder.load_sources()
+    assert bench.runs == len(sources.resistances) * len(sources.slews) == len(bench.failed)
+    assert bench.workers == jobs.workers(2)
 
 
 def test_stage_prints_how_many_runs_did_not_run(monkeypatch, capsys, tmp_path):
@@ -364,9 +381,13 @@ def test_magic_prints_how_many_cases_each_peer_did_not_run_on(monkeypatch, capsy
 # drivers
 # ------------------------------------------------------------------------------
 
+ARC = drivers.ArcResult("sg13g2_inv_4", "A", "rise", 3, 1, 0.5, (1.0, 2.0), (1.5, 2.5), "one",
+                        "snk0", 0.005, 0.2, 0.4)
+
+
 def driver_job(tmp_path, corner, made, read, cpu, wall, misses=()):
     bench = drivers.CornerBench(corner, [], [], 15, 4, made, read, cpu, wall)
-    return drivers.CornerJob(bench, [], tmp_path / "none.lib", tmp_path / "results.rst",
+    return drivers.CornerJob(bench, [ARC], tmp_path / "none.lib", tmp_path / "results.rst",
                              list(misses))
 
 
@@ -385,6 +406,7 @@ def test_drivers_prints_each_corners_runs_and_times_and_their_sum(monkeypatch, c
     lines = printed(capsys)
     assert lines[0] == (f"corner {CORNER}: 15 fit runs, 4 playback runs, 12 runs made, 6 read "
                         f"from their records, 10 s child CPU, 2 s wall")
+    assert lines[2].split()[:5] == ["sg13g2_inv_4", "A", "rise", "3", "1"]
     assert lines[-2:] == ["all corners: 20 runs made, 9 read from their records, 31 s child "
                           "CPU, 45 s wall", f"{drivers.MISSES}: 1 arcs and edges left out"]
 
@@ -397,6 +419,13 @@ def test_drivers_sample_prints_its_runs_and_times(monkeypatch, capsys, tmp_path)
     assert printed(capsys)[0] == (
         f"sample: {drivers.SAMPLE_CELL} at {drivers.SAMPLE_CORNER}, 15 fit runs, 4 playback "
         f"runs, 12 runs made, 6 read from their records, 10 s child CPU, 2 s wall")
+
+
+def test_arc_counts_its_points_in_and_out_of_range():
+    points = [played("short", 101.0), played("long", 102.0),
+              played("huge", 150.0, in_range=False)]
+    arc, = drivers.arc_results(driver_bench(points))
+    assert (arc.inside, arc.outside) == (2, 1)
 
 
 def test_driver_bench_counts_its_runs_and_times_them(kit, monkeypatch, tmp_path):
