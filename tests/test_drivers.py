@@ -603,6 +603,12 @@ def test_sample_that_gates_nothing_fails():
                                {RISE_KEY: "x", FALL_KEY: "y"})
 
 
+def test_points_line_counts_each_slew_and_case_once(tmp_path):
+    lines = written(tmp_path).read_text().splitlines()
+    points = [line for line in lines if line.startswith("Points:")]
+    assert len(points) == 1 and points[0].endswith(", 3 in all.")
+
+
 def test_runs_line_says_what_the_start_that_wrote_it_made_and_read(tmp_path):
     lines = written(tmp_path).read_text().splitlines()
     runs = [line for line in lines if line.startswith("Runs:")]

@@ -599,6 +599,10 @@ def test_results_text_reads_back_every_figure(tmp_path):
     assert rise[1:3] == pytest.approx((5.0, 6.0), abs=1e-4)
     assert abs(rise[4]) <= min(abs(rise[6]), abs(rise[8]))
     assert len(found.samples) == 6
+    # the count column holds each pin edge's own samples
+    assert [row.count for row in rows] == [3, 3]
+    for edge in ("rise", "fall"):
+        assert re.search(rf"^rcv\s+A\s+{edge}\s+3\s", text, re.M), edge
     first = found.samples[0]
     assert first[:7] == ("rcv", "A", "A", "rise", "drv", "0.05", "0.005")
     assert float(first[7]) == pytest.approx(1020 * hand_prediction(0.05, 0.005, 0.005),

@@ -587,3 +587,5 @@ def test_the_runs_line_counts_the_runs_of_the_start_that_wrote_it(tmp_path):
                     "records hold it, and 1 OpenSTA runs. The start of the command that wrote "
                     "this file made 3 of the rings and read 5 from the records of earlier "
                     "starts and commands, in 12 s of child CPU time and 30 s wall."]
+    rings = [line for line in path.read_text().splitlines() if line.startswith("Rings:")]
+    assert len(rings) == 1 and rings[0].startswith("Rings: 2 (ring and routing), with ")
