@@ -385,6 +385,17 @@ ARC = drivers.ArcResult("sg13g2_inv_4", "A", "rise", 3, 1, 0.5, (1.0, 2.0), (1.5
                         "snk0", 0.005, 0.2, 0.4)
 
 
+def corners_of(monkeypatch, module, found, run):
+    """The module's run_corners stubbed to hand each job of found to done and to
+    take 31 s of child CPU time and 45 s wall in all."""
+    def run_corners(*args, done=None):
+        for job in found:
+            done(job)
+        return run(found, 31.0, 45.0)
+
+    monkeypatch.setattr(module, "run_corners", run_corners)
+
+
 def driver_job(tmp_path, corner, made, read, cpu, wall, misses=()):
     bench = drivers.CornerBench(corner, [], [], 15, 4, made, read, cpu, wall)
     return drivers.CornerJob(bench, [ARC], tmp_path / "none.lib", tmp_path / "results.rst",
@@ -396,12 +407,7 @@ def test_drivers_prints_each_corners_runs_and_times_and_their_sum(monkeypatch, c
     found = [driver_job(tmp_path, CORNER, 12, 6, 10.4, 2.2),
              driver_job(tmp_path, "ff_125C_1p32V", 8, 3, 20.6, 30.3, ["x: ratio 1.2"])]
 
-    def run_corners(*args, done=None):
-        for job in found:
-            done(job)
-        return drivers.CornersRun(found, 31.0, 45.0)
-
-    monkeypatch.setattr(drivers, "run_corners", run_corners)
+    corners_of(monkeypatch, drivers, found, drivers.CornersRun)
     assert cli.main(["drivers", "--out", str(tmp_path), "--runs", str(tmp_path)]) == 1
     lines = printed(capsys)
     assert lines[0] == (f"corner {CORNER}: 15 fit runs, 4 playback runs, 12 runs made, 6 read "
@@ -475,12 +481,7 @@ def test_paths_prints_each_corners_paths_runs_and_times_and_their_sum(monkeypatc
     found = [path_job(tmp_path, CORNER, 5, 3, 7.4, 13.2),
              path_job(tmp_path, "ff_125C_1p32V", 4, 1, 20.6, 30.3, ["one", "two"])]
 
-    def run_corners(*args, done=None):
-        for job in found:
-            done(job)
-        return jobs.CornersRun(found, 31.0, 45.0)
-
-    monkeypatch.setattr(paths, "run_corners", run_corners)
+    corners_of(monkeypatch, paths, found, jobs.CornersRun)
     assert cli.main(["paths", "--out", str(tmp_path), "--runs", str(tmp_path)]) == 1
     lines = printed(capsys)
     assert lines[0] == (f"corner {CORNER}: 6 paths of 2 chains, 11 ngspice runs (5 made, 3 "
@@ -562,12 +563,7 @@ def test_rings_prints_each_corners_rings_runs_and_times_and_their_sum(monkeypatc
              ring.CornerJob(ring_bench(tmp_path, "ff_125C_1p32V", 0, 2, 18.8, 14.6),
                             tmp_path / "b.rst", tmp_path / "b.toml", None, None)]
 
-    def run_corners(*args, done=None):
-        for job in found:
-            done(job)
-        return jobs.CornersRun(found, 31.0, 45.0)
-
-    monkeypatch.setattr(ring, "run_corners", run_corners)
+    corners_of(monkeypatch, ring, found, jobs.CornersRun)
     monkeypatch.setattr(ring, "BOUND_PCT", 4.5)
     assert cli.main(["rings", "--out", str(tmp_path), "--runs", str(tmp_path)]) == 1
     lines = printed(capsys)
