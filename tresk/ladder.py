@@ -705,9 +705,10 @@ def check_spef(kit: kitmod.Kit, folder: Path, nets: list[spef.Net]) -> SpefCheck
     reads, messages = [], []
     for variant in spef.VARIANTS:
         for library in libraries:
-            caps, found = sta.report_wires([library], Path(folder) / f"{WIRE_DESIGN}.v", WIRE_DESIGN,
-                                       Path(folder) / f"{WIRE_DESIGN}_{variant}.spef",
-                                       list(extracted))
+            netlist = Path(folder) / f"{WIRE_DESIGN}.v"
+            caps, found = sta.report_wires([library], netlist, WIRE_DESIGN,
+                                           Path(folder) / f"{WIRE_DESIGN}_{variant}.spef",
+                                           list(extracted))
             messages += [f"{variant} {library.name}: {line}" for line in found]
             unread = [name for name in extracted if name not in caps]
             if unread:

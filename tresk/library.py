@@ -30,7 +30,8 @@ class LibraryError(RuntimeError):
 # Liberty cells
 # ------------------------------------------------------------------------------
 
-def charge_values(result: characterise.CellTables) -> dict[str, dict[str, tuple[float, float, float]]]:
+def charge_values(result: characterise.CellTables
+                  ) -> dict[str, dict[str, tuple[float, float, float]]]:
     """Charge over swing of each input pin and edge over every side state of its
     arcs and the whole grid: mean, least and greatest (pF)."""
     values: dict[str, dict[str, tuple[float, float, float]]] = {}
@@ -43,7 +44,8 @@ def charge_values(result: characterise.CellTables) -> dict[str, dict[str, tuple[
     return values
 
 
-def library_cell(result: characterise.CellTables, area: float, capacitance: dict[str, dict[str, float]]):
+def library_cell(result: characterise.CellTables, area: float,
+                 capacitance: dict[str, dict[str, float]]):
     """A Liberty cell whose input pins carry the given capacitance (pF) of each
     pin and input edge."""
     cell = result.cell
@@ -88,7 +90,8 @@ def library_cell(result: characterise.CellTables, area: float, capacitance: dict
             }))
     pins.append(output)
 
-    leakage = [(characterise.when_of(state), value.total) for state, value in result.leakage.items()]
+    leakage = [(characterise.when_of(state), value.total)
+               for state, value in result.leakage.items()]
     if not leakage:
         raise LibraryError(f"{cell.name}: no leakage state")
     mean = sum(value for _, value in leakage) / len(leakage)
@@ -289,7 +292,8 @@ def run_corners(kit: kitmod.Kit, corner_name: str, out: Path, runs: Path,
             fit=fit_path)
         if result.failed or result.target is None:
             reasons = "; ".join(f"{cell}: {reason}" for cell, reason in result.failed)
-            raise receiver.ReceiverError(f"{name}: cells left out, so no library is renewed ({reasons})")
+            raise receiver.ReceiverError(f"{name}: cells left out, so no library is renewed "
+                                         f"({reasons})")
         fresh = result.target.read_text()
         values = {entry.cell: {pin: {edge: fit.value for edge, fit in edges.items()}
                                for pin, edges in entry.fits.items()} for entry in result.pins}
@@ -312,7 +316,8 @@ def run_corners(kit: kitmod.Kit, corner_name: str, out: Path, runs: Path,
             paths.append(destination)
         results = receiver.results_path(name) if write else jobs.writable(Path(out)) / \
             receiver.results_path(name).name
-        results.write_text(receiver.results_text(result, receiver.made_from(paths[0], fit_path), command))
+        sources = receiver.made_from(paths[0], fit_path)
+        results.write_text(receiver.results_text(result, sources, command))
         entry = Written(result, paths, results)
         written.append(entry)
         if done is not None:

@@ -892,9 +892,9 @@ class PinRow:
     charge: tuple[float, float]                # charge-to-threshold ratio range
 
 
-def pin_rows(result: "characterise.CornerResult") -> list[PinRow]:
-    """Every pin and edge of a corner with its three values and the two-stage
-    error of each over the fit set."""
+def pin_rows(result) -> list[PinRow]:
+    """Every pin and edge of a corner (a library.CornerResult) with its three
+    values and the two-stage error of each over the fit set."""
     rows = []
     for entry in result.pins:
         for pin, edges in entry.fits.items():
@@ -919,8 +919,7 @@ def _table(header: tuple[str, ...], rows: list[tuple[str, ...]]) -> list[str]:
     return lines + [rule, ""]
 
 
-def results_text(result: "characterise.CornerResult", sources: dict[str, str],
-                 command: str) -> str:
+def results_text(result, sources: dict[str, str], command: str) -> str:
     title = f"Receiver capacitance at {result.corner.name}"
     lines = [f".. Written by `{command}`; do not edit.", "", title, "=" * len(title), "",
              "Each input pin's rise_capacitance and fall_capacitance is the one load, "
