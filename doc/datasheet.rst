@@ -445,7 +445,14 @@ not run at the finer step. Each
 run has its own folder with the kit's ``.spiceinit``, ``PDK=ihp-sg13g2`` and one
 thread. A failed run, an output that never crosses a threshold, or an output that
 ends further than 1% of the swing from its rail leaves the cell out of the
-library, and the command lists it and exits with status 1.
+library, and the command lists it and exits with status 1. Every run starts
+from the operating point of the state before the edge, so each entry is that of
+an input at rest. A cell whose input switched a few nanoseconds earlier keeps
+other charges on its internal nodes; in sg13g2_xnor2_1 the node between the
+pull-up transistors of A and B floats with both inputs high. No bench of this
+release runs such an input. Runs outside the release, not repeated here, found
+such cells faster at fast slews and light loads, by more than 5% or 2 ps on some
+arcs of sg13g2_xnor2_1, sg13g2_nand3_1, sg13g2_a21oi_1 and sg13g2_mux2_1.
 
 The measured points of each finished run are recorded in
 ``build/runs/records``, one JSON file a run, under a sha256 key of the deck
@@ -2650,7 +2657,8 @@ built from ``tresk/ring.py``, the cases of ``tests/cases/rings.toml``, the deck
 "Tresk wire and driver models for IHP SG13G2: architecture", section 11
 (Rings). The OpenSTA period of every ring, routing and corner, timed with the
 project's Liberty, the ``rc`` SPEF of its nets and the gated delay calculator,
-must lie within 10% of the period of the closed ring in ngspice. The error is
+must lie within 10% of the period of the closed ring of the kit's plain
+netlists in ngspice. The error is
 100 (OpenSTA - ngspice) / ngspice.
 
 8.1 Rings and routings
@@ -3002,7 +3010,12 @@ arcs only, in one side state a pin.
 
 Every table takes one input edge, the mean edge of section 2.1 at
 ``tt_25C_1p20V``, for every cell, slew, load and corner, so a stage whose real
-input differs from that mean is timed with another shape. Each pin
+input differs from that mean is timed with another shape. Every entry is that
+of an input at rest before its edge (section 2.2), and no single arc is
+compared here with its cell driven by a real edge; runs outside the release,
+not repeated here, put single arcs of sg13g2_a21oi_1, sg13g2_xnor2_1,
+sg13g2_inv_4 and sg13g2_nand3_1 at ``tt_25C_1p20V`` more than 5% or 2 ps from
+their tables when a real sg13g2_inv_4 drives them with slow edges. Each pin
 capacitance is fitted over a fit set of six drivers, two slews and two
 receiver loads (section 2.5), and a pin driven or loaded outside it may present
 another value. The fit minimises the sum of squares over the fit set, and its
@@ -3028,7 +3041,14 @@ reason that was not investigated, and ``ccs_ceff`` falls back to
 ``dmp_ceff_elmore`` because no Liberty file holds current tables. The kit's
 Liberty times the inv_4 ring past the bound and gates nothing. The stage
 trace is made at the three shipped corners only, and the first run's stage
-guess of 100 ps is a fixed setting, not taken from any model.
+guess of 100 ps is a fixed setting, not taken from any model. Every table and
+ring figure is of the kit's plain netlists, whose devices carry the model's
+pre-layout estimate of their parasitics (``pre_layout=1``, the default of
+``sg13_lv_nmos`` and ``sg13_lv_pmos``), and no run here times the cells'
+extracted layouts. Against closed rings of those layouts, runs outside the
+release, not repeated here, put ``ring11_sg13g2_xnor2_1`` and
+``ring11_sg13g2_a21oi_1`` on the base routing outside the 10% bound, so the
+libraries are not shown to stand for the laid-out cells.
 
 Everything of the architecture that is not built yet stands in
 ``signoff/pending``. There ``tresk:part:rings`` stands for the 61-stage rings
