@@ -449,10 +449,12 @@ library, and the command lists it and exits with status 1. Every run starts
 from the operating point of the state before the edge, so each entry is that of
 an input at rest. A cell whose input switched a few nanoseconds earlier keeps
 other charges on its internal nodes; in sg13g2_xnor2_1 the node between the
-pull-up transistors of A and B floats with both inputs high. No bench of this
-release runs such an input. Runs outside the release, not repeated here, found
-such cells faster at fast slews and light loads, by more than 5% or 2 ps on some
-arcs of sg13g2_xnor2_1, sg13g2_nand3_1, sg13g2_a21oi_1 and sg13g2_mux2_1.
+pull-up transistors of A and B floats with both inputs high. Only the rings of
+section 8 switch a stage's input again within a period; they are bounded by the
+whole period, and their stage trace (section 8.2) is reported, not bounded. Runs
+outside the release, not repeated here, found such cells faster at fast slews
+and light loads, by more than 5% or 2 ps on some arcs of sg13g2_xnor2_1,
+sg13g2_nand3_1, sg13g2_a21oi_1 and sg13g2_mux2_1.
 
 The measured points of each finished run are recorded in
 ``build/runs/records``, one JSON file a run, under a sha256 key of the deck
@@ -3011,11 +3013,12 @@ arcs only, in one side state a pin.
 Every table takes one input edge, the mean edge of section 2.1 at
 ``tt_25C_1p20V``, for every cell, slew, load and corner, so a stage whose real
 input differs from that mean is timed with another shape. Every entry is that
-of an input at rest before its edge (section 2.2), and no single arc is
-compared here with its cell driven by a real edge; runs outside the release,
-not repeated here, put single arcs of sg13g2_a21oi_1, sg13g2_xnor2_1,
-sg13g2_inv_4 and sg13g2_nand3_1 at ``tt_25C_1p20V`` more than 5% or 2 ps from
-their tables when a real sg13g2_inv_4 drives them with slow edges. Each pin
+of an input at rest before its edge (section 2.2). A stage driven by a real
+edge is reported in the paths and ring traces (sections 7.2 and 8.2) and not
+bounded; runs outside the release, not repeated here, put single arcs of
+sg13g2_a21oi_1, sg13g2_xnor2_1, sg13g2_inv_4 and sg13g2_nand3_1 at
+``tt_25C_1p20V`` more than 5% or 2 ps from their tables when a real
+sg13g2_inv_4 drives them with slow edges. Each pin
 capacitance is fitted over a fit set of six drivers, two slews and two
 receiver loads (section 2.5), and a pin driven or loaded outside it may present
 another value. The fit minimises the sum of squares over the fit set, and its
